@@ -1,0 +1,65 @@
+* lithe-tile closed loop on transistors, N = 24, P = 1
+
+.param dstep=200p
+.include $ROOT/analog/lt_core.sp
+
+* supply, measured through a 0 V source
+vdd vdd_pin 0 {vdd}
+vmeter vdd_pin vdd 0
+
+* reference from a pad buffer, its phase stepped late by dstep at tstep (both edges low there)
+vrefa refa 0 pulse(0 {vdd} {tref} 100p 100p 9.9n 20n)
+vrefb refb 0 pulse(0 {vdd} {tref+dstep} 100p 100p 9.9n 20n)
+bref refs 0 v=time < tstep ? v(refa) : v(refb)
+rref refs ref 200
+
+* static control from the logic, through its drive impedance
+.subckt drive out level=0
+vbit bit 0 {level*vdd}
+rbit bit out 1k
+.ends drive
+xp3 p3 drive level=1
+xp2 p2 drive level=0
+xp1 p1 drive level=0
+xp0 p0 drive level=0
+xext ext drive level=1
+xb3 band3 drive level={b3}
+xb2 band2 drive level={b2}
+xb1 band1 drive level={b1}
+xb0 band0 drive level={b0}
+xc3 code3 drive level={c3}
+xc2 code2 drive level={c2}
+xc1 code1 drive level={c1}
+xc0 code0 drive level={c0}
+xen en drive level=1
+xcpen cp_en drive level=1
+xfrc frc_en drive level=0
+xfs1 frc_sel1 drive level=0
+xfs0 frc_sel0 drive level=0
+xsel1 sel1 drive level=0
+xsel0 sel0 drive level=0
+xgate gate drive level=1
+xclr clr drive level=0
+
+xcore ref p3 p2 p1 p0 ext band3 band2 band1 band0 code3 code2 code1 code0 en cp_en frc_en
++ frc_sel1 frc_sel0 sel1 sel0 gate clr out ring16 lo hi vdd 0 lt_core
+
+* loads: the tile's clock tree, the counters' first flop, the logic's inputs
+ctree out 0 200f
+cring16 ring16 0 10f
+clo lo 0 5f
+chi hi 0 5f
+
+* preset control voltage and filter state
+.ic v(xcore.vctrl)={vpre} v(xcore.cpo)={vpre} v(xcore.xlpf.c2)={vc2} v(xcore.up)=0 v(xcore.dn)=0
+
+.options method=trap
+.save v(ref) v(xcore.fb) v(out) v(xcore.vctrl) i(vmeter)
+.tran 16p {tstop}
+.control
+run
+rusage all
+let isupply = i(vmeter)
+wrdata loop_wave.txt v(ref) v(xcore.fb) v(out) v(xcore.vctrl) isupply
+.endc
+.end

@@ -1,0 +1,75 @@
+pfd and pump static phase error, pump loaded by the filter, code 8
+* the filter is forced to each window point through 5 kohm, like the bias generator's tap
+* cycles: 0 aligned (settles the flip-flops), 1 with fb 100 ps early, 2 with fb 100 ps late
+* the pump's net charge in cycles 1 and 2 is interpolated to the offset of zero charge
+
+vsup vdd 0 {vdd}
+iiref vdd iref 10u
+
+vref refs 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
+vfb fbs 0 pwl(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0
++ 21.9n 0 22n {vdd} 31.9n {vdd} 32n 0
++ 42.1n 0 42.2n {vdd} 52.1n {vdd} 52.2n 0)
+rref refs ref 200
+rfb fbs fb 200
+
+vcode3 c3 0 {vdd}
+vcode2 c2 0 0
+vcode1 c1 0 0
+vcode0 c0 0 0
+rc3 c3 code3 1k
+rc2 c2 code2 1k
+rc1 c1 code1 1k
+rc0 c0 code0 1k
+ren vdd en 1k
+
+xpfd ref fb up dn vdd 0 lt_pfd
+xcp up dn code3 code2 code1 code0 en iref out vdd 0 lt_cp
+vsense out in 0
+rfrc vdd frc_en 1k
+xlpf in vctrl frc_en frc_v vdd 0 lt_lpf
+vwin tap 0 0.85
+rtap tap frc_v 5k
+cload vctrl 0 30f
+
+* start from an idle detector: its dc solution can hold one output high, which pulls dump to a rail for
+* the first cycles and spoils the measurement
+.ic v(up)=0 v(dn)=0
+
+* the charge is a difference of two near-equal pulses: a tight truncation tolerance keeps the time step
+* short at the edges only; the default tolerance moves the result by up to 40 ps
+.options trtol=1
+
+.control
+let offset = 100e-12
+let spe = 0
+let bad = 0
+foreach vw 0.5 0.57 0.85 1.13 1.2
+  alter vwin dc = $vw
+  tran 10p 60n 0 50p
+  let qe = 0
+  let ql = 0
+  meas tran qe integ i(vsense) from=19n to=39n
+  meas tran ql integ i(vsense) from=39n to=59n
+  setplot const
+  let qe = tran1.qe
+  let ql = tran1.ql
+  if ql le qe
+    let bad = 1
+  else
+    let zero = -offset + 2*offset*(-qe)/(ql - qe)
+    echo "window $vw v: charge $&qe c at -100 ps, $&ql c at +100 ps, zero-charge offset $&zero s"
+    if abs(zero) gt spe
+      let spe = abs(zero)
+    end
+  end
+  destroy tran1
+end
+let spe_ps = 1e12*spe
+if bad = 0
+  echo "spe_ps = $&spe_ps"
+else
+  echo "net charge did not grow with the offset"
+end
+.endc
+.end

@@ -1,0 +1,213 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def square(freq, stop, step=5e-12, delay=0.0, level=1.8):
+    time = np.arange(0, stop, step)
+    value = np.where(np.sin(2 * math.pi * freq * (time - delay)) >= 0, level, 0.0)
+    return time, value
+
+
+def ramp_edges(period, count, start=0.0):
+    return start + period * np.arange(count)
+
+
+# edges and frequency
+
+def test_crossings_interpolates_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert measure.crossings(time, value, 0.25) == pytest.approx([0.25, 2.25])
+    assert measure.crossings(time, value, 0.25, rising=False) == pytest.approx([1.75])
+
+
+def test_frequency_of_known_square():
+    time, value = square(1.2e9, 20e-9)
+    edges = measure.crossings(time, value, 0.9)
+    assert measure.frequency(edges) == pytest.approx(1.2e9, rel=2e-3)
+
+
+def test_frequency_is_not_doubled_by_falling_edges():
+    time, value = square(600e6, 20e-9)
+    rising = measure.crossings(time, value, 0.9)
+    assert measure.frequency(rising) == pytest.approx(600e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0.0], [0.0]),
+    ([0.0, 1.0, 0.5], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0], [0.0, math.nan]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+])
+def test_crossings_rejects_garbled_waveform(time, value):
+    with pytest.raises(MeasureError):
+        measure.crossings(np.array(time), np.array(value), 0.5)
+
+
+def test_crossings_tolerates_repeated_time_points():
+    time = np.array([0.0, 1.0, 1.0, 2.0])
+    value = np.array([0.0, 0.2, 0.4, 1.0])
+    assert measure.crossings(time, value, 0.7) == pytest.approx([1.5])
+
+
+def test_frequency_needs_two_edges():
+    with pytest.raises(MeasureError):
+        measure.frequency([1e-9])
+
+
+# phase error and lock
+
+def test_phase_error_sign_is_feedback_minus_reference():
+    ref = ramp_edges(20e-9, 10)
+    late = ref + 0.3e-9
+    early = ref - 0.3e-9
+    _, error = measure.phase_errors(ref, late, 20e-9)
+    assert error == pytest.approx(np.full(10, 0.3e-9))
+    _, error = measure.phase_errors(ref, early, 20e-9)
+    assert error == pytest.approx(np.full(10, -0.3e-9))
+
+
+def test_phase_error_picks_nearest_edge():
+    ref = np.array([100e-9])
+    fb = np.array([81e-9, 99e-9, 119e-9])
+    _, error = measure.phase_errors(ref, fb, 20e-9)
+    assert error == pytest.approx([-1e-9])
+
+
+def test_lock_time_after_last_excursion():
+    ref = ramp_edges(20e-9, 100)
+    errors = np.where(np.arange(100) < 30, 2e-9, 50e-12)
+    errors[45] = -0.5e-9
+    locked, when = measure.lock_time(ref, errors, 0.2e-9, 40)
+    assert locked
+    assert when == pytest.approx(ref[46])
+
+
+def test_lock_fails_when_hold_too_short_or_last_edge_out():
+    ref = ramp_edges(20e-9, 100)
+    errors = np.full(100, 50e-12)
+    errors[70] = 1e-9
+    assert measure.lock_time(ref, errors, 0.2e-9, 40)[0] is False
+    errors = np.full(100, 50e-12)
+    errors[-1] = 1e-9
+    assert measure.lock_time(ref, errors, 0.2e-9, 40)[0] is False
+
+
+def test_lock_rejects_empty_input():
+    with pytest.raises(MeasureError):
+        measure.lock_time([], [], 0.2e-9, 40)
+
+
+# spur
+
+def modulated_edges(fout, fref, amplitude_rad, cycles):
+    count = np.arange(int(cycles * fout / fref))
+    ideal = count / fout
+    return ideal + amplitude_rad / (2 * math.pi * fout) * np.sin(2 * math.pi * fref * ideal)
+
+
+def test_spur_of_known_phase_modulation():
+    # 10 mrad of phase modulation gives sidebands at 20 log10(0.005) = -46.0 dBc
+    edges = modulated_edges(1.2e9, 50e6, 0.01, 40)
+    assert measure.spur_dbc(edges, 50e6) == pytest.approx(-46.02, abs=0.2)
+
+
+def test_spur_scales_with_amplitude_not_doubled():
+    small = measure.spur_dbc(modulated_edges(1.2e9, 50e6, 0.01, 40), 50e6)
+    large = measure.spur_dbc(modulated_edges(1.2e9, 50e6, 0.02, 40), 50e6)
+    assert large - small == pytest.approx(6.02, abs=0.1)
+
+
+def test_spur_ignores_frequency_offset():
+    edges = modulated_edges(1.2e9, 50e6, 0.01, 40) * (1 + 1e-4)
+    assert measure.spur_dbc(edges, 50e6) == pytest.approx(-46.0, abs=0.3)
+
+
+def test_spur_rejects_too_few_edges():
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(np.arange(5) * 1e-9, 50e6)
+
+
+# band table
+
+def band_table(step=0.15, span=0.3):
+    rows = []
+    for band in range(4):
+        centre = 1200e6 / (1 + step) ** band
+        for vctrl in (0.5, 0.85, 1.2):
+            rows.append([band, vctrl, centre * (1 + span * (vctrl - 0.85) / 0.7)])
+    return np.array(rows)
+
+
+def test_band_overlap_known_value():
+    table = band_table()
+    # band b at vlo: 0.85 x centre(b); band b + 1 at vhi: 1.15 x centre(b) / 1.15
+    expected = 100 * (1.0 / 0.85 - 1)
+    assert measure.band_overlap_min_pct(table, 600e6, 1200e6) == pytest.approx(expected, rel=1e-6)
+
+
+def test_band_overlap_gap_is_negative_and_worst_in_either_order():
+    table = band_table()
+    wide_gap = table.copy()
+    wide_gap[wide_gap[:, 0] == 2, 2] *= 0.6
+    result = measure.band_overlap_min_pct(wide_gap, 400e6, 1300e6)
+    assert result < 0
+    reversed_rows = wide_gap[::-1]
+    assert measure.band_overlap_min_pct(reversed_rows, 400e6, 1300e6) == pytest.approx(result)
+
+
+def test_band_overlap_outside_range_is_left_out():
+    table = band_table()
+    table[table[:, 0] == 3, 2] *= 0.5
+    inside = measure.band_overlap_min_pct(table, 900e6, 1300e6)
+    assert inside > 0
+
+
+def test_band_table_with_gap_in_bands_fails():
+    table = band_table()
+    table = table[table[:, 0] != 1]
+    with pytest.raises(MeasureError):
+        measure.band_overlap_min_pct(table, 600e6, 1200e6)
+
+
+def test_read_table_rejects_short_line(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("0 0.5 1e9\n0 0.85\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(path, 3)
+
+
+def test_read_table_rejects_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "none.txt", 3)
+
+
+def test_pick_band_and_lock_voltage():
+    table = band_table()
+    band, vlock, gain = measure.pick_band(table, 1200e6, 0.85)
+    assert band == 0
+    assert vlock == pytest.approx(0.85)
+    assert gain == pytest.approx(0.3 / 0.7, rel=1e-6)
+    band, vlock, _ = measure.pick_band(table, 1100e6, 0.85)
+    assert band == 1
+    assert vlock > 0.85
+
+
+# delay spread
+
+def test_spread_in_both_orders():
+    assert measure.spread([3.0, 1.0, 7.5]) == pytest.approx(6.5)
+    assert measure.spread([7.5, 1.0, 3.0]) == pytest.approx(6.5)
+
+
+def test_spread_rejects_empty():
+    with pytest.raises(MeasureError):
+        measure.spread([])
