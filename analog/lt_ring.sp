@@ -26,10 +26,10 @@ xmni1 n1 n3 s1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=1.74 as=1.74 p
 xmns1 s1 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=7.25 l=0.3 nf=2 ad=2.1 as=2.1 pd=1.16 ps=8.41 $ 2.9x nbias diode
 xmrn1 n1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ low while off
 xmrp1 n1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ load match
-xc10 n1 c10 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1 $ unit, binary in drawn area plus edge
-xc11 n1 c11 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=1
-xc12 n1 c12 sky130_fd_pr__cap_mim_m3_1 w=7.65 l=1
-xc13 n1 c13 sky130_fd_pr__cap_mim_m3_1 w=15.45 l=1
+xc10 n1 c10 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=1 $ unit, binary in drawn area plus edge
+xc11 n1 c11 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=1
+xc12 n1 c12 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=1
+xc13 n1 c13 sky130_fd_pr__cap_mim_m3_1 w=19 l=1
 xms10 c10 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xms11 c11 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xms12 c12 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -49,10 +49,10 @@ xmni2 n2 n1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=1.74 as=1.74 p
 xmns2 s2 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=7.25 l=0.3 nf=2 ad=2.1 as=2.1 pd=1.16 ps=8.41
 xmrp2 n2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ high while off
 xmrn2 n2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ load match
-xc20 n2 c20 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1
-xc21 n2 c21 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=1
-xc22 n2 c22 sky130_fd_pr__cap_mim_m3_1 w=7.65 l=1
-xc23 n2 c23 sky130_fd_pr__cap_mim_m3_1 w=15.45 l=1
+xc20 n2 c20 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=1
+xc21 n2 c21 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=1
+xc22 n2 c22 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=1
+xc23 n2 c23 sky130_fd_pr__cap_mim_m3_1 w=19 l=1
 xms20 c20 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xms21 c21 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xms22 c22 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -72,10 +72,10 @@ xmni3 n3 n2 s3 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=1.74 as=1.74 p
 xmns3 s3 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=7.25 l=0.3 nf=2 ad=2.1 as=2.1 pd=1.16 ps=8.41
 xmrn3 n3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ low while off
 xmrp3 n3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ load match
-xc30 n3 c30 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1
-xc31 n3 c31 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=1
-xc32 n3 c32 sky130_fd_pr__cap_mim_m3_1 w=7.65 l=1
-xc33 n3 c33 sky130_fd_pr__cap_mim_m3_1 w=15.45 l=1
+xc30 n3 c30 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=1
+xc31 n3 c31 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=1
+xc32 n3 c32 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=1
+xc33 n3 c33 sky130_fd_pr__cap_mim_m3_1 w=19 l=1
 xms30 c30 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xms31 c31 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xms32 c32 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94

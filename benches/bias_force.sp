@@ -18,21 +18,11 @@ cvmid vmid vss 5f
 cv1 v1 vss 5f
 cvlo vlo vss 5f
 
-* filter stand-in until lt_lpf lands, of kit devices so that it follows the R and C corners:
-* C1 0.73 pF at in, R2 16 kohm to C2 22 pF, R3 2.65 kohm to vctrl with C3 1.5 pF,
-* force switches of 1 kohm on the C2 node and on vctrl
-vfe fe 0 pwl(0 0 2u 0 2.02u 1)
-sfc2 frc_v c2n fe 0 swf
-sfvc frc_v vctrl fe 0 swf
-.model swf sw vt=0.5 vh=0 ron=1k roff=1e12
-xc1 in vss sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
-xr2 in c2n vss sky130_fd_pr__res_high_po w=1.41 l=68.15
-xc2 c2n vss sky130_fd_pr__cap_mim_m3_1 w=104.7 l=104.7
-xr3 in vctrl vss sky130_fd_pr__res_high_po w=1.41 l=10.28
-xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-rl1 in vss 1g
-rl2 c2n vss 1g
-rl3 vctrl vss 1g
+* the loop filter, forced from 2 us on; its pump side idles at the node
+vfe fe_src 0 pwl(0 0 2u 0 2.02u {vdd})
+rfe fe_src frc_en 1k
+xlpf in vctrl frc_en frc_v vdd vss lt_lpf
+.ic v(in)=0 v(vctrl)=0 v(xlpf.c2)=0
 
 .control
 tran 2n 8u
@@ -43,7 +33,7 @@ foreach tend 4e-6 6e-6 8e-6
   let te = $tend
   meas tran tap avg v(frc_v) from=$&tf to=$&te
   let inside = (time gt t0) * (time lt te)
-  let off = (abs(v(vctrl) - tap) gt 5e-3) + (abs(v(c2n) - tap) gt 5e-3) + (abs(v(in) - tap) gt 5e-3)
+  let off = (abs(v(vctrl) - tap) gt 5e-3) + (abs(v(xlpf.c2) - tap) gt 5e-3) + (abs(v(in) - tap) gt 5e-3)
   let tlast = vecmax(time * inside * (off gt 0))
   let step = tlast - t0
   if step < 0
@@ -57,6 +47,6 @@ foreach tend 4e-6 6e-6 8e-6
 end
 let worst_us = 1e6 * worst
 echo "force_settle_us = $&worst_us"
-wrdata force.txt v(frc_v) v(vctrl) v(c2n)
+wrdata force.txt v(frc_v) v(vctrl) v(xlpf.c2)
 .endc
 .end

@@ -42,11 +42,11 @@ LOCK_STATIC = 300e-12
 LOCK_FREQ = 1e-3
 
 # two-run form: a fitted settling run, then the whole transistor deck started in lock with a
-# reference phase step; the reference's first edge leads the divider's by its pad buffer's delay
-SETTLE_VOLTS = (0.50, 0.57, 0.70, 0.85, 1.00, 1.13, 1.20)
-SETTLE_CYCLES = 150
-START_CYCLES = 2.5
-REF_LEAD = 60e-12
+# reference phase step
+REFINE_STEPS = 2
+PWL_POINTS = 9
+SETTLE_CYCLES = 125
+ARM_TIME = 50e-9
 LOOP_TRACES = ["ref", "fb", "out", "vctrl", "isupply"]
 
 
@@ -106,6 +106,21 @@ def preset(ring, pump):
     code = min(max(code, 1), 15)
     return {"band": band, "vlock": vlock, "gain": gain, "code": code,
             "icp": pump_current(pump, code, vlock)}
+
+
+def merge_points(volts, freqs, extra):
+    """Band curve with measured points added: PWL_POINTS pairs, sorted, strictly rising in voltage."""
+    points = sorted(list(zip(volts, freqs)) + list(extra))
+    kept = [points[0]]
+    for volt, freq in points[1:]:
+        if volt - kept[-1][0] > 1e-4:
+            kept.append((volt, freq))
+    while len(kept) < PWL_POINTS:
+        volt, freq = kept[-1]
+        kept.append((volt + 0.01, freq))
+    if len(kept) > PWL_POINTS:
+        raise measure.MeasureError(f"band curve has {len(kept)} points, more than {PWL_POINTS}")
+    return kept
 
 
 def bits(value, width, prefix):
@@ -212,13 +227,6 @@ def judge_step(wave, vdd, step_cycle):
     }
 
 
-def first_edge(wave, vdd):
-    edges = measure.crossings(wave["time"], wave["fb"], vdd / 2)
-    if edges.size == 0:
-        raise measure.MeasureError("the divider gave no edge in the start-up run")
-    return float(edges[0])
-
-
 def run_loop(corner, vdd, cycles, step_cycle):
     ring, _ = ring_table(corner)
     pump, _ = pump_table(corner)
@@ -226,13 +234,28 @@ def run_loop(corner, vdd, cycles, step_cycle):
     point = preset(ring, pump)
     emit("preset_band", point["band"])
     emit("preset_code", point["code"])
-    emit("preset_vctrl", point["vlock"])
+
+    # the table's seven points leave the curve's bend between them: measure the band at the predicted
+    # lock voltage and step along the local slope twice, keeping both points for the fitted oscillator
+    volts, freqs = measure.band_curves(ring)[point["band"]]
+    extra = []
+    vlock = point["vlock"]
+    for attempt in range(REFINE_STEPS):
+        params = {"vc": f"{vlock:.5f}"}
+        params.update(bits(point["band"], 4, "bit"))
+        found = corner.run("ring_point.sp", params, name=f"ring_point_{attempt}")["ring_freq_hz"]
+        extra.append((vlock, found))
+        vlock += (TARGET - found) / (point["gain"] * TARGET)
+    curve = merge_points(volts, freqs, extra)
+    point["vlock"] = vlock
+    emit("preset_vctrl", vlock)
+    emit("preset_error_pct", 100 * (extra[-1][1] / TARGET - 1))
 
     # settling run: transistor detector, pump, filter and bias around the fitted oscillator and divider
-    volts, freqs = measure.band_curves(ring)[point["band"]]
-    if not np.allclose(volts, SETTLE_VOLTS):
-        raise measure.MeasureError(f"band table points {volts} differ from {SETTLE_VOLTS}")
-    params = {f"fv{index}": f"{freq:.6g}" for index, freq in enumerate(freqs)}
+    params = {}
+    for index, (volt, freq) in enumerate(curve):
+        params[f"vv{index}"] = f"{volt:.5f}"
+        params[f"fv{index}"] = f"{freq:.6g}"
     params.update({"tmmd": f"{delays[f'mmd_delay_ps_N{RATIO}'] * 1e-12:.4g}",
                    "vpre": f"{point['vlock']:.4f}", "tstop": f"{SETTLE_CYCLES / FREF:.4g}"})
     params.update(bits(point["code"], 4, "c"))
@@ -248,11 +271,7 @@ def run_loop(corner, vdd, cycles, step_cycle):
     params = {"vpre": f"{settle['vctrl']:.5f}", "vc2": f"{settle['c2']:.5f}"}
     params.update(bits(point["band"], 4, "b"))
     params.update(bits(point["code"], 4, "c"))
-    start_up = dict(params, tref="1", tstep="1", tstop=f"{START_CYCLES / FREF:.4g}")
-    corner.run("loop.sp", start_up, name="loop_start")
-    edge = first_edge(measure.read_wrdata(corner.path("loop_start", "loop_wave.txt"), LOOP_TRACES), vdd)
-    params.update({"tref": f"{edge - REF_LEAD:.5g}", "tstep": f"{edge + (step_cycle - 0.5) / FREF:.5g}",
-                   "tstop": f"{edge + cycles / FREF:.5g}"})
+    params.update({"nstep": step_cycle, "tstop": f"{ARM_TIME + (cycles + 1.5) / FREF:.5g}"})
     corner.run("loop.sp", params)
     step = judge_step(measure.read_wrdata(corner.path("loop.sp", "loop_wave.txt"), LOOP_TRACES), vdd,
                       step_cycle)

@@ -58,14 +58,19 @@ let dead_pdiv4 = 0
 let fmax_presc = 0
 let dead_presc = 0
 let alldead = 0
-foreach f 1.56 2.0 2.4 2.8 3.2 3.6 4.0
+foreach f 1.56 2.1 2.8 3.2
   if alldead = 0
   let fg = $f
   let fhz = fg*1e9
   alterparam fck = $&fhz
   reset
   let tck = 1/fhz
-  let tstop = 0.1n + 80*tck
+  * three out edges at n = 24 while an mmd still divides (the first comes near period 8),
+  * else three of the prescaler
+  let tstop = 0.1n + 66*tck
+  if dead_mmd12 * dead_mmd16 * dead_mmd24 = 1
+    let tstop = 0.1n + 52*tck
+  end
   let tmax = tck/25
   tran 1p $&tstop 0 $&tmax
   let vh = v(vdd)[0]/2

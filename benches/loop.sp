@@ -1,16 +1,26 @@
 * lithe-tile closed loop on transistors, N = 24, P = 1
 
-.param dstep=200p
+.param dstep=200p nstep=10 tarm=30n
 .include $ROOT/analog/lt_core.sp
 
 * supply, measured through a 0 V source
 vdd vdd_pin 0 {vdd}
 vmeter vdd_pin vdd 0
 
-* reference from a pad buffer, its phase stepped late by dstep at tstep (both edges low there)
-vrefa refa 0 pulse(0 {vdd} {tref} 100p 100p 9.9n 20n)
-vrefb refb 0 pulse(0 {vdd} {tref+dstep} 100p 100p 9.9n 20n)
-bref refs 0 v=time < tstep ? v(refa) : v(refb)
+* reference started by a divider edge after tarm, when the divider's power-up ratios are over: its phase
+* (in cycles) runs from 0 once armed, so its first rising edge meets that divider edge and the run begins in
+* lock. the pump is enabled at the same edge. from cycle nstep on the reference's phase lags by dstep,
+* moved at a quarter cycle where the waveform is flat
+blow 0 low i=(time > tarm && v(xcore.fb) < vdd/4 && v(low) < 1) ? 1e10 : 0
+clow low 0 1
+barm 0 arm i=(v(low) > 0.5 && v(xcore.fb) > vdd/2 && v(arm) < 1) ? 1e10 : 0
+carm arm 0 1
+brph 0 rphase i=v(arm) > 0.5 ? 50e6 : 0
+crph rphase 0 1
+.ic v(low)=0 v(arm)=0 v(rphase)=0
+bref refs 0 v=v(arm) > 0.5 ? vdd/2*(1+tanh(60*sin(2*pi*(v(rphase) - (v(rphase) > nstep-0.25 ? dstep*50e6 : 0))))) : 0
+bcpen cpens 0 v=v(arm) > 0.5 ? vdd : 0
+rcpen cpens cp_en 1k
 rref refs ref 200
 
 * static control from the logic, through its drive impedance
@@ -32,7 +42,6 @@ xc2 code2 drive level={c2}
 xc1 code1 drive level={c1}
 xc0 code0 drive level={c0}
 xen en drive level=1
-xcpen cp_en drive level=1
 xfrc frc_en drive level=0
 xfs1 frc_sel1 drive level=0
 xfs0 frc_sel0 drive level=0
@@ -53,7 +62,7 @@ chi hi 0 5f
 * preset control voltage and filter state
 .ic v(xcore.vctrl)={vpre} v(xcore.cpo)={vpre} v(xcore.xlpf.c2)={vc2} v(xcore.up)=0 v(xcore.dn)=0
 
-.options method=trap
+.options method=trap klu
 .save v(ref) v(xcore.fb) v(out) v(xcore.vctrl) i(vmeter)
 .tran 16p {tstop}
 .control

@@ -2,8 +2,8 @@
 
 .param tref=3n tphase=0
 
-* oscillator and divider fitted to this corner's band table and divider delay: fv0..fv6 are the band's
-* frequencies at the table's control voltages, tmmd the divider's delay
+* oscillator and divider fitted to this corner's band table and divider delay: fv0..fv8 are the band's
+* frequencies at control voltages vv0..vv8, tmmd the divider's delay
 vdd vdd_pin 0 {vdd}
 vmeter vdd_pin vdd 0
 
@@ -11,7 +11,7 @@ vref refs 0 pulse(0 {vdd} {tref} 100p 100p 9.9n 20n)
 rref refs ref 200
 
 * vco phase in cycles, started so that the first divider edge lands tphase after time zero
-bvco 0 phase i=pwl(v(vctrl), 0.50, fv0, 0.57, fv1, 0.70, fv2, 0.85, fv3, 1.00, fv4, 1.13, fv5, 1.20, fv6)
+bvco 0 phase i=pwl(v(vctrl), vv0, fv0, vv1, fv1, vv2, fv2, vv3, fv3, vv4, fv4, vv5, fv5, vv6, fv6, vv7, fv7, vv8, fv8)
 cphase phase 0 1
 .ic v(phase)={-tphase*24*50e6}
 bfb fbs 0 v={vdd/2*(1+tanh(40*sin(2*pi*(v(phase)/24-tmmd*50e6))))}

@@ -57,13 +57,20 @@ def parse_figures(text):
 
 
 def compose(deck_text, header, netlist, params):
-    """Deck with the models, cells and parameters put in after its title line."""
+    """Deck with the models and cells after its title line, and the parameters after its own.
+
+    The parameters go last in the netlist because a later .param of the same name wins in ngspice.
+    """
     lines = deck_text.replace("$ROOT", str(ROOT)).splitlines()
     if not lines or lines[0].startswith("."):
         raise SimError("deck has no title line")
-    inserted = [f".include {header}", f".include {netlist}"]
-    inserted += [f".param {name}={value}" for name, value in params.items()]
-    return "\n".join([lines[0]] + inserted + lines[1:]) + "\n"
+    end = next((index for index, line in enumerate(lines)
+                if line.split()[:1] in ([".control"], [".end"])), None)
+    if end is None:
+        raise SimError("deck has no .control or .end line")
+    overrides = [f".param {name}={value}" for name, value in params.items()]
+    body = lines[1:end] + overrides + lines[end:]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
 def run_deck(deck, workdir, params=None, header=None, netlist=None, corner=None, name=None):

@@ -1,4 +1,4 @@
-mmd reload: p and ext stepped at offsets across the division period, bits skewed by up to 100 ps
+mmd reload: p and ext stepped around the boundary and across the period, bits skewed by 0 or 100 ps
 
 .param fck=1.2e9
 vdd vdd 0 {vdd}
@@ -28,14 +28,17 @@ save out vdd
 let tck = 1/1.2e9
 let vd = 1.8
 
-* offsets from the predicted boundary: 13 within 0.3 ns, then 11 spread over the period
-compose fine start=-300p stop=300p step=50p
+* offsets from the boundary: three around it, then fractions of the period that stay
+* clear of the capture edge
+compose fine values -200p 0 200p
+compose coarse values 0.25 0.8 0.95
 let nfine = length(fine)
-let ncoarse = 11
-let nsteps = 2*(nfine + ncoarse) + 1
-compose skews values 0 50p 100p
+let ncoarse = length(coarse)
+let noff = nfine + ncoarse
+let nsteps = 2*noff + 1
+compose skews values 0 100p
 compose pairs values 23 24 15 16 12 24
-let nmax = 200
+let nmax = 100
 let tcs = vector(nmax)
 let olds = vector(nmax)
 let news = vector(nmax)
@@ -60,6 +63,7 @@ while fam < 3
     if step = 0
       let ntgt = na
       let off = 0.4*ncur*tck
+      let sk = 0
     else
       if ncur = na
         let ntgt = nb
@@ -70,8 +74,9 @@ while fam < 3
       if idx < nfine
         let off = fine[idx]
       else
-        let off = (idx - nfine + 1)/(ncoarse + 1)*ncur*tck
+        let off = coarse[idx - nfine]*ncur*tck
       end
+      let sk = skews[step - 1 - 2*idx]
     end
 
     * last out rising edge so far, and the boundary to step against
@@ -103,14 +108,14 @@ while fam < 3
     let v1 = k1*vd
     let v0 = k0*vd
     let vx = ex*vd
-    let sk = skews[step - 3*floor(step/3)]
     let tlate = tc + sk
 
-    * ext and p3 lead on even steps, p2..p0 on odd ones
+    * ext and p3 lead on every other step, p2..p0 on the others
+    let lead = floor(step/2) - 2*floor(step/4)
     delete all
     stop when time = $&tc
     resume
-    if step - 2*floor(step/2) = 0
+    if lead = 0
       alter vext dc = $&vx
       alter vp3 dc = $&v3
     else
@@ -123,7 +128,7 @@ while fam < 3
       stop when time = $&tlate
       resume
     end
-    if step - 2*floor(step/2) = 0
+    if lead = 0
       alter vp2 dc = $&v2
       alter vp1 dc = $&v1
       alter vp0 dc = $&v0
@@ -138,7 +143,7 @@ while fam < 3
     let ntr = ntr + 1
     let ncur = ntgt
 
-    * run on for two cycles of each ratio before the next step
+    * the next step comes two boundaries later at the earliest
     let tobs = tc + (olds[ntr - 1] + ntgt)*tck + 0.5n
     delete all
     stop when time = $&tobs
@@ -154,8 +159,8 @@ delete all
 stop when time = $&tend
 resume
 
-* every cycle against the step that governs it: the cycle holding the step keeps the
-* old ratio, the next may be either, and every later one must be the new ratio
+* the cycle holding the launch keeps the old ratio, the next may have either, and every
+* later one has the new
 let above = v(out) gt vh
 let nv = length(above)
 let edges = above[1,nv-1] - above[0,nv-2]

@@ -4,7 +4,12 @@ lt_ring band table, start-up from en and power
 
 vsup sup 0 {vdd}
 vcell cvdd 0 {vdd}
-ib sup ibias 50u
+
+* ibias from the bias generator at this corner, its pump output loaded as in the core
+vben bens 0 {vdd}
+rben bens ben 1k
+xbias ben 0 0 ibias iref vlo vmid vhi v1 v2 frc_v sup 0 lt_bias
+xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * control through 1 kohm
 vvc vcs 0 {vc}
@@ -20,10 +25,13 @@ rb2 b2s band2 1k
 rb1 b1s band1 1k
 rb0 b0s band0 1k
 
-* en rises after the operating point, so every run is a start-up
-ven ens 0 pulse(0 {vdd} 0.2n 100p 100p 1 2)
+* en is high through the operating point, as in the core: the switched-off bank plates float, and
+* their level after a start from en differs from the operating point's by about 1 % in frequency
+ven ens 0 {vdd}
 ren ens en 1k
 
+* a 2 fC kick on one ring node, so that the start from the balanced operating point does not wait
+ikick 0 xring.n1 pulse(0 20u 0.1n 20p 20p 100p 1)
 xring vctrl ibias band3 band2 band1 band0 en out cvdd 0 lt_ring
 cload out 0 30f
 
@@ -64,7 +72,7 @@ while band < 16
     else
       let tguess = tslow
     end
-    let tstop = 2n + 9 * tguess
+    let tstop = 10n + 9 * tguess
     let tstep = tguess / 50
     reset
     tran $&tstep $&tstop 0 $&tstep

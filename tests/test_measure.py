@@ -211,3 +211,53 @@ def test_spread_in_both_orders():
 def test_spread_rejects_empty():
     with pytest.raises(MeasureError):
         measure.spread([])
+
+
+# deck composition
+
+import ltsim  # noqa: E402
+
+
+def test_compose_puts_parameters_after_the_decks_own():
+    deck = "* title\n.param x=1\nv1 a 0 {x}\n.control\nop\n.endc\n.end\n"
+    text = ltsim.compose(deck, "h.spice", "c.spice", {"x": 2}).splitlines()
+    assert text[:3] == ["* title", ".include h.spice", ".include c.spice"]
+    assert text.index(".param x=2") > text.index(".param x=1")
+    assert text.index(".param x=2") < text.index(".control")
+
+
+def test_compose_keeps_parameters_out_of_subcircuits():
+    deck = "* title\n.subckt drive out\nr1 out 0 1k\n.ends drive\n.end\n"
+    text = ltsim.compose(deck, "h", "c", {"x": 2}).splitlines()
+    assert text.index(".param x=2") > text.index(".ends drive")
+
+
+def test_compose_rejects_deck_without_title():
+    with pytest.raises(ltsim.SimError):
+        ltsim.compose(".param x=1\n.end\n", "h", "c", {})
+
+
+def test_parse_figures_rejects_garbled_number():
+    assert ltsim.parse_figures("a = 1.5e3\nnoise line\n") == {"a": 1500.0}
+    with pytest.raises(ltsim.SimError):
+        ltsim.parse_figures("a = $&a\n")
+
+
+# band curve for the fitted oscillator
+
+import blocks  # noqa: E402
+
+
+def test_merge_points_sorts_and_drops_near_duplicates():
+    volts = np.array([0.5, 0.7, 0.9])
+    freqs = np.array([1.0e9, 1.1e9, 1.2e9])
+    curve = blocks.merge_points(volts, freqs, [(0.80, 1.15e9), (0.80005, 1.151e9)])
+    assert [volt for volt, _ in curve[:4]] == pytest.approx([0.5, 0.7, 0.8, 0.9])
+    assert len(curve) == blocks.PWL_POINTS
+    assert all(b[0] > a[0] for a, b in zip(curve, curve[1:]))
+
+
+def test_merge_points_rejects_too_many_points():
+    volts = np.linspace(0.5, 1.2, 9)
+    with pytest.raises(MeasureError):
+        blocks.merge_points(volts, volts * 1e9, [(0.55, 0.55e9)])

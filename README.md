@@ -54,4 +54,20 @@ make test            # measurement tests, then signoff run on every configuratio
 
 ## Status
 
-STATUS_TEXT
+This first loop holds every analog block as a first-cut transistor subcircuit, the block benches and
+the closed loop at N = 24. The control logic (sequencer, band search, gain trim, lock detection, DVFS
+sequencer, monitor and registers), the SystemVerilog real-number models with their bench, the Python loop
+and noise budget, the ring's layout, the logic's OpenROAD flow, the datasheet and the four planted faults
+are not built yet. Every row that they serve is on the pending list with its reason, and `make test`
+prints that list at its end. The design review and what covers each of its findings are in
+`doc/design_review.rst`, and the design notes, with every failure met and its fix, are in `doc/notes/`.
+
+The closed loop uses the specification's two-run form, because the whole transistor deck runs at about
+12 ms a time point and a run from a phase error to lock would take about 45 minutes a corner
+(`doc/notes/loop.md`). The settling run puts the transistor bias, detector, pump and filter around an
+oscillator and divider fitted to the band table and divider delay measured at the same corner. The
+transistor run starts every block in lock from the settled filter state and steps the reference's phase
+by 200 ps at cycle 10. Spur and power come from the transistor run.
+
+CI (`.ci/run`) installs numpy, scipy, matplotlib and pytest from PyPI and make from Debian, then runs
+`make test`. CI_TIME

@@ -1,169 +1,222 @@
 # Dividers: lt_div23, lt_mmd, lt_presc16, lt_postdiv
 
-The feedback divider is a chain of TSPC 2/3 cells whose output is retimed by the ring clock, so its
-delay does not depend on the modulus. It follows "1.2 mW 2.4 GHz PLL for ZigBee and BLE standard in
-Single-Well 0.18 um CMOS with efficient divider architecture", Section III.B: TSPC 2/3 cells with the
-logic folded into the flops, and the prescaler output sampled so that the delay is the same for every
-modulus. The prescaler and the post-divider use the same TSPC flops. Every figure below is from a
-schematic simulation (kit devices, junction areas, estimated wire loads).
+The feedback divider is a Vaucher chain of TSPC 2/3 cells whose output is retimed by the ring
+clock, so its delay does not depend on the modulus. It follows "1.2 mW 2.4 GHz PLL for ZigBee and
+BLE standard in Single-Well 0.18 um CMOS with efficient divider architecture", Section III.B: TSPC
+2/3 cells with the logic folded into the flops, and the prescaler output sampled so that the delay
+is the same for every modulus. Every flop is written out inside its cell, so the dividers need no
+helper subcircuit (`lt_tspcff` is no longer instantiated). Every figure below is from a schematic
+simulation (kit devices, junction areas, estimated wire loads).
+
+The cells were rebuilt to make the closed loop faster to simulate. On transistors the loop spent
+about 36 ms a time point, mostly in the matrix load, which grows with the MOSFET count, and the
+dividers held most of the devices.
+
+| cell | MOSFETs before | MOSFETs now |
+|---|---|---|
+| lt_div23 | 39 | 28 |
+| lt_mmd, expanded | 481 | 180 |
+| lt_postdiv, expanded | 154 | 60 |
+| lt_presc16 | 44 | 44 (unchanged) |
 
 ## Ports
 
 | cell | ports | notes |
 |---|---|---|
-| lt_div23 | ck modin p out modout vdd vss | 2/3 cell |
+| lt_div23 | ck modin pb out modout vdd vss | 2/3 cell; pb is the complement of the swallow bit |
 | lt_mmd | ck p3 p2 p1 p0 ext out vdd vss | N = 8 + p[2:0] with ext = 0, N = 16 + p[3:0] with ext = 1 |
 | lt_presc16 | ck out vdd vss | ck/16, 50 % duty |
 | lt_postdiv | ck sel1 sel0 clr out vdd vss | sel 00 /1, 01 /2, 1x /4; clr = 1 holds out low |
-| lt_tspcff | ck d q vdd vss | helper: positive-edge TSPC flop with a buffered output |
+
+The swallow input of lt_div23 changed from p to its complement pb, because the capture flops in
+lt_mmd store the complement. The architecture table still lists p.
 
 ## lt_div23
 
-Three positive-edge TSPC flops, each with its next-state gate folded into the first (clocked) stage,
-so every flop stores the complement of a NAND of its inputs:
+Two positive-edge TSPC flops with the next-state logic folded into the first stage:
 
-- xb' = nand(xb, yb): the output toggles, and stays low one extra period while y is set;
-- yb' = nand(x, modin, p): the swallow state;
-- mb' = nand(x, modin): modout, high for exactly one input period per output cycle while modin is high.
+| flop | stored next state | role |
+|---|---|---|
+| x | xb' = not(xb and (mb or pb)) | toggles, and stays low one extra period when m and p are both set |
+| m | mb' = nand(x, modin) | modout, high for one input period per output cycle while modin is high |
 
-With modin held high the cell divides by 2 + p. Along the chain each cell makes its end-of-cycle
-decision (reads its p) on the input edge that ends its x high phase while modin is high. With
-ck at the input of cell 1, the reads fall in the last 7 input periods of a division cycle (cell 4 at
-N − 7, cell 3 at N − 3, cell 2 at N − 1 or N − 2, cell 1 on the boundary) and set the length of the
-next cycle.
+With modin held high the cell divides by 2 + p. The cell reads p on the input edge that ends its m
+pulse. Along the chain the m pulses of all cells end on the ring edge on which the retime flop
+raises out (the division boundary), so every cell reads its p in the ripple of that one edge
+(cell 1 on the edge, cells 2 to 4 as x1, x2 and x3 rise). p may change anywhere else in the cycle.
 
-out (x) is buffered by an inverter (0.84/1.68 um), which drives the next cell's clock. The stage-2
-and stage-3 nMOS pairs are 0.84 um. The pull-up of the x flop is 1.26 um because it is a stack of
-the clock device and a two-input NAND.
+In every flop of the dividers the clock device of the first stage sits next to the stage output,
+below the logic network. With the clock device at the supply, the charge stored in the logic stack
+reached the output node when xb fell during the high clock phase (see the failures below).
+
+The x flop has 1.26 um pull-ups, because the swallow path is a stack of three (mb, pb and the
+clock). The m flop also has 1.26 um pull-ups and a 0.84/1.26 um modout inverter: modout of a cell
+must fall within one input period of the previous cell (x1 clock-to-output, then cell 2's m
+clock-to-output, then cell 1's m set-up), and this loop sets the speed of the chain. out (x) is
+buffered by a 0.84/1.68 um inverter, which clocks the next cell.
 
 ## lt_mmd
 
 ### Chain and range extension
 
-Cells 1 to 3 are always in the chain. Cell 4 is clocked from cell 3 and its modin is tied high. With
-ext = 0 cell 3's modin is forced high (three cells, N = 8 + p[2:0], p3 ignored). With ext = 1 it
-takes cell 4's modout (four cells, N = 16 + p[3:0]).
+Cells 1 to 3 are instances of lt_div23. Cell 4 is written out in lt_mmd with modin high and an
+enable e (the captured ext):
 
-A plain OR at cell 3's modin is not enough. With three cells, cell 4 divides cell 3's output by two
-and its phase at the switch to four cells is random, so half of the 15 → 16 steps give one cycle of
-23. While ext = 0, cell 4 therefore gets a second clock edge per cycle (m2 rising, one input period
-before the boundary) and reads p = m3 (p3e mux). That sequence brings cell 4 to the same state every
-cycle within two cycles of any start, and the state is the one that a four-cell cycle expects at the
-switch. A cycle-level model of the chain (every pair of N in 12..24, every change time, every start
-state of cell 4) gave no wrong cycle.
+- x4' = e and not x4 and (not m4 or not p3),
+- m4' = x4 or not e.
+
+With ext = 0 cell 4 is held at x4 = 0, m4 = 1. m4 drives cell 3's modin directly, so cell 3's modin
+is high and the chain has three cells (N = 8 + p[2:0], p3 ignored). With ext = 1 the chain has four
+cells (N = 16 + p[3:0]).
+
+The held state is the state that a four-cell cycle has just after the capture edge (x4 falling,
+m4 rising), and the capture edge is the same ring edge in both modes. The mode therefore changes
+between two cycles with cell 4 already in step, and the cycle after the change has exactly the new
+N. A cycle-level model of the chain (every pair of N in 12..24, the change in each ring period of
+the cycle, every start state of the cells and of e) gave no wrong cycle.
+
+### Capture of p and ext
+
+p3..p0 and ext are sampled by five minimum-size TSPC flops on
+
+    cap = not x4 and (x3 or e),
+
+which rises with x3 in three-cell mode and with the fall of x4 in four-cell mode. Both come from
+the same ring edge, N − 8 ring periods after the boundary and 8 before the next one. The cells read the stored
+complements (pb0..pb3, and eb for cell 4) directly from the dynamic node of the flop. cap does not
+glitch when e changes, because x4 stays low through the change and x3 is high when x4 falls.
+
+The cells read p only in the ripple of the boundary edge, so one register is enough. A word launched in a cycle
+before that cycle's capture edge sets the length of the next cycle. A word launched after the
+capture edge waits one more cycle.
+
+| cap, after the rising edge of out | tt | ss | ff |
+|---|---|---|---|
+| N = 12 | 3.84 ns | 4.00 ns | 3.74 ns |
+| N = 16 | 7.26 ns | 7.44 ns | 7.14 ns |
+| N = 24 | 13.93 ns | 14.10 ns | 13.81 ns |
+| that is (N − 8) ring periods plus | 0.51 to 0.59 ns | 0.67 to 0.77 ns | 0.40 to 0.48 ns |
+
+These are from a 1.2 GHz ring (benches as in the results below, a separate run of three MMDs at
+fixed N).
+
+### Safe launch times
+
+In lock the ring runs at N × 50 MHz, so cap rises (N − 8)/N × 20 ns + 0.4 to 0.8 ns after the
+reference rising edge: 7.1 to 7.5 ns at N = 12, 10.4 to 10.8 ns at N = 16, 13.7 to 14.1 ns at
+N = 24, and at least 5.8 ns before the next boundary.
+
+| when the bits change (cap k is the capture edge of cycle k) | cycle k | cycle k + 1 | later |
+|---|---|---|---|
+| every bit between cap k − 1 + 0.2 ns and cap k − 0.3 ns | old N | new N | new N |
+| some bits within cap k − 0.3 ns to cap k + 0.2 ns | old N | old, new or a mixed word | new N |
+
+A word launched on the reference rising edge, or up to 6 ns after it, is in the first row at every
+N, with any skew that keeps its last bit in that window. The control logic must keep a word from
+straddling the capture edge.
+
+The capture aperture was measured at ss with nine MMDs at N = 16 whose p0 stepped at 50 ps
+intervals around cap (a scratch deck, not in benches/). A step up to 0 ps after cap crossed half
+supply was taken in that cycle, and one 50 ps or more after it was not. The window of −0.3 to
++0.2 ns leaves more than 0.15 ns on each side of that aperture for ff and for slower pin edges.
 
 ### Retiming
 
 Cell 1's modout (one ck period wide) is sampled by a TSPC flop on ck. out rises one clock-to-output
 delay after the ring edge that ends the division cycle, whatever N is, and stays high one ck period.
 
-### Capture of p and ext
-
-The p and ext pins are sampled on `cap`, which rises
-
-- on x3 rising with three cells (input period N − 7 of the cycle, 0.42 to 0.53 of it), and
-- on x3 falling while x4 is high with four cells (period N − 11, 0.31 to 0.54 of the cycle).
-
-Both lie between the boundary and the first read (N − 7), at least 5 input periods after the
-boundary, so a word launched on the reference rising edge (the boundary in lock) is taken in the
-same cycle and the next cycle has the new N. A change after the capture point waits one more cycle.
-
-The pins are sampled into five flops on `cap`. About 0.8 ns later (`capd`, 0.58 ns at ff, 1.03 ns at ss) the five
-samples are compared with the pins again, and the register that the cells read is loaded only when
-all five agree, otherwise it keeps the old word. A word caught while its bits are still skewing is
-thus dropped and taken one cycle later, never used. The capture mux select is the register's own
-ext through two inverters (l = 0.3 um), so that the `cap` pulse that changes the mode stays wider
-than the register's clock-to-output time.
-
-Cell 4 reads its p on x3db, x3 delayed by nine inverters (eight at l = 0.5 um), so that at the
-switch from three to four cells it reads the new p3 from the register and not the old mux value.
-The delay must stay below 4 input periods minus a clock-to-output time, because cell 3 reads m4
-four periods after cell 4 is clocked. This sets the MMD's upper frequency at ss (about 1.9 GHz).
-
-| from x3 rising, N = 12 (q3/q4 checks) | ss | ff |
-|---|---|---|
-| cap | 0.23 ns | 0.16 ns |
-| register output (cap + load) | 1.42 ns | 0.82 ns |
-| cell 4 clock (x3db) | 1.89 ns | 1.03 ns |
-| compare settled before capd | 427 ps | 228 ps (tt 322 ps) |
-
-### Timing seen by the logic
-
-| item | value |
-|---|---|
-| capture point after the boundary | N = 12: 5 ck, N = 16: 5 ck, N = 24: 13 ck (8.3, 6.3, 10.8 ns in lock) |
-| earliest end-of-cycle read | N − 7 ck before the next boundary |
-| pins must be stable | from capture to capture + 0.8 ns (1.03 ns ss) |
-| launch | on the reference rising edge; the capture is far from it at every N |
-
 ## lt_presc16
 
 Four TSPC toggle flops. Each stage clocks the next through an inverter, which isolates the dynamic
 output node and keeps the short dip at the start of its evaluation off the next clock. The first
 stage is 1.0/0.84 um (p/n); the last two are scaled to 0.6. The output inverter (0.84/1.68 um)
-drives the 10 fF counter input.
+drives the 10 fF counter input. The cell is unchanged.
 
 ## lt_postdiv
 
-A /2 toggle on ck and a /4 toggle on d2; d2 and d4 rise together on every fourth ring edge. sel1,
-sel0 and not(clr) are sampled on d4, then loaded on `win` = nor(ck, d2, d4), which rises on the ck
-falling edge just before that common rising edge. At that instant ck, d2 and d4 are all low, so a
-new selection takes effect with the output low and starts with a whole high phase. Decoded enables
-gate ck, d2 and d4 into a NAND-NAND mux. clr also forces the output low at once through the last
-NAND, without a ring clock; its release is synchronized like a select change. The toggles keep
-running while clr is high: their phase has no meaning once the output is gated.
+A /2 toggle on ck and a /4 toggle on d2, both at the /2 size, so d2 and d4 rise together on every
+fourth ring edge. A pass-gate mux picks ck (s0 = 0) or d2 (s0 = 1), then d4 over both (s1 = 1). A
+three-input NAND of the mux output, not(clr) and run, followed by the output inverter
+(1.26/2.52 um, 15 fF), gives out.
 
-`win` is made as nor(ck, busy) with busy = d2 or d4 precomputed, followed by two inverters, so
-that the pulse (half a ck period) reaches the three window flops at full swing.
+sel1, sel0 and not(clr) pass to s1, s0 and run through pass-gate latches that are open only while
+`win` is high. win = nor(ck, busy), with busy = d2 or d4 formed from the toggles' complement
+nodes, so it is high from the ck falling edge before the common rising edge until that edge. In
+that interval ck, d2 and d4 are all low, so a new selection changes the mux while the output is
+low, and the output starts again with a whole high phase of the new ratio. clr also takes the
+output low at once through the NAND, without a ring clock. Its release waits for the window, like
+a select change.
+
+A select or clear pin that changes while the window closes (at the ck rising edge) can leave a
+latch node between levels for one /4 period. The pins come from the reference-clock logic and are
+not otherwise synchronized to the ring.
 
 ## Results
 
-All figures are schematic, from the decks named, ck from a pulse source through 100 ohm with 60 ps
-edges, controls through 1 kohm, outputs loaded with 10 fF (MMD, prescaler) or 15 fF (post-divider).
+All figures are schematic, from the decks named, at the three corners (tt 27 C 1.8 V, ss 125 C
+1.71 V, ff −40 C 1.89 V), ck from a pulse source through 100 ohm with 60 ps edges, controls
+through 1 kohm, outputs loaded with 10 fF (MMD, prescaler) or 15 fF (post-divider).
 
 | figure | tt | ss | ff | deck |
 |---|---|---|---|---|
-| MMD delay, ring edge to out, N = 12..24 | 97.4 ps | 123.4 ps | FF_DELAY | benches/mmd_delay.sp |
-| delay spread over N | 0.02 ps | 0.03 ps | FF_SPREAD | benches/mmd_delay.sp |
-| ratio errors (13 N) | 0 | 0 | FF_ERR | benches/mmd_delay.sp |
-| MMD power at 1.2 GHz, N = 24 | 349 uW | 336 uW | FF_PW | benches/mmd_delay.sp |
-| ck input capacitance of lt_mmd | 16.0 fF | 15.9 fF | | benches/mmd_delay.sp |
-| MMD fmax, N = 12, 16, 24 | 2.0 GHz | 1.56 GHz | not run | benches/div_speed.sp |
-| post-divider fmax, /2 and /4 | see below | see below | not run | benches/div_speed.sp |
-| prescaler fmax | >= 4.0 GHz | 2.8 GHz | not run | benches/div_speed.sp |
-| reload: wrong cycles / steps | 0 of 36 (and 3 family set-up steps) | not run | not run | reduced copy of benches/mmd_reload.sp |
+| MMD delay, ring edge to out, N = 12..24 | 97.4 ps | 123.5 ps | 80.1 ps | benches/mmd_delay.sp |
+| delay spread over N | 0.04 ps | 0.02 ps | 0.03 ps | benches/mmd_delay.sp |
+| ratio errors (13 N) | 0 | 0 | 0 | benches/mmd_delay.sp |
+| MMD power at 1.2 GHz, N = 24 | 234 uW | 222 uW | 251 uW | benches/mmd_delay.sp |
+| ck input capacitance of lt_mmd | 11.6 fF | 11.5 fF | 11.8 fF | benches/mmd_delay.sp |
+| div_fmax_mhz (MMD at N = 12, 16, 24, post-divider /2 and /4) | 2100 | 1560 | 2800 | benches/div_speed.sp |
+| post-divider fmax, /2 and /4 | 3200 | 3200 | 3200 | benches/div_speed.sp |
+| presc16_fmax_mhz | 3200 | 3200 | 3200 | benches/div_speed.sp |
+| reload: wrong cycles of 36 steps | 0 | 0 | 0 | benches/mmd_reload.sp |
+| run time, one thread: mmd_delay.sp | 184 s | 191 s | 175 s | |
+| run time: mmd_reload.sp | 238 s | 163 s | 227 s | |
+| run time: div_speed.sp | 197 s | 184 s | 223 s | |
 
-The frequency sweep steps 1.56, 2.0, 2.4, 2.8, 3.2, 3.6, 4.0 GHz, so a figure is the last step
-that divided correctly. The ss sweep stopped at 2.8 GHz.
+The speed deck steps 1.56, 2.1, 2.8 and 3.2 GHz, so a figure is the last step that divided
+correctly, and 3200 means that the cell still divided at the top step. A finer ladder (1.56, 1.8,
+2.1, 2.4, 2.8, 3.2 GHz, 80 ring periods a step) on the same cells gave an MMD fmax of 2400 MHz at
+tt and 1800 MHz at ss, but took 383 s at tt, so the deck now uses four steps and 66 ring periods
+while an MMD still divides (three out edges at N = 24, the first near period 8), 52 periods after.
 
-The MMD rows of the tt and ss delay runs and the speed runs were made before the last change to the
-capture delays (capd and x3db lengthened, see below). That change does not touch the chain or the
-retime flop, so the delay and spread stand; the MMD fmax at ss is now bounded at about 1.9 GHz by
-the x3db delay. The post-divider speed rows are from the first window clock (below): /2 failed at
-2.0 GHz at tt and at 1.56 GHz at ss, /4 reached 2.0 GHz at both. With the present window clock, /2
-and /4 divide correctly at 1.56 GHz at ss (quick check, not div_speed.sp). A select and clear step
-run at 1.2 GHz tt (sel changed six times and clr once, at unrelated instants) gave no pulse shorter
-than 389 ps, which is the ordinary high time at /1 (duty 47 %).
+Against the previous cells, the delay and its spread are the same (the retime flop did not change),
+the MMD power at N = 24 fell from 349 to 234 uW at tt, and the ck input capacitance from 16.0 to
+11.6 fF.
+
+mmd_reload.sp steps 23 ↔ 24, 15 ↔ 16 and 12 ↔ 24 (both directions) at −200, 0 and +200 ps from
+the boundary and at 0.25, 0.8 and 0.95 of the old period, with 0 or 100 ps of skew between
+ext, p3 and p2..p0, 36 steps in all. The offsets across the period avoid the capture edge.
+
+mmd_reload_full.sp (147 steps: 13 offsets from −300 to +300 ps and 11 across the period, skews
+of 0, 50 and 100 ps) was still running at tt at hand-off (over 27 minutes). Its output goes to
+build/run/divslim/final-mmd_reload_full-tt/. Some of its offsets across the period fall inside the
+capture window, so a step with skew there can give one mixed cycle.
+
+A select and clear run of lt_postdiv at 1.56 GHz ss (sel stepped /1, /2, /4, /1, /4, /2, clr set
+and released, at unrelated instants; a scratch deck, not in benches/) gave no pulse shorter than
+the ordinary phases at /1 at any corner: 297 ps high at ss (duty 47 %), 308 ps at tt (48 %),
+319 ps at ff (50 %). The duty was 51 % at /2 and 52 % at /4 at every corner.
 
 ## Design failures met
 
 | failure | cause | fix |
 |---|---|---|
-| one cycle of 23 on half the 15 → 16 steps (cycle model) | cell 4 free-running at ck/2N with three cells, random phase at the switch | second clock edge on m2 and p = m3 for cell 4 while ext = 0, which holds it in step |
-| a capture on x3 rising raced cell 4's own read at the switch to four cells | the same edge clocks the capture and cell 4 | cell 4 clocked by x3 delayed |
-| loading p at the boundary gave two cycles of latency | the end-of-cycle reads of cycle k set the length of cycle k + 1 | capture between the boundary and the first read |
-| a word captured while its bits skew would be used | a single capture flop at a fixed instant | second look at the pins before loading (compare and hold) |
-| every step took one extra cycle, and the register bits raced the compare (margin −7 ps at tt) | capd only 0.44 ns after cap, less than flop delay plus compare | capd lengthened to about twice the compare time, x3db lengthened to match |
-| post-divider /2 stuck at /4 at 1.56 GHz ss | nor3 window clock with three pMOS in series too slow to load the window flops in half a period | nor2 of ck with a precomputed busy, then two inverters |
+| one cycle of 23 on half the 15 → 16 steps (cycle model, first version) | cell 4 free-running at ck/2N with three cells, random phase at the switch | cell 4 held in a fixed state while ext = 0 |
+| one cycle of 28 on every 12 → 16 step (cycle model) | cell 4 held at x4 = 0, m4 = 0, one x3 period short of the four-cell state | held at x4 = 0, m4 = 1, which also forces cell 3's modin high |
+| wrong ratios (11 of 13 N, N = 12 divided by 11), a runt on x1 after each boundary | clock device at the supply: when xb fell during ck high, the charge of the precharged pull-up stack lifted the stage-1 node to 1.0 V and discharged the second stage | clock device moved next to the stage-1 output in every flop of the dividers |
+| MMD failed at 1.8 GHz ss, m1 pulsed twice a cycle | m2 fell 140 ps before the next ring edge, too late for cell 1's m stage | m pull-ups 0.84 → 1.26 um, modout inverter 0.42/0.84 → 0.84/1.26 um (fails at 2.1 GHz ss now) |
+| post-divider /4 duty 54 % at ss | /4 toggle at 0.6 size, unequal rise and fall of d4 | /4 toggle at the /2 size, d4 inverter 0.84/1.26 um |
+| post-divider /2 stuck at /4 at 1.56 GHz ss (previous version) | nor3 window clock with three pMOS in series too slow | nor2 of ck with a precomputed busy |
+| bench: mmd_reload.sp took 278 s at tt | two cycles of the new ratio observed before the next step | next step two boundaries later at the earliest, which every check still covers |
+| bench: div_speed.sp took 400 s at ss and 383 s at tt | six or seven steps of 80 ring periods | four steps from 1.56 GHz, 66 periods, 52 once the MMDs have failed |
 | bench: every meas failure ends the run | the runner treats ngspice "Error:" lines as failures | edges counted from the waveform before any meas |
 | bench: compose of negative offsets gave three values for four | ngspice reads "-200p -50p" as a subtraction | compose start/stop/step |
 
 ## Not done
 
-- mmd_reload.sp was run at tt only, on a reduced copy (offsets −200, 0, 200 ps and three across the
-  period, 39 steps), because the full deck (147 steps, 13 fine offsets) takes about an hour at one
-  thread on this machine. ss and ff are not run.
-- div_speed.sp was not run at ff, and at tt and ss it was run before the last MMD and post-divider
-  changes.
-- mmd_delay.sp at ff is the only MMD run on the final capture delays.
-- No crossing-corner run.
+- mmd_reload_full.sp was run at tt only. ss and ff were not run.
+- The capture aperture was measured at ss only, in 50 ps steps. The reload decks place their
+  coarse offsets away from the capture edge.
+- The select and clear check of lt_postdiv is a scratch deck and is not in benches/.
+- The closed loop was not rerun, so the new time per point is not measured.
+- No mismatch samples and no run at mixed corners.
+- `lt_tspcff` stays in analog/ although no divider uses it now.

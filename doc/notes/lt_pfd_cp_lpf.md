@@ -15,9 +15,9 @@ simulations with junction areas and estimated wire loads, made with the decks na
 | pin | load or drive |
 |---|---|
 | `lt_pfd` ref, fb | about 4 fF each (two gates), driven in the benches through 200 Ω with 100 ps edges |
-| `lt_cp` up, dn | 4.5 fF each (one NAND input, 2 µm + 2 µm) |
-| `lt_cp` iref | sinks 10 µA from `lt_bias`; the pin sits at 0.92 V (tt), so the source needs that compliance |
-| `lt_cp` code, en | static, one inverter or NAND input each |
+| `lt_cp` up, dn | one NAND input each, nfet 3 µm + pfet 0.6 µm on `up` and 2 µm + 2 µm on `dn` |
+| `lt_cp` iref | sinks 10 µA from `lt_bias` into a diode-connected nfet, at 0.69 V (tt), 0.67 V (ss) and 0.71 V (ff) |
+| `lt_cp` code, en | static; each code bit drives two nfet switch gates (2 × 8 µm on `code3`), `en` one NAND input per side |
 | `lt_lpf` frc_en | 17 fF |
 | `lt_lpf` frc_v | must settle the filter (23 pF) through at most 5 kΩ plus the switch |
 | `lt_lpf` vctrl | drives the ring gates and the `lt_vwin` comparators only (30 fF assumed in the benches) |
@@ -55,55 +55,67 @@ the clear alive if the bias collapses (ss at -40 °C). The bias branch draws abo
 
 ## lt_cp
 
-The pump is built from 5 µA units: 15 nfet sources (4/1 µm) and 15 pfet sources (8/1 µm) in binary
-groups, each group selected by gating its mirror gates to the bias line or to the rail. Each unit is a
-separate instance with the same geometry as the reference devices, because the PDK's threshold shift
-depends on the total device width and `mult` on a PDK device does not scale its current.
+The pump steers one current source and one current sink between `out` and `dump`. The sink is four
+binary-weighted nfet legs (5, 10, 20 and 40 µA) mirrored from the `iref` diode, and each leg is selected by
+an nfet switch at its source that the code bit drives directly. The source is a single pfet (`xpu`), and
+its gate `vbp` comes from a replica loop. A copy of the sink legs with their own code switches and a copy of
+the source meet at node `rep` through steering switches held on, and a five-transistor amplifier moves
+`vbp` until `rep` equals `out`. The source then delivers exactly what the sink draws at the present `out`
+voltage and code. Up and down match over the window without cascodes, and the pfet side needs no code
+switches. The absolute current is set by the sink legs alone.
 
-Steering is done by the cascodes. Each bit has two cascodes on each side, one to `out` and one to `dump`,
-and the steering logic switches their gates between the cascode bias and the off rail. No switch sits in
-the headroom, so at ss, 1.71 V and 1.2 V the pfet source and cascode share the full 0.51 V. Each bit has
-its own cascodes at the reference's current density, so every source sits at the reference's drain
-voltage for every code. An earlier version with one shared cascode pair moved the source drain by about
-0.1 V between codes 1 and 15 and gave 3 to 4% of code-dependent mismatch.
+Each side has two steering switches from its source drain, one to `out` and one to `dump`. The up side is
+driven by a NAND of `up` and `en` (`up_b`, on the `out` switch) followed by an inverter (`up_t`, on the
+`dump` switch). The down side has the same gates, with the inverter output on the `out` switch. With `en`
+low both sides steer into `dump`, so the pump current keeps flowing but none reaches `out`. With balanced
+gates the down pulse came out about 70 ps longer than the up pulse at tt (85 ps of static phase error).
+The up NAND is therefore skewed towards a strong pull-down and the down inverter has a weak pull-up, which
+lengthens the up pulse and delays the down turn-on.
 
-The references are wide-swing cascode mirrors. `iref` enters the cascode gate node, and a 23 kΩ
-`res_high_po` drops it to the mirror gate, so the mirror and output sources sit at about 0.15 V of
-drain-source voltage. Replicas of both references generate the cascode gate levels `vcn` and `vcp`
-for the steering drivers (two replicas on `vcp`), because the drivers take a few µA of gate charge that
-would move every mirror if drawn from `iref`. The first version biased the cascode gates from a diode
-branch fed by the pfet mirror, which also fed the nfet reference; the DC solution with all currents at zero
-was stable and the pump delivered nothing. The resistor-biased reference has no such state.
+`dump` is held at `out` by an lvt nmos-input and a pmos-input five-transistor follower in parallel, 20 µA
+tail each. At 0.5 V, ff and -40 °C the lvt pair leaves its tail at about 10 mV, and a mismatch sample with
+the lvt follower alone read 111 ps of static phase error. `dump` carries 0.25 pF, so that it recovers
+within a few ns after a long one-sided pulse.
+
+The replica amplifier has an lvt input pair with a 2.5 µA tail and is compensated by 1 pF in series with
+5 kΩ from `vbp` to `rep`, across the replica pfet. This gives about 6 MHz of loop bandwidth and keeps the
+zero in the left half plane down to code 1. With a 10 µA tail and 20 kΩ the loop rang at about 70 MHz
+(ss, code 9). The amplifier slews `vbp` at about 2.5 V/µs, so a 0.7 V step on `out` takes about 300 ns to
+settle. The ripple on `out` in lock is a few mV, small against this.
 
 | device | size (µm) | reason |
 |---|---|---|
-| nfet source unit | 4 / 1 | 5 µA at about 0.15 V of drain voltage, near weak inversion for headroom |
-| pfet source unit | 8 / 1 | the same for the up side, 0.51 V of headroom at ss and 1.2 V |
-| nfet cascode, per unit | 0.75 / 0.3 | current density of the reference cascode (1.5 / 0.3 at 10 µA) |
-| pfet cascode, per unit | 1.5 / 0.15 | short, so the steering drivers switch a quarter of the gate charge of l = 0.3 |
-| reference resistors | 23 kΩ, w = 0.35 | i·r of about 0.23 V between cascode and mirror gates |
-| pfet cascode gate driver | nfet 8, pfet 8 | the gate reaches `vcp` within the minimum pulse (checked at tt) |
-
-`dump` is held at `out` by an nmos-input and a pmos-input five-transistor OTA in parallel (20 µA tail
-each), so one of them covers each end of the 0.5 to 1.2 V window at every corner. `dump` carries only
-0.25 pF, so that it recovers within a few ns after a long one-sided pulse. The pfet cascode gates swing
-from vdd to `vcp`, pulled down by an nfet because `vcp` is only 0.45 to 0.6 V. The nfet cascode gates
-swing from 0 to `vcn` through an lvt nfet pass with a pfet beside it. The pfet barely turns on from `vcn`,
-but at ss it finishes the rise where the nfet runs out of gate drive. The `up` and `dn`
-paths each have a NAND with `en`, three inverters for the true phase and two inverters plus an open
-transmission gate for the complement, so both phases arrive together and the drivers settle within the
-minimum pulse.
+| `iref` diode | 8 / 2, two fingers | 10 µA at the density of the legs |
+| sink legs (and replica copy) | 4, 8, 16, 32 / 2, 4 µm fingers | 5 to 40 µA. At l = 1 the legs gave 41.9 µA at code 8 (tt) |
+| code switches (and replica copy) | 1, 2, 4, 8 / 0.15 | a few mV of drop, scaled with the leg |
+| source `xpu`, replica `xpr` | 32 / 0.5, four fingers | 75 µA within 0.4 V of headroom at ss and 1.2 V |
+| steering switches | pfet 4 / 0.15, nfet 2 / 0.15 | small gate charge; the replica sees the same drop |
+| up NAND | nfet 3 / 0.15, pfet 0.6 / 0.15 | skew for the static phase error, with about the input load of the down NAND |
+| down inverter | nfet 1 / 0.15, pfet 1 / 0.15 | weak pull-up, same purpose |
+| replica amplifier | lvt pair 8 / 0.5, tail 2 / 2 | weak inversion for `out` down to 0.5 V, 2.5 µA for stability |
+| compensation | 1 pF MIM (22 × 22 µm), 5 kΩ `res_high_po` (0.35 × 5.2 µm) | see above |
+| followers | lvt pair 8 / 0.5, pfet pair 16 / 0.5, tails 16 / 2 and 16 / 1 | one follower covers each end of the window |
 
 | figure (`cp_current.sp`) | tt | ss | ff |
 |---|---|---|---|
-| `cp_mismatch_max_pct` (codes 1 to 15, 0.5 to 1.2 V) | 1.57 | 1.95 | 1.41 |
-| `cp_leak_na` (idle, and `en` = 0) | 0.003 | 0.07 | 0.004 |
-| `cp_i_code8_ua` (mean at 0.85 V) | 40.06 | 40.08 | 40.00 |
+| `cp_mismatch_max_pct` (codes 1 to 15, 0.5 to 1.2 V) | 0.27 | 0.43 | 0.10 |
+| `cp_leak_na` (idle, and `en` = 0) | 0.0008 | 0.010 | 0.0009 |
+| `cp_i_code8_ua` (mean at 0.85 V) | 40.27 | 40.48 | 40.53 |
 
-`cp_table.txt` in the run folder lists every code and window point. At tt the pump draws 118 µA from vdd
-at code 8 (40 µA of pump current, 40 µA in the references and replicas, 40 µA in the dump follower), plus
-the 10 µA of `iref`, and 153 µA at code 15. The sources keep running into `dump` when `en` = 0, so the
-current does not fall with `en`.
+`cp_table.txt` in the run folder lists every code and window point. At code 8 the current rises by about
+3% from 0.5 V to 1.2 V, because the sink legs have no cascode. Code 1 gives 4.6 to 4.7 µA at tt, about
+7% below its share. The cause has not been traced. At tt the pump draws 127 µA from vdd at
+code 8 (idle, `out` at 0.85 V), including the 10 µA of `iref`, and 196 µA at code 15. The replica branch
+doubles the code current. At code 0 the pump delivers 0.01 nA with `up` high.
+
+### Design change
+
+The first pump had 157 MOSFETs. It was built from repeated 5 µA units in binary groups, each group selected
+by gating its mirror gates, and it steered by switching the gates of per-bit cascodes driven from replica
+references. The closed loop on transistors (about 1065 MOSFETs) ran at 36 ms per time point in ngspice,
+and the matrix load grows with the MOSFET count, so every block was made leaner. The present pump has 55
+MOSFETs. At tt `pfdcp.sp` runs in 9 s with it and in 22 s with the first pump. The first pump had 1.4 to
+2% mismatch, 23 to 39 ps of static phase error, and drew 118 µA at code 8 besides `iref`.
 
 ## lt_lpf
 
@@ -116,7 +128,7 @@ current does not fall with `en`.
 | C3 | 0.4 pF | one 14.1 × 14.1 µm MIM |
 
 `cap_mim_m3_1` is 2.0 fF/µm² in the model (area term only, ±11.5% at the high and low corners). The filter
-uses 11 500 µm² of MIM, `lt_cp` another 2 560 µm² of decoupling and source caps, and `lt_pfd` none.
+uses 11 500 µm² of MIM, `lt_cp` another 605 µm² (compensation and `dump`), and `lt_pfd` none.
 
 The force switch is two transmission gates (lvt nfet 10/0.15 µm, pfet 20/0.15 µm) from `frc_v` to `vctrl`
 and to the C2 node, so release leaves no charge between C2 and the rest of the filter. A standard nfet
@@ -143,12 +155,12 @@ deck matter. It needs `.options trtol=1`, because with the default the integrate
 up and dn pulses moves the result by up to 40 ps (checked against a run at a 5 ps maximum step). It also
 starts the detector idle with `.ic v(up)=0 v(dn)=0`, because the DC solution can hold one PFD output high,
 which drags `dump` to a rail for the first cycles. Without it, mismatch samples read up to 534 ps. The deck
-runs in 24 to 27 s at one thread.
+runs in 9 to 12 s at one thread.
 
 | figure (`pfdcp.sp`) | tt | ss | ff |
 |---|---|---|---|
-| `spe_ps`, nominal | 23 | 39 | 26 |
-| `spe_ps`, mismatch samples (4 at tt and ff, 6 at ss) | 8 to 43 | 29 to 43 | 17 to 64 |
+| `spe_ps`, nominal | 15 | 19 | 16 |
+| `spe_ps`, mismatch samples (4 at tt and ff, 6 at ss) | 12 to 32 | 12 to 39 | 6 to 48 |
 
 The mismatch samples were run outside signoff with copies of the PDK header that set `MC_MM_SWITCH=1` and
 seeds 21 to 26 (ss), 31 to 34 (tt) and 41 to 44 (ff). The 30-sample runs that signoff makes have not been
@@ -162,9 +174,9 @@ Every bench was run once with the final cells at ss and -40 °C, and at ff with 
 | figure | ss, -40 °C | ff, 125 °C, 1.71 V |
 |---|---|---|
 | `pfd_min_pulse_ps` | 327 | 206 |
-| `cp_mismatch_max_pct` | 2.16 | 3.87 |
-| `cp_leak_na` | 0.003 | 0.074 |
-| `spe_ps` | 117 | 26 |
+| `cp_mismatch_max_pct` | 0.98 | 0.49 |
+| `cp_leak_na` | 0.0007 | 0.010 |
+| `spe_ps` | 60 | 16 |
 | `lpf_zero_khz` | 366 | 558 |
 | `lpf_frc_ohm` | 804 | 280 |
 
@@ -175,22 +187,28 @@ of the pump's linear range and no function, so it is listed below rather than me
 
 | failure | cause | fix |
 |---|---|---|
-| pump delivered no current | cascode bias generated in a loop through both mirrors, whose zero-current state was stable | resistor-biased wide-swing references, replicas for the driver levels |
-| `vcn` shorted to ground | a net named `gnd`, which ngspice treats as node 0 | cascode gate nets renamed `gnout`, `gndump`, `gpout`, `gpdump` |
-| code currents off by 2 | `mult` on the PDK devices changes only their mismatch, not their current | repeated instances of one unit |
+| pump delivered no current (first pump) | cascode bias generated in a loop through both mirrors, whose zero-current state was stable | resistor-biased wide-swing references, replicas for the driver levels |
+| `vcn` shorted to ground (first pump) | a net named `gnd`, which ngspice treats as node 0 | cascode gate nets renamed `gnout`, `gndump`, `gpout`, `gpdump` |
+| code currents off by 2 (first pump) | `mult` on the PDK devices changes only their mismatch, not their current | repeated instances of one unit |
 | BSIM parameter errors (negative mobility) | `nf` with 0.75 to 1.5 µm fingers at l = 0.15 picks a bin meant for another width | no `nf` on the cascodes |
-| 3 to 5% code-dependent mismatch | one shared cascode pair per side, so the source drain moved with the code | own cascodes per bit |
+| 3 to 5% code-dependent mismatch (first pump) | one shared cascode pair per side, so the source drain moved with the code | own cascodes per bit |
 | PFD minimum pulse 420 ps (ff) to 800 ps (ss) | a poly RC delay in the clear path, spreading with the corner like the gates | shorter clear path and the starved stage above |
-| 235 ps static phase error at tt | pfet cascode gates (250 fF) driven by 2 µm devices never settled within the pulse, and their charge lifted `vcp` | short pfet cascodes, larger drivers, three-inverter chains, second `vcp` replica |
+| 235 ps static phase error at tt (first pump) | pfet cascode gates (250 fF) driven by 2 µm devices never settled within the pulse, and their charge lifted `vcp` | short pfet cascodes, larger drivers, three-inverter chains, second `vcp` replica |
 | static phase error changed with time step | default `trtol` | `.options trtol=1` in `pfdcp.sp` |
 | mismatch samples up to 534 ps | DC solution with one PFD output high, then a slow 1 pF `dump` recovery | `.ic` on `up` and `dn`, 0.25 pF and 20 µA follower tails |
+| replica loop rang at about 70 MHz (ss, code 9) | 10 µA amplifier tail and a 20 kΩ zero resistor, so the gain stayed above 1 past the compensation zero | 2.5 µA tail, 5 kΩ |
+| 85 ps static phase error at tt | balanced steering gates, the down pulse effectively 70 ps longer | skewed up NAND and down inverter |
+| PFD minimum pulse 12 ps longer at ss | the first skewed NAND (nfet 6 µm) loaded `up` | nfet 3 µm, pfet 0.6 µm |
+| 111 ps static phase error in one ff mismatch sample at 0.5 V | the lvt follower starved its tail at ff and -40 °C, so `dump` lagged `out` | pmos-input follower in parallel |
+| 41.9 µA at code 8 (tt) | sink legs at l = 1, with the drain at `out` and the diode at its gate voltage | l = 2 |
 
 ## Known problems
 
 - The PFD minimum pulse misses its 300 ps budget at ss and -40 °C (327 ps), a crossing outside the signoff
   corners.
-- At ss and -40 °C the nominal static phase error is 117 ps, within the 300 ps limit but above the 100 ps
-  design target.
+- The pump's replica loop needs about 300 ns to follow a 0.7 V step on `out`. 160 ns after such a step
+  (ss), up is still 3% high at code 8 and 40% high at code 1. This affects only acquisition after large
+  steps.
 - A long one-sided pulse in acquisition pulls `dump` towards a rail. It recovers within a few ns and
   affects only the cycles right after a large phase step.
 - `lt_phwin` has not been designed.

@@ -121,6 +121,28 @@ Crossing corners (copies of `ring_band.sp` with `.temp` changed, and `-p vdd=1.7
 | smallest span − step − 6 % | 6.4 % | 18.9 % |
 | K/f, band 0 / 15 (1/V) | 0.44 / 0.49 | 0.48 / 0.52 |
 
+## Fed by lt_bias
+
+In the core the ring takes its 50 µA from `lt_bias`, whose output is a voltage over a `res_high_po`. It gives 50.1 µA
+at tt, 40.1 µA at ss and 62.5 µA at ff, so the range moves with the resistor corner as well as the transistors.
+`ring_band.sp` and `ring_point.sp` therefore feed the ring from an `lt_bias` instance, loaded on `iref` as in the
+core. With the bank as first sized (w = 1.8, 3.75, 7.65 and 15.45 µm), band 15 at vlo ran at 634.5 MHz at ff, above
+the 600 MHz that the range row needs. The bank's capacitors were widened by about 1.22 times (w = 2.2, 4.6, 9.4 and
+19 µm, l = 1 µm), so the slow bands reach lower at every corner while band 0 is unchanged. The switches were kept.
+
+| figure (`ring_band.sp`, schematic, ring fed by `lt_bias`) | ss | ff |
+|---|---|---|
+| ring_fmin_mhz, first bank | 347 | 634 |
+| ring_fmax_mhz, first bank | 1263 | 2058 |
+| smallest overlap, first bank | 14.9 % | 30.0 % |
+| ring_fmin_mhz, widened bank | 301 | 556 |
+| ring_fmax_mhz, widened bank | 1261 | 2053 |
+| smallest overlap, widened bank | 13.2 % | 28.2 % |
+
+The top of the range at ss is now set by `ibias` at 40 µA: band 0 at vhi reaches 1261 MHz, 5.1 % above 1.2 GHz.
+The tables and figures in the sections above were taken with an ideal 50 µA and the first bank. The figures that
+the `blocks` bench prints are taken with `lt_bias` and the widened bank.
+
 ## Known limits
 
 - K/f is above 0.45 /V at tt and ff. The control current follows mobility while the fixed part does not, so K/f at ff
@@ -144,4 +166,5 @@ Crossing corners (copies of `ring_band.sp` with `.temp` changed, and `-p vdd=1.7
 | differential pair for a corner-independent gain: tail squeezed to 0.06 to 0.15 V | 0.85 V reference minus Vgs minus the degeneration drop leaves no headroom for the tail | dropped, single control device |
 | resistor-degenerated control device: ff to ss gain ratio still about 1.9 | res_high_po is 14 % high at ss and rises 0.05 %/K | dropped |
 | slow start after `en` (about 6 ns) | ring released from a floating, near-metastable state | n1, n2, n3 held in a non-ring state while off |
+| band 15 at ff 634.5 MHz with `ibias` from `lt_bias` | `lt_bias` gives 62.5 µA at ff (V over a low resistor corner), not 50 µA | bank widened about 1.22 times |
 | bench figures polluted, runs failed | `meas` prints `name = value`, and a failed `meas` prints an error | `meas` output sent to /dev/null; runs sized from the band's measured period |
