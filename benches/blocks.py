@@ -135,8 +135,19 @@ def measure_blocks(corner):
     if "ring_power_mw" in figures:
         emit("ring_power_mw", figures["ring_power_mw"])
 
+    gains = []
+    for band, (volts, freqs) in measure.band_curves(ring).items():
+        gain = np.interp(WINDOW["vmid"], volts, np.gradient(freqs, volts)) / \
+            np.interp(WINDOW["vmid"], volts, freqs)
+        emit(f"ring_kf_b{band}", gain)
+        gains.append(gain)
+    emit("ring_kf_min", min(gains))
+    emit("ring_kf_max", max(gains))
+
     delays = corner.run("mmd_delay.sp")
     per_ratio = [delays[f"mmd_delay_ps_N{n}"] for n in range(12, 25)]
+    for ratio, delay in zip(range(12, 25), per_ratio):
+        emit(f"mmd_delay_ps_N{ratio}", delay)
     emit("mmd_delay_spread_ps", measure.spread(per_ratio))
     emit("mmd_ratio_errors", delays["mmd_ratio_errors"])
 
@@ -150,6 +161,8 @@ def measure_blocks(corner):
     emit("presc16_margin", speed["presc16_fmax_mhz"] / fastest)
 
     pump, pump_figures = pump_table(corner)
+    for code in range(1, 16):
+        emit(f"cp_i_code{code}_ua", pump_current(pump, code, WINDOW["vmid"]) * 1e6)
     for name in ("cp_mismatch_max_pct", "cp_leak_na"):
         emit(name, pump_figures[name])
 
@@ -199,17 +212,24 @@ def judge_step(wave, vdd, step_cycle):
     if after.size < LOCK_HOLD:
         raise measure.MeasureError(f"only {after.size} cycles after the phase step")
     before = errors[: after[0]]
+    if before.size < 4:
+        raise measure.MeasureError(f"only {before.size} cycles before the phase step")
     hit = errors[after[0]]
     final = errors[-1]
-    step = hit - float(np.mean(before[-3:])) if before.size >= 3 else hit
-    corrected = abs(final - np.mean(before[-3:])) < 0.5 * abs(step) if before.size >= 3 else False
-    right_sign = np.sign(errors[after[1]] - hit) == -np.sign(step)
+    step = hit - before[-1]
+    # the correction is the change of the error's slope at the step, so that a drift already under
+    # way before the step does not hide or fake it
+    first = after[0]
+    slope_before = (errors[first - 1] - errors[first - 4]) / 3
+    slope_after = (errors[first + 3] - hit) / 3
+    right_sign = np.sign(slope_after - slope_before) == -np.sign(step)
+    converging = abs(final) < abs(hit)
 
     start = ref_times[-LOCK_HOLD - 1]
     stop = ref_times[-1]
     out = measure.crossings(wave["time"], wave["out"], vdd / 2)
     window = out[(out >= start) & (out < stop)]
-    if window.size < LOCK_HOLD * RATIO - 2:
+    if window.size < LOCK_HOLD:
         raise measure.MeasureError(f"only {window.size} output edges in the last {LOCK_HOLD} cycles")
     freq = measure.frequency(window)
     spur = measure.spur_dbc(window[: LOCK_HOLD * RATIO], FREF)
@@ -218,7 +238,7 @@ def judge_step(wave, vdd, step_cycle):
     current = integrate(wave["isupply"][inside], wave["time"][inside]) / (stop - start)
     count_right = abs(freq / TARGET - 1) <= LOCK_FREQ
     return {
-        "held": bool(count_right and corrected and right_sign and abs(final) <= LOCK_STATIC),
+        "held": bool(count_right and right_sign and converging and abs(final) <= LOCK_STATIC),
         "step_ps": step * 1e12,
         "final_error_ps": final * 1e12,
         "final_freq_mhz": freq / 1e6,

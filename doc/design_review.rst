@@ -37,8 +37,11 @@ First review of the plan
      - p launched on the reference edge reaches the divider at the division boundary, so one cycle
        can divide by any ratio from 16 to 31.
      - high
-     - Built: ``lt_mmd`` captures p and ext half a reference period from the boundary.
-     - ``mmd_reload`` deck in the ``blocks`` bench (row divider_reload).
+     - Built: ``lt_mmd`` captures p and ext once a division cycle, N − 8 ring periods after the
+       boundary (7.1 to 7.5 ns at N = 12, 13.7 to 14.1 ns at N = 24, in lock), so a word launched on
+       the reference's rising edge, or up to 6 ns after it, gives one cycle of the old N and then the new N.
+     - ``mmd_reload`` deck in the ``blocks`` bench (row divider_reload): 36 steps including 23 ↔ 24,
+       15 ↔ 16 and 12 ↔ 24, launched around the boundary with up to 100 ps of bit skew.
    * - F4
      - A gate edge launched on the reference lands in the clock gate's latch window at some
        condition, so a shortened pulse reaches the tile.
@@ -116,10 +119,11 @@ Second review of the plan
      - The logic launches p and ext on the reference's falling edge, which is where the divider
        captures them, so with bit skew one cycle of a 15 to 16 step can divide by 23.
      - high
-     - p and ext are to be launched on the reference's rising edge, half a period from the
-       divider's mid-cycle capture (rule written into the logic's description).
-     - ``mmd_reload`` covers the divider side. The launch from the real logic is not yet covered
-       (logic not built).
+     - p and ext are to be launched on the reference's rising edge. Every bit must then change between
+       0.2 ns after one capture edge and 0.3 ns before the next, which a launch within 6 ns of the
+       rising edge meets at every N. The rule stands in the logic's pending entry.
+     - ``mmd_reload`` covers the divider side, with launches around the boundary. The launch from the
+       real logic is not yet covered (logic not built).
    * - R2
      - With unequal gain above and below vmid, a correct band choice can lock above v2, so the
        re-band rule starts a search that picks the same band again, for ever.

@@ -261,3 +261,54 @@ def test_merge_points_rejects_too_many_points():
     volts = np.linspace(0.5, 1.2, 9)
     with pytest.raises(MeasureError):
         blocks.merge_points(volts, volts * 1e9, [(0.55, 0.55e9)])
+
+
+# transistor-run judgement
+
+def clock_trace(rising, period):
+    """Square wave with 20 ps edges rising at the given times, as (time, value) on a shared grid."""
+    points = []
+    for edge in rising:
+        points += [(edge - 10e-12, 0.0), (edge + 10e-12, 1.8),
+                   (edge + period / 2 - 10e-12, 1.8), (edge + period / 2 + 10e-12, 0.0)]
+    return np.array(points)
+
+
+def step_wave(errors, out_freq=1.2e9):
+    ref = 5e-9 + 20e-9 * np.arange(len(errors))
+    grid = np.arange(0, ref[-1] + 20e-9, 4e-12)
+    wave = {"time": grid}
+    for name, edges, period in (("ref", ref, 20e-9), ("fb", ref + np.array(errors), 20e-9),
+                                ("out", np.arange(2e-9, grid[-1], 1 / out_freq), 1 / out_freq)):
+        trace = clock_trace(edges, period)
+        wave[name] = np.interp(grid, trace[:, 0], trace[:, 1], left=0.0, right=0.0)
+    wave["vctrl"] = np.full(grid.size, 0.85)
+    wave["isupply"] = np.full(grid.size, 2e-3)
+    return wave
+
+
+def recovering(drift=-20e-12):
+    errors = [k * drift for k in range(10)]
+    hit = errors[-1] - 200e-12
+    return errors + [hit * 0.85 ** k for k in range(48)]
+
+
+def test_step_run_held_with_drift_before_the_step():
+    result = blocks.judge_step(step_wave(recovering()), 1.8, 10)
+    assert result["held"]
+    assert result["step_ps"] == pytest.approx(-200, abs=1)
+    assert result["power_mw"] == pytest.approx(3.6, rel=1e-4)
+
+
+def test_step_run_wrong_sign_is_not_held():
+    errors = [0.0] * 10 + [-200e-12 - 5e-12 * k for k in range(48)]
+    assert not blocks.judge_step(step_wave(errors), 1.8, 10)["held"]
+
+
+def test_step_run_wrong_count_is_not_held():
+    assert not blocks.judge_step(step_wave(recovering(), out_freq=1.19e9), 1.8, 10)["held"]
+
+
+def test_step_run_needs_cycles_after_the_step():
+    with pytest.raises(MeasureError):
+        blocks.judge_step(step_wave(recovering()[:30]), 1.8, 10)

@@ -25,7 +25,28 @@ not built yet (see [Status](#status)).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is schematic (kit devices with junction areas and estimated wire loads, no
+extraction), from one `signoff run` of `signoff/lithe-tile.toml`. The bench is named with each row; `loop`
+figures come from its transistor run unless marked as from the settling run (`doc/notes/loop.md`).
+
+| figure | bench | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| lowest ring frequency, all bands | blocks | 405 MHz | 301 MHz | 556 MHz | ≤ 600 MHz |
+| highest ring frequency, all bands | blocks | 1572 MHz | 1242 MHz | 2032 MHz | ≥ 1200 MHz |
+| smallest overlap of adjacent bands | blocks | 20.3 % | 13.5 % | 29.9 % | ≥ 3 % |
+| divider delay spread, N = 12..24 | blocks | 0.04 ps | 0.02 ps | 0.03 ps | ≤ 10 ps |
+| divider cycles at a stray ratio, 36 reloads | blocks | 0 | 0 | 0 | 0 |
+| divider and post-divider speed (swept in steps) | blocks | 2100 MHz | 1560 MHz | 2800 MHz | ≥ 1560 MHz |
+| prescaler speed over the fastest band | blocks | 2.04 | 2.58 | 1.58 | ≥ 1.2 |
+| narrowest gated output pulse | blocks | 49.8 % | 48.2 % | 49.1 % | ≥ 40 % |
+| static phase error, worst of 30 mismatch samples | pfdcp | 54.2 ps | 68.4 ps | 38.4 ps | ≤ 300 ps |
+| 50 MHz spur at 1.2 GHz | loop | −46.9 dBc | −44.2 dBc | −55.4 dBc | ≤ −35 dBc at ss |
+| power of the analog blocks at 1.2 GHz, 200 fF load | loop | 3.93 mW | 3.52 mW | 4.63 mW | ≤ 12 mW at tt, with the logic |
+| lock time from the preset, settling run | loop | 0.88 µs | 1.02 µs | 0.72 µs | |
+| locked at N = 24 | loop | 1 | 1 | 1 | 1 |
+
+Bandwidth and phase margin after trim, relock, cold start, jitter, the monitor's rows, the model's
+agreement with the transistors, and the logic's rows are not measured yet (see [Status](#status)).
 
 ## Getting started
 
@@ -70,4 +91,4 @@ transistor run starts every block in lock from the settled filter state and step
 by 200 ps at cycle 10. Spur and power come from the transistor run.
 
 CI (`.ci/run`) installs numpy, scipy, matplotlib and pytest from PyPI and make from Debian, then runs
-`make test`. CI_TIME
+`make test`. The whole `signoff run` took 30 minutes on 8 cores in its last run here (bench `loop` about 23 minutes a corner, `blocks` 13 to 16, each on one thread).

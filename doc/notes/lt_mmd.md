@@ -5,7 +5,7 @@ clock, so its delay does not depend on the modulus. It follows "1.2 mW 2.4 GHz P
 BLE standard in Single-Well 0.18 um CMOS with efficient divider architecture", Section III.B: TSPC
 2/3 cells with the logic folded into the flops, and the prescaler output sampled so that the delay
 is the same for every modulus. Every flop is written out inside its cell, so the dividers need no
-helper subcircuit (`lt_tspcff` is no longer instantiated). Every figure below is from a schematic
+helper subcircuit (the former `lt_tspcff` flop cell was removed). Every figure below is from a schematic
 simulation (kit devices, junction areas, estimated wire loads).
 
 The cells were rebuilt to make the closed loop faster to simulate. On transistors the loop spent
@@ -187,8 +187,8 @@ the boundary and at 0.25, 0.8 and 0.95 of the old period, with 0 or 100 ps of sk
 ext, p3 and p2..p0, 36 steps in all. The offsets across the period avoid the capture edge.
 
 mmd_reload_full.sp (147 steps: 13 offsets from −300 to +300 ps and 11 across the period, skews
-of 0, 50 and 100 ps) was still running at tt at hand-off (over 27 minutes). Its output goes to
-build/run/divslim/final-mmd_reload_full-tt/. Some of its offsets across the period fall inside the
+of 0, 50 and 100 ps) was started at tt and stopped unfinished after about 27 minutes, so it has no result yet. Some of
+its offsets across the period fall inside the
 capture window, so a step with skew there can give one mixed cycle.
 
 A select and clear run of lt_postdiv at 1.56 GHz ss (sel stepped /1, /2, /4, /1, /4, /2, clr set
@@ -213,10 +213,9 @@ the ordinary phases at /1 at any corner: 297 ps high at ss (duty 47 %), 308 ps a
 
 ## Not done
 
-- mmd_reload_full.sp was run at tt only. ss and ff were not run.
+- mmd_reload_full.sp has no finished run at any corner.
 - The capture aperture was measured at ss only, in 50 ps steps. The reload decks place their
   coarse offsets away from the capture edge.
 - The select and clear check of lt_postdiv is a scratch deck and is not in benches/.
-- The closed loop was not rerun, so the new time per point is not measured.
+- The closed loop's time per point with these cells is in the loop's note.
 - No mismatch samples and no run at mixed corners.
-- `lt_tspcff` stays in analog/ although no divider uses it now.
