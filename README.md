@@ -91,4 +91,4 @@ transistor run starts every block in lock from the settled filter state and step
 by 200 ps at cycle 10. Spur and power come from the transistor run.
 
 CI (`.ci/run`) installs numpy, scipy, matplotlib and pytest from PyPI and make from Debian, then runs
-`make test`. The whole `signoff run` took 30 minutes on 8 cores in its last run here (bench `loop` about 23 minutes a corner, `blocks` 13 to 16, each on one thread).
+`make test`. Its last run here, on a clean clone with 8 cores, took 32 minutes and ended in `SIGNOFF OPEN` (bench `loop` about 23 minutes a corner and `blocks` 13 to 16, each on one thread, run side by side).
