@@ -49,6 +49,8 @@ filter). Starting 6.9 ns out of phase at vmid, it held the phase error within 10
 2 ps, with the output at 1199.999 MHz. That fixed the deck's structure, the preset and the lock criterion.
 
 The blocks were then put in as transistors. Each run below is at tt, N = 24, from the preset control voltage.
+Steps 1 and 2 were scratch decks (the behavioural deck with the ring, then the divider, in transistors) that
+are not kept in `benches/`; steps 3 and 4 are the committed decks.
 
 | step | transistor blocks | result |
 |---|---|---|

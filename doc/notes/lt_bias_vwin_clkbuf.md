@@ -64,12 +64,12 @@ iref R2 spans -4.4 % to +4.3 % of its typical value. ibias spans -20 % to +25 % 
 the resistor corner and the supply. The ring's band table must therefore be measured with this cell's ibias
 at each corner.
 
-`analog/lt_lpf.sp` did not exist while this was written, so `bias_force.sp` holds a stand-in for the filter,
-built of res_high_po and cap_mim_m3_1 so that it follows the R and C corners. A 1 kOhm force switch goes to
-the C2 node (22 pF), which reaches the in node (0.73 pF) through R2 = 16 kOhm. A second 1 kOhm switch goes to
-vctrl (1.5 pF), which reaches the in node through R3 = 2.65 kOhm. The filter
-starts at 0 V, and frc_sel steps 00, 01, 10 every 2 us. The figure is the worst step until vctrl, in and the
-C2 node all stay within 5 mV of the tap. The deck must move to the real `lt_lpf` once it exists.
+The force_settle_us figures in the tables above were taken with a stand-in filter of res_high_po and
+cap_mim_m3_1 (1 kOhm force switches to the C2 node and to vctrl), because `analog/lt_lpf.sp` did not exist
+then. `bias_force.sp` now drives the real `lt_lpf`. The filter starts at 0 V, and frc_sel steps 00, 01, 10
+every 2 us. The figure is the worst step until vctrl, in and the C2 node all stay within 5 mV of the tap. With
+the real filter the `signoff run` of the whole configuration (bench `blocks`, schematic) gave 0.497 us at tt,
+0.661 us at ss and 0.365 us at ff.
 
 ## lt_vwin
 

@@ -130,7 +130,9 @@ core. With the bank as first sized (w = 1.8, 3.75, 7.65 and 15.45 µm), band 15 
 the 600 MHz that the range row needs. The bank's capacitors were widened by about 1.22 times (w = 2.2, 4.6, 9.4 and
 19 µm, l = 1 µm), so the slow bands reach lower at every corner while band 0 is unchanged. The switches were kept.
 
-| figure (`ring_band.sp`, schematic, ring fed by `lt_bias`) | ss | ff |
+These runs still started the ring from en, as the deck then did.
+
+| figure (`ring_band.sp`, schematic, ring fed by `lt_bias`, start from en) | ss | ff |
 |---|---|---|
 | ring_fmin_mhz, first bank | 347 | 634 |
 | ring_fmax_mhz, first bank | 1263 | 2058 |
@@ -139,9 +141,17 @@ the 600 MHz that the range row needs. The bank's capacitors were widened by abou
 | ring_fmax_mhz, widened bank | 1261 | 2053 |
 | smallest overlap, widened bank | 13.2 % | 28.2 % |
 
-The top of the range at ss is now set by `ibias` at 40 µA: band 0 at vhi reaches 1261 MHz, 5.1 % above 1.2 GHz.
-The tables and figures in the sections above were taken with an ideal 50 µA and the first bank. The figures that
-the `blocks` bench prints are taken with `lt_bias` and the widened bank.
+## Start from the operating point
+
+The switched-off bank capacitors' bottom plates float, so their level, and with it the frequency, depends on
+how the ring started: after a start from en the ring ran about 1 % faster than from the operating point with
+en already high, which is how the core starts. `ring_band.sp` and `ring_point.sp` now start from the
+operating point, with a 2 fC kick on one ring node so that the balanced point does not delay the start. In the
+`signoff run` of the whole configuration (bench `blocks`, schematic, `lt_bias` and the widened bank) the range
+was 405 to 1572 MHz at tt, 301 to 1242 MHz at ss and 556 to 2032 MHz at ff, and the smallest overlap 20.3,
+13.5 and 29.9 %. The top at ss, set by `ibias` at 40 µA, is 3.5 % above 1.2 GHz, under the 5 % margin that
+the plan asks for. The tables and figures in the sections above were taken with an ideal 50 µA, the first
+bank and a start from en.
 
 ## Known limits
 
@@ -166,5 +176,6 @@ the `blocks` bench prints are taken with `lt_bias` and the widened bank.
 | differential pair for a corner-independent gain: tail squeezed to 0.06 to 0.15 V | 0.85 V reference minus Vgs minus the degeneration drop leaves no headroom for the tail | dropped, single control device |
 | resistor-degenerated control device: ff to ss gain ratio still about 1.9 | res_high_po is 14 % high at ss and rises 0.05 %/K | dropped |
 | slow start after `en` (about 6 ns) | ring released from a floating, near-metastable state | n1, n2, n3 held in a non-ring state while off |
+| ring 1 % slower in the core than in the band table | the bank's floating plates sit at another level after a start from en than at the operating point | ring benches start from the operating point with a small kick |
 | band 15 at ff 634.5 MHz with `ibias` from `lt_bias` | `lt_bias` gives 62.5 µA at ff (V over a low resistor corner), not 50 µA | bank widened about 1.22 times |
 | bench figures polluted, runs failed | `meas` prints `name = value`, and a failed `meas` prints an error | `meas` output sent to /dev/null; runs sized from the band's measured period |
