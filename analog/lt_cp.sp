@@ -1,7 +1,4 @@
 .subckt lt_cp up dn code3 code2 code1 code0 en iref out vdd vss
-* the sink is binary-weighted and selected by code switches at its source. The source is one pfet whose
-* gate comes from an amplifier that holds a replica of the output branch at the voltage of out, so up and
-* down match at any out voltage without cascodes
 
 * reference
 xnref iref iref sref vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16 $ 10 ua at the leg density
@@ -56,7 +53,8 @@ cw_rep rep vss 4f $ 20 um
 
 * replica amplifier
 * the tail is kept at 2.5 ua and the zero resistor near 1/gm of the source at mid code, because with a 10 ua
-* tail and 20 kohm the loop rang at about 70 mhz (ss, code 9). A 0.7 v step on out takes about 300 ns to settle
+* tail and 20 kohm the loop rang at about 70 mhz (ss, code 9). the price is slow tracking, about 300 ns for a
+* 0.7 v step on out
 xa1 a1 rep at vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16 $ lvt, weak inversion for out down to 0.5 v
 xa2 vbp out at vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16 $ as xa1
 xa3 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror pole far above the loop

@@ -1,9 +1,4 @@
 .subckt lt_pfd ref fb up dn vdd vss
-* one static d=1 flip-flop per input, cleared by the delayed nand of both outputs
-* master: x = nand(clk, mb), mb = nand(clrb, x), so mb is low once armed by a low clock
-* slave: y = nor(clk, q), q = nor(mb, y)
-* a clear released while clk is high keeps q low until the next rising edge
-
 * ref side master
 xra1 xr ref xra vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ x nand
 xra2 xra mbr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -15,6 +10,7 @@ xra7 mbr clrb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xra8 mbr xr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ref side slave
+* a clear released while ref is high keeps up low until the next rising edge
 xrb1 yr ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ y nor
 xrb2 yr up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrb3 yr ref yrp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -52,13 +48,13 @@ xc4 rb dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xc5 rd rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc6 rd rb xs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc7 xs vbs vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ starving device
-xc7f xs vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ floor, keeps the clear alive if the bias collapses when cold and slow
+xc7f xs vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ floor, the bias nearly collapses at ss and -40 c
 xc8 clrb rd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives both masters
 xc9 clrb rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* starving bias: a pfet diode and a poly resistor, so the current is (vdd - vsg)/r; the pfet threshold is
-* highest at the cold fast corner and the resistor highest at the hot slow one, which keeps this stage's
-* delay nearly flat while the gates around it spread by almost two
+* starving bias
+* the current is (vdd - vsg - vgs)/r, so this stage is slowest where the thresholds are highest (cold)
+* while the gates around it are slowest when hot, which flattens the pulse over the corners
 xb1 vbs vbs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 10 ua
 xb2 vbs vbs vn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrbias vn1 vss vss sky130_fd_pr__res_high_po w=0.35 l=10

@@ -1,8 +1,15 @@
 cp currents per code over the control window, and leakage
-* out is held by a source at each window point; the pump sinks or sources into it
 
 vsup vdd 0 {vdd}
-iiref vdd iref 10u
+
+* iref and the window taps from the bias generator at this corner
+vben bens 0 {vdd}
+rben bens ben 1k
+xbias ben 0 0 ibias irefb vlo vmid vhi v1 v2 frc_v vdd 0 lt_bias
+viref irefb iref 0
+xibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* out held by a source at each window point
 vout out 0 0.85
 
 vup ups 0 0
@@ -24,14 +31,22 @@ xcp up dn c3 c2 c1 c0 en iref out vdd 0 lt_cp
 
 .control
 let vh = @vsup[dc]
+
+* window points from the taps
+op
+setplot const
 let points = vector(7)
-let points[0] = 0.5
-let points[1] = 0.57
-let points[2] = 0.7
-let points[3] = 0.85
-let points[4] = 1.0
-let points[5] = 1.13
-let points[6] = 1.2
+let points[0] = op1.v(vlo)
+let points[1] = op1.v(v1)
+let points[2] = (op1.v(v1) + op1.v(vmid))/2
+let points[3] = op1.v(vmid)
+let points[4] = (op1.v(vmid) + op1.v(v2))/2
+let points[5] = op1.v(v2)
+let points[6] = op1.v(vhi)
+let iref_ua = 1e6*abs(op1.viref#branch)
+destroy all
+echo "window points (V): $&points"
+
 shell rm -f cp_table.txt
 let mismatch = 0
 let leak = 0
@@ -55,14 +70,14 @@ while code < 16
     alter vup dc = vh
     alter vdn dc = 0
     op
-  setplot const
-  destroy all
+    setplot const
+    destroy all
     let iup = abs(@vout[i])
     alter vup dc = 0
     alter vdn dc = vh
     op
-  setplot const
-  destroy all
+    setplot const
+    destroy all
     let idn = abs(@vout[i])
     let mm = 100*abs(iup - idn)/((iup + idn)/2)
     if mm > mismatch
@@ -108,5 +123,6 @@ let leak_na = 1e9*leak
 echo "cp_mismatch_max_pct = $&mismatch"
 echo "cp_leak_na = $&leak_na"
 echo "cp_i_code8_ua = $&icode8"
+echo "cp_iref_ua = $&iref_ua"
 .endc
 .end

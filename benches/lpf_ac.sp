@@ -42,6 +42,52 @@ let pole3_mhz = ac1.pole3_mhz
 let ctot_pf = ac1.ctot_pf
 let z_kohm = ac1.z_kohm
 
+* element values: r2 c2 and r3 c3 from the node ratios, then c1, 1/r2 and 1/r3 by least squares on the
+* current balance at in, 1 = jw c1 v(in) + (v(in) - v(c2))/r2 + (v(in) - v(vctrl))/r3
+ac dec 10 10k 100meg
+let w = 2*pi*real(frequency)
+let b = v(in) - v(xlpf.c2)
+let c = v(in) - v(vctrl)
+let tau2 = mean(real(b/(j(w)*v(xlpf.c2))))
+let tau3 = mean(real(c/(j(w)*v(vctrl))))
+let p = j(w)*v(in)
+let m11 = mean(real(p)*real(p) + imag(p)*imag(p))
+let m22 = mean(real(b)*real(b) + imag(b)*imag(b))
+let m33 = mean(real(c)*real(c) + imag(c)*imag(c))
+let n12 = mean(real(p)*real(b) + imag(p)*imag(b))/sqrt(m11*m22)
+let n13 = mean(real(p)*real(c) + imag(p)*imag(c))/sqrt(m11*m33)
+let n23 = mean(real(b)*real(c) + imag(b)*imag(c))/sqrt(m22*m33)
+let s1 = mean(real(p))/sqrt(m11)
+let s2 = mean(real(b))/sqrt(m22)
+let s3 = mean(real(c))/sqrt(m33)
+
+* normalised normal equations, solved by cramer's rule
+let det = (1 - n23*n23) - n12*(n12 - n23*n13) + n13*(n12*n23 - n13)
+let det1 = s1*(1 - n23*n23) - n12*(s2 - n23*s3) + n13*(s2*n23 - s3)
+let det2 = (s2 - n23*s3) - s1*(n12 - n23*n13) + n13*(n12*s3 - s2*n13)
+let det3 = (s3 - s2*n23) - n12*(n12*s3 - s2*n13) + s1*(n12*n23 - n13)
+let c1fit = det1/det/sqrt(m11)
+let r2fit = sqrt(m22)*det/det2
+let r3fit = sqrt(m33)*det/det3
+let c2fit = tau2/r2fit
+let c3fit = tau3/r3fit
+
+* fitted impedances against the simulated ones, 10 khz to 100 mhz
+let zin = 1/(j(w)*c1fit + 1/(r2fit + 1/(j(w)*c2fit)) + 1/(r3fit + 1/(j(w)*c3fit)))
+let zvc = zin/(1 + j(w)*r3fit*c3fit)
+let errin = vecmax(abs(abs(zin)/abs(v(in)) - 1))
+let errvc = vecmax(abs(abs(zvc)/abs(v(vctrl)) - 1))
+let fiterr = 100*max(errin, errvc)
+setplot const
+let c1fit = ac2.c1fit
+let r2fit = ac2.r2fit
+let c2fit = ac2.c2fit
+let r3fit = ac2.r3fit
+let c3fit = ac2.c3fit
+let fiterr = ac2.fiterr
+let fitok = c1fit gt 0 and r2fit gt 0 and c2fit gt 0 and r3fit gt 0 and c3fit gt 0
+destroy all
+
 * force switch: 10 ua into vctrl and into the c2 node at once, so no current crosses r2 + r3
 alter ven dc = vh
 alter ifa dc = 10u
@@ -69,6 +115,16 @@ if ok
   echo "lpf_z_1mhz_kohm = $&z_kohm"
 else
   echo "a filter measurement failed"
+end
+if fitok
+  echo "lpf_r2_ohm = $&r2fit"
+  echo "lpf_c2_f = $&c2fit"
+  echo "lpf_c1_f = $&c1fit"
+  echo "lpf_r3_ohm = $&r3fit"
+  echo "lpf_c3_f = $&c3fit"
+  echo "lpf_fit_err_pct = $&fiterr"
+else
+  echo "the element fit failed"
 end
 echo "lpf_frc_ohm = $&ron"
 .endc

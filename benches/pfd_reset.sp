@@ -1,8 +1,9 @@
 pfd reset pulse and gain at alignment, +-50 ps and +-1 ns
-* fb - ref offset per 20 ns cycle: 0 (settling), 0, +50p, -50p, +1n, -1n
-* positive offset means ref leads, so up is the longer pulse
 
 vsup vdd 0 {vdd}
+
+* fb - ref offset per 20 ns cycle: 0 (settling), 0, +50p, -50p, +1n, -1n
+* a positive offset means ref leads, so up is the longer pulse
 vref refs 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 vfb fbs 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0
 + 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0
@@ -15,9 +16,14 @@ rfb fbs fb 200
 
 xpfd ref fb up dn vdd 0 lt_pfd
 
-* the pump as load
-vout out 0 0.85
-iiref vdd iref 10u
+* iref from the bias generator at this corner
+vben bens 0 {vdd}
+rben bens ben 1k
+xbias ben 0 0 ibias iref vlo vmid vhi v1 v2 frc_v vdd 0 lt_bias
+xibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* the pump as load, out at the vmid tap's share of the supply
+vout out 0 {0.4725*vdd}
 rc3 vdd code3 1k
 rc2 0 code2 1k
 rc1 0 code1 1k

@@ -1,11 +1,14 @@
 pfd and pump static phase error, pump loaded by the filter, code 8
-* the filter is forced to each window point through 5 kohm, like the bias generator's tap
-* cycles: 0 aligned (settles the flip-flops), 1 with fb 100 ps early, 2 with fb 100 ps late
-* the pump's net charge in cycles 1 and 2 is interpolated to the offset of zero charge
 
 vsup vdd 0 {vdd}
-iiref vdd iref 10u
 
+* iref and the window taps from the bias generator at this corner
+vben bens 0 {vdd}
+rben bens ben 1k
+xbias ben 0 0 ibias iref vlo vmid vhi v1 v2 frc_v vdd 0 lt_bias
+xibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cycle 0 aligned to settle the flip-flops, cycle 1 with fb 100 ps early, cycle 2 with fb 100 ps late
 vref refs 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
 vfb fbs 0 pwl(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0
 + 21.9n 0 22n {vdd} 31.9n {vdd} 32n 0
@@ -26,26 +29,43 @@ ren vdd en 1k
 xpfd ref fb up dn vdd 0 lt_pfd
 xcp up dn code3 code2 code1 code0 en iref out vdd 0 lt_cp
 vsense out in 0
+
+* filter forced to the window point through 5 kohm, about the force tap's resistance
 rfrc vdd frc_en 1k
-xlpf in vctrl frc_en frc_v vdd 0 lt_lpf
+xlpf in vctrl frc_en frc_v_lpf vdd 0 lt_lpf
 vwin tap 0 0.85
-rtap tap frc_v 5k
+rtap tap frc_v_lpf 5k
 cload vctrl 0 30f
 
-* start from an idle detector: its dc solution can hold one output high, which pulls dump to a rail for
+* start idle, because the dc solution can hold one detector output high, which pulls dump to a rail for
 * the first cycles and spoils the measurement
 .ic v(up)=0 v(dn)=0
 
-* the charge is a difference of two near-equal pulses: a tight truncation tolerance keeps the time step
-* short at the edges only; the default tolerance moves the result by up to 40 ps
+* the charge is a difference of two near-equal pulses, and the default truncation tolerance moves the
+* result by up to 40 ps
 .options trtol=1
 
 .control
 let offset = 100e-12
 let spe = 0
 let bad = 0
-foreach vw 0.5 0.57 0.85 1.13 1.2
-  alter vwin dc = $vw
+
+* window points from the taps
+op
+setplot const
+let points = vector(5)
+let points[0] = op1.v(vlo)
+let points[1] = op1.v(v1)
+let points[2] = op1.v(vmid)
+let points[3] = op1.v(v2)
+let points[4] = op1.v(vhi)
+destroy all
+
+* net charge in cycles 1 and 2, interpolated to the offset of zero charge
+let k = 0
+while k < 5
+  let vw = points[k]
+  alter vwin dc = vw
   tran 10p 60n 0 50p
   let qe = 0
   let ql = 0
@@ -58,12 +78,13 @@ foreach vw 0.5 0.57 0.85 1.13 1.2
     let bad = 1
   else
     let zero = -offset + 2*offset*(-qe)/(ql - qe)
-    echo "window $vw v: charge $&qe c at -100 ps, $&ql c at +100 ps, zero-charge offset $&zero s"
+    echo "window $&vw V: charge $&qe C at -100 ps, $&ql C at +100 ps, zero-charge offset $&zero s"
     if abs(zero) gt spe
       let spe = abs(zero)
     end
   end
   destroy tran1
+  let k = k + 1
 end
 let spe_ps = 1e12*spe
 if bad = 0

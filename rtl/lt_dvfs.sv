@@ -1,0 +1,158 @@
+module lt_dvfs (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       request,
+    input  logic [4:0] request_n,
+    input  logic [2:0] request_p,
+    input  logic       load,
+    input  logic       clear,
+    input  logic       ready,
+    input  logic       guard_lo,
+    input  logic       guard_hi,
+
+    output logic       trim_start,
+    output logic [9:0] trim_target,
+    input  logic       trim_done,
+    input  logic       trim_valid,
+    input  logic       trim_below,
+    input  logic       trim_above,
+    input  logic [3:0] trim_code,
+
+    output logic       inband,
+    output logic       crossband,
+    output logic       changed,
+    output logic [3:0] code_new,
+    input  logic       relocked,
+    input  logic       revert,
+
+    output logic       busy,
+    output logic [4:0] n_use,
+    output logic [2:0] p_use,
+    output logic [1:0] sel
+);
+
+    logic       pending;
+    logic [4:0] pending_n;
+    logic [2:0] pending_p;
+    logic       renewed;
+    logic       deciding;
+    logic [4:0] next_n;
+    logic [2:0] next_p;
+    logic [4:0] good_n;
+    logic [2:0] good_p;
+    logic [2:0] p_hold;
+
+    logic       admit;
+    logic       rising;
+    logic [2:0] p_wide;
+    logic [2:0] p_step;
+
+    function automatic logic [2:0] larger(input logic [2:0] a, input logic [2:0] b);
+        return a > b ? a : b;
+    endfunction
+
+    // while N moves the wider of both ratios is held, and ÷2 at least when N rises at P = 1
+    assign rising = next_n > n_use;
+    assign p_step = larger(p_use, next_p);
+    assign p_wide = (rising && p_step == 3'd1) ? 3'd2 : p_step;
+
+    assign admit = trim_valid && !trim_below && !trim_above
+                && (guard_lo == guard_hi ? !guard_lo : (guard_hi ? !rising : rising));
+
+    assign trim_target = 10'(next_n) * 10'd24;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pending_n  <= 5'd12;
+            pending_p  <= 3'd1;
+            pending    <= 1'b0;
+            renewed    <= 1'b0;
+            deciding   <= 1'b0;
+            next_n     <= 5'd12;
+            next_p     <= 3'd1;
+            good_n     <= 5'd12;
+            good_p     <= 3'd1;
+            n_use      <= 5'd12;
+            p_use      <= 3'd1;
+            p_hold     <= 3'd1;
+            trim_start <= 1'b0;
+            inband     <= 1'b0;
+            crossband  <= 1'b0;
+            changed    <= 1'b0;
+            code_new   <= 4'd1;
+        end else begin
+            trim_start <= 1'b0;
+            inband     <= 1'b0;
+            crossband  <= 1'b0;
+            changed    <= 1'b0;
+
+            if (deciding) begin
+                if (trim_done) begin
+                    deciding <= 1'b0;
+                    if (ready) begin
+                        pending <= renewed;
+                        n_use   <= next_n;
+                        p_use   <= next_p;
+                        p_hold  <= p_wide;
+                        if (admit) begin
+                            inband   <= 1'b1;
+                            code_new <= trim_code;
+                        end else begin
+                            crossband <= 1'b1;
+                        end
+                    end
+                end
+            end else if (ready && pending) begin
+                next_n  <= pending_n;
+                next_p  <= pending_p;
+                renewed <= 1'b0;
+                if (pending_n == n_use) begin
+                    pending <= 1'b0;
+                    changed <= 1'b1;
+                    p_use   <= pending_p;
+                    p_hold  <= pending_p;
+                    good_p  <= pending_p;
+                end else begin
+                    deciding   <= 1'b1;
+                    trim_start <= 1'b1;
+                end
+            end
+
+            if (relocked) begin
+                p_hold <= p_use;
+                good_n <= n_use;
+                good_p <= p_use;
+            end
+
+            if (revert) begin
+                n_use  <= good_n;
+                p_use  <= good_p;
+                p_hold <= larger(p_hold, good_p);
+            end
+
+            if (request) begin
+                pending_n <= request_n;
+                pending_p <= request_p;
+                pending   <= 1'b1;
+                renewed   <= 1'b1;
+            end
+
+            if (load) begin
+                n_use   <= request_n;
+                p_use   <= request_p;
+                p_hold  <= request_p;
+                pending <= 1'b0;
+            end
+
+            if (clear) begin
+                pending  <= 1'b0;
+                deciding <= 1'b0;
+            end
+        end
+    end
+
+    assign busy = pending || deciding || inband || crossband;
+
+    assign sel = p_hold == 3'd4 ? 2'b10 : p_hold == 3'd2 ? 2'b01 : 2'b00;
+
+endmodule

@@ -16,7 +16,7 @@ simulations with junction areas and estimated wire loads, made with the decks na
 |---|---|
 | `lt_pfd` ref, fb | about 4 fF each (two gates), driven in the benches through 200 Ω with 100 ps edges |
 | `lt_cp` up, dn | one NAND input each, nfet 3 µm + pfet 0.6 µm on `up` and 2 µm + 2 µm on `dn` |
-| `lt_cp` iref | sinks 10 µA from `lt_bias` into a diode-connected nfet, at 0.69 V (tt), 0.67 V (ss) and 0.71 V (ff) |
+| `lt_cp` iref | sinks `lt_bias`'s iref (10.07 µA at tt, 8.05 µA at ss, 12.57 µA at ff) into a diode-connected nfet |
 | `lt_cp` code, en | static; each code bit drives two nfet switch gates (2 × 8 µm on `code3`), `en` one NAND input per side |
 | `lt_lpf` frc_en | 17 fF |
 | `lt_lpf` frc_v | must settle the filter (23 pF) through at most 5 kΩ plus the switch |
@@ -34,24 +34,26 @@ The minimum pulse must stay within 150 to 300 ps at every corner, while a gate c
 1.7 to 2 between ff (-40 °C, 1.89 V) and ss (125 °C, 1.71 V). The starved inverter takes its current from a
 pfet diode, an nfet diode and a 10 kΩ `res_high_po` in series, so the current is
 (vdd - Vsg - Vgs)/R. The thresholds are highest at the cold fast corner, so this stage is slower at ff
-than at ss and flattens the spread. A 0.5 µm always-on pfet in parallel with the starving device keeps
-the clear alive if the bias collapses (ss at -40 °C). The bias branch draws about 5 µA.
+than at ss and flattens the spread. A 2 µm always-on pfet in parallel with the starving device bounds the
+clear delay where the bias nearly collapses (ss at -40 °C). The bias branch draws about 5 µA.
 
 | device | size (µm) | reason |
 |---|---|---|
 | starving pfet | 24 / 0.3 | sets the clear delay, about 20 ps of the pulse at ff |
 | bias diodes (pfet, nfet) | 2 / 0.3 each | low current density, so their drop stays near threshold |
 | bias resistor | 10 kΩ, w = 0.35 | about 5 µA at tt |
-| floor pfet | 0.5 / 0.3 | bounds the clear delay if the bias current stops |
+| floor pfet | 2 / 0.3 | bounds the clear delay at ss and -40 °C. At 0.5 µm the pulse there was 327 ps |
 | clear-path gates (`mb` NAND, `q` NOR) | nfet 2, pfet 3 to 4 | the two gates every clear passes |
 
 | figure (`pfd_reset.sp`) | tt | ss | ff |
 |---|---|---|---|
-| `pfd_min_pulse_ps` | 215 | 273 | 170 |
+| `pfd_min_pulse_ps` | 206 | 267 | 161 |
 | `pfd_gain_ok` | 1 | 1 | 1 |
 
 `pfd_gain_ok` checks that up − dn width follows offsets of ±50 ps and ±1 ns with the right sign and within
-30%. The PFD draws 18 µA average at 50 MHz (tt, aligned inputs), including the 5 µA bias.
+30%. The PFD is loaded by `lt_cp` at code 8, fed by an `lt_bias` instance, with `out` held at 0.4725 vdd
+(the vmid tap's share of the supply). The PFD drew 18 µA average at 50 MHz (tt, aligned inputs), including
+the 5 µA bias, measured with the 0.5 µm floor pfet.
 
 ## lt_cp
 
@@ -96,17 +98,28 @@ settle. The ripple on `out` in lock is a few mV, small against this.
 | compensation | 1 pF MIM (22 × 22 µm), 5 kΩ `res_high_po` (0.35 × 5.2 µm) | see above |
 | followers | lvt pair 8 / 0.5, pfet pair 16 / 0.5, tails 16 / 2 and 16 / 1 | one follower covers each end of the window |
 
+`cp_current.sp` takes `iref` and the window from an `lt_bias` instance at the corner's own supply (en
+high through 1 kΩ, frc_sel low, ibias into a diode-connected nfet of 4 / 0.5 µm). `out` is held by a
+source at seven points: vlo, v1, (v1 + vmid)/2, vmid, (vmid + v2)/2, v2 and vhi of that instance. Every
+code from 1 to 15 is measured at every point with `up` high and with `dn` high, and written to
+`cp_table.txt` in the run folder as `code vctrl iup idn` lines (magnitudes in A).
+
 | figure (`cp_current.sp`) | tt | ss | ff |
 |---|---|---|---|
-| `cp_mismatch_max_pct` (codes 1 to 15, 0.5 to 1.2 V) | 0.27 | 0.43 | 0.10 |
-| `cp_leak_na` (idle, and `en` = 0) | 0.0008 | 0.010 | 0.0009 |
-| `cp_i_code8_ua` (mean at 0.85 V) | 40.27 | 40.48 | 40.53 |
+| window vlo to vhi (V) | 0.500 to 1.201 | 0.477 to 1.139 | 0.524 to 1.262 |
+| `cp_iref_ua` | 10.07 | 8.05 | 12.57 |
+| `cp_mismatch_max_pct` (codes 1 to 15, vlo to vhi) | 0.28 | 0.10 | 0.52 |
+| `cp_leak_na` (idle at code 15, and `en` = 0) | 0.0008 | 0.011 | 0.0009 |
+| `cp_i_code8_ua` (mean at vmid) | 40.55 | 32.60 | 51.05 |
 
-`cp_table.txt` in the run folder lists every code and window point. At code 8 the current rises by about
-3% from 0.5 V to 1.2 V, because the sink legs have no cascode. Code 1 gives 4.6 to 4.7 µA at tt, about
-7% below its share. The cause has not been traced. At tt the pump draws 127 µA from vdd at
-code 8 (idle, `out` at 0.85 V), including the 10 µA of `iref`, and 196 µA at code 15. The replica branch
-doubles the code current. At code 0 the pump delivers 0.01 nA with `up` high.
+The worst mismatch is at code 15 and vhi at every corner. The code 8 current is 4.03 to 4.06 times `iref`
+at every corner, so it follows the resistor corner through `iref`, and Icp·R2 (with R2 from `lpf_ac.sp`)
+is 0.648 V at tt, 0.624 V at ss and 0.681 V at ff, -3.7% and +5.1% of tt. At code 8 the current rises by
+2.3 to 3.2% from vlo to vhi, because the sink legs have no cascode. Code 1 gives 4.59 to 4.74 µA at tt,
+about 7% below its share of code 8. The cause has not been traced. With the 10 µA ideal reference used
+before, the pump drew 127 µA from vdd at code 8 (tt, idle, `out` at 0.85 V), including `iref`, and 196 µA
+at code 15. The replica branch doubles the code current. At code 0 the pump delivers 0.01 nA with `up`
+high.
 
 ### Design change
 
@@ -126,6 +139,24 @@ MOSFETs. At tt `pfdcp.sp` runs in 9 s with it and in 22 s with the first pump. T
 | C2 | 21.9 pF | eight 37 × 37 µm MIM |
 | R3 | 8.6 kΩ | `res_high_po` w = 1.41, l = 36.3 µm |
 | C3 | 0.4 pF | one 14.1 × 14.1 µm MIM |
+
+`lpf_ac.sp` drives 1 A of ac current into `in` with the switch open and 30 fF on `vctrl`. Because every
+capacitance in the cell goes to ground and each resistor is a pure resistance between two nodes, the node
+ratios give R2·C2 and R3·C3 exactly, and the current balance at `in`,
+1 = jωC1·v(in) + (v(in) − v(c2))/R2 + (v(in) − v(vctrl))/R3, gives C1, R2 and R3 by least squares over
+41 points from 10 kHz to 100 MHz. The fit is done in the deck. C1 contains the wire load on `in`, C2 the
+switch junctions and wire on the C2 node, and C3 the 30 fF load, the wire and the switch junctions on
+`vctrl`. `lpf_fit_err_pct` is the largest error of the fitted network's |Z| against the simulated one, at
+`in` and at `vctrl`, over the same range.
+
+| figure (`lpf_ac.sp`) | tt | ss | ff |
+|---|---|---|---|
+| `lpf_c1_f` | 0.759 p | 0.854 p | 0.670 p |
+| `lpf_r2_ohm` | 15 985 | 19 149 | 13 350 |
+| `lpf_c2_f` | 22.12 p | 24.79 p | 19.59 p |
+| `lpf_r3_ohm` | 8 638 | 10 340 | 7 219 |
+| `lpf_c3_f` | 0.463 p | 0.518 p | 0.411 p |
+| `lpf_fit_err_pct` | 0.0003 | 0.003 | 0.0004 |
 
 `cap_mim_m3_1` is 2.0 fF/µm² in the model (area term only, ±11.5% at the high and low corners). The filter
 uses 11 500 µm² of MIM, `lt_cp` another 605 µm² (compensation and `dump`), and `lt_pfd` none.
@@ -148,41 +179,61 @@ the gain.
 
 ## Static phase error
 
-`pfdcp.sp` drives the PFD and pump (code 8) through the real edges, loads the pump with `lt_lpf` forced to
-each window point through 5 kΩ, and integrates the pump output current over a reference cycle with `fb`
+`pfdcp.sp` drives the PFD and pump (code 8) through the real edges, feeds `iref` from an `lt_bias`
+instance, loads the pump with `lt_lpf` forced through 5 kΩ to each of vlo, v1, vmid, v2 and vhi of that
+instance, and integrates the pump output current over a reference cycle with `fb`
 100 ps early and 100 ps late. The zero-charge offset is interpolated between the two. Two details of the
 deck matter. It needs `.options trtol=1`, because with the default the integrated charge of the near-equal
 up and dn pulses moves the result by up to 40 ps (checked against a run at a 5 ps maximum step). It also
 starts the detector idle with `.ic v(up)=0 v(dn)=0`, because the DC solution can hold one PFD output high,
-which drags `dump` to a rail for the first cycles. Without it, mismatch samples read up to 534 ps. The deck
-runs in 9 to 12 s at one thread.
+which drags `dump` to a rail for the first cycles. Without it, mismatch samples read up to 534 ps. With the
+`lt_bias` instance the deck runs in 11 to 16 s at one thread.
 
 | figure (`pfdcp.sp`) | tt | ss | ff |
 |---|---|---|---|
-| `spe_ps`, nominal | 15 | 19 | 16 |
-| `spe_ps`, mismatch samples (4 at tt and ff, 6 at ss) | 12 to 32 | 12 to 39 | 6 to 48 |
+| `spe_ps`, nominal | 14.1 | 13.5 | 17.7 |
+| `spe_ps`, mismatch samples (4 at tt and ff, 6 at ss) | 7.9 to 57.5 | 20.4 to 48.9 | 9.9 to 26.3 |
 
-The mismatch samples were run outside signoff with copies of the PDK header that set `MC_MM_SWITCH=1` and
-seeds 21 to 26 (ss), 31 to 34 (tt) and 41 to 44 (ff). In the later `signoff run` of the whole configuration
-(bench `pfdcp`, 30 samples at each corner, schematic) the worst static phase error was 54.2 ps at tt, 68.4 ps
-at ss and 38.4 ps at ff.
+The mismatch samples were run outside signoff with copies of the design-time headers that set
+`MC_MM_SWITCH=1` and seeds 21 to 26 (ss), 31 to 34 (tt) and 41 to 44 (ff), so `lt_bias` and its taps carry
+mismatch too. The figures from the earlier `signoff run` of the whole configuration (54.2 ps at tt, 68.4 ps
+at ss and 38.4 ps at ff, 30 samples at each corner) were made with the ideal 10 µA reference, the fixed
+window of 0.50 to 1.20 V and the 0.5 µm floor pfet in the PFD, and have not been repeated.
 
 ## Crossings
 
-Every bench was run once with the final cells at ss and -40 °C, and at ff with 125 °C and 1.71 V
-(`.temp` and `-p vdd=1.71` on copies of the decks).
+Every deck was run once at the four crossings of the design-time headers, with the final cells. The pump
+and static phase error benches take their window from `lt_bias` at the crossing's own supply (vlo to vhi
+is 0.475 to 1.141 V at ss, -40 °C, 0.476 to 1.139 V at ff, 125 °C, 1.71 V, 0.474 to 1.136 V at ss with low
+R and C, and 0.526 to 1.264 V at ff with high R and C).
 
-| figure | ss, -40 °C | ff, 125 °C, 1.71 V |
-|---|---|---|
-| `pfd_min_pulse_ps` | 327 | 206 |
-| `cp_mismatch_max_pct` | 0.98 | 0.49 |
-| `cp_leak_na` | 0.0007 | 0.010 |
-| `spe_ps` | 60 | 16 |
-| `lpf_zero_khz` | 366 | 558 |
-| `lpf_frc_ohm` | 804 | 280 |
+| figure (deck) | ss, -40 °C | ff, 125 °C, 1.71 V | ss, 125 °C, R/C low | ff, -40 °C, R/C high |
+|---|---|---|---|---|
+| `pfd_min_pulse_ps` (`pfd_reset.sp`) | 282 | 202 | 267 | 161 |
+| `pfd_gain_ok` (`pfd_reset.sp`) | 1 | 1 | 1 | 1 |
+| `cp_mismatch_max_pct` (`cp_current.sp`) | 0.46 | 0.15 | 0.15 | 0.40 |
+| `cp_leak_na` (`cp_current.sp`) | 0.0008 | 0.011 | 0.011 | 0.0009 |
+| `cp_iref_ua` (`cp_current.sp`) | 8.76 | 10.39 | 10.70 | 9.44 |
+| `cp_i_code8_ua` (`cp_current.sp`) | 35.17 | 41.46 | 43.25 | 38.37 |
+| `spe_ps`, nominal (`pfdcp.sp`) | 31.9 | 14.4 | 12.0 | 14.0 |
+| `lpf_zero_khz` (`lpf_ac.sp`) | 366 | 558 | 566 | 360 |
+| `lpf_r2_ohm` (`lpf_ac.sp`) | 17 547 | 14 568 | 14 343 | 17 822 |
+| `lpf_c2_f` (`lpf_ac.sp`) | 24.79 p | 19.59 p | 19.59 p | 24.79 p |
+| `lpf_frc_ohm` (`lpf_ac.sp`) | 804 | 280 | 484 | 408 |
 
-The PFD minimum pulse misses its 300 ps budget at ss and -40 °C (327 ps). A longer pulse costs a little
-of the pump's linear range and no function, so it is listed below rather than mended.
+Every block works at every crossing, and the minimum pulse stays within 150 to 300 ps. `lpf_frc_ohm` is
+taken at fixed 0.5, 0.85 and 1.2 V, not at the taps.
+
+## Pump matching under mismatch
+
+The pump's up and down currents match only as well as the replica copies the output branch. With copies
+of the design-time headers that set `MC_MM_SWITCH=1` (`cp_current.sp`, schematic), the largest mismatch
+over codes 1 to 15 and the window was 2.1 to 7.1% in 6 samples at tt (seeds 31 to 36), 1.4 to 2.5% in 3
+samples at ss (seeds 21 to 23) and 1.95 to 13.9% in 9 samples at ff (seeds 41 to 49). Eight of the 18 exceed
+5%. The error is largest at code 1 and falls towards code 15 (a standard deviation over these samples
+of 5.4% at code 1 and 2.5% at code 15), which points at the sink legs against their replica copies and at
+`xpu` against `xpr` in weak inversion at low codes. The figures judged by signoff are nominal, and the
+static phase error under mismatch stays far inside its limit, but the spur budget assumes 5%.
 
 ## Design failures
 
@@ -202,11 +253,14 @@ of the pump's linear range and no function, so it is listed below rather than me
 | PFD minimum pulse 12 ps longer at ss | the first skewed NAND (nfet 6 µm) loaded `up` | nfet 3 µm, pfet 0.6 µm |
 | 111 ps static phase error in one ff mismatch sample at 0.5 V | the lvt follower starved its tail at ff and -40 °C, so `dump` lagged `out` | pmos-input follower in parallel |
 | 41.9 µA at code 8 (tt) | sink legs at l = 1, with the drain at `out` and the diode at its gate voltage | l = 2 |
+| PFD minimum pulse 327 ps at ss and -40 °C | the starving bias nearly collapses where vdd is low and the thresholds high, and the 0.5 µm floor pfet alone set the clear delay | floor pfet 2 µm, 282 ps there and 161 ps at ff |
+| pump table and static phase error from an ideal 10 µA reference and a fixed 0.5 to 1.2 V window | the bench did not follow `lt_bias`, which gives 8.0 µA and a window up to 1.14 V at ss | `cp_current.sp`, `pfdcp.sp` and `pfd_reset.sp` fed from an `lt_bias` instance and swept over its taps |
+| `lpf_ac.sp` stopped with "no such plot op1" once the fit was added | ngspice numbers a new plot after the ones already present, so the second ac plot moved the operating-point plot to `op2` | every plot destroyed after its figures are copied to `const` |
 
 ## Known problems
 
-- The PFD minimum pulse misses its 300 ps budget at ss and -40 °C (327 ps), a crossing outside the signoff
-  corners.
+- Under mismatch the pump's up and down currents differ by more than 5% in 8 of 18 samples run
+  (up to 13.9% at ff, code 1). See the section on pump matching above.
 - The pump's replica loop needs about 300 ns to follow a 0.7 V step on `out`. 160 ns after such a step
   (ss), up is still 3% high at code 8 and 40% high at code 1. This affects only acquisition after large
   steps.
