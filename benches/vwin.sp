@@ -1,67 +1,115 @@
-lt_vwin thresholds and delay
+lt_vwin thresholds, delay and power on the taps of lt_bias
+.options method=trap
 
-vsup vdd 0 {vdd}
-vss vss 0 0
+vsup sup 0 {vdd}
+vcell cvdd 0 {vdd}
 
-* taps scale with the supply as the ladder does
-.param v1n={0.57 * vdd / 1.8}
-.param v2n={1.13 * vdd / 1.8}
-vv1 v1s 0 {v1n}
-rv1 v1s v1 1k
-vv2 v2s 0 {v2n}
-rv2 v2s v2 1k
+* taps from the bias generator at this corner's supply
+ven ens 0 {vdd}
+ren ens en 1k
+xbias en 0 0 ibias iref vlo vmid vhi v1 v2 frc_v sup 0 lt_bias
+xibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* slow triangle over the whole window, then steps of 50 mV overdrive
-vc vcs 0 pwl(0 0.45 50u 1.25 100u 0.45 101u {v1n - 0.05} 103u {v1n - 0.05} 103.001u {v1n + 0.05}
-+ 106u {v1n + 0.05} 106.001u {v1n - 0.05} 109u {v2n - 0.05} 111u {v2n - 0.05} 111.001u {v2n + 0.05}
-+ 114u {v2n + 0.05} 114.001u {v2n - 0.05} 117u {v2n - 0.05})
+* step levels from the ladder's fractions of the supply, within 5 mV of the taps at every corner
+.param tlo={0.2778*vdd} t1={0.3168*vdd} t2={0.6283*vdd} thi={0.6670*vdd}
+
+* ramp over the whole window, up and down, at 4 mV/us within 25 mV of each tap and fast between
+* the taps, then 50 mV overdrive steps at each tap
+vc vcs 0 pwl(0 0.40 2u 0.40
++ 4u {tlo-0.025} 16.5u {tlo+0.025} 18.5u {t1-0.025} 31u {t1+0.025}
++ 33u {t2-0.025} 45.5u {t2+0.025} 47.5u {thi-0.025} 60u {thi+0.025} 62u 1.35
++ 64u {thi+0.025} 76.5u {thi-0.025} 78.5u {t2+0.025} 91u {t2-0.025}
++ 93u {t1+0.025} 105.5u {t1-0.025} 107.5u {tlo+0.025} 120u {tlo-0.025} 122u 0.40
++ 123u {tlo-0.05} 126u {tlo-0.05} 126.001u {tlo+0.05} 129u {tlo+0.05} 129.001u {tlo-0.05}
++ 132u {tlo-0.05} 132.001u {t1-0.05} 135u {t1-0.05} 135.001u {t1+0.05} 138u {t1+0.05} 138.001u {t1-0.05}
++ 141u {t1-0.05} 141.001u {t2-0.05} 144u {t2-0.05} 144.001u {t2+0.05} 147u {t2+0.05} 147.001u {t2-0.05}
++ 150u {t2-0.05} 150.001u {thi-0.05} 153u {thi-0.05} 153.001u {thi+0.05} 156u {thi+0.05} 156.001u {thi-0.05}
++ 159u {thi-0.05})
 rc vcs vctrl 1k
 
-xwin vctrl v1 v2 lo hi vdd vss lt_vwin
-clo lo vss 5f
-chi hi vss 5f
+xwin vctrl vlo v1 v2 vhi guard_lo guard_hi edge_lo edge_hi cvdd 0 lt_vwin
+c1 guard_lo 0 5f
+c2 guard_hi 0 5f
+c3 edge_lo 0 5f
+c4 edge_hi 0 5f
 
 .control
-tran 5n 117u
-meas tran vsupply avg v(vdd) from=0 to=1u
-let half = vsupply / 2
-meas tran hi_up when v(hi)=half rise=1 from=0 to=50u
-meas tran hi_dn when v(hi)=half fall=1 from=50u to=100u
-meas tran lo_up when v(lo)=half fall=1 from=0 to=50u
-meas tran lo_dn when v(lo)=half rise=1 from=50u to=100u
-meas tran th_hi_up find v(vctrl) at=hi_up
-meas tran th_hi_dn find v(vctrl) at=hi_dn
-meas tran th_lo_up find v(vctrl) at=lo_up
-meas tran th_lo_dn find v(vctrl) at=lo_dn
-meas tran ref1 avg v(v1) from=1u to=99u
-meas tran ref2 avg v(v2) from=1u to=99u
-let e1 = abs(th_hi_up - ref2)
-let e2 = abs(th_hi_dn - ref2)
-let e3 = abs(th_lo_up - ref1)
-let e4 = abs(th_lo_dn - ref1)
-let err = vecmax(vecmax(e1, e2), vecmax(e3, e4))
+tran 5n 159u
+let half = @vcell[dc] / 2
 
-* delay from a 50 mV overdrive step
-meas tran dlo_r when v(lo)=half fall=1 from=103u to=106u
-meas tran dlo_f when v(lo)=half rise=1 from=106u to=109u
-meas tran dhi_r when v(hi)=half rise=1 from=111u to=114u
-meas tran dhi_f when v(hi)=half fall=1 from=114u to=117u
-let d1 = dlo_r - 103u
-let d2 = dlo_f - 106u
-let d3 = dhi_r - 111u
-let d4 = dhi_f - 114u
-let dmax = vecmax(vecmax(d1, d2), vecmax(d3, d4))
+* trip points on the ramp; the lo side outputs fall as vctrl rises
+meas tran t_el_up when v(edge_lo)=half fall=1 from=2u to=62u
+meas tran t_gl_up when v(guard_lo)=half fall=1 from=2u to=62u
+meas tran t_gh_up when v(guard_hi)=half rise=1 from=2u to=62u
+meas tran t_eh_up when v(edge_hi)=half rise=1 from=2u to=62u
+meas tran t_el_dn when v(edge_lo)=half rise=1 from=62u to=122u
+meas tran t_gl_dn when v(guard_lo)=half rise=1 from=62u to=122u
+meas tran t_gh_dn when v(guard_hi)=half fall=1 from=62u to=122u
+meas tran t_eh_dn when v(edge_hi)=half fall=1 from=62u to=122u
+meas tran thr_lo_up find v(vctrl) at=t_el_up
+meas tran thr_1_up find v(vctrl) at=t_gl_up
+meas tran thr_2_up find v(vctrl) at=t_gh_up
+meas tran thr_hi_up find v(vctrl) at=t_eh_up
+meas tran thr_lo_dn find v(vctrl) at=t_el_dn
+meas tran thr_1_dn find v(vctrl) at=t_gl_dn
+meas tran thr_2_dn find v(vctrl) at=t_gh_dn
+meas tran thr_hi_dn find v(vctrl) at=t_eh_dn
+meas tran tap_lo avg v(vlo) from=2u to=122u
+meas tran tap_1 avg v(v1) from=2u to=122u
+meas tran tap_2 avg v(v2) from=2u to=122u
+meas tran tap_hi avg v(vhi) from=2u to=122u
+let errs = vector(8)
+let errs[0] = abs(thr_lo_up - tap_lo)
+let errs[1] = abs(thr_lo_dn - tap_lo)
+let errs[2] = abs(thr_1_up - tap_1)
+let errs[3] = abs(thr_1_dn - tap_1)
+let errs[4] = abs(thr_2_up - tap_2)
+let errs[5] = abs(thr_2_dn - tap_2)
+let errs[6] = abs(thr_hi_up - tap_hi)
+let errs[7] = abs(thr_hi_dn - tap_hi)
+let err_mv = 1e3 * vecmax(errs)
 
-meas tran isup avg i(vsup) from=1u to=99u
-let err_mv = 1e3 * err
-let delay_ns = 1e9 * dmax
-let power_uw = -1e6 * isup * vsupply
-let hys_hi = 1e3 * (th_hi_up - th_hi_dn)
-let hys_lo = 1e3 * (th_lo_up - th_lo_dn)
+* delay after a 50 mV overdrive step, both ways at each tap
+meas tran s_el_r when v(edge_lo)=half fall=1 from=126u to=129u
+meas tran s_el_f when v(edge_lo)=half rise=1 from=129u to=132u
+meas tran s_gl_r when v(guard_lo)=half fall=1 from=135u to=138u
+meas tran s_gl_f when v(guard_lo)=half rise=1 from=138u to=141u
+meas tran s_gh_r when v(guard_hi)=half rise=1 from=144u to=147u
+meas tran s_gh_f when v(guard_hi)=half fall=1 from=147u to=150u
+meas tran s_eh_r when v(edge_hi)=half rise=1 from=153u to=156u
+meas tran s_eh_f when v(edge_hi)=half fall=1 from=156u to=159u
+let delays = vector(8)
+let delays[0] = s_el_r - 126u
+let delays[1] = s_el_f - 129u
+let delays[2] = s_gl_r - 135u
+let delays[3] = s_gl_f - 138u
+let delays[4] = s_gh_r - 144u
+let delays[5] = s_gh_f - 147u
+let delays[6] = s_eh_r - 153u
+let delays[7] = s_eh_f - 156u
+let delay_ns = 1e9 * vecmax(delays)
+
+meas tran icell avg i(vcell) from=2u to=122u
+let power_uw = -1e6 * icell * @vcell[dc]
+let hyst = vector(4)
+let hyst[0] = thr_lo_up - thr_lo_dn
+let hyst[1] = thr_1_up - thr_1_dn
+let hyst[2] = thr_2_up - thr_2_dn
+let hyst[3] = thr_hi_up - thr_hi_dn
+let hyst_mv = 1e3 * vecmax(abs(hyst))
+
 echo "vwin_err_mv = $&err_mv"
 echo "vwin_delay_ns = $&delay_ns"
 echo "vwin_power_uw = $&power_uw"
-echo "vwin_hyst_hi_mv = $&hys_hi"
-echo "vwin_hyst_lo_mv = $&hys_lo"
+echo "vwin_hyst_mv = $&hyst_mv"
+echo "vwin_thr_vlo_v = $&thr_lo_up"
+echo "vwin_thr_v1_v = $&thr_1_up"
+echo "vwin_thr_v2_v = $&thr_2_up"
+echo "vwin_thr_vhi_v = $&thr_hi_up"
+echo "vwin_tap_vlo_v = $&tap_lo"
+echo "vwin_tap_v1_v = $&tap_1"
+echo "vwin_tap_v2_v = $&tap_2"
+echo "vwin_tap_vhi_v = $&tap_hi"
 .endc
 .end
