@@ -47,8 +47,21 @@ cw_x x vss 2f $ 10 um
 
 * outputs, same unit as the pass device so that the ratios hold
 xmiref iref pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit
-xmibias ibias pg vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=5 ad=13.92 as=13.92 pd=97.74 ps=97.74 $ five units
+xmibias ibias pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=3 ad=8.35 as=8.35 pd=58.6 ps=58.6 $ three units
 cw_pg pg vss 6f $ 30 um
+
+* ptat share of ibias, about 20 ua: the weak-inversion pair's delta vgs over xrp rises with temperature and
+* cancels the film's tempco in the three units above, so ibias moves by about 2 % from -40 to 125 c
+xmpt ptd pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit
+xmp1 ptd ptd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2 ptm ptd pts vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=8 ad=2.32 as=2.78 pd=18.3 ps=22.6 $ 8x xmp1
+xrp pts vss vss sky130_fd_pr__res_high_po w=0.69 l=26
+xmpp ptm ptm vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpo ibias ptm vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.32 pd=14.3 ps=17.2 $ 4x xmpp
+xmpoff ptm en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cw_ptd ptd vss 1f $ 5 um
+cw_ptm ptm vss 2f $ 10 um
+cw_pts pts vss 1f $ 5 um
 
 * off state, pass gate pulled to vdd
 xmoff pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

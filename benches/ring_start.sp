@@ -1,5 +1,5 @@
 lt_ring start-up from forced node states
-.param s1=0 s2=0 s3=0 bit3=1 bit2=0 bit1=0 bit0=0
+.param s1=0 s2=0 s3=0 bit3=1 bit2=0 bit1=0 bit0=0 vfilt=0 vib=0
 .options method=trap
 
 vsup sup 0 {vdd}
@@ -22,10 +22,18 @@ rb0 b0s band0 1k
 xring vctrl ibias band3 band2 band1 band0 en out cvdd 0 lt_ring
 cload out 0 30f
 
-* every other node, bias included, starts at 0 V under uic
-.ic v(xring.n1)={s1} v(xring.n2)={s2} v(xring.n3)={s3}
+* every other node, bias included, starts at 0 V under uic, except the fixed part's 4 pF gate filter and ibias,
+* which start at their operating point, because the bench's 50 uA would take about 100 ns to charge the filter
+.ic v(xring.n1)={s1} v(xring.n2)={s2} v(xring.n3)={s3} v(xring.ibf)={vfilt} v(ibias)={vib}
 
 .control
+op
+let opfilt = v(xring.ibf)
+let opib = v(ibias)
+alterparam vfilt = $&opfilt
+alterparam vib = $&opib
+setplot const
+
 let s1list = vector(5)
 let s2list = vector(5)
 let s3list = vector(5)

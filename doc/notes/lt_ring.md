@@ -1,170 +1,264 @@
 # lt_ring
 
 The oscillator is a three-stage current-starved ring. Each stage is an inverter switch pair between a pfet starver from
-`pbias` and an lvt nfet starver from `nbias`. One bias leg sets both starvers: a fixed 100 µA mirrored from the 50 µA
-that lt_bias sources into `ibias`, plus a control current from one small lvt nfet whose gate is `vctrl`. The sum is
-taken by the pfet diode on `pbias` and copied through a second leg to `nbias`. Every starver carries 2.9 × that sum, less
-the share it loses while the inverter switches are in triode. Because the control part is a small share of the leg
-current, the ring is lightly starved.
+`pbias` and an lvt nfet starver from `nbias`. One bias leg sets both starvers. Its current, the sum, is a fixed part of
+6.25 times the `ibias` input plus a control part that rises with `vctrl`. The sum is taken by the pfet diode on `pbias`
+and copied through a second leg to `nbias`, and every starver carries 7/6 of the sum, less the share it loses while the
+switches are in triode. The leg runs at three times the current of the previous version at the same current density,
+so its devices add a third of the relative noise power.
+
+The fixed part comes from a degenerated lvt mirror of the `ibias` diode. Both the diode and the copy have about 0.18 V
+across a res_high_po in their sources, in the same ratio as the devices. The copy's gate is fed through a low-pass of
+about 1 MΩ and 4 pF (pole near 40 kHz), so the noise of `lt_bias` and of the diode is filtered above the pole and
+suppressed by the loop below it. The degeneration keeps the filter resistor's own noise, and the copy's, small against
+the sum.
+
+The control device is an lvt nfet with about 2 kΩ of res_high_po in its source. The resistor makes the control current
+nearly linear in `vctrl`, so its slope varies less between corners than that of a bare device, and the band curves rise
+smoothly from vlo to vhi with no knee. The control device's drain goes to a wide pfet diode near vdd, and two 1:1
+mirrors fold the current into the sum. It cannot go to `pbias` directly, because `pbias` sits near 0.45 V at ss and the
+device would leave saturation long before v2. The previous version capped the control current at 0.875 × `ibias` with a mirror
+in its source, which flattened the top of every band at every corner (see the failures below).
 
 Each ring node carries the same 4-bit bank of cap_mim_m3_1 capacitors, switched to vss by nfets at the bottom plate.
-Code 1 on a bit switches its capacitor in, so band 0 is the fastest and band 15 the slowest. Node n3 drives the output
-stage, which is an inverter, a NAND with `en` and a buffer. Nodes n1 and n2 drive the same first inverter and the same
-NAND input load as dummies, so all three stages are loaded alike.
+Code 1 on a bit switches its capacitor in, so band 0 is the fastest and band 15 the slowest. A minimum pfet, gated by the
+same bit, ties each bottom plate to its own ring node. While the bit is off, the pfet conducts whenever the node is high
+and the plate follows the node, so the capacitor holds no charge and stays out of the load. While the bit is on, its gate
+is at vdd and it is off. Node n3 drives the output stage, which is an inverter, a NAND with `en` and a buffer. Nodes n1
+and n2 drive the same first inverter and the same NAND input load as dummies, so all three stages are loaded alike.
 
 | port | direction | notes |
 |---|---|---|
-| vctrl | in | gate only, about 1.7 fF (0.73 fF gate plus the estimated route) |
-| ibias | in | 50 µA in, diode to vss at 0.68 to 0.70 V |
-| band3..band0 | in | 0 / vdd, MSB first, about 20 fF on band3 down to 8 fF on band0 (estimated) |
-| en | in | 0 / vdd, about 13 fF (estimated from gate area) |
-| out | out | 0 / vdd, drives 30 fF with 77 ps rise and 54 ps fall (20 to 80 %, tt) |
+| vctrl | in | gate only, 17 to 28 fF over 0.5 to 1.2 V at tt, ss and ff (xmc gate and route, `.ac` at 1 MHz, schematic, deck not kept) |
+| ibias | in | 43 to 63 µA from `lt_bias`, degenerated diode to vss at about 0.87 to 0.90 V |
+| band3..band0 | in | 0 / vdd, MSB first, about 22 fF on band3 down to 10 fF on band0 (estimated) |
+| en | in | 0 / vdd, about 15 fF (estimated from gate area, with the timer resistor's end) |
+| out | out | 0 / vdd, drives 30 fF |
 | vdd, vss | supply | |
 
 ## Sizes
 
 | device | size (µm) | reason |
 |---|---|---|
-| xmd, ibias diode | lvt 8 / 1 | long for matching and flicker |
-| xmf, fixed part | lvt 16 / 1 | 100 µA |
-| xmc, control part | lvt 0.5 / 0.3 | sets K/f, see the trade below |
-| xmpd, xmpm, pbias diode and copy | pfet 5 / 0.3 | small, so the starvers stay narrow |
-| xmnb, nbias diode | lvt 2.5 / 0.3 | |
-| xmps1..3, pfet starvers | 14.5 / 0.3 | 2.9 × xmpd |
-| xmns1..3, nfet starvers | lvt 7.25 / 0.3 | 2.9 × xmnb |
+| xmd, ibias diode | lvt 16 / 2 | long for flicker |
+| xrsd, xrsf, mirror degeneration | res_high_po w = 1 and 6.25, l = 10 | about 0.18 V, same ratio as xmf to xmd |
+| xmf, fixed part | lvt 100 / 2 | 6.25 × `ibias` |
+| xrf, xcf, gate filter | res_high_po 0.35 / 1090, MIM 45 × 45 | about 1 MΩ and 4 pF |
+| xmbyp, filter bypass | nfet 1 / 0.15 | small, so that its release moves the filter node by well under 1 mV |
+| xrt, xct, bypass timer | res_high_po 0.35 / 1090, MIM 30 × 30 | about 1 MΩ and 1.8 pF, opens the bypass after `lt_bias` has settled |
+| xmc, control part | lvt 12 / 0.4 | wide, so the resistor sets the slope |
+| xrc, control degeneration | res_high_po 3.3 / 20 | about 2 kΩ, sets K/f |
+| xmpc, xmpc2, fold diode and copy | pfet 96 / 1 | wide, so the fold diode takes little of the control device's headroom at ss |
+| xmnc, xmnc2, fold nfet mirror | lvt 12 / 1 | |
+| xmpd, xmpm, pbias diode and copy | pfet 15 / 0.3 | same density as the starvers |
+| xmnb, nbias diode | lvt 7.5 / 0.3 | |
+| xmps1..3, pfet starvers | 17.5 / 0.3 | 7/6 × xmpd |
+| xmns1..3, nfet starvers | lvt 8.75 / 0.3 | 7/6 × xmnb |
 | xmpi, xmni, inverter switches | pfet 12 / 0.15, lvt 6 / 0.15 | short and wide, so the starver sets the current |
-| bank capacitors | l = 1, w = 1.8, 3.75, 7.65, 15.45 | binary in (w + 0.15) · (l + 0.15), the model's edge term |
+| bank capacitors | l = 1, w = 3.6, 6.45, 12.45, 25.05 | binary in (w + 0.15) · (l + 0.15), the two small ones 20 % and 5 % over |
 | bank switches | nfet 0.42, 0.84, 1.68, 3.36 / 0.15 | Ron · C under 15 ps |
+| xmh, plate holders | pfet 0.42 / 0.15 | one per capacitor |
 | xmbp, xmbn, output buffer | pfet 4 / 0.15, nfet 2 / 0.15 | 30 fF load |
 
 The starvers, mirrors and control device use twice the minimum length or more, for flicker. The inverter switches do
-not. With 0.3 µm switches the ring was limited by the switches rather than the starvers at ss, so its frequency hardly
-followed the bias current (K/f 0.16 to 0.2 /V over the window).
+not. With 0.3 µm switches the ring was limited by the switches rather than the starvers at ss.
+
+The two small capacitors are 20 % and 5 % above a binary weight, because the plate parasitics and the small switches
+make them count for less than their share. With exact binary weights the step from band 1 to band 2 at ss was 15.7 %
+against 11.4 % from band 0 to band 1.
 
 Wire loads are 0.2 fF per µm of estimated route: 25 µm on each ring node, 40 µm on `pbias` and `nbias`, 30 µm on each
-band line, 2 to 10 µm on the rest.
+band line, 2 to 20 µm on the rest.
 
 ## Enable and start-up
 
 With `en` low the series nfet in the bias leg opens, `pbias` is pulled to vdd and `nbias` to vss, so every starver is
-off. Small switches hold n1 low, n2 high and n3 low, and the NAND holds `out` low. The cell then draws 2 nA at tt and
-34 nA at ss (leakage, not counting the current that lt_bias may still feed into `ibias`). The holding state is not a
-valid ring state, so releasing `en` launches a full edge at once. The first rising edge at `out` comes 0.19 to 0.26 ns
-after `en`.
+off. Small switches hold n1 low, n2 high and n3 low, and the NAND holds `out` low. The holding state is not a valid ring
+state, so releasing `en` launches a full edge at once. The en switch sits on the drain side of the mirrors, because in
+the source its drop cut the fixed part by 12 to 25 %. A second en switch opens the control part's source.
 
-The en switch sits on the drain side of the mirrors. In the source, its drop cut the fixed part by 12 to 25 %.
+The gate filter of the fixed part has a time constant of about 4 µs, far longer than the 1 µs that the logic waits after
+`en` before it forces and counts. An nfet therefore shorts the filter resistor while `en` is high and a timer has not yet
+run out. The timer is an RC of about 1.8 µs from `en`, read by a long-channel inverter and combined with `en` in a NOR.
+While the bypass is on, the filter node follows `ibias` within a few nanoseconds, so the ring settles with `lt_bias`.
+When the bypass opens, the filter capacitor holds the settled level. The timer capacitor discharges through the same
+resistor when `en` falls, so a quick re-enable gets a shorter bypass.
 
 ## Results
 
-All figures are schematic, from `benches/ring_band.sp` unless named otherwise. `vctrl` is driven through 1 kΩ, the band
-bits through 1 kΩ, `ibias` by an ideal 50 µA source, and `out` is loaded with 30 fF. The frequency is the mean over at
-least four periods after the third rising edge at `out`. K/f is the slope from 0.70 to 1.00 V divided by f(0.85 V).
-Power is the supply current at the `vdd` pin times vdd, in the band nearest 1.2 GHz at 0.85 V.
+All figures are schematic. `ring_band.sp` feeds the ring from its own `lt_bias` instance at the corner's supply, with
+`iref` loaded by a diode as in the core. An operating point gives the five taps, and `vctrl` is then driven through
+1 kΩ at vlo, v1, (v1 + vmid)/2, vmid, (vmid + v2)/2, v2 and vhi. The band bits come through 1 kΩ and `out` is loaded
+with 30 fF. Each point starts from the operating point with `en` high and a 2 fC kick on n1, and the frequency is the
+mean over whole periods from the first rising edge after 8 ns to the end of the run, at 50 steps a period. K/f is the
+slope between the two half taps divided by f(vmid). ring_kf_window_min is the smallest local K/f over [v1, v2], taken
+segment by segment between the table's points (slope over the mean of the two ends), in every band that holds some
+N × 50 MHz between v1 and v2. Power is the supply current at the `vdd` pin times vdd, in the band nearest 1.2 GHz at
+vmid.
 
-| figure | tt | ss | ff |
+Every deck below except `ring_settle.sp` ran before the bypass timer's capacitor went from 1.15 to 1.8 pF. The timer is
+idle in all of them, because the bypass is off at the operating point and stays on through the whole of the 40 ns starts
+under `uic` with either capacitor.
+
+| figure (`ring_band.sp`) | tt | ss | ff |
 |---|---|---|---|
-| ring_fmin_mhz (band 15, 0.50 V) | 462 | 408 | 524 |
-| ring_fmax_mhz (band 0, 1.20 V) | 1592 | 1364 | 1899 |
-| band nearest 1.2 GHz at 0.85 V | 1 (1228 MHz) | 0 (1237 MHz) | 3 (1176 MHz) |
-| ring_power_mw | 1.20 | 1.08 | 1.34 |
-| K/f, band 0 / 8 / 15 (1/V) | 0.52 / 0.58 / 0.59 | 0.31 / 0.35 / 0.35 | 0.79 / 0.86 / 0.88 |
-| smallest overlap of adjacent bands | 22.2 % | 8.0 % | 42.6 % |
-| smallest span − step − 6 % | 17.6 % | 2.5 % | 39.5 % |
-| wall time (one thread) | 92 s | 95 s | 80 s |
+| taps vlo / v1 / vmid / v2 / vhi (V) | 0.500 / 0.570 / 0.851 / 1.131 / 1.201 | 0.477 / 0.542 / 0.808 / 1.074 / 1.139 | 0.524 / 0.599 / 0.893 / 1.188 / 1.262 |
+| ring_fmin_mhz (band 15, vlo) | 391 | 296 | 539 |
+| ring_fmax_mhz (band 0, vhi) | 1737 | 1416 | 2206 |
+| ring_f_band0_v2_mhz | 1706 | 1393 | 2164 |
+| band nearest 1.2 GHz at vmid | 2 (1198 MHz) | 1 (1130 MHz) | 5 (1176 MHz) |
+| ring_power_mw | 2.56 | 2.02 | 3.34 |
+| ring_kf_band0 / 8 / 15 (1/V) | 0.41 / 0.47 / 0.48 | 0.37 / 0.44 / 0.44 | 0.46 / 0.51 / 0.52 |
+| ring_kf_window_min (1/V) | 0.351 | 0.305 | 0.393 |
+| ring_overlap_min_pct | 14.3 | 10.5 | 21.3 |
+| ring_span_margin_min_pct (span − step − 6 %) | 9.3 | 5.8 | 17.1 |
+| ring_failed_points | 0 | 0 | 0 |
+| wall time, three runs side by side on a shared machine | 198 s | 189 s | 220 s |
 
-The tightest band is band 0 at ss: span 18.6 %, step to band 1 10.0 %. Band 0 has the largest relative step because
-the bank is binary and its fixed load is smallest.
+The band curves rise smoothly from vlo to vhi at every corner. In band 0 at ff the steps between the seven points are
+48, 114, 131, 128, 112 and 42 MHz, against 41, 156, 171, 74, 13 and 2 MHz with the control limit of the previous version. The
+smallest local K/f in the window sits in band 0 at ss, between v1 and the lower half tap, where the control device has
+just turned on.
 
-Band table at tt (MHz):
+At ss band 0 runs 1156 MHz at v1 and 1393 MHz at v2, so the top of the range at ss is 16 % above 1.2 GHz at v2. This
+leaves the 15 % allowance for extraction by 0.9 %, and it is the row with the least margin. The tightest band at ss is
+band 0 to band 1 for overlap (10.5 %) and band 1 for the span margin. At ff band 15 reaches 539 MHz at vlo, 10.2 % under
+600 MHz, and the top is 2206 MHz, 1.58 times band 0 at v2 at ss (1.48 with the control limit, 1.76 with the free control
+device of the first cut). A prescaler that must divide 1.2 times the top needs 2.65 GHz at ff.
 
-| band | 0.50 | 0.57 | 0.70 | 0.85 | 1.00 | 1.13 | 1.20 V |
+Band table at tt (MHz, `ring_band.sp`, schematic):
+
+| band | 0.500 | 0.570 | 0.710 | 0.851 | 0.991 | 1.131 | 1.201 V |
 |---|---|---|---|---|---|---|---|
-| 0 | 1199 | 1207 | 1246 | 1341 | 1455 | 1549 | 1592 |
-| 1 | 1097 | 1102 | 1139 | 1228 | 1336 | 1424 | 1465 |
-| 2 | 998 | 1003 | 1038 | 1120 | 1220 | 1303 | 1341 |
-| 3 | 923 | 928 | 960 | 1038 | 1133 | 1211 | 1247 |
-| 4 | 845 | 849 | 879 | 951 | 1039 | 1111 | 1144 |
-| 5 | 790 | 794 | 823 | 890 | 973 | 1042 | 1074 |
-| 6 | 737 | 741 | 767 | 831 | 909 | 974 | 1004 |
-| 7 | 695 | 699 | 724 | 784 | 859 | 920 | 948 |
-| 8 | 646 | 649 | 673 | 729 | 799 | 856 | 882 |
-| 9 | 613 | 616 | 639 | 693 | 759 | 813 | 839 |
-| 10 | 581 | 584 | 605 | 656 | 719 | 771 | 795 |
-| 11 | 554 | 557 | 577 | 626 | 687 | 737 | 760 |
-| 12 | 525 | 528 | 547 | 594 | 651 | 698 | 720 |
-| 13 | 503 | 506 | 524 | 569 | 624 | 670 | 691 |
-| 14 | 481 | 483 | 501 | 544 | 597 | 641 | 661 |
-| 15 | 462 | 465 | 482 | 523 | 574 | 616 | 636 |
+| 0 | 1344 | 1373 | 1451 | 1542 | 1629 | 1706 | 1737 |
+| 1 | 1174 | 1196 | 1269 | 1353 | 1435 | 1508 | 1536 |
+| 2 | 1037 | 1057 | 1122 | 1198 | 1272 | 1338 | 1363 |
+| 3 | 920 | 939 | 999 | 1068 | 1136 | 1196 | 1220 |
+| 4 | 834 | 850 | 904 | 967 | 1028 | 1082 | 1104 |
+| 5 | 755 | 770 | 820 | 877 | 934 | 984 | 1004 |
+| 6 | 695 | 709 | 754 | 808 | 860 | 906 | 924 |
+| 7 | 638 | 651 | 693 | 743 | 791 | 834 | 850 |
+| 8 | 589 | 601 | 640 | 686 | 730 | 770 | 785 |
+| 9 | 548 | 559 | 595 | 638 | 680 | 716 | 731 |
+| 10 | 515 | 526 | 560 | 600 | 640 | 674 | 688 |
+| 11 | 483 | 493 | 525 | 563 | 600 | 632 | 646 |
+| 12 | 459 | 468 | 499 | 534 | 570 | 600 | 613 |
+| 13 | 433 | 442 | 471 | 504 | 538 | 567 | 579 |
+| 14 | 412 | 421 | 448 | 481 | 512 | 540 | 551 |
+| 15 | 391 | 399 | 425 | 456 | 486 | 513 | 523 |
 
 The full tables are `ring_table.txt` in each run folder.
 
-`benches/ring_start.sp` holds `en` high in band 8 at 0.85 V. It starts once from the operating point and five times
-under `uic`, with (n1, n2, n3) at (0, 0, 0), (vdd, vdd, vdd), (0.9, 0.9, 0.9), (0, vdd, 0) and (vdd, 0, vdd) V and
-every other node, bias included, at 0 V. Every case oscillates at the fundamental.
+### Settling of the bank
 
-| figure | tt | ss | ff |
+`benches/ring_drift.sp` runs band 0 for 2.02 µs with `vctrl` on the vmid tap of its own `lt_bias`, started from the
+operating point with `en` high, as in the core. It compares the mean frequency over 24 periods after 10 ns with the mean
+over 24 periods after 1.99 µs. It runs at 20 ps steps and takes about 140 s on a shared machine.
+
+| figure (`ring_drift.sp`) | tt | ss | ff |
 |---|---|---|---|
-| ring_start_f_mhz | 732 | 637 | 854 |
-| ring_start_worst_ns (third rising edge) | 6.8 | 7.9 | 5.3 |
-| ring_start_fdev_pct (25 to 40 ns, against the operating-point case) | 0.43 | 0.43 | 0.38 |
+| ring_drift_early_mhz | 1539.20 | 1274.37 | 1918.00 |
+| ring_drift_late_mhz | 1539.25 | 1274.36 | 1918.01 |
+| ring_drift_pct | +0.0036 | −0.0008 | +0.0004 |
 
-The 0.4 % spread comes from the floating bottom plates of the switched-off capacitors, which keep whatever level their
-start left them at for far longer than the run.
+The first-cut ring and bias, whose off plates floated, gave 1198.0 MHz early and 1210.8 MHz late (+1.06 %) at ss in band
+0 with `vctrl` = 1.092 V, from a copy of the same deck pointed at the first-cut cells (not kept).
 
-Crossing corners (copies of `ring_band.sp` with `.temp` changed, and `-p vdd=1.71` for ff):
+### Settling after en
 
-| figure | ss, −40 °C, 1.71 V | ff, 125 °C, 1.71 V |
-|---|---|---|
-| ring_fmin_mhz | 352 | 569 |
-| ring_fmax_mhz | 1270 | 1662 |
-| smallest overlap | 11.6 % | 23.5 % |
-| smallest span − step − 6 % | 6.4 % | 18.9 % |
-| K/f, band 0 / 15 (1/V) | 0.44 / 0.49 | 0.48 / 0.52 |
+`benches/ring_settle.sp` starts the ring and its own `lt_bias` from one `en` edge, as in the core, with the supply
+already up, band 0 and `vctrl` at the vmid fraction of the supply through 1 kΩ. It runs 3 µs at 50 steps of the
+expected period. The frequency of every run of 16 periods is compared with the mean over the last 0.4 µs, and the
+figures are the end of the last run that misses by more than 1 % or 0.1 %, counted from `en` crossing mid-supply. The
+bypass figure is the time at which the filter bypass opens.
+
+| figure (`ring_settle.sp`) | tt | ss | ff |
+|---|---|---|---|
+| ring_settle_f_mhz | 1542.65 | 1275.74 | 1925.64 |
+| ring_settle_1pct_us | 0.55 | 0.84 | 0.36 |
+| ring_settle_0p1pct_us | 0.74 | 1.21 | 0.44 |
+| ring_settle_bypass_off_us | 1.06 | 1.55 | 0.76 |
+| wall time | 287 s | 216 s | 364 s |
+
+The ring follows `lt_bias` while the bypass is on, and the bypass opens only after the frequency has settled to 0.1 %, so
+its release moves the frequency by less than 0.1 % at every corner. The logic's force and first count start at 1 µs, when
+the ring is within 1 % at every corner and within 0.1 % at tt and ff. At ss the last 0.1 % is the tail of `lt_bias`
+itself, which ends at 1.21 µs. The bypass then opens at 1.55 µs, early in the first 192-cycle count at v1.
+
+### Start from forced states
+
+`benches/ring_start.sp` holds `en` high in band 8 at 0.85 V with an ideal 50 µA into `ibias`. It starts once from the
+operating point and five times under `uic`, with (n1, n2, n3) at (0, 0, 0), (vdd, vdd, vdd), (0.9, 0.9, 0.9),
+(0, vdd, 0) and (vdd, 0, vdd) V and every other node, bias and bank plates included, at 0 V. Only the fixed part's gate
+filter and `ibias` start at their operating point, because the bench's 50 µA would need about 70 ns to charge the 4 pF
+filter from 0 V.
+
+| figure (`ring_start.sp`) | tt | ss | ff |
+|---|---|---|---|
+| ring_start_failed | 0 | 0 | 0 |
+| ring_start_f_mhz | 676.0 | 569.1 | 802.5 |
+| ring_start_worst_ns (third rising edge) | 7.0 | 9.8 | 5.2 |
+| ring_start_fdev_pct (25 to 40 ns, against the operating-point case) | 7.6 | 4.3 | 8.0 |
+
+Every case oscillates at the fundamental. The frequency deviation is no longer a check of the start, because the bias
+leg now recovers from 0 V more slowly than the ring. In the case (0, 0, 0) at tt the deviation was 0.58 % from 280 to
+300 ns (a longer copy of the deck, one case, not kept). The start from `en` with `lt_bias` is covered by
+`ring_settle.sp` above.
+
+### Crossing corners
+
+`ring_band.sp` at the crossing headers, schematic:
+
+| figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| ring_fmin_mhz | 248 | 533 | 482 | 306 |
+| ring_fmax_mhz | 1234 | 1865 | 1562 | 1853 |
+| ring_f_band0_v2_mhz | 1215 | 1841 | 1546 | 1806 |
+| ring_overlap_min_pct | 5.2 | 12.7 | 6.5 | 20.7 |
+| ring_span_margin_min_pct | −0.8 | 7.4 | 1.0 | 17.0 |
+| ring_kf_band0 / 15 (1/V) | 0.42 / 0.47 | 0.34 / 0.39 | 0.26 / 0.31 | 0.53 / 0.60 |
+| ring_kf_window_min (1/V) | 0.266 | 0.288 | 0.219 | 0.482 |
+| ring_failed_points | 0 | 0 | 0 | 0 |
+
+Every crossing covers 600 MHz to 1.2 GHz, and every overlap is above 3 %, but ss_cold misses two aims. Its top is only
+2.9 % above 1.2 GHz and its span margin is −0.8 % (2.3 % and 1329 MHz in the previous version). At ss and −40 °C the pbias
+diode takes about 1.45 V, so the sum node sits at 0.21 to 0.26 V. With 0.15 V across the fixed part's degeneration
+the fixed mirror then runs in triode above vmid and gives up current as `vctrl` rises, and the control device barely
+conducts at v1 (d ln I / dV of the leg current 0.15 /V there, DC sweep of the leg, not kept as a deck). A DC sweep
+with the degeneration shortened from l = 10 to 6 µm and the en switch widened to 24 µm gave 6 % more leg current at
+the top of ss_cold, at about 9 % more bias-leg noise in a `.noise` breakdown at the ss lock point. That change was not
+carried through the tables and the budget. ss_rc_low keeps the smallest window gain of all corners (0.219 /V), because
+the low resistor corner raises the fixed part more than the control part.
 
 ## Fed by lt_bias
 
-In the core the ring takes its 50 µA from `lt_bias`, whose output is a voltage over a `res_high_po`. It gives 50.1 µA
-at tt, 40.1 µA at ss and 62.5 µA at ff, so the range moves with the resistor corner as well as the transistors.
-`ring_band.sp` and `ring_point.sp` therefore feed the ring from an `lt_bias` instance, loaded on `iref` as in the
-core. With the bank as first sized (w = 1.8, 3.75, 7.65 and 15.45 µm), band 15 at vlo ran at 634.5 MHz at ff, above
-the 600 MHz that the range row needs. The bank's capacitors were widened by about 1.22 times (w = 2.2, 4.6, 9.4 and
-19 µm, l = 1 µm), so the slow bands reach lower at every corner while band 0 is unchanged. The switches were kept.
+`lt_bias` now makes three fifths of `ibias` as vmid over a res_high_po and the rest from a PTAT cell over the same
+film, so `ibias` keeps the film's sheet corner but not its temperature coefficient. `bias_start.sp` gives 51.6 µA at tt,
+42.9 µA at ss and 62.4 µA at ff, against 50.1, 40.1 and 62.5 µA from five units of vmid over the resistor. The ratio
+between ff and ss fell from 1.56 to 1.46, and the slow corner gets about the same current hot and cold (42.9 and
+43.9 µA at ss_cold). The note on `lt_bias` gives the rest.
 
-These runs still started the ring from en, as the deck then did.
-
-| figure (`ring_band.sp`, schematic, ring fed by `lt_bias`, start from en) | ss | ff |
-|---|---|---|
-| ring_fmin_mhz, first bank | 347 | 634 |
-| ring_fmax_mhz, first bank | 1263 | 2058 |
-| smallest overlap, first bank | 14.9 % | 30.0 % |
-| ring_fmin_mhz, widened bank | 301 | 556 |
-| ring_fmax_mhz, widened bank | 1261 | 2053 |
-| smallest overlap, widened bank | 13.2 % | 28.2 % |
-
-## Start from the operating point
-
-The switched-off bank capacitors' bottom plates float, so their level, and with it the frequency, depends on
-how the ring started: after a start from en the ring ran about 1 % faster than from the operating point with
-en already high, which is how the core starts. `ring_band.sp` and `ring_point.sp` now start from the
-operating point, with a 2 fC kick on one ring node so that the balanced point does not delay the start. In the
-`signoff run` of the whole configuration (bench `blocks`, schematic, `lt_bias` and the widened bank) the range
-was 405 to 1572 MHz at tt, 301 to 1242 MHz at ss and 556 to 2032 MHz at ff, and the smallest overlap 20.3,
-13.5 and 29.9 %. The top at ss, set by `ibias` at 40 µA, is 3.5 % above 1.2 GHz, under the 5 % margin that
-the plan asks for. The tables and figures in the sections above were taken with an ideal 50 µA, the first
-bank and a start from en.
+The PTAT share makes `ibias` somewhat noisier (see the note on `lt_bias`), but behind the gate filter and the
+degeneration its whole contribution is 0.44 ps at ss (`budget/jitter.py`, schematic), so the share is kept for the
+current it holds at ss and ss_cold.
 
 ## Known limits
 
-- K/f is above 0.45 /V at tt and ff. The control current follows mobility while the fixed part does not, so K/f at ff
-  is about 2.5 times K/f at ss. The control device is sized for the ss window span, which band 0 needs against its
-  10 % step. Less control fails band 0 at ss.
-- Below about 0.6 V the control device is nearly off, so the gain from 0.50 to 0.57 V is only about 0.1 /V at tt.
-  The curve is convex, and the local gain near v2 is roughly twice that near v1.
-- The range scales with `ibias`. The margins to 570 MHz (ff) and 1260 MHz (ss) are 8 %, so an `ibias` off by more
-  than a few percent over corners uses them up.
-- At the crossing corners the 5 % margins are only just kept (569 and 1270 MHz).
-- The extracted ring will run slower than this schematic. The layout must recentre the range by the starver ratio
-  (2.9) or the unit capacitor.
+- Band 0 at v2 at ss is 1393 MHz, 0.9 % above the 1380 MHz that the extraction allowance needs. The extracted ring
+  may run at 0.45 to 0.8 of this schematic, so the layout may still have to recentre it by the starver ratio or the
+  unit capacitor.
+- The top at ff is 2206 MHz, 5 % above the previous version's 2102 MHz, because the control current is no longer
+  capped. The prescaler must divide 2.65 GHz at ff.
+- `ibias` still follows the resistor's sheet corner (±14 %), which sets most of the spread between ss and ff at the
+  bottom of the range. The span margin at ss_rc_low is 1.0 %.
+- At ss_cold the fixed mirror loses its headroom above vmid. The range still covers 600 MHz to 1.2 GHz there, but the top
+  is only 2.9 % above 1.2 GHz and the span margin is −0.8 % (see the crossing corners).
+- The ring draws 2.56 mW at tt (3.34 mW at ff), against 1.43 mW before. The bias leg at three times the current and the
+  fold take the difference.
+- The bypass timer is an RC of the same film and MIM as the filter, so it tracks the sheet corner, but not `lt_bias`'s
+  own settling. It opens the bypass at 0.76 µs (ff) to 1.55 µs (ss), after the ring has settled to 0.1 %, but at ss
+  inside the first count of the calibration.
+- The control part's fold adds two mirrors whose noise reaches the starvers in proportion to the control current.
 
 ## Design failures met
 
@@ -176,6 +270,32 @@ bank and a start from en.
 | differential pair for a corner-independent gain: tail squeezed to 0.06 to 0.15 V | 0.85 V reference minus Vgs minus the degeneration drop leaves no headroom for the tail | dropped, single control device |
 | resistor-degenerated control device: ff to ss gain ratio still about 1.9 | res_high_po is 14 % high at ss and rises 0.05 %/K | dropped |
 | slow start after `en` (about 6 ns) | ring released from a floating, near-metastable state | n1, n2, n3 held in a non-ring state while off |
-| ring 1 % slower in the core than in the band table | the bank's floating plates sit at another level after a start from en than at the operating point | ring benches start from the operating point with a small kick |
-| band 15 at ff 634.5 MHz with `ibias` from `lt_bias` | `lt_bias` gives 62.5 µA at ff (V over a low resistor corner), not 50 µA | bank widened about 1.22 times |
+| band 15 at ff 634.5 MHz with `ibias` from `lt_bias` | `lt_bias` gives 62.5 µA at ff (V over a low resistor corner), not 50 µA | bank widened |
 | bench figures polluted, runs failed | `meas` prints `name = value`, and a failed `meas` prints an error | `meas` output sent to /dev/null; runs sized from the band's measured period |
+| frequency rose about 1 % over the first microsecond (1200.1 to 1211.8 MHz at ss, band 0) | the off bank plates floated, so their level was left to the off switches' leakage and drifted from −0.25 V to about +0.4 V (design review D6) | a pfet gated by the bit ties each off plate to its own node; drift now under 0.01 % |
+| ring 1 % slower in the core than in the band table | the floating plates sat at another level after a start from en than at the operating point | fixed by the plate holders; benches still start from the operating point |
+| band table on a fixed 0.50 to 1.20 V grid | the taps scale with the supply (v2 = 1.074 V at ss) | `ring_band.sp` sweeps the taps of its own `lt_bias` |
+| band 0 at ss 1126 MHz at v2, below the 1380 MHz allowance, with ff already at 1984 MHz | `ibias` 20 % low at ss, and the free control device about three times stronger at ff than at ss | control limit at 0.875 × `ibias`, starvers 3.5 × instead of 2.9 ×, PTAT share in `lt_bias` |
+| a wider fixed-part mirror (2.5 × `ibias`) raised band 0 at ss by only 8 % | the higher diode voltage on `pbias` took the starvers' headroom | starver ratio raised instead, same diode voltage |
+| band 1 to 2 step 15.7 % at ss, span margin −0.6 % | the unit capacitor counts for less than half of the next bit | two small capacitors 20 % and 5 % over binary |
+| span margin −0.2 % at ss_rc_low | the higher `ibias` of the low resistor corner and a weak control device at ss | control device 2 µm to 3 µm |
+| band tops flat above the control limit: local K/f down to 0.044 /V at ff, 0.11 at tt and 0.16 at ss in [v1, v2], loop bandwidth 0.63 MHz and margin 39.8° at ff with code 15 | the mirror that capped the control part at 0.875 × `ibias` saturated between vmid and v2 | cap removed, control device degenerated by about 2 kΩ so that its current rises nearly linearly; ring_kf_window_min 0.305 to 0.393 |
+| degenerated control device still flattened near v2 in a DC sweep of the leg current (d ln I / dV 0.2 at ss, 0.1 at ff) | its drain sat on `pbias`, about 0.45 V at ss, so the device and its resistor ran out of drain voltage; this and not the resistor's spread was why degeneration had been dropped | control current taken by a pfet diode near vdd and folded into the sum by two mirrors |
+| fold diode of 8 / 1 µm pulled the control drain to 0.5 V at ss | 1.2 V of Vsg on a narrow pfet at ss | 96 / 1 µm |
+| fixed part lost current at high `vctrl` with the mirror at l = 4 | Vdsat of about 0.4 V against about 0.45 V on the sum node at ss | l = 2 at the previous W/L |
+| the gate filter alone would leave the ring settling for about 20 µs (five time constants, not simulated) | the filter's time constant | bypass switch with an RC timer from `en` |
+| at ff the ring reached 0.1 % only 2.5 µs after `en` (1 % at 0.36 µs), with the bypass opening at 0.49 µs | the timer of 1.15 pF opened the bypass before the tail of `lt_bias` had settled, and the filter then held the error and corrected it with its 4 µs time constant | timer capacitor 1.8 pF |
+| `ring_start.sp` did not reach frequency within 40 ns from uic | the bench's 50 µA charges the 4 pF filter from 0 V for about 70 ns | the filter node and `ibias` start at their operating point in that bench |
+| 2 × then 3 × leg current gave only 10.0 and 9.9 ps at ss | the fixed-part mirror ran in moderate inversion, so its noise grew with its current | 0.18 V source degeneration under the diode and the mirror, 7.7 ps |
+| ngspice stopped with "u0 at current temperature is not positive" | an nfet_01v8 of 6 µm total width at l = 0.15 (the broken bin of 5 to 7 µm) | control-side en switch made 8 µm |
+| band 0 at v2 at ss fell to 1383 MHz with the leg at three times the current | the larger `pbias` and `nbias` devices lowered the ring by about 2 % | control resistor widened from w = 3 to 3.3 µm, fixed part 6.25 × instead of 6 × `ibias` after the degeneration |
+
+## Cause of the first loop's start offset
+
+The first loop's transistor run started 9 to 22 mV off the settling run's control voltage and then slewed (design
+review D7). The fitted ring of the settling run came from band tables taken in the first 25 ns after a start from the
+operating point, while the floating plates of the first cut made the settled ring about 1 % faster (1198.0 MHz after
+10 ns and 1210.8 MHz after 2 µs, at ss in band 0 with `vctrl` = 1.092 V). At the local gain near v2 (about 0.4 to
+0.5 /V at ss) 1 % is 20 to 25 mV, the size and sign of the offset. The fall of `vctrl` over the run is most likely the
+same climb of the plates, seen by the loop. With the plates held, the table and the settled ring agree to within
+0.01 %.
