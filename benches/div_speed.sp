@@ -1,254 +1,376 @@
-divider speed: mmd at n = 12, 16, 24, post-divider /2 and /4, prescaler /16
+divider speed: mmd at n = 12, 13, 15, 16, 23, 24, post-divider /2 and /4, prescaler /16, swept to the first wrong period
 
-.param fck=1e9
-.param tedge=60p
+.param f0=1.56e9 tmax=25p
 vdd vdd 0 {vdd}
 vss vss 0 0
-vhi hi 0 {vdd}
+vtmax tmaxn 0 {tmax}
+rtmax tmaxn 0 1meg
 
-vck ckin 0 pulse(0 {vdd} 0.1n {tedge} {tedge} {0.5/fck-tedge} {1/fck})
-rck1 ckin ck1 100
-rck2 ckin ck2 100
-rck3 ckin ck3 100
-rck4 ckin ck4 100
-rck5 ckin ck5 100
-rck6 ckin ck6 100
+* ring clock: phase in cycles, frequency rising as fstart*exp(rate*(phase - phstart)); the
+* control block sets the three values at each stop
+vfs fbase 0 {f0}
+vrate frate 0 0
+vph0 phbase 0 0
+bfreq fnow 0 v=min(v(fbase)*exp(v(frate)*(v(phase) - v(phbase))), 1.2e10)
+bphase 0 phase i=v(fnow)
+cphase phase 0 1
 
-* static controls through 1 kohm: n = 12 (ext 0, p 100), 16 (ext 1, p 0000), 24 (ext 1, p 1000)
-rlo lo 0 1k
-rh1 hi h1 1k
-rh2 hi h2 1k
-rh3 hi h3 1k
-rh4 hi h4 1k
-rh5 hi h5 1k
-rh6 hi h6 1k
-rlo2 lo2 0 1k
-rlo3 lo3 0 1k
+* start a quarter cycle early, with the clock low
+.ic v(phase)=-0.25
 
-xm12 ck1 lo h1 lo lo lo o12 vdd vss lt_mmd
-xm16 ck2 lo lo lo lo h2 o16 vdd vss lt_mmd
-xm24 ck3 h3 lo lo lo h4 o24 vdd vss lt_mmd
-c12 o12 0 10f
-c16 o16 0 10f
-c24 o24 0 10f
+* rising edges at whole phase values, about 60 ps 10-90 %, a sine once the period is too short for that
+bsharp sharp 0 v=sqrt(max(1.8e19/(v(fnow)*v(fnow)) - 1, 1e-4))
+bck ckin 0 v={vdd/2*(1+tanh(v(sharp)*sin(2*pi*v(phase)))/tanh(v(sharp)))}
+rckm ckin ckm 100
+rckp ckin ckp 100
+rcks ckin cks 100
 
-* post-divider /2 (sel 01) and /4 (sel 10), clr low
-xp2 ck4 lo2 h5 lo2 od2 vdd vss lt_postdiv
-xp4 ck5 h6 lo3 lo3 od4 vdd vss lt_postdiv
-cd2 od2 0 15f
-cd4 od4 0 15f
+* controls through 1 kohm, n = 12 and post-divider /2 at the start
+vp3 p3s 0 0
+vp2 p2s 0 {vdd}
+vp1 p1s 0 0
+vp0 p0s 0 0
+vext exts 0 0
+vsel1 sel1s 0 0
+vsel0 sel0s 0 {vdd}
+rp3 p3s p3 1k
+rp2 p2s p2 1k
+rp1 p1s p1 1k
+rp0 p0s p0 1k
+rext exts ext 1k
+rsel1 sel1s sel1 1k
+rsel0 sel0s sel0 1k
+rclr clr 0 1k
+rref ref 0 1k
+rgate gate vdd 1k
 
-xps ck6 o16p vdd vss lt_presc16
-cps o16p 0 10f
+* dividers, each loaded with its next stage and route
+xmmd ckm p3 p2 p1 p0 ext fb vdd vss lt_mmd
+xpfd ref fb up dn vdd vss lt_pfd
+cfb fb 0 8f $ 40 um
+cup up 0 4f
+cdn dn 0 4f
+.ic v(up)=0 v(dn)=0
+
+xpdiv ckp sel1 sel0 clr pdiv vdd vss lt_postdiv
+xbuf pdiv gate clr clkout vdd vss lt_clkbuf
+cpdiv pdiv 0 6f $ 30 um
+cclk clkout 0 200f
+
+xpresc cks ring16 vdd vss lt_presc16
+cring16 ring16 0 14f $ counter clock pins and 20 um route
 
 .options klu
 .control
-save o12 o16 o24 od2 od4 o16p vdd
-let vh = 0.9
-let fmax_mmd12 = 0
-let dead_mmd12 = 0
-let fmax_mmd16 = 0
-let dead_mmd16 = 0
-let fmax_mmd24 = 0
-let dead_mmd24 = 0
-let fmax_pdiv2 = 0
-let dead_pdiv2 = 0
-let fmax_pdiv4 = 0
-let dead_pdiv4 = 0
-let fmax_presc = 0
-let dead_presc = 0
-let alldead = 0
-foreach f 1.56 2.1 2.8 3.2
-  if alldead = 0
-  let fg = $f
-  let fhz = fg*1e9
-  alterparam fck = $&fhz
-  reset
-  let tck = 1/fhz
-  * three out edges at n = 24 while an mmd still divides (the first comes near period 8),
-  * else three of the prescaler
-  let tstop = 0.1n + 66*tck
-  if dead_mmd12 * dead_mmd16 * dead_mmd24 = 1
-    let tstop = 0.1n + 52*tck
-  end
-  let tmax = tck/25
-  tran 1p $&tstop 0 $&tmax
-  let vh = v(vdd)[0]/2
+save fb pdiv ring16 phase
+let vd = @vdd[dc]
+let vh = vd/2
+compose ratios values 12 13 15 16 23 24
 
-  * mmd12: the last two periods must be 12 ring periods
-  let ok = 0
-  let above = v(o12) gt vh
-  let nv = length(above)
-  let edges = above[1,nv-1] - above[0,nv-2]
-  let nr = mean(edges gt 0.5)*(nv-1)
-  if nr >= 3
-    let ra = nr - 2
-    let rb = nr - 1
-    let ta = 0
-    let tb = 0
-    let tc = 0
-    meas tran ta when v(o12)=$&vh rise=$&ra
-    meas tran tb when v(o12)=$&vh rise=$&rb
-    meas tran tc when v(o12)=$&vh rise=$&nr
-    if abs((tb - ta)/tck - 12) < 0.25 & abs((tc - tb)/tck - 12) < 0.25
-      let ok = 1
+* targets 0..5 the mmd ratios, 6 post-divider /2, 7 /4, 8 prescaler. fmax is the start of the
+* last right period before the first wrong one; fseen the highest such start seen while riding
+let fmax = vector(9)*0
+let fseen = vector(9)*0
+let nfail = 0
+let failt = vector(300)*0
+let failf = vector(300)*0
+
+* every sweep starts at 1.56 ghz or where that divider was last seen right, coarse at 6 % of
+* frequency per output period, then again from 2 % below the start of the last right period at
+* 0.7 %. the last right coarse period can start at the limit itself
+let coarse = 0.06
+let fine = 0.007
+let fspec = 1.56e9
+let flimit = 9e9
+
+let ncur = 12
+let selcur = 2
+let nrun = 0
+let chunks = 0
+let fgoodc = 0
+let coarsefail = 0
+let tmx = @vtmax[dc]
+
+* runs: 0..11 the mmd ratios coarse and fine, then /2, /4 and the prescaler
+let run = 0
+stop when time = 10p
+tran 1p 3u 0 $&tmx uic
+while run < 18
+  let stage = floor(run/2)
+  let isfine = run - 2*stage
+  if stage < 6
+    let prim = 0
+    let target = stage
+    let nnew = ratios[stage]
+    let selnew = 2 + 2*(stage - 2*floor(stage/2))
+    let mprim = nnew
+  else
+    let nnew = ncur
+    if stage = 6
+      let prim = 1
+      let target = 6
+      let selnew = 2
+      let mprim = 2
+    end
+    if stage = 7
+      let prim = 1
+      let target = 7
+      let selnew = 4
+      let mprim = 4
+    end
+    if stage = 8
+      let prim = 2
+      let target = 8
+      let selnew = selcur
+      let mprim = 16
     end
   end
-  if ok = 1 & dead_mmd12 = 0
-    let fmax_mmd12 = fg*1000
-  else
-    let dead_mmd12 = 1
-  end
 
-  * mmd16: the last two periods must be 16 ring periods
-  let ok = 0
-  let above = v(o16) gt vh
-  let nv = length(above)
-  let edges = above[1,nv-1] - above[0,nv-2]
-  let nr = mean(edges gt 0.5)*(nv-1)
-  if nr >= 3
-    let ra = nr - 2
-    let rb = nr - 1
-    let ta = 0
-    let tb = 0
-    let tc = 0
-    meas tran ta when v(o16)=$&vh rise=$&ra
-    meas tran tb when v(o16)=$&vh rise=$&rb
-    meas tran tc when v(o16)=$&vh rise=$&nr
-    if abs((tb - ta)/tck - 16) < 0.25 & abs((tc - tb)/tck - 16) < 0.25
-      let ok = 1
+  * start frequency and rate
+  if isfine = 0
+    let fstart = fspec
+    if stage >= 6 & fseen[target] > fspec
+      let fstart = fseen[target]
     end
-  end
-  if ok = 1 & dead_mmd16 = 0
-    let fmax_mmd16 = fg*1000
+    let rate = coarse/mprim
   else
-    let dead_mmd16 = 1
+    let fstart = fgoodc/1.02
+    let rate = fine/mprim
+  end
+  let skip = 0
+  if isfine = 1 & coarsefail = 0
+    let skip = 1
   end
 
-  * mmd24: the last two periods must be 24 ring periods
-  let ok = 0
-  let above = v(o24) gt vh
-  let nv = length(above)
-  let edges = above[1,nv-1] - above[0,nv-2]
-  let nr = mean(edges gt 0.5)*(nv-1)
-  if nr >= 3
-    let ra = nr - 2
-    let rb = nr - 1
-    let ta = 0
-    let tb = 0
-    let tc = 0
-    meas tran ta when v(o24)=$&vh rise=$&ra
-    meas tran tb when v(o24)=$&vh rise=$&rb
-    meas tran tc when v(o24)=$&vh rise=$&nr
-    if abs((tb - ta)/tck - 24) < 0.25 & abs((tc - tb)/tck - 24) < 0.25
-      let ok = 1
+  if skip = 0
+    let nrun = nrun + 1
+    if nnew <> ncur
+      if nnew >= 16
+        let pv = nnew - 16
+        let ex = 1
+      else
+        let pv = nnew - 8
+        let ex = 0
+      end
+      let k3 = floor(pv/8)
+      let k2 = floor(pv/4) - 2*k3
+      let k1 = floor(pv/2) - 4*k3 - 2*k2
+      let k0 = pv - 8*k3 - 4*k2 - 2*k1
+      let v3 = k3*vd
+      let v2 = k2*vd
+      let v1 = k1*vd
+      let v0 = k0*vd
+      let vx = ex*vd
+      alter vp3 dc = $&v3
+      alter vp2 dc = $&v2
+      alter vp1 dc = $&v1
+      alter vp0 dc = $&v0
+      alter vext dc = $&vx
     end
-  end
-  if ok = 1 & dead_mmd24 = 0
-    let fmax_mmd24 = fg*1000
-  else
-    let dead_mmd24 = 1
-  end
-
-  * pdiv2: the last two periods must be 2 ring periods
-  let ok = 0
-  let above = v(od2) gt vh
-  let nv = length(above)
-  let edges = above[1,nv-1] - above[0,nv-2]
-  let nr = mean(edges gt 0.5)*(nv-1)
-  if nr >= 3
-    let ra = nr - 2
-    let rb = nr - 1
-    let ta = 0
-    let tb = 0
-    let tc = 0
-    meas tran ta when v(od2)=$&vh rise=$&ra
-    meas tran tb when v(od2)=$&vh rise=$&rb
-    meas tran tc when v(od2)=$&vh rise=$&nr
-    if abs((tb - ta)/tck - 2) < 0.25 & abs((tc - tb)/tck - 2) < 0.25
-      let ok = 1
+    if selnew <> selcur
+      let vs1 = vd*(selnew eq 4)
+      let vs0 = vd*(selnew eq 2)
+      alter vsel1 dc = $&vs1
+      alter vsel0 dc = $&vs0
     end
-  end
-  if ok = 1 & dead_pdiv2 = 0
-    let fmax_pdiv2 = fg*1000
-  else
-    let dead_pdiv2 = 1
-  end
+    let ncur = nnew
+    let selcur = selnew
 
-  * pdiv4: the last two periods must be 4 ring periods
-  let ok = 0
-  let above = v(od4) gt vh
-  let nv = length(above)
-  let edges = above[1,nv-1] - above[0,nv-2]
-  let nr = mean(edges gt 0.5)*(nv-1)
-  if nr >= 3
-    let ra = nr - 2
-    let rb = nr - 1
-    let ta = 0
-    let tb = 0
-    let tc = 0
-    meas tran ta when v(od4)=$&vh rise=$&ra
-    meas tran tb when v(od4)=$&vh rise=$&rb
-    meas tran tc when v(od4)=$&vh rise=$&nr
-    if abs((tb - ta)/tck - 4) < 0.25 & abs((tc - tb)/tck - 4) < 0.25
-      let ok = 1
+    * a divider that has just gone wrong may stay wrong at the fine start: two periods at
+    * 1.56 ghz first
+    if isfine = 1
+      alter vfs dc = $&fspec
+      alter vrate dc = 0
+      let nv = length(time)
+      let trec = time[nv-1] + (2*mprim + 2)/fspec
+      delete all
+      stop when time = $&trec
+      resume
     end
-  end
-  if ok = 1 & dead_pdiv4 = 0
-    let fmax_pdiv4 = fg*1000
-  else
-    let dead_pdiv4 = 1
-  end
+    let nv = length(time)
+    let phs = v(phase)[nv-1]
+    alter vfs dc = $&fstart
+    alter vrate dc = $&rate
+    alter vph0 dc = $&phs
 
-  * presc: the last two periods must be 16 ring periods
-  let ok = 0
-  let above = v(o16p) gt vh
-  let nv = length(above)
-  let edges = above[1,nv-1] - above[0,nv-2]
-  let nr = mean(edges gt 0.5)*(nv-1)
-  if nr >= 3
-    let ra = nr - 2
-    let rb = nr - 1
-    let ta = 0
-    let tb = 0
-    let tc = 0
-    meas tran ta when v(o16p)=$&vh rise=$&ra
-    meas tran tb when v(o16p)=$&vh rise=$&rb
-    meas tran tc when v(o16p)=$&vh rise=$&nr
-    if abs((tb - ta)/tck - 16) < 0.25 & abs((tc - tb)/tck - 16) < 0.25
-      let ok = 1
+    * per watched output (0 mmd, 1 post-divider, 2 prescaler): edges done, last edge phase,
+    * right periods seen, first wrong one, and the start of the last right period
+    let ratio = vector(3)*0
+    let ratio[0] = ncur
+    let ratio[1] = selcur
+    let ratio[2] = 16
+    let tgt = vector(3)*0
+    let tgt[0] = stage
+    let tgt[1] = 7 - (selcur eq 2)
+    let tgt[2] = 8
+    let watch = vector(3)*0 + 1
+    if stage >= 6
+      let watch[0] = 0
     end
-  end
-  if ok = 1 & dead_presc = 0
-    let fmax_presc = fg*1000
-  else
-    let dead_presc = 1
-  end
+    let kdone = vector(3)*0
+    let lastph = vector(3)*0 - 1
+    let armed = vector(3)*0
+    let bad = vector(3)*0
+    let fgood = vector(3)*0
+    let nd = 0
+    while nd < 3
+      if nd = 0
+        let above = v(fb) gt vh
+      end
+      if nd = 1
+        let above = v(pdiv) gt vh
+      end
+      if nd = 2
+        let above = v(ring16) gt vh
+      end
+      let kdone[nd] = floor(mean((above[1,nv-1] - above[0,nv-2]) gt 0.5)*(nv-1) + 0.5)
+      let nd = nd + 1
+    end
+    let lastph[0] = phs
+    let lastph[1] = phs
+    let lastph[2] = phs
 
-  let alldead = dead_mmd12 * dead_mmd16 * dead_mmd24 * dead_pdiv2 * dead_pdiv4 * dead_presc
+    * one primary period a chunk, until the primary has gone wrong or the clock passes the limit
+    let going = 1
+    let nchunk = 0
+    while going = 1
+      let nchunk = nchunk + 1
+      let nv = length(time)
+      let phn = v(phase)[nv-1]
+      let fn = fstart*exp(rate*(phn - phs))
+      let phe = phn + mprim
+      let tend = time[nv-1] + (1 - exp(-rate*mprim))/(rate*fn)
+      delete all
+      stop when time = $&tend
+      resume
+      let nv = length(time)
+      let phn = v(phase)[nv-1]
+      let nd = 0
+      while nd < 3
+        if watch[nd] = 1
+          if nd = 0
+            let above = v(fb) gt vh
+          end
+          if nd = 1
+            let above = v(pdiv) gt vh
+          end
+          if nd = 2
+            let above = v(ring16) gt vh
+          end
+          let call = floor(mean((above[1,nv-1] - above[0,nv-2]) gt 0.5)*(nv-1) + 0.5)
+          let mr = ratio[nd]
+          while kdone[nd] < call
+            let kdone[nd] = kdone[nd] + 1
+            let ke = kdone[nd]
+            let pe = -1
+            if nd = 0
+              meas tran pe find v(phase) when v(fb)=$&vh rise=$&ke
+            end
+            if nd = 1
+              meas tran pe find v(phase) when v(pdiv)=$&vh rise=$&ke
+            end
+            if nd = 2
+              meas tran pe find v(phase) when v(ring16)=$&vh rise=$&ke
+            end
+            let per = pe - lastph[nd]
+            if per > mr - 0.3 & per < mr + 0.3
+              if bad[nd] = 0
+                let armed[nd] = 1
+                let fgood[nd] = fstart*exp(rate*(lastph[nd] - phs))
+              end
+            else
+              if armed[nd] = 1 & bad[nd] = 0
+                let bad[nd] = 1
+                let failt[nfail] = tgt[nd]
+                let failf[nfail] = fstart*exp(rate*(pe - phs))
+                let nfail = nfail + 1
+              end
+            end
+            let lastph[nd] = pe
+          end
+
+          * no edge for longer than one period is a wrong period too
+          if armed[nd] = 1 & bad[nd] = 0 & phn - lastph[nd] > mr + 1
+            let bad[nd] = 1
+            let failt[nfail] = tgt[nd]
+            let failf[nfail] = fstart*exp(rate*(phn - phs))
+            let nfail = nfail + 1
+          end
+          let tix = tgt[nd]
+          if armed[nd] = 1 & bad[nd] = 0 & fgood[nd] > fseen[tix]
+            let fseen[tix] = fgood[nd]
+          end
+        end
+        let nd = nd + 1
+      end
+
+      let fn = fstart*exp(rate*(phn - phs))
+      if bad[prim] = 1 | fn > flimit
+        let going = 0
+      end
+      if armed[prim] = 0 & nchunk >= 4 & nchunk*mprim >= 24
+        let going = 0
+      end
+      if nchunk >= 60
+        let going = 0
+      end
+    end
+    let chunks = chunks + nchunk
+
+    * the coarse sweep brackets the fine one; the fine sweep gives fmax
+    if isfine = 0
+      let fgoodc = fgood[prim]
+      let coarsefail = bad[prim]
+      if armed[prim] = 0
+        let coarsefail = 0
+        let fgoodc = 0
+      end
+    end
+    let fmax[target] = fgood[prim]
+    let fg = fgood[prim]
+    echo "# run $&nrun target $&target fine $&isfine from $&fstart last right $&fg periods $&nchunk"
   end
+  let run = run + 1
 end
 
-echo "mmd12_fmax_mhz = $&fmax_mmd12"
-echo "mmd16_fmax_mhz = $&fmax_mmd16"
-echo "mmd24_fmax_mhz = $&fmax_mmd24"
-echo "pdiv2_fmax_mhz = $&fmax_pdiv2"
-echo "pdiv4_fmax_mhz = $&fmax_pdiv4"
-echo "presc_fmax_mhz = $&fmax_presc"
-let dmin = fmax_mmd12
-if fmax_mmd16 < dmin
-  let dmin = fmax_mmd16
+* results, and wrong periods below the fmax that each divider reports. a wrong period within 1 % of
+* fmax, seen in another divider's sweep, is inside the sweep's resolution and is only reported
+let wrong = 0
+let kf = 0
+while kf < nfail
+  let tix = failt[kf]
+  if failf[kf] < fmax[tix]
+    let ff = failf[kf]
+    let fx = fmax[tix]
+    echo "# wrong period of target $&tix at $&ff Hz, fmax $&fx Hz"
+  end
+  if failf[kf] < 0.99*fmax[tix]
+    let wrong = wrong + 1
+  end
+  let kf = kf + 1
 end
-if fmax_mmd24 < dmin
-  let dmin = fmax_mmd24
-end
-if fmax_pdiv2 < dmin
-  let dmin = fmax_pdiv2
-end
-if fmax_pdiv4 < dmin
-  let dmin = fmax_pdiv4
-end
+let fm = fmax/1e6
+let m12 = fm[0]
+let m13 = fm[1]
+let m15 = fm[2]
+let m16 = fm[3]
+let m23 = fm[4]
+let m24 = fm[5]
+echo "mmd12_fmax_mhz = $&m12"
+echo "mmd13_fmax_mhz = $&m13"
+echo "mmd15_fmax_mhz = $&m15"
+echo "mmd16_fmax_mhz = $&m16"
+echo "mmd23_fmax_mhz = $&m23"
+echo "mmd24_fmax_mhz = $&m24"
+let f2 = fm[6]
+let f4 = fm[7]
+let f16 = fm[8]
+echo "pdiv2_fmax_mhz = $&f2"
+echo "pdiv4_fmax_mhz = $&f4"
+echo "presc_fmax_mhz = $&f16"
+let dmin = vecmin(fm[0,7])
 echo "div_fmax_mhz = $&dmin"
-echo "presc16_fmax_mhz = $&fmax_presc"
+echo "presc16_fmax_mhz = $&f16"
+echo "div_ratio_errors_below_fmax = $&wrong"
 .endc
 .end

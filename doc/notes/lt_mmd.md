@@ -151,45 +151,142 @@ A select or clear pin that changes while the window closes (at the ck rising edg
 latch node between levels for one /4 period. The pins come from the reference-clock logic and are
 not otherwise synchronized to the ring.
 
+## Testbenches
+
+Every deck drives ck through 100 ohm and the controls through 1 kohm, and loads each divider with
+its next stage and route as in lt_core: the MMD with lt_pfd (ref held low) and 8 fF, the
+post-divider with lt_clkbuf (enabled, 200 fF on its output) and 6 fF, the prescaler with 14 fF for
+the counter clock pins and 20 um of route. The MMD decks put lt_pfd on its own supply, so that the
+MMD power is the divider's alone. Every transient starts with `uic`, because the operating point of
+the dynamic flops does not converge at every corner (see the failures below).
+
+### benches/mmd_delay.sp
+
+One transient at 1.2 GHz (pulse source, 60 ps edges). The ratio is stepped 12, 13, ..., 24, and
+each ratio gets a reload cycle and a steady cycle. The next word is applied 1.3 ring periods into
+the steady cycle, before its capture edge, so it sets the cycle after. Both cycles of every ratio
+are checked against N, and the delay (ring edge to the out crossing at half supply) is read at the
+end of the steady cycle. The power at N = 24 is the average supply current over its steady cycle,
+and the ck input capacitance is the charge into the ck pin over the half period that holds a rising
+edge.
+
+The parameter `only` (default 0) runs one ratio alone: two start-up cycles, then one steady cycle.
+The loop bench uses `only=24`.
+
+### benches/div_speed.sp
+
+The clock is a phase integrator with a tanh-shaped source, so its frequency can rise smoothly
+during the run. The frequency follows fstart·exp(rate·(phase − phstart)), and the control block
+sets the three values at each stop. The edges are about 60 ps (10 to 90 %) up to 4.2 GHz and a
+full-swing sine above. A rising clock edge falls on every whole value of the phase, so the period
+of an output is read directly in ring cycles, as the phase difference of two output rising edges.
+
+For each divider the clock sweeps up twice:
+
+1. coarse, from 1.56 GHz (or, for the post-divider and prescaler, from the highest frequency at
+   which they were seen right while riding earlier sweeps), rising 6 % per output period, until
+   the first wrong period;
+2. fine, after two periods at 1.56 GHz, from 2 % below the start of the last right coarse period,
+   rising 0.7 % per output period, until the first wrong period. The last right coarse period can
+   start at the limit itself, because the critical events of a period come early in it.
+
+A period counts once the output has shown one right period in that sweep, so the change of ratio
+or select at the start of a sweep is not counted. A sweep whose divider shows no right period in
+its first four periods (and 24 ring cycles) ends with an fmax of 0. An output that shows no edge
+for one period plus one ring cycle has a wrong period too. fmax is the frequency at the start of the last right period
+of the fine sweep, which is at most one fine step below the failure.
+
+The MMD sweeps run at N = 12, 13, 15, 16, 23 and 24, which swallow in cell 1 (13, 15, 23),
+cell 2 (15, 23), cell 3 (12 to 15, 23) and cell 4 (24), with the post-divider alternating /2 and /4
+and the prescaler riding along. The post-divider and prescaler sweeps follow in the same
+transient. Every wrong period of any divider, in any sweep, is kept, and
+`div_ratio_errors_below_fmax` counts those whose frequency is more than 1 % below that divider's
+fmax (the frequency at the end of the wrong period is used, so the coarse failure of the swept divider
+itself never counts). A wrong period within 1 % of fmax lies inside the sweep's resolution; it is
+printed as a comment line in the deck's log and not counted.
+
+The deck uses 25 ps steps. An MMD chirp at N = 12 (tt, one MMD, 1.2 % per period) failed at the
+same frequency to 0.1 % with 25 ps and 5 ps steps. For the post-divider and prescaler, which fail
+between 3.3 and 7.2 GHz, 25 ps is 6 to 12 steps a cycle: a chirp of both at tt gave the same
+prescaler limit with 25 ps and 8 ps steps in one run (5.88 GHz) but 3 % lower with 25 ps in
+another (5.70 GHz), and the post-divider /4 limit 2.4 % lower (5.41 against 5.55 GHz). Their
+figures are therefore good to about 3 %, on the low side, which is far from their limits.
+
+### Failure of the MMD above fmax
+
+Above fmax the MMD does not stop, it divides wrongly: at N = 12 the output periods alternate
+2 and 10 ring cycles, the double m1 pulse of cell 1. The failure is not monotonic in frequency. At
+tt and N = 12 (one MMD with 10 fF, clock stepped from 1.56 GHz after two right periods) the MMD was
+right at 2.4 GHz, wrong at 2.5, 2.6, 2.7, 3.0 and 3.5 GHz, and right again at 3.8 and 4.2 GHz. The
+cycle in which the frequency steps is always right, and the next one is wrong. A bisection on
+single cycles after a frequency step, which the first version of the deck used, therefore reported
+4.2 GHz at tt. The sweep from 1.56 GHz reports the lower edge of the first failure band, and every
+period is a whole period at the swept frequency.
+
 ## Results
 
-All figures are schematic, from the decks named, at the three corners (tt 27 C 1.8 V, ss 125 C
-1.71 V, ff −40 C 1.89 V), ck from a pulse source through 100 ohm with 60 ps edges, controls
-through 1 kohm, outputs loaded with 10 fF (MMD, prescaler) or 15 fF (post-divider).
+All figures are schematic (kit devices, junction areas, estimated wire loads), from the decks
+named, at tt (27 C, 1.8 V), ss (125 C, 1.71 V, R and C high) and ff (−40 C, 1.89 V, R and C low).
 
 | figure | tt | ss | ff | deck |
 |---|---|---|---|---|
-| MMD delay, ring edge to out, N = 12..24 | 97.4 ps | 123.5 ps | 80.1 ps | benches/mmd_delay.sp |
-| delay spread over N | 0.04 ps | 0.02 ps | 0.03 ps | benches/mmd_delay.sp |
-| ratio errors (13 N) | 0 | 0 | 0 | benches/mmd_delay.sp |
+| MMD delay, ring edge to out, N = 12..24 | 103.0 ps | 129.4 ps | 85.5 ps | benches/mmd_delay.sp |
+| delay spread over N | 0.12 ps | 0.10 ps | 0.05 ps | benches/mmd_delay.sp |
+| ratio errors (13 N, two cycles each) | 0 | 0 | 0 | benches/mmd_delay.sp |
 | MMD power at 1.2 GHz, N = 24 | 234 uW | 222 uW | 251 uW | benches/mmd_delay.sp |
 | ck input capacitance of lt_mmd | 11.6 fF | 11.5 fF | 11.8 fF | benches/mmd_delay.sp |
-| div_fmax_mhz (MMD at N = 12, 16, 24, post-divider /2 and /4) | 2100 | 1560 | 2800 | benches/div_speed.sp |
-| post-divider fmax, /2 and /4 | 3200 | 3200 | 3200 | benches/div_speed.sp |
-| presc16_fmax_mhz | 3200 | 3200 | 3200 | benches/div_speed.sp |
 | reload: wrong cycles of 36 steps | 0 | 0 | 0 | benches/mmd_reload.sp |
-| run time, one thread: mmd_delay.sp | 184 s | 191 s | 175 s | |
-| run time: mmd_reload.sp | 238 s | 163 s | 227 s | |
-| run time: div_speed.sp | 197 s | 184 s | 223 s | |
+| MMD fmax, N = 12 | 2435 MHz | 1929 MHz | 2981 MHz | benches/div_speed.sp |
+| MMD fmax, N = 13 | 2416 MHz | 1914 MHz | 2974 MHz | benches/div_speed.sp |
+| MMD fmax, N = 15 | 2401 MHz | 1902 MHz | 2926 MHz | benches/div_speed.sp |
+| MMD fmax, N = 16 | 2427 MHz | 1923 MHz | 2976 MHz | benches/div_speed.sp |
+| MMD fmax, N = 23 | 2386 MHz | 1903 MHz | 2901 MHz | benches/div_speed.sp |
+| MMD fmax, N = 24 | 2423 MHz | 1935 MHz | 2979 MHz | benches/div_speed.sp |
+| post-divider fmax, /2 | 4497 MHz | 3428 MHz | 5201 MHz | benches/div_speed.sp |
+| post-divider fmax, /4 | 5469 MHz | 4355 MHz | 6047 MHz | benches/div_speed.sp |
+| prescaler fmax | 6155 MHz | 4672 MHz | 7050 MHz | benches/div_speed.sp |
+| div_fmax_mhz (lowest MMD or post-divider) | 2386 MHz | 1902 MHz | 2901 MHz | benches/div_speed.sp |
+| div_ratio_errors_below_fmax | 0 | 0 | 0 | benches/div_speed.sp |
 
-The speed deck steps 1.56, 2.1, 2.8 and 3.2 GHz, so a figure is the last step that divided
-correctly, and 3200 means that the cell still divided at the top step. A finer ladder (1.56, 1.8,
-2.1, 2.4, 2.8, 3.2 GHz, 80 ring periods a step) on the same cells gave an MMD fmax of 2400 MHz at
-tt and 1800 MHz at ss, but took 383 s at tt, so the deck now uses four steps and 66 ring periods
-while an MMD still divides (three out edges at N = 24, the first near period 8), 52 periods after.
+At ss the post-divider's /4 output, riding along in the prescaler's sweep, gave one wrong period at
+4346 MHz, 0.2 % below the 4355 MHz that its own fine sweep reached. It lies inside the sweep's 1 %
+resolution and is not counted.
 
-Against the previous cells, the delay and its spread are the same (the retime flop did not change),
-the MMD power at N = 24 fell from 349 to 234 uW at tt, and the ck input capacitance from 16.0 to
-11.6 fF.
+The delay is 5.6 ps (tt) longer than the 97.4 ps of the former deck, which loaded out with 10 fF
+instead of lt_pfd and its route. `mmd_delay.sp` with `only=24` at tt gave 103.0 ps, 234 uW and
+11.6 fF in 8.5 s.
+
+Every divider is above the architecture's speed rows at the three corners: the lowest MMD or
+post-divider fmax is 1902 MHz at ss (N = 15) against 1.56 GHz, and the prescaler reaches 4672 MHz
+at ss against about 2.5 GHz (1.2 times the ring's fastest band). The MMD limit hardly depends on
+N (2 % across the six ratios at every corner), since cell 1's modulus loop sets it whether or not
+a cell swallows. No cell was changed.
+
+### Crossings
+
+div_speed.sp was not run to the end at the crossings (ss_cold, ff_hot_low, ss_rc_low,
+ff_rc_high) with its final state: the runs queued for them were stopped each time the deck was
+corrected, and time ran out.
+
+### Wall time
+
+Single-threaded, on a machine shared with seven other simulations (load average about 7).
+
+| deck | tt | ss | ff | before |
+|---|---|---|---|---|
+| mmd_delay.sp | 57 s | 48 s | 59 s | 184, 191, 175 s |
+| mmd_reload.sp | 159 s | 142 s | 156 s | 238, 163, 227 s |
+| div_speed.sp | 232 s | 216 s | 298 s | 197, 184, 223 s |
 
 mmd_reload.sp steps 23 ↔ 24, 15 ↔ 16 and 12 ↔ 24 (both directions) at −200, 0 and +200 ps from
 the boundary and at 0.25, 0.8 and 0.95 of the old period, with 0 or 100 ps of skew between
-ext, p3 and p2..p0, 36 steps in all. The offsets across the period avoid the capture edge.
+ext, p3 and p2..p0, 36 steps in all. The offsets across the period avoid the capture edge. It was
+not changed.
 
 mmd_reload_full.sp (147 steps: 13 offsets from −300 to +300 ps and 11 across the period, skews
-of 0, 50 and 100 ps) was started at tt and stopped unfinished after about 27 minutes, so it has no result yet. Some of
-its offsets across the period fall inside the
-capture window, so a step with skew there can give one mixed cycle.
+of 0, 50 and 100 ps) was started at tt and stopped unfinished after about 27 minutes, so it has no
+result yet. Some of its offsets across the period fall inside the capture window, so a step with
+skew there can give one mixed cycle.
 
 A select and clear run of lt_postdiv at 1.56 GHz ss (sel stepped /1, /2, /4, /1, /4, /2, clr set
 and released, at unrelated instants; a scratch deck, not in benches/) gave no pulse shorter than
@@ -207,9 +304,17 @@ the ordinary phases at /1 at any corner: 297 ps high at ss (duty 47 %), 308 ps a
 | post-divider /4 duty 54 % at ss | /4 toggle at 0.6 size, unequal rise and fall of d4 | /4 toggle at the /2 size, d4 inverter 0.84/1.26 um |
 | post-divider /2 stuck at /4 at 1.56 GHz ss (previous version) | nor3 window clock with three pMOS in series too slow | nor2 of ck with a precomputed busy |
 | bench: mmd_reload.sp took 278 s at tt | two cycles of the new ratio observed before the next step | next step two boundaries later at the earliest, which every check still covers |
-| bench: div_speed.sp took 400 s at ss and 383 s at tt | six or seven steps of 80 ring periods | four steps from 1.56 GHz, 66 periods, 52 once the MMDs have failed |
+| bench: div_speed.sp took 400 s at ss and 383 s at tt | six or seven steps of 80 ring periods | four steps from 1.56 GHz, 66 periods, 52 once the MMDs have failed (since replaced by the sweep) |
 | bench: every meas failure ends the run | the runner treats ngspice "Error:" lines as failures | edges counted from the waveform before any meas |
 | bench: compose of negative offsets gave three values for four | ngspice reads "-200p -50p" as a subtraction | compose start/stop/step |
+| bench: MMD fmax of 4.2 GHz at tt from a bisection | the MMD is wrong from 2.5 to 3.5 GHz and right again at 3.8 GHz, and the first cycle after a frequency step is always right | sweep up from 1.56 GHz, count a period only after one right period in the sweep |
+| bench: operating point of div_speed.sp did not converge, transient op did not finish | clock source at half supply at phase 0 | clock starts a quarter cycle early, low |
+| bench: operating point of mmd_delay.sp did not converge at ff (gmin and source stepping failed) with lt_pfd as load, nor without it | dynamic flop nodes with no DC path, convergence left to chance | `uic` in mmd_delay.sp and div_speed.sp |
+| bench: mmd_delay.sp took 184 s at tt | 13 runs of 4N + 2 periods, each with an operating point | one run, the ratio stepped in the steady cycle, 2N periods a ratio |
+| bench: post-divider and prescaler limits moved by up to 3 % between 25 ps and 8 ps steps | 6 to 12 steps a cycle at 3.3 to 7.2 GHz | a second transient at 10 ps was tried and dropped (next row); the figures are stated to about 3 % |
+| bench: the 10 ps second transient stopped with "timestep too small" at ss and gave a prescaler fmax of 0 | a chunk stop was not honoured and the clock frequency, exponential in its own phase, diverged | one transient at 25 ps, and the clock frequency clamped at 12 GHz |
+| bench: post-divider /2 fmax of 0 at tt, prescaler at ss, MMD N = 23 at ss | the fine sweep started at the start of the last right coarse period, which can be at the limit, and a divider that had just gone wrong could stay wrong there | two periods at 1.56 GHz before every fine sweep, which starts 2 % lower |
+| bench: one wrong period below fmax at ss | the /4 post-divider, watched in the prescaler's sweep, failed once at 4346 MHz, 0.2 % under its own sweep's 4355 MHz | wrong periods within the sweep's 1 % resolution are reported, not counted |
 
 ## Not done
 
@@ -217,5 +322,8 @@ the ordinary phases at /1 at any corner: 297 ps high at ss (duty 47 %), 308 ps a
 - The capture aperture was measured at ss only, in 50 ps steps. The reload decks place their
   coarse offsets away from the capture edge.
 - The select and clear check of lt_postdiv is a scratch deck and is not in benches/.
-- The closed loop's time per point with these cells is in the loop's note.
-- No mismatch samples and no run at mixed corners.
+- div_speed.sp sweeps six of the thirteen ratios. The other seven are checked at 1.2 GHz only
+  (mmd_delay.sp).
+- mmd_delay.sp and mmd_reload.sp were not run at the crossings.
+- No division check at the ring's lowest frequency (600 MHz), where the dynamic nodes of the
+  flops hold longest, and no mismatch samples.
