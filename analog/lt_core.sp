@@ -1,7 +1,7 @@
 * lithe-tile analog core: wiring of the blocks and the estimated routes between them
 
 .subckt lt_core ref p3 p2 p1 p0 ext band3 band2 band1 band0 code3 code2 code1 code0 en cp_en frc_en
-+ frc_sel1 frc_sel0 sel1 sel0 gate clr out ring16 lo hi vdd vss
++ frc_sel1 frc_sel0 sel1 sel0 gate clr out ring16 guard_lo guard_hi edge_lo edge_hi slip vdd vss
 
 xbias en frc_sel1 frc_sel0 ibias iref vlo vmid vhi v1 v2 frc_v vdd vss lt_bias
 xring vctrl ibias band3 band2 band1 band0 en ring vdd vss lt_ring
@@ -12,7 +12,8 @@ xclkbuf pdiv gate clr out vdd vss lt_clkbuf
 xpfd ref fb up dn vdd vss lt_pfd
 xcp up dn code3 code2 code1 code0 cp_en iref cpo vdd vss lt_cp
 xlpf cpo vctrl frc_en frc_v vdd vss lt_lpf
-xvwin vctrl v1 v2 lo hi vdd vss lt_vwin
+xvwin vctrl vlo v1 v2 vhi guard_lo guard_hi edge_lo edge_hi vdd vss lt_vwin
+xphwin ref up dn slip vdd vss lt_phwin
 
 * routes between blocks
 cw_ring ring vss 12f $ 60 um, ring to the three dividers
@@ -25,6 +26,8 @@ cw_ibias ibias vss 20f $ 100 um
 cw_iref iref vss 20f $ 100 um
 cw_v1 v1 vss 20f $ 100 um
 cw_v2 v2 vss 20f $ 100 um
+cw_vlo vlo vss 20f $ 100 um
+cw_vhi vhi vss 20f $ 100 um
 cw_frc frc_v vss 16f $ 80 um
 cw_pdiv pdiv vss 6f $ 30 um
 cw_ring16 ring16 vss 4f $ 20 um

@@ -1,15 +1,9 @@
-"""lithe-tile block measurements and the closed transistor loop, at one corner.
-
-    python3 benches/blocks.py blocks    block benches, printing the figures their rows judge
-    python3 benches/blocks.py loop      what the preset needs, then the whole transistor loop at N = 24
-
-Under signoff the corner comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the run folder from
-$SIGNOFF_DIR; while designing, --corner picks a design-time header and the run folder is build/run/.
-"""
+"""Block benches, tables, model and budget at one corner, and the closed transistor loop."""
 
 import argparse
 import math
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -21,18 +15,20 @@ import ltsim  # noqa: E402
 import measure  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
 CORNERS = ("tt", "ss", "ff")
+VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 
 FREF = 50e6
 RATIO = 24
 TARGET = RATIO * FREF
-WINDOW = {"vlo": 0.50, "v1": 0.57, "vmid": 0.85, "v2": 1.13, "vhi": 1.20}
+RATIOS = range(12, 25)
 RING_LOW, RING_HIGH = 600e6, 1200e6
+TAPS = ("vlo", "v1", "vmid", "v2", "vhi")
 
 # loop design point: fc = Icp R2 (K/f) fref / 2 pi
 FC_TARGET = 1.8e6
 R2_NOMINAL = 16e3
-CODE_UNIT = 5e-6
 
 # lock: phase error steady within 50 ps over the last 40 reference cycles, static error within
 # the specification's 300 ps, and the output's mean frequency within 0.1 % of the target
@@ -47,6 +43,7 @@ REFINE_STEPS = 2
 PWL_POINTS = 9
 SETTLE_CYCLES = 125
 ARM_TIME = 50e-9
+STEP_PS = 200
 LOOP_TRACES = ["ref", "fb", "out", "vctrl", "isupply"]
 
 
@@ -59,11 +56,19 @@ def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def window_points(taps):
+    """Seven control voltages over the window: the taps and the midpoints beside vmid."""
+    return [taps["vlo"], taps["v1"], (taps["v1"] + taps["vmid"]) / 2, taps["vmid"],
+            (taps["vmid"] + taps["v2"]) / 2, taps["v2"], taps["vhi"]]
+
+
 class Corner:
-    def __init__(self, corner, workdir):
+    def __init__(self, corner, workdir, vdd):
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.header, self.netlist = ltsim.corner_files(corner, self.workdir)
+        self.vdd = vdd
+        self.tables = self.workdir / "tables"
 
     def run(self, deck, params=None, name=None):
         name = name or Path(deck).stem
@@ -73,18 +78,22 @@ class Corner:
     def path(self, deck, filename):
         return self.workdir / Path(deck).stem / filename
 
+    def tool(self, command, name):
+        """Run a project script and return its figures; a non-zero exit is a failure."""
+        started = time.time()
+        result = subprocess.run([sys.executable] + command, cwd=ROOT, capture_output=True, text=True)
+        log = self.workdir / f"{name}.log"
+        log.write_text(result.stdout + result.stderr)
+        print(f"# {name}: {time.time() - started:.1f} s wall", file=sys.stderr)
+        if result.returncode != 0:
+            tail = (result.stderr.strip() or result.stdout.strip()).splitlines()[-1:] or ["no output"]
+            raise measure.MeasureError(f"{name} exited {result.returncode}: {tail[0]} (see {log})")
+        return ltsim.parse_figures(result.stdout)
 
-def ring_table(corner):
-    figures = corner.run("ring_band.sp")
-    table = measure.read_table(corner.path("ring_band.sp", "ring_table.txt"), 3)
-    measure.band_curves(table)
-    return table, figures
 
-
-def pump_table(corner):
-    figures = corner.run("cp_current.sp")
-    table = measure.read_table(corner.path("cp_current.sp", "cp_table.txt"), 4)
-    return table, figures
+def bias_taps(corner):
+    figures = corner.run("bias_start.sp")
+    return {tap: figures[f"{tap}_v"] for tap in TAPS}, figures
 
 
 def pump_current(table, code, vctrl):
@@ -96,16 +105,6 @@ def pump_current(table, code, vctrl):
     up = np.interp(vctrl, rows[:, 1], rows[:, 2])
     down = np.interp(vctrl, rows[:, 1], rows[:, 3])
     return 0.5 * (up + down)
-
-
-def preset(ring, pump):
-    """Band, lock voltage and pump code for N = 24 from this corner's measured tables."""
-    band, vlock, gain = measure.pick_band(ring, TARGET, WINDOW["vmid"])
-    unit = pump_current(pump, 1, vlock)
-    code = round(2 * math.pi * FC_TARGET / (unit * R2_NOMINAL * gain * FREF))
-    code = min(max(code, 1), 15)
-    return {"band": band, "vlock": vlock, "gain": gain, "code": code,
-            "icp": pump_current(pump, code, vlock)}
 
 
 def merge_points(volts, freqs, extra):
@@ -127,47 +126,101 @@ def bits(value, width, prefix):
     return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
 
 
-def measure_blocks(corner):
-    ring, figures = ring_table(corner)
+def write_table(path, header, rows):
+    lines = [f"# {header}"] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_tables(folder, ring, pump, delays, scalars):
+    """The block tables that the models and the budget read (doc/tables.md)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    ring = ring[np.lexsort((ring[:, 1], ring[:, 0]))]
+    write_table(folder / "ring.txt", "band vctrl freq", ring)
+    pump = pump[np.lexsort((pump[:, 1], pump[:, 0]))]
+    write_table(folder / "pump.txt", "code vctrl iup idn", np.abs(pump))
+    write_table(folder / "divider.txt", "n delay", [(n, delays[n]) for n in sorted(delays)])
+    (folder / "scalars.txt").write_text(
+        "# name value\n" + "".join(f"{name} {value:.9g}\n" for name, value in scalars.items()))
+
+
+def measure_blocks(corner, faults):
+    taps, bias = bias_taps(corner)
+    for name in ("bias_settle_us", "ibias_ua", "iref_ua", "iref_r2_v", "bias_power_mw", "frc_r_kohm"):
+        emit(name, bias[name])
+
+    ring_figures = corner.run("ring_band.sp")
+    ring = measure.read_table(corner.path("ring_band.sp", "ring_table.txt"), 3)
+    if ring_figures.get("ring_failed_points", 0) != 0:
+        faults.append(f"ring_band: {ring_figures['ring_failed_points']:g} points did not oscillate")
+    curves = measure.band_curves(ring)
     emit("ring_fmin_mhz", ring[:, 2].min() / 1e6)
     emit("ring_fmax_mhz", ring[:, 2].max() / 1e6)
     emit("band_overlap_min_pct", measure.band_overlap_min_pct(ring, RING_LOW, RING_HIGH))
-    if "ring_power_mw" in figures:
-        emit("ring_power_mw", figures["ring_power_mw"])
-
+    if "ring_power_mw" in ring_figures:
+        emit("ring_power_mw", ring_figures["ring_power_mw"])
     gains = []
-    for band, (volts, freqs) in measure.band_curves(ring).items():
-        gain = np.interp(WINDOW["vmid"], volts, np.gradient(freqs, volts)) / \
-            np.interp(WINDOW["vmid"], volts, freqs)
-        emit(f"ring_kf_b{band}", gain)
+    for band, (volts, freqs) in curves.items():
+        gain = np.interp(taps["vmid"], volts, np.gradient(freqs, volts)) / \
+            np.interp(taps["vmid"], volts, freqs)
         gains.append(gain)
     emit("ring_kf_min", min(gains))
     emit("ring_kf_max", max(gains))
+    emit("ring_kf_window_min", ring_figures["ring_kf_window_min"])
+    band0 = curves[0]
+    emit("ring_band0_v2_mhz", np.interp(taps["v2"], *band0) / 1e6)
+
+    drift = corner.run("ring_drift.sp")
+    emit("ring_drift_pct", drift["ring_drift_pct"])
 
     delays = corner.run("mmd_delay.sp")
-    per_ratio = [delays[f"mmd_delay_ps_N{n}"] for n in range(12, 25)]
-    for ratio, delay in zip(range(12, 25), per_ratio):
-        emit(f"mmd_delay_ps_N{ratio}", delay)
-    emit("mmd_delay_spread_ps", measure.spread(per_ratio))
+    per_ratio = {n: delays[f"mmd_delay_ps_N{n}"] * 1e-12 for n in RATIOS}
+    emit("mmd_delay_spread_ps", measure.spread(per_ratio.values()) * 1e12)
     emit("mmd_ratio_errors", delays["mmd_ratio_errors"])
+    if delays["mmd_ratio_errors"] != 0:
+        faults.append(f"mmd_delay: {delays['mmd_ratio_errors']:g} division cycles at a wrong ratio")
 
     reload = corner.run("mmd_reload.sp")
     emit("mmd_bad_cycles", reload["mmd_bad_cycles"])
     emit("mmd_reload_cases", reload["mmd_reload_cases"])
 
     speed = corner.run("div_speed.sp")
-    emit("div_fmax_mhz", speed["div_fmax_mhz"])
-    fastest = ring[:, 2].max() / 1e6
-    emit("presc16_margin", speed["presc16_fmax_mhz"] / fastest)
+    for name, value in speed.items():
+        if name.endswith("_fmax_mhz") and name != "presc16_fmax_mhz":
+            emit(name, value)
+    emit("presc16_margin", speed["presc16_fmax_mhz"] / (ring[:, 2].max() / 1e6))
+    emit("div_ratio_errors_below_fmax", speed["div_ratio_errors_below_fmax"])
+    if speed["div_ratio_errors_below_fmax"] != 0:
+        faults.append(f"div_speed: {speed['div_ratio_errors_below_fmax']:g} wrong periods below fmax")
 
-    pump, pump_figures = pump_table(corner)
-    for code in range(1, 16):
-        emit(f"cp_i_code{code}_ua", pump_current(pump, code, WINDOW["vmid"]) * 1e6)
+    pump_figures = corner.run("cp_current.sp")
+    pump = measure.read_table(corner.path("cp_current.sp", "cp_table.txt"), 4)
+    for code in (1, 8, 15):
+        emit(f"cp_i_code{code}_ua", pump_current(pump, code, taps["vmid"]) * 1e6)
     for name in ("cp_mismatch_max_pct", "cp_leak_na"):
         emit(name, pump_figures[name])
 
     pfd = corner.run("pfd_reset.sp")
     emit("pfd_min_pulse_ps", pfd["pfd_min_pulse_ps"])
+
+    lpf = corner.run("lpf_ac.sp")
+    for name in ("lpf_zero_khz", "lpf_pole3_mhz", "lpf_ctot_pf", "lpf_frc_ohm"):
+        emit(name, lpf[name])
+
+    window = corner.run("vwin.sp")
+    for name in ("vwin_err_mv", "vwin_delay_ns", "vwin_power_uw"):
+        emit(name, window[name])
+
+    phase_window = corner.run("phwin.sp")
+    for name in ("phwin_threshold_ns", "phwin_slip_cycles", "phwin_false_flags", "phwin_slip_missed",
+                 "phwin_unstable"):
+        emit(name, phase_window[name])
+    if phase_window["phwin_threshold_ns"] < 0:
+        faults.append("phwin: the narrowest pulse of the sweep already flagged a slip")
+    for name, what in (("phwin_false_flags", "slip flags with the loop aligned"),
+                       ("phwin_slip_missed", "cycles of 1.6 ns or more left unflagged"),
+                       ("phwin_unstable", "slip changes inside the sampling window")):
+        if phase_window[name] != 0:
+            faults.append(f"phwin: {phase_window[name]:g} {what}")
 
     gate = corner.run("clkbuf_gate.sp")
     emit("out_min_pulse_pct", gate["out_min_pulse_pct"])
@@ -175,6 +228,35 @@ def measure_blocks(corner):
 
     force = corner.run("bias_force.sp")
     emit("force_settle_us", force["force_settle_us"])
+
+    scalars = {"vdd": corner.vdd}
+    scalars.update(taps)
+    for tap in ("vlo", "v1", "v2", "vhi"):
+        scalars[f"thr_{tap}"] = window[f"vwin_thr_{tap}_v"]
+    scalars["pfd_reset"] = pfd["pfd_min_pulse_ps"] * 1e-12
+    scalars["phwin_threshold"] = phase_window["phwin_threshold_ns"] * 1e-9
+    for element in ("r2_ohm", "c2_f", "c1_f", "r3_ohm", "c3_f"):
+        scalars[element.split("_")[0]] = lpf[f"lpf_{element}"]
+    scalars["force_settle"] = force["force_settle_us"] * 1e-6
+    scalars["bias_settle"] = bias["bias_settle_us"] * 1e-6
+    write_tables(corner.tables, ring, pump, per_ratio, scalars)
+    return taps
+
+
+def run_model(corner):
+    figures = corner.tool(["model/run.py", str(corner.tables), str(corner.workdir / "model")], "model")
+    for name, value in figures.items():
+        emit(name, value)
+
+
+def run_budget(corner):
+    for name, value in corner.tool(["budget/loop.py", str(corner.tables)], "budget_loop").items():
+        emit(name, value)
+    jitter = corner.tool(["budget/jitter.py", str(corner.tables), "--header", str(corner.header),
+                          "--netlist", str(corner.netlist), "--workdir",
+                          str(corner.workdir / "jitter")], "budget_jitter")
+    for name, value in jitter.items():
+        emit(name, value)
 
 
 def phase_track(wave, vdd):
@@ -244,30 +326,81 @@ def judge_step(wave, vdd, step_cycle):
         "final_freq_mhz": freq / 1e6,
         "power_mw": abs(current) * vdd * 1e3,
         "spur_dbc": spur,
+        "drift_ps_per_cycle": float(np.mean(np.diff(before))) * 1e12 if before.size > 1 else 0.0,
+        "errors": errors[:],
+        "first": int(first),
     }
 
 
-def run_loop(corner, vdd, cycles, step_cycle):
-    ring, _ = ring_table(corner)
-    pump, _ = pump_table(corner)
-    delays = corner.run("mmd_delay.sp")
-    point = preset(ring, pump)
-    emit("preset_band", point["band"])
-    emit("preset_code", point["code"])
+def model_error_pct(transistor, model, step):
+    """Largest per-cycle difference of the phase error after the step, as a share of the step."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.size == 0 or model.size < transistor.size:
+        raise measure.MeasureError(f"model gives {model.size} cycles after the step, transistors "
+                                   f"{transistor.size}")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))) or step == 0:
+        raise measure.MeasureError("phase errors must be finite and the step non-zero")
+    return float(np.max(np.abs(model[: transistor.size] - transistor)) / abs(step) * 100)
 
-    # the table's seven points leave the curve's bend between them: measure the band at the predicted
-    # lock voltage and step along the local slope twice, keeping both points for the fitted oscillator
-    volts, freqs = measure.band_curves(ring)[point["band"]]
+
+def ring_point(corner, band, vctrl, name, guess=400e6):
+    """Ring frequency at one point, run for about 24 periods at the guessed frequency after 8 ns."""
+    params = {"vc": f"{vctrl:.5f}", "tstop": f"{8e-9 + 24 / guess:.4g}"}
+    params.update(bits(band, 4, "bit"))
+    figures = corner.run("loop_point.sp", params, name=name)
+    if "ring_freq_hz" not in figures:
+        raise measure.MeasureError(f"{name}: the ring did not oscillate in band {band} at {vctrl:.3f} V")
+    return figures["ring_freq_hz"]
+
+
+def preset_band(corner, vmid):
+    """Band whose frequency at vmid lies nearest the target, by a binary search on single points."""
+    band = 0
+    found = {}
+    for bit in (8, 4, 2, 1):
+        trial = band | bit
+        found[trial] = ring_point(corner, trial, vmid, f"search_b{trial}")
+        if found[trial] >= TARGET:
+            band = trial
+    for neighbour in (band, band + 1):
+        if neighbour <= 15 and neighbour not in found:
+            found[neighbour] = ring_point(corner, neighbour, vmid, f"search_b{neighbour}")
+    candidates = [b for b in (band, band + 1) if b in found]
+    return min(candidates, key=lambda b: abs(found[b] - TARGET))
+
+
+def run_loop(corner, cycles, step_cycle):
+    taps, _ = bias_taps(corner)
+    band = preset_band(corner, taps["vmid"])
+    volts = window_points(taps)
+    freqs = [ring_point(corner, band, volt, f"curve_{index}", 0.8 * TARGET)
+             for index, volt in enumerate(volts)]
+    if min(freqs) <= 0 or np.any(np.diff(freqs) <= 0):
+        raise measure.MeasureError(f"band {band} curve does not rise with vctrl: {freqs}")
+    if not freqs[0] <= TARGET <= freqs[-1]:
+        raise measure.MeasureError(f"band {band} does not reach {TARGET / 1e6:g} MHz over the window")
+    pump_figures = corner.run("cp_current.sp")
+    pump = measure.read_table(corner.path("cp_current.sp", "cp_table.txt"), 4)
+    delay = corner.run("mmd_delay.sp", {"only": RATIO})[f"mmd_delay_ps_N{RATIO}"] * 1e-12
+
+    vlock = float(np.interp(TARGET, freqs, volts))
+    segment = min(max(np.searchsorted(volts, vlock), 1), len(volts) - 1)
+    gain = (freqs[segment] - freqs[segment - 1]) / (volts[segment] - volts[segment - 1]) / TARGET
+    unit = pump_current(pump, 1, vlock)
+    code = min(max(round(2 * math.pi * FC_TARGET / (unit * R2_NOMINAL * gain * FREF)), 1), 15)
+    emit("preset_band", band)
+    emit("preset_code", code)
+    emit("cp_mismatch_max_pct", pump_figures["cp_mismatch_max_pct"])
+
+    # the seven points leave the curve's bend between them: measure the band at the predicted lock
+    # voltage and step along the local slope twice, keeping both points for the fitted oscillator
     extra = []
-    vlock = point["vlock"]
     for attempt in range(REFINE_STEPS):
-        params = {"vc": f"{vlock:.5f}"}
-        params.update(bits(point["band"], 4, "bit"))
-        found = corner.run("ring_point.sp", params, name=f"ring_point_{attempt}")["ring_freq_hz"]
+        found = ring_point(corner, band, vlock, f"ring_point_{attempt}", TARGET)
         extra.append((vlock, found))
-        vlock += (TARGET - found) / (point["gain"] * TARGET)
+        vlock += (TARGET - found) / (gain * TARGET)
     curve = merge_points(volts, freqs, extra)
-    point["vlock"] = vlock
     emit("preset_vctrl", vlock)
     emit("preset_error_pct", 100 * (extra[-1][1] / TARGET - 1))
 
@@ -276,31 +409,55 @@ def run_loop(corner, vdd, cycles, step_cycle):
     for index, (volt, freq) in enumerate(curve):
         params[f"vv{index}"] = f"{volt:.5f}"
         params[f"fv{index}"] = f"{freq:.6g}"
-    params.update({"tmmd": f"{delays[f'mmd_delay_ps_N{RATIO}'] * 1e-12:.4g}",
-                   "vpre": f"{point['vlock']:.4f}", "tstop": f"{SETTLE_CYCLES / FREF:.4g}"})
-    params.update(bits(point["code"], 4, "c"))
+    params.update({"tmmd": f"{delay:.4g}", "vpre": f"{vlock:.4f}",
+                   "tstop": f"{SETTLE_CYCLES / FREF:.4g}"})
+    params.update(bits(code, 4, "c"))
     corner.run("loop_settle.sp", params)
     settle = judge_settling(measure.read_wrdata(corner.path("loop_settle.sp", "settle_wave.txt"),
-                                                ["ref", "fb", "vctrl", "c2", "phase"]), vdd)
+                                                ["ref", "fb", "vctrl", "c2", "phase"]), corner.vdd)
     emit("settle_locked", 1 if settle["locked"] else 0)
     if not math.isnan(settle["lock_time_us"]):
         emit("lock_time_us", settle["lock_time_us"])
     emit("settle_static_error_ps", settle["static_error_ps"])
 
     # transistor run: the whole deck started in lock from the settled filter state
-    params = {"vpre": f"{settle['vctrl']:.5f}", "vc2": f"{settle['c2']:.5f}"}
-    params.update(bits(point["band"], 4, "b"))
-    params.update(bits(point["code"], 4, "c"))
+    params = {"vpre": f"{settle['vctrl']:.5f}", "vc2": f"{settle['c2']:.5f}",
+              "dstep": f"{STEP_PS}p", "dpre": f"{-settle['static_error_ps']:.2f}p"}
+    params.update(bits(band, 4, "b"))
+    params.update(bits(code, 4, "c"))
     params.update({"nstep": step_cycle, "tstop": f"{ARM_TIME + (cycles + 1.5) / FREF:.5g}"})
     corner.run("loop.sp", params)
-    step = judge_step(measure.read_wrdata(corner.path("loop.sp", "loop_wave.txt"), LOOP_TRACES), vdd,
-                      step_cycle)
+    step = judge_step(measure.read_wrdata(corner.path("loop.sp", "loop_wave.txt"), LOOP_TRACES),
+                      corner.vdd, step_cycle)
     emit("step_ps", step["step_ps"])
     emit("step_final_error_ps", step["final_error_ps"])
+    emit("start_drift_ps_per_cycle", step["drift_ps_per_cycle"])
     emit("final_freq_mhz", step["final_freq_mhz"])
     emit("power_mw", step["power_mw"])
     emit("spur_dbc", step["spur_dbc"])
     emit("locked", 1 if settle["locked"] and step["held"] else 0)
+
+    # the model from the same preset, with the same step, on this corner's own measurements
+    pfd = corner.run("pfd_reset.sp")
+    lpf = corner.run("lpf_ac.sp")
+    scalars = {"vdd": corner.vdd}
+    scalars.update(taps)
+    scalars["pfd_reset"] = pfd["pfd_min_pulse_ps"] * 1e-12
+    for element in ("r2_ohm", "c2_f", "c1_f", "r3_ohm", "c3_f"):
+        scalars[element.split("_")[0]] = lpf[f"lpf_{element}"]
+    tables = corner.workdir / "step_tables"
+    write_tables(tables, np.array([(band, volt, freq) for volt, freq in curve]), pump, {RATIO: delay},
+                 scalars)
+    after = len(step["errors"]) - step["first"]
+    out = corner.workdir / "model_step"
+    corner.tool(["model/run.py", str(tables), str(out), "--step", "--band", str(band), "--code", str(code),
+                 "--vctrl", f"{settle['vctrl']:.5f}", "--vc2", f"{settle['c2']:.5f}",
+                 "--dstep", f"{STEP_PS * 1e-12:g}", "--nstep", str(step_cycle),
+                 "--cycles", str(step_cycle + after)], "model_step")
+    model = measure.read_table(out / "step.txt", 3)
+    model_errors = model[step_cycle: step_cycle + after, 1]
+    emit("model_error_pct", model_error_pct(step["errors"][step["first"]:], model_errors,
+                                            step["step_ps"] * 1e-12))
 
 
 def main():
@@ -314,20 +471,25 @@ def main():
     corner_name = os.environ.get("SIGNOFF_CORNER") or args.corner or "tt"
     if corner_name not in CORNERS and not os.environ.get("SIGNOFF_HEADER"):
         sys.exit(f"blocks: unknown corner '{corner_name}' (known: {', '.join(CORNERS)})")
-    workdir = os.environ.get("SIGNOFF_DIR") or ltsim.ROOT / "build" / "run" / f"{args.mode}-{corner_name}"
-    vdd = float(os.environ.get("SIGNOFF_VDD") or {"tt": 1.8, "ss": 1.71, "ff": 1.89}[corner_name])
+    workdir = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / f"{args.mode}-{corner_name}"
+    vdd = float(os.environ.get("SIGNOFF_VDD") or VDD[corner_name])
 
     started = time.time()
+    faults = []
     try:
-        corner = Corner(args.corner, workdir)
+        corner = Corner(args.corner, workdir, vdd)
         if args.mode == "blocks":
-            measure_blocks(corner)
+            measure_blocks(corner, faults)
+            run_model(corner)
+            run_budget(corner)
         else:
-            run_loop(corner, vdd, args.cycles, args.step_cycle)
+            run_loop(corner, args.cycles, args.step_cycle)
     except (ltsim.SimError, measure.MeasureError, KeyError) as error:
-        sys.exit(f"blocks: {args.mode} failed at {corner_name}: {error}")
+        faults.append(str(error))
     finally:
         print(f"# {args.mode} at {corner_name}: {time.time() - started:.0f} s wall", file=sys.stderr)
+    if faults:
+        sys.exit(f"blocks: {args.mode} failed at {corner_name}: " + "; ".join(faults))
 
 
 if __name__ == "__main__":

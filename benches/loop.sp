@@ -1,6 +1,6 @@
 * lithe-tile closed loop on transistors, N = 24, P = 1
 
-.param dstep=200p nstep=10 tarm=30n
+.param dstep=200p nstep=10 tarm=30n dpre=0
 .include $ROOT/analog/lt_core.sp
 
 * supply, measured through a 0 V source
@@ -8,17 +8,18 @@ vdd vdd_pin 0 {vdd}
 vmeter vdd_pin vdd 0
 
 * reference started by a divider edge after tarm, when the divider's power-up ratios are over: its phase
-* (in cycles) runs from 0 once armed, so its first rising edge meets that divider edge and the run begins in
-* lock. the pump is enabled at the same edge. from cycle nstep on the reference's phase lags by dstep,
-* moved at a quarter cycle where the waveform is flat
+* (in cycles) runs from 0 once armed, so its first rising edge comes dpre after that divider edge (the
+* settling run's static phase error) and the run begins in lock. the pump is enabled at the same edge.
+* from cycle nstep on the reference's phase lags by dstep, moved at a quarter cycle where the waveform is
+* flat. the arm switches within a picosecond, because its delay adds to the starting phase error
 blow 0 low i=(time > tarm && v(xcore.fb) < vdd/4 && v(low) < 1) ? 1e10 : 0
 clow low 0 1
-barm 0 arm i=(v(low) > 0.5 && v(xcore.fb) > vdd/2 && v(arm) < 1) ? 1e10 : 0
+barm 0 arm i=(v(low) > 0.5 && v(xcore.fb) > vdd/2 && v(arm) < 1) ? 1e12 : 0
 carm arm 0 1
 brph 0 rphase i=v(arm) > 0.5 ? 50e6 : 0
 crph rphase 0 1
 .ic v(low)=0 v(arm)=0 v(rphase)=0
-bref refs 0 v=v(arm) > 0.5 ? vdd/2*(1+tanh(60*sin(2*pi*(v(rphase) - (v(rphase) > nstep-0.25 ? dstep*50e6 : 0))))) : 0
+bref refs 0 v=v(arm) > 0.5 ? vdd/2*(1+tanh(60*sin(2*pi*(v(rphase) - dpre*50e6 - (v(rphase) > nstep-0.25 ? dstep*50e6 : 0))))) : 0
 bcpen cpens 0 v=v(arm) > 0.5 ? vdd : 0
 rcpen cpens cp_en 1k
 rref refs ref 200
@@ -51,13 +52,16 @@ xgate gate drive level=1
 xclr clr drive level=0
 
 xcore ref p3 p2 p1 p0 ext band3 band2 band1 band0 code3 code2 code1 code0 en cp_en frc_en
-+ frc_sel1 frc_sel0 sel1 sel0 gate clr out ring16 lo hi vdd 0 lt_core
++ frc_sel1 frc_sel0 sel1 sel0 gate clr out ring16 guard_lo guard_hi edge_lo edge_hi slip vdd 0 lt_core
 
 * loads: the tile's clock tree, the counters' first flop, the logic's inputs
 ctree out 0 200f
 cring16 ring16 0 10f
-clo lo 0 5f
-chi hi 0 5f
+cglo guard_lo 0 5f
+cghi guard_hi 0 5f
+celo edge_lo 0 5f
+cehi edge_hi 0 5f
+cslip slip 0 5f
 
 * preset control voltage and filter state
 .ic v(xcore.vctrl)={vpre} v(xcore.cpo)={vpre} v(xcore.xlpf.c2)={vc2} v(xcore.up)=0 v(xcore.dn)=0

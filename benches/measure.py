@@ -154,6 +154,10 @@ def band_curves(table):
     table = np.asarray(table, dtype=float)
     if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] == 0:
         raise MeasureError("band table needs rows of band, vctrl, frequency")
+    dead = table[table[:, 2] <= 0]
+    if dead.size:
+        points = ", ".join(f"band {int(row[0])} at {row[1]:.3f} V" for row in dead[:4])
+        raise MeasureError(f"ring did not oscillate at {dead.shape[0]} table points ({points})")
     curves = {}
     for band in np.unique(table[:, 0]):
         rows = table[table[:, 0] == band]

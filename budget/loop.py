@@ -147,6 +147,17 @@ def evaluate(directory):
     return results, extra
 
 
+def split_admitted(results, v1, v2):
+    """Entries whose lock voltage the in-band rule admits ([v1, v2]), and the rest."""
+    admitted = [entry for entry in results if v1 <= entry["vlock"] <= v2]
+    return admitted, [entry for entry in results if not v1 <= entry["vlock"] <= v2]
+
+
+def extremes(entries):
+    return (min(entries, key=lambda entry: entry["fc"]), max(entries, key=lambda entry: entry["fc"]),
+            min(entries, key=lambda entry: entry["pm"]))
+
+
 def describe(entry):
     return (f"n {entry['n']}, band {entry['band']}, phase {entry['phase']}, code {entry['code']}, "
             f"vlock {entry['vlock']:.4f} V, K {entry['gain'] / 1e6:.1f} MHz/V, Icp {entry['icp'] * 1e6:.2f} uA")
@@ -165,14 +176,26 @@ def main():
 
     for n, band, phase in extra:
         print(f"# entry n {n} band {band} phase {phase} is not required by the band table")
-    low = min(results, key=lambda entry: entry["fc"])
-    high = max(results, key=lambda entry: entry["fc"])
-    worst = min(results, key=lambda entry: entry["pm"])
+    window = tables.scalars(args.tables, ("v1", "v2"))
+    admitted, outside = split_admitted(results, window["v1"], window["v2"])
+    if not admitted:
+        sys.exit("loop: no calibration entry locks inside [v1, v2]")
     print(f"entries = {len(results)}")
+    print(f"entries_admitted = {len(admitted)}")
+    low, high, worst = extremes(admitted)
     for name, value, entry in (("bw_min_mhz", low["fc"] / 1e6, low), ("bw_max_mhz", high["fc"] / 1e6, high),
                                ("pm_min_deg", worst["pm"], worst)):
         print(f"{name} = {value:.4g}")
         print(f"# {name} set by {describe(entry)}")
+    # a band whose lock point lies between vlo and v1 or v2 and vhi is reached only through the band
+    # override or by drift, so it is reported beside the binding figures
+    if outside:
+        out_low, out_high, out_worst = extremes(outside)
+        for name, value, entry in (("bw_min_outside_mhz", out_low["fc"] / 1e6, out_low),
+                                   ("bw_max_outside_mhz", out_high["fc"] / 1e6, out_high),
+                                   ("pm_min_outside_deg", out_worst["pm"], out_worst)):
+            print(f"{name} = {value:.4g}")
+            print(f"# {name} set by {describe(entry)}")
 
     failures = []
     if low["fc"] < BW_LIMITS[0]:

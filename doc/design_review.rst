@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began. Each finding below
-gives the failing case, its severity, the fix (as built, or planned where the part does not exist
-yet) and the test or run that covers it. A finding marked "not yet covered" has no test or run in
-the project today and stays on the pending list until it has one.
+The plan was reviewed against the specification before design work began, read again, and the
+first closed loop was reviewed as a design. Each finding below gives the failing case, its severity,
+the fix as built, and the test or run that covers it. A finding marked "not yet covered" has no test
+or run in the project today and stays on the pending list until it has one. Model cases are those of
+``model/tb_cases.sv``, run by the ``blocks`` bench at every corner on that corner's tables and by the
+``logic`` bench on the typical tables.
 
 First review of the plan
 ------------------------
@@ -22,17 +24,19 @@ First review of the plan
      - In lock at N = 23 a request for 24 holds the phase error above 1 ns for 0.4 to 0.8 µs, so a
        plain loss-of-lock rule fires and starts a search, gating the clock for about 23 µs.
      - high
-     - Planned in the logic: from the N load the lock detector stays in acquiring, with loss and its
-       sticky flag blanked until lock re-qualifies or 4 µs pass. The monitor drops the window in
-       flight at an N or P change.
-     - Not yet covered (logic and model not built).
+     - Built in ``lt_lock`` and ``lt_seq``: from the N load loss and its sticky flag are blanked until
+       lock re-qualifies or 4 µs pass, and then declared only if the frequency count is out of window.
+       The monitor restarts its window after any request.
+     - Model cases inband_23_24 and inband_24_20 (row relock), jump (loss within 1 µs) and
+       pump_stuck (timeout into a search).
    * - F2
      - At N = 12 and the lowest K/f a 128-cycle count gives the gain to only ±14 to 21 %, and after
        an in-band step with the code carried over fc falls to 0.8 MHz or rises to 4.25 MHz.
      - high
-     - Planned in the logic: v1 and v2 at the window's 10 % guard, 192-cycle gain counts, gain as
-       the local slope at the predicted lock voltage, code recomputed at every in-band retune.
-     - Not yet covered (calibration sweep needs the model).
+     - Built in ``lt_search`` and ``lt_trim``: 192-cycle counts at v1 and v2, gain as the local slope
+       at the predicted lock voltage, code rounded and recomputed at every in-band retune.
+     - The model's calibration sweep (every N, every holding band, three count phases) read by
+       ``budget/loop.py`` (rows bw_min, bw_max, phase_margin); model case relock_13_12.
    * - F3
      - p launched on the reference edge reaches the divider at the division boundary, so one cycle
        can divide by any ratio from 16 to 31.
@@ -41,7 +45,8 @@ First review of the plan
        boundary (7.1 to 7.5 ns at N = 12, 13.7 to 14.1 ns at N = 24, in lock), so a word launched on
        the reference's rising edge, or up to 6 ns after it, gives one cycle of the old N and then the new N.
      - ``mmd_reload`` deck in the ``blocks`` bench (row divider_reload): 36 steps including 23 ↔ 24,
-       15 ↔ 16 and 12 ↔ 24, launched around the boundary with up to 100 ps of bit skew.
+       15 ↔ 16 and 12 ↔ 24, launched around the boundary with up to 100 ps of bit skew. The logic
+       launches p and ext from flops on clk_ref's rising edge (``lt_ctrl``).
    * - F4
      - A gate edge launched on the reference lands in the clock gate's latch window at some
        condition, so a shortened pulse reaches the tile.
@@ -61,28 +66,32 @@ First review of the plan
        start past 30 µs.
      - medium
      - Built: ``lt_bias`` drives frc_v from a low-impedance source, at most 5 kΩ at ss.
-     - ``bias_force`` deck in the ``blocks`` bench (figure force_settle_us). The cold-start row
-       needs the model and is not yet covered.
+     - ``bias_force`` deck in the ``blocks`` bench (figure force_settle_us), whose figure the
+       model's filter takes; model case cold_start (row cold_start).
    * - F7
      - Locked cold, the tile heats and the ring slows 8 to 12 %, so a request predicted in band
        needs a control voltage outside the window.
      - medium
-     - Built: ``lt_vwin`` compares vctrl with the guard taps. The re-band flag and the gated
-       re-search are planned in the logic.
-     - ``vwin`` deck (threshold error). The model case is not yet covered.
+     - Built: ``lt_vwin`` compares vctrl with all four taps, and ``lt_seq`` raises re-band and a
+       maskable gated re-search when vctrl stays beyond vlo or vhi for 64 cycles in lock.
+     - ``vwin`` deck in the ``blocks`` bench (threshold error); model case slowed (ring slowed 10 %
+       in steps while locked, at most one re-band).
    * - F8
      - At ff band 0 reaches about 2.4 GHz, so an N outside 12..24 locks with no flag, and counters
        sized for lock wrap at fast bands.
      - medium
-     - Planned in the logic: the register takes N = 12..24 only, counters saturate.
-     - Not yet covered (logic not built).
+     - Built in ``lt_regs`` and ``lt_count``: TARGET takes N = 12..24 and P = 1, 2, 4 only, and the
+       counters saturate.
+     - Model cases refused (N = 11, 25, P = 3) and no_band (cut table); ``tb_regs`` and ``tb_count``
+       unit testbenches (row logic_failures).
    * - F9
      - A stuck force or dead ring gives a gain count difference near zero, which divides by zero,
        and no lock timeout exists.
      - medium
-     - Planned in the logic: counts checked before dividing, 10 µs lock timeout, both raising
-       "calibration failed".
-     - Not yet covered (logic not built).
+     - Built in ``lt_search`` and ``lt_seq``: counts checked before any division, a counter
+       handshake timeout, and a 10 µs lock timeout, each raising cal_fail.
+     - Model cases ring16_stuck, gain_zero, gain_negative and no_lock, in Icarus and Verilator;
+       the Icarus reset test (rows logic_failures, logic_reset).
    * - F10
      - Dividers sized from the fast corner manage only 1.0 to 1.25 GHz at ss, below the 1.31 GHz
        that the gain count at v2 needs.
@@ -94,9 +103,9 @@ First review of the plan
      - Four model cases trim at most three (N, band) pairs, and a Python copy of the trim would never
        test the RTL's rounding.
      - medium
-     - Planned: a model calibration sweep over every N and holding band, written by the real logic
-       and read by the budget.
-     - Not yet covered (model not built).
+     - Built: the model's calibration sweep runs the real logic through the band override.
+     - Calibration sweep read by ``budget/loop.py``; the planted fault ``trim_truncate`` (rounding
+       replaced by truncation) fails row logic_failures through the ``tb_trim`` unit testbench.
    * - F12
      - Mismatch run only at tt misses the pump's least headroom at ss and vhi.
      - medium
@@ -119,29 +128,128 @@ Second review of the plan
      - The logic launches p and ext on the reference's falling edge, which is where the divider
        captures them, so with bit skew one cycle of a 15 to 16 step can divide by 23.
      - high
-     - p and ext are to be launched on the reference's rising edge. Every bit must then change between
-       0.2 ns after one capture edge and 0.3 ns before the next, which a launch within 6 ns of the
-       rising edge meets at every N. The rule stands in the logic's pending entry.
-     - ``mmd_reload`` covers the divider side, with launches around the boundary. The launch from the
-       real logic is not yet covered (logic not built).
+     - p and ext are launched from flops on the reference's rising edge, so every bit changes between
+       0.2 ns after one capture edge and 0.3 ns before the next at every N.
+     - ``mmd_reload`` covers the divider side, with launches around the boundary. The launch timing
+       of the real logic is by construction (every output is a flop on clk_ref) and is not
+       simulated against the transistor divider.
    * - R2
      - With unequal gain above and below vmid, a correct band choice can lock above v2, so the
        re-band rule starts a search that picks the same band again, for ever.
      - medium
-     - Planned: re-band trips at vlo and vhi, and v1 and v2 only admit retunes. The model is to
-       assert that no search follows lock under constant conditions.
-     - Not yet covered (logic and model not built).
+     - Built: re-band trips at vlo and vhi, and v1 and v2 only admit retunes.
+     - Model cases locked_100us (no search in 100 µs at N = 24) and above_v2.
    * - R3
      - Changing N and P together (600 MHz at N = 24, P = 2 to 1 GHz at N = 20, P = 1) overclocks the
        tile at 1.2 GHz while the ring slows.
      - medium
-     - Planned: N and P are one request. The larger of the old and new P is used while N changes,
-       and a smaller P is applied only after lock.
-     - Not yet covered (logic and model not built).
+     - Built in ``lt_dvfs``: N and P are one request, the larger P is used while N changes, a smaller
+       P only after lock, and P = 2 is held while N rises at P = 1.
+     - Model case np_together (the tile's clock never above the higher target).
    * - R4
      - No cell measures the phase window, so a loop slipping 1 % at its control limit re-qualifies
        lock every 16 cycles.
      - medium
-     - Planned: a transistor phase-window cell latching, each reference cycle, whether up or dn
-       was high for more than about 1 ns, read by the lock detector and modelled.
-     - Not yet covered (cell not built).
+     - Built: ``lt_phwin`` latches, each reference cycle, whether up or dn was high for more than
+       about 1 ns; ``lt_lock`` needs it quiet.
+     - ``phwin`` deck in the ``blocks`` bench (threshold, false flags, a 1 % slip); model case slip
+       (never reads locked).
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop (every block as first-cut transistors, two-run loop locked at tt, ss and ff) was
+read as a design, with the slow corner's band table from a whole sign-off run. These findings, and the
+four from the following reading of the changed plan (D9 to D12), stand after checking.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The window ladder hangs from vdd, so at ss (1.71 V) v2 is 1.074 V and vhi 1.139 V, while the
+       benches swept a fixed 0.50 to 1.20 V. Band 0 then held 1.2 GHz only above v2 at ss, where a
+       re-band rule at v1 and v2 would search for ever.
+     - high
+     - Benches take the window from an ``lt_bias`` instance at the corner's own supply, and the range
+       rows are judged over vlo..vhi there. ``lt_vwin`` compares vctrl with all four taps: vlo and vhi
+       trip re-band, v1 and v2 only admit retunes. The ring is re-centred so that band 0 holds 1.2 GHz
+       inside [v1, v2] at ss.
+     - ``ring_band`` in the ``blocks`` bench (rows ring_low, ring_high, band_overlap; figure
+       ring_band0_v2_mhz); ``vwin``; model case "locked at N = 24 for 100 µs" (row relock).
+   * - D2
+     - The divider's swallow path never ran at speed (N = 12, 16 and 24 only) and the speed was
+       stepped in coarse steps, so ss read exactly the limit. Ratio errors in ``mmd_delay`` were
+       printed but not judged.
+     - high
+     - Divider speed found to 1 % at N = 12, 13, 15, 16, 23 and 24, the post-divider and the
+       prescaler; any ratio error in a divider deck fails the ``blocks`` bench.
+     - ``div_speed`` and ``mmd_delay`` in the ``blocks`` bench (rows divider_speed, prescaler_speed,
+       divider_delay_spread, divider_reload).
+   * - D3
+     - A band that never starts was written as 0 MHz, so the table's minimum passed "at most 600 MHz".
+     - medium
+     - A point that does not oscillate fails the bench.
+     - ``test_band_table_with_a_dead_point_fails`` (unit test); row ring_low.
+   * - D4
+     - The pump table came from an ideal 10 µA iref while ``lt_bias`` gives 8.0 µA at ss and
+       12.5 µA at ff, so the model's loop gain would be 25 % high at ss and 20 % low at ff.
+     - medium
+     - ``cp_current``, ``pfdcp`` and ``pfd_reset`` take iref from an ``lt_bias`` instance.
+     - ``cp_current`` in the ``blocks`` bench (pump table); rows bw_min, bw_max, model_agreement.
+   * - D5
+     - ``lt_postdiv``'s select and clear latches are dynamic and close on an edge tied to the ring while
+       sel comes from the clk_ref domain.
+     - medium
+     - Not built yet: retime sel and clr into the ring domain, or give the latches keepers.
+     - Not yet covered. Listed in the pending list (review-D5).
+   * - D6
+     - The switched-off bank capacitors' bottom plates floated, so the ring ran about 1 % faster after
+       1 µs than in the first 25 ns where every table point was taken.
+     - high
+     - Every off plate is held at a defined level through a small device while its bit is off, and
+       table points are taken after the ring has settled.
+     - ``ring_drift`` in the ``blocks`` bench (figure ring_drift_pct, at most 0.05 %).
+   * - D7
+     - The transistor run started 9 to 22 mV off the settling run's control voltage, 0.1 to 0.2 %
+       fast, and was still slewing at the end.
+     - medium
+     - Follows from D6. The transistor run's drift before the step is printed.
+     - ``loop`` bench (figure start_drift_ps_per_cycle, row model_agreement); the loop note.
+   * - D8
+     - An extracted ring runs at 0.45 to 0.8 of its bare schematic, and the ring's top at ss was
+       1218 MHz at vhi before extraction. ``lt_bias`` gave 20 % less current at ss.
+     - high
+     - The ring is re-centred in schematic with at least 15 % allowance at the top of band 0 at ss,
+       and its bias depends less on the resistor corner. The drawn ring comes with the layout.
+     - ``ring_band`` (figure ring_band0_v2_mhz); the extracted ring is not built yet (pending).
+   * - D9
+     - The in-band rule also asked the guard to read inside [v1, v2], so a lock between v2 and vhi, or
+       a ring that had slowed since calibration, refused every in-band retune.
+     - high
+     - Admission on the predicted lock voltage alone; the guard only checks that the present lock
+       voltage lies where the calibration predicts, else the prediction is taken from the guard's side.
+     - Model cases 24 → 20 locked above v2, and 23 → 24 after the ring has slowed 10 % (row relock).
+   * - D10
+     - A second request during relock is captured while p is moving, so one cycle divides by 16 to 31.
+     - high
+     - A new N is loaded only while lock reads locked; a request during relock waits.
+     - Model case: requests 1 µs apart during relock (row logic_failures).
+   * - D11
+     - A cross-band request outlasts the monitor's window, so a whole window counts trial bands and the
+       monitor flags a step that firmware asked for.
+     - medium
+     - The monitor restarts its window when lock qualifies after any request, search or gate, and never
+       flags a window that overlaps one.
+     - Model case: cross-band 16 → 24 with the monitor on (row monitor_flag).
+   * - D12
+     - The widest admitted in-band step may slip the loop for 2 to 3 µs, so lock may not re-qualify
+       within the 4 µs blanking.
+     - medium
+     - At the end of the blanking loss is declared only if the frequency count is out of window.
+     - Model cases: the widest admitted step each way (row relock).

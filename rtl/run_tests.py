@@ -58,7 +58,7 @@ def icarus(name, folder):
 
 def verilator(name, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    build = ["verilator", "--binary", "--timing", "-j", "2", "--timescale", "1ns/1ps",
+    build = ["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ns/1ps",
              "-Wno-fatal", "-Wno-lint", "-Wno-style", "-I" + str(BENCH),
              "--top-module", f"tb_{name}", "-Mdir", str(folder / "obj"), "-o", "sim"]
     if run(build + sources(name), folder / "build.log") != 0:

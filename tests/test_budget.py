@@ -286,3 +286,15 @@ def test_hand_made_code_follows_the_logic_rule():
     assert maker.code_for("logic", 24, slope, target) == expected == 8
     assert maker.code_for("logic", 24, 0.01 * target, target) == 15
     assert maker.code_for("logic", 24, 100 * target, target) == 1
+
+
+def test_admitted_entries_are_those_locking_inside_v1_v2():
+    entries = [{"vlock": 0.50, "fc": 0.9e6, "pm": 53.0}, {"vlock": 0.60, "fc": 1.5e6, "pm": 56.0},
+               {"vlock": 1.13, "fc": 2.0e6, "pm": 54.0}, {"vlock": 1.19, "fc": 1.2e6, "pm": 55.0}]
+    admitted, outside = loop.split_admitted(entries, 0.57, 1.13)
+    assert [entry["vlock"] for entry in admitted] == [0.60, 1.13]
+    assert [entry["vlock"] for entry in outside] == [0.50, 1.19]
+    low, high, worst = loop.extremes(admitted[::-1])
+    assert (low["fc"], high["fc"], worst["pm"]) == (1.5e6, 2.0e6, 54.0)
+    low, high, worst = loop.extremes(admitted)
+    assert (low["fc"], high["fc"], worst["pm"]) == (1.5e6, 2.0e6, 54.0)

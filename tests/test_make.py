@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.mark.parametrize("target", ["loop", "blocks"])
+@pytest.mark.parametrize("target", ["loop", "blocks", "model"])
 def test_unknown_corner_stops_with_clear_error(target):
     result = subprocess.run(["make", "-s", target, "CORNER=nokit"], cwd=ROOT, capture_output=True,
                             text=True)

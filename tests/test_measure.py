@@ -178,6 +178,16 @@ def test_band_table_with_gap_in_bands_fails():
         measure.band_overlap_min_pct(table, 600e6, 1200e6)
 
 
+@pytest.mark.parametrize("frequency", [0.0, -1e6])
+def test_band_table_with_a_dead_point_fails(frequency):
+    table = band_table()
+    table[5, 2] = frequency
+    with pytest.raises(MeasureError, match="did not oscillate"):
+        measure.band_curves(table)
+    with pytest.raises(MeasureError):
+        measure.band_overlap_min_pct(table, 600e6, 1200e6)
+
+
 def test_read_table_rejects_short_line(tmp_path):
     path = tmp_path / "table.txt"
     path.write_text("0 0.5 1e9\n0 0.85\n")
@@ -312,3 +322,39 @@ def test_step_run_wrong_count_is_not_held():
 def test_step_run_needs_cycles_after_the_step():
     with pytest.raises(MeasureError):
         blocks.judge_step(step_wave(recovering()[:30]), 1.8, 10)
+
+
+# model against transistors
+
+def test_model_error_is_largest_difference_over_the_step():
+    transistor = np.array([-200e-12, -150e-12, -100e-12, -60e-12])
+    model = np.array([-200e-12, -170e-12, -90e-12, -60e-12, 0.0])
+    assert blocks.model_error_pct(transistor, model, -200e-12) == pytest.approx(10.0)
+    assert blocks.model_error_pct(model[:4], transistor, 200e-12) == pytest.approx(10.0)
+
+
+def test_model_error_needs_every_cycle_and_a_step():
+    with pytest.raises(MeasureError):
+        blocks.model_error_pct(np.zeros(5), np.zeros(3), 200e-12)
+    with pytest.raises(MeasureError):
+        blocks.model_error_pct(np.zeros(3), np.zeros(3), 0.0)
+    with pytest.raises(MeasureError):
+        blocks.model_error_pct(np.array([0.0, math.nan]), np.zeros(2), 200e-12)
+
+
+# tables for the models
+
+def test_window_points_are_taps_and_midpoints_in_order():
+    taps = {"vlo": 0.5, "v1": 0.57, "vmid": 0.85, "v2": 1.13, "vhi": 1.2}
+    assert blocks.window_points(taps) == pytest.approx([0.5, 0.57, 0.71, 0.85, 0.99, 1.13, 1.2])
+
+
+def test_written_tables_read_back_sorted(tmp_path):
+    ring = band_table()[::-1]
+    pump = np.array([[2, 0.5, 10e-6, 10.1e-6], [1, 0.85, 5e-6, 5.1e-6], [1, 0.5, 5e-6, 5e-6]])
+    blocks.write_tables(tmp_path, ring, pump, {13: 101e-12, 12: 100e-12}, {"vdd": 1.8, "r2": 16e3})
+    back = measure.read_table(tmp_path / "ring.txt", 3)
+    assert back[0].tolist() == pytest.approx([0, 0.5, ring[:, 2][ring[:, 0] == 0].min()])
+    assert measure.read_table(tmp_path / "pump.txt", 4)[:, 1].tolist() == pytest.approx([0.5, 0.85, 0.5])
+    assert measure.read_table(tmp_path / "divider.txt", 2)[:, 0].tolist() == [12, 13]
+    assert (tmp_path / "scalars.txt").read_text().splitlines()[1:] == ["vdd 1.8", "r2 16000"]

@@ -1,0 +1,651 @@
+`timescale 1ns / 1fs
+
+// the real logic closed around the block models; +case= picks one case, +tables= the tables
+module tb_cases import lt_model_pkg::*; ();
+
+  `LT_NOW
+
+  localparam real FREF = 50.0e6;
+  localparam real TREF = 20.0e-9;
+  localparam real LOCK_BAND = 1.0e-3;
+  localparam real MONITOR_WINDOW = 1024 * 20.0e-9;
+
+  localparam logic [7:0] CTRL = 8'h00, TARGET = 8'h04, STATUS = 8'h08, STATE = 8'h10,
+                         OVERRIDE = 8'h14, MON = 8'h18;
+
+  // STATUS bits and sequencer states
+  localparam int LOCKED = 0, ERR_RANGE = 8, CAL_FAIL = 9, NO_BAND = 10, REBAND = 11, LOCK_LOST = 12,
+                 MON_FLAG = 13;
+  localparam int S_OFF = 0, S_BIAS = 1, S_FORCE = 2, S_SEARCH = 3, S_GAIN = 4, S_RELEASED = 5,
+                 S_LOCKED = 6, S_RETUNE = 7, S_HALTED = 8;
+
+  logic clk_ref = 0, rst_n = 0;
+  logic psel = 0, penable = 0, pwrite = 0;
+  logic [7:0] paddr = 0;
+  logic [31:0] pwdata = 0;
+  logic [31:0] prdata;
+  logic pready, pslverr, irq;
+
+  real ring_scale = 1.0;
+  int ring_dead = 0;
+  logic pump_dead = 0, phwin_dead = 0;
+  real start_phase = 0.0;
+
+  logic en, gate, fb;
+  logic [1:0] sel;
+  real fout, ring_freq_now;
+  int fout_cycles, ratio_now;
+
+  lt_pll_m pll (.clk_ref, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .irq, .ring_scale, .ring_dead, .pump_dead, .phwin_dead, .start_phase, .en, .gate, .sel, .fb, .fout,
+    .fout_cycles, .ring_freq_now, .ratio_now);
+
+  always #10 clk_ref = !clk_ref;
+
+  string case_name, dir;
+  int failures = 0;
+
+  task automatic check(bit ok, string what);
+    if (!ok) begin
+      failures++;
+      $display("check failed at %.3f us: %s", now_s() * 1.0e6, what);
+    end
+  endtask
+
+  task automatic figure(string name, real value);
+    $display("%s = %.4f", name, value);
+  endtask
+
+  // apb
+  task automatic apb_write(logic [7:0] address, logic [31:0] data, output logic error);
+    @(negedge clk_ref);
+    psel = 1;
+    penable = 0;
+    pwrite = 1;
+    paddr = address;
+    pwdata = data;
+    @(negedge clk_ref);
+    penable = 1;
+    #1 error = pslverr;
+    @(negedge clk_ref);
+    psel = 0;
+    penable = 0;
+    pwrite = 0;
+  endtask
+
+  task automatic apb_read(logic [7:0] address, output logic [31:0] data);
+    @(negedge clk_ref);
+    psel = 1;
+    penable = 0;
+    pwrite = 0;
+    paddr = address;
+    @(negedge clk_ref);
+    penable = 1;
+    #1 data = prdata;
+    @(negedge clk_ref);
+    psel = 0;
+    penable = 0;
+  endtask
+
+  logic bus_error;
+
+  task automatic write(logic [7:0] address, logic [31:0] data);
+    apb_write(address, data, bus_error);
+  endtask
+
+  // output tracking: every reference cycle's mean output frequency against the present target
+  real target_out = 0.0, fout_max = 0.0, last_off = 0.0;
+  int gated_cycles = 0;
+  bit track_gate = 0;
+
+  always @(fout_cycles) begin
+    if (fout > fout_max) fout_max = fout;
+    if (target_out <= 0.0 || fout < target_out * (1.0 - LOCK_BAND) || fout > target_out * (1.0 + LOCK_BAND))
+      last_off = now_s();
+    if (track_gate && fout == 0.0) gated_cycles++;
+  end
+
+  // divider ratios used, one per division cycle
+  int ratio_seen[0:31];
+  always @(posedge fb) ratio_seen[ratio_now > 31 ? 31 : ratio_now]++;
+
+  task automatic clear_ratios();
+    for (int k = 0; k < 32; k++) ratio_seen[k] = 0;
+  endtask
+
+  // status polling: the main thread waits only through watch(), which reads STATUS and STATE
+  logic [31:0] status, state_word, last_state_word = 0;
+  bit trace = $test$plusargs("trace");
+  int state_now, states_seen, lock_reads, watch_polls, searches;
+  real first_lock;
+
+  task automatic poll();
+    apb_read(STATUS, status);
+    apb_read(STATE, state_word);
+    if (trace && state_word != last_state_word)
+      $display("# %.3f us: state %0d band %0d code %0d n %0d p %0d status 0x%0h vctrl %.4f", now_s() * 1.0e6,
+               state_word[27:24], state_word[3:0], state_word[7:4], state_word[12:8], state_word[18:16],
+               status[15:0], vctrl_at(now_s()));
+    last_state_word = state_word;
+    if (state_word[27:24] == S_SEARCH && state_now != S_SEARCH) searches++;
+    state_now = state_word[27:24];
+    states_seen |= 1 << state_now;
+    if (status[LOCKED]) begin
+      lock_reads++;
+      if (first_lock < 0.0) first_lock = now_s();
+    end
+    watch_polls++;
+  endtask
+
+  task automatic reset_watch();
+    states_seen = 0;
+    searches = 0;
+    lock_reads = 0;
+    first_lock = -1.0;
+  endtask
+
+  // polls for a time, or until the lock bit is read when until_lock is set
+  task automatic watch(real seconds, bit until_lock = 0);
+    real stop;
+    stop = now_s() + seconds;
+    while (now_s() < stop) begin
+      poll();
+      if (until_lock && status[LOCKED]) return;
+    end
+  endtask
+
+  task automatic clear_flags();
+    write(STATUS, 32'h3f00);
+  endtask
+
+  function automatic real target_of(int n, int p);
+    return n * FREF / p;
+  endfunction
+
+  task automatic request(int n, int p);
+    target_out = target_of(n, p);
+    write(TARGET, (p << 8) | n);
+  endtask
+
+  // cold start: the target, then enable (with the monitor when asked)
+  real t_enable;
+
+  task automatic cold_start(int n, int p, bit monitor = 0, int override_band = -1);
+    if (override_band >= 0) write(OVERRIDE, 32'h100 | override_band);
+    write(TARGET, (p << 8) | n);
+    target_out = target_of(n, p);
+    reset_watch();
+    t_enable = now_s();
+    write(CTRL, monitor ? 32'h5 : 32'h1);
+  endtask
+
+  task automatic expect_lock(real limit, string what);
+    watch(limit, 1);
+    check(status[LOCKED], {what, ": no lock"});
+  endtask
+
+  // ring frequency scaled in steps while the loop follows
+  task automatic ramp_scale(real final_scale, int steps, real seconds);
+    real first;
+    first = ring_scale;
+    for (int k = 1; k <= steps; k++) begin
+      ring_scale = first + (final_scale - first) * k / steps;
+      watch(seconds / steps);
+    end
+  endtask
+
+  function automatic int band_in_use();
+    return state_word[3:0];
+  endfunction
+
+  // lock voltage of a frequency in a band, from the table; -1 when the window does not hold it
+  function automatic real lock_voltage(int band, real freq);
+    real lo, hi, mid;
+    lo = vlo;
+    hi = vhi;
+    if (freq < ring_freq(band, lo) || freq > ring_freq(band, hi)) return -1.0;
+    for (int k = 0; k < 40; k++) begin
+      mid = 0.5 * (lo + hi);
+      if (ring_freq(band, mid) < freq) lo = mid;
+      else hi = mid;
+    end
+    return 0.5 * (lo + hi);
+  endfunction
+
+  // in-band retune: no calibration state, no gated cycle, relock within the limit
+  real relock_time;
+
+  task automatic retune(int n, int p, real observe, bit expect_inband, string what);
+    real t_request;
+    reset_watch();
+    last_off = now_s();
+    track_gate = 1;
+    gated_cycles = 0;
+    t_request = now_s();
+    request(n, p);
+    watch(observe);
+    relock_time = last_off - t_request;
+    check(status[LOCKED], {what, ": not locked at the end"});
+    check((status & (1 << LOCK_LOST | 1 << CAL_FAIL | 1 << NO_BAND | 1 << MON_FLAG)) == 0,
+          $sformatf("%s: flags 0x%0h", what, status[15:8]));
+    check(relock_time < observe - 2.0e-6, {what, ": output not settled within 0.1 % before the end"});
+    if (expect_inband) begin
+      check((states_seen & (1 << S_FORCE | 1 << S_SEARCH | 1 << S_GAIN)) == 0,
+            $sformatf("%s: calibration states entered (0x%0h)", what, states_seen));
+      check(gated_cycles == 0, $sformatf("%s: %0d gated cycles", what, gated_cycles));
+      check(relock_time <= 5.0e-6, $sformatf("%s: relock %.2f us over 5 us", what, relock_time * 1.0e6));
+    end
+    track_gate = 0;
+  endtask
+
+  // expected decision for a new target from the table: 1 in band, 0 cross-band, -1 too close to call
+  function automatic int decision(int band, int n);
+    real volt;
+    volt = lock_voltage(band, n * FREF / ring_scale);
+    if (volt < 0.0 || volt < v1 - 0.02 || volt > v2 + 0.02) return 0;
+    if (volt > v1 + 0.02 && volt < v2 - 0.02) return 1;
+    return -1;
+  endfunction
+
+  task automatic retune_case(int n0, int n1, string what, output real relock);
+    int expected;
+    cold_start(n0, 1);
+    expect_lock(40.0e-6, {what, " cold start"});
+    watch(2.0e-6);
+    expected = decision(band_in_use(), n1);
+    retune(n1, 1, expected == 0 ? 45.0e-6 : 12.0e-6, expected == 1, what);
+    if (expected == 0)
+      check((states_seen & (1 << S_SEARCH)) != 0, {what, ": the table holds no in-band lock, yet no search"});
+    relock = relock_time;
+    $display("# %s: band %0d, decision expected %0d, relock %.3f us", what, band_in_use(), expected,
+             relock * 1.0e6);
+  endtask
+
+  // cases
+  task automatic case_cold_start();
+    real coldstart;
+    cold_start(24, 1);
+    expect_lock(40.0e-6, "cold start");
+    watch(3.0e-6);
+    coldstart = last_off - t_enable;
+    figure("coldstart_us", coldstart * 1.0e6);
+    check(coldstart <= 30.0e-6, $sformatf("cold start %.2f us over 30 us", coldstart * 1.0e6));
+    check(status[15:8] == 0, $sformatf("flags 0x%0h after a cold start", status[15:8]));
+  endtask
+
+  task automatic case_inband_23_24();
+    real relock;
+    retune_case(23, 24, "23 -> 24", relock);
+    figure("relock_us", relock * 1.0e6);
+  endtask
+
+  task automatic case_inband_24_20();
+    real relock;
+    retune_case(24, 20, "24 -> 20", relock);
+    figure("relock_24_20_us", relock * 1.0e6);
+  endtask
+
+  // F2: the smallest ratios, where the gain counts are shortest
+  task automatic case_cold_13_12();
+    real relock;
+    retune_case(13, 12, "13 -> 12", relock);
+    figure("relock_13_12_us", relock * 1.0e6);
+  endtask
+
+  task automatic case_crossband_16_24();
+    real t_request;
+    cold_start(16, 1, 1);
+    expect_lock(40.0e-6, "16 cold start");
+    watch(25.0e-6);
+    clear_flags();
+    reset_watch();
+    t_request = now_s();
+    request(24, 1);
+    for (int k = 0; k < 2000 && !((states_seen & (1 << S_SEARCH)) && status[LOCKED] && state_now == S_LOCKED); k++)
+      poll();
+    check((states_seen & (1 << S_SEARCH)) != 0, "no search for a cross-band request");
+    check(status[LOCKED] && state_word[12:8] == 24, "24 not locked after the cross-band request");
+    figure("crossband_us", (now_s() - t_request) * 1.0e6);
+    watch(45.0e-6);
+    check(status[LOCKED], "24 not locked at the end");
+    check(status[15:8] == 0, $sformatf("flags 0x%0h with the monitor on through the request", status[15:8]));
+  endtask
+
+  task automatic case_no_band();
+    cold_start(20, 1);
+    expect_lock(40.0e-6, "20 cold start");
+    watch(2.0e-6);
+    clear_flags();
+    request(24, 1);
+    target_out = target_of(20, 1);
+    watch(50.0e-6);
+    check(status[NO_BAND], "no_band not raised for a target outside every band");
+    check(status[LOCKED], "not relocked at the last good setting");
+    check(state_word[12:8] == 20, $sformatf("n in use %0d, not the restored 20", state_word[12:8]));
+    check(last_off < now_s() - 2.0e-6, "output not back at 1000 MHz");
+  endtask
+
+  task automatic case_no_band_cold();
+    fout_max = 0.0;
+    cold_start(24, 1);
+    watch(40.0e-6);
+    check(status[NO_BAND], "no_band not raised at a cold start outside every band");
+    check(state_now == S_HALTED, $sformatf("state %0d, not halted", state_now));
+    check(fout_max == 0.0, $sformatf("output ungated at %.1f MHz", fout_max / 1.0e6));
+  endtask
+
+  task automatic case_refused();
+    logic [31:0] before_target, after_target, before_state;
+    cold_start(24, 1);
+    expect_lock(40.0e-6, "cold start");
+    watch(2.0e-6);
+    apb_read(TARGET, before_target);
+    apb_read(STATE, before_state);
+    apb_write(TARGET, (1 << 8) | 11, bus_error);
+    check(bus_error, "N = 11 not refused");
+    apb_write(TARGET, (1 << 8) | 25, bus_error);
+    check(bus_error, "N = 25 not refused");
+    apb_write(TARGET, (3 << 8) | 24, bus_error);
+    check(bus_error, "P = 3 not refused");
+    watch(2.0e-6);
+    apb_read(TARGET, after_target);
+    check(after_target == before_target, "TARGET changed by a refused write");
+    check(status[ERR_RANGE], "err_range not set");
+    check(status[LOCKED] && state_word == before_state, "state moved after refused writes");
+  endtask
+
+  task automatic np_step(int n, int p, string what);
+    real higher;
+    higher = target_out > target_of(n, p) ? target_out : target_of(n, p);
+    fout_max = 0.0;
+    retune(n, p, decision(band_in_use(), n) == 1 ? 14.0e-6 : 45.0e-6, 0, what);
+    check(fout_max <= higher * (1.0 + LOCK_BAND),
+          $sformatf("%s: output reached %.2f MHz above the higher target %.2f MHz", what, fout_max / 1.0e6,
+                    higher / 1.0e6));
+    check(fout_max <= 1.2e9 * (1.0 + LOCK_BAND), $sformatf("%s: output above 1.2 GHz", what));
+    $display("# %s: highest output %.2f MHz, higher target %.2f MHz, relock %.3f us", what, fout_max / 1.0e6,
+             higher / 1.0e6, relock_time * 1.0e6);
+  endtask
+
+  task automatic case_np_together();
+    cold_start(20, 2);
+    expect_lock(40.0e-6, "cold start 20 / 2");
+    watch(2.0e-6);
+    np_step(24, 1, "(20, 2) -> (24, 1)");
+    np_step(20, 2, "(24, 1) -> (20, 2)");
+  endtask
+
+  task automatic case_locked_100us();
+    cold_start(24, 1);
+    expect_lock(40.0e-6, "cold start");
+    watch(1.0e-6);
+    clear_flags();
+    reset_watch();
+    watch(100.0e-6);
+    check((states_seen & ~(1 << S_LOCKED)) == 0, $sformatf("states 0x%0h entered in 100 us of lock", states_seen));
+    check(status[15:8] == 0, $sformatf("flags 0x%0h in 100 us of lock", status[15:8]));
+  endtask
+
+  // slowed 10 % in 1 % steps, 2 us apart
+  task automatic case_slowed();
+    int rebands;
+    cold_start(24, 1);
+    expect_lock(40.0e-6, "cold start");
+    watch(1.0e-6);
+    clear_flags();
+    reset_watch();
+    ramp_scale(0.90, 10, 20.0e-6);
+    watch(40.0e-6, 0);
+    rebands = searches;
+    check(rebands <= 1, $sformatf("%0d searches while the ring slowed 10 %%", rebands));
+    check(status[LOCKED], "not locked after the ring slowed 10 %");
+    check(status[CAL_FAIL] == 0 && status[NO_BAND] == 0, $sformatf("flags 0x%0h", status[15:8]));
+    $display("# slowed 10 %%: searches %0d, flags 0x%0h, band %0d", rebands, status[15:8], band_in_use());
+  endtask
+
+  // the ring cannot reach the target after calibration: 1 % short at its control limit
+  task automatic case_slip();
+    real limit;
+    cold_start(24, 1);
+    for (int k = 0; k < 2000 && state_now != S_RELEASED; k++) poll();
+    check(state_now == S_RELEASED, "never released");
+    limit = ring_freq(band_in_use(), vdd);
+    ring_scale = 0.99 * 24 * FREF / limit;
+    reset_watch();
+    watch(20.0e-6);
+    check(lock_reads == 0, $sformatf("locked read %0d times with the loop slipping 1 %%", lock_reads));
+    check(status[CAL_FAIL], "no cal_fail after the lock timeout");
+  endtask
+
+  // monitor: reading error in lock, then a 1 % step unseen by the loop (pump and phase window dead)
+  task automatic case_monitor();
+    logic [31:0] mon_word;
+    real reading, error, t_step;
+    int windows;
+    cold_start(24, 1, 1);
+    expect_lock(40.0e-6, "cold start");
+    watch(2.2 * MONITOR_WINDOW);
+    apb_read(MON, mon_word);
+    reading = mon_word[31:16] / MONITOR_WINDOW;
+    error = 100.0 * (reading / (24 * FREF) - 1.0);
+    figure("monitor_err_pct", error < 0.0 ? -error : error);
+    check((error < 0.0 ? -error : error) <= 0.2, $sformatf("monitor reads %.3f %% off", error));
+    check(status[MON_FLAG] == 0, "monitor flagged in lock");
+    pump_dead = 1;
+    phwin_dead = 1;
+    ring_scale = 1.01;
+    t_step = now_s();
+    windows = 0;
+    for (int k = 0; k < 3 && !status[MON_FLAG]; k++) begin
+      watch(MONITOR_WINDOW);
+      windows++;
+    end
+    figure("monitor_flag_windows", status[MON_FLAG] ? windows : 99);
+    check(status[MON_FLAG] && windows <= 2, "1 % step not flagged within two windows");
+  endtask
+
+  // D9: a lock between v2 and vhi, then a step down
+  task automatic case_above_v2();
+    int band;
+    real relock;
+    band = 3;
+    cold_start(24, 1, 0, band);
+    expect_lock(40.0e-6, "cold start, band 3");
+    watch(1.0e-6);
+    ramp_scale(24 * FREF / ring_freq(band_in_use(), 0.5 * (v2 + vhi)), 5, 10.0e-6);
+    watch(2.0e-6);
+    check(pll.core.vwin.guard_hi, "lock not above v2 after the slowing");
+    clear_flags();
+    retune(20, 1, 12.0e-6, 1, "24 -> 20 above v2");
+    figure("relock_above_v2_us", relock_time * 1.0e6);
+  endtask
+
+  task automatic case_slowed_23_24();
+    cold_start(23, 1);
+    expect_lock(40.0e-6, "cold start");
+    watch(1.0e-6);
+    ramp_scale(0.90, 10, 20.0e-6);
+    watch(2.0e-6);
+    clear_flags();
+    retune(24, 1, decision(band_in_use(), 24) == 1 ? 12.0e-6 : 45.0e-6, decision(band_in_use(), 24) == 1,
+           "23 -> 24 slowed 10 %");
+    figure("relock_slowed_us", relock_time * 1.0e6);
+  endtask
+
+  // D10: requests 1 us apart while relocking; every division cycle must use one of the ratios asked for
+  task automatic case_requests_1us();
+    cold_start(23, 1);
+    expect_lock(40.0e-6, "cold start");
+    watch(2.0e-6);
+    clear_flags();
+    clear_ratios();
+    request(24, 1);
+    watch(1.0e-6);
+    request(23, 1);
+    watch(1.0e-6);
+    request(24, 1);
+    watch(14.0e-6);
+    for (int k = 0; k < 32; k++)
+      if (k != 23 && k != 24) check(ratio_seen[k] == 0, $sformatf("%0d division cycles by %0d", ratio_seen[k], k));
+    check(status[LOCKED] && state_word[12:8] == 24, "not locked at 24 after the last request");
+    check(last_off < now_s() - 2.0e-6, "output not at 1200 MHz at the end");
+  endtask
+
+  // D12: the widest in-band step of the table each way, through the band override
+  task automatic case_widest();
+    int best_band, best_low, best_high, low, high;
+    real relock_up, relock_down;
+    best_band = -1;
+    best_low = 0;
+    best_high = 0;
+    for (int b = 0; b < 16; b++) begin
+      low = $rtoi(ring_freq(b, v1) * 1.01 / FREF) + 1;
+      high = $rtoi(ring_freq(b, v2) * 0.99 / FREF);
+      if (low < 12) low = 12;
+      if (high > 24) high = 24;
+      if (high > low && (best_band < 0 || 1.0 * high / low > 1.0 * best_high / best_low)) begin
+        best_band = b;
+        best_low = low;
+        best_high = high;
+      end
+    end
+    $display("# widest in-band step: band %0d, N %0d to %0d", best_band, best_low, best_high);
+    cold_start(best_low, 1, 0, best_band);
+    expect_lock(40.0e-6, "cold start at the low end");
+    watch(2.0e-6);
+    retune(best_high, 1, 12.0e-6, 1, "widest step up");
+    relock_up = relock_time;
+    watch(2.0e-6);
+    retune(best_low, 1, 12.0e-6, 1, "widest step down");
+    relock_down = relock_time;
+    figure("relock_widest_up_us", relock_up * 1.0e6);
+    figure("relock_widest_down_us", relock_down * 1.0e6);
+  endtask
+
+  // F1: an unrequested jump of the ring in lock is a loss within 1 us, then a search and a new lock
+  task automatic case_jump();
+    real t_jump;
+    cold_start(24, 1);
+    expect_lock(40.0e-6, "cold start");
+    watch(2.0e-6);
+    clear_flags();
+    reset_watch();
+    t_jump = now_s();
+    ring_scale = 0.95;
+    while (now_s() - t_jump < 5.0e-6 && !status[LOCK_LOST]) poll();
+    figure("loss_us", (now_s() - t_jump) * 1.0e6);
+    check(status[LOCK_LOST] && now_s() - t_jump <= 1.0e-6, "no loss of lock within 1 us of a 5 % jump");
+    watch(45.0e-6);
+    check(searches >= 1, "no search after the loss");
+    check(status[LOCKED] && last_off < now_s() - 2.0e-6, "not locked at 1200 MHz after the search");
+  endtask
+
+  // F1: the pump stuck from an in-band retune: the lock timeout (10 us from the load) ends in a search
+  task automatic case_pump_stuck();
+    real t_request;
+    cold_start(23, 1);
+    expect_lock(40.0e-6, "cold start");
+    watch(2.0e-6);
+    clear_flags();
+    reset_watch();
+    t_request = now_s();
+    request(24, 1);
+    pump_dead = 1;
+    while (now_s() - t_request < 14.0e-6 && !status[LOCK_LOST]) poll();
+    figure("stuck_loss_us", (now_s() - t_request) * 1.0e6);
+    check(status[LOCK_LOST] && now_s() - t_request <= 12.0e-6, "no loss within 12 us of a retune with the pump stuck");
+    for (int k = 0; k < 200 && searches == 0; k++) poll();
+    check(searches == 1, "no search after the loss");
+    pump_dead = 0;
+    watch(40.0e-6);
+    check(status[LOCKED] && state_word[12:8] == 24 && last_off < now_s() - 2.0e-6,
+          "not locked at 24 once the pump works again");
+  endtask
+
+  // F9: calibration that cannot succeed ends halted in cal_fail, never hung
+  task automatic case_cal_fail(int dead_mode, bit pump_off, string what);
+    ring_dead = dead_mode;
+    pump_dead = pump_off;
+    cold_start(24, 1);
+    watch(40.0e-6);
+    check(status[CAL_FAIL], {what, ": no cal_fail within 40 us"});
+    check(state_now == S_HALTED, $sformatf("%s: state %0d, not halted", what, state_now));
+    check(lock_reads == 0, {what, ": read locked"});
+  endtask
+
+  // calibration sweep entry: one cold start through the band override
+  task automatic case_sweep();
+    int n, band, phase, locked;
+    real vlock, reading;
+    logic [31:0] mon_word;
+    bit monitor;
+    if (!$value$plusargs("n=%d", n) || !$value$plusargs("band=%d", band) || !$value$plusargs("phase=%d", phase)) begin
+      $display("model error: the sweep needs +n=, +band= and +phase=");
+      $fatal(1, "tb_cases");
+    end
+    monitor = $test$plusargs("monitor");
+    cold_start(n, 1, monitor, band);
+    watch(30.0e-6, 1);
+    locked = status[LOCKED] && now_s() - t_enable <= 30.0e-6;
+    watch(1.0e-6);
+    vlock = vctrl_at(now_s());
+    $display("calibration %0d %0d %0d %0d %.4f %0d", n, band_in_use(), phase, state_word[7:4], vlock, locked);
+    if (monitor && status[LOCKED]) begin
+      watch(2.1 * MONITOR_WINDOW);
+      apb_read(MON, mon_word);
+      reading = mon_word[31:16] / MONITOR_WINDOW;
+      $display("monitor %0d %0d %.5f", n, band, 100.0 * (reading / (n * FREF) - 1.0));
+    end
+  endtask
+
+  initial begin
+    int phase_index;
+    if (!$value$plusargs("tables=%s", dir)) begin
+      $display("model error: plusarg +tables= missing");
+      $fatal(1, "tb_cases");
+    end
+    if (!$value$plusargs("case=%s", case_name)) begin
+      $display("model error: plusarg +case= missing");
+      $fatal(1, "tb_cases");
+    end
+    if ($value$plusargs("phase=%d", phase_index)) start_phase = phase_index * 16.0 / 3.0;
+    load_tables(dir);
+    clear_ratios();
+    repeat (4) @(posedge clk_ref);
+    rst_n = 1;
+    repeat (4) @(posedge clk_ref);
+    if (0) ;
+    else if (case_name == "cold_start") case_cold_start();
+    else if (case_name == "inband_23_24") case_inband_23_24();
+    else if (case_name == "inband_24_20") case_inband_24_20();
+    else if (case_name == "cold_13_12") case_cold_13_12();
+    else if (case_name == "crossband_16_24") case_crossband_16_24();
+    else if (case_name == "no_band") case_no_band();
+    else if (case_name == "no_band_cold") case_no_band_cold();
+    else if (case_name == "refused") case_refused();
+    else if (case_name == "np_together") case_np_together();
+    else if (case_name == "locked_100us") case_locked_100us();
+    else if (case_name == "slowed") case_slowed();
+    else if (case_name == "slip") case_slip();
+    else if (case_name == "monitor") case_monitor();
+    else if (case_name == "above_v2") case_above_v2();
+    else if (case_name == "slowed_23_24") case_slowed_23_24();
+    else if (case_name == "requests_1us") case_requests_1us();
+    else if (case_name == "widest") case_widest();
+    else if (case_name == "jump") case_jump();
+    else if (case_name == "pump_stuck") case_pump_stuck();
+    else if (case_name == "ring16_stuck") case_cal_fail(1, 0, "ring16 stuck");
+    else if (case_name == "gain_zero") case_cal_fail(2, 0, "gain zero");
+    else if (case_name == "gain_negative") case_cal_fail(3, 0, "gain negative");
+    else if (case_name == "no_lock") case_cal_fail(0, 1, "no lock");
+    else if (case_name == "sweep") case_sweep();
+    else begin
+      $display("model error: unknown case %s", case_name);
+      $fatal(1, "tb_cases");
+    end
+    $display("# %s: %.1f us simulated, %0d status polls", case_name, now_s() * 1.0e6, watch_polls);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

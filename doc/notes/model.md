@@ -1,0 +1,180 @@
+# Block models
+
+Every analog block has a real-number SystemVerilog model in `model/`. The models read the block tables
+described in "Block tables" from a folder given as `+tables=DIR` at run time, so no bench figure is
+written into a model. `lt_core_m` wires them as `lt_core` does, and `lt_pll_m` closes them around the real
+`lt_ctrl` from `rtl/`. The same sources run in Verilator (`--binary --timing`) and Icarus (`-g2012`) and
+give the same results.
+
+The models are event-driven. The ring is a phase accumulator and produces no edge of its own: its clients
+ask for an alarm at a given phase and see it as a step of a hit count. The only clock edges in a run are
+the reference, ring16, fb, the detector's up and dn, and whatever the logic makes. Between two events the
+filter is solved exactly for the pump current of that interval, and the ring's phase is the integral of
+its frequency over the filter's vctrl trajectory (Simpson's rule, steps of at most 2 ns).
+
+## Blocks
+
+| model | block | behaviour | parameters |
+|---|---|---|---|
+| `lt_ring_m` | lt_ring | frequency interpolated on vctrl in the selected band and multiplied by the testbench's scale, running while en is high and the bias is ready. Outside the table the end segments are extended, never below half the band's lowest point | ring.txt |
+| `lt_presc16_m` | lt_presc16 | ring16 toggles every 8 ring periods | |
+| `lt_mmd_m` | lt_mmd | N = 8 + p[2:0] with ext = 0 and 16 + p with ext = 1. p and ext are captured N − 8 ring periods after the division boundary and set the next cycle. fb rises the table's delay after the boundary edge and stays high for one ring period | divider.txt |
+| `lt_postdiv_m` | lt_postdiv | output phase in output periods, with sel and clr sampled in the middle of each reference cycle | |
+| `lt_clkbuf_m` | lt_clkbuf | mean output frequency over each reference cycle, zero while gated or cleared | |
+| `lt_pfd_m` | lt_pfd | tri-state, both outputs cleared pfd_reset after both are high | pfd_reset |
+| `lt_cp_m` | lt_cp | up and down current of the code interpolated on vctrl and re-evaluated every 2 ns in a long pulse. For headroom the up current falls to zero from vhi to vdd and the down current from vlo to 0 V | pump.txt |
+| `lt_lpf_m` | lt_lpf | C1 at the pump node, R2 in series with C2 to ground, and R3 to vctrl with C3, solved in its three modes (one at zero rate). With frc_en the three nodes settle to frc_v with one time constant, chosen so that the step from 0 V to vmid settles to 5 mV in force_settle | r2, c2, c1, r3, c3, force_settle |
+| `lt_bias_m` | lt_bias | ready bias_settle after en, with frc_v the tap that frc_sel picks | taps, bias_settle |
+| `lt_vwin_m` | lt_vwin | guard_lo, guard_hi, edge_lo, edge_hi against the trip points, evaluated on the falling edge of the reference | thr_vlo, thr_v1, thr_v2, thr_vhi |
+| `lt_phwin_m` | lt_phwin | slip if up or dn was high longer than the threshold in the last reference cycle, moved 1 ns after the reference edge | phwin_threshold |
+
+The divider starts in an arbitrary state, taken as one cycle of 16, because 4-state and 2-state simulators
+see different words from the logic before its reset has been clocked. The pump and vwin models also treat
+an unknown input as inactive.
+
+## Tables
+
+A missing file, a short or long line, a field that is not a number (nan and inf included), a band or code
+with fewer than five points, a curve that does not cover vlo to vhi, a comment after the first data line or
+a missing scalar stops the run with `model error: FILE:LINE: reason` and a non-zero exit. The committed
+`tests/cases/tables_tt/` are stand-ins typed from the first loop's design notes (the band table of lt_ring,
+the pump and filter of lt_pfd, lt_cp and lt_lpf, the divider delay of lt_mmd and the taps of lt_bias and
+lt_vwin). Each file says so in a comment and is to be replaced by the tables of `make blocks CORNER=tt`.
+The pump stand-in is built from the code 8 current (40.27 µA at 0.85 V), a 3 % rise over the window and
+0.26 % up/down mismatch. The stand-in slip threshold is the 1 ns of the plan, because lt_phwin had no
+measured figure when the stand-ins were made.
+
+## Testbench knobs
+
+| knob | effect |
+|---|---|
+| ring_scale | multiplies the ring's frequency (heating, slowing, a 1 % step) |
+| ring_dead | 1 stops the ring (ring16 stuck), 2 holds the frequency at its vmid value (gain 0), 3 mirrors the curve about vmid (gain negative) |
+| pump_dead | pump delivers nothing |
+| phwin_dead | slip held low |
+| start_phase | ring phase at its first start (the count phase of the sweep, in steps of 16/3 ring periods) |
+
+## Runner
+
+`model/run.py TABLES OUT` builds `tb_cases` once into `OUT/build/verilator/` (each run builds its own,
+so that no bench reuses another's build), runs every case one at a time on one core, then the calibration
+sweep, and prints `name = number` figures and a closing `N passed, N failed` line. A build or run error
+exits non-zero. A failed case is counted in `model_failures` and in the closing line. `make model CORNER=x`
+runs it on `build/tables/x` into `build/model/x`. One case can be rerun by hand with
+`build/model/x/build/verilator/tb_cases/obj/tb_cases +tables=DIR +case=NAME +trace`, where `+trace` prints
+every change of the STATE register with vctrl.
+
+`model/run.py TABLES OUT --step --band B --code C --vctrl V [--vc2 V] [--dstep S] [--nstep 10]
+[--cycles 55] [--n 24]` is the step run: the analog models alone with fixed controls (P = 1, output
+ungated), the filter preset to vctrl (pump node and vctrl) and vc2, the ring started at the bias and the
+reference armed by the first divider edge, with the pump enabled at that edge, as in the transistor
+deck. From cycle nstep the reference lags by dstep. `OUT/step.txt` holds one line per reference cycle:
+cycle, phase error in s (fb edge minus the nearest reference edge) and vctrl at the reference edge.
+The step run needs its tables only for the band, code and ratio it uses, and no comparator, phase-window,
+force or bias-start scalar, so the loop bench can build its tables from the preset's own measurements.
+On the stand-in tables with band 1, code 5 and a preset of 0.8031 V (the table's lock voltage for 1.2 GHz),
+a 200 ps step reads −212.5 ps at cycle 10 and 4.7 ps at cycle 54 (model). The Verilator and Icarus files
+of that run agree within 1 fs.
+
+## Cases
+
+Each case counts its failed checks and prints `failures = N`. Relock times run from the TARGET write until
+the output (mean over each reference cycle) stays within 0.1 % of the target; the cold start runs from the
+enable write. The in-band decision that a case expects comes from the table: in band when the new target's
+lock voltage in the band in use lies 20 mV inside [v1, v2], cross-band when it lies 20 mV outside, and not
+judged in between.
+
+| case | what | checks |
+|---|---|---|
+| cold_start | N = 24, P = 1 | lock, coldstart_us ≤ 30, no flag |
+| inband_23_24 | F1 | relock_us ≤ 5, no calibration state, no gated cycle, no flag |
+| inband_24_20 | F1 | as above when the table admits it in band, else a search and relock |
+| cold_13_12 | cold start at 13, then 12 (F2) | as above |
+| crossband_16_24 | cross-band with the monitor on (D11) | search, lock at 24, no flag |
+| no_band | cold start at 20, then 24 on the cut table (every band slowed until band 0 ends 2 % under 1.2 GHz at vhi) | no_band, relocked at 20 |
+| no_band_cold | cold start at 24 on the cut table | no_band, halted, output never ungated |
+| refused | N = 11, 25 and P = 3 after lock | pslverr, err_range, TARGET and STATE unchanged |
+| np_together | (20, 2) to (24, 1) and back (R3) | output never above the higher target or 1.2 GHz (+0.1 %) |
+| locked_100us | 100 µs of lock at 24 (R2, D1) | no state but locked, no flag |
+| slowed | ring slowed 10 % in 1 % steps, 2 µs apart (F7) | at most one search, locked at the end |
+| slip | ring 1 % short of the target at the pump's limit after release (R4) | never read locked, cal_fail |
+| monitor | reading in lock, then a 1 % step with pump and phase window dead | monitor_err_pct ≤ 0.2, monitor_flag_windows ≤ 2 |
+| above_v2 | band 3 forced, ring slowed until lock sits midway between v2 and vhi, then 24 to 20 (D9) | in band, relock ≤ 5 µs |
+| slowed_23_24 | 23 to 24 after the ring slowed 10 % (D9) | relock, in band when the table admits it |
+| requests_1us | 24, 23, 24 written 1 µs apart from lock at 23 (D10) | every division cycle by 23 or 24, locked at 24 |
+| widest | the table's widest in-band step (1 % inside v1 and v2) up and down, band forced (D12) | in band, relock ≤ 5 µs |
+| jump | ring 5 % slower at once while locked at 24 (F1) | lock_lost within 1 µs, a search, lock at 1.2 GHz |
+| pump_stuck | pump dead from a 23 to 24 retune (F1) | lock_lost within 12 µs of the request (the 10 µs lock timeout runs from the N load), then a search |
+| ring16_stuck, gain_zero, gain_negative, no_lock | F9 | cal_fail within 40 µs, halted, never locked |
+
+Results on the stand-in typical tables, `model/run.py tests/cases/tables_tt` in Verilator (model, run of
+the logic as it stood in `rtl/` during this work):
+
+| figure | value | limit |
+|---|---|---|
+| coldstart_us | 25.79 | the specification's 30 |
+| relock_us (23 to 24) | 2.45 | the specification's 5 |
+| relock_24_20_us (cross-band on this table) | 25.53 | |
+| relock_13_12_us | 1.93 | 5 |
+| crossband_us (16 to 24) | 25.5 | |
+| relock_above_v2_us | 2.13 | 5 |
+| relock_slowed_us | 2.63 | 5 |
+| relock_widest_up_us, relock_widest_down_us (band 6, 15 to 19) | 2.67, 3.07 | 5 |
+| loss_us (5 % jump) | 0.36 | 1 |
+| stuck_loss_us (pump stuck after a retune) | 11.1 | |
+| monitor_err_pct (monitor case and sweep) | 0.000 | the specification's 0.2 |
+| monitor_flag_windows | 1 | the specification's 2 |
+| cases passed | 23 of 23 | |
+| sweep | 189 cold starts, every one locked within 30 µs | |
+
+The checks were tried once against a known fault: with the slip output held low (phwin_dead set in a
+modified copy of the slip case, run in Icarus and not kept), the loop slipping 1 % read locked 11 times and
+the case failed, as R4 of the design review predicts.
+
+On this table 24 to 20 leaves band 1's window, so the logic searches, as the table predicts. The monitor
+reads exactly 64·N in lock, because the model's ring is locked to the reference with no noise, so its error
+comes only from a count that straddles a window edge.
+
+## Calibration sweep
+
+For every N from 12 to 24 and every band whose curve holds N × 50 MHz between vlo and vhi, the sweep runs a
+cold start through OVERRIDE at three count phases and writes `calibration.txt` in the tables folder (one
+line of n, band, phase, code, vlock, locked). Phase 0 also keeps the monitor on for two windows after lock
+and adds its reading to monitor_err_pct. On the stand-in tables it holds 63 (N, band) pairs, 189 cold
+starts, with codes 5 to 8.
+
+## Logic bench
+
+`benches/logic.py` runs the same cases on `tests/cases/tables_tt/` in Verilator with line coverage and in
+Icarus, compares failures and figures case by case, runs the Icarus reset test of `rtl/tb/tb_reset.sv`, and
+prints `line_coverage_pct`, `icarus_mismatches`, `reset_unknown_outputs` and `failures`. Under signoff it
+checks that `$SIGNOFF_NETLIST` and `$SIGNOFF_HEADER` are readable and says that it uses neither, because it
+has no analog simulation. Its last run during this work (23 cases) gave line coverage 91.6 %, no mismatch, no
+unknown output and no failure, in 211 s of wall time on a busy machine, 87 s of it the coverage build.
+
+## Speed
+
+The cold-start case simulated 29 µs in 0.033 to 0.053 s of wall time, 550 to 890 µs a second (Verilator
+5.046, one thread, five runs on a shared machine). 100 µs of lock took 0.21 s. Icarus is about 40 times
+slower (2.2 s for the cold start). The whole runner took 82 to 104 s of wall time and about the same CPU time on
+two threads, of which 70 to 80 s were the Verilator build on one thread, about 3 s the cases and 9 s the
+sweep.
+
+## Simulator hazards
+
+| hazard | workaround |
+|---|---|
+| Verilator 5.046 truncates `$realtime` to whole time units inside any expression | `now_s()` copies it into a variable first |
+| Icarus: string methods on an element of a string array return 0 | the token is copied into a plain string |
+| Icarus: `"\r"` is not an escape | characters compared by code |
+| Icarus: `$isunknown` of a concatenation reads 1 | reduction XOR compared with x |
+| Icarus: unpacked arrays local to an automatic task lose their values | package-level arrays |
+| Icarus: `case` on a string | if and else on string equality |
+| Verilator: an `always` on a variable can fire at time 0 from its initialiser | every handler compares a count with the last one seen |
+
+## Not done
+
+- Every figure above is from the stand-in tables at tt. No run on tables from `make blocks` was possible,
+  because none existed during this work.
+- The step run has not been compared with a transistor run here. The comparison belongs to the loop bench.
+- The F1 cases are run at the code the logic computes, not at the lowest trimmed fc of the corner.
