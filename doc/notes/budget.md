@@ -26,6 +26,14 @@ three count phases. The window taps may lie up to 10 mV outside a band's measure
 then extended along its end segment. An entry that the band table does not require is evaluated and listed
 as a comment.
 
+The binding figures (`bw_min_mhz`, `bw_max_mhz`, `pm_min_deg`) are taken over the entries whose lock voltage
+lies inside [v1, v2], the window that the in-band rule admits. An entry that locks between vlo and v1 or
+between v2 and vhi is reached only through the band override or by drift after calibration, and is reported
+beside them as `bw_min_outside_mhz`, `bw_max_outside_mhz` and `pm_min_outside_deg`. The sweep must still hold
+every entry, inside the window or not. In the blocks bench run by hand at tt, the admitted entries gave
+1.29 to 2.03 MHz and 54.1°, and the rest 0.90 to 1.37 MHz and 53.0°: near vlo the control device is weak, the
+logic's lower chord overstates the slope there, and the code comes out too small.
+
 | command | output |
 |---|---|
 | `python3 budget/loop.py TABLES_DIR [--enforce]` | `entries`, `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg`, each followed by a comment naming the entry that sets it, and `loop_limits_met` |

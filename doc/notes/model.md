@@ -36,13 +36,12 @@ an unknown input as inactive.
 
 A missing file, a short or long line, a field that is not a number (nan and inf included), a band or code
 with fewer than five points, a curve that does not cover vlo to vhi, a comment after the first data line or
-a missing scalar stops the run with `model error: FILE:LINE: reason` and a non-zero exit. The committed
-`tests/cases/tables_tt/` are stand-ins typed from the first loop's design notes (the band table of lt_ring,
-the pump and filter of lt_pfd, lt_cp and lt_lpf, the divider delay of lt_mmd and the taps of lt_bias and
-lt_vwin). Each file says so in a comment and is to be replaced by the tables of `make blocks CORNER=tt`.
-The pump stand-in is built from the code 8 current (40.27 µA at 0.85 V), a 3 % rise over the window and
-0.26 % up/down mismatch. The stand-in slip threshold is the 1 ns of the plan, because lt_phwin had no
-measured figure when the stand-ins were made.
+a missing scalar stops the run with `model error: FILE:LINE: reason` and a non-zero exit.
+
+The logic bench runs on `tests/cases/tables_tt/`, a generated copy of the tables that the blocks bench wrote
+at tt (`make blocks CORNER=tt`, then `make cases`). The known-answer tests of the models run on
+`tests/cases/model_check/`, fixed tables written by `tests/cases/make_model_check.py` from the first loop's
+typical figures, so that those tests do not move when a block is redesigned.
 
 ## Testbench knobs
 
@@ -107,25 +106,30 @@ judged in between.
 | pump_stuck | pump dead from a 23 to 24 retune (F1) | lock_lost within 12 µs of the request (the 10 µs lock timeout runs from the N load), then a search |
 | ring16_stuck, gain_zero, gain_negative, no_lock | F9 | cal_fail within 40 µs, halted, never locked |
 
-Results on the stand-in typical tables, `model/run.py tests/cases/tables_tt` in Verilator (model, run of
-the logic as it stood in `rtl/` during this work):
+Results at tt, from the blocks bench run by hand on its own tables (`python3 benches/blocks.py blocks
+--corner tt`, schematic tables, model run in Verilator). The sign-off figures at every corner are in the
+README.
 
 | figure | value | limit |
 |---|---|---|
 | coldstart_us | 25.79 | the specification's 30 |
-| relock_us (23 to 24) | 2.45 | the specification's 5 |
-| relock_24_20_us (cross-band on this table) | 25.53 | |
-| relock_13_12_us | 1.93 | 5 |
+| relock_us (23 to 24) | 2.09 | the specification's 5 |
+| relock_24_20_us (cross-band on this table) | 25.55 | |
+| relock_13_12_us | 1.97 | 5 |
 | crossband_us (16 to 24) | 25.5 | |
-| relock_above_v2_us | 2.13 | 5 |
-| relock_slowed_us | 2.63 | 5 |
-| relock_widest_up_us, relock_widest_down_us (band 6, 15 to 19) | 2.67, 3.07 | 5 |
+| relock_above_v2_us | 2.17 | 5 |
+| relock_slowed_us (cross-band after slowing on this table) | 12.05 | |
+| relock_widest_up_us, relock_widest_down_us | 2.59, 2.01 | 5 |
 | loss_us (5 % jump) | 0.36 | 1 |
 | stuck_loss_us (pump stuck after a retune) | 11.1 | |
 | monitor_err_pct (monitor case and sweep) | 0.000 | the specification's 0.2 |
 | monitor_flag_windows | 1 | the specification's 2 |
-| cases passed | 23 of 23 | |
-| sweep | 189 cold starts, every one locked within 30 µs | |
+| sweep | 129 cold starts (43 pairs of N and band, three phases), every one locked within 30 µs | |
+
+In that run two cases failed, np_together and slowed_23_24, because each watched a retune for only 14 and
+12 µs while the table sent it across bands, which takes about 25 µs. Both now take the observation time
+from the table's decision, as the other retune cases do, and pass on the same tables (`model/run.py` with
+`--cases`).
 
 The checks were tried once against a known fault: with the slip output held low (phwin_dead set in a
 modified copy of the slip case, run in Icarus and not kept), the loop slipping 1 % read locked 11 times and
@@ -174,7 +178,6 @@ sweep.
 
 ## Not done
 
-- Every figure above is from the stand-in tables at tt. No run on tables from `make blocks` was possible,
-  because none existed during this work.
-- The step run has not been compared with a transistor run here. The comparison belongs to the loop bench.
 - The F1 cases are run at the code the logic computes, not at the lowest trimmed fc of the corner.
+- In the pump_stuck case the clock runs about 4 % low for about 10 µs before the lock timeout starts a
+  search, because the 16-cycle lock count resolves only ±1 count (±4.2 % at N = 24).
