@@ -63,8 +63,13 @@ celo edge_lo 0 5f
 cehi edge_hi 0 5f
 cslip slip 0 5f
 
-* preset control voltage and filter state
+* preset control voltage and filter state. the operating point does not always converge (at ff it falls
+* back to a transient op, which drops .ic), so until the arm the filter nodes are also held at the preset
+* through 100 ohm; the hold is exactly zero from the arming edge on
 .ic v(xcore.vctrl)={vpre} v(xcore.cpo)={vpre} v(xcore.xlpf.c2)={vc2} v(xcore.up)=0 v(xcore.dn)=0
+bholdv 0 xcore.vctrl i=v(arm) < 0.5 ? (vpre - v(xcore.vctrl))/100 : 0
+bholdp 0 xcore.cpo i=v(arm) < 0.5 ? (vpre - v(xcore.cpo))/100 : 0
+bholdc 0 xcore.xlpf.c2 i=v(arm) < 0.5 ? (vc2 - v(xcore.xlpf.c2))/100 : 0
 
 .options method=trap klu
 .save v(ref) v(xcore.fb) v(out) v(xcore.vctrl) i(vmeter)

@@ -234,7 +234,8 @@ four from the following reading of the changed plan (D9 to D12), stand after che
      - high
      - Admission on the predicted lock voltage alone; the guard only checks that the present lock
        voltage lies where the calibration predicts, else the prediction is taken from the guard's side.
-     - Model cases 24 → 20 locked above v2, and 23 → 24 after the ring has slowed 10 % (row relock).
+     - Model cases above_v2 (24 → 20 locked above v2) and slowed_23_24 (23 → 24 after the ring has
+       slowed 10 %). above_v2 passes at tt and fails at ss and ff, and is on the pending list.
    * - D10
      - A second request during relock is captured while p is moving, so one cycle divides by 16 to 31.
      - high

@@ -448,9 +448,12 @@ module tb_cases import lt_model_pkg::*; ();
   task automatic case_above_v2();
     int band;
     real relock;
-    band = 3;
+    // the slowest band that reaches 1.2 GHz midway between v2 and vhi, so the slowing moves lock there
+    band = 0;
+    for (int b = 15; b >= 0; b--)
+      if (band == 0 && ring_freq(b, 0.5 * (v2 + vhi)) >= 24 * FREF) band = b;
     cold_start(24, 1, 0, band);
-    expect_lock(40.0e-6, "cold start, band 3");
+    expect_lock(40.0e-6, $sformatf("cold start, band %0d", band));
     watch(1.0e-6);
     ramp_scale(24 * FREF / ring_freq(band_in_use(), 0.5 * (v2 + vhi)), 5, 10.0e-6);
     watch(2.0e-6);

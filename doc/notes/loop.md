@@ -1,38 +1,48 @@
 # Closed loop
 
-The loop is closed at N = 24 and P = 1 (1.2 GHz) by `benches/blocks.py loop`. The bench first measures,
-at its own corner, what the preset needs: the band table (`ring_band.sp`, with the ring fed by `lt_bias`),
-the pump current of every code (`cp_current.sp`) and the divider's delay (`mmd_delay.sp`). It picks the band
-whose frequency at vmid lies nearest 1.2 GHz, interpolates the control voltage for 1.2 GHz in that band,
-takes the local relative gain there, and sets the pump code for fc = 1.8 MHz from
-fc = Icp · R2 · (K/f) · fref / 2π, with Icp the measured current of code 1 and R2 = 16 kΩ.
+The loop is closed at N = 24 and P = 1 (1.2 GHz) by `benches/blocks.py loop`. The bench measures at its own
+corner only what the preset needs. It reads the window taps from an `lt_bias` instance (`bias_start.sp`),
+finds the band whose frequency at vmid lies nearest 1.2 GHz by a binary search of single points
+(`loop_point.sp`, the ring fed by `lt_bias`, about 24 periods counted after 8 ns), measures that band at
+seven points from vlo to vhi, the pump current of every code (`cp_current.sp`) and the divider's delay at
+N = 24 alone (`mmd_delay.sp` with `only=24`). It interpolates the control voltage for 1.2 GHz, takes the
+local relative gain there and sets the pump code for fc = 1.8 MHz from fc = Icp · R2 · (K/f) · fref / 2π,
+with Icp the measured current of code 1 and R2 = 16 kΩ. Two more single points at the predicted lock voltage
+refine it along the local slope. The whole preset takes about two minutes a corner, against about ten for
+the full band table and the divider delay at every ratio.
 
 ## Two-run form
 
-The whole transistor deck holds about 1,065 MOSFETs in its first cut and runs at 36 ms a time point at tt
-(see the timed slice below), so a run from a phase error to lock (about 3 µs) would take about 2 hours a
-corner. The specification's two-run form is used instead:
+The whole transistor deck runs at about 12 ms a time point (see the timed slice below), so a run from a phase
+error to lock (about 3 µs) would take about 46 minutes a corner. The specification's two-run form is used.
 
 | run | deck | what is transistors | what it gives |
 |---|---|---|---|
 | settling | `loop_settle.sp` | bias, detector, pump, filter | `settle_locked`, `lock_time_us`, `settle_static_error_ps`, the settled control voltage and C2 node |
-| step | `loop.sp` with `lt_core` | every analog block | `locked` (with the settling run), `final_freq_mhz`, `power_mw`, `spur_dbc`, `step_ps`, `step_final_error_ps` |
+| step | `loop.sp` with `lt_core` | every analog block | `locked` (with the settling run), `final_freq_mhz`, `power_mw`, `spur_dbc`, `step_ps`, `step_final_error_ps`, `start_drift_ps_per_cycle` |
+| model | `model/tb_step.sv` | none (real-number models) | `model_error_pct` |
 
 In the settling run the oscillator is a phase integrator whose frequency follows the measured band curve
-(a piecewise-linear function of vctrl through the seven table points), and the divider is a square wave of
-that phase over 24, shifted by the measured divider delay. It starts from the preset control voltage with
-the reference 3 ns late and runs 125 reference cycles.
+(piecewise linear through the seven points and the two refining points), and the divider is a square wave
+of that phase over 24, shifted by the measured divider delay. It starts from the preset control voltage
+with the reference 3 ns late and runs 125 reference cycles.
 
 The step run starts the whole transistor deck from the settled control voltage and C2 node. Its reference is
-a bench source armed by the divider's first edge, so that its first rising edge meets the divider's second
-and the run begins in lock. From cycle 10 the reference's phase lags by 200 ps. The run lasts 55 reference
-cycles after the arming edge. It passes when the output's mean frequency over the last 40 cycles is within
-0.1 % of 1.2 GHz (the right count), the correction has the right sign, the error at the end is smaller than
-just after the step, and it is within the specification's 300 ps. The correction is taken as the change of
-the error's slope at the step (three cycles after against three cycles before), because the run starts with
-a small frequency offset (below) whose drift would otherwise hide or fake the first cycle's correction. `locked` is 1 only when both runs pass. Spur and power come from
-the last 40 cycles of the step run. The spur is the 50 MHz component of the output edges' phase, taken
-against a straight-line fit of edge time on edge count, and halved for each sideband.
+a bench source armed by a divider edge after 30 ns, so that its first rising edge follows that divider edge
+by the settling run's static phase error and the run begins in lock. From cycle 10 the reference's phase
+lags by 200 ps. The run lasts 55 reference cycles after the arming edge. It passes when the output's mean
+frequency over the last 40 cycles is within 0.1 % of 1.2 GHz (the right count), the correction has the right
+sign, the error at the end is smaller than just after the step, and it is within the specification's 300 ps.
+The correction is taken as the change of the error's slope at the step (three cycles after against three
+cycles before), so that a drift already under way cannot hide or fake it. `locked` is 1 only when both runs
+pass. Spur and power come from the last 40 cycles of the step run. The spur is the 50 MHz component of the
+output edges' phase, taken against a straight-line fit of edge time on edge count, and halved for each
+sideband. `start_drift_ps_per_cycle` is the mean change of the phase error per cycle before the step.
+
+The model then runs the same step from the same preset (`model/run.py --step`), on tables written from this
+bench's own measurements: the band's nine points, the pump table, the divider delay at 24, the detector's
+reset width (`pfd_reset.sp`) and the fitted filter (`lpf_ac.sp`). `model_error_pct` is the largest difference
+of the per-cycle phase error after the step, model against transistors, as a share of the step.
 
 ## Lock criterion
 
@@ -40,24 +50,6 @@ A run counts as settled from the first reference edge after which the phase erro
 reference edge) stays within 50 ps of its mean over the last 40 cycles, for at least 40 cycles. The
 settling run is locked when it settles, its static error is within 300 ps and its mean frequency over the
 last 40 cycles is within 0.1 % of 1.2 GHz. `lock_time_us` is counted from the first reference edge.
-
-## Closing the loop
-
-The loop was first closed on behavioural blocks (`loop_behavioural.sp`: a phase-integrator oscillator at
-K/f = 0.35 /V, an XSPICE divider and detector with a 200 ps reset delay, an ideal pump of 40 µA and the planned
-filter). Starting 6.9 ns out of phase at vmid, it held the phase error within 100 ps from 1.0 µs and settled to
-2 ps, with the output at 1199.999 MHz. That fixed the deck's structure, the preset and the lock criterion.
-
-The blocks were then put in as transistors. Each run below is at tt, N = 24, from the preset control voltage.
-Steps 1 and 2 were scratch decks (the behavioural deck with the ring, then the divider, in transistors) that
-are not kept in `benches/`; steps 3 and 4 are the committed decks.
-
-| step | transistor blocks | result |
-|---|---|---|
-| 1 | ring (`lt_ring`, 50 µA ideal bias) | locked in 0.60 µs from a 2.2 ns phase error, static error 0 ps, 1199.98 MHz, spur −61.7 dBc, ring 1.10 mW; 2.4 minutes for 3 µs |
-| 2 | ring and divider (`lt_mmd`), XSPICE detector | stopped unfinished: a 200 ns slice had not ended after 10 minutes, see the failures below |
-| 3 | bias, detector, pump and filter around the fitted oscillator and divider (`loop_settle.sp`) | locked in 0.90 µs from 2.9 ns, static error −1 ps; 3.7 minutes for 3 µs |
-| 4 | every block (`loop.sp`), started in lock with a 200 ps reference step | held lock at tt, ss and ff (figures below); 14 minutes for the transistor run |
 
 ## Results
 
@@ -83,6 +75,20 @@ at 0.833 V, tt), so the offset appears only with the loop closed. Its cause is n
 The ss run ends 150 ps from zero and still converging, inside the 300 ps limit. The lock plot at tt is
 `doc/plots/lock_tt.png`.
 
+## Start offset (D7)
+
+In the first loop the transistor run settled 9 to 22 mV from the settling run's control voltage. The ring's
+note shows the cause: the floating bank plates made the ring run about 1 % faster after a microsecond than in
+the first 25 ns, where every table point was taken, which is 20 to 25 mV at the local gain near v2. With the
+plates held, the ring drifts by less than 0.01 % in 2 µs (`ring_drift_pct`).
+
+In runs of this bench by hand at tt and ss with the re-centred ring (before the arm was corrected), the
+transistor loop still settled 2.3 mV (tt) and 2.8 mV (ss) above the settling run's control voltage, about
+0.1 % in frequency, and most of the model's error came from the run's first 20 cycles, before the step had
+fully worn off that start. Part of it was the arm's 50 to 65 ps starting error (see the failures below). The
+cause of the remaining 0.1 % is not established: a run of the whole core with the pump disabled agreed with
+the single-point ring deck in the first loop, so it appears only with the loop closed.
+
 ## Timed slice
 
 The whole transistor deck (`loop.sp`, tt band 1, code 6) was timed over its first 200 ns at one thread, on
@@ -105,7 +111,7 @@ the solver is KLU, which was 14 % faster on the same slice.
 
 | failure | cause | fix |
 |---|---|---|
-| step 2 (ring and transistor divider with XSPICE detector) did not finish a 200 ns slice in 10 minutes | about 480 MOSFETs in the first divider on top of the ring, and the XSPICE bridges forcing breakpoints at every divider edge | the divider was made leaner (180 MOSFETs) and the detector, pump and filter were put in as transistors instead of XSPICE models |
+| a scratch deck of the ring and transistor divider with an XSPICE detector (not kept) did not finish a 200 ns slice in 10 minutes | about 480 MOSFETs in the first divider on top of the ring, and the XSPICE bridges forcing breakpoints at every divider edge | the divider was made leaner (180 MOSFETs) and the detector, pump and filter were put in as transistors instead of XSPICE models |
 | whole deck at 36 ms a point, about 2 hours for a run to lock | about 1,065 MOSFETs (divider 481, pump 157, post-divider 154) | divider, post-divider and pump redesigned leaner (about 590 in all), KLU solver, two-run form |
 | settling run stopped with "Cannot compute substitute" | the runner put the bench parameters before the first line starting with `.end`, which was the `.ends` of a bench subcircuit | parameters go before the `.control` or `.end` line, and a test covers it |
 | bench parameters ignored | a `.param` of the same name later in the deck wins in ngspice | the runner puts its parameters after the deck's own |
@@ -114,3 +120,6 @@ the solver is KLU, which was 14 % faster on the same slice.
 | step judged failed at ss (`locked = 0`) with the loop in lock | the first criterion compared the end with the error before the step and read the first cycle's correction, which assumes the run starts at its equilibrium; it starts 0.2 % fast | correction taken as the change of slope at the step, end error compared with the error just after the step; the specification asks for the right count and a correction of the right sign |
 | transistor run started 1 % slow and drifting, so the step's correction was masked (`locked = 0` at tt) | the band table was taken after a start from en, where the ring's switched-off bank plates sit at another level than at the operating point; the core starts from the operating point, 1 % slower at the same vctrl | ring benches start from the operating point with a 2 fC kick on one ring node, and the preset is refined by two single-point runs at the predicted lock voltage |
 | preset control voltage 0.5 % off after interpolation | the band curve bends between the table's seven points | the two measured points are added to the fitted oscillator's curve |
+| preset search stopped with "out of interval" in a slow band | `ring_point.sp` counts rising edges 10 to 30 in a fixed 32 ns, too short below about 1 GHz | `loop_point.sp` runs about 24 periods of a guessed frequency after 8 ns and counts every whole period |
+| transistor run started 51 to 65 ps off its equilibrium phase | the arm's integrator charged at 1e10 V/s, so the reference started about 50 ps after the divider edge, and the settling run's static phase error (−16 to −17 ps) was not applied | the arm switches within a picosecond, and the reference is delayed by the settling run's static error |
+| transistor run at ff started near 0.31 V instead of the preset and did not lock (`locked = 0`, 1228.6 MHz at the end) | the operating point of the whole core failed at ff (gmin and source stepping), and the transient op that ngspice falls back to drops `.ic` | until the arm, the filter nodes are held at the preset through 100 Ω by a bench source that is exactly zero from the arming edge on |

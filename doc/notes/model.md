@@ -126,6 +126,10 @@ README.
 | monitor_flag_windows | 1 | the specification's 2 |
 | sweep | 129 cold starts (43 pairs of N and band, three phases), every one locked within 30 µs | |
 
+The case above_v2 first forced band 3, which holds 1.2 GHz on the typical table but not at ss, where only
+bands 0 and 1 do. It now takes the slowest band that reaches 1.2 GHz midway between v2 and vhi. With that,
+it passes at tt and still fails at ss and ff (the pending list gives the failures), so it stays in as a miss.
+
 In that run two cases failed, np_together and slowed_23_24, because each watched a retune for only 14 and
 12 µs while the table sent it across bands, which takes about 25 µs. Both now take the observation time
 from the table's decision, as the other retune cases do, and pass on the same tables (`model/run.py` with
