@@ -219,8 +219,11 @@ four from the following reading of the changed plan (D9 to D12), stand after che
      - The transistor run started 9 to 22 mV off the settling run's control voltage, 0.1 to 0.2 %
        fast, and was still slewing at the end.
      - medium
-     - Follows from D6. The transistor run's drift before the step is printed.
-     - ``loop`` bench (figure start_drift_ps_per_cycle, row model_agreement); the loop note.
+     - The bank plates are held (D6), and the step run's reference now starts at the settling run's
+       static phase error with an arm of under a picosecond. The run still starts about 0.1 % off, and
+       the pump's enable at the arm moves vctrl by 2.6 to 4.2 mV; the loop note keeps the analysis.
+     - ``loop`` bench (figure start_drift_ps_per_cycle, row model_agreement, on the pending list); the
+       loop note.
    * - D8
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, and the ring's top at ss was
        1218 MHz at vhi before extraction. ``lt_bias`` gave 20 % less current at ss.

@@ -1,9 +1,10 @@
-"""Draw the tuning curves and the lock transient from one corner's loop bench folder.
+"""Draw the tuning curves and the lock transient from one corner's blocks and loop bench folders.
 
-    python3 doc/plots/make_plots.py RUN_FOLDER CORNER
+    python3 doc/plots/make_plots.py BLOCKS_FOLDER LOOP_FOLDER CORNER
 
-RUN_FOLDER is the folder of a `blocks.py loop` run (under signoff: build/signoff/.../spec/loop/CORNER).
-The PNG files are written beside this script and are committed as generated files.
+The folders are those of `blocks.py blocks` and `blocks.py loop` runs (under signoff:
+build/signoff/.../spec/blocks/CORNER and .../spec/loop/CORNER). The PNG files are written beside this
+script and are committed as generated files.
 """
 
 import sys
@@ -47,6 +48,11 @@ def lock(folder, corner):
                         (step, "transistor run (every block)")):
         times, errors = blocks.phase_track(wave, SUPPLY[corner])
         top.plot(times * 1e6, errors * 1e12, marker=".", markersize=3, linewidth=1, label=label)
+        if wave is step:
+            model = measure.read_table(folder / "model_step" / "step.txt", 3)
+            count = min(len(times), model.shape[0])
+            top.plot(times[:count] * 1e6, model[:count, 1] * 1e12, linewidth=1,
+                     label="model from the same preset")
     top.set_ylim(-1500, 1500)
     top.set_ylabel("phase error (ps)")
     top.set_title(f"N = 24, 1.2 GHz, schematic, {corner} (loop_settle.sp, loop.sp)")
@@ -63,11 +69,11 @@ def lock(folder, corner):
 
 
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) != 4:
         sys.exit(__doc__)
-    folder, corner = Path(sys.argv[1]), sys.argv[2]
-    tuning(folder, corner)
-    lock(folder, corner)
+    blocks_folder, loop_folder, corner = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
+    tuning(blocks_folder, corner)
+    lock(loop_folder, corner)
 
 
 if __name__ == "__main__":

@@ -32,8 +32,9 @@ the loop around the real logic. The loop and noise budget is Python in `budget/`
 Every figure below is schematic (kit devices with junction areas and estimated wire loads, no extraction)
 or model (the real-number models around the real logic, on the tables that the block benches wrote at the
 same corner), from one `signoff run` of `signoff/lithe-tile.toml` in the clean-clone CI run described under
-[Status](#status). The bench is named with each row. `loop` figures come from its transistor run unless
-marked as from the settling run, and the jitter is an estimate (`doc/notes/budget.md`).
+[Status](#status). The bench is named with each row, and `loop` figures come from its transistor run. The
+jitter is an estimate from simulated sensitivities and device noise (`doc/notes/budget.md`). The model's
+agreement with the transistors is the one row of this table that is not met, and it is on the pending list.
 
 | figure | kind | bench | tt | ss | ff | limit |
 |---|---|---|---|---|---|---|
@@ -55,3 +56,70 @@ marked as from the settling run, and the jitter is an estimate (`doc/notes/budge
 | jitter at 1.2 GHz, 10 kHz..25 MHz (estimate) | schematic, model | blocks | 6.59 ps | 7.68 ps | 5.60 ps | ≤ 12 ps at ss |
 | monitor reading error | model | blocks | 0.000 % | 0.000 % | 0.000 % | ≤ 0.2 % |
 | windows from a 1 % step to the flag | model | blocks | 1 | 1 | 1 | ≤ 2 |
+| 50 MHz spur at the buffered 1.2 GHz output | schematic | loop | −66.3 dBc | −60.5 dBc | −63.1 dBc | ≤ −35 dBc at ss |
+| power of the analog blocks at 1.2 GHz, 200 fF load | schematic | loop | 5.40 mW | 4.84 mW | 6.63 mW | ≤ 12 mW at tt, with the logic |
+| locked at N = 24 (settling and transistor runs) | schematic | loop | 1 | 1 | 1 | 1 |
+| model against transistors, 200 ps phase step | model, schematic | loop | 40.3 % | 24.7 % | 153 % | ≤ 20 % |
+| logic bench: failed checks, line coverage, unknown outputs after reset | model | logic | 0, 91.6 %, 0 | | | 0, ≥ 90 %, 0 |
+
+The bandwidth and phase margin rows are taken over the calibration entries whose lock voltage lies inside
+[v1, v2], the window in which the logic admits a lock. Entries that lock between vlo and v1 or between v2
+and vhi, which the logic reaches only through its band override or after drift, are reported beside them
+(`bw_min_outside_mhz`, `pm_min_outside_deg`): 0.90 MHz at tt and 48.7° at ff are the worst, and they stand
+on the pending list.
+
+## Getting started
+
+lithe-tile needs ngspice 45, Verilator 5 and Icarus Verilog 13, Python 3 with numpy, scipy, matplotlib and
+pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges
+every figure against the specification's limits and ends with one verdict line. Only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`).
+
+```
+make blocks CORNER=ss   # block benches, tables, model and budget at one corner (tables in build/tables/ss)
+make model CORNER=ss    # the model's cases and calibration sweep on those tables
+make loop CORNER=ss     # closed transistor loop at N = 24 and the model's step against it
+make logic              # the logic's bench on the committed typical tables
+make cases              # copy build/tables/tt to tests/cases/tables_tt for the logic bench
+make crossings          # each block's shortest bench at the crossings, outside CI
+make test               # measurement and model tests, then signoff run on every configuration
+```
+
+`make ring-layout` and `make datasheet` stop with an error until those parts exist.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `analog/` | block subcircuits and `lt_core.sp` |
+| `rtl/` | the control logic `lt_ctrl`, its unit testbenches (`rtl/tb/`) and their runner |
+| `model/` | real-number block models, the closed-loop cases, the step run and their runner |
+| `budget/` | loop bandwidth, phase margin and jitter estimate |
+| `benches/` | ngspice decks, the bench scripts `blocks.py` and `logic.py`, the deck runner and the measurement code |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `tests/` | tests of the measurement code, models, budget and make targets; `cases/` holds test inputs, `faults/` planted bugs |
+| `doc/` | logic reference, table formats, design notes, plots and the design review |
+
+## Status
+
+Every analog block is a transistor subcircuit, the control logic is built with its unit testbenches, every
+analog block has a real-number model closed around the real logic, and the loop and noise budget runs at
+every corner. The ring's layout, the logic's OpenROAD flow, the datasheet, the logic in the transistor loop,
+the post-divider's select retiming (design review D5) and three of the four planted faults are not built
+yet. Every row that they serve is on the pending list with its reason, and `make test` prints that list at
+its end. The model's agreement with the transistors is also open: the transistor run does not yet start in
+equilibrium (`doc/notes/loop.md`). The design review and what covers each finding are in
+`doc/design_review.rst`, and the design notes, with every failure met and its fix, are in `doc/notes/`.
+
+The closed loop uses the specification's two-run form, because the whole transistor deck runs at about
+12 ms a time point and a run from a phase error to lock would take about 45 minutes a corner
+(`doc/notes/loop.md`). The settling run puts the transistor bias, detector, pump and filter around an
+oscillator and divider fitted to single-point ring runs and the divider delay measured at the same corner.
+The transistor run starts every block in lock from the settled filter state and steps the reference's phase
+by 200 ps at cycle 10. Spur and power come from the transistor run.
+
+CI (`.ci/run`) installs numpy, scipy, matplotlib and pytest from PyPI and make from Debian, checks that
+ngspice, signoff, Verilator and Icarus are on the path, then runs `make test`. Its last run here, on a
+clean clone with `../shared` beside it, an empty HOME and 8 cores, took 34 minutes of wall time and
+152 minutes of CPU time, and ended in `SIGNOFF OPEN` (bench `loop` 19 to 22 minutes a corner, `blocks` 19 to
+23, `logic` 7, each on one thread and run side by side, then 6 minutes for the planted fault).

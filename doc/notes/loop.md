@@ -53,27 +53,28 @@ last 40 cycles is within 0.1 % of 1.2 GHz. `lock_time_us` is counted from the fi
 
 ## Results
 
-Run by `signoff run` of the whole configuration (bench `loop`, one thread a corner); schematic.
+From the clean-clone CI run's `signoff run` (bench `loop`, one thread a corner); schematic, and model for
+the last row.
 
 | figure | run | tt | ss | ff |
 |---|---|---|---|---|
-| preset band, code | bench tables | 1, 5 | 0, 8 | 4, 4 |
-| preset control voltage | two single-point runs | 0.853 V | 1.092 V | 0.885 V |
-| lock time | settling | 0.88 µs | 1.02 µs | 0.72 µs |
-| static phase error | settling | −1.9 ps | −26.5 ps | −5.6 ps |
-| step seen at the detector | transistor | −212 ps | −224 ps | −205 ps |
-| error at the end | transistor | −44 ps | −150 ps | 0.2 ps |
-| output frequency, last 40 cycles | transistor | 1199.75 MHz | 1199.59 MHz | 1199.96 MHz |
-| power, every analog block and the 200 fF load | transistor | 3.93 mW | 3.52 mW | 4.63 mW |
-| 50 MHz spur at the buffered output | transistor | −46.9 dBc | −44.2 dBc | −55.4 dBc |
+| preset band, code | single-point runs, pump table | 2, 7 | 1, 11 | 5, 5 |
+| preset control voltage | two refining single points | 0.850 V | 0.956 V | 0.930 V |
+| lock time | settling | 0.92 µs | 0.92 µs | 0.78 µs |
+| static phase error | settling | −17.2 ps | −15.8 ps | −0.8 ps |
+| drift before the step | transistor | 11.8 ps a cycle | 8.7 ps a cycle | 36.5 ps a cycle |
+| step seen at the detector | transistor | −205 ps | −208 ps | −207 ps |
+| error at the end | transistor | 12.4 ps | 3.4 ps | −4.9 ps |
+| output frequency, last 40 cycles | transistor | 1200.08 MHz | 1200.09 MHz | 1200.28 MHz |
+| power, every analog block and the 200 fF load | transistor | 5.40 mW | 4.84 mW | 6.63 mW |
+| 50 MHz spur at the buffered output | transistor | −66.3 dBc | −60.5 dBc | −63.1 dBc |
 | locked | both | 1 | 1 | 1 |
+| model against transistors, largest difference after the step | model and transistor | 40.3 % | 24.7 % | 153 % |
 
-The transistor run settles at a control voltage 9 mV (tt) to 22 mV (ss) below the settling run's, so it
-starts 0.1 to 0.2 % fast and drifts until the loop pulls it in. A run of the whole core with the pump
-disabled gave the same frequency at the same control voltage as `ring_point.sp` (1187.5 against 1187.0 MHz
-at 0.833 V, tt), so the offset appears only with the loop closed. Its cause is not established yet.
-The ss run ends 150 ps from zero and still converging, inside the 300 ps limit. The lock plot at tt is
-`doc/plots/lock_tt.png`.
+The bench took 1178 s at tt, 1158 s at ss and 1347 s at ff, of which the transistor run took 831, 821 and
+979 s. Power rose from the first loop's 3.93 mW at tt, mostly in the ring's bias leg, which now runs at three
+times the current for its noise. `doc/plots/lock_tt.png` shows the tt runs and the model step, and
+`doc/plots/tuning_tt.png` the tt band table, both drawn by `doc/plots/make_plots.py` from that CI run.
 
 ## Start offset (D7)
 
@@ -88,6 +89,15 @@ transistor loop still settled 2.3 mV (tt) and 2.8 mV (ss) above the settling run
 fully worn off that start. Part of it was the arm's 50 to 65 ps starting error (see the failures below). The
 cause of the remaining 0.1 % is not established: a run of the whole core with the pump disabled agreed with
 the single-point ring deck in the first loop, so it appears only with the loop closed.
+
+In the first clean-clone CI run with the corrected arm, the first cycle after the arm still shows a dip of
+vctrl (2.6 mV at tt, 4.2 mV at ss) as the pump is enabled, and the phase error then runs 50 ps a cycle for
+two cycles before the loop pulls it back; the model has no such step. Enabling the pump before the arm,
+while the filter is still held at its preset, would let the hold absorb that charge. It has not been tried.
+At ff the run drifts 36 ps a cycle before the step (153 % model error), against 12 and 9 ps at tt and ss.
+There the core's operating point fails and ngspice falls back to a transient op, so nodes other than the held
+filter, perhaps the ring's bias filter with its 4 µs time constant, may start away from their steady state.
+This is not yet checked.
 
 ## Timed slice
 
