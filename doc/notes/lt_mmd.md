@@ -264,9 +264,22 @@ a cell swallows. No cell was changed.
 
 ### Crossings
 
-div_speed.sp was not run to the end at the crossings (ss_cold, ff_hot_low, ss_rc_low,
-ff_rc_high) with its final state: the runs queued for them were stopped each time the deck was
-corrected, and time ran out.
+div_speed.sp and mmd_delay.sp were run once at each crossing with the final decks
+(`python3 benches/ltsim.py DECK --corner CROSSING`, schematic). mmd_reload.sp was not.
+
+| figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| MMD fmax, lowest over N = 12, 13, 15, 16, 23, 24 (MHz) | 1805 (N = 15) | 2585 (N = 15) | 1902 (N = 15) | 2922 (N = 23) |
+| post-divider fmax /2, /4 (MHz) | 3407, 3779 | 4568, 6019 | 3428, 4355 | 0 (see below), 6361 |
+| prescaler fmax (MHz) | 4338 | 6485 | 4673 | 7051 |
+| div_ratio_errors_below_fmax | 0 | 0 | 0 | 0 |
+| mmd_delay_spread_ps | 0.15 | 0.10 | 0.10 | 0.05 |
+| mmd_ratio_errors | 0 | 0 | 0 | 0 |
+
+At ff_rc_high the post-divider's /2 sweep found no right period, so its fmax and div_fmax_mhz read 0. The
+/2 output was right while it rode along in the MMD sweeps up to about 3 GHz, so this is most likely the
+sweep starting where the divider has just gone wrong (the failure row on the fine sweep's start), but it
+has not been traced. The MMDs, the /4 and the prescaler clear their limits at every crossing.
 
 ### Wall time
 
@@ -324,6 +337,7 @@ the ordinary phases at /1 at any corner: 297 ps high at ss (duty 47 %), 308 ps a
 - The select and clear check of lt_postdiv is a scratch deck and is not in benches/.
 - div_speed.sp sweeps six of the thirteen ratios. The other seven are checked at 1.2 GHz only
   (mmd_delay.sp).
-- mmd_delay.sp and mmd_reload.sp were not run at the crossings.
+- mmd_reload.sp was not run at the crossings, and the post-divider's /2 reading of 0 at ff_rc_high is not
+  traced.
 - No division check at the ring's lowest frequency (600 MHz), where the dynamic nodes of the
   flops hold longest, and no mismatch samples.
