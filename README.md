@@ -121,5 +121,5 @@ by 200 ps at cycle 10. Spur and power come from the transistor run.
 CI (`.ci/run`) installs numpy, scipy, matplotlib and pytest from PyPI and make from Debian, checks that
 ngspice, signoff, Verilator and Icarus are on the path, then runs `make test`. Its last run here, on a
 clean clone with `../shared` beside it, an empty HOME and 8 cores, took 34 minutes of wall time and
-152 minutes of CPU time, and ended in `SIGNOFF OPEN` (bench `loop` 19 to 22 minutes a corner, `blocks` 19 to
+152 minutes of CPU time, and ended in `SIGNOFF OPEN` (bench `loop` 19 to 22 minutes a corner, `blocks` 18 to
 23, `logic` 7, each on one thread and run side by side, then 6 minutes for the planted fault).
