@@ -42,8 +42,8 @@ headers:
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
 crossings: headers
-	@for corner in $(CROSSINGS); do for deck in bias_start ring_band ring_drift div_speed cp_current \
-	  pfd_reset lpf_ac vwin phwin clkbuf_gate; do \
+	@for corner in $(CROSSINGS); do for deck in bias_start ring_band ring_drift div_speed mmd_reload \
+	  cp_current pfd_reset lpf_ac vwin phwin clkbuf_gate; do \
 	  echo "== $$deck at $$corner"; \
 	  $(PYTHON) benches/ltsim.py benches/$$deck.sp --corner $$corner \
 	    --dir build/run/crossings/$$corner/$$deck || exit 1; \

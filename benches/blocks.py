@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,7 +45,13 @@ PWL_POINTS = 9
 SETTLE_CYCLES = 125
 ARM_TIME = 50e-9
 STEP_PS = 200
+PRESTEP_CYCLES = 5
 LOOP_TRACES = ["ref", "fb", "out", "vctrl", "isupply"]
+
+# decks and model cases run two at a time, each on one thread; block decks longest first
+JOBS = int(os.environ.get("LT_BENCH_JOBS", "2"))
+BLOCK_DECKS = ("div_speed.sp", "ring_band.sp", "mmd_reload.sp", "ring_drift.sp", "phwin.sp", "mmd_delay.sp",
+               "clkbuf_gate.sp", "cp_current.sp", "vwin.sp", "pfd_reset.sp", "bias_force.sp", "lpf_ac.sp")
 
 
 def integrate(values, time_axis):
@@ -148,7 +155,11 @@ def measure_blocks(corner, faults):
     for name in ("bias_settle_us", "ibias_ua", "iref_ua", "iref_r2_v", "bias_power_mw", "frc_r_kohm"):
         emit(name, bias[name])
 
-    ring_figures = corner.run("ring_band.sp")
+    with ThreadPoolExecutor(JOBS) as pool:
+        runs = {deck: pool.submit(corner.run, deck) for deck in BLOCK_DECKS}
+        results = {deck: run.result() for deck, run in runs.items()}
+
+    ring_figures = results["ring_band.sp"]
     ring = measure.read_table(corner.path("ring_band.sp", "ring_table.txt"), 3)
     if ring_figures.get("ring_failed_points", 0) != 0:
         faults.append(f"ring_band: {ring_figures['ring_failed_points']:g} points did not oscillate")
@@ -169,21 +180,21 @@ def measure_blocks(corner, faults):
     band0 = curves[0]
     emit("ring_band0_v2_mhz", np.interp(taps["v2"], *band0) / 1e6)
 
-    drift = corner.run("ring_drift.sp")
+    drift = results["ring_drift.sp"]
     emit("ring_drift_pct", drift["ring_drift_pct"])
 
-    delays = corner.run("mmd_delay.sp")
+    delays = results["mmd_delay.sp"]
     per_ratio = {n: delays[f"mmd_delay_ps_N{n}"] * 1e-12 for n in RATIOS}
     emit("mmd_delay_spread_ps", measure.spread(per_ratio.values()) * 1e12)
     emit("mmd_ratio_errors", delays["mmd_ratio_errors"])
     if delays["mmd_ratio_errors"] != 0:
         faults.append(f"mmd_delay: {delays['mmd_ratio_errors']:g} division cycles at a wrong ratio")
 
-    reload = corner.run("mmd_reload.sp")
+    reload = results["mmd_reload.sp"]
     emit("mmd_bad_cycles", reload["mmd_bad_cycles"])
     emit("mmd_reload_cases", reload["mmd_reload_cases"])
 
-    speed = corner.run("div_speed.sp")
+    speed = results["div_speed.sp"]
     for name, value in speed.items():
         if name.endswith("_fmax_mhz") and name != "presc16_fmax_mhz":
             emit(name, value)
@@ -192,25 +203,25 @@ def measure_blocks(corner, faults):
     if speed["div_ratio_errors_below_fmax"] != 0:
         faults.append(f"div_speed: {speed['div_ratio_errors_below_fmax']:g} wrong periods below fmax")
 
-    pump_figures = corner.run("cp_current.sp")
+    pump_figures = results["cp_current.sp"]
     pump = measure.read_table(corner.path("cp_current.sp", "cp_table.txt"), 4)
     for code in (1, 8, 15):
         emit(f"cp_i_code{code}_ua", pump_current(pump, code, taps["vmid"]) * 1e6)
     for name in ("cp_mismatch_max_pct", "cp_leak_na"):
         emit(name, pump_figures[name])
 
-    pfd = corner.run("pfd_reset.sp")
+    pfd = results["pfd_reset.sp"]
     emit("pfd_min_pulse_ps", pfd["pfd_min_pulse_ps"])
 
-    lpf = corner.run("lpf_ac.sp")
+    lpf = results["lpf_ac.sp"]
     for name in ("lpf_zero_khz", "lpf_pole3_mhz", "lpf_ctot_pf", "lpf_frc_ohm"):
         emit(name, lpf[name])
 
-    window = corner.run("vwin.sp")
+    window = results["vwin.sp"]
     for name in ("vwin_err_mv", "vwin_delay_ns", "vwin_power_uw"):
         emit(name, window[name])
 
-    phase_window = corner.run("phwin.sp")
+    phase_window = results["phwin.sp"]
     for name in ("phwin_threshold_ns", "phwin_slip_cycles", "phwin_false_flags", "phwin_slip_missed",
                  "phwin_unstable"):
         emit(name, phase_window[name])
@@ -222,11 +233,11 @@ def measure_blocks(corner, faults):
         if phase_window[name] != 0:
             faults.append(f"phwin: {phase_window[name]:g} {what}")
 
-    gate = corner.run("clkbuf_gate.sp")
+    gate = results["clkbuf_gate.sp"]
     emit("out_min_pulse_pct", gate["out_min_pulse_pct"])
     emit("clkbuf_edge_ps", gate["clkbuf_edge_ps"])
 
-    force = corner.run("bias_force.sp")
+    force = results["bias_force.sp"]
     emit("force_settle_us", force["force_settle_us"])
 
     scalars = {"vdd": corner.vdd}
@@ -243,19 +254,16 @@ def measure_blocks(corner, faults):
     return taps
 
 
-def run_model(corner):
-    figures = corner.tool(["model/run.py", str(corner.tables), str(corner.workdir / "model")], "model")
-    for name, value in figures.items():
+def run_model_and_budget(corner):
+    """The model's cases and calibration sweep, then the loop budget and the jitter estimate on them."""
+    model = ["model/run.py", str(corner.tables), str(corner.workdir / "model"), "--jobs", str(JOBS)]
+    for name, value in corner.tool(model, "model").items():
         emit(name, value)
-
-
-def run_budget(corner):
     for name, value in corner.tool(["budget/loop.py", str(corner.tables)], "budget_loop").items():
         emit(name, value)
-    jitter = corner.tool(["budget/jitter.py", str(corner.tables), "--header", str(corner.header),
-                          "--netlist", str(corner.netlist), "--workdir",
-                          str(corner.workdir / "jitter")], "budget_jitter")
-    for name, value in jitter.items():
+    jitter = ["budget/jitter.py", str(corner.tables), "--header", str(corner.header),
+              "--netlist", str(corner.netlist), "--workdir", str(corner.workdir / "jitter")]
+    for name, value in corner.tool(jitter, "budget_jitter").items():
         emit(name, value)
 
 
@@ -332,16 +340,24 @@ def judge_step(wave, vdd, step_cycle):
     }
 
 
-def model_error_pct(transistor, model, step):
-    """Largest per-cycle difference of the phase error after the step, as a share of the step."""
+def model_error_pct(transistor, model, step, before=PRESTEP_CYCLES):
+    """Largest per-cycle difference of the step responses, as a share of the step.
+
+    Each run's response is its phase error less its own mean over the cycles just before the step, so a
+    static error (its own row) is not counted as a difference in the response. Both arrays start
+    `before` cycles ahead of the step.
+    """
     transistor = np.asarray(transistor, dtype=float)
     model = np.asarray(model, dtype=float)
-    if transistor.size == 0 or model.size < transistor.size:
-        raise measure.MeasureError(f"model gives {model.size} cycles after the step, transistors "
+    if transistor.size <= before or model.size < transistor.size:
+        raise measure.MeasureError(f"model gives {model.size} cycles around the step, transistors "
                                    f"{transistor.size}")
     if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))) or step == 0:
         raise measure.MeasureError("phase errors must be finite and the step non-zero")
-    return float(np.max(np.abs(model[: transistor.size] - transistor)) / abs(step) * 100)
+    level = (np.mean(transistor[:before]), np.mean(model[:before])) if before else (0.0, 0.0)
+    transistor = transistor[before:] - level[0]
+    model = model[before: before + transistor.size] - level[1]
+    return float(np.max(np.abs(model - transistor)) / abs(step) * 100)
 
 
 def ring_point(corner, band, vctrl, name, guess=400e6):
@@ -374,15 +390,22 @@ def run_loop(corner, cycles, step_cycle):
     taps, _ = bias_taps(corner)
     band = preset_band(corner, taps["vmid"])
     volts = window_points(taps)
-    freqs = [ring_point(corner, band, volt, f"curve_{index}", 0.8 * TARGET)
-             for index, volt in enumerate(volts)]
+    with ThreadPoolExecutor(JOBS) as pool:
+        points = [pool.submit(ring_point, corner, band, volt, f"curve_{index}", 0.8 * TARGET)
+                  for index, volt in enumerate(volts)]
+        pump_run = pool.submit(corner.run, "cp_current.sp")
+        delay_run = pool.submit(corner.run, "mmd_delay.sp", {"only": RATIO})
+        pfd_run = pool.submit(corner.run, "pfd_reset.sp")
+        lpf_run = pool.submit(corner.run, "lpf_ac.sp")
+        freqs = [point.result() for point in points]
+        pump_figures, delay_figures = pump_run.result(), delay_run.result()
+        pfd, lpf = pfd_run.result(), lpf_run.result()
     if min(freqs) <= 0 or np.any(np.diff(freqs) <= 0):
         raise measure.MeasureError(f"band {band} curve does not rise with vctrl: {freqs}")
     if not freqs[0] <= TARGET <= freqs[-1]:
         raise measure.MeasureError(f"band {band} does not reach {TARGET / 1e6:g} MHz over the window")
-    pump_figures = corner.run("cp_current.sp")
     pump = measure.read_table(corner.path("cp_current.sp", "cp_table.txt"), 4)
-    delay = corner.run("mmd_delay.sp", {"only": RATIO})[f"mmd_delay_ps_N{RATIO}"] * 1e-12
+    delay = delay_figures[f"mmd_delay_ps_N{RATIO}"] * 1e-12
 
     vlock = float(np.interp(TARGET, freqs, volts))
     segment = min(max(np.searchsorted(volts, vlock), 1), len(volts) - 1)
@@ -438,8 +461,6 @@ def run_loop(corner, cycles, step_cycle):
     emit("locked", 1 if settle["locked"] and step["held"] else 0)
 
     # the model from the same preset, with the same step, on this corner's own measurements
-    pfd = corner.run("pfd_reset.sp")
-    lpf = corner.run("lpf_ac.sp")
     scalars = {"vdd": corner.vdd}
     scalars.update(taps)
     scalars["pfd_reset"] = pfd["pfd_min_pulse_ps"] * 1e-12
@@ -455,8 +476,8 @@ def run_loop(corner, cycles, step_cycle):
                  "--dstep", f"{STEP_PS * 1e-12:g}", "--nstep", str(step_cycle),
                  "--cycles", str(step_cycle + after)], "model_step")
     model = measure.read_table(out / "step.txt", 3)
-    model_errors = model[step_cycle: step_cycle + after, 1]
-    emit("model_error_pct", model_error_pct(step["errors"][step["first"]:], model_errors,
+    model_errors = model[step_cycle - PRESTEP_CYCLES: step_cycle + after, 1]
+    emit("model_error_pct", model_error_pct(step["errors"][step["first"] - PRESTEP_CYCLES:], model_errors,
                                             step["step_ps"] * 1e-12))
 
 
@@ -480,8 +501,7 @@ def main():
         corner = Corner(args.corner, workdir, vdd)
         if args.mode == "blocks":
             measure_blocks(corner, faults)
-            run_model(corner)
-            run_budget(corner)
+            run_model_and_budget(corner)
         else:
             run_loop(corner, args.cycles, args.step_cycle)
     except (ltsim.SimError, measure.MeasureError, KeyError) as error:

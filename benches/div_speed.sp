@@ -89,6 +89,7 @@ let nrun = 0
 let chunks = 0
 let fgoodc = 0
 let coarsefail = 0
+let lower = 0
 let tmx = @vtmax[dc]
 
 * runs: 0..11 the mmd ratios coarse and fine, then /2, /4 and the prescaler
@@ -129,15 +130,24 @@ while run < 18
   * start frequency and rate
   if isfine = 0
     let fstart = fspec
-    if stage >= 6 & fseen[target] > fspec
+    if stage >= 6 & fseen[target] > fspec & lower = 0
       let fstart = fseen[target]
     end
     let rate = coarse/mprim
   else
     let fstart = fgoodc/1.02
+    let kl = 0
+    while kl < lower
+      let fstart = fstart/(1 + coarse)
+      let kl = kl + 1
+    end
+    if lower > 0 & fstart < fspec
+      let fstart = fspec
+    end
     let rate = fine/mprim
   end
   let skip = 0
+  let again = 0
   if isfine = 1 & coarsefail = 0
     let skip = 1
   end
@@ -329,8 +339,21 @@ while run < 18
     let fmax[target] = fgood[prim]
     let fg = fgood[prim]
     echo "# run $&nrun target $&target fine $&isfine from $&fstart last right $&fg periods $&nchunk"
+
+    * a sweep whose divider never came right is run again lower, the coarse one from 1.56 ghz
+    * and the fine one a coarse step lower, twice at most. the post-divider can lose the period
+    * after the step from 1.56 ghz, and near its limit its low level scatters from period to
+    * period at 25 ps steps, so a fine start 2 % under the coarse result can show no right period
+    if armed[prim] = 0 & lower < 2 & fstart > fspec
+      let again = 1
+    end
   end
-  let run = run + 1
+  if again = 1
+    let lower = lower + 1
+  else
+    let lower = 0
+    let run = run + 1
+  end
 end
 
 * results, and wrong periods below the fmax that each divider reports. a wrong period within 1 % of

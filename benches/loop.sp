@@ -9,9 +9,9 @@ vmeter vdd_pin vdd 0
 
 * reference started by a divider edge after tarm, when the divider's power-up ratios are over: its phase
 * (in cycles) runs from 0 once armed, so its first rising edge comes dpre after that divider edge (the
-* settling run's static phase error) and the run begins in lock. the pump is enabled at the same edge.
-* from cycle nstep on the reference's phase lags by dstep, moved at a quarter cycle where the waveform is
-* flat. the arm switches within a picosecond, because its delay adds to the starting phase error
+* settling run's static phase error) and the run begins in lock. from cycle nstep on the reference's phase
+* lags by dstep, moved at a quarter cycle where the waveform is flat. the arm switches within a
+* picosecond, because its delay adds to the starting phase error
 blow 0 low i=(time > tarm && v(xcore.fb) < vdd/4 && v(low) < 1) ? 1e10 : 0
 clow low 0 1
 barm 0 arm i=(v(low) > 0.5 && v(xcore.fb) > vdd/2 && v(arm) < 1) ? 1e12 : 0
@@ -20,7 +20,14 @@ brph 0 rphase i=v(arm) > 0.5 ? 50e6 : 0
 crph rphase 0 1
 .ic v(low)=0 v(arm)=0 v(rphase)=0
 bref refs 0 v=v(arm) > 0.5 ? vdd/2*(1+tanh(60*sin(2*pi*(v(rphase) - dpre*50e6 - (v(rphase) > nstep-0.25 ? dstep*50e6 : 0))))) : 0
-bcpen cpens 0 v=v(arm) > 0.5 ? vdd : 0
+
+* the pump is enabled and the holds below let go half a cycle after the arm, when the detector's first
+* pulses are over: a dn latched by the divider's edges before the arm would otherwise reach the pump as
+* one long pulse
+blive 0 live i=(v(rphase) > 0.5 && v(live) < 1) ? 1e12 : 0
+clive live 0 1
+.ic v(live)=0
+bcpen cpens 0 v=v(live) > 0.5 ? vdd : 0
 rcpen cpens cp_en 1k
 rref refs ref 200
 
@@ -64,12 +71,15 @@ cehi edge_hi 0 5f
 cslip slip 0 5f
 
 * preset control voltage and filter state. the operating point does not always converge (at ff it falls
-* back to a transient op, which drops .ic), so until the arm the filter nodes are also held at the preset
-* through 100 ohm; the hold is exactly zero from the arming edge on
+* back to a transient op, which drops .ic and leaves slow nodes away from their steady state), so until the
+* run starts the filter nodes are held at the preset, and the ring's bias filter and bypass timer at their
+* dc values, through 100 ohm. every hold is exactly zero from then on
 .ic v(xcore.vctrl)={vpre} v(xcore.cpo)={vpre} v(xcore.xlpf.c2)={vc2} v(xcore.up)=0 v(xcore.dn)=0
-bholdv 0 xcore.vctrl i=v(arm) < 0.5 ? (vpre - v(xcore.vctrl))/100 : 0
-bholdp 0 xcore.cpo i=v(arm) < 0.5 ? (vpre - v(xcore.cpo))/100 : 0
-bholdc 0 xcore.xlpf.c2 i=v(arm) < 0.5 ? (vc2 - v(xcore.xlpf.c2))/100 : 0
+bholdv 0 xcore.vctrl i=v(live) < 0.5 ? (vpre - v(xcore.vctrl))/100 : 0
+bholdp 0 xcore.cpo i=v(live) < 0.5 ? (vpre - v(xcore.cpo))/100 : 0
+bholdc 0 xcore.xlpf.c2 i=v(live) < 0.5 ? (vc2 - v(xcore.xlpf.c2))/100 : 0
+bholdf 0 xcore.xring.ibf i=v(live) < 0.5 ? (v(xcore.ibias) - v(xcore.xring.ibf))/100 : 0
+bholdt 0 xcore.xring.ted i=v(live) < 0.5 ? (v(en) - v(xcore.xring.ted))/100 : 0
 
 .options method=trap klu
 .save v(ref) v(xcore.fb) v(out) v(xcore.vctrl) i(vmeter)

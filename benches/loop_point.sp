@@ -26,8 +26,9 @@ ikick 0 xring.n1 pulse(0 20u 0.1n 20p 20p 100p 1)
 xring vctrl ibias band3 band2 band1 band0 en out sup 0 lt_ring
 cload out 0 30f
 
-* the mean over every whole period after 8 ns, when the start is over
-.tran 8p {tstop} 0 8p
+* the mean over every whole period after 8 ns, when the start is over. the step is the transistor loop's,
+* because at 16 ps the ring runs about 0.1 % slower than at 8 ps and the preset must match that run
+.tran 16p {tstop} 0 16p
 .control
 run
 let half = v(sup)[0] / 2

@@ -36,7 +36,8 @@ First review of the plan
      - Built in ``lt_search`` and ``lt_trim``: 192-cycle counts at v1 and v2, gain as the local slope
        at the predicted lock voltage, code rounded and recomputed at every in-band retune.
      - The model's calibration sweep (every N, every holding band, three count phases) read by
-       ``budget/loop.py`` (rows bw_min, bw_max, phase_margin); model case relock_13_12.
+       ``budget/loop.py`` (rows bw_min, bw_max, phase_margin); model case relock_13_12. The planted
+       fault ``r2_half_length`` (the filter's R2 drawn at half its length) fails row bw_min.
    * - F3
      - p launched on the reference edge reaches the divider at the division boundary, so one cycle
        can divide by any ratio from 16 to 31.
@@ -219,11 +220,12 @@ four from the following reading of the changed plan (D9 to D12), stand after che
      - The transistor run started 9 to 22 mV off the settling run's control voltage, 0.1 to 0.2 %
        fast, and was still slewing at the end.
      - medium
-     - The bank plates are held (D6), and the step run's reference now starts at the settling run's
-       static phase error with an arm of under a picosecond. The run still starts about 0.1 % off, and
-       the pump's enable at the arm moves vctrl by 2.6 to 4.2 mV; the loop note keeps the analysis.
-     - ``loop`` bench (figure start_drift_ps_per_cycle, row model_agreement, on the pending list); the
-       loop note.
+     - The bank plates are held (D6). The loop bench's single ring points run at the transistor
+       deck's 16 ps step, at which the ring is 0.1 % slower than at 8 ps; the ring's bias filter is
+       held at its dc value until the run starts, because at ff the core's operating point falls back
+       to a transient op; the pump is enabled half a cycle after the arm, so a dn latched before it
+       does not reach the pump. The run now drifts 1.1 to 3.6 ps a cycle before the step.
+     - ``loop`` bench (figure start_drift_ps_per_cycle, row model_agreement); the loop note.
    * - D8
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, and the ring's top at ss was
        1218 MHz at vhi before extraction. ``lt_bias`` gave 20 % less current at ss.

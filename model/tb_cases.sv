@@ -446,8 +446,8 @@ module tb_cases import lt_model_pkg::*; ();
 
   // D9: a lock between v2 and vhi, then a step down
   task automatic case_above_v2();
-    int band;
-    real relock;
+    int band, steps;
+    real relock, slowed;
     // the slowest band that reaches 1.2 GHz midway between v2 and vhi, so the slowing moves lock there
     band = 0;
     for (int b = 15; b >= 0; b--)
@@ -455,7 +455,10 @@ module tb_cases import lt_model_pkg::*; ();
     cold_start(24, 1, 0, band);
     expect_lock(40.0e-6, $sformatf("cold start, band %0d", band));
     watch(1.0e-6);
-    ramp_scale(24 * FREF / ring_freq(band_in_use(), 0.5 * (v2 + vhi)), 5, 10.0e-6);
+    // steps of at most 0.2 %, because a 0.9 % step slips the loop at ff and the loss starts a search
+    slowed = 24 * FREF / ring_freq(band_in_use(), 0.5 * (v2 + vhi));
+    steps = $rtoi((1.0 - slowed) / 0.002) + 1;
+    ramp_scale(slowed, steps, steps * 0.5e-6);
     watch(2.0e-6);
     check(pll.core.vwin.guard_hi, "lock not above v2 after the slowing");
     clear_flags();

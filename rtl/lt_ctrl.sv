@@ -99,7 +99,8 @@ module lt_ctrl #(
     logic [9:0]  trim_target;
     logic [11:0] trim_v1, trim_mid, trim_v2;
     logic        search_trim_start, dvfs_trim_start;
-    logic [9:0]  dvfs_trim_target;
+    logic [9:0]  dvfs_trim_target, dvfs_trim_present;
+    logic        dvfs_guard_lo, dvfs_guard_hi;
     logic [11:0] try_v1, try_mid, try_v2;
 
     assign trim_start  = search_active ? search_trim_start : dvfs_trim_start;
@@ -110,6 +111,8 @@ module lt_ctrl #(
 
     lt_trim u_trim (
         .clk(clk_ref), .rst_n(rst_n), .start(trim_start), .target(trim_target),
+        .anchor(!search_active), .present(dvfs_trim_present),
+        .guard_lo(dvfs_guard_lo), .guard_hi(dvfs_guard_hi),
         .count_v1(trim_v1), .count_mid(trim_mid), .count_v2(trim_v2), .trim(trim),
         .done(trim_done), .valid(trim_valid),
         .below(trim_below), .above(trim_above), .code(trim_code)
@@ -159,7 +162,8 @@ module lt_ctrl #(
         .request(request), .request_n(target_n), .request_p(target_p),
         .load(dvfs_load), .clear(dvfs_clear), .ready(dvfs_ready),
         .guard_lo(guard_lo_s), .guard_hi(guard_hi_s),
-        .trim_start(dvfs_trim_start), .trim_target(dvfs_trim_target), .trim_done(trim_done),
+        .trim_start(dvfs_trim_start), .trim_target(dvfs_trim_target), .trim_present(dvfs_trim_present),
+        .trim_guard_lo(dvfs_guard_lo), .trim_guard_hi(dvfs_guard_hi), .trim_done(trim_done),
         .trim_valid(trim_valid), .trim_below(trim_below), .trim_above(trim_above),
         .trim_code(trim_code),
         .inband(dvfs_inband), .crossband(dvfs_crossband), .changed(dvfs_changed),

@@ -12,6 +12,9 @@ module lt_dvfs (
 
     output logic       trim_start,
     output logic [9:0] trim_target,
+    output logic [9:0] trim_present,
+    output logic       trim_guard_lo,
+    output logic       trim_guard_hi,
     input  logic       trim_done,
     input  logic       trim_valid,
     input  logic       trim_below,
@@ -56,10 +59,12 @@ module lt_dvfs (
     assign p_step = larger(p_use, next_p);
     assign p_wide = (rising && p_step == 3'd1) ? 3'd2 : p_step;
 
+    // the guard is read once, as the decision starts, and lt_trim places the present lock on its side
     assign admit = trim_valid && !trim_below && !trim_above
-                && (guard_lo == guard_hi ? !guard_lo : (guard_hi ? !rising : rising));
+                && (trim_guard_lo == trim_guard_hi ? !trim_guard_lo : (trim_guard_hi ? !rising : rising));
 
-    assign trim_target = 10'(next_n) * 10'd24;
+    assign trim_target  = 10'(next_n) * 10'd24;
+    assign trim_present = 10'(n_use) * 10'd24;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -80,6 +85,8 @@ module lt_dvfs (
             crossband  <= 1'b0;
             changed    <= 1'b0;
             code_new   <= 4'd1;
+            trim_guard_lo <= 1'b0;
+            trim_guard_hi <= 1'b0;
         end else begin
             trim_start <= 1'b0;
             inband     <= 1'b0;
@@ -113,8 +120,10 @@ module lt_dvfs (
                     p_hold  <= pending_p;
                     good_p  <= pending_p;
                 end else begin
-                    deciding   <= 1'b1;
-                    trim_start <= 1'b1;
+                    deciding      <= 1'b1;
+                    trim_start    <= 1'b1;
+                    trim_guard_lo <= guard_lo;
+                    trim_guard_hi <= guard_hi;
                 end
             end
 

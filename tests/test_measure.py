@@ -329,17 +329,25 @@ def test_step_run_needs_cycles_after_the_step():
 def test_model_error_is_largest_difference_over_the_step():
     transistor = np.array([-200e-12, -150e-12, -100e-12, -60e-12])
     model = np.array([-200e-12, -170e-12, -90e-12, -60e-12, 0.0])
-    assert blocks.model_error_pct(transistor, model, -200e-12) == pytest.approx(10.0)
-    assert blocks.model_error_pct(model[:4], transistor, 200e-12) == pytest.approx(10.0)
+    assert blocks.model_error_pct(transistor, model, -200e-12, before=0) == pytest.approx(10.0)
+    assert blocks.model_error_pct(model[:4], transistor, 200e-12, before=0) == pytest.approx(10.0)
+
+
+def test_model_error_takes_each_run_from_its_own_level_before_the_step():
+    transistor = np.array([-17e-12, -17e-12, -217e-12, -167e-12, -117e-12])
+    model = np.array([0.0, 0.0, -200e-12, -170e-12, -100e-12, 0.0])
+    assert blocks.model_error_pct(transistor, model, -200e-12, before=2) == pytest.approx(10.0)
 
 
 def test_model_error_needs_every_cycle_and_a_step():
     with pytest.raises(MeasureError):
-        blocks.model_error_pct(np.zeros(5), np.zeros(3), 200e-12)
+        blocks.model_error_pct(np.zeros(5), np.zeros(3), 200e-12, before=0)
     with pytest.raises(MeasureError):
-        blocks.model_error_pct(np.zeros(3), np.zeros(3), 0.0)
+        blocks.model_error_pct(np.zeros(3), np.zeros(3), 0.0, before=0)
     with pytest.raises(MeasureError):
-        blocks.model_error_pct(np.array([0.0, math.nan]), np.zeros(2), 200e-12)
+        blocks.model_error_pct(np.array([0.0, math.nan]), np.zeros(2), 200e-12, before=0)
+    with pytest.raises(MeasureError):
+        blocks.model_error_pct(np.zeros(5), np.zeros(5), 200e-12, before=5)
 
 
 # tables for the models

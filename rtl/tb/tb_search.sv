@@ -35,6 +35,7 @@ module tb_search;
 
     lt_trim u_trim (
         .clk(clk_ref), .rst_n(rst_n), .start(trim_start), .target(10'(n) * 10'd24),
+        .anchor(1'b0), .present(10'd0), .guard_lo(1'b0), .guard_hi(1'b0),
         .count_v1(try_v1), .count_mid(try_mid), .count_v2(try_v2), .trim(12'd203),
         .done(trim_done), .valid(trim_valid), .below(trim_below), .above(trim_above),
         .code(trim_code)

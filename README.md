@@ -87,6 +87,13 @@ make test               # measurement and model tests, then signoff run on every
 
 `make ring-layout` and `make datasheet` stop with an error until those parts exist.
 
+The deck runner (`benches/ltsim.py`) keeps every clean ngspice run in `build/deckcache`, under a hash of
+everything its results depend on: the deck and its parameters, the subcircuits it instantiates (followed
+through the cells), the project files it names, the corner header, the size and date of each model file
+it includes, and ngspice's version. A run whose hash is there is taken from the cache. A clean clone has
+none, so CI runs every deck, and a planted circuit fault, which `signoff` runs on a copy of the project and
+its build, runs again only the decks that its patch reaches. `rm -rf build/deckcache` makes every deck run.
+
 ## Layout of the repository
 
 | folder | contents |

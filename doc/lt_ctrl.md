@@ -165,7 +165,8 @@ band 2 and at N = 12 in band 12.
 lt_trim computes this with one adder and one subtractor over about 41 cycles: a 9-bit division for the
 position, a shift-and-add multiplication for S and for A · T, and a 6-bit division for the code, where any
 quotient of 16 or more reads 15. The divisions only start when both chords are at least 1, so no division
-by zero can occur (F2, F9, F11).
+by zero can occur (F2, F9, F11). A retune decision whose target is scaled for drift (see "Target
+requests") runs the same multiplication and division loops once more first, for 25 cycles.
 
 ## Calibration checks
 
@@ -218,14 +219,34 @@ off state is only stored, and the next cold start uses TARGET.
 | new N, admitted in band | p and ext load at once, the code is recomputed for the new lock point, lt_lock is blanked (state 7), the output stays on |
 | new N, not admitted | gated search, gain, release, lock and ungate at the new N and P |
 
-A request is decided within about 45 cycles of the write (one lt_trim run), after which p, ext, code and
-sel change on the same clock edge.
+A request is decided within about 45 cycles of the write (one lt_trim run), or about 70 when its target is
+scaled for drift, after which p, ext, code and sel change on the same clock edge.
 
-A new N is admitted in band when lt_trim, run on the calibration counts of the band in use, places T inside
-[P1, P2], that is, the predicted lock voltage inside [v1, v2]. The guard only checks that the present lock
-voltage is where the calibration predicts. With guard_lo and guard_hi both low every admitted step is
-taken. With guard_hi high (the ring has slowed) only a lower N is admitted, and with guard_lo high only a
-higher N. With both high nothing is admitted in band (F7, D9).
+A new N is admitted in band when its predicted lock voltage lies inside [v1, v2], that is, when lt_trim,
+run on the calibration counts of the band in use, places its target inside [P1, P2]. The prediction starts
+from where lock sits now. The guard is sampled once as the decision starts and compared with the place
+that the calibration gives the present target T0 (24 times the N in use): above P2 for guard_hi, below P1
+for guard_lo, inside [P1, P2] with both low. When the two agree, the new target T is used as it is. When
+they disagree, the ring has drifted since calibration, and T is scaled as if the present lock sat at the
+trip point nearest its calibrated place:
+
+T' = round(T · Pt / T0), where Pt is that trip's point (P1 or P2).
+
+A ring that drifts by a common factor keeps its relative gain at each voltage, so the code is computed from
+T' on the same calibration counts. T' saturates at 16383.
+
+| guard_lo | guard_hi | present lock | admitted |
+|---|---|---|---|
+| 0 | 0 | inside [v1, v2] | any N whose target is inside [P1, P2], scaled from the nearer trip when T0 is outside |
+| 0 | 1 | above v2 | a lower N only, scaled from v2 unless T0 is at or above P2 |
+| 1 | 0 | below v1 | a higher N only, scaled from v1 unless T0 is at or below P1 |
+| 1 | 1 | none | nothing |
+
+With guard_hi high the present lock lies at or above v2, so for a ring slowed by a common factor the new
+lock lies at or above the scaled prediction, and an admitted step never lands below v1. A lower N also
+locks below the present lock, so it stays below vhi. The same holds the other way for guard_lo. With both
+guards low and T0 outside [P1, P2] (after an override calibration beyond v1 or v2, or after a retune that
+was itself scaled), the scaled prediction is the nearest one that fits the guard, not a bound (F7, D9).
 
 While N changes the post-divider uses the larger of the old and new P, and at a new P of 1 with N rising it
 uses ÷2. The requested P is applied when lock qualifies again (R3). In a cross-band retune the output is
@@ -298,10 +319,10 @@ failed check in both simulators and both print the same figures.
 | synth | `read_slang` and `synth -top lt_ctrl` in Yosys, no latch |
 | tb_regs | reset values, reserved bits, every refused n and p (pslverr, err_range, no request), write 1 to clear, set over clear, irq |
 | tb_count | 200 windows of 16 to 1024 cycles at random ring16 periods (3 to 60 ns) and phases from a fixed seed, each within 1 count, saturation at 4095, a dead ring, and a ring stopping inside a window and starting again |
-| tb_trim | round-half cases where truncation gives one less, interpolated slope, both clamps, target outside the gain points, flat and falling gain, 393 random calibrations against the real-number slope |
+| tb_trim | round-half cases where truncation gives one less, interpolated slope, both clamps, target outside the gain points, flat and falling gain, 393 random calibrations against the real-number slope, targets scaled from v2 and from v1 after drift and left as they are when the guard agrees, a saturated scaled target, 300 random drifted decisions against real numbers |
 | tb_search | band and code at every N on a table ring, stuck force, dead ring, vmid out of range, neighbour trial, cut table (no_band), override |
 | tb_reset | Icarus reset test on lt_ctrl, prints `reset_unknown_outputs` |
-| tb_ctrl | lt_ctrl around a table ring and an ideal lock: cold start, P change, in-band steps down and up with P held, refused targets, monitor, cross-band step, loss of lock, re-band, a retune that never relocks, drift above v2 and below v1, no band on a cut table with restore, no band at cold start, restart from halt, dead ring, no lock |
+| tb_ctrl | lt_ctrl around a table ring and an ideal lock: cold start, P change, in-band steps down and up with P held, refused targets, monitor, cross-band step, loss of lock, re-band, a retune that never relocks, drift above v2 (24 to 23, 24 to 20 where the calibration alone places 20 below v1, and back) and below v1, no band on a cut table with restore, no band at cold start, restart from halt, dead ring, no lock |
 
 The stimulus of tb_search and tb_ctrl is a table of ring frequencies (band b at control voltage v runs at
 1300 MHz · (1 − 0.045 b) · (1 + 0.35 (v − 0.85))) and, in tb_ctrl, a lock that is ideal 40 cycles after

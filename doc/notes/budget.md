@@ -40,7 +40,7 @@ logic's lower chord overstates the slope there, and the code comes out too small
 
 The exit status is non-zero on any input fault. A figure that misses the specification's limits (1 to
 4 MHz, at least 50°) sets `loop_limits_met` to 0 and is named on stderr, so that signoff still receives the
-figures, and fails the run only with `--enforce`. The plan's design target (1.2 to 2.7 MHz, at least 55°)
+figures, and fails the run only with `--enforce`. The loop's design target (1.2 to 2.7 MHz, at least 55°)
 is not checked by the script.
 
 ## Jitter estimate
@@ -97,7 +97,7 @@ of a few tens of static gates, so it is taken as a bound. The jitter is the phas
 
 | command | output |
 |---|---|
-| `python3 budget/jitter.py TABLES_DIR --header HEADER --netlist NETLIST --workdir DIR [--plot PNG] [--limit-ps X]` | lock point and loop, ISF (`isf_rms_rad_per_fc`, `isf_dc_rad_per_fc`, `isf_dc_over_rms`), free-running phase noise at 100 kHz and 1 MHz, `jitter_ps`, `jitter_SOURCE_ps` and `share_SOURCE_pct` for each source, `jitter_group_GROUP_ps` for the plan's budget lines |
+| `python3 budget/jitter.py TABLES_DIR --header HEADER --netlist NETLIST --workdir DIR [--plot PNG] [--limit-ps X]` | lock point and loop, ISF (`isf_rms_rad_per_fc`, `isf_dc_rad_per_fc`, `isf_dc_over_rms`), free-running phase noise at 100 kHz and 1 MHz, `jitter_ps`, `jitter_SOURCE_ps` and `share_SOURCE_pct` for each source, `jitter_group_GROUP_ps` for the budget's lines |
 
 It fails on any input fault, a failed simulation, kicks that do not cover the cycle, and, with `--limit-ps`,
 an estimate above the limit. The simulations took 69 to 77 s a corner on one thread, with other runs on
@@ -110,7 +110,7 @@ control part degenerated and folded, bias leg at three times the previous curren
 schematic. The ring tables come from `ring_band.sp` on the same cells, the calibration by the logic's rule (see the
 loop results below), run folders `build/run/ring2-jit/ring2-band-c/CORNER`. Every figure is an estimate.
 
-| figure | tt | ss | ff | plan |
+| figure | tt | ss | ff | budget |
 |---|---|---|---|---|
 | lock point (band, vctrl, code) | 2, 0.854 V, 6 | 1, 0.961 V, 8 | 5, 0.934 V, 6 | |
 | loop bandwidth, phase margin | 1.67 MHz, 55.8° | 1.67 MHz, 55.2° | 1.97 MHz, 54.2° | |
@@ -130,8 +130,8 @@ loop results below), run folders `build/run/ring2-jit/ring2-band-c/CORNER`. Ever
 | **jitter, 10 kHz to 25 MHz** | **7.05 ps** | **7.66 ps** | **5.60 ps** | ≤ 8 (row ≤ 12) |
 | simulation time, one thread, shared machine | 78 s | 66 s | 85 s | |
 
-The estimate meets the specification's 12 ps and the stretch of 10 ps at every corner, and the plan's 8 ps as well.
-The ring line is still above the plan's 6 ps at tt and ss. The ring's own bias leg remains the largest source (58 % of
+The estimate meets the specification's 12 ps and the stretch of 10 ps at every corner, and the budget's 8 ps as well.
+The ring line is still above its 6 ps share of the budget at tt and ss. The ring's own bias leg remains the largest source (58 % of
 the variance at ss), followed by the stages' white noise (30 %). Within the leg, a `.noise` breakdown at the ss lock
 point ranks the pbias and nbias diodes (`xmpd`, `xmnb`) first, then the pbias copy (`xmpm`) and the fold mirrors, with the
 fixed part and its filter now small. The phase noise by source at ss is `doc/plots/phase_noise_ss.png`.
@@ -187,7 +187,7 @@ and clamped to 1..15. S is the local slope at the lock voltage in counts of ring
 
 Every entry meets the specification's 1 to 4 MHz and 50°. The band curves no longer flatten, so no code reaches 15,
 and the bandwidth spans only 1.52 to 2.01 MHz over all entries and corners. The rounding of the code sets most of the
-spread. The lowest margin, 54.1° at ff, is just under the plan's 55° target.
+spread. The lowest margin, 54.1° at ff, is just under the 55° design target.
 
 The previous tables (the cells with the control limit) gave bw_min 0.89, 1.12 and 0.63 MHz and pm_min 52.9, 54.8
 and 39.8° at tt, ss and ff, every failing entry locking on a flat band top with code 15.

@@ -3,9 +3,10 @@
 The loop is closed at N = 24 and P = 1 (1.2 GHz) by `benches/blocks.py loop`. The bench measures at its own
 corner only what the preset needs. It reads the window taps from an `lt_bias` instance (`bias_start.sp`),
 finds the band whose frequency at vmid lies nearest 1.2 GHz by a binary search of single points
-(`loop_point.sp`, the ring fed by `lt_bias`, about 24 periods counted after 8 ns), measures that band at
-seven points from vlo to vhi, the pump current of every code (`cp_current.sp`) and the divider's delay at
-N = 24 alone (`mmd_delay.sp` with `only=24`). It interpolates the control voltage for 1.2 GHz, takes the
+(`loop_point.sp`, the ring fed by `lt_bias`, about 24 periods counted after 8 ns, at the transistor deck's
+16 ps step), measures that band at seven points from vlo to vhi, the pump current of every code
+(`cp_current.sp`) and the divider's delay at N = 24 alone (`mmd_delay.sp` with `only=24`). The seven points,
+the pump, the divider delay, the detector's reset width and the filter fit run two at a time. It interpolates the control voltage for 1.2 GHz, takes the
 local relative gain there and sets the pump code for fc = 1.8 MHz from fc = Icp · R2 · (K/f) · fref / 2π,
 with Icp the measured current of code 1 and R2 = 16 kΩ. Two more single points at the predicted lock voltage
 refine it along the local slope. The whole preset takes about two minutes a corner, against about ten for
@@ -29,8 +30,9 @@ with the reference 3 ns late and runs 125 reference cycles.
 
 The step run starts the whole transistor deck from the settled control voltage and C2 node. Its reference is
 a bench source armed by a divider edge after 30 ns, so that its first rising edge follows that divider edge
-by the settling run's static phase error and the run begins in lock. From cycle 10 the reference's phase
-lags by 200 ps. The run lasts 55 reference cycles after the arming edge. It passes when the output's mean
+by the settling run's static phase error and the run begins in lock. Until half a cycle after the arm the
+filter nodes are held at the preset and the ring's bias filter at its dc value, and the pump is off; then
+the pump is enabled and the holds let go. From cycle 10 the reference's phase lags by 200 ps. The run lasts 55 reference cycles after the arming edge. It passes when the output's mean
 frequency over the last 40 cycles is within 0.1 % of 1.2 GHz (the right count), the correction has the right
 sign, the error at the end is smaller than just after the step, and it is within the specification's 300 ps.
 The correction is taken as the change of the error's slope at the step (three cycles after against three
@@ -42,7 +44,9 @@ sideband. `start_drift_ps_per_cycle` is the mean change of the phase error per c
 The model then runs the same step from the same preset (`model/run.py --step`), on tables written from this
 bench's own measurements: the band's nine points, the pump table, the divider delay at 24, the detector's
 reset width (`pfd_reset.sp`) and the fitted filter (`lpf_ac.sp`). `model_error_pct` is the largest difference
-of the per-cycle phase error after the step, model against transistors, as a share of the step.
+of the per-cycle step response after the step, model against transistors, as a share of the step. Each run's
+response is its phase error less its own mean over the five cycles before the step, because the static phase
+error has a row of its own and the model has none of the pump's turn-on skew.
 
 ## Lock criterion
 
@@ -53,51 +57,46 @@ last 40 cycles is within 0.1 % of 1.2 GHz. `lock_time_us` is counted from the fi
 
 ## Results
 
-From the clean-clone CI run's `signoff run` (bench `loop`, one thread a corner); schematic, and model for
-the last row.
+From `signoff sim signoff/lithe-tile.toml loop --corner tt,ss,ff` on the design of this note (one thread a
+corner, on a machine shared with other runs); schematic, and model for the last row.
 
 | figure | run | tt | ss | ff |
 |---|---|---|---|---|
 | preset band, code | single-point runs, pump table | 2, 7 | 1, 11 | 5, 5 |
-| preset control voltage | two refining single points | 0.850 V | 0.956 V | 0.930 V |
+| preset control voltage | two refining single points | 0.852 V | 0.959 V | 0.932 V |
 | lock time | settling | 0.92 µs | 0.92 µs | 0.78 µs |
-| static phase error | settling | −17.2 ps | −15.8 ps | −0.8 ps |
-| drift before the step | transistor | 11.8 ps a cycle | 8.7 ps a cycle | 36.5 ps a cycle |
-| step seen at the detector | transistor | −205 ps | −208 ps | −207 ps |
-| error at the end | transistor | 12.4 ps | 3.4 ps | −4.9 ps |
-| output frequency, last 40 cycles | transistor | 1200.08 MHz | 1200.09 MHz | 1200.28 MHz |
-| power, every analog block and the 200 fF load | transistor | 5.40 mW | 4.84 mW | 6.63 mW |
-| 50 MHz spur at the buffered output | transistor | −66.3 dBc | −60.5 dBc | −63.1 dBc |
+| static phase error | settling | −17.7 ps | −15.9 ps | −0.8 ps |
+| drift before the step | transistor | 3.6 ps a cycle | 1.1 ps a cycle | 1.1 ps a cycle |
+| step seen at the detector | transistor | −199 ps | −200 ps | −200 ps |
+| error at the end | transistor | 11.4 ps | −1.8 ps | 5.3 ps |
+| output frequency, last 40 cycles | transistor | 1200.02 MHz | 1200.05 MHz | 1199.97 MHz |
+| power, every analog block and the 200 fF load | transistor | 5.40 mW | 4.84 mW | 6.62 mW |
+| 50 MHz spur at the buffered output | transistor | −67.9 dBc | −63.1 dBc | −59.7 dBc |
 | locked | both | 1 | 1 | 1 |
-| model against transistors, largest difference after the step | model and transistor | 40.3 % | 24.7 % | 153 % |
+| model against transistors, largest difference of the step responses | model and transistor | 5.4 % | 7.4 % | 4.7 % |
+| the same, phase errors compared without taking out each run's level before the step | model and transistor | 10.0 % | 6.4 % | 6.6 % |
 
-The bench took 1178 s at tt, 1158 s at ss and 1347 s at ff, of which the transistor run took 831, 821 and
-979 s. Power rose from the first loop's 3.93 mW at tt, mostly in the ring's bias leg, which now runs at three
-times the current for its noise. `doc/plots/lock_tt.png` shows the tt runs and the model step, and
-`doc/plots/tuning_tt.png` the tt band table, both drawn by `doc/plots/make_plots.py` from that CI run.
+The bench took 1408 s at tt, 1266 s at ss and 1527 s at ff, of which the transistor run took 1105, 945 and
+1192 s. Power rose from the first loop's 3.93 mW at tt, mostly in the ring's bias leg, which now runs at three
+times the current for its noise. `doc/plots/lock_tt.png` shows the tt runs and the model step from these runs, and
+`doc/plots/tuning_tt.png` the tt band table of the blocks bench, both drawn by `doc/plots/make_plots.py`.
 
-## Start offset (D7)
+## Start in equilibrium (D7)
 
-In the first loop the transistor run settled 9 to 22 mV from the settling run's control voltage. The ring's
-note shows the cause: the floating bank plates made the ring run about 1 % faster after a microsecond than in
-the first 25 ns, where every table point was taken, which is 20 to 25 mV at the local gain near v2. With the
-plates held, the ring drifts by less than 0.01 % in 2 µs (`ring_drift_pct`).
+The transistor run starts in equilibrium when three things hold: the ring runs at the preset control voltage
+at exactly the frequency that the preset assumed, every slow node starts at its steady state, and the pump's
+first pulses are those of a locked loop. Each had its own cause of error, found with runs of the whole core
+with the filter held and the pump off.
 
-In runs of this bench by hand at tt and ss with the re-centred ring (before the arm was corrected), the
-transistor loop still settled 2.3 mV (tt) and 2.8 mV (ss) above the settling run's control voltage, about
-0.1 % in frequency, and most of the model's error came from the run's first 20 cycles, before the step had
-fully worn off that start. Part of it was the arm's 50 to 65 ps starting error (see the failures below). The
-cause of the remaining 0.1 % is not established: a run of the whole core with the pump disabled agreed with
-the single-point ring deck in the first loop, so it appears only with the loop closed.
+| cause | seen as | fix |
+|---|---|---|
+| the switched-off bank plates floated (first loop, D6) | the ring ran about 1 % faster after a microsecond than in the first 25 ns, where every table point was taken | the plates are held (ring note); `ring_drift_pct` below 0.01 % in 2 µs |
+| the transistor deck's time step | at 16 ps, the loop deck's step, the ring runs 0.10 % slower than at 8 ps, the step of the ring decks (1198.82 against 1200.00 MHz at tt, band 2, 0.8503 V, `loop_point.sp` at both steps); the whole core held at that voltage ran at 1198.78 MHz | the loop bench's single points (`loop_point.sp`) run at the loop deck's 16 ps, so the preset matches the run it starts |
+| the operating point at ff | the core's operating point falls back to a transient op, which leaves the ring's bias filter (about 4 µs) away from its steady state; the core held at the preset ran 0.37 % slow and drifting | until the run starts, the bias filter node is held at ibias and the bypass timer at en, their dc values; held so, the core ran at 1198.96 MHz against 1198.9 MHz from the 16 ps single point |
+| a dn latched before the arm | the divider's edges set dn while the reference is still off; with the pump enabled at the arming edge that dn reached the pump as one pulse about 200 ps long, and vctrl fell 2.6 to 4.2 mV in the first cycle | the pump is enabled, and every hold let go, half a reference cycle after the arm, when the first pulses are over |
 
-In the first clean-clone CI run with the corrected arm, the first cycle after the arm still shows a dip of
-vctrl (2.6 mV at tt, 4.2 mV at ss) as the pump is enabled, and the phase error then runs 50 ps a cycle for
-two cycles before the loop pulls it back; the model has no such step. Enabling the pump before the arm,
-while the filter is still held at its preset, would let the hold absorb that charge. It has not been tried.
-At ff the run drifts 36 ps a cycle before the step (153 % model error), against 12 and 9 ps at tt and ss.
-There the core's operating point fails and ngspice falls back to a transient op, so nodes other than the held
-filter, perhaps the ring's bias filter with its 4 µs time constant, may start away from their steady state.
-This is not yet checked.
+With all four fixes the transistor run drifts by 1.1 ps a cycle before the step at ss (`start_drift_ps_per_cycle`,
+against 8.7 ps before them). The figures at every corner are in the results above.
 
 ## Timed slice
 
@@ -126,10 +125,11 @@ the solver is KLU, which was 14 % faster on the same slice.
 | settling run stopped with "Cannot compute substitute" | the runner put the bench parameters before the first line starting with `.end`, which was the `.ends` of a bench subcircuit | parameters go before the `.control` or `.end` line, and a test covers it |
 | bench parameters ignored | a `.param` of the same name later in the deck wins in ngspice | the runner puts its parameters after the deck's own |
 | transistor run armed at time zero | the reference was armed on the divider output's level, which the operating point left high | the arm waits for the output to be low after 30 ns, then for its rising edge |
-| pump pulled vctrl 250 mV down before the first reference edge | the divider's power-up edges set dn with no reference edge to clear it | the pump is enabled at the arming edge, as the logic releases it at lock |
+| pump pulled vctrl 250 mV down before the first reference edge | the divider's power-up edges set dn with no reference edge to clear it | the pump is enabled after the arming edge, as the logic releases it at lock |
 | step judged failed at ss (`locked = 0`) with the loop in lock | the first criterion compared the end with the error before the step and read the first cycle's correction, which assumes the run starts at its equilibrium; it starts 0.2 % fast | correction taken as the change of slope at the step, end error compared with the error just after the step; the specification asks for the right count and a correction of the right sign |
 | transistor run started 1 % slow and drifting, so the step's correction was masked (`locked = 0` at tt) | the band table was taken after a start from en, where the ring's switched-off bank plates sit at another level than at the operating point; the core starts from the operating point, 1 % slower at the same vctrl | ring benches start from the operating point with a 2 fC kick on one ring node, and the preset is refined by two single-point runs at the predicted lock voltage |
 | preset control voltage 0.5 % off after interpolation | the band curve bends between the table's seven points | the two measured points are added to the fitted oscillator's curve |
 | preset search stopped with "out of interval" in a slow band | `ring_point.sp` counts rising edges 10 to 30 in a fixed 32 ns, too short below about 1 GHz | `loop_point.sp` runs about 24 periods of a guessed frequency after 8 ns and counts every whole period |
 | transistor run started 51 to 65 ps off its equilibrium phase | the arm's integrator charged at 1e10 V/s, so the reference started about 50 ps after the divider edge, and the settling run's static phase error (−16 to −17 ps) was not applied | the arm switches within a picosecond, and the reference is delayed by the settling run's static error |
 | transistor run at ff started near 0.31 V instead of the preset and did not lock (`locked = 0`, 1228.6 MHz at the end) | the operating point of the whole core failed at ff (gmin and source stepping), and the transient op that ngspice falls back to drops `.ic` | until the arm, the filter nodes are held at the preset through 100 Ω by a bench source that is exactly zero from the arming edge on |
+| transistor run started 0.1 % slow at tt and 0.4 % slow at ff, and vctrl fell 2.6 to 4.2 mV in its first cycle (model error 40.3, 24.7 and 153 %) | the preset's single points ran at 8 ps against the deck's 16 ps, the ff operating point left the ring's bias filter off its steady state, and a dn latched before the arm reached the pump as one long pulse | single points at 16 ps, the bias filter held until the run starts, the pump enabled half a cycle after the arm (see "Start in equilibrium") |

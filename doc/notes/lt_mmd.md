@@ -154,7 +154,8 @@ not otherwise synchronized to the ring.
 ## Testbenches
 
 Every deck drives ck through 100 ohm and the controls through 1 kohm, and loads each divider with
-its next stage and route as in lt_core: the MMD with lt_pfd (ref held low) and 8 fF, the
+its next stage and route as in lt_core: the MMD with lt_pfd (ref held low) and 8 fF (in `mmd_reload.sp`
+with a plain 10 fF for the detector's input instead), the
 post-divider with lt_clkbuf (enabled, 200 fF on its output) and 6 fF, the prescaler with 14 fF for
 the counter clock pins and 20 um of route. The MMD decks put lt_pfd on its own supply, so that the
 MMD power is the divider's alone. Every transient starts with `uic`, because the operating point of
@@ -190,11 +191,14 @@ For each divider the clock sweeps up twice:
    rising 0.7 % per output period, until the first wrong period. The last right coarse period can
    start at the limit itself, because the critical events of a period come early in it.
 
-A period counts once the output has shown one right period in that sweep, so the change of ratio
-or select at the start of a sweep is not counted. A sweep whose divider shows no right period in
-its first four periods (and 24 ring cycles) ends with an fmax of 0. An output that shows no edge
-for one period plus one ring cycle has a wrong period too. fmax is the frequency at the start of the last right period
-of the fine sweep, which is at most one fine step below the failure.
+A period counts once the output has shown one right period in that sweep, so the change of ratio or
+select at the start of a sweep is not counted. A sweep whose divider shows no right period in its
+first four periods (and 24 ring cycles) is run again lower: a coarse sweep that started from a
+ridden frequency runs again from 1.56 GHz, and a fine sweep runs again one coarse step (6 %) lower,
+twice at most. fmax is 0 only when the divider shows no right period from the lowest start. An
+output that shows no edge for one period plus one ring cycle has a wrong period too. fmax is the
+frequency at the start of the last right period of the fine sweep, which is at most one fine step
+below the failure.
 
 The MMD sweeps run at N = 12, 13, 15, 16, 23 and 24, which swallow in cell 1 (13, 15, 23),
 cell 2 (15, 23), cell 3 (12 to 15, 23) and cell 4 (24), with the post-divider alternating /2 and /4
@@ -264,22 +268,71 @@ a cell swallows. No cell was changed.
 
 ### Crossings
 
-div_speed.sp and mmd_delay.sp were run once at each crossing with the final decks
-(`python3 benches/ltsim.py DECK --corner CROSSING`, schematic). mmd_reload.sp was not.
+div_speed.sp, mmd_delay.sp and mmd_reload.sp were run once at each crossing
+(`python3 benches/ltsim.py DECK --corner CROSSING`, schematic). The div_speed.sp figures at
+ss_cold, ff_hot_low and ss_rc_low come from the deck before a sweep with no right period was run
+again. Every sweep there found a right period at its first start, so the present deck gives the
+same figures. At ff_rc_high they come from the present deck.
 
-| figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+| figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | deck |
+|---|---|---|---|---|---|
+| MMD fmax, lowest over N = 12, 13, 15, 16, 23, 24 (MHz) | 1805 (N = 15) | 2585 (N = 15) | 1902 (N = 15) | 2922 (N = 23) | benches/div_speed.sp |
+| post-divider fmax /2, /4 (MHz) | 3407, 3779 | 4568, 6019 | 3428, 4355 | 5286, 6152 | benches/div_speed.sp |
+| prescaler fmax (MHz) | 4338 | 6485 | 4673 | 7108 | benches/div_speed.sp |
+| div_ratio_errors_below_fmax | 0 | 0 | 0 | 0 | benches/div_speed.sp |
+| mmd_delay_spread_ps | 0.15 | 0.10 | 0.10 | 0.05 | benches/mmd_delay.sp |
+| mmd_ratio_errors | 0 | 0 | 0 | 0 | benches/mmd_delay.sp |
+| reload: wrong cycles of 36 steps | 0 | 0 | 0 | 0 | benches/mmd_reload.sp |
+
+The MMDs, the post-divider and the prescaler clear their limits at every crossing, and no reload
+step gave a wrong cycle.
+
+### Post-divider /2 at ff_rc_high
+
+The first run of div_speed.sp at ff_rc_high read 0 for the /2. Its coarse sweep's last right period
+started at 5214 MHz, so the fine sweep started at 5112 MHz, and from there the output gave no rising
+edge in 24 ring cycles. The cause lies in the bench, not in the cell. lt_postdiv and lt_clkbuf
+contain no kit resistor or capacitor, and a /2 run of the two with the deck's clock, loads and 25 ps
+steps (a scratch deck, not in benches/) gave the same waveform file at ff and at ff_rc_high. Two
+effects of the bench met at the fine start:
+
+- After the step from 1.56 GHz, in one of the two states of the /2 toggle, the output's first
+  low stops near or above half supply (0.94 to 1.86 V from 5.1 to 5.4 GHz), at 5 ps steps as at
+  25 ps.
+- Near the limit, 25 ps steps (seven or eight a ring cycle) scatter the output's low from one
+  period to the next by up to 1.5 V. At 5 ps it repeats every four ring cycles.
+
+The fine sweep rose past the /2's limit at 25 ps steps before the output had shown one right
+period. With the rerun, the second fine sweep started at 4822 MHz and gave 5286 MHz, 1.6 % above
+the 5201 MHz of ff, where the cell is the same. The /4 and prescaler sweeps share the transient and
+moved too, from 6361 to 6152 MHz and from 7051 to 7108 MHz, which is about the 3 % to which these
+figures are good. At tt, ss and ff every sweep found a right period at its first start, and the
+rerun deck gave every figure of the results table unchanged.
+
+A rerun cannot hide a ratio error, because a sweep that starts at 1.56 GHz is not run again. With
+the /2 select wired to d4 in a scratch copy of the cells (div_speed.sp, tt, schematic), the /2
+showed no right period from 1.56 GHz, and the deck read 0 for the /2 and for div_fmax_mhz.
+
+The scratch deck held the clock at one frequency after the step (ff, schematic). Every row was run
+with the toggle in either state at the step, and the edge columns give both. The lowest level of
+out is taken over every output period from the fourth on, and the rising edges are counted in the
+last 40 ring cycles, where 20 is right. Half supply is 0.945 V.
+
+| ring clock | lowest out per period, 5 ps | edges, 5 ps | lowest out per period, 25 ps | edges, 25 ps |
 |---|---|---|---|---|
-| MMD fmax, lowest over N = 12, 13, 15, 16, 23, 24 (MHz) | 1805 (N = 15) | 2585 (N = 15) | 1902 (N = 15) | 2922 (N = 23) |
-| post-divider fmax /2, /4 (MHz) | 3407, 3779 | 4568, 6019 | 3428, 4355 | 0 (see below), 6361 |
-| prescaler fmax (MHz) | 4338 | 6485 | 4673 | 7051 |
-| div_ratio_errors_below_fmax | 0 | 0 | 0 | 0 |
-| mmd_delay_spread_ps | 0.15 | 0.10 | 0.10 | 0.05 |
-| mmd_ratio_errors | 0 | 0 | 0 | 0 |
+| 5.0 GHz | | | −0.02 to 0.25 V | 20, 20 |
+| 5.1 GHz | 0.01 to 0.02 V | 20, 20 | −0.01 to 0.90 V | 20, 20 |
+| 5.15 GHz | | | 0.01 to 1.26 V | 19, 15 |
+| 5.2 GHz | 0.05 to 0.18 V | 20, 20 | 0.12 to 1.33 V | 10, 9 |
+| 5.3 GHz | 0.37 to 0.67 V | 20, 20 | 0.33 to 1.81 V | 8, 10 |
+| 5.4 GHz | 0.89 to 1.20 V | 10, 10 | | |
 
-At ff_rc_high the post-divider's /2 sweep found no right period, so its fmax and div_fmax_mhz read 0. The
-/2 output was right while it rode along in the MMD sweeps up to about 3 GHz, so this is most likely the
-sweep starting where the divider has just gone wrong (the failure row on the fine sweep's start), but it
-has not been traced. The MMDs, the /4 and the prescaler clear their limits at every crossing.
+The /2 limit at ff is therefore between 5.3 and 5.4 GHz at 5 ps steps. Above it every other low
+stays above half supply and the output reads /4. At the deck's 25 ps a held clock is right up to 5.1
+GHz and a sweep can pass a few more periods up to about 5.3 GHz, so the deck's /2 figure is good to
+about 3 %, on the low side, as stated for the testbench. The limit is set by the output path, not by
+the toggle. From 5.1 to 5.4 GHz (5 ps) the low of d2 rises from 0.09 to 0.19 V and that of the mux
+output y from 0.12 to 0.24 V, and the NAND output's high falls from 1.47 to 1.14 V.
 
 ### Wall time
 
@@ -327,6 +380,7 @@ the ordinary phases at /1 at any corner: 297 ps high at ss (duty 47 %), 308 ps a
 | bench: post-divider and prescaler limits moved by up to 3 % between 25 ps and 8 ps steps | 6 to 12 steps a cycle at 3.3 to 7.2 GHz | a second transient at 10 ps was tried and dropped (next row); the figures are stated to about 3 % |
 | bench: the 10 ps second transient stopped with "timestep too small" at ss and gave a prescaler fmax of 0 | a chunk stop was not honoured and the clock frequency, exponential in its own phase, diverged | one transient at 25 ps, and the clock frequency clamped at 12 GHz |
 | bench: post-divider /2 fmax of 0 at tt, prescaler at ss, MMD N = 23 at ss | the fine sweep started at the start of the last right coarse period, which can be at the limit, and a divider that had just gone wrong could stay wrong there | two periods at 1.56 GHz before every fine sweep, which starts 2 % lower |
+| bench: post-divider /2 fmax of 0 at ff_rc_high | the fine sweep started at 5112 MHz, 2 % under a coarse result above the /2's limit at 25 ps steps, and the output lost the period after the step from 1.56 GHz and then scattered above half supply while the clock rose | a sweep with no right period is run again lower, the coarse one from 1.56 GHz and the fine one a coarse step lower, twice at most |
 | bench: one wrong period below fmax at ss | the /4 post-divider, watched in the prescaler's sweep, failed once at 4346 MHz, 0.2 % under its own sweep's 4355 MHz | wrong periods within the sweep's 1 % resolution are reported, not counted |
 
 ## Not done
@@ -337,7 +391,5 @@ the ordinary phases at /1 at any corner: 297 ps high at ss (duty 47 %), 308 ps a
 - The select and clear check of lt_postdiv is a scratch deck and is not in benches/.
 - div_speed.sp sweeps six of the thirteen ratios. The other seven are checked at 1.2 GHz only
   (mmd_delay.sp).
-- mmd_reload.sp was not run at the crossings, and the post-divider's /2 reading of 0 at ff_rc_high is not
-  traced.
 - No division check at the ring's lowest frequency (600 MHz), where the dynamic nodes of the
   flops hold longest, and no mismatch samples.

@@ -98,7 +98,7 @@ judged in between.
 | slowed | ring slowed 10 % in 1 % steps, 2 µs apart (F7) | at most one search, locked at the end |
 | slip | ring 1 % short of the target at the pump's limit after release (R4) | never read locked, cal_fail |
 | monitor | reading in lock, then a 1 % step with pump and phase window dead | monitor_err_pct ≤ 0.2, monitor_flag_windows ≤ 2 |
-| above_v2 | band 3 forced, ring slowed until lock sits midway between v2 and vhi, then 24 to 20 (D9) | in band, relock ≤ 5 µs |
+| above_v2 | the slowest band that holds 1.2 GHz midway between v2 and vhi forced, ring slowed in steps of at most 0.2 %, 0.5 µs apart, until lock sits there, then 24 to 20 (D9) | in band, relock ≤ 5 µs |
 | slowed_23_24 | 23 to 24 after the ring slowed 10 % (D9) | relock, in band when the table admits it |
 | requests_1us | 24, 23, 24 written 1 µs apart from lock at 23 (D10) | every division cycle by 23 or 24, locked at 24 |
 | widest | the table's widest in-band step (1 % inside v1 and v2) up and down, band forced (D12) | in band, relock ≤ 5 µs |
@@ -127,8 +127,8 @@ README.
 | sweep | 129 cold starts (43 pairs of N and band, three phases), every one locked within 30 µs | |
 
 The case above_v2 first forced band 3, which holds 1.2 GHz on the typical table but not at ss, where only
-bands 0 and 1 do. It now takes the slowest band that reaches 1.2 GHz midway between v2 and vhi. With that,
-it passes at tt and still fails at ss and ff (the pending list gives the failures), so it stays in as a miss.
+bands 0 and 1 do. It now takes the slowest band that reaches 1.2 GHz midway between v2 and vhi. With that
+it passed at tt and failed at ss and ff, for the reasons given in "Retune above v2" below.
 
 In that run two cases failed, np_together and slowed_23_24, because each watched a retune for only 14 and
 12 µs while the table sent it across bands, which takes about 25 µs. Both now take the observation time
@@ -142,6 +142,44 @@ the case failed, as R4 of the design review predicts.
 On this table 24 to 20 leaves band 1's window, so the logic searches, as the table predicts. The monitor
 reads exactly 64·N in lock, because the model's ring is locked to the reference with no noise, so its error
 comes only from a count that straddles a window edge.
+
+## Retune above v2
+
+D9 asks the logic to admit an in-band retune on the predicted lock voltage of the new N and to use the
+guard only to check that the present lock lies where the calibration puts it. The case above_v2 calibrates
+its band with the ring as it is, then slows the ring until lock sits midway between v2 and vhi, so that at
+ss and ff the calibration and the guard disagree when 24 to 20 is requested. At tt the band's calibration
+already places 24 above v2 (1.141 V), so the two agree and the case tests a lock calibrated above v2.
+
+relock_above_v2_us (model, `model/run.py build/tables/CORNER OUT --cases above_v2 --no-sweep`, tables of
+the last CI run, Verilator):
+
+| corner | before | logic mended only | case mended only | both |
+|---|---|---|---|---|
+| tt | 2.17 | 2.17 | 2.17 | 2.17 |
+| ss | 12.05, failed | 3.07 | 12.05, failed | 3.07 |
+| ff | 5.35, failed | 5.35, failed | 1.85 | 2.35 |
+
+Every other case gives the same figures as before at all three corners, and the sweep writes the same
+calibration files.
+
+At ss the logic was at fault. Band 1 locks 24 at 0.962 V after calibration, whose points are P1 = 486,
+Pm = 543 and P2 = 598, so the calibration alone places 20 (T = 480) below v1. After the ring slowed
+4.6 %, lock sat at 1.107 V with guard_hi high, and 20 locks at 0.629 V. lt_dvfs read the guard only for the
+direction of the step and took the prediction from the calibration alone, so it refused the step and
+searched (562 gated cycles). lt_trim now scales the new target from the trip point when the guard
+disagrees with the calibration (`doc/lt_ctrl.md`, "Target requests"). 480 becomes 498, inside
+[486, 598], and the step is taken in band with code 7. The scaling adds 25 cycles to the decision.
+
+At ff the case was at fault. Its slowing came in five steps of 0.9 %. The first one drove slip for four
+cycles at 18.9 µs (the ff table's phase window trips at 0.80 ns), so lt_lock declared a loss and the
+sequencer searched again with the band override while the ring went on slowing. The guard check fell inside
+that search's gain counts, with vctrl forced, and the request waited for the new calibration, so its
+calibration states and 185 gated cycles were counted against the retune. Lock after that search sat at
+1.225 V, above v2, and the retune itself was taken in band. The ring is now slowed in steps of at most
+0.2 %, 0.5 µs apart, which the loop follows without a slip, and lock reaches 1.225 V between the trips of
+v2 and vhi before the request. The checks are unchanged. On this table the calibration alone also admits
+the step (480 against P1 = 452), which is why the old logic passes the mended case.
 
 ## Calibration sweep
 
