@@ -202,7 +202,9 @@ four from the following reading of the changed plan (D9 to D12), stand after che
        12.5 µA at ff, so the model's loop gain would be 25 % high at ss and 20 % low at ff.
      - medium
      - ``cp_current``, ``pfdcp`` and ``pfd_reset`` take iref from an ``lt_bias`` instance.
-     - ``cp_current`` in the ``blocks`` bench (pump table); rows bw_min, bw_max, model_agreement.
+     - ``cp_current`` in the ``blocks`` bench (pump table); rows bw_min, bw_max, model_agreement. The
+       planted fault ``cp_leg3_short`` (the code-3 sink leg and its replica at the code-2 size) fails
+       row bw_min.
    * - D5
      - ``lt_postdiv``'s select and clear latches are dynamic and close on an edge tied to the ring while
        sel comes from the clk_ref domain.
@@ -238,9 +240,10 @@ four from the following reading of the changed plan (D9 to D12), stand after che
        a ring that had slowed since calibration, refused every in-band retune.
      - high
      - Admission on the predicted lock voltage alone; the guard only checks that the present lock
-       voltage lies where the calibration predicts, else the prediction is taken from the guard's side.
+       voltage lies where the calibration predicts. Where the two disagree, ``lt_trim`` scales the new
+       target as if lock sat at the trip point on the guard's side.
      - Model cases above_v2 (24 → 20 locked above v2) and slowed_23_24 (23 → 24 after the ring has
-       slowed 10 %). above_v2 passes at tt and fails at ss and ff, and is on the pending list.
+       slowed 10 %), at every corner; ``tb_trim`` and ``tb_ctrl`` unit testbenches (row logic_failures).
    * - D10
      - A second request during relock is captured while p is moving, so one cycle divides by 16 to 31.
      - high
