@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +19,9 @@ TABLES = ROOT / "tests" / "cases" / "tables_tt"
 RESET_BENCH = ROOT / "rtl" / "tb" / "tb_reset.sv"
 UNIT_BENCHES = ("regs", "count", "trim", "search", "ctrl")
 FIGURE_PLACES = 3
+
+# cases run two at a time in each simulator, the two simulators and the unit testbenches side by side
+JOBS = int(os.environ.get("LT_BENCH_JOBS", "2"))
 
 
 def check_signoff_inputs():
@@ -91,17 +95,22 @@ def main():
     model.BUILD = out / "build"
     try:
         check_signoff_inputs()
-        verilator = model.run_cases(TABLES, out / "verilator", "verilator", coverage=True)
-        icarus = model.run_cases(TABLES, out / "icarus", "icarus")
+        with ThreadPoolExecutor(2 + len(UNIT_BENCHES)) as pool:
+            verilator_run = pool.submit(model.run_cases, TABLES, out / "verilator", "verilator",
+                                        coverage=True, jobs=JOBS)
+            icarus_run = pool.submit(model.run_cases, TABLES, out / "icarus", "icarus", jobs=JOBS)
+            # the unit testbenches of rtl/, each in Icarus and Verilator with the same result
+            unit_runs = {name: pool.submit(unit.bench, name, out / "unit") for name in UNIT_BENCHES}
+            verilator, icarus = verilator_run.result(), icarus_run.result()
+            units = {name: run.result() for name, run in unit_runs.items()}
         coverage = line_coverage(sorted((out / "verilator").glob("*.dat")), out)
         unknown = reset_test(out)
     except model.ModelError as error:
         sys.exit(f"logic: {error}")
 
-    # the unit testbenches of rtl/, each in Icarus and Verilator with the same result
     unit_failed = 0
     for name in UNIT_BENCHES:
-        passed, _, reason = unit.bench(name, out / "unit")
+        passed, _, reason = units[name]
         print(f"# unit testbench {name}: {'passed' if passed else 'failed, ' + reason}")
         unit_failed += not passed
 

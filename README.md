@@ -33,8 +33,7 @@ Every figure below is schematic (kit devices with junction areas and estimated w
 or model (the real-number models around the real logic, on the tables that the block benches wrote at the
 same corner), from one `signoff run` of `signoff/lithe-tile.toml` in the clean-clone CI run described under
 [Status](#status). The bench is named with each row, and `loop` figures come from its transistor run. The
-jitter is an estimate from simulated sensitivities and device noise (`doc/notes/budget.md`). The model's
-agreement with the transistors is the one row of this table that is not met, and it is on the pending list.
+jitter is an estimate from simulated sensitivities and device noise (`doc/notes/budget.md`).
 
 | figure | kind | bench | tt | ss | ff | limit |
 |---|---|---|---|---|---|---|
@@ -56,10 +55,10 @@ agreement with the transistors is the one row of this table that is not met, and
 | jitter at 1.2 GHz, 10 kHz..25 MHz (estimate) | schematic, model | blocks | 6.59 ps | 7.68 ps | 5.60 ps | ≤ 12 ps at ss |
 | monitor reading error | model | blocks | 0.000 % | 0.000 % | 0.000 % | ≤ 0.2 % |
 | windows from a 1 % step to the flag | model | blocks | 1 | 1 | 1 | ≤ 2 |
-| 50 MHz spur at the buffered 1.2 GHz output | schematic | loop | −66.3 dBc | −60.5 dBc | −63.1 dBc | ≤ −35 dBc at ss |
-| power of the analog blocks at 1.2 GHz, 200 fF load | schematic | loop | 5.40 mW | 4.84 mW | 6.63 mW | ≤ 12 mW at tt, with the logic |
+| 50 MHz spur at the buffered 1.2 GHz output | schematic | loop | −67.9 dBc | −63.1 dBc | −59.7 dBc | ≤ −35 dBc at ss |
+| power of the analog blocks at 1.2 GHz, 200 fF load | schematic | loop | 5.40 mW | 4.84 mW | 6.62 mW | ≤ 12 mW at tt, with the logic |
 | locked at N = 24 (settling and transistor runs) | schematic | loop | 1 | 1 | 1 | 1 |
-| model against transistors, 200 ps phase step | model, schematic | loop | 40.3 % | 24.7 % | 153 % | ≤ 20 % |
+| model against transistors, 200 ps phase step | model, schematic | loop | 5.4 % | 7.4 % | 4.7 % | ≤ 20 % |
 | logic bench: failed checks, line coverage, unknown outputs after reset | model | logic | 0, 91.6 %, 0 | | | 0, ≥ 90 %, 0 |
 
 The bandwidth and phase margin rows are taken over the calibration entries whose lock voltage lies inside
@@ -110,13 +109,18 @@ its build, runs again only the decks that its patch reaches. `rm -rf build/deckc
 ## Status
 
 Every analog block is a transistor subcircuit, the control logic is built with its unit testbenches, every
-analog block has a real-number model closed around the real logic, and the loop and noise budget runs at
-every corner. The ring's layout, the logic's OpenROAD flow, the datasheet, the logic in the transistor loop,
-the post-divider's select retiming (design review D5) and three of the four planted faults are not built
-yet. Every row that they serve is on the pending list with its reason, and `make test` prints that list at
-its end. The model's agreement with the transistors is also open: the transistor run does not yet start in
-equilibrium (`doc/notes/loop.md`). The design review and what covers each finding are in
-`doc/design_review.rst`, and the design notes, with every failure met and its fix, are in `doc/notes/`.
+analog block has a real-number model closed around the real logic, the loop and noise budget runs at every
+corner, and the model follows the transistor loop's step response within the specification's 20 %. The
+ring's layout, the logic's OpenROAD flow, the datasheet, the logic in the transistor loop, the
+post-divider's select retiming (design review D5) and the layout's planted fault are not built yet. Every
+row that they serve is on the pending list with its reason, and `make test` prints that list at its end.
+The design review and what covers each finding are in `doc/design_review.rst`, and the design notes, with
+every failure met and its fix, are in `doc/notes/`.
+
+Three faults are planted by `signoff` in a copy of the project (`tests/faults/`), each a slip a designer
+could make: the gain trim truncating instead of rounding (`trim_truncate`, caught by row logic_failures),
+the filter's R2 drawn at half its length (`r2_half_length`) and the pump's code-3 leg drawn at the code-2
+size (`cp_leg3_short`), both caught by row bw_min.
 
 The closed loop uses the specification's two-run form, because the whole transistor deck runs at about
 12 ms a time point and a run from a phase error to lock would take about 45 minutes a corner

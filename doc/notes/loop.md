@@ -57,8 +57,9 @@ last 40 cycles is within 0.1 % of 1.2 GHz. `lock_time_us` is counted from the fi
 
 ## Results
 
-From `signoff sim signoff/lithe-tile.toml loop --corner tt,ss,ff` on the design of this note (one thread a
-corner, on a machine shared with other runs); schematic, and model for the last row.
+From the clean-clone CI run's `signoff run` (bench `loop`), which gave the same figures as a
+`signoff sim signoff/lithe-tile.toml loop --corner tt,ss,ff` run before it; schematic, and model for the
+last two rows.
 
 | figure | run | tt | ss | ff |
 |---|---|---|---|---|
@@ -76,8 +77,8 @@ corner, on a machine shared with other runs); schematic, and model for the last 
 | model against transistors, largest difference of the step responses | model and transistor | 5.4 % | 7.4 % | 4.7 % |
 | the same, phase errors compared without taking out each run's level before the step | model and transistor | 10.0 % | 6.4 % | 6.6 % |
 
-The bench took 1408 s at tt, 1266 s at ss and 1527 s at ff, of which the transistor run took 1105, 945 and
-1192 s. Power rose from the first loop's 3.93 mW at tt, mostly in the ring's bias leg, which now runs at three
+In the CI run the bench took 991 s at tt, 1132 s at ss and 1125 s at ff, of which the transistor run took
+676, 826 and 789 s. Power rose from the first loop's 3.93 mW at tt, mostly in the ring's bias leg, which now runs at three
 times the current for its noise. `doc/plots/lock_tt.png` shows the tt runs and the model step from these runs, and
 `doc/plots/tuning_tt.png` the tt band table of the blocks bench, both drawn by `doc/plots/make_plots.py`.
 
