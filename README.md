@@ -131,6 +131,11 @@ by 200 ps at cycle 10. Spur and power come from the transistor run.
 
 CI (`.ci/run`) installs numpy, scipy, matplotlib and pytest from PyPI and make from Debian, checks that
 ngspice, signoff, Verilator and Icarus are on the path, then runs `make test`. Its last run here, on a
-clean clone with `../shared` beside it, an empty HOME and 8 cores, took 34 minutes of wall time and
-152 minutes of CPU time, and ended in `SIGNOFF OPEN` (bench `loop` 19 to 22 minutes a corner, `blocks` 18 to
-23, `logic` 7, each on one thread and run side by side, then 6 minutes for the planted fault).
+clean clone with `../shared` beside it, an empty HOME and 8 cores, took 26 minutes of wall time and
+139 minutes of CPU time, and ended in `SIGNOFF OPEN`. The benches run side by side, each running its
+ngspice decks and model cases two at a time on one thread each: `loop` 13 to 17 minutes a corner, `blocks`
+13 to 15, `logic` 3, then 4 minutes for the three planted faults, whose circuit faults take every deck that
+their patch does not reach from the deck cache. The two runs before it gave the same figures and took
+33 minutes (154 minutes of CPU time, with the logic bench running its parts one after another) and
+32 minutes (166 minutes of CPU time, on the same benches as the last run); the spread between the last two
+was not traced.
