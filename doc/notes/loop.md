@@ -77,7 +77,7 @@ last two rows.
 | model against transistors, largest difference of the step responses | model and transistor | 5.4 % | 7.4 % | 4.7 % |
 | the same, phase errors compared without taking out each run's level before the step | model and transistor | 10.0 % | 6.4 % | 6.6 % |
 
-In the CI run the bench took 991 s at tt, 1132 s at ss and 1125 s at ff, of which the transistor run took
+In the first clean-clone CI run of this design the bench took 991 s at tt, 1132 s at ss and 1125 s at ff, of which the transistor run took
 676, 826 and 789 s. Power rose from the first loop's 3.93 mW at tt, mostly in the ring's bias leg, which now runs at three
 times the current for its noise. `doc/plots/lock_tt.png` shows the tt runs and the model step from these runs, and
 `doc/plots/tuning_tt.png` the tt band table of the blocks bench, both drawn by `doc/plots/make_plots.py`.
@@ -87,7 +87,8 @@ times the current for its noise. `doc/plots/lock_tt.png` shows the tt runs and t
 The transistor run starts in equilibrium when three things hold: the ring runs at the preset control voltage
 at exactly the frequency that the preset assumed, every slow node starts at its steady state, and the pump's
 first pulses are those of a locked loop. Each had its own cause of error, found with runs of the whole core
-with the filter held and the pump off.
+with the filter held and the pump off (`loop.sp` through `benches/ltsim.py` for 100 ns with the arm set past
+the end, at the CI run's preset of each corner, schematic) and with `loop_point.sp` at 8 and 16 ps.
 
 | cause | seen as | fix |
 |---|---|---|
@@ -114,7 +115,8 @@ about 70 % of the time in the first cut.
 
 That is 64 points a nanosecond (50 to 54 a ring cycle, set by the 16 ps step limit). A run from a phase error to
 lock would take 3 µs, about 46 minutes a corner even after the changes, so the two-run form is used. Its
-transistor run (1.2 µs, 55 reference cycles after arming) took 14 minutes a corner in the sign-off run, and
+transistor run (1.2 µs, 55 reference cycles after arming) took 11 to 14 minutes a corner in the clean-clone
+CI run, and
 the solver is KLU, which was 14 % faster on the same slice.
 
 ## Failures met

@@ -151,8 +151,9 @@ its band with the ring as it is, then slows the ring until lock sits midway betw
 ss and ff the calibration and the guard disagree when 24 to 20 is requested. At tt the band's calibration
 already places 24 above v2 (1.141 V), so the two agree and the case tests a lock calibrated above v2.
 
-relock_above_v2_us (model, `model/run.py build/tables/CORNER OUT --cases above_v2 --no-sweep`, tables of
-the last CI run, Verilator):
+relock_above_v2_us (model, `model/run.py build/tables/CORNER OUT --cases above_v2 --no-sweep`, on the
+tables that the blocks bench wrote in the clean-clone CI run before this mend, which later CI runs wrote
+again unchanged; Verilator):
 
 | corner | before | logic mended only | case mended only | both |
 |---|---|---|---|---|
