@@ -5,7 +5,7 @@ CONFIG := signoff/lithe-tile.toml
 PYTHON ?= python3
 SIMRUN := build/signoff/lithe-tile.sim
 
-.PHONY: loop blocks model logic cases crossings headers ring-layout datasheet test check-corner unit signoff
+.PHONY: loop blocks model logic cases crossings headers layout ring-layout datasheet test check-corner unit signoff
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -49,8 +49,14 @@ crossings: headers
 	    --dir build/run/crossings/$$corner/$$deck || exit 1; \
 	done; done
 
-ring-layout:
-	@echo "make: 'ring-layout' is not built yet; it is listed in signoff/pending" >&2; exit 1
+# the drawn ring: GDS from its script, then DRC, LVS, extraction and its bench, and the extracted netlist
+# that the design-time runs of benches/ltsim.py take in place of the schematic
+layout:
+	$(PYTHON) layout/ring.py
+
+ring-layout: layout
+	signoff run signoff/lithe-tile-ring.toml
+	signoff extract signoff/lithe-tile-ring.toml
 
 datasheet:
 	@echo "make: 'datasheet' is not built yet; it is listed in signoff/pending" >&2; exit 1
@@ -58,7 +64,7 @@ datasheet:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

@@ -49,8 +49,26 @@ def corner_files(corner=None, workdir=None):
     netlist = Path(workdir or ROOT / "build" / "hdr") / "cells.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
     cells = sorted(p for p in (ROOT / "analog").glob("lt_*.sp") if p.name != "lt_core.sp")
+    if not os.environ.get("LT_SCHEMATIC"):
+        cells = [drawn(p) for p in cells]
     netlist.write_text("".join(p.read_text() + "\n" for p in cells))
     return header, netlist
+
+
+def drawn(schematic):
+    """The extracted netlist of a drawn cell ('make ring-layout'), or its schematic if it has no layout."""
+    layout = ROOT / "layout" / f"{schematic.stem.removeprefix('lt_')}.py"
+    extracted = ROOT / "build" / "extracted" / f"{schematic.stem}.spice"
+    if not layout.is_file():
+        return schematic
+    if not extracted.is_file():
+        raise SimError(f"{schematic.stem} is drawn but not extracted: run 'make ring-layout' "
+                       f"(or set LT_SCHEMATIC=1 for the schematic)")
+    stale = [p.name for p in (schematic, layout) if p.stat().st_mtime > extracted.stat().st_mtime]
+    if stale:
+        raise SimError(f"{extracted.relative_to(ROOT)} is older than {' and '.join(stale)}: "
+                       f"run 'make ring-layout'")
+    return extracted
 
 
 def parse_figures(text):

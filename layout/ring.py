@@ -23,64 +23,60 @@ PIN_LABEL = {MET2: ((69, 16), (69, 5))}
 
 PORTS = "vctrl ibias band3 band2 band1 band0 en out vdd vss".split()
 
-# lower row, left to right: bias, then the three stages as 1, 3, 2 so that no ring node spans more
-# than two slices, then the output stage; "|" starts a new well group
+# lower row, left to right: bias, then the ring's starvers, resets and switches with the three stages
+# side by side in each group, then the output stage; "|" starts a new well group
 LOWER = """
   rtap xrf rtap xrt rtap xrsd rtap xrsf rtap xrc rtap |
   ptap xmd ptap xmf/5 ptap xmen ptap xmbyp ptap xmtn1 xmtn2 ptap xmbn1 xmbn2 ptap xmc ptap xmcen ptap
   xmnc xmnc2 ptap xmnb ptap xmein xmoffn ptap |
   ntap xmpd ntap xmpm ntap xmtp1 xmtp2 ntap xmbp1 xmbp2 ntap xmpc ntap xmpc2 ntap xmeip xmoffp ntap |
-  ptap xmns1 xmni1 ptap xmrn1 xmon1 xmln1 ptap | ntap xmlp1 xmop1 xmrp1 ntap xmpi1 xmps1 ntap |
-  ptap xmns3 xmni3 ptap xmrn3 xmon3 ptap | ntap xmop3 xmrp3 ntap xmpi3 xmps3 ntap |
-  gap3 ptap xmns2 xmni2 ptap xmrn2 xmon2 xmln2 ptap | ntap xmlp2 xmop2 xmrp2 ntap xmpi2 xmps2 ntap |
-  ptap xmgn1 xmgn2 ptap xmbn ptap | ntap xmgp1 xmgp2 ntap xmbp ntap
+  ptap xmbn ptap xmns1 xmns2 xmns3 ptap xmln1 xmln2 ptap xmrn1 xmrn2 xmrn3 xmon1 xmon2 ptap xmni1 xmni2 xmni3
+  xmon3 xmgn1 xmgn2 ptap |
+  ntap xmgp1 xmgp2 xmop3 xmpi1 xmpi2 xmpi3 ntap xmop1 xmop2 xmrp1 xmrp2 xmrp3 ntap xmlp1 xmlp2 ntap
+  xmps1 xmps2 xmps3 ntap xmbp ntap
 """
-
-# upper row, the bank's switches and holders over each slice, with its own channel
-UPPER = {1: "ptap xms10 xms11 xms12 xms13 ptap | ntap xmh10 xmh11 xmh12 xmh13 ntap",
-         3: "ptap xms30 xms31 xms32 xms33 ptap | ntap xmh30 xmh31 xmh32 xmh33 ntap",
-         2: "ptap xms20 xms21 xms22 xms23 ptap | ntap xmh20 xmh21 xmh22 xmh23 ntap"}
 
 # channel tracks, each from its row upward; nets on one line share a track and must not overlap
 LOWER_TRACKS = """
   n1
-  n3
+  -
   n2
+  -
+  n3
   vss
-  sd cs s1 p1 s3 p3 s2 p2 gm
-  sf cd d1 o
-  cr cn d2
-  sum bpa og
-  ibf tedb
+  sd cs s1
+  sf cd s2
+  cr cn s3
+  sum bpa p1
+  ibf tedb p2
+  ted p3
+  gm
+  byp1 d1
+  byp d2
   vdd
   nbias
   vss
   pbias
   vdd
-  ted
-  byp1
-  byp
-  enb
-  en
-  vctrl
-  ibias
+  enb o
+  og
+  vss
   out
+  vdd
+  en
+  vctrl ibias
   vss
 """
-UPPER_TRACKS = """
+
+# the bank tiles' channel, between their switches below and their holders above
+TILE_TRACKS = """
   vss
-  n1
-  n3
-  n2
-  c10 c30 c20
-  c11 c31 c21
-  c12 c32 c22
-  c13 c33 c23
-  vdd
   band0
   band1
   band2
   band3
+  n1 n2 n3
+  vdd
 """
 
 GRID = 0.005
@@ -101,6 +97,7 @@ class Drawing:
         self.layers = {}
         self.straps = []      # (x, net, side): side +1 below the channel, -1 above it
         self.drops = []       # (x, y, net, x1, x2): metal-3 drops from the capacitors above
+        self.plates = []      # (x, y, net): via stacks on bank plate stripes
         self.dx = self.dy = 0.0
 
     def box(self, layer, x1, y1, x2, y2):
@@ -182,6 +179,15 @@ def draw_fet(d, x0, model, nodes, p, sign):
             d.square(LICON, xc, vy(c), 0.17)
             d.square(MCON, xc, vy(c), 0.17)
         d.box(LI, xc - 0.085, vy(cuts[0] - 0.165), xc + 0.085, vy(cuts[-1] + 0.165))
+        if re.fullmatch(r"c\d\d", net):
+            # a bank plate: a via stack up to the plate's own metal-3 drop, no strap
+            yc = vy(cuts[len(cuts) // 2])
+            d.box(MET1, xc - 0.16, vy(cuts[0] - 0.145), xc + 0.16, vy(cuts[-1] + 0.145))
+            d.square(VIA1, xc, yc, 0.15)
+            d.square(MET2, xc, yc, 0.4)
+            d.square(VIA2, xc, yc, 0.2)
+            d.plates.append((snap(xc + d.dx), yc + d.dy, net))
+            continue
         d.box(MET1, xc - 0.13, vy(cuts[-1] + 0.145), xc + 0.13, 0)
         d.strap(xc, net, sign)
 
@@ -297,24 +303,18 @@ def main():
         return snap(p["w"] / int(p.get("nf", 1))) if "fet" in model else 0.0
 
     def place_row(spec, x0):
-        """Places one row of elements from x0, top edge on y = 0; returns each device's x, end and depth."""
+        """Places one row of elements from x0, top edge on y = 0; returns each device's x and the end."""
         x = x0
         where = {}
-        depth = 0.0
         for gi, group in enumerate(g.split() for g in spec.split("|")):
             if gi:
                 x += 1.2
             start = x
             for k, name in enumerate(group):
-                if name.startswith("gap"):
-                    x = snap(x + float(name[3:]))
-                    start = x
-                    continue
                 if name.endswith("tap"):
                     near = [group[j].split("/")[0] for j in (k - 1, k + 1) if 0 <= j < len(group)]
                     h = max([finger(n) for n in near if n in devices] + [0.0]) or 2.0
                     width = draw_tap(d, x, "ntap" if name == "ntap" else "ptap", h, 1)
-                    depth = max(depth, 0.63 + h)
                 elif "/" in name:
                     # a wide device drawn in parts with a tap between them, for latch-up
                     name, parts = name.split("/")
@@ -329,62 +329,102 @@ def main():
                         width, wf = draw_fet(d, x, model, nodes, part, 1)
                         if i < int(parts) - 1:
                             x = snap(x + width + GAP)
-                    depth = max(depth, 0.63 + wf + 0.13)
                 else:
                     model, nodes, p = devices[name]
                     used.add(name)
                     where[name] = x + d.dx
                     if "fet" in model:
                         width, wf = draw_fet(d, x, model, nodes, p, 1)
-                        depth = max(depth, 0.63 + wf + 0.13)
                     else:
                         width, yb = draw_resistor(d, x, nodes, p)
-                        depth = max(depth, yb)
                 x = snap(x + width + GAP)
             if group[0] == "ntap":
                 deepest = max(0.63 + max(finger(n) for n in group if n in devices) + 0.18, 0.45 + 0.84)
                 d.box(NWELL, start - 0.18, -0.45, x - GAP + 0.18, -deepest)
-        return where, x, depth
+        return where, x
 
     def tracks(text, ybase):
         rows = [line.split() for line in text.strip().splitlines()]
         at = {}
         for i, row in enumerate(rows):
             for net in row:
-                at.setdefault(net, []).append(snap(ybase + i * PITCH))
+                if net != "-":
+                    at.setdefault(net, []).append(snap(ybase + i * PITCH))
         return rows, at, snap(ybase + (len(rows) - 1) * PITCH)
 
     # lower tier: the row and its channel
-    where, xend, _ = place_row(LOWER, 0.0)
+    where, xend = place_row(LOWER, 0.0)
     lower_straps, d.straps = d.straps, []
     lower_rows, lower_at, lower_top = tracks(LOWER_TRACKS, 1.0)
 
-    # upper tier over each slice
-    upper_depth = 0.63 + max(finger(n) for spec in UPPER.values() for n in spec.split() if n in devices) + 0.3
-    yu = snap(lower_top + 1.0 + upper_depth)
-    for stage, spec in UPPER.items():
-        d.dx, d.dy = where[f"xmns{stage}"], yu
-        got, _, _ = place_row(spec, 0.0)
-        where.update(got)
-    d.dx = d.dy = 0.0
-    upper_straps, d.straps = d.straps, []
-    upper_rows, upper_at, upper_top = tracks(UPPER_TRACKS, yu + 1.0)
-
-    # capacitors: each bank over its slice, narrowest lowest, top plates joined on a metal-4 spine at the
-    # left; filter and timer over the bias part
-    ycap = snap(upper_top + 2.0)
-    for stage in (1, 3, 2):
-        x0 = where[f"xmns{stage}"]
-        xtop = snap(x0 - 1.9)
-        y = ycap
-        for bit in range(4):
-            name = f"xc{stage}{bit}"
-            model, nodes, p = devices[name]
+    # bank tiles over the ring: stage 2's over the switches, stage 1's to its left and stage 3's to its right
+    bank = {k: [devices[f"xc{k}{bit}"][2] for bit in range(4)] for k in (1, 2, 3)}
+    tile_width = sum(p["w"] for p in bank[1]) + 3 * 1.6
+    xmid = (where["xmni1"] + where["xmpi3"] + 2.85) / 2
+    tiles = {2: snap(xmid - tile_width / 2)}
+    tiles[1] = snap(tiles[2] - tile_width - 4.4)
+    tiles[3] = snap(tiles[2] + tile_width + 4.4)
+    switch_depth = 0.63 + max(finger(f"xms{k}{b}") for k in (1, 2, 3) for b in range(4)) + 0.13
+    holder_depth = 0.63 + max(finger(f"xmh{k}{b}") for k in (1, 2, 3) for b in range(4)) + 0.13
+    ysw = snap(lower_top + 1.2 + switch_depth)              # top of the switch row
+    tile_rows, tile_at, tile_top = tracks(TILE_TRACKS, ysw + 1.0)
+    yho = snap(tile_top + 1.0)                               # bottom of the holder row
+    ycap = snap(yho + holder_depth + 3.2)                    # bottom edge of the capacitors
+    ybus = snap(yho + holder_depth + 0.9)                    # metal-4 bus of the top plates
+    lanes = {}
+    tile_straps = []
+    for k, tx in tiles.items():
+        caps = []
+        x = tx
+        for bit, p in enumerate(bank[k]):
+            caps.append((x, p))
+            x = snap(x + p["w"] + 1.6)
+        # each plate drops at one end, straight onto its switch and holder; the lane of the top plates'
+        # drop is outside the bank for stages 1 and 3 and between bits 2 and 3 for stage 2
+        drops = [cx + p["w"] - 0.35 for cx, p in caps]
+        if k == 1:
+            lanes[k] = snap(caps[3][0] + caps[3][1]["w"] + 1.9)
+        elif k == 3:
+            lanes[k] = snap(caps[0][0] - 1.9)
+        else:
+            drops[2] = caps[2][0] + 0.35
+            lanes[k] = snap(caps[3][0] - 0.8)
+        for bit, ((cx, p), xd) in enumerate(zip(caps, drops)):
+            name = f"xc{k}{bit}"
             used.add(name)
-            draw_mim(d, x0, y, nodes, p, xtop)
-            y = snap(y + p["l"] + 2.0)
-        top_drop(d, xtop, ycap - 0.2, y - 2.0 - 0.2 + 0.0 + 0.6, f"n{stage}")
-    bank_drops, d.drops = d.drops, []
+            d.box(CAPM, cx, ycap, cx + p["w"], ycap + p["l"])
+            d.box(MET3, cx - 0.2, ycap - 0.2, cx + p["w"] + 0.2, ycap + p["l"] + 0.2)
+            for vx in column((0, p["w"]), 0.2, 0.2, 0.3):
+                for vy in column((0, p["l"]), 0.2, 0.2, 0.3):
+                    d.square(VIA3, cx + vx, ycap + vy, 0.2)
+            d.box(MET4, cx + 0.2, ycap + 0.2, cx + p["w"] - 0.2, ycap + p["l"] - 0.2)
+            xs = snap(cx + p["w"] / 2) if p["w"] < 1.0 else snap(min(max(cx + 0.5, xd), cx + p["w"] - 0.5))
+            d.box(MET4, xs - 0.3, ybus, xs + 0.3, ycap + 0.4)
+            # the switch and the holder of this bit, their drains under the drop
+            for name, yrow, sign in ((f"xms{k}{bit}", ysw, 1), (f"xmh{k}{bit}", yho, -1)):
+                model, nodes, dp = devices[name]
+                used.add(name)
+                x0 = snap(xd - 0.645)
+                d.dx, d.dy = x0, yrow
+                draw_fet(d, 0.0, model, nodes, dp, sign)
+                d.dx = d.dy = 0.0
+            ylow = min(y for (x, y, n) in d.plates if n == f"c{k}{bit}")
+            d.box(MET3, xd - 0.25, ylow - 0.25, xd + 0.25, ycap)
+        xl = min(cx for cx, _ in caps) - 0.2
+        xr = max(cx + p["w"] for cx, p in caps) + 0.2
+        d.box(MET4, min(xl, lanes[k] - 0.3), ybus, max(xr, lanes[k] + 0.3), ybus + 0.6)
+        # taps at both ends of both rows and under the widest capacitor, and the holders' well
+        for xt in (xl - 1.0, caps[3][0] + 1.0, xr + 0.5):
+            d.dx, d.dy = xt, ysw
+            draw_tap(d, 0.0, "ptap", max(finger(f"xms{k}{b}") for b in range(4)), 1)
+            d.dx, d.dy = xt, yho
+            draw_tap(d, 0.0, "ntap", max(finger(f"xmh{k}{b}") for b in range(4)), -1)
+            d.dx = d.dy = 0.0
+        d.box(NWELL, xl - 1.0 - 0.18, yho + 0.45, xr + 0.5 + 0.29 + 0.18,
+              yho + max(0.63 + max(finger(f"xmh{k}{b}") for b in range(4)) + 0.18, 0.45 + 0.84))
+    tile_straps, d.straps = d.straps, []
+
+    # filter and timer capacitors over the bias part
     x = where["xmd"]
     for name in ("xcf", "xct"):
         model, nodes, p = devices[name]
@@ -399,11 +439,12 @@ def main():
     if missing:
         sys.exit(f"ring.py: not placed: {' '.join(sorted(missing))}")
 
-    # jumpers on metal 3 between the two channels: each ring node in its slice, the supplies left of the
-    # ring, and nets with two tracks in one channel at the channel's left end
-    xring = where["xmns1"] - 1.2
-    jumpers = [(snap(where[f"xmns{k}"] + 2.6), f"n{k}") for k in (1, 2, 3)]
-    jumpers += [(snap(xring - 3.4), "vss"), (snap(xring - 4.2), "vdd")]
+    # jumpers on metal 3 from the lower channel up: the ring nodes in their lanes, the supplies left of
+    # the banks
+    xs = tiles[1] - 3.0
+    jumpers = [(lanes[k], f"n{k}") for k in (1, 2, 3)] + [(snap(xs), "vss"), (snap(xs - 1.0), "vdd")]
+    metal3 = []
+    rows_base = {"lower": 1.0, "tile": snap(ysw + 1.0)}
 
     def route(rows, at, straps, drops, ends, name):
         """Draws one channel: tracks over their straps, vias, and the metal-3 drops that land on it."""
@@ -415,13 +456,6 @@ def main():
         for (x, net) in ends:
             if net in at:
                 spans.setdefault(net, []).append(x)
-        if name == "lower":
-            ring = [x for n in ("n1", "n2", "n3") for x in spans[n]]
-            for n in ("n1", "n2", "n3"):
-                spans[n] += [min(ring), max(ring)]
-            for net in PORTS:
-                if net in at:
-                    spans.setdefault(net, []).append(-2.5)
         for net in set(spans) ^ set(at):
             sys.exit(f"ring.py: {name} channel: net {net} has a strap but no track, or a track but no strap")
         if "--spans" in sys.argv:
@@ -429,16 +463,18 @@ def main():
                 print(f"{name:6s} {net:8s} {min(spans[net]):8.2f} {max(spans[net]):8.2f}")
         extent = {}
         xj = {}
-        for net, ys in at.items():
+        left = min(min(v) for v in spans.values())
+        for net, ys in sorted(at.items()):
             lo, hi = min(spans[net]), max(spans[net])
             if len(ys) > 1:
-                xj[net] = snap(min(spans[net]) - 1.0 - 0.8 * len(xj))
+                # a net with several tracks is tied on metal 3 at the channel's left end
+                xj[net] = snap(left - 1.0 - 0.8 * len(xj))
                 lo = xj[net]
             for yt in ys:
                 extent[(net, yt)] = (lo, hi)
         for i, row in enumerate(rows):
             yrow = snap(rows_base[name] + i * PITCH)
-            got = sorted(extent[(n, yrow)] + (n,) for n in row)
+            got = sorted(extent[(n, yrow)] + (n,) for n in row if n != "-")
             for (a1, b1, n1), (a2, b2, n2) in zip(got, got[1:]):
                 if a2 < b1 + 1.0:
                     sys.exit(f"ring.py: {name} channel: tracks {n1} and {n2} overlap at y = {yrow}")
@@ -448,39 +484,56 @@ def main():
             for yt in at[net]:
                 d.square(VIA2, xc, yt, 0.2)
             d.box(MET3, xc - 0.2, min(at[net]) - 0.2, xc + 0.2, max(at[net]) + 0.2)
+            metal3.append((xc - 0.2, xc + 0.2, min(at[net]) - 0.2, max(at[net]) + 0.2, net))
+        lows, highs = [], []
         for (x, y, net, sign) in straps:
-            yt = min(at[net])
-            d.box(MET1, x - 0.13, y, x + 0.13, yt)
+            yt = min(at[net]) if sign > 0 else max(at[net])
+            d.box(MET1, x - 0.13, min(y, yt), x + 0.13, max(y, yt))
             d.square(MET1, x, yt, 0.32)
             d.square(VIA1, x, yt, 0.15)
+            (lows if sign > 0 else highs).append((x, yt, net))
+        clash = [f"{na} at x = {xa:.2f} and {nb} at x = {xb:.2f}" for (xa, ya, na) in lows
+                 for (xb, yb, nb) in highs if na != nb and abs(xa - xb) < 0.46 and yb < ya + 0.46]
+        if clash:
+            sys.exit(f"ring.py: {name} channel: straps collide: " + "; ".join(clash))
         for (x, y, net, x1, x2) in drops:
             yt = max(at[net])
             d.box(MET3, x1, yt - 0.2, x2, y)
             d.square(VIA2, (x1 + x2) / 2, yt, 0.2)
             metal3.append((x1, x2, yt - 0.2, y, net))
-        for net, xc in xj.items():
-            metal3.append((xc - 0.2, xc + 0.2, min(at[net]) - 0.2, max(at[net]) + 0.2, net))
         return extent
 
-    rows_base = {"lower": 1.0, "upper": snap(yu + 1.0)}
-    metal3 = []
     lower_extent = route(lower_rows, lower_at, lower_straps, bias_drops, jumpers, "lower")
-    upper_extent = route(upper_rows, upper_at, upper_straps, bank_drops, jumpers, "upper")
+    tile_extent = route(tile_rows, tile_at, tile_straps, [], jumpers, "tile")
 
     for (x, net) in jumpers:
-        ya, yb = max(lower_at[net]), min(upper_at[net])
+        ya = max(lower_at[net])
+        top = ybus + 0.3 if net.startswith("n") else min(tile_at[net])
         d.square(VIA2, x, ya, 0.2)
-        d.square(VIA2, x, yb, 0.2)
-        d.box(MET3, x - 0.2, ya - 0.2, x + 0.2, yb + 0.2)
-        metal3.append((x - 0.2, x + 0.2, ya - 0.2, yb + 0.2, net))
+        d.square(VIA2, x, min(tile_at[net]), 0.2)
+        d.box(MET3, x - 0.25, ya - 0.25, x + 0.25, top + 0.25)
+        if net.startswith("n"):
+            d.square(VIA3, x, top, 0.2)
+        metal3.append((x - 0.25, x + 0.25, ya - 0.25, top + 0.25, net))
+    for (x, y, net) in d.plates:
+        metal3.append((x - 0.25, x + 0.25, y - 0.25, ycap, net))
     for i, (a1, b1, c1, e1, n1) in enumerate(metal3):
         for (a2, b2, c2, e2, n2) in metal3[i + 1:]:
-            if n1 != n2 and a1 < b2 + 0.3 and a2 < b1 + 0.3 and c1 < e2 + 0.3 and c2 < e1 + 0.3:
-                sys.exit(f"ring.py: metal 3 of {n1} and {n2} meet near x = {a1:.2f}")
+            near = 1.2 if (n1[0] == "c" or n2[0] == "c") and n1 != n2 else 0.3
+            if n1 != n2 and a1 < b2 + near and a2 < b1 + near and c1 < e2 + near and c2 < e1 + near:
+                sys.exit(f"ring.py: metal 3 of {n1} and {n2} meet near x = {a1:.2f}, y = {c1:.2f}")
+
+    # the three ring nodes are drawn equally long in the lower channel
+    ring = {n: lower_extent[(n, lower_at[n][0])] for n in ("n1", "n2", "n3")}
+    longest = max(b - a for a, b in ring.values())
+    for n, (a, b) in ring.items():
+        if b - a < longest:
+            yt = lower_at[n][0]
+            d.box(MET2, b, yt - TRACK_W / 2, a + longest + 0.2, yt + TRACK_W / 2)
 
     # ports, labelled at the left end of a track
     for net in PORTS:
-        at, extent = (lower_at, lower_extent) if net in lower_at else (upper_at, upper_extent)
+        at, extent = (lower_at, lower_extent) if net in lower_at else (tile_at, tile_extent)
         yt = max(at[net])
         a, b = extent[(net, yt)]
         d.box((69, 16), a - 0.2, yt - TRACK_W / 2, a + 0.4, yt + TRACK_W / 2)
@@ -489,7 +542,7 @@ def main():
     OUT.parent.mkdir(parents=True, exist_ok=True)
     d.layout.write(str(OUT))
     box = d.top.dbbox()
-    print(f"ring.py: {len(used)} devices, {len(lower_rows)} + {len(upper_rows)} tracks, "
+    print(f"ring.py: {len(used)} devices, {len(lower_rows)} + {len(tile_rows)} tracks, "
           f"{box.width():.1f} x {box.height():.1f} um, wrote {OUT.relative_to(ROOT)}")
 
 
