@@ -75,6 +75,7 @@ TILE_TRACKS = """
   band1
   band2
   band3
+  vss
   n1 n2 n3
   vdd
 """
