@@ -114,12 +114,24 @@ def entry_loop(entry, ring, pump, network):
     return dict(entry, gain=gain, icp=icp, fc=fc, pm=margin)
 
 
+def lock_voltage(ring, band, ratio):
+    """Control voltage at which a band's curve crosses ratio x fref."""
+    volts, freqs = ring[band]
+    return float(np.interp(ratio * FREF, freqs, volts))
+
+
 def evaluate(directory):
-    """Every calibration entry's loop; a missing, repeated or unlocked entry is an error."""
+    """Every calibration entry's loop, and the entries outside [v1, v2] that did not lock.
+
+    A repeated entry is an error, and so is a missing or unlocked one whose lock voltage lies inside
+    [v1, v2]. One outside it is reached only through the band override, and the guard may re-band it
+    before lock (a lock a few millivolts from vlo); it is returned for the report instead.
+    """
     directory = Path(directory)
     ring = tables.ring(directory)
     pump = tables.pump(directory)
     values = tables.scalars(directory, tables.LOOP_SCALARS)
+    window = tables.scalars(directory, ("v1", "v2"))
     network = Filter.from_scalars(values)
     path, entries = tables.calibration(directory)
 
@@ -130,21 +142,28 @@ def evaluate(directory):
             raise TableError(f"{path}:{entry['line']}: entry n {key[0]} band {key[1]} phase {key[2]} "
                              f"repeats line {seen[key]}")
         seen[key] = entry["line"]
+
+    def admitted(key):
+        return window["v1"] <= lock_voltage(ring, key[1], key[0]) <= window["v2"]
+
     wanted = expected_entries(ring, (values["vlo"], values["vhi"]))
     missing = sorted(wanted - set(seen))
-    if missing:
-        listed = ", ".join(f"n {n} band {b} phase {p}" for n, b, p in missing[:6])
-        more = f" and {len(missing) - 6} more" if len(missing) > 6 else ""
-        raise TableError(f"{path}: {len(missing)} calibration entries missing: {listed}{more}")
     unlocked = [entry for entry in entries if not entry["locked"]]
-    if unlocked:
+    fatal = [key for key in missing if admitted(key)]
+    if fatal:
+        listed = ", ".join(f"n {n} band {b} phase {p}" for n, b, p in fatal[:6])
+        more = f" and {len(fatal) - 6} more" if len(fatal) > 6 else ""
+        raise TableError(f"{path}: {len(fatal)} calibration entries missing inside [v1, v2]: {listed}{more}")
+    fatal = [e for e in unlocked if admitted((e["n"], e["band"], e["phase"]))]
+    if fatal:
         listed = ", ".join(f"line {e['line']} (n {e['n']} band {e['band']} phase {e['phase']})"
-                           for e in unlocked[:6])
-        raise TableError(f"{path}: {len(unlocked)} entries did not lock: {listed}")
+                           for e in fatal[:6])
+        raise TableError(f"{path}: {len(fatal)} entries inside [v1, v2] did not lock: {listed}")
 
-    results = [entry_loop(entry, ring, pump, network) for entry in entries]
+    results = [entry_loop(entry, ring, pump, network) for entry in entries if entry["locked"]]
     extra = sorted(set(seen) - wanted)
-    return results, extra
+    outside = sorted(set(missing) | {(e["n"], e["band"], e["phase"]) for e in unlocked})
+    return results, extra, [(n, b, p, lock_voltage(ring, b, n)) for n, b, p in outside]
 
 
 def split_admitted(results, v1, v2):
@@ -170,7 +189,7 @@ def main():
     args = parser.parse_args()
 
     try:
-        results, extra = evaluate(args.tables)
+        results, extra, unlocked = evaluate(args.tables)
     except TableError as error:
         sys.exit(f"loop: {error}")
 
@@ -196,6 +215,9 @@ def main():
                                    ("pm_min_outside_deg", out_worst["pm"], out_worst)):
             print(f"{name} = {value:.4g}")
             print(f"# {name} set by {describe(entry)}")
+    print(f"entries_unlocked_outside = {len(unlocked)}")
+    for n, band, phase, vlock in unlocked:
+        print(f"# entry outside [v1, v2] not locked: n {n}, band {band}, phase {phase}, lock at {vlock:.4f} V")
 
     failures = []
     if low["fc"] < BW_LIMITS[0]:

@@ -112,6 +112,26 @@ def test_missing_entry_fails(case):
     assert "missing" in result.stderr and "n 24 band 0 phase 1" in result.stderr
 
 
+def test_missing_entry_outside_window_is_reported(case):
+    # n 13 in band 12 locks at 0.5155 V, between vlo and v1
+    drop_line(case / "calibration.txt", lambda line: line.startswith("13 12 1 "))
+    result = run_loop(case)
+    assert result.returncode == 0, result.stderr
+    assert "entries_unlocked_outside = 1" in result.stdout
+    assert "not locked: n 13, band 12, phase 1" in result.stdout
+
+
+def test_unlocked_entry_outside_window_is_reported(case):
+    path = case / "calibration.txt"
+    lines = path.read_text().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("13 12 2 "))
+    lines[index] = lines[index][:-1] + "0"
+    path.write_text("\n".join(lines) + "\n")
+    result = run_loop(case)
+    assert result.returncode == 0, result.stderr
+    assert "entries_unlocked_outside = 1" in result.stdout
+
+
 def test_unlocked_entry_fails(case):
     path = case / "calibration.txt"
     lines = path.read_text().splitlines()

@@ -70,6 +70,43 @@ against 11.4 % from band 0 to band 1.
 Wire loads are 0.2 fF per µm of estimated route: 25 µm on each ring node, 40 µm on `pbias` and `nbias`, 30 µm on each
 band line, 2 to 20 µm on the rest.
 
+## Layout
+
+`layout/ring.py` draws the ring with klayout.db from `analog/lt_ring.sp`. It reads every device's nets and size from
+the schematic, so the two cannot drift apart, and places them by hand-written lists. `make ring-layout` writes
+`build/layout/lt_ring.gds`, runs `signoff/lithe-tile-ring.toml` (DRC in the kit's KLayout deck and Magic's full
+rules, LVS by Magic and Netgen, extraction of capacitance and the `ring` bench at tt, ss and ff) and writes the
+extracted netlist to `build/extracted/lt_ring.spice`. Under signoff every bench of `signoff/lithe-tile.toml`
+simulates that netlist, and outside it `benches/ltsim.py` takes it in place of the schematic (it stops if the
+netlist is older than the schematic or the script, and `LT_SCHEMATIC=1` selects the schematic).
+
+![drawn ring](../plots/layout_ring.png)
+
+The ring is about 372 by 103 µm. A lower row holds, from the left, the two 1 MΩ filter and timer resistors folded
+in 50 legs, the bias leg, the control part and the enable logic, then the ring's starvers, resets, dummies and
+switches, and the output NAND and buffer. Each device is a column of fingers with its gate contact at its right
+end and a tap column beside it, so every device has its substrate or well tie within a few micrometres
+(`xmf` is drawn in five parts with taps between them for the same reason). Every net runs on a horizontal
+metal-2 track in the channel above the row, reached by a metal-1 strap from each stripe. The track plan is
+written by hand, with vss or vdd tracks between the bias lines and the ring nodes.
+
+The three stages share their groups: the three nfet starvers, the three resets and dummies, and the three nfet
+switches stand side by side, then the pfet switches, dummies and starvers, so that each ring node spans the same
+part of the row. The three ring-node tracks lie nearest the row with a free track between each pair, and are
+drawn equally long. The output inverter of stage 3 and the NAND stand at the boundary between the nfet and pfet
+groups, so that `o` stays short, and the buffer's two devices at the outer ends of the groups.
+
+Each stage's bank is a tile above the channel, with the stage 2 tile over the switches and those of stages 1 and 3
+beside it. The four capacitors stand side by side, 4 µm tall. Under each capacitor its switch (lower row of the
+tile) and its holder (upper row, facing down) have their drains on one vertical line, and the capacitor's
+bottom plate drops on metal 3 straight onto both drains through via stacks, so a plate node has no track. The
+top plates are joined on metal 4 below the capacitors and reach the tile's channel and the ring node's track in
+the lower channel through one metal-3 jumper each, outside the bank for stages 1 and 3 and between bits 2 and 3
+for stage 2. The tile's channel carries the band lines, separated from the ring nodes by a vss track.
+
+The filter and timer capacitors (45 and 30 µm square) stand over the bias part and drop their plates to the
+lower channel.
+
 ## Enable and start-up
 
 With `en` low the series nfet in the bias leg opens, `pbias` is pulled to vdd and `nbias` to vss, so every starver is
