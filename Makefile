@@ -11,11 +11,11 @@ check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-loop: check-corner
+loop: check-corner layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the tables that the model reads are kept from the blocks bench's run folder
-blocks: check-corner
+blocks: check-corner layout
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 	rm -rf build/tables/$(CORNER)
 	mkdir -p build/tables

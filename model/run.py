@@ -243,7 +243,8 @@ def run_sweep(tables, out, calibration, jobs=1):
     rows, monitor_errors = [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         for (n, band, phase), (line, monitor) in zip(work, pool.map(one, work)):
-            rows.append(line)
+            # an entry is keyed by the band it forced: one that failed reads back the band it ended in
+            rows.append([line[0], str(band)] + line[2:])
             monitor_errors += monitor
     text = "# n band phase code vlock locked (model calibration sweep)\n"
     text += "".join(" ".join(row) + "\n" for row in rows)

@@ -27,6 +27,14 @@ registers in `doc/lt_ctrl.md`). Each analog block has a real-number SystemVerilo
 reads its parameters from the tables that the block benches write (`doc/tables.md`), and the models close
 the loop around the real logic. The loop and noise budget is Python in `budget/`.
 
+The ring is drawn. `layout/ring.py`, a klayout.db script, draws `lt_ring` device for device from its schematic, and
+`signoff/lithe-tile-ring.toml` checks the drawing on its own (DRC in KLayout and Magic, LVS in Magic and Netgen, and
+the drawn ring's top at tt, ss and ff). Every bench of `signoff/lithe-tile.toml` simulates the ring's extracted
+netlist, so the ring's rows, the loop and the model's tables are all taken on the drawn ring
+(`doc/notes/lt_ring.md`).
+
+![the drawn ring](doc/plots/layout_ring.png)
+
 ## Results
 
 Every figure below is schematic (kit devices with junction areas and estimated wire loads, no extraction)
@@ -75,6 +83,7 @@ every figure against the specification's limits and ends with one verdict line. 
 signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`).
 
 ```
+make ring-layout        # draw the ring, check it, and extract it for the design-time runs
 make blocks CORNER=ss   # block benches, tables, model and budget at one corner (tables in build/tables/ss)
 make model CORNER=ss    # the model's cases and calibration sweep on those tables
 make loop CORNER=ss     # closed transistor loop at N = 24 and the model's step against it
@@ -84,7 +93,11 @@ make crossings          # each block's shortest bench at the crossings, outside 
 make test               # measurement and model tests, then signoff run on every configuration
 ```
 
-`make ring-layout` and `make datasheet` stop with an error until those parts exist.
+`make ring-layout` draws the ring, runs its configuration and writes its extracted netlist to
+`build/extracted/lt_ring.spice`. Outside signoff, the deck runner takes that netlist in place of the ring's
+schematic, and stops when it is missing or older than the schematic or the layout script, so run
+`make ring-layout` before the other targets (`LT_SCHEMATIC=1` selects the schematic instead).
+`make datasheet` stops with an error until the datasheet exists.
 
 The deck runner (`benches/ltsim.py`) keeps every clean ngspice run in `build/deckcache`, under a hash of
 everything its results depend on: the deck and its parameters, the subcircuits it instantiates (followed
@@ -98,6 +111,7 @@ its build, runs again only the decks that its patch reaches. `rm -rf build/deckc
 | folder | contents |
 |---|---|
 | `analog/` | block subcircuits and `lt_core.sp` |
+| `layout/` | `ring.py`, the klayout.db script that draws the ring |
 | `rtl/` | the control logic `lt_ctrl`, its unit testbenches (`rtl/tb/`) and their runner |
 | `model/` | real-number block models, the closed-loop cases, the step run and their runner |
 | `budget/` | loop bandwidth, phase margin and jitter estimate |

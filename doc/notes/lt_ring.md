@@ -2,10 +2,10 @@
 
 The oscillator is a three-stage current-starved ring. Each stage is an inverter switch pair between a pfet starver from
 `pbias` and an lvt nfet starver from `nbias`. One bias leg sets both starvers. Its current, the sum, is a fixed part of
-6.25 times the `ibias` input plus a control part that rises with `vctrl`. The sum is taken by the pfet diode on `pbias`
-and copied through a second leg to `nbias`, and every starver carries 7/6 of the sum, less the share it loses while the
-switches are in triode. The leg runs at three times the current of the previous version at the same current density,
-so its devices add a third of the relative noise power.
+5 times the `ibias` input plus a control part that rises with `vctrl`. The sum is taken by the pfet diode on `pbias`
+and copied through a second leg to `nbias`, and every starver carries 8/3 of the sum, less the share it loses while the
+switches are in triode. The leg runs at three times the current of the first cut at the same current density, so its
+devices add a third of the relative noise power.
 
 The fixed part comes from a degenerated lvt mirror of the `ibias` diode. Both the diode and the copy have about 0.18 V
 across a res_high_po in their sources, in the same ratio as the devices. The copy's gate is fed through a low-pass of
@@ -41,24 +41,26 @@ and n2 drive the same first inverter and the same NAND input load as dummies, so
 | device | size (µm) | reason |
 |---|---|---|
 | xmd, ibias diode | lvt 16 / 2 | long for flicker |
-| xrsd, xrsf, mirror degeneration | res_high_po w = 1 and 6.25, l = 10 | about 0.18 V, same ratio as xmf to xmd |
-| xmf, fixed part | lvt 100 / 2 | 6.25 × `ibias` |
+| xrsd, xrsf, mirror degeneration | res_high_po w = 1 and 5, l = 10 | about 0.18 V, same ratio as xmf to xmd |
+| xmf, fixed part | lvt 80 / 2 | 5 × `ibias`, so that the control part sets more of the sum and K/f holds with the drawn ring's wiring |
 | xrf, xcf, gate filter | res_high_po 0.35 / 1090, MIM 45 × 45 | about 1 MΩ and 4 pF |
 | xmbyp, filter bypass | nfet 1 / 0.15 | small, so that its release moves the filter node by well under 1 mV |
 | xrt, xct, bypass timer | res_high_po 0.35 / 1090, MIM 30 × 30 | about 1 MΩ and 1.8 pF, opens the bypass after `lt_bias` has settled |
 | xmc, control part | lvt 12 / 0.4 | wide, so the resistor sets the slope |
-| xrc, control degeneration | res_high_po 3.3 / 20 | about 2 kΩ, sets K/f |
+| xrc, control degeneration | res_high_po 6.5 / 20 | about 1.0 kΩ, sets K/f |
 | xmpc, xmpc2, fold diode and copy | pfet 96 / 1 | wide, so the fold diode takes little of the control device's headroom at ss |
 | xmnc, xmnc2, fold nfet mirror | lvt 12 / 1 | |
 | xmpd, xmpm, pbias diode and copy | pfet 15 / 0.3 | same density as the starvers |
 | xmnb, nbias diode | lvt 7.5 / 0.3 | |
-| xmps1..3, pfet starvers | 17.5 / 0.3 | 7/6 × xmpd |
-| xmns1..3, nfet starvers | lvt 8.75 / 0.3 | 7/6 × xmnb |
+| xmps1..3, pfet starvers | 40 / 0.3 | 8/3 × xmpd, for the drawn ring's wiring |
+| xmns1..3, nfet starvers | lvt 20 / 0.3 | 8/3 × xmnb |
 | xmpi, xmni, inverter switches | pfet 12 / 0.15, lvt 6 / 0.15 | short and wide, so the starver sets the current |
-| bank capacitors | l = 1, w = 3.6, 6.45, 12.45, 25.05 | binary in (w + 0.15) · (l + 0.15), the two small ones 20 % and 5 % over |
-| bank switches | nfet 0.42, 0.84, 1.68, 3.36 / 0.15 | Ron · C under 15 ps |
+| bank capacitors | l = 4, w = 1.79, 3.27, 6.38, 12.91 | binary in (w + 0.15) · (l + 0.15), the two small ones 20 % and 5 % over; twice the first cut's, and 4 µm tall so that a bank fits over its switches |
+| bank switches | nfet 0.42, 0.84, 1.68, 3.36 / 0.15 | Ron · C under 15 ps with the first cut's bank, about twice that with the drawn ring's (same estimate, not simulated) |
 | xmh, plate holders | pfet 0.42 / 0.15 | one per capacitor |
-| xmbp, xmbn, output buffer | pfet 4 / 0.15, nfet 2 / 0.15 | 30 fF load |
+| xmop, xmon, stage outputs | pfet 1.68 / 0.15, nfet 0.84 / 0.15 | the third drives the NAND over its drawn route; the other two are its dummies |
+| xmgp, xmgn, NAND, and xmlp, xmln, its dummy loads | pfet 2.52 / 0.15, nfet 1.68 / 0.15 | drives the buffer |
+| xmbp, xmbn, output buffer | pfet 8 / 0.15, nfet 4 / 0.15 | the three dividers and their route, about 60 fF |
 
 The starvers, mirrors and control device use twice the minimum length or more, for flicker. The inverter switches do
 not. With 0.3 µm switches the ring was limited by the switches rather than the starvers at ss.
@@ -67,8 +69,9 @@ The two small capacitors are 20 % and 5 % above a binary weight, because the pla
 make them count for less than their share. With exact binary weights the step from band 1 to band 2 at ss was 15.7 %
 against 11.4 % from band 0 to band 1.
 
-Wire loads are 0.2 fF per µm of estimated route: 25 µm on each ring node, 40 µm on `pbias` and `nbias`, 30 µm on each
-band line, 2 to 20 µm on the rest.
+The schematic carries no wire loads, since every bench simulates the extracted netlist of the drawn ring. The
+first cut carried 0.2 fF per µm of estimated route (25 µm on each ring node), which the drawing showed to be far
+short (see the drawn ring below).
 
 ## Layout
 
@@ -107,6 +110,45 @@ for stage 2. The tile's channel carries the band lines, separated from the ring 
 The filter and timer capacitors (45 and 30 µm square) stand over the bias part and drop their plates to the
 lower channel.
 
+## The drawn ring
+
+Every figure of this section is extracted (capacitance only, signoff's `c`), unless it says schematic. The schematic
+here is the bare one, with no wire loads.
+
+### Design loop
+
+The ring was drawn, extracted, measured and resized four times. Each attempt below ran `ring_band.sp` through
+`benches/ltsim.py` on the netlist that `signoff extract` wrote for that drawing (run folders not kept).
+
+| attempt | drawing and sizes | ss: band 0 at v2 | ss: overlap, span margin, window K/f | ff: band 15 at vlo |
+|---|---|---|---|---|
+| first cut, first drawing | one row, one channel, every ring node and bank plate on a track | 767 MHz | 15.1 %, 9.7 %, 0.31 /V | 484 MHz |
+| 1 | starvers 7/3 of the sum, bank at twice its capacitance, larger output chain | 1176 MHz | 2.8 %, −2.9 %, 0.20 /V | 570 MHz |
+| 2 | ring core redrawn: stage switches side by side, bank tiles with each switch and holder under its plate | 1320 MHz | 1.0 %, −5.5 %, 0.18 /V | 578 MHz |
+| 3 | fixed part 5 × `ibias`, control resistor about 1.2 kΩ | 1311 MHz | 13.1 %, 8.1 %, 0.28 /V | 492 MHz |
+| 4 | starvers 8/3 of the sum, control resistor about 1.0 kΩ | 1417 MHz | 11.5 %, 6.1 %, 0.24 /V | 554 MHz |
+
+The first drawing ran at 0.43 of the bare schematic in band 0 at tt (888 against 2044 MHz at vhi, `ring_drawn.sp`).
+Each ring node carried 40 to 47 fF of wiring, against the 5 fF estimated, and each bank plate 5 to 13 fF, which loads
+its node through the holder whenever the bit is off. Doubling the starvers (attempt 1) raised band 0 at vhi at tt from 888 to 1643 MHz (`ring_drawn.sp`),
+but the inverter switches then limited the current, so the frequency followed the control current less and K/f fell
+to 0.20 /V at ss. With the bank doubled to keep band 15 under 600 MHz at ff, the band steps outgrew the bands' spans.
+Redrawing the core (attempt 2) took the plate nodes from 5 to 13 fF down to 3 to 10 fF and gave the speed, but not
+the span. Moving a fifth of the sum from the fixed part to the control part (attempt 3) restored K/f and the overlap.
+Two other variants ran beside it on the same drawing: a control resistor of about 1.5 kΩ (1287 MHz, overlap 10.8 %)
+and switches 1.25 times wider (1253 MHz, overlap 5.5 %, span margin −0.4 %), which loaded the nodes more than they
+gained. Attempt 3 met the range rows, but in the blocks bench at ss the model cases `slowed` and `slowed_23_24`
+failed, because band 0 reached only 1328 MHz at vhi and a ring slowed by 10 % could no longer hold 1.2 GHz. Attempt 4
+gives band 0 1432 MHz at vhi at ss, so the slowed ring still reaches 1289 MHz.
+
+### Extracted against schematic
+
+RING_COMPARE
+
+### Wiring
+
+WIRING
+
 ## Enable and start-up
 
 With `en` low the series nfet in the bias leg opens, `pbias` is pulled to vdd and `nbias` to vss, so every starver is
@@ -121,9 +163,12 @@ While the bypass is on, the filter node follows `ibias` within a few nanoseconds
 When the bypass opens, the filter capacitor holds the settled level. The timer capacitor discharges through the same
 resistor when `en` falls, so a quick re-enable gets a shorter bypass.
 
-## Results
+## Results of the first cut
 
-All figures are schematic. `ring_band.sp` feeds the ring from its own `lt_bias` instance at the corner's supply, with
+The figures of this section are the first cut's schematic, before the ring was drawn: starvers 7/6 of the sum, a
+fixed part of 6.25 × `ibias` with about 2 kΩ in the control part, the bank at l = 1 and the estimated wire loads
+above. They are kept as the record of that design. The drawn ring's figures, which the rows judge, are under
+"The drawn ring" and in the README. `ring_band.sp` feeds the ring from its own `lt_bias` instance at the corner's supply, with
 `iref` loaded by a diode as in the core. An operating point gives the five taps, and `vctrl` is then driven through
 1 kΩ at vlo, v1, (v1 + vmid)/2, vmid, (vmid + v2)/2, v2 and vhi. The band bits come through 1 kΩ and `out` is loaded
 with 30 fF. Each point starts from the operating point with `en` high and a 2 fC kick on n1, and the frequency is the
@@ -326,6 +371,13 @@ current it holds at ss and ss_cold.
 | 2 × then 3 × leg current gave only 10.0 and 9.9 ps at ss | the fixed-part mirror ran in moderate inversion, so its noise grew with its current | 0.18 V source degeneration under the diode and the mirror, 7.7 ps |
 | ngspice stopped with "u0 at current temperature is not positive" | an nfet_01v8 of 6 µm total width at l = 0.15 (the broken bin of 5 to 7 µm) | control-side en switch made 8 µm |
 | band 0 at v2 at ss fell to 1383 MHz with the leg at three times the current | the larger `pbias` and `nbias` devices lowered the ring by about 2 % | control resistor widened from w = 3 to 3.3 µm, fixed part 6.25 × instead of 6 × `ibias` after the degeneration |
+| LVS: `vdd` shorted to `vss` in the first drawing | a metal-3 jumper that tied `vdd` between the two channels crossed the upper channel's own `vss` jumper | one track for each supply in the upper channel, and the script checks every metal-3 drop and jumper against the others before it writes the GDS |
+| DRC: bank plates and the metal 3 beside them closer than 1.2 µm (capm.2b_a, capm.11) | each top plate was taken out to a metal-3 island beside its own bottom plate | top plates joined on metal 4 and brought down in one lane per bank, 1.2 µm from every plate and plate drop |
+| DRC: n-diffusion and p-diffusion more than 15 µm from a tap (LU.2, LU.3) | `xmf` drawn as one 58 µm device, and bank tiles with taps at their ends only | `xmf` drawn in five parts with taps between, a tap pair under each bank's widest capacitor |
+| drawn ring at 0.43 of its bare schematic in band 0 at tt | 40 to 47 fF of wiring on each ring node and 5 to 13 fF on each bank plate, against 5 and 0.4 fF estimated | the design loop under "The drawn ring" |
+| the output did not switch at ss (stage 3's output swinging 0.37 to 1.57 V) | the route from stage 3's output inverter to the NAND was up to 58 µm long, 13 to 24 fF, 6.8 fF of it to `en` | NAND beside the inverter at the boundary of the two groups, first inverters twice as wide (the dummies with them), `og` and `out` on tracks apart |
+| model cases `slowed` and `slowed_23_24` failed at ss | band 0 reached 1328 MHz at vhi, so a ring slowed by 10 % could not hold 1.2 GHz | starvers 8/3 of the sum, control resistor about 1.0 kΩ (attempt 4) |
+| blocks bench stopped at ff on the calibration sweep | three forced band and ratio pairs lock 0.7 to 14 mV above vlo, where the guard re-bands before lock, and the budget took their missing entries as an error | the budget reports such entries outside [v1, v2] as `entries_unlocked_outside`; an entry missing inside [v1, v2] is still an error |
 
 ## Cause of the first loop's start offset
 
