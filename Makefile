@@ -5,7 +5,7 @@ CONFIG := signoff/lithe-tile.toml
 PYTHON ?= python3
 SIMRUN := build/signoff/lithe-tile.sim
 
-.PHONY: loop blocks model logic cases crossings headers layout ring-layout datasheet test check-corner unit signoff
+.PHONY: loop blocks model logic cases crossings headers layout ring-layout reported datasheet test check-corner unit signoff
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -39,6 +39,11 @@ cases:
 
 headers:
 	$(PYTHON) benches/header.py --all
+
+# the blocks bench with the figures that bind at no such corner (jitter at tt and ff, the ring's drift at tt),
+# outside CI
+reported: check-corner headers ring-layout
+	$(PYTHON) benches/blocks.py blocks --corner $(CORNER) --all-figures
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
 crossings: headers

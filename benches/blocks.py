@@ -53,6 +53,10 @@ JOBS = int(os.environ.get("LT_BENCH_JOBS", "2"))
 BLOCK_DECKS = ("div_speed.sp", "ring_band.sp", "mmd_reload.sp", "ring_drift.sp", "phwin.sp", "mmd_delay.sp",
                "clkbuf_gate.sp", "cp_current.sp", "vwin.sp", "pfd_reset.sp", "bias_force.sp", "lpf_ac.sp")
 
+# figures that bind at some corners only: elsewhere they run with --all-figures ('make reported'), outside CI
+JITTER_CORNERS = ("ss",)          # the jitter row
+DRIFT_CORNERS = ("ss", "ff")      # the bank's settling check of design review D6
+
 
 def integrate(values, time_axis):
     trapezoid = getattr(np, "trapezoid", None) or np.trapz
@@ -70,7 +74,8 @@ def window_points(taps):
 
 
 class Corner:
-    def __init__(self, corner, workdir, vdd):
+    def __init__(self, corner, workdir, vdd, name=None):
+        self.name = name or corner or "tt"
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.header, self.netlist = ltsim.corner_files(corner, self.workdir)
@@ -150,13 +155,15 @@ def write_tables(folder, ring, pump, delays, scalars):
         "# name value\n" + "".join(f"{name} {value:.9g}\n" for name, value in scalars.items()))
 
 
-def measure_blocks(corner, faults):
+def measure_blocks(corner, faults, every):
     taps, bias = bias_taps(corner)
     for name in ("bias_settle_us", "ibias_ua", "iref_ua", "iref_r2_v", "bias_power_mw", "frc_r_kohm"):
         emit(name, bias[name])
 
+    decks = [deck for deck in BLOCK_DECKS
+             if every or deck != "ring_drift.sp" or corner.name in DRIFT_CORNERS]
     with ThreadPoolExecutor(JOBS) as pool:
-        runs = {deck: pool.submit(corner.run, deck) for deck in BLOCK_DECKS}
+        runs = {deck: pool.submit(corner.run, deck) for deck in decks}
         results = {deck: run.result() for deck, run in runs.items()}
 
     ring_figures = results["ring_band.sp"]
@@ -180,8 +187,8 @@ def measure_blocks(corner, faults):
     band0 = curves[0]
     emit("ring_band0_v2_mhz", np.interp(taps["v2"], *band0) / 1e6)
 
-    drift = results["ring_drift.sp"]
-    emit("ring_drift_pct", drift["ring_drift_pct"])
+    if "ring_drift.sp" in results:
+        emit("ring_drift_pct", results["ring_drift.sp"]["ring_drift_pct"])
 
     delays = results["mmd_delay.sp"]
     per_ratio = {n: delays[f"mmd_delay_ps_N{n}"] * 1e-12 for n in RATIOS}
@@ -254,13 +261,15 @@ def measure_blocks(corner, faults):
     return taps
 
 
-def run_model_and_budget(corner):
+def run_model_and_budget(corner, every):
     """The model's cases and calibration sweep, then the loop budget and the jitter estimate on them."""
     model = ["model/run.py", str(corner.tables), str(corner.workdir / "model"), "--jobs", str(JOBS)]
     for name, value in corner.tool(model, "model").items():
         emit(name, value)
     for name, value in corner.tool(["budget/loop.py", str(corner.tables)], "budget_loop").items():
         emit(name, value)
+    if not every and corner.name not in JITTER_CORNERS:
+        return
     jitter = ["budget/jitter.py", str(corner.tables), "--header", str(corner.header),
               "--netlist", str(corner.netlist), "--workdir", str(corner.workdir / "jitter")]
     for name, value in corner.tool(jitter, "budget_jitter").items():
@@ -487,6 +496,8 @@ def main():
     parser.add_argument("--corner", default=None, help="design-time corner (tt, ss, ff)")
     parser.add_argument("--cycles", type=int, default=55, help="reference cycles of the transistor run")
     parser.add_argument("--step-cycle", type=int, default=10, help="cycle of the reference phase step")
+    parser.add_argument("--all-figures", action="store_true",
+                        help="also the jitter estimate and the drift run at corners where they bind nothing")
     args = parser.parse_args()
 
     corner_name = os.environ.get("SIGNOFF_CORNER") or args.corner or "tt"
@@ -498,10 +509,10 @@ def main():
     started = time.time()
     faults = []
     try:
-        corner = Corner(args.corner, workdir, vdd)
+        corner = Corner(args.corner, workdir, vdd, corner_name)
         if args.mode == "blocks":
-            measure_blocks(corner, faults)
-            run_model_and_budget(corner)
+            measure_blocks(corner, faults, args.all_figures)
+            run_model_and_budget(corner, args.all_figures)
         else:
             run_loop(corner, args.cycles, args.step_cycle)
     except (ltsim.SimError, measure.MeasureError, KeyError) as error:
