@@ -233,14 +233,15 @@ four from the following reading of the changed plan (D9 to D12), stand after che
        1218 MHz at vhi before extraction. ``lt_bias`` gave 20 % less current at ss.
      - high
      - The ring is drawn (``layout/ring.py``) and every bench simulates its extracted netlist. The
-       first drawing ran at 0.43 of the bare schematic; the design loop (drawn, extracted, measured,
-       resized, three times, in the ring's note) shortened the ring nodes and the bank plates in the
-       layout, doubled the starvers, doubled the bank, and moved a fifth of the bias sum from the
-       fixed part to the control part to restore K/f. The extracted ring runs at 0.52 to 0.95 of the
-       bare schematic, and band 0 holds 1.2 GHz inside [v1, v2] at ss with 9 % to spare.
+       first drawing ran at 0.43 of the bare schematic in band 0; the design loop (drawn, extracted,
+       measured and resized in five steps, in the ring's note) shortened the ring nodes and the bank
+       plates in the layout, made the starvers about three times their diodes, doubled the bank and its
+       switches, and moved a fifth of the bias sum from the fixed part to the control part to restore
+       K/f. Band 0 holds 1.2 GHz inside [v1, v2] at ss with 17 % to spare (1404 MHz at v2), and
+       band 15 reaches 563 MHz at vlo at ff.
      - ``signoff/lithe-tile-ring.toml`` (DRC, LVS, row ring_high_drawn at tt, ss and ff); rows
        ring_high, ring_low, band_overlap and prescaler_speed on the extracted ring in the ``blocks``
-       bench; ``benches/ring_compare.py`` for the ratio. The planted layout fault
+       bench; ``benches/ring_compare.py`` for the ratio to the bare schematic. The planted layout fault
        ``starver_gate_contact`` (stage 2's pfet starver drawn without its gate contact) fails LVS.
    * - D9
      - The in-band rule also asked the guard to read inside [v1, v2], so a lock between v2 and vhi, or

@@ -1,8 +1,7 @@
-"""Draws lt_ring from analog/lt_ring.sp into build/layout/lt_ring.gds.
+"""Draws lt_ring from analog/lt_ring.sp into build/layout/lt_ring.gds (python3 layout/ring.py [--spans]).
 
-Devices stand in one lower row, the bank's switches and holders in an upper row, and every net runs on
-a horizontal metal-2 track in the channel between them. The placement and the track plan below are drawn
-by hand; the sizes and the connections are read from the schematic, device for device.
+The placement and the track plans below are written by hand; every device's size and nets are read from the
+schematic.
 """
 import re
 import sys
@@ -19,7 +18,7 @@ POLY, POLYRES, LICON, NPC = (66, 20), (66, 13), (66, 44), (95, 20)
 LI, MCON, MET1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
 MET2, VIA2, MET3, VIA3, MET4 = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 CAPM, RPM, NSDM, PSDM, LVTN = (89, 44), (86, 20), (93, 44), (94, 20), (125, 44)
-PIN_LABEL = {MET2: ((69, 16), (69, 5))}
+MET2_PIN, MET2_LABEL = (69, 16), (69, 5)
 
 PORTS = "vctrl ibias band3 band2 band1 band0 en out vdd vss".split()
 
@@ -96,7 +95,7 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("lt_ring")
         self.layers = {}
-        self.straps = []      # (x, net, side): side +1 below the channel, -1 above it
+        self.straps = []      # (x, y, net, side): side +1 for a row below its channel, -1 above it
         self.drops = []       # (x, y, net, x1, x2): metal-3 drops from the capacitors above
         self.plates = []      # (x, y, net): via stacks on bank plate stripes
         self.dx = self.dy = 0.0
@@ -120,9 +119,9 @@ class Drawing:
         self.box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
 
 
-def column(count_span, size, space, margin):
+def column(span, size, space, margin):
     """Centres of a row of cuts along a span, as many as fit."""
-    lo, hi = count_span
+    lo, hi = span
     n = max(1, int((hi - lo - 2 * margin + space) // (size + space)))
     used = n * size + (n - 1) * space
     start = snap(lo + (hi - lo - used) / 2 + size / 2)
@@ -537,8 +536,8 @@ def main():
         at, extent = (lower_at, lower_extent) if net in lower_at else (tile_at, tile_extent)
         yt = max(at[net])
         a, b = extent[(net, yt)]
-        d.box((69, 16), a - 0.2, yt - TRACK_W / 2, a + 0.4, yt + TRACK_W / 2)
-        d.text((69, 5), a + 0.1, yt, net)
+        d.box(MET2_PIN, a - 0.2, yt - TRACK_W / 2, a + 0.4, yt + TRACK_W / 2)
+        d.text(MET2_LABEL, a + 0.1, yt, net)
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
     d.layout.write(str(OUT))

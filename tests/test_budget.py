@@ -122,22 +122,21 @@ def test_missing_entry_outside_window_is_reported(case):
 
 
 def test_unlocked_entry_outside_window_is_reported(case):
-    path = case / "calibration.txt"
-    lines = path.read_text().splitlines()
-    index = next(i for i, line in enumerate(lines) if line.startswith("13 12 2 "))
-    lines[index] = lines[index][:-1] + "0"
-    path.write_text("\n".join(lines) + "\n")
+    unlock(case / "calibration.txt", "13 12 2 ")
     result = run_loop(case)
     assert result.returncode == 0, result.stderr
     assert "entries_unlocked_outside = 1" in result.stdout
 
 
-def test_unlocked_entry_fails(case):
-    path = case / "calibration.txt"
+def unlock(path, prefix):
     lines = path.read_text().splitlines()
-    index = next(i for i, line in enumerate(lines) if line.startswith("24 0 2 "))
+    index = next(i for i, line in enumerate(lines) if line.startswith(prefix))
     lines[index] = lines[index][:-1] + "0"
     path.write_text("\n".join(lines) + "\n")
+
+
+def test_unlocked_entry_fails(case):
+    unlock(case / "calibration.txt", "24 0 2 ")
     result = run_loop(case)
     assert result.returncode != 0
     assert "did not lock" in result.stderr

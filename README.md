@@ -37,43 +37,52 @@ netlist, so the ring's rows, the loop and the model's tables are all taken on th
 
 ## Results
 
-Every figure below is schematic (kit devices with junction areas and estimated wire loads, no extraction)
-or model (the real-number models around the real logic, on the tables that the block benches wrote at the
-same corner), from one `signoff run` of `signoff/lithe-tile.toml` in the clean-clone CI run described under
-[Status](#status). The bench is named with each row, and `loop` figures come from its transistor run. The
-jitter is an estimate from simulated sensitivities and device noise (`doc/notes/budget.md`).
+Every figure below comes from one `signoff run` of `signoff/lithe-tile.toml` in the clean-clone CI run described
+under [Status](#status), unless its row says otherwise. "Extracted" marks a transistor run in which the ring is its
+extracted layout (capacitance only) and every other block its schematic (kit devices with junction areas and
+estimated routes between blocks). "Model" marks the real-number models around the real logic, on the tables that
+the block benches wrote on the drawn ring at the same corner. The bench is named with each row, and `loop` figures
+come from its transistor run. The jitter is an estimate from simulated sensitivities and device noise
+(`doc/notes/budget.md`).
 
 | figure | kind | bench | tt | ss | ff | limit |
 |---|---|---|---|---|---|---|
-| lowest ring frequency, all bands, vlo..vhi of the corner | schematic | blocks | 391 MHz | 296 MHz | 539 MHz | ≤ 600 MHz |
-| highest ring frequency, all bands | schematic | blocks | 1737 MHz | 1416 MHz | 2206 MHz | ≥ 1200 MHz |
-| band 0 at v2 (extraction allowance at ss) | schematic | blocks | 1706 MHz | 1393 MHz | 2164 MHz | plan: ≥ 1380 MHz at ss |
-| smallest overlap of adjacent bands | schematic | blocks | 16.2 % | 10.5 % | 25.9 % | ≥ 3 % |
-| ring drift, 10 ns against 2 µs, band 0 | schematic | blocks | 0.004 % | −0.001 % | 0.0004 % | plan: ≤ 0.05 % |
+| lowest ring frequency, all bands, vlo..vhi of the corner | extracted | blocks | 403 MHz | 303 MHz | 563 MHz | ≤ 600 MHz |
+| highest ring frequency, all bands | extracted | blocks | 1859 MHz | 1417 MHz | 2503 MHz | ≥ 1200 MHz |
+| highest frequency of the drawn ring, loaded by the dividers | extracted | ring (lithe-tile-ring) | 1862 MHz | 1422 MHz | 2507 MHz | ≥ 1200 MHz |
+| band 0 at v2 | extracted | blocks | 1841 MHz | 1404 MHz | 2480 MHz | design: ≥ 1260 MHz |
+| smallest overlap of adjacent bands | extracted | blocks | 17.0 % | 6.6 % | 26.4 % | ≥ 3 % |
+| ring drift, 10 ns against 2 µs, band 0 | extracted | blocks | −0.008 % (1) | −0.001 % | 0.001 % | design: ≤ 0.05 % at ss and ff |
 | divider delay spread, N = 12..24 | schematic | blocks | 0.12 ps | 0.10 ps | 0.05 ps | ≤ 10 ps |
 | divider cycles at a stray ratio, 36 reloads | schematic | blocks | 0 | 0 | 0 | 0 |
 | divider and post-divider speed, to 1 % | schematic | blocks | 2386 MHz | 1902 MHz | 2901 MHz | ≥ 1560 MHz |
-| prescaler speed over the fastest band | schematic | blocks | 3.54 | 3.30 | 3.20 | ≥ 1.2 |
+| prescaler speed over the fastest band | schematic, extracted | blocks | 3.31 | 3.30 | 2.82 | ≥ 1.2 |
 | narrowest gated output pulse | schematic | blocks | 49.8 % | 48.2 % | 49.1 % | ≥ 40 % |
 | static phase error, worst of 30 mismatch samples | schematic | pfdcp | 55.5 ps | 66.3 ps | 52.7 ps | ≤ 300 ps |
-| bandwidth after trim, lock inside [v1, v2] | model | blocks | 1.29..2.03 MHz | 1.42..1.99 MHz | 1.40..2.15 MHz | 1..4 MHz |
-| phase margin after trim, lock inside [v1, v2] | model | blocks | 54.1° | 52.4° | 53.1° | ≥ 50° |
-| relock, in band 23 → 24, to 0.1 % | model | blocks | 2.09 µs | 2.43 µs | 2.05 µs | ≤ 5 µs |
-| cold start, to 0.1 % | model | blocks | 25.8 µs | 28.2 µs | 25.8 µs | ≤ 30 µs |
-| jitter at 1.2 GHz, 10 kHz..25 MHz (estimate) | schematic, model | blocks | 6.59 ps | 7.68 ps | 5.60 ps | ≤ 12 ps at ss |
+| bandwidth after trim, lock inside [v1, v2] | model | blocks | 1.23..2.10 MHz | 1.13..1.99 MHz | 1.04..2.15 MHz | 1..4 MHz |
+| phase margin after trim, lock inside [v1, v2] | model | blocks | 53.7° | 52.3° | **49.7°** (pending) | ≥ 50° |
+| relock, in band 23 → 24, to 0.1 % | model | blocks | 2.47 µs | 2.51 µs | 2.43 µs | ≤ 5 µs |
+| cold start, to 0.1 % | model | blocks | 25.9 µs | 28.6 µs | 25.8 µs | ≤ 30 µs |
+| jitter at 1.2 GHz, 10 kHz..25 MHz (estimate) | extracted, model | blocks | 3.66 ps (1) | 3.80 ps | 4.26 ps (1) | ≤ 12 ps at ss |
 | monitor reading error | model | blocks | 0.000 % | 0.000 % | 0.000 % | ≤ 0.2 % |
 | windows from a 1 % step to the flag | model | blocks | 1 | 1 | 1 | ≤ 2 |
-| 50 MHz spur at the buffered 1.2 GHz output | schematic | loop | −67.9 dBc | −63.1 dBc | −59.7 dBc | ≤ −35 dBc at ss |
-| power of the analog blocks at 1.2 GHz, 200 fF load | schematic | loop | 5.40 mW | 4.84 mW | 6.62 mW | ≤ 12 mW at tt, with the logic |
-| locked at N = 24 (settling and transistor runs) | schematic | loop | 1 | 1 | 1 | 1 |
-| model against transistors, 200 ps phase step | model, schematic | loop | 5.4 % | 7.4 % | 4.7 % | ≤ 20 % |
+| 50 MHz spur at the buffered 1.2 GHz output | extracted | loop | −61.4 dBc | −66.5 dBc | −65.2 dBc | ≤ −35 dBc at ss |
+| power of the analog blocks at 1.2 GHz, 200 fF load | extracted | loop | 7.04 mW | 6.04 mW | 8.05 mW | ≤ 12 mW at tt, with the logic |
+| locked at N = 24 (settling and transistor runs) | extracted | loop | 1 | 1 | 1 | 1 |
+| model against transistors, 200 ps phase step | model, extracted | loop | 3.3 % | 3.8 % | 6.8 % | ≤ 20 % |
 | logic bench: failed checks, line coverage, unknown outputs after reset | model | logic | 0, 91.6 %, 0 | | | 0, ≥ 90 %, 0 |
+
+(1) The jitter at tt and ff and the ring's drift at tt bind no row, so CI no longer runs them. These three figures
+come from the clean-clone CI run of the same design one commit earlier (8f876f0), and `make reported CORNER=tt`
+runs them again.
 
 The bandwidth and phase margin rows are taken over the calibration entries whose lock voltage lies inside
 [v1, v2], the window in which the logic admits a lock. Entries that lock between vlo and v1 or between v2
 and vhi, which the logic reaches only through its band override or after drift, are reported beside them
-(`bw_min_outside_mhz`, `pm_min_outside_deg`): 0.90 MHz at tt and 48.7° at ff are the worst, and they stand
-on the pending list.
+(`bw_min_outside_mhz`, `pm_min_outside_deg`, and `entries_unlocked_outside` for forced entries that the guard
+re-bands before lock), and they stand on the pending list. The phase margin at ff misses its row by 0.3°, set by a
+lock within 6 to 10 mV of v2 where the drawn ring's band curves flatten; the three attempts and the analysis are in
+`doc/notes/lt_ring.md`.
 
 ## Getting started
 
@@ -122,19 +131,20 @@ its build, runs again only the decks that its patch reaches. `rm -rf build/deckc
 
 ## Status
 
-Every analog block is a transistor subcircuit, the control logic is built with its unit testbenches, every
-analog block has a real-number model closed around the real logic, the loop and noise budget runs at every
-corner, and the model follows the transistor loop's step response within the specification's 20 %. The
-ring's layout, the logic's OpenROAD flow, the datasheet, the logic in the transistor loop, the
-post-divider's select retiming (design review D5) and the layout's planted fault are not built yet. Every
-row that they serve is on the pending list with its reason, and `make test` prints that list at its end.
-The design review and what covers each finding are in `doc/design_review.rst`, and the design notes, with
+Every analog block is a transistor subcircuit, the ring is drawn and every bench simulates its extraction, the
+control logic is built with its unit testbenches, every analog block has a real-number model closed around the real
+logic, the loop and noise budget runs at every corner, and the model follows the transistor loop's step response
+within the specification's 20 %. The logic's OpenROAD flow, the datasheet, the logic in the transistor loop and the
+post-divider's select retiming (design review D5) are not built yet, and the phase margin at ff misses its row by
+0.3° on the drawn ring. Each of these is on the pending list with its reason, and `make test` prints that list at
+its end. The design review and what covers each finding are in `doc/design_review.rst`, and the design notes, with
 every failure met and its fix, are in `doc/notes/`.
 
-Three faults are planted by `signoff` in a copy of the project (`tests/faults/`), each a slip a designer
-could make: the gain trim truncating instead of rounding (`trim_truncate`, caught by row logic_failures),
-the filter's R2 drawn at half its length (`r2_half_length`) and the pump's code-3 leg drawn at the code-2
-size (`cp_leg3_short`), both caught by row bw_min.
+Four faults are planted by `signoff` in a copy of the project (`tests/faults/`), each a slip a designer could make:
+the gain trim truncating instead of rounding (`trim_truncate`, caught by row logic_failures), the filter's R2 drawn
+at half its length (`r2_half_length`) and the pump's code-3 leg drawn at the code-2 size (`cp_leg3_short`), both
+caught by row bw_min, and in the ring's layout script the gate contact of stage 2's pfet starver left out
+(`starver_gate_contact`, caught by LVS in `signoff/lithe-tile-ring.toml`).
 
 The closed loop uses the specification's two-run form, because the whole transistor deck runs at about
 12 ms a time point and a run from a phase error to lock would take about 45 minutes a corner

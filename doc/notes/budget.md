@@ -105,7 +105,11 @@ the machine, of which the kicked transient took 32 to 43 s.
 
 ### Results
 
-Made by `budget/jitter.py` at tt, ss and ff on tables from the present `lt_ring` (fixed part filtered and degenerated,
+On the drawn ring (extracted, with the starvers at about three times their diodes' current) the estimate is 3.66 ps
+at tt, 3.80 ps at ss and 4.26 ps at ff, from the blocks bench of the clean-clone CI run of commit 8f876f0. CI now
+runs it at ss alone, where the row binds. The tables below are the schematic of the first cut and keep its breakdown.
+
+Made by `budget/jitter.py` at tt, ss and ff on tables from the first cut's `lt_ring` (fixed part filtered and degenerated,
 control part degenerated and folded, bias leg at three times the previous current) and the unchanged `lt_bias`,
 schematic. The ring tables come from `ring_band.sp` on the same cells, the calibration by the logic's rule (see the
 loop results below), run folders `build/run/ring2-jit/ring2-band-c/CORNER`. Every figure is an estimate.

@@ -116,8 +116,9 @@ about 70 % of the time in the first cut.
 That is 64 points a nanosecond (50 to 54 a ring cycle, set by the 16 ps step limit). A run from a phase error to
 lock would take 3 µs, about 46 minutes a corner even after the changes, so the two-run form is used. Its
 transistor run (1.2 µs, 55 reference cycles after arming) took 11 to 14 minutes a corner in the clean-clone
-CI run, and
-the solver is KLU, which was 14 % faster on the same slice.
+CI run with the ring's schematic, and 15 to 18 minutes with its extracted netlist (411 parasitic capacitors and
+206 fingers in place of 102 devices, CI run of commit 8f876f0). The solver is KLU, which was 14 % faster on the same
+slice.
 
 ## Failures met
 

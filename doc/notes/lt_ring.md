@@ -85,7 +85,7 @@ netlist is older than the schematic or the script, and `LT_SCHEMATIC=1` selects 
 
 ![drawn ring](../plots/layout_ring.png)
 
-The ring is about 372 by 103 µm. A lower row holds, from the left, the two 1 MΩ filter and timer resistors folded
+The ring is about 373 by 107 µm. A lower row holds, from the left, the two 1 MΩ filter and timer resistors folded
 in 50 legs, the bias leg, the control part and the enable logic, then the ring's starvers, resets, dummies and
 switches, and the output NAND and buffer. Each device is a column of fingers with its gate contact at its right
 end and a tap column beside it, so every device has its substrate or well tie within a few micrometres
@@ -117,29 +117,53 @@ here is the bare one, with no wire loads.
 
 ### Design loop
 
-The ring was drawn, extracted, measured and resized four times. Each attempt below ran `ring_band.sp` through
-`benches/ltsim.py` on the netlist that `signoff extract` wrote for that drawing (run folders not kept).
+The ring was drawn, extracted, measured and resized until the range rows and the loop and model rows held on it.
+Each step below ran `ring_band.sp` through `benches/ltsim.py` on the netlist that `signoff extract` wrote for that
+drawing (run folders not kept).
 
-| attempt | drawing and sizes | ss: band 0 at v2 | ss: overlap, span margin, window K/f | ff: band 15 at vlo |
+| step | drawing and sizes | ss: band 0 at v2, at vhi | ss: overlap, span margin, window K/f | ff: band 15 at vlo |
 |---|---|---|---|---|
-| first cut, first drawing | one row, one channel, every ring node and bank plate on a track | 767 MHz | 15.1 %, 9.7 %, 0.31 /V | 484 MHz |
-| 1 | starvers 7/3 of the sum, bank at twice its capacitance, larger output chain | 1176 MHz | 2.8 %, −2.9 %, 0.20 /V | 570 MHz |
-| 2 | ring core redrawn: stage switches side by side, bank tiles with each switch and holder under its plate | 1320 MHz | 1.0 %, −5.5 %, 0.18 /V | 578 MHz |
-| 3 | fixed part 5 × `ibias`, control resistor about 1.2 kΩ | 1311 MHz | 13.1 %, 8.1 %, 0.28 /V | 492 MHz |
-| 4 | starvers 8/3 of the sum, control resistor about 1.0 kΩ | 1417 MHz | 11.5 %, 6.1 %, 0.24 /V | 554 MHz |
+| first cut, first drawing | one row and one channel, every ring node and bank plate on a track | 767, 779 MHz | 15.1 %, 9.7 %, 0.31 /V | 484 MHz |
+| 1 | starvers 7/3 of the sum, bank at twice its capacitance, larger output chain | 1176, 1188 MHz | 2.8 %, −2.9 %, 0.20 /V | 570 MHz |
+| 2 | ring core redrawn: stage switches side by side, bank tiles with each switch and holder under its plate | 1320, 1334 MHz | 1.0 %, −5.5 %, 0.18 /V | 578 MHz |
+| 3 | fixed part 5 × `ibias`, control resistor about 1.2 kΩ | 1311, 1328 MHz | 13.1 %, 8.1 %, 0.28 /V | 492 MHz |
+| 4 | starvers 8/3 of the sum, control resistor about 1.0 kΩ | 1417, 1432 MHz | 11.5 %, 6.1 %, 0.24 /V | 554 MHz |
+| 5 | bank switches twice as wide, starvers 46/15 of the sum, bank at l = 4.4 | 1404, 1417 MHz | 6.6 %, 0.7 %, 0.21 /V | 563 MHz |
 
 The first drawing ran at 0.43 of the bare schematic in band 0 at tt (888 against 2044 MHz at vhi, `ring_drawn.sp`).
 Each ring node carried 40 to 47 fF of wiring, against the 5 fF estimated, and each bank plate 5 to 13 fF, which loads
-its node through the holder whenever the bit is off. Doubling the starvers (attempt 1) raised band 0 at vhi at tt from 888 to 1643 MHz (`ring_drawn.sp`),
-but the inverter switches then limited the current, so the frequency followed the control current less and K/f fell
-to 0.20 /V at ss. With the bank doubled to keep band 15 under 600 MHz at ff, the band steps outgrew the bands' spans.
-Redrawing the core (attempt 2) took the plate nodes from 5 to 13 fF down to 3 to 10 fF and gave the speed, but not
-the span. Moving a fifth of the sum from the fixed part to the control part (attempt 3) restored K/f and the overlap.
-Two other variants ran beside it on the same drawing: a control resistor of about 1.5 kΩ (1287 MHz, overlap 10.8 %)
-and switches 1.25 times wider (1253 MHz, overlap 5.5 %, span margin −0.4 %), which loaded the nodes more than they
-gained. Attempt 3 met the range rows, but in the blocks bench at ss the model cases `slowed` and `slowed_23_24`
-failed, because band 0 reached only 1328 MHz at vhi and a ring slowed by 10 % could no longer hold 1.2 GHz. Attempt 4
-gives band 0 1432 MHz at vhi at ss, so the slowed ring still reaches 1289 MHz.
+its node through the holder whenever the bit is off. Doubling the starvers (step 1) raised band 0 at vhi at tt from
+888 to 1643 MHz (`ring_drawn.sp`), but the inverter switches then limited the current, so the frequency followed the
+control current less and K/f fell to 0.20 /V at ss. With the bank doubled to keep band 15 under 600 MHz at ff, the
+band steps outgrew the bands' spans. Redrawing the core (step 2) took the plate nodes from 5 to 13 fF down to 3 to
+10 fF and gave the speed, but not the span. Moving a fifth of the sum from the fixed part to the control part (step 3)
+restored K/f and the overlap. Two other variants ran beside it on the same drawing: a control resistor of about
+1.5 kΩ (1287 MHz, overlap 10.8 %) and switches 1.25 times wider (1253 MHz, overlap 5.5 %, span margin −0.4 %), which
+loaded the nodes more than they gained.
+
+Step 3 met the range rows, but in the blocks bench at ss the model cases `slowed` and `slowed_23_24` failed,
+because a ring slowed by 10 % could no longer hold 1.2 GHz in band 0. Step 4 gave the top back. In its CI run
+(stopped once these figures were in) the blocks bench missed the relock row at ss (26.0 µs): N = 23 came to band 2,
+the band nearest 1150 MHz at vmid, whose top at v2 is 1192 MHz, so 24 needed a search. The band steps at ss were
+4.6, 15.3, 8.2 and 18.4 % for the first four bands, because at the minimum width the unit's switch counted for about
+a third of the next bit at ss and 125 °C. Step 5 doubles every bank switch, which evens the steps (14.9, 13.8, 12.9,
+9.8 % at ss on step 4 with the wider switches alone), and adds starver current for what the larger switches took from band 0.
+
+Between steps 4 and 5 each candidate ring table ran through the model's cases and calibration sweep and the loop
+budget (`model/run.py`, `budget/loop.py`), on step 4's CI tables with `ring.txt` replaced (runs not kept):
+
+| candidate | tt | ss | ff |
+|---|---|---|---|
+| step 4 (CI run) | rows met | relock 26.0 µs | phase margin 49.72° |
+| switches twice as wide, fixed part 4 ×, about 0.8 kΩ, starvers 46/15 | 5 forced entries inside [v1, v2] do not lock | rows met | 29 forced entries inside [v1, v2] do not lock |
+| the same with starvers 50/15 | bandwidth 0.94 MHz | rows met | 17 forced entries inside [v1, v2] do not lock |
+| switches twice as wide, starvers 46/15 (step 4's bias) | rows met | rows met | band 15 at 606 MHz; phase margin 49.59° |
+| the same with the bank at l = 4.4 (step 5) | rows met | rows met | phase margin 49.71° |
+
+In the ff column the smallest phase margin is set each time by a lock within 6 to 10 mV of v2. There the band
+curves flatten (220 MHz/V against about 550 mid-window), so the bandwidth after trim falls to 1.03 MHz and the
+margin just under 50°. That row stays on the pending list with its best figure (49.72°). Moving the flat top of the
+curves above v2 at ff, or a trim that reads the local gain there, is the next step and was not tried.
 
 ### Extracted against schematic
 
@@ -147,7 +171,20 @@ RING_COMPARE
 
 ### Wiring
 
-WIRING
+The extracted netlist holds 206 transistor fingers, 12 bank and 2 filter capacitors, 5 resistors and 411
+parasitic capacitors. The wiring on the ring's own nodes, summed over every capacitor that the extraction puts on
+them (`build/extracted/lt_ring.spice` of step 5):
+
+| node | wiring | largest parts |
+|---|---|---|
+| n1, n2, n3 | 42.3, 43.6, 46.7 fF | 12 to 14 fF to vss, 5 fF to vdd, 6 fF to the widest bank plate, 3 fF to the pfet switch's source |
+| bank plates, bits 0 to 3 | 3.6, 4.7, 7.0, 11.6 fF (stage 1) | a third to a half to their own ring node, most of the rest to vss |
+| o, og, out | 13.6, 29.5, 25.5 fF | |
+
+The three ring-node tracks in the lower channel and in the tiles are drawn alike, and the rest of the spread between
+n1 and n3 is in the metal-1 straps from the lower row, which reach the three stacked tracks at different heights
+(9.5, 12.3 and 15.1 µm² of metal 1 on n1, n2 and n3 in step 2's extraction). Each widest bank plate's 6 fF to its
+node lies mostly under the top plates' metal 4 outside the capacitor, and follows the node while the bit is off.
 
 ## Enable and start-up
 
@@ -326,21 +363,22 @@ current it holds at ss and ss_cold.
 
 ## Known limits
 
-- Band 0 at v2 at ss is 1393 MHz, 0.9 % above the 1380 MHz that the extraction allowance needs. The extracted ring
-  may run at 0.45 to 0.8 of this schematic, so the layout may still have to recentre it by the starver ratio or the
-  unit capacitor.
-- The top at ff is 2206 MHz, 5 % above the previous version's 2102 MHz, because the control current is no longer
-  capped. The prescaler must divide 2.65 GHz at ff.
+- The drawn ring's nodes carry 42 to 47 fF of wiring each, about as much as their devices, so the ring runs at
+  about half its bare schematic in band 0. The starvers carry about three times their diodes' current to make up
+  for it, and the ring draws more power than the first cut (see the README's results).
+- The three ring nodes are drawn alike but differ by 10 % in wiring (n3 the most), from the straps to the stacked
+  tracks.
+- At ff the band curves flatten within about 10 mV of v2, and a lock there trims to 1.03 MHz with 49.7° of phase
+  margin (pending).
+- The band steps are largest at the fast end (about 15 % between bands 0 and 1 at ss), so an in-band step up from a
+  target midway between two bands' vmid frequencies has the least room there.
 - `ibias` still follows the resistor's sheet corner (±14 %), which sets most of the spread between ss and ff at the
-  bottom of the range. The span margin at ss_rc_low is 1.0 %.
-- At ss_cold the fixed mirror loses its headroom above vmid. The range still covers 600 MHz to 1.2 GHz there, but the top
-  is only 2.9 % above 1.2 GHz and the span margin is −0.8 % (see the crossing corners).
-- The ring draws 2.56 mW at tt (3.34 mW at ff), against 1.43 mW before. The bias leg at three times the current and the
-  fold take the difference.
+  bottom of the range.
 - The bypass timer is an RC of the same film and MIM as the filter, so it tracks the sheet corner, but not `lt_bias`'s
-  own settling. It opens the bypass at 0.76 µs (ff) to 1.55 µs (ss), after the ring has settled to 0.1 %, but at ss
-  inside the first count of the calibration.
+  own settling (figures of the first cut under "Settling after en").
 - The control part's fold adds two mirrors whose noise reaches the starvers in proportion to the control current.
+- The crossing corners and the start and settling benches of the first cut's results were not run again on the
+  drawn ring, except where the "Drawn ring" section gives figures.
 
 ## Design failures met
 
