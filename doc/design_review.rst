@@ -237,8 +237,9 @@ four from the following reading of the changed plan (D9 to D12), stand after che
        measured and resized in five steps, in the ring's note) shortened the ring nodes and the bank
        plates in the layout, made the starvers about three times their diodes, doubled the bank and its
        switches, and moved a fifth of the bias sum from the fixed part to the control part to restore
-       K/f. Band 0 holds 1.2 GHz inside [v1, v2] at ss with 17 % to spare (1404 MHz at v2), and
-       band 15 reaches 563 MHz at vlo at ff.
+       K/f. The extracted ring runs at 0.51 to 0.96 of its bare schematic (0.51 to 0.57 in band 0).
+       Band 0 holds 1.2 GHz inside [v1, v2] at ss with 17 % to spare (1404 MHz at v2), and band 15
+       reaches 563 MHz at vlo at ff.
      - ``signoff/lithe-tile-ring.toml`` (DRC, LVS, row ring_high_drawn at tt, ss and ff); rows
        ring_high, ring_low, band_overlap and prescaler_speed on the extracted ring in the ``blocks``
        bench; ``benches/ring_compare.py`` for the ratio to the bare schematic. The planted layout fault

@@ -153,13 +153,16 @@ oscillator and divider fitted to single-point ring runs and the divider delay me
 The transistor run starts every block in lock from the settled filter state and steps the reference's phase
 by 200 ps at cycle 10. Spur and power come from the transistor run.
 
-CI (`.ci/run`) installs numpy, scipy, matplotlib and pytest from PyPI and make from Debian, checks that
-ngspice, signoff, Verilator and Icarus are on the path, then runs `make test`. Its last run here, on a
-clean clone with `../shared` beside it, an empty HOME and 8 cores, took 26 minutes of wall time and
-139 minutes of CPU time, and ended in `SIGNOFF OPEN`. The benches run side by side, each running its
-ngspice decks and model cases two at a time on one thread each: `loop` 13 to 17 minutes a corner, `blocks`
-13 to 15, `logic` 3, then 4 minutes for the three planted faults, whose circuit faults take every deck that
-their patch does not reach from the deck cache. The two runs before it gave the same figures and took
-33 minutes (154 minutes of CPU time, with the logic bench running its parts one after another) and
-32 minutes (166 minutes of CPU time, on the same benches as the last run); the spread between the last two
-was not traced.
+CI (`.ci/run`) installs numpy, scipy, matplotlib, pytest and klayout from PyPI and make from Debian, checks that
+ngspice, signoff, Verilator and Icarus are on the path, then runs `make test`, which draws the ring from its script
+before it runs `signoff` on both configurations. Its last run here, on a clean clone of commit d4c9762 with
+`../shared` beside it, an empty HOME and 8 cores, took 39 minutes of wall time (2328 s) and 194 minutes of CPU time
+(user), and ended in `SIGNOFF PASS` for `signoff/lithe-tile-ring.toml` (under 2 minutes) and `SIGNOFF OPEN` for
+`signoff/lithe-tile.toml`, exit 0. The benches run side by side, each running its ngspice decks and model cases two
+at a time on one thread each: `loop` 23 to 25 minutes a corner, of which the transistor run with the extracted ring
+takes 17 to 19, `blocks` 14 to 18, `logic` 3, then 5 minutes for the three planted circuit and logic faults. This is
+above the 30 minutes aimed at, and the CPU time is 6 minutes under the 200 allowed. The extracted ring made the
+transistor run about half again as long and the ring table more than twice as long as with the schematic. The run
+before it (commit 8f876f0, the same design) took 39 minutes and 204 minutes of CPU time; since then the blocks bench
+runs the jitter estimate only at ss and the ring's drift run only at ss and ff, where they bind
+(`make reported CORNER=tt` runs them at the other corners).

@@ -88,7 +88,7 @@ netlist is older than the schematic or the script, and `LT_SCHEMATIC=1` selects 
 The ring is about 373 by 107 µm. A lower row holds, from the left, the two 1 MΩ filter and timer resistors folded
 in 50 legs, the bias leg, the control part and the enable logic, then the ring's starvers, resets, dummies and
 switches, and the output NAND and buffer. Each device is a column of fingers with its gate contact at its right
-end and a tap column beside it, so every device has its substrate or well tie within a few micrometres
+end and tap columns between the devices, so every device has its substrate or well tie within about ten micrometres
 (`xmf` is drawn in five parts with taps between them for the same reason). Every net runs on a horizontal
 metal-2 track in the channel above the row, reached by a metal-1 strap from each stripe. The track plan is
 written by hand, with vss or vdd tracks between the bias lines and the ring nodes.
@@ -100,7 +100,7 @@ drawn equally long. The output inverter of stage 3 and the NAND stand at the bou
 groups, so that `o` stays short, and the buffer's two devices at the outer ends of the groups.
 
 Each stage's bank is a tile above the channel, with the stage 2 tile over the switches and those of stages 1 and 3
-beside it. The four capacitors stand side by side, 4 µm tall. Under each capacitor its switch (lower row of the
+beside it. The four capacitors stand side by side, 4.4 µm tall. Under each capacitor its switch (lower row of the
 tile) and its holder (upper row, facing down) have their drains on one vertical line, and the capacitor's
 bottom plate drops on metal 3 straight onto both drains through via stacks, so a plate node has no track. The
 top plates are joined on metal 4 below the capacitors and reach the tile's channel and the ring node's track in
@@ -167,7 +167,31 @@ curves above v2 at ff, or a trim that reads the local gain there, is the next st
 
 ### Extracted against schematic
 
-RING_COMPARE
+Step 5's extracted ring against its bare schematic, `ring_band.sp` at each corner: the extracted tables of the
+blocks bench in the clean-clone CI run of commit d4c9762, and the schematic through `benches/ltsim.py` with
+`LT_SCHEMATIC=1` (`build/run/final/sch_CORNER`, not kept), compared by `benches/ring_compare.py`. Each cell gives the
+extracted frequency and, in brackets, its ratio to the schematic's.
+
+| corner, band | vlo | v1 | vmid | v2 | vhi |
+|---|---|---|---|---|---|
+| tt, 0 | 1450 MHz (0.53) | 1483 MHz (0.52) | 1696 MHz (0.53) | 1841 MHz (0.53) | 1859 MHz (0.53) |
+| tt, 8 | 619 MHz (0.84) | 635 MHz (0.83) | 749 MHz (0.82) | 828 MHz (0.81) | 838 MHz (0.81) |
+| tt, 15 | 403 MHz (0.93) | 414 MHz (0.92) | 492 MHz (0.91) | 546 MHz (0.90) | 553 MHz (0.89) |
+| ss, 0 | 1162 MHz (0.51) | 1182 MHz (0.51) | 1310 MHz (0.51) | 1404 MHz (0.52) | 1417 MHz (0.52) |
+| ss, 8 | 474 MHz (0.82) | 483 MHz (0.81) | 549 MHz (0.80) | 598 MHz (0.79) | 605 MHz (0.79) |
+| ss, 15 | 303 MHz (0.90) | 309 MHz (0.90) | 353 MHz (0.88) | 386 MHz (0.88) | 390 MHz (0.88) |
+| ff, 0 | 1882 MHz (0.57) | 1939 MHz (0.55) | 2264 MHz (0.55) | 2480 MHz (0.54) | 2503 MHz (0.54) |
+| ff, 8 | 845 MHz (0.87) | 871 MHz (0.87) | 1057 MHz (0.84) | 1181 MHz (0.83) | 1194 MHz (0.83) |
+| ff, 15 | 563 MHz (0.96) | 582 MHz (0.96) | 715 MHz (0.93) | 803 MHz (0.92) | 813 MHz (0.92) |
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ratio over all 112 points, mean (range) | 0.78 (0.53 to 0.93) | 0.76 (0.51 to 0.90) | 0.80 (0.54 to 0.96) |
+| K/f in band 0 at vmid, extracted / schematic (1/V) | 0.415 / 0.406 | 0.348 / 0.322 | 0.446 / 0.462 |
+| power in the band nearest 1.2 GHz at vmid, extracted / schematic | 3.89 / 3.45 mW | 2.97 / 2.64 mW | 5.23 / 4.57 mW |
+
+The ratio is lowest in band 0, where the wiring weighs most against the devices, and nearest 1 in band 15, where the
+bank dominates. K/f moves by less than 8 %, because the wiring scales every point of a band alike.
 
 ### Wiring
 
@@ -183,7 +207,7 @@ them (`build/extracted/lt_ring.spice` of step 5):
 
 The three ring-node tracks in the lower channel and in the tiles are drawn alike, and the rest of the spread between
 n1 and n3 is in the metal-1 straps from the lower row, which reach the three stacked tracks at different heights
-(9.5, 12.3 and 15.1 µm² of metal 1 on n1, n2 and n3 in step 2's extraction). Each widest bank plate's 6 fF to its
+(9.5, 12.3 and 15.1 µm² of metal 1 on n1, n2 and n3 in the extraction of step 3). Each widest bank plate's 6 fF to its
 node lies mostly under the top plates' metal 4 outside the capacitor, and follows the node while the bit is off.
 
 ## Enable and start-up
