@@ -3,7 +3,7 @@
 The oscillator is a three-stage current-starved ring. Each stage is an inverter switch pair between a pfet starver from
 `pbias` and an lvt nfet starver from `nbias`. One bias leg sets both starvers. Its current, the sum, is a fixed part of
 5 times the `ibias` input plus a control part that rises with `vctrl`. The sum is taken by the pfet diode on `pbias`
-and copied through a second leg to `nbias`, and every starver carries 8/3 of the sum, less the share it loses while the
+and copied through a second leg to `nbias`, and every starver carries 46/15 of the sum, less the share it loses while the
 switches are in triode. The leg runs at three times the current of the first cut at the same current density, so its
 devices add a third of the relative noise power.
 
@@ -52,11 +52,11 @@ and n2 drive the same first inverter and the same NAND input load as dummies, so
 | xmnc, xmnc2, fold nfet mirror | lvt 12 / 1 | |
 | xmpd, xmpm, pbias diode and copy | pfet 15 / 0.3 | same density as the starvers |
 | xmnb, nbias diode | lvt 7.5 / 0.3 | |
-| xmps1..3, pfet starvers | 40 / 0.3 | 8/3 × xmpd, for the drawn ring's wiring |
-| xmns1..3, nfet starvers | lvt 20 / 0.3 | 8/3 × xmnb |
+| xmps1..3, pfet starvers | 46 / 0.3 | 46/15 × xmpd, for the drawn ring's wiring |
+| xmns1..3, nfet starvers | lvt 23 / 0.3 | 46/15 × xmnb |
 | xmpi, xmni, inverter switches | pfet 12 / 0.15, lvt 6 / 0.15 | short and wide, so the starver sets the current |
-| bank capacitors | l = 4, w = 1.79, 3.27, 6.38, 12.91 | binary in (w + 0.15) · (l + 0.15), the two small ones 20 % and 5 % over; twice the first cut's, and 4 µm tall so that a bank fits over its switches |
-| bank switches | nfet 0.42, 0.84, 1.68, 3.36 / 0.15 | Ron · C under 15 ps with the first cut's bank, about twice that with the drawn ring's (same estimate, not simulated) |
+| bank capacitors | l = 4.4, w = 1.79, 3.27, 6.38, 12.91 | binary in (w + 0.15) · (l + 0.15), the two small ones 13 % and 5 % over; 2.05 times the first cut's, and 4.4 µm tall so that a bank fits over its switches |
+| bank switches | nfet 0.84, 1.68, 3.36, 6.72 / 0.15 | twice the first cut's, because at the minimum width the unit counted for a third of the next bit at ss; with the bank about twice as large, Ron · C stays near the first cut's estimate (under 15 ps, not simulated) |
 | xmh, plate holders | pfet 0.42 / 0.15 | one per capacitor |
 | xmop, xmon, stage outputs | pfet 1.68 / 0.15, nfet 0.84 / 0.15 | the third drives the NAND over its drawn route; the other two are its dummies |
 | xmgp, xmgn, NAND, and xmlp, xmln, its dummy loads | pfet 2.52 / 0.15, nfet 1.68 / 0.15 | drives the buffer |
@@ -65,9 +65,10 @@ and n2 drive the same first inverter and the same NAND input load as dummies, so
 The starvers, mirrors and control device use twice the minimum length or more, for flicker. The inverter switches do
 not. With 0.3 µm switches the ring was limited by the switches rather than the starvers at ss.
 
-The two small capacitors are 20 % and 5 % above a binary weight, because the plate parasitics and the small switches
-make them count for less than their share. With exact binary weights the step from band 1 to band 2 at ss was 15.7 %
-against 11.4 % from band 0 to band 1.
+The two small capacitors are above a binary weight, because the plate parasitics and the small switches make them
+count for less than their share. In the first cut (l = 1) they were 20 % and 5 % over; with exact binary weights the
+step from band 1 to band 2 at ss was 15.7 % against 11.4 % from band 0 to band 1. Reshaped to l = 4.4 with the same
+widths, the unit is 13 % over and the next one 5 %.
 
 The schematic carries no wire loads, since every bench simulates the extracted netlist of the drawn ring. The
 first cut carried 0.2 fF per µm of estimated route (25 µm on each ring node), which the drawing showed to be far
