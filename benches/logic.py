@@ -116,15 +116,23 @@ def main():
 
     failures = 0
     mismatches = 0
+    disturbed = 0
     for name in model.CASES:
         first, second = verilator[name], icarus[name]
         failures += first["failures"]
+        disturbed += first["disturbed"]
         state = "passed" if first["failures"] == 0 else f"failed ({first['failures']} checks)"
         print(f"# case {name}: {state} in Verilator")
-        if first["failures"] != second["failures"] or rounded(first["figures"]) != rounded(second["figures"]):
+        if first["disturbed"]:
+            print(f"# case {name}: {first['disturbed']} reference cycles above the tile's bound while the "
+                  "testbench disturbed the ring")
+        if (first["failures"], first["disturbed"]) != (second["failures"], second["disturbed"]) \
+                or rounded(first["figures"]) != rounded(second["figures"]):
             mismatches += 1
             print(f"# case {name}: Icarus differs: {second['failures']} failed checks, "
-                  f"figures {second['figures']} against {first['figures']}")
+                  f"{second['disturbed']} disturbed cycles, figures {second['figures']} against "
+                  f"{first['figures']}")
+    print(f"tile_faults_disturbed = {disturbed}")
     print(f"unit_benches_failed = {unit_failed}")
     failures += unit_failed
     print(f"line_coverage_pct = {coverage:.1f}")

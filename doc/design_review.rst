@@ -271,3 +271,126 @@ four from the following reading of the changed plan (D9 to D12), stand after che
      - medium
      - At the end of the blanking loss is declared only if the frequency count is out of window.
      - Model cases: the widest admitted step each way (row relock).
+
+Review of the drawn ring and the logic
+--------------------------------------
+
+The design with the drawn ring in every bench, the control logic and the real-number models was read as a
+design, with a whole sign-off run on a clean clone and DVFS sequences that the project's own cases did not
+hold, run on the models and logic at tt, ss and ff. These findings stand after checking.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D13
+     - The deck runner kept every ngspice run in a cache keyed by a hash that left out the paths a deck
+       includes, so the loop and blocks benches could take each other's results at one corner, and a
+       planted circuit fault reran only the decks its patch reached.
+     - high
+     - Not built yet: remove the cache, so that every bench runs its own decks and a fault reruns its
+       whole bench; the rows that a fault moves come from short benches.
+     - Not yet covered. Listed in the pending list (review-D13).
+   * - D14
+     - The logic bench and the trim fault ran on typical tables written before the ring was drawn, 8 to
+       10 % slower in band 0 than the drawn ring.
+     - high
+     - ``tests/cases/tables_tt`` regenerated from the blocks bench at tt on the drawn ring. Each table's
+       first line names the sha256 digest of the sources that made it (``benches/tables_digest.py``: the
+       cells, the layout script, ``benches/blocks.py`` and the decks that write the tables), and
+       ``make cases`` stops when a source is newer than the tables.
+     - ``tests/test_tables_digest.py`` (fails when the committed tables name another digest than the
+       sources in the tree); the ``logic`` bench on the new tables (row logic_failures).
+   * - D15
+     - The step model that the agreement row compares with the transistors is built from the loop bench's
+       own refined curve and run at the preset code, while the bandwidth and margin rows read the window
+       tables with the code that ``lt_trim`` gives.
+     - medium
+     - Not built yet: build the step model from the window tables with the code of ``lt_trim``, and run
+       the transistors at that code.
+     - Not yet covered. Listed in the pending list (review-D15).
+   * - D16
+     - ``lpf_ac.sp`` loads vctrl with 30 fF where the ring's control input and ``lt_vwin`` measure 41 to
+       139 fF, so the fitted third pole sits about 20 % high and the margin reads 0.3 to 0.6° high.
+     - low
+     - Not built yet: load the filter bench with its real next stages on the corner's taps.
+     - Not yet covered. Listed in the pending list (review-D16).
+   * - D17
+     - With reband_mask set, a re-band trip in the cycle that ``lt_dvfs`` decided in band dropped the
+       decision after N had moved, so lock was lost and a gated search followed.
+     - medium
+     - Built in ``lt_seq``: a decision of ``lt_dvfs`` takes priority over a trip, and a trip that comes
+       while a request is being decided is not acted on; a trip that persists comes again 64 cycles
+       after the next lock.
+     - ``tb_ctrl``: masked trips against in-band steps, with the request swept over 17 offsets so that
+       a trip meets a decision in the same cycle (counted, and required at least once); no gated cycle,
+       no loss of lock (row logic_failures).
+   * - D18
+     - Locked at N = 24 at tt, a request for N = 12 changed p and ext one cycle before the gate fell and
+       started the search with the force still at v2, so the tile saw one cycle at 1214 MHz (1233 MHz
+       at ff). Re-band and loss of lock took the same path.
+     - high
+     - Built in ``lt_seq``, ``lt_dvfs`` and ``lt_search``: a cross-band decision, a re-band, a loss of
+       lock and a halt under the override first close the gate (state 9); the force rises two cycles and
+       a cross-band N three cycles after the gate has fallen, and the force waits at vmid whenever the
+       search is idle, so every search starts there.
+     - Model case gate_first at every corner (24 → 12, 12 → 24, then a re-band), and in every model case
+       a check at every reference cycle that N, band and the force move only behind a gate closed for a
+       whole cycle (N also in an admitted in-band retune), that every search starts at vmid, and that
+       the tile's clock stays under the higher of the old and new targets and 1.2 GHz by 0.1 %
+       (rows logic_failures, and the blocks bench's model cases).
+   * - D19
+     - A cold start to N = 16 with N = 24 requested during the search ungated at 800 MHz, ran 31 cycles
+       at the stale target, changed sel with the gate open and calibrated again: 1.2 GHz came 49 µs after
+       the request.
+     - high
+     - Built in ``lt_seq`` and ``lt_ctrl``: a request keeps a closed output closed until it is served. During
+       a search a new N restarts the search at once, unless the band is chosen and the new target lies
+       within 1/16 of its vmid count; then the loop locks at the calibrated N, still gated, and the request
+       is decided from the fresh calibration.
+     - Model cases request_search (16, then 24 during the band search) and request_gain (23, then 24
+       during the gain counts): settled at 1.2 GHz within 30 µs of the request, no output cycle below
+       99 % of 1.2 GHz, sel never moving with the output open (row cold_start's limit).
+   * - D20
+     - Clearing CTRL.enable in lock dropped en one cycle before the gate, and gate and clr changed on the
+       same edge, so the tile got a last pulse from a stopping ring.
+     - medium
+     - Built in ``lt_seq``: power-down runs gate, then clr four cycles later, then en one cycle after clr
+       (state 10).
+     - ``tb_ctrl`` (the order of the three edges in lock); model case power_down (the same order, and no
+       output cycle off its target while powering down).
+   * - D21
+     - With OVERRIDE set to a band that holds N only above vhi, the loop locked above vhi, tripped re-band
+       and calibrated the same band again every 18 µs without end and without a flag.
+     - medium
+     - Built in ``lt_seq``: under the override a trip sets no_band, closes the gate and halts; otherwise a
+       trip within 1024 cycles of the lock that ended a re-band search sets no_band and starts no search.
+     - Model case override_above_vhi (the fastest band that misses N = 24 at vhi forced: one calibration,
+       no_band, halted and gated); ``tb_ctrl`` (a second trip after a re-band: no_band, one search, still
+       locked) (row logic_failures).
+   * - D22
+     - TRIM = 0 was accepted, clamped to code 1, and the loop locked slowly with no flag.
+     - low
+     - Built in ``lt_regs``: TRIM outside 17..277, the range that keeps the code inside 1 to 15 over the
+       ring's relative gain of 0.25 to 0.45 /V, is refused like TARGET (pslverr, err_range, unchanged).
+     - ``tb_regs`` (0, 1, 16, 278 and 4095 refused, 17, 277 and 203 taken); model case refused (TRIM of
+       0 and 4095 after lock) (row logic_failures).
+   * - D23
+     - The phase margin misses at ff (49.7°): the filter gives its most phase near 1.4 MHz, and the
+       trimmed bandwidth spans 1.04 to 2.15 MHz at ff, so the ends of the span have no margin left.
+     - high
+     - Not built yet: place the filter for at least 53° over the whole trimmed span at every corner, or
+       narrow the span.
+     - Row phase_margin, missed at ff and listed in the pending list with its best figure.
+   * - D24
+     - The committed plots still name the first cut's schematic while the README's figures come from the
+       drawn ring.
+     - low
+     - Not built yet: make every plot from the sign-off run that made the figures, by the datasheet's
+       generator.
+     - Not yet covered. Listed in the pending list (datasheet).

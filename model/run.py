@@ -23,7 +23,8 @@ BLOCKS = ["lt_model_pkg.sv", "lt_bias_m.sv", "lt_ring_m.sv", "lt_presc16_m.sv", 
 
 CASES = ["cold_start", "inband_23_24", "inband_24_20", "cold_13_12", "crossband_16_24", "no_band",
          "no_band_cold", "refused", "np_together", "locked_100us", "slowed", "slip", "monitor", "above_v2", "slowed_23_24",
-         "requests_1us", "widest", "jump", "pump_stuck", "ring16_stuck", "gain_zero", "gain_negative", "no_lock"]
+         "requests_1us", "widest", "jump", "pump_stuck", "ring16_stuck", "gain_zero", "gain_negative", "no_lock",
+         "gate_first", "request_search", "request_gain", "power_down", "override_above_vhi"]
 CUT_CASES = {"no_band", "no_band_cold"}
 
 FREF = 50e6
@@ -200,10 +201,11 @@ def figures_of(text):
 def run_case(image, simulator, name, tables, out, extra=()):
     text, wall = simulate(image, simulator, [f"tables={tables}", f"case={name}"], out / f"{name}.log", extra)
     found = figures_of(text)
-    if "failures" not in found:
-        raise ModelError(f"case {name} printed no failure count (see {out / (name + '.log')})")
-    return {"name": name, "failures": int(found.pop("failures")), "figures": found, "wall": wall,
-            "text": text}
+    for count in ("failures", "tile_faults_disturbed"):
+        if count not in found:
+            raise ModelError(f"case {name} printed no {count} (see {out / (name + '.log')})")
+    return {"name": name, "failures": int(found.pop("failures")),
+            "disturbed": int(found.pop("tile_faults_disturbed")), "figures": found, "wall": wall, "text": text}
 
 
 def run_cases(tables, out, simulator="verilator", names=CASES, jobs=1, coverage=False, log=sys.stderr):
@@ -302,7 +304,7 @@ def main():
         if unknown:
             raise ModelError(f"unknown cases: {', '.join(unknown)}")
         results = run_cases(tables, out, names=names, jobs=args.jobs)
-        passed = failed = 0
+        passed = failed = disturbed = 0
         monitor_errors = []
         for name in names:
             result = results[name]
@@ -315,6 +317,10 @@ def main():
                 failed += 1
             state = "passed" if figure_ok(result) else f"failed ({result['failures']} checks)"
             print(f"# case {name}: {state}, {result['wall']:.2f} s wall")
+            if result["disturbed"]:
+                print(f"# case {name}: {result['disturbed']} reference cycles above the tile's bound while "
+                      "the testbench disturbed the ring")
+            disturbed += result["disturbed"]
             if "monitor_err_pct" in result["figures"]:
                 monitor_errors.append(result["figures"]["monitor_err_pct"])
         if not args.no_sweep:
@@ -331,6 +337,7 @@ def main():
             else:
                 passed += 1
             print(f"# calibration sweep: {len(rows)} cold starts written to {calibration}")
+        print(f"tile_faults_disturbed = {disturbed}")
         if monitor_errors:
             print(f"monitor_err_pct = {max(monitor_errors):.4f}")
         print(f"model_failures = {failed}")

@@ -17,7 +17,9 @@ module tb_cases import lt_model_pkg::*; ();
   localparam int LOCKED = 0, ERR_RANGE = 8, CAL_FAIL = 9, NO_BAND = 10, REBAND = 11, LOCK_LOST = 12,
                  MON_FLAG = 13;
   localparam int S_OFF = 0, S_BIAS = 1, S_FORCE = 2, S_SEARCH = 3, S_GAIN = 4, S_RELEASED = 5,
-                 S_LOCKED = 6, S_RETUNE = 7, S_HALTED = 8;
+                 S_LOCKED = 6, S_RETUNE = 7, S_HALTED = 8, S_CLOSING = 9, S_DOWN = 10;
+  localparam int BUSY = 1;
+  localparam logic [7:0] TRIM = 8'h28;
 
   logic clk_ref = 0, rst_n = 0;
   logic psel = 0, penable = 0, pwrite = 0;
@@ -98,11 +100,73 @@ module tb_cases import lt_model_pkg::*; ();
   int gated_cycles = 0;
   bit track_gate = 0;
 
+  // the tile's clock in every reference cycle of every case: never above the higher of the old and the
+  // new target, nor above 1.2 GHz, by more than the relock band. While the testbench itself steps the
+  // ring or breaks the loop, the loop's own overshoot is no fault of the logic: such cycles are counted
+  // apart, until the output has held its target for 2 us again.
+  real target_before = 0.0, fout_low = 0.0, steady_since = 0.0;
+  bit disturbed = 0;
+  int tile_faults = 0, disturbed_faults = 0;
+
+  task automatic tile_fault(string what);
+    tile_faults++;
+    if (tile_faults <= 5) check(0, what);
+  endtask
+
+  task automatic disturb();
+    disturbed = 1;
+    steady_since = now_s();
+  endtask
+
   always @(fout_cycles) begin
+    real higher;
     if (fout > fout_max) fout_max = fout;
-    if (target_out <= 0.0 || fout < target_out * (1.0 - LOCK_BAND) || fout > target_out * (1.0 + LOCK_BAND))
+    if (fout > 0.0 && (fout_low == 0.0 || fout < fout_low)) fout_low = fout;
+    if (target_out <= 0.0 || fout < target_out * (1.0 - LOCK_BAND) || fout > target_out * (1.0 + LOCK_BAND)) begin
       last_off = now_s();
+      steady_since = now_s();
+    end
+    if (disturbed && now_s() - steady_since >= 2.0e-6) disturbed = 0;
     if (track_gate && fout == 0.0) gated_cycles++;
+    higher = target_out > target_before ? target_out : target_before;
+    if (higher > 1.2e9) higher = 1.2e9;
+    if (fout > higher * (1.0 + LOCK_BAND)) begin
+      if (!disturbed)
+        tile_fault($sformatf("the tile sees %.2f MHz, above the bound %.2f MHz", fout / 1.0e6, higher / 1.0e6));
+      else if (disturbed_faults++ < 3)
+        $display("# %.3f us: the tile sees %.2f MHz, above the bound %.2f MHz, with the ring disturbed",
+                 now_s() * 1.0e6, fout / 1.0e6, higher / 1.0e6);
+    end
+  end
+
+  // N, band and the force move only behind a gate closed for a whole cycle, except N in an admitted
+  // in-band retune; every search starts with the force at vmid
+  logic [3:0] last_p = 0, last_band = 0;
+  logic last_ext = 0, last_frc_en = 0, last_gate = 0;
+  logic [1:0] last_frc_sel = 0, last_sel = 0;
+  int sel_moves_open = 0;
+
+  always @(posedge clk_ref) begin
+    bit open;
+    #1;
+    open = last_gate || pll.ctrl.gate;
+    if (open && (pll.ctrl.p != last_p || pll.ctrl.ext != last_ext) && pll.ctrl.u_seq.state_code != S_RETUNE)
+      tile_fault($sformatf("N moved to p %0d ext %0d with the output open outside an in-band retune",
+                           pll.ctrl.p, pll.ctrl.ext));
+    if (open && pll.ctrl.band != last_band)
+      tile_fault($sformatf("band moved to %0d with the output open", pll.ctrl.band));
+    if (open && (pll.ctrl.frc_en != last_frc_en || pll.ctrl.frc_en && pll.ctrl.frc_sel != last_frc_sel))
+      tile_fault("the force moved with the output open");
+    if (pll.ctrl.frc_en && !last_frc_en && pll.ctrl.frc_sel != 2'b00)
+      tile_fault($sformatf("a search started with the force at tap %0d, not vmid", pll.ctrl.frc_sel));
+    if (open && pll.ctrl.sel != last_sel) sel_moves_open++;
+    last_p = pll.ctrl.p;
+    last_ext = pll.ctrl.ext;
+    last_band = pll.ctrl.band;
+    last_frc_en = pll.ctrl.frc_en;
+    last_frc_sel = pll.ctrl.frc_sel;
+    last_gate = pll.ctrl.gate;
+    last_sel = pll.ctrl.sel;
   end
 
   // divider ratios used, one per division cycle
@@ -116,7 +180,7 @@ module tb_cases import lt_model_pkg::*; ();
   // status polling: the main thread waits only through watch(), which reads STATUS and STATE
   logic [31:0] status, state_word, last_state_word = 0;
   bit trace = $test$plusargs("trace");
-  int state_now, states_seen, lock_reads, watch_polls, searches;
+  int state_now, states_seen, lock_reads, watch_polls, searches, calibrations;
   real first_lock;
 
   task automatic poll();
@@ -128,18 +192,21 @@ module tb_cases import lt_model_pkg::*; ();
                status[15:0], vctrl_at(now_s()));
     last_state_word = state_word;
     if (state_word[27:24] == S_SEARCH && state_now != S_SEARCH) searches++;
+    if (state_word[27:24] == S_FORCE && state_now != S_FORCE) calibrations++;
     state_now = state_word[27:24];
     states_seen |= 1 << state_now;
     if (status[LOCKED]) begin
       lock_reads++;
       if (first_lock < 0.0) first_lock = now_s();
     end
+    if (status[LOCKED] && !status[BUSY] && state_now == S_LOCKED) target_before = target_out;
     watch_polls++;
   endtask
 
   task automatic reset_watch();
     states_seen = 0;
     searches = 0;
+    calibrations = 0;
     lock_reads = 0;
     first_lock = -1.0;
   endtask
@@ -163,6 +230,7 @@ module tb_cases import lt_model_pkg::*; ();
   endfunction
 
   task automatic request(int n, int p);
+    target_before = target_out;
     target_out = target_of(n, p);
     write(TARGET, (p << 8) | n);
   endtask
@@ -189,6 +257,7 @@ module tb_cases import lt_model_pkg::*; ();
     real first;
     first = ring_scale;
     for (int k = 1; k <= steps; k++) begin
+      disturb();
       ring_scale = first + (final_scale - first) * k / steps;
       watch(seconds / steps);
     end
@@ -347,9 +416,15 @@ module tb_cases import lt_model_pkg::*; ();
     check(bus_error, "N = 25 not refused");
     apb_write(TARGET, (3 << 8) | 24, bus_error);
     check(bus_error, "P = 3 not refused");
+    apb_write(TRIM, 0, bus_error);
+    check(bus_error, "TRIM = 0 not refused");
+    apb_write(TRIM, 4095, bus_error);
+    check(bus_error, "TRIM = 4095 not refused");
     watch(2.0e-6);
     apb_read(TARGET, after_target);
     check(after_target == before_target, "TARGET changed by a refused write");
+    apb_read(TRIM, after_target);
+    check(after_target == 203, $sformatf("TRIM changed to %0d by a refused write", after_target));
     check(status[ERR_RANGE], "err_range not set");
     check(status[LOCKED] && state_word == before_state, "state moved after refused writes");
   endtask
@@ -410,6 +485,7 @@ module tb_cases import lt_model_pkg::*; ();
     for (int k = 0; k < 2000 && state_now != S_RELEASED; k++) poll();
     check(state_now == S_RELEASED, "never released");
     limit = ring_freq(band_in_use(), vdd);
+    disturb();
     ring_scale = 0.99 * 24 * FREF / limit;
     reset_watch();
     watch(20.0e-6);
@@ -431,6 +507,7 @@ module tb_cases import lt_model_pkg::*; ();
     figure("monitor_err_pct", error < 0.0 ? -error : error);
     check((error < 0.0 ? -error : error) <= 0.2, $sformatf("monitor reads %.3f %% off", error));
     check(status[MON_FLAG] == 0, "monitor flagged in lock");
+    disturb();
     pump_dead = 1;
     phwin_dead = 1;
     ring_scale = 1.01;
@@ -537,6 +614,7 @@ module tb_cases import lt_model_pkg::*; ();
     clear_flags();
     reset_watch();
     t_jump = now_s();
+    disturb();
     ring_scale = 0.95;
     while (now_s() - t_jump < 5.0e-6 && !status[LOCK_LOST]) poll();
     figure("loss_us", (now_s() - t_jump) * 1.0e6);
@@ -556,12 +634,14 @@ module tb_cases import lt_model_pkg::*; ();
     reset_watch();
     t_request = now_s();
     request(24, 1);
+    disturb();
     pump_dead = 1;
     while (now_s() - t_request < 14.0e-6 && !status[LOCK_LOST]) poll();
     figure("stuck_loss_us", (now_s() - t_request) * 1.0e6);
     check(status[LOCK_LOST] && now_s() - t_request <= 12.0e-6, "no loss within 12 us of a retune with the pump stuck");
     for (int k = 0; k < 200 && searches == 0; k++) poll();
     check(searches == 1, "no search after the loss");
+    disturb();
     pump_dead = 0;
     watch(40.0e-6);
     check(status[LOCKED] && state_word[12:8] == 24 && last_off < now_s() - 2.0e-6,
@@ -570,6 +650,7 @@ module tb_cases import lt_model_pkg::*; ();
 
   // F9: calibration that cannot succeed ends halted in cal_fail, never hung
   task automatic case_cal_fail(int dead_mode, bit pump_off, string what);
+    disturb();
     ring_dead = dead_mode;
     pump_dead = pump_off;
     cold_start(24, 1);
@@ -577,6 +658,127 @@ module tb_cases import lt_model_pkg::*; ();
     check(status[CAL_FAIL], {what, ": no cal_fail within 40 us"});
     check(state_now == S_HALTED, $sformatf("%s: state %0d, not halted", what, state_now));
     check(lock_reads == 0, {what, ": read locked"});
+  endtask
+
+  // D18: cross-band retunes both ways and a re-band, each behind a closed gate
+  task automatic case_gate_first();
+    int steps;
+    real step;
+    cold_start(24, 1);
+    expect_lock(40.0e-6, "cold start");
+    watch(2.0e-6);
+    clear_flags();
+    reset_watch();
+    request(12, 1);
+    watch(45.0e-6);
+    check(searches >= 1, "no search for 24 -> 12");
+    check(status[LOCKED] && state_word[12:8] == 12 && last_off < now_s() - 2.0e-6, "not locked at 12");
+    reset_watch();
+    request(24, 1);
+    watch(45.0e-6);
+    check(searches >= 1, "no search for 12 -> 24");
+    check(status[LOCKED] && state_word[12:8] == 24 && last_off < now_s() - 2.0e-6, "not locked at 24");
+    // the ring moved in 0.3 % steps towards the nearer edge of the window until re-band trips, then relocked
+    clear_flags();
+    reset_watch();
+    step = vctrl_at(now_s()) < vmid ? 1.003 : 0.997;
+    steps = 0;
+    while (!status[REBAND] && steps < 100) begin
+      disturb();
+      ring_scale = ring_scale * step;
+      watch(0.5e-6);
+      steps++;
+    end
+    check(status[REBAND], $sformatf("no re-band after slowing the ring to %.3f", ring_scale));
+    watch(45.0e-6);
+    check(searches >= 1, "no search after the re-band");
+    check(status[LOCKED] && last_off < now_s() - 2.0e-6, "not locked at 24 after the re-band");
+    $display("# gate_first: re-band at ring scale %.3f, band %0d, highest output %.2f MHz", ring_scale,
+             band_in_use(), fout_max / 1.0e6);
+  endtask
+
+  // D19: a request for another N during a cold start's search is served before the output opens
+  task automatic case_request_search();
+    real t_request;
+    cold_start(16, 1);
+    watch(2.2e-6);
+    check(state_now == S_FORCE || state_now == S_SEARCH, $sformatf("state %0d, not searching", state_now));
+    fout_low = 0.0;
+    sel_moves_open = 0;
+    t_request = now_s();
+    request(24, 1);
+    watch(40.0e-6);
+    figure("request_search_us", (last_off - t_request) * 1.0e6);
+    check(last_off - t_request <= 30.0e-6, $sformatf("settled at 1.2 GHz %.2f us after the request",
+                                                      (last_off - t_request) * 1.0e6));
+    check(status[LOCKED] && state_word[12:8] == 24, "not locked at 24");
+    check(fout_low >= 1.2e9 * 0.99, $sformatf("the tile saw %.2f MHz, not the requested 1.2 GHz",
+                                              fout_low / 1.0e6));
+    check(sel_moves_open == 0, $sformatf("sel moved %0d times with the output open", sel_moves_open));
+    check(status[15:8] == 0, $sformatf("flags 0x%0h", status[15:8]));
+  endtask
+
+  // D19: a request near the chosen band during the gain counts is served from the fresh calibration
+  task automatic case_request_gain();
+    real t_request;
+    cold_start(23, 1);
+    for (int k = 0; k < 2000 && state_now != S_GAIN; k++) poll();
+    check(state_now == S_GAIN, "the gain counts never started");
+    fout_low = 0.0;
+    sel_moves_open = 0;
+    t_request = now_s();
+    request(24, 1);
+    watch(40.0e-6);
+    figure("request_gain_us", (last_off - t_request) * 1.0e6);
+    check(last_off - t_request <= 30.0e-6, $sformatf("settled at 1.2 GHz %.2f us after the request",
+                                                      (last_off - t_request) * 1.0e6));
+    check(status[LOCKED] && state_word[12:8] == 24, "not locked at 24");
+    check(fout_low >= 1.2e9 * 0.99, $sformatf("the tile saw %.2f MHz, not the requested 1.2 GHz",
+                                              fout_low / 1.0e6));
+    check(sel_moves_open == 0, $sformatf("sel moved %0d times with the output open", sel_moves_open));
+    $display("# request_gain: %0d searches, %0d calibrations", searches, calibrations);
+  endtask
+
+  // D20: power down in lock gives the tile no clock from a stopping ring
+  real gate_fell = 0.0, clr_rose = 0.0, en_fell = 0.0;
+  always @(negedge pll.ctrl.gate) gate_fell = now_s();
+  always @(posedge pll.ctrl.clr) clr_rose = now_s();
+  always @(negedge pll.ctrl.en) en_fell = now_s();
+
+  task automatic case_power_down();
+    real t_off;
+    cold_start(24, 1);
+    expect_lock(40.0e-6, "cold start");
+    watch(3.0e-6);
+    fout_low = 0.0;
+    t_off = now_s();
+    write(CTRL, 0);
+    watch(1.0e-6);
+    check(state_now == S_OFF, $sformatf("state %0d, not off", state_now));
+    check(gate_fell > t_off && clr_rose > gate_fell && en_fell > clr_rose,
+          $sformatf("power down order: gate %.3f, clr %.3f, en %.3f us", gate_fell * 1.0e6, clr_rose * 1.0e6,
+                    en_fell * 1.0e6));
+    check(fout_low >= 1.2e9 * (1.0 - LOCK_BAND), $sformatf("the tile saw %.2f MHz while powering down",
+                                                          fout_low / 1.0e6));
+    check(!pll.ctrl.gate && pll.ctrl.clr && !pll.ctrl.en, "not powered down");
+  endtask
+
+  // D21: an override band that holds N only above vhi ends in no_band and a halt, not a loop of searches
+  task automatic case_override_above_vhi();
+    int band;
+    band = -1;
+    for (int b = 0; b < 16; b++)
+      if (band < 0 && ring_freq(b, vhi) < 24 * FREF) band = b;
+    check(band >= 0, "every band holds N = 24 below vhi");
+    if (band < 0) return;
+    $display("# override_above_vhi: band %0d reaches %.1f MHz at vhi", band, ring_freq(band, vhi) / 1.0e6);
+    cold_start(24, 1, 0, band);
+    watch(90.0e-6);
+    check(status[NO_BAND] || status[CAL_FAIL], "neither no_band nor cal_fail");
+    check(state_now == S_HALTED, $sformatf("state %0d, not halted", state_now));
+    check(calibrations == 1, $sformatf("%0d calibrations in 90 us", calibrations));
+    check(!pll.ctrl.gate, "output open at the end");
+    $display("# override_above_vhi: flags 0x%0h, %0d calibrations", status[15:8], calibrations);
   endtask
 
   // calibration sweep entry: one cold start through the band override
@@ -644,12 +846,18 @@ module tb_cases import lt_model_pkg::*; ();
     else if (case_name == "gain_zero") case_cal_fail(2, 0, "gain zero");
     else if (case_name == "gain_negative") case_cal_fail(3, 0, "gain negative");
     else if (case_name == "no_lock") case_cal_fail(0, 1, "no lock");
+    else if (case_name == "gate_first") case_gate_first();
+    else if (case_name == "request_search") case_request_search();
+    else if (case_name == "request_gain") case_request_gain();
+    else if (case_name == "power_down") case_power_down();
+    else if (case_name == "override_above_vhi") case_override_above_vhi();
     else if (case_name == "sweep") case_sweep();
     else begin
       $display("model error: unknown case %s", case_name);
       $fatal(1, "tb_cases");
     end
     $display("# %s: %.1f us simulated, %0d status polls", case_name, now_s() * 1.0e6, watch_polls);
+    $display("tile_faults_disturbed = %0d", disturbed_faults);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -153,14 +153,23 @@ module lt_ctrl #(
     );
 
     // target requests
-    logic       dvfs_busy, dvfs_ready, dvfs_load, dvfs_clear, dvfs_crossband, dvfs_changed;
+    logic       dvfs_busy, dvfs_ready, dvfs_load, dvfs_commit, dvfs_clear, dvfs_crossband, dvfs_changed;
+    logic       dvfs_deciding, retarget, retarget_near;
     logic       relocked, revert;
     logic [1:0] sel_use;
+    logic [4:0] pending_n;
+
+    // a new target within 1/16 of the chosen band's vmid count is left to the fresh calibration
+    logic [11:0] mid_goal, mid_distance;
+
+    assign mid_goal      = {4'd0, pending_n, 3'b000};
+    assign mid_distance  = try_mid >= mid_goal ? try_mid - mid_goal : mid_goal - try_mid;
+    assign retarget_near = search_phase == 2'd2 && !override_en && {mid_distance, 4'd0} <= {4'd0, try_mid};
 
     lt_dvfs u_dvfs (
         .clk(clk_ref), .rst_n(rst_n),
         .request(request), .request_n(target_n), .request_p(target_p),
-        .load(dvfs_load), .clear(dvfs_clear), .ready(dvfs_ready),
+        .load(dvfs_load), .commit(dvfs_commit), .clear(dvfs_clear), .ready(dvfs_ready),
         .guard_lo(guard_lo_s), .guard_hi(guard_hi_s),
         .trim_start(dvfs_trim_start), .trim_target(dvfs_trim_target), .trim_present(dvfs_trim_present),
         .trim_guard_lo(dvfs_guard_lo), .trim_guard_hi(dvfs_guard_hi), .trim_done(trim_done),
@@ -168,7 +177,8 @@ module lt_ctrl #(
         .trim_code(trim_code),
         .inband(dvfs_inband), .crossband(dvfs_crossband), .changed(dvfs_changed),
         .code_new(dvfs_code), .relocked(relocked), .revert(revert),
-        .busy(dvfs_busy), .n_use(n_use), .p_use(p_use), .sel(sel_use)
+        .busy(dvfs_busy), .deciding(dvfs_deciding), .retarget(retarget), .pending_n(pending_n),
+        .n_use(n_use), .p_use(p_use), .sel(sel_use)
     );
 
     // sequencer
@@ -176,13 +186,15 @@ module lt_ctrl #(
 
     lt_seq #(.BIAS_CYCLES(BIAS_CYCLES)) u_seq (
         .clk(clk_ref), .rst_n(rst_n), .enable(enable), .reband_mask(reband_mask),
-        .edge_any(edge_lo_s || edge_hi_s),
+        .override_en(override_en), .edge_any(edge_lo_s || edge_hi_s),
         .search_start(search_start), .search_abort(search_abort), .search_active(search_active),
         .search_phase(search_phase), .search_done(search_done), .search_fail(search_fail),
         .search_no_band(search_no_band),
         .lock_run(lock_run), .lock_blank(lock_blank), .locked(locked),
         .lock_qualified(lock_qualified), .lock_lost(lock_lost), .lock_timeout(lock_timeout),
-        .pending(dvfs_busy), .dvfs_ready(dvfs_ready), .dvfs_load(dvfs_load), .dvfs_clear(dvfs_clear),
+        .pending(dvfs_busy), .retarget(retarget), .retarget_near(retarget_near),
+        .deciding(dvfs_deciding), .dvfs_ready(dvfs_ready), .dvfs_load(dvfs_load),
+        .dvfs_commit(dvfs_commit), .dvfs_clear(dvfs_clear),
         .dvfs_inband(dvfs_inband), .dvfs_crossband(dvfs_crossband),
         .relocked(relocked), .revert(revert),
         .en(seq_en), .frc_en(seq_frc_en), .cp_en(seq_cp_en), .gate(seq_gate), .clr(seq_clr),

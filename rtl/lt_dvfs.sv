@@ -5,6 +5,7 @@ module lt_dvfs (
     input  logic [4:0] request_n,
     input  logic [2:0] request_p,
     input  logic       load,
+    input  logic       commit,
     input  logic       clear,
     input  logic       ready,
     input  logic       guard_lo,
@@ -29,16 +30,17 @@ module lt_dvfs (
     input  logic       revert,
 
     output logic       busy,
+    output logic       deciding,
+    output logic       retarget,
+    output logic [4:0] pending_n,
     output logic [4:0] n_use,
     output logic [2:0] p_use,
     output logic [1:0] sel
 );
 
     logic       pending;
-    logic [4:0] pending_n;
     logic [2:0] pending_p;
     logic       renewed;
-    logic       deciding;
     logic [4:0] next_n;
     logic [2:0] next_p;
     logic [4:0] good_n;
@@ -98,10 +100,10 @@ module lt_dvfs (
                     deciding <= 1'b0;
                     if (ready) begin
                         pending <= renewed;
-                        n_use   <= next_n;
-                        p_use   <= next_p;
-                        p_hold  <= p_wide;
                         if (admit) begin
+                            n_use    <= next_n;
+                            p_use    <= next_p;
+                            p_hold   <= p_wide;
                             inband   <= 1'b1;
                             code_new <= trim_code;
                         end else begin
@@ -125,6 +127,13 @@ module lt_dvfs (
                     trim_guard_lo <= guard_lo;
                     trim_guard_hi <= guard_hi;
                 end
+            end
+
+            // a cross-band target is applied once lt_seq has closed the gate
+            if (commit) begin
+                n_use  <= next_n;
+                p_use  <= next_p;
+                p_hold <= next_p;
             end
 
             if (relocked) begin
@@ -160,7 +169,8 @@ module lt_dvfs (
         end
     end
 
-    assign busy = pending || deciding || inband || crossband;
+    assign busy     = pending || deciding || inband || crossband;
+    assign retarget = pending && pending_n != n_use;
 
     assign sel = p_hold == 3'd4 ? 2'b10 : p_hold == 3'd2 ? 2'b01 : 2'b00;
 

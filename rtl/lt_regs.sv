@@ -56,9 +56,15 @@ module lt_regs (
     localparam logic [7:0] ADDR_CAL_GAIN = 8'h24;
     localparam logic [7:0] ADDR_TRIM     = 8'h28;
 
+    localparam logic [11:0] TRIM_MIN = 12'd17;
+    localparam logic [11:0] TRIM_MAX = 12'd277;
+
     logic       write;
     logic       target_write;
     logic       target_ok;
+    logic       trim_write;
+    logic       trim_ok;
+    logic       refused;
     logic [5:0] sticky;
     logic [5:0] irq_en;
     logic [5:0] sticky_set;
@@ -68,12 +74,16 @@ module lt_regs (
     assign target_ok    = pwdata[4:0] >= 5'd12 && pwdata[4:0] <= 5'd24
                        && (pwdata[10:8] == 3'd1 || pwdata[10:8] == 3'd2 || pwdata[10:8] == 3'd4);
 
+    // a trim outside these bounds gives a code outside 1..15 somewhere in the ring's gain range
+    assign trim_write = write && paddr == ADDR_TRIM;
+    assign trim_ok    = pwdata[11:0] >= TRIM_MIN && pwdata[11:0] <= TRIM_MAX;
+
+    assign refused = target_write && !target_ok || trim_write && !trim_ok;
     assign pready  = 1'b1;
-    assign pslverr = target_write && !target_ok;
+    assign pslverr = refused;
 
     // err_range, cal_fail, no_band, reband, lock_lost, mon_flag
-    assign sticky_set = {set_mon_flag, set_lock_lost, set_reband, set_no_band, set_cal_fail,
-                         target_write && !target_ok};
+    assign sticky_set = {set_mon_flag, set_lock_lost, set_reband, set_no_band, set_cal_fail, refused};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -109,7 +119,7 @@ module lt_regs (
                         override_en   <= pwdata[8];
                     end
                     ADDR_MON_CFG: mon_cfg <= pwdata[7:0];
-                    ADDR_TRIM:    trim    <= pwdata[11:0];
+                    ADDR_TRIM:    if (trim_ok) trim <= pwdata[11:0];
                     default: ;
                 endcase
             end

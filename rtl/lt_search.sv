@@ -117,15 +117,10 @@ module lt_search #(
             if (code_load) code <= code_new;
 
             case (state)
+                // the force waits at vmid, so that every search starts from there
                 IDLE: begin
-                    phase <= 2'd0;
-                    if (start) begin
-                        state     <= SETTLE;
-                        timer     <= '0;
-                        frc_sel   <= TAP_MID;
-                        band_try  <= band;
-                        neighbour <= 1'b0;
-                    end
+                    phase   <= 2'd0;
+                    frc_sel <= TAP_MID;
                 end
 
                 // vctrl forced to vmid before the first count
@@ -293,6 +288,15 @@ module lt_search #(
                 end
             endcase
 
+            // a start in any state starts again from vmid
+            if (start) begin
+                state     <= SETTLE;
+                phase     <= 2'd0;
+                timer     <= '0;
+                frc_sel   <= TAP_MID;
+                band_try  <= band;
+                neighbour <= 1'b0;
+            end
 
             if (abort) begin
                 state   <= IDLE;

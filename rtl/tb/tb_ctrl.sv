@@ -96,11 +96,26 @@ module tb_ctrl;
     integer gate_drops = 0;
     logic   gate_last = 1'b0;
 
+    integer gate_fell = 0, clr_rose = 0, en_fell = 0;
+    integer same_cycle = 0;
+    logic   clr_last = 1'b1, en_last = 1'b0;
+
     always @(posedge clk_ref) begin
         cycle = cycle + 1;
-        if (gate_last && !gate) gate_drops = gate_drops + 1;
+        if (gate_last && !gate) begin
+            gate_drops = gate_drops + 1;
+            gate_fell  = cycle;
+        end
+        if (!clr_last && clr) clr_rose = cycle;
+        if (en_last && !en) en_fell = cycle;
         gate_last = gate;
+        clr_last  = clr;
+        en_last   = en;
     end
+
+    // a re-band trip in the cycle that lt_dvfs commits its decision
+    always @(posedge clk_ref)
+        if (dut.u_seq.trip && dut.u_dvfs.deciding && dut.trim_done) same_cycle = same_cycle + 1;
 
     task automatic check(input logic ok, input string what);
         if (!ok) begin
@@ -276,6 +291,46 @@ module tb_ctrl;
         check(n_out == 24, "relocked at 24 after the search");
         apb_write(8'h08, 32'h0000_3f00, error);
 
+        // masked re-band trips against in-band decisions, the request swept across the trip cycle
+        apb_write(8'h00, 32'h7, error);
+        drops = gate_drops;
+        for (int offset = 14; offset <= 30; offset++) begin
+            edge_force = 1'b0;
+            repeat (5) @(posedge clk_ref);
+            edge_force = 1'b1;
+            repeat (offset) @(posedge clk_ref);
+            apb_write(8'h04, n_out == 24 ? 32'h0000_0117 : 32'h0000_0118, error);
+            wait_state(6, 1000, taken);
+            repeat (10) @(posedge clk_ref);
+            wait_state(6, 1000, taken);
+        end
+        edge_force = 1'b0;
+        $display("trip_same_cycle = %0d", same_cycle);
+        check(same_cycle > 0, "a trip met a decision in the same cycle");
+        check(gate_drops == drops, "masked trips against decisions keep the output on");
+        check(n_out == 24 || n_out == 23, "divider at the last request");
+        apb_read(8'h08, value);
+        check(value[11] && !value[12], "reband set and no loss of lock");
+        apb_write(8'h00, 32'h5, error);
+        if (n_out != 24) begin
+            apb_write(8'h04, 32'h0000_0118, error);
+            repeat (3) @(posedge clk_ref);
+            wait_state(6, 1000, taken);
+        end
+        apb_write(8'h08, 32'h0000_3f00, error);
+
+        // a second trip soon after a re-band: no_band and no further search
+        drops = gate_drops;
+        edge_force = 1'b1;
+        repeat (3000) @(posedge clk_ref);
+        apb_read(8'h08, value);
+        check(value[11] && value[10], "reband and no_band after a second trip");
+        check(gate_drops == drops + 1, "one re-band search, then none");
+        check(gate && n_out == 24, "still locked at 24 with the output on");
+        edge_force = 1'b0;
+        repeat (5) @(posedge clk_ref);
+        apb_write(8'h08, 32'h0000_3f00, error);
+
         // drift: locked above v2 admits a step down in band, locked below v1 refuses one
         check(n_out == 24 && band == 4'd2, "locked at 24 in band 2 before the drift");
         drift = 1200.0 / (1300.0 * (1.0 - 0.045 * band) * (1.0 + 0.35 * (1.16 - 0.85)));
@@ -368,8 +423,19 @@ module tb_ctrl;
         apb_write(8'h00, 32'h1, error);
         wait_code(3, 500);
         apb_write(8'h00, 32'h0, error);
-        repeat (3) @(posedge clk_ref);
+        repeat (6) @(posedge clk_ref);
         check(!en && !frc_en && clr, "power down inside a search");
+
+        // power down in lock: gate, then clr, then en
+        apb_write(8'h00, 32'h1, error);
+        wait_state(6, 2000, taken);
+        repeat (10) @(posedge clk_ref);
+        check(gate && !clr && en, "output on before the power down");
+        apb_write(8'h00, 32'h0, error);
+        repeat (12) @(posedge clk_ref);
+        $display("power_down_cycles = %0d %0d", clr_rose - gate_fell, en_fell - clr_rose);
+        check(gate_fell > 0 && clr_rose > gate_fell && en_fell > clr_rose, "power down in the order gate, clr, en");
+        check(!en && !gate && clr, "powered down");
 
         // dead ring at cold start
         apb_write(8'h00, 32'h0, error);
@@ -399,7 +465,7 @@ module tb_ctrl;
 
         // power down
         apb_write(8'h00, 32'h0, error);
-        repeat (3) @(posedge clk_ref);
+        repeat (6) @(posedge clk_ref);
         check(!en && !cp_en && !frc_en && !gate && clr, "power down");
 
         $display("failures = %0d", failures);

@@ -61,6 +61,8 @@ module tb_regs;
     logic        error;
     logic [31:0] value;
     integer      i, earlier;
+    integer      trim_refused[5] = '{0, 1, 16, 278, 4095};
+    integer      trim_taken[3] = '{17, 277, 203};
 
     initial begin
         repeat (3) @(posedge clk_ref);
@@ -170,10 +172,30 @@ module tb_regs;
             $display("FAIL irq not cleared");
         end
 
+        // trim outside 17..277 refused like a target, the bounds themselves taken
+        apb_write(8'h08, 32'h0000_3F00, error);
+        foreach (trim_refused[i]) begin
+            apb_write(8'h28, trim_refused[i], error);
+            apb_read(8'h08, value);
+            if (!error || trim != 12'd203 || !value[8]) begin
+                failures = failures + 1;
+                $display("FAIL trim %0d not refused", trim_refused[i]);
+            end
+            apb_write(8'h08, 32'h0000_0100, error);
+        end
+        foreach (trim_taken[i]) begin
+            apb_write(8'h28, trim_taken[i], error);
+            apb_read(8'h08, value);
+            if (error || trim != 12'(trim_taken[i]) || value[8]) begin
+                failures = failures + 1;
+                $display("FAIL trim %0d not taken", trim_taken[i]);
+            end
+        end
+
         // trim, monitor threshold and override
-        apb_write(8'h28, 32'h0000_0ABC, error);
+        apb_write(8'h28, 32'h0000_00AB, error);
         apb_write(8'h1C, 32'h0000_0033, error);
-        if (trim != 12'hABC || mon_cfg != 8'h33 || !override_en || override_band != 4'hF) begin
+        if (trim != 12'hAB || mon_cfg != 8'h33 || !override_en || override_band != 4'hF) begin
             failures = failures + 1;
             $display("FAIL configuration outputs");
         end

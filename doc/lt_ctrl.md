@@ -71,10 +71,13 @@ APB, 32-bit, byte addresses, no wait states. Reserved bits read 0. Sticky flags 
 | 0x1C | MON_CFG | rw | [7:0] flag threshold in 1/4096 of the expected count (default 20, 0.49 %) |
 | 0x20 | CAL_MID | ro | [15:0] ring16 count at vmid over 128 reference cycles |
 | 0x24 | CAL_GAIN | ro | [15:0] count at v1, [31:16] count at v2, each over 192 reference cycles |
-| 0x28 | TRIM | rw | [11:0] gain constant A in units of 1/256 (code = round(A · T / S), see below) |
+| 0x28 | TRIM | rw | [11:0] gain constant A in units of 1/256 (code = round(A · T / S), see below), 17 to 277 |
 
 A write to TARGET with n outside 12..24 or p not 1, 2 or 4 is refused: the register keeps its value,
-pslverr is 1 for that transfer, err_range is set and nothing else changes.
+pslverr is 1 for that transfer, err_range is set and nothing else changes. A write to TRIM outside 17..277 is
+refused in the same way. Over the ring's relative gain of 0.25 to 0.45 /V and the step h = 0.28 V between the
+gain points, those bounds are the widest that keep round(A / ((K/f) h)) inside 1 to 15, so a trim that would
+clamp the code at 1 or 15 for a whole ring is never accepted.
 
 After reset CTRL, IRQ_EN and OVERRIDE read 0, TARGET reads n = 12 and p = 1, MON_CFG reads 20 and TRIM
 reads 203. A flag raised in the same cycle as the write that clears it stays set. STATUS.busy is 1 while a
@@ -95,18 +98,39 @@ lt_seq holds the state shown in STATE[27:24]. The calibration state is split by 
 | 4 | gain counts at v1 and v2, pump code | 1 | 1 | 0 | gated |
 | 5 | released, acquiring lock | 1 | 0 | 1 | gated |
 | 6 | locked | 1 | 0 | 1 | on |
-| 7 | in-band retune, lock blanked | 1 | 0 | 1 | on |
+| 7 | in-band retune, lock blanked | 1 | 0 | 1 | on, or held gated (see below) |
 | 8 | halted after a failure | 1 | 0 | 0 | gated |
+| 9 | closing the gate before a search or a halt | 1 | 0 | 1 | closing |
+| 10 | powering down | 1 | 0 | 0 | closing |
 
-A cold start begins when CTRL.enable is 1 in state 0. The target is taken from TARGET at that moment.
-The bias wait is 50 cycles. The search and the gain counts follow, the force is then released and the
-pump enabled from v2, where the last gain count left vctrl. When lock qualifies, the smaller P of the
-request is applied and the output is ungated. Clearing CTRL.enable powers the core down at once from any
-state (en = 0, cp_en = 0, frc_en = 0, gate = 0, clr = 1) and abandons any calibration in progress.
+A cold start begins when CTRL.enable is 1 in state 0. The target is taken from TARGET at that moment, and
+again as the bias wait ends. The bias wait is 50 cycles. The search and the gain counts follow, the force is
+then released and the pump enabled from v2, where the last gain count left vctrl. When lock qualifies, the
+smaller P of the request is applied and the output is ungated.
 
 The output is never gated and cleared in one step. On ungating clr falls first and gate rises 4 cycles
 later, and on gating gate falls first and clr rises 4 cycles later, so that lt_clkbuf's retimed gate
-always acts on a running post-divider.
+always acts on a running post-divider. The output opens only in the locked state with no request pending
+or being decided, and once open it stays open through an in-band retune.
+
+Everything that moves the ring off the tile's target closes the gate first: a cross-band decision, a
+re-band, a loss of lock in state 6 or 7, and a halt under the band override (D18). The sequencer then waits
+in state 9 with the pump still on, and leaves it once gate has been low for a whole cycle. The cycles are
+counted from the clk_ref edge on which lt_seq takes the decision, at the ports of lt_ctrl:
+
+| event | cycle |
+|---|---|
+| gate falls | 2 |
+| frc_en rises, with frc_sel at vmid | 4 |
+| p and ext of a cross-band target change | 5 |
+| band leaves the band in use (first trial band) | 5 + FORCE_CYCLES |
+
+lt_search holds frc_sel at vmid while it is idle and on every start, so every search begins with the force
+at vmid, never at the tap of the last gain count.
+
+Clearing CTRL.enable powers the core down in order (D20): the calibration in progress is abandoned and the
+pump and force are switched off, gate falls on the next cycle, clr rises 4 cycles after gate, and en falls one
+cycle after clr (state 10, then 0). A state that already has the output closed reaches state 0 in two cycles.
 
 Cold-start phases, in reference cycles from the edge that writes CTRL.enable, as measured on the stimulus
 bench (`rtl/tb/tb_ctrl.sv`) at N = 24 with FORCE_CYCLES = 50:
@@ -213,14 +237,25 @@ A TARGET write is held as one pending request, and a later write replaces it. It
 locked state with lock reading locked, so a request during relock waits (D10). A request made in the
 off state is only stored, and the next cold start uses TARGET.
 
+A request that finds the output closed keeps it closed until it is served (D19). During a search, a request
+for another N restarts the search at once, from vmid, at the new N, unless the band is already chosen (the
+gain counts, state 4) and the new target 8 N lies within 1/16 of that band's vmid count. In that case the
+calibration finishes, the loop locks at the calibrated N with the output closed, and the request is then
+decided as below from the fresh calibration counts, so that a step the window holds is served in band. A
+request during state 5 is served the same way once lock qualifies. Measured in the model cases
+request_search and request_gain (see Verification), a cold start to N = 16 with N = 24 requested in the
+band search, and a cold start to N = 23 with N = 24 requested in the gain counts, open the output at
+1.2 GHz within the cold-start limit of the request, and sel never changes while the output is open.
+
 | request | action |
 |---|---|
 | same N, new P | sel changes at once, and N, band and code are untouched |
 | new N, admitted in band | p and ext load at once, the code is recomputed for the new lock point, lt_lock is blanked (state 7), the output stays on |
-| new N, not admitted | gated search, gain, release, lock and ungate at the new N and P |
+| new N, not admitted | gate closed first (state 9), then N and P loaded, search, gain, release, lock and ungate |
 
 A request is decided within about 45 cycles of the write (one lt_trim run), or about 70 when its target is
-scaled for drift, after which p, ext, code and sel change on the same clock edge.
+scaled for drift. In band, p, ext, code and sel then change on the same clock edge. Across bands, N, P and
+sel are loaded only after the gate has closed, as in the table of the sequencer.
 
 A new N is admitted in band when its predicted lock voltage lies inside [v1, v2], that is, when lt_trim,
 run on the calibration counts of the band in use, places its target inside [P1, P2]. The prediction starts
@@ -254,11 +289,19 @@ gated until then, so the requested P is in place before ungating.
 
 ## Re-band
 
-While locked, edge_lo or edge_hi (synchronised) asserted for 64 consecutive cycles sets reband (sticky)
-and, unless CTRL.reband_mask is set, starts a gated re-search at the present N. guard_lo and guard_hi alone
-never start a search, so a band locked between v2 and vhi stays in use (R2, D1). A re-search with
-OVERRIDE set uses the same band again, so a diagnostic band that locks beyond vlo or vhi keeps searching
-unless CTRL.reband_mask is set.
+While locked, edge_lo or edge_hi (synchronised) asserted for 64 consecutive cycles is a trip. A trip sets
+reband (sticky) and, unless CTRL.reband_mask is set, closes the gate and starts a re-search at the present N.
+guard_lo and guard_hi alone never start a search, so a band locked between v2 and vhi stays in use (R2, D1).
+
+A decision of lt_dvfs takes priority over a trip (D17). A trip that comes while a request is being decided,
+or in the cycle that lt_seq takes the decision, is not acted on; the decision moves the sequencer to state 7
+or 9, and a trip that persists comes again 64 cycles after the next lock.
+
+Re-band is bounded (D21). With OVERRIDE set, a trip sets no_band, closes the gate and halts (state 8), because
+a search would use the same band again. Otherwise a trip within 1024 cycles (one monitor window) of the lock
+that ended a re-band search sets no_band and starts no search: the loop stays locked with the output open,
+and trips are not acted on again until the next request, loss of lock or power-down. With CTRL.reband_mask
+set, a trip only sets reband.
 
 ## Frequency monitor
 
@@ -301,6 +344,7 @@ Counts are 12 bits. The fastest band at the fast corner (about 2.4 GHz, ring16 1
 | BAND_CYCLES | lt_search | 4 | settling after a band change |
 | GATE_CYCLES | lt_seq | 4 | spacing of gate and clr |
 | REBAND_CYCLES | lt_seq | 64 | edge assertion before re-band |
+| RECENT_CYCLES | lt_seq | 1024 | window after a re-band's lock in which a second trip sets no_band |
 | WINDOW_CYCLES | lt_lock | 16 | lock count window |
 | BLANK_CYCLES | lt_lock | 200 | blanking after an N load (4 µs) |
 | TIMEOUT_CYCLES | lt_lock | 500 | lock timeout (10 µs) |
@@ -317,12 +361,12 @@ failed check in both simulators and both print the same figures.
 |---|---|
 | lint | `verilator --lint-only -Wall`, no warning |
 | synth | `read_slang` and `synth -top lt_ctrl` in Yosys, no latch |
-| tb_regs | reset values, reserved bits, every refused n and p (pslverr, err_range, no request), write 1 to clear, set over clear, irq |
+| tb_regs | reset values, reserved bits, every refused n and p (pslverr, err_range, no request), TRIM of 0, 1, 16, 278 and 4095 refused and 17, 277 and 203 taken, write 1 to clear, set over clear, irq |
 | tb_count | 200 windows of 16 to 1024 cycles at random ring16 periods (3 to 60 ns) and phases from a fixed seed, each within 1 count, saturation at 4095, a dead ring, and a ring stopping inside a window and starting again |
 | tb_trim | round-half cases where truncation gives one less, interpolated slope, both clamps, target outside the gain points, flat and falling gain, 393 random calibrations against the real-number slope, targets scaled from v2 and from v1 after drift and left as they are when the guard agrees, a saturated scaled target, 300 random drifted decisions against real numbers |
 | tb_search | band and code at every N on a table ring, stuck force, dead ring, vmid out of range, neighbour trial, cut table (no_band), override |
 | tb_reset | Icarus reset test on lt_ctrl, prints `reset_unknown_outputs` |
-| tb_ctrl | lt_ctrl around a table ring and an ideal lock: cold start, P change, in-band steps down and up with P held, refused targets, monitor, cross-band step, loss of lock, re-band, a retune that never relocks, drift above v2 (24 to 23, 24 to 20 where the calibration alone places 20 below v1, and back) and below v1, no band on a cut table with restore, no band at cold start, restart from halt, dead ring, no lock |
+| tb_ctrl | lt_ctrl around a table ring and an ideal lock: cold start, P change, in-band steps down and up with P held, refused targets, monitor, cross-band step, loss of lock, re-band, a retune that never relocks, drift above v2 (24 to 23, 24 to 20 where the calibration alone places 20 below v1, and back) and below v1, no band on a cut table with restore, no band at cold start, restart from halt, dead ring, no lock, masked re-band trips against in-band decisions with the request swept over 17 offsets so that a trip meets a decision in the same cycle (D17), a second trip after a re-band (D21), power down in lock in the order gate, clr, en (D20) |
 
 The stimulus of tb_search and tb_ctrl is a table of ring frequencies (band b at control voltage v runs at
 1300 MHz · (1 − 0.045 b) · (1 + 0.35 (v − 0.85))) and, in tb_ctrl, a lock that is ideal 40 cycles after

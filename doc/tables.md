@@ -6,6 +6,13 @@ analog block into a folder of plain tables, `tables/` in the run folder, copied 
 bench figure is typed into a model. The logic's own bench runs on a typical set committed under
 `tests/cases/tables_tt/`, which is a generated copy of `build/tables/tt/`.
 
+`make cases` writes that copy, and the first line of each table names the sha256 digest of the sources that the
+tables were made from (every cell in `analog/`, the layout scripts, `benches/blocks.py`, and the decks whose
+figures go into the tables with the project files they include, as `python3 benches/tables_digest.py --list`
+prints them). `make cases` stops when a source is newer than `build/tables/tt/ring.txt`. The unit test
+`tests/test_tables_digest.py` fails when the committed tables name another digest than the sources in the tree,
+and `make blocks CORNER=tt` and `make cases` must then be run again.
+
 Every file is ASCII. Lines that start with `#` are comments and may only come before the first data line.
 Fields are separated by blanks, and every value is in SI units. A reader must fail with the file and line
 named on a missing file, a short or garbled line, a value that is not finite, or a table that does not
