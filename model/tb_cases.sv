@@ -697,45 +697,38 @@ module tb_cases import lt_model_pkg::*; ();
              band_in_use(), fout_max / 1.0e6);
   endtask
 
-  // D19: a request for another N during a cold start's search is served before the output opens
-  task automatic case_request_search();
+  // D19: 24 requested while a calibration runs, served before the output opens
+  task automatic serve_request(string name);
     real t_request;
+    fout_low = 0.0;
+    sel_moves_open = 0;
+    t_request = now_s();
+    request(24, 1);
+    watch(40.0e-6);
+    figure({name, "_us"}, (last_off - t_request) * 1.0e6);
+    check(last_off - t_request <= 30.0e-6, $sformatf("settled at 1.2 GHz %.2f us after the request",
+                                                      (last_off - t_request) * 1.0e6));
+    check(status[LOCKED] && state_word[12:8] == 24, "not locked at 24");
+    check(fout_low >= 1.2e9 * 0.99, $sformatf("the tile saw %.2f MHz, not the requested 1.2 GHz",
+                                              fout_low / 1.0e6));
+    check(sel_moves_open == 0, $sformatf("sel moved %0d times with the output open", sel_moves_open));
+  endtask
+
+  // during the band search
+  task automatic case_request_search();
     cold_start(16, 1);
     watch(2.2e-6);
     check(state_now == S_FORCE || state_now == S_SEARCH, $sformatf("state %0d, not searching", state_now));
-    fout_low = 0.0;
-    sel_moves_open = 0;
-    t_request = now_s();
-    request(24, 1);
-    watch(40.0e-6);
-    figure("request_search_us", (last_off - t_request) * 1.0e6);
-    check(last_off - t_request <= 30.0e-6, $sformatf("settled at 1.2 GHz %.2f us after the request",
-                                                      (last_off - t_request) * 1.0e6));
-    check(status[LOCKED] && state_word[12:8] == 24, "not locked at 24");
-    check(fout_low >= 1.2e9 * 0.99, $sformatf("the tile saw %.2f MHz, not the requested 1.2 GHz",
-                                              fout_low / 1.0e6));
-    check(sel_moves_open == 0, $sformatf("sel moved %0d times with the output open", sel_moves_open));
+    serve_request("request_search");
     check(status[15:8] == 0, $sformatf("flags 0x%0h", status[15:8]));
   endtask
 
-  // D19: a request near the chosen band during the gain counts is served from the fresh calibration
+  // during the gain counts, near the chosen band, so the fresh calibration serves it
   task automatic case_request_gain();
-    real t_request;
     cold_start(23, 1);
     for (int k = 0; k < 2000 && state_now != S_GAIN; k++) poll();
     check(state_now == S_GAIN, "the gain counts never started");
-    fout_low = 0.0;
-    sel_moves_open = 0;
-    t_request = now_s();
-    request(24, 1);
-    watch(40.0e-6);
-    figure("request_gain_us", (last_off - t_request) * 1.0e6);
-    check(last_off - t_request <= 30.0e-6, $sformatf("settled at 1.2 GHz %.2f us after the request",
-                                                      (last_off - t_request) * 1.0e6));
-    check(status[LOCKED] && state_word[12:8] == 24, "not locked at 24");
-    check(fout_low >= 1.2e9 * 0.99, $sformatf("the tile saw %.2f MHz, not the requested 1.2 GHz",
-                                              fout_low / 1.0e6));
-    check(sel_moves_open == 0, $sformatf("sel moved %0d times with the output open", sel_moves_open));
+    serve_request("request_gain");
     $display("# request_gain: %0d searches, %0d calibrations", searches, calibrations);
   endtask
 

@@ -70,7 +70,9 @@ come from its transistor run. The jitter is an estimate from simulated sensitivi
 | power of the analog blocks at 1.2 GHz, 200 fF load | extracted | loop | 7.04 mW | 6.04 mW | 8.05 mW | ≤ 12 mW at tt, with the logic |
 | locked at N = 24 (settling and transistor runs) | extracted | loop | 1 | 1 | 1 | 1 |
 | model against transistors, 200 ps phase step | model, extracted | loop | 3.3 % | 3.8 % | 6.8 % | ≤ 20 % |
-| logic bench: failed checks, line coverage, unknown outputs after reset | model | logic | 0, 91.6 %, 0 | | | 0, ≥ 90 %, 0 |
+| request for 24 written during a cold start's band search at 16, to 0.1 % at 1.2 GHz | model | blocks | 25.7 µs | 28.5 µs | 26.1 µs | design: ≤ 30 µs |
+| the same, written during the gain counts at 23 | model | blocks | 15.1 µs | 14.7 µs | 14.7 µs | design: ≤ 30 µs |
+| logic bench: failed checks, line coverage, unknown outputs after reset | model | logic | 0, 93.1 %, 0 | | | 0, ≥ 90 %, 0 |
 
 (1) The jitter at tt and ff and the ring's drift at tt bind no row, so CI no longer runs them. These three figures
 come from the clean-clone CI run of the same design one commit earlier (8f876f0), and `make reported CORNER=tt`
@@ -97,7 +99,7 @@ make blocks CORNER=ss   # block benches, tables, model and budget at one corner 
 make model CORNER=ss    # the model's cases and calibration sweep on those tables
 make loop CORNER=ss     # closed transistor loop at N = 24 and the model's step against it
 make logic              # the logic's bench on the committed typical tables
-make cases              # copy build/tables/tt to tests/cases/tables_tt for the logic bench
+make cases              # copy build/tables/tt, with the digest of its sources, to tests/cases/tables_tt
 make crossings          # each block's shortest bench at the crossings, outside CI
 make test               # measurement and model tests, then signoff run on every configuration
 ```
@@ -136,8 +138,19 @@ control logic is built with its unit testbenches, every analog block has a real-
 logic, the loop and noise budget runs at every corner, and the model follows the transistor loop's step response
 within the specification's 20 %. The logic's OpenROAD flow, the datasheet, the logic in the transistor loop and the
 post-divider's select retiming (design review D5) are not built yet, and the phase margin at ff misses its row by
-0.3° on the drawn ring. Each of these is on the pending list with its reason, and `make test` prints that list at
-its end. The design review and what covers each finding are in `doc/design_review.rst`, and the design notes, with
+0.3° on the drawn ring. Nor are the removal of the deck cache and the filter's real load (D13, D15 and D16). Each of
+these is on the pending list with its reason, and `make test` prints that list at its end.
+
+The logic closes the tile's gate before anything moves the ring off its target (a cross-band decision, a re-band,
+a loss of lock), starts every search with the force at vmid, keeps the output closed while a request is pending at
+a decision point, powers down in the order gate, clr, en, never drops a retune decision for a re-band trip, bounds
+re-band, and refuses a TRIM outside 17..277 (`doc/lt_ctrl.md`, and `doc/notes/lt_ctrl.md` for what failed
+before). Every model case checks, at every reference cycle, that N, band and the force move only behind a closed
+gate (N also in an admitted in-band retune) and that the tile's clock stays under the higher of its old and new
+targets and 1.2 GHz by 0.1 %. Cycles above that bound while the testbench itself steps or breaks the ring are
+counted apart (`tile_faults_disturbed`, no row) and listed in `doc/notes/model.md`. The logic bench runs on
+typical tables of the drawn ring whose first line names the digest of their sources, and a unit test fails when
+the sources change. The design review and what covers each finding are in `doc/design_review.rst`, and the design notes, with
 every failure met and its fix, are in `doc/notes/`.
 
 Four faults are planted by `signoff` in a copy of the project (`tests/faults/`), each a slip a designer could make:
@@ -155,14 +168,15 @@ by 200 ps at cycle 10. Spur and power come from the transistor run.
 
 CI (`.ci/run`) installs numpy, scipy, matplotlib, pytest and klayout from PyPI and make from Debian, checks that
 ngspice, signoff, Verilator and Icarus are on the path, then runs `make test`, which draws the ring from its script
-before it runs `signoff` on both configurations. Its last run here, on a clean clone of commit d4c9762 with
-`../shared` beside it, an empty HOME and 8 cores, took 39 minutes of wall time (2328 s) and 194 minutes of CPU time
-(user), and ended in `SIGNOFF PASS` for `signoff/lithe-tile-ring.toml` (under 2 minutes) and `SIGNOFF OPEN` for
+before it runs `signoff` on both configurations. Its last run, on a clean clone of commit 93e0f29 with `../shared`
+beside it, an empty HOME and 8 cores, alone on the machine, took 43.5 minutes of wall time (2610 s under
+`/usr/bin/time`, 2603 s from `make test`) and 222 minutes of CPU time (13086 s user and 209 s system), and ended in
+`SIGNOFF PASS` for `signoff/lithe-tile-ring.toml` (under 2 minutes) and `SIGNOFF OPEN` for
 `signoff/lithe-tile.toml`, exit 0. The benches run side by side, each running its ngspice decks and model cases two
-at a time on one thread each: `loop` 23 to 25 minutes a corner, of which the transistor run with the extracted ring
-takes 17 to 19, `blocks` 14 to 18, `logic` 3, then 5 minutes for the three planted circuit and logic faults. This is
-above the 30 minutes aimed at, and the CPU time is 6 minutes under the 200 allowed. The extracted ring made the
-transistor run about half again as long and the ring table more than twice as long as with the schematic. The run
-before it (commit 8f876f0, the same design) took 39 minutes and 204 minutes of CPU time; since then the blocks bench
-runs the jitter estimate only at ss and the ring's drift run only at ss and ff, where they bind
-(`make reported CORNER=tt` runs them at the other corners).
+at a time on one thread each: `loop` 1549, 1619 and 1749 s at tt, ss and ff, of which the transistor run with the
+extracted ring took 1083, 1187 and 1266 s, `blocks` 970, 1243 and 1232 s, `logic` 281 s, then 279 s for the three
+planted circuit and logic faults (whose circuit reruns take their unchanged decks from the deck cache). The wall time
+is above the 30 minutes aimed at. CPU time differs by nearly 2 between machines of this kind, so these figures
+compare only with runs on the same machine; the reference commit bf75109 was not run on this one. Every figure of the table above but
+the two request rows and the logic bench's equals that of the earlier run of d4c9762 (the same analog design),
+whose logic bench gave 91.6 % line coverage.

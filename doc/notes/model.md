@@ -39,7 +39,8 @@ with fewer than five points, a curve that does not cover vlo to vhi, a comment a
 a missing scalar stops the run with `model error: FILE:LINE: reason` and a non-zero exit.
 
 The logic bench runs on `tests/cases/tables_tt/`, a generated copy of the tables that the blocks bench wrote
-at tt (`make blocks CORNER=tt`, then `make cases`). The known-answer tests of the models run on
+at tt on the drawn ring (`make blocks CORNER=tt`, then `make cases`), whose first line names the digest of the
+sources that made them (`doc/tables.md`). The known-answer tests of the models run on
 `tests/cases/model_check/`, fixed tables written by `tests/cases/make_model_check.py` from the first loop's
 typical figures, so that those tests do not move when a block is redesigned.
 
@@ -52,6 +53,9 @@ typical figures, so that those tests do not move when a block is redesigned.
 | pump_dead | pump delivers nothing |
 | phwin_dead | slip held low |
 | start_phase | ring phase at its first start (the count phase of the sweep, in steps of 16/3 ring periods) |
+
+A case changes ring_scale, ring_dead, pump_dead and phwin_dead only through its `disturb()` call, which marks the
+ring as disturbed for the tile-clock check (see "Checks in every case").
 
 ## Runner
 
@@ -92,7 +96,7 @@ judged in between.
 | crossband_16_24 | cross-band with the monitor on (D11) | search, lock at 24, no flag |
 | no_band | cold start at 20, then 24 on the cut table (every band slowed until band 0 ends 2 % under 1.2 GHz at vhi) | no_band, relocked at 20 |
 | no_band_cold | cold start at 24 on the cut table | no_band, halted, output never ungated |
-| refused | N = 11, 25 and P = 3 after lock | pslverr, err_range, TARGET and STATE unchanged |
+| refused | N = 11, 25, P = 3, TRIM = 0 and 4095 after lock (D22) | pslverr, err_range, TARGET, TRIM and STATE unchanged |
 | np_together | (20, 2) to (24, 1) and back (R3) | output never above the higher target or 1.2 GHz (+0.1 %) |
 | locked_100us | 100 µs of lock at 24 (R2, D1) | no state but locked, no flag |
 | slowed | ring slowed 10 % in 1 % steps, 2 µs apart (F7) | at most one search, locked at the end |
@@ -105,6 +109,48 @@ judged in between.
 | jump | ring 5 % slower at once while locked at 24 (F1) | lock_lost within 1 µs, a search, lock at 1.2 GHz |
 | pump_stuck | pump dead from a 23 to 24 retune (F1) | lock_lost within 12 µs of the request (the 10 µs lock timeout runs from the N load), then a search |
 | ring16_stuck, gain_zero, gain_negative, no_lock | F9 | cal_fail within 40 µs, halted, never locked |
+| gate_first | 24 to 12 and 12 to 24 across bands, then the ring moved in 0.3 % steps towards the nearer edge of the window until re-band trips (D18) | a search each time, re-band, locked at the end, and the checks of every case below |
+| request_search | cold start at 16, then 24 written 2.2 µs after enable, during the band search (D19) | settled at 1.2 GHz within 30 µs of the request, no output cycle below 99 % of 1.2 GHz, sel never moving with the output open, no flag |
+| request_gain | cold start at 23, then 24 written as the gain counts start (D19) | as request_search |
+| power_down | CTRL.enable cleared in lock at 24 (D20) | gate falls, then clr rises, then en falls; no output cycle off 1.2 GHz by more than 0.1 % while powering down |
+| override_above_vhi | the fastest band that misses 1.2 GHz at vhi forced through OVERRIDE, cold start at 24 (D21) | no_band or cal_fail, halted with the output closed, one calibration in 90 µs |
+
+## Checks in every case
+
+Every case also runs three checks at every reference cycle, which count as failed checks of that case:
+
+- p, ext, band, frc_en and frc_sel at the ports of lt_ctrl move only while gate has been low for a whole
+  cycle, except p and ext in state 7 (an admitted in-band retune).
+- frc_en rises only with frc_sel at vmid.
+- The output's mean frequency over the cycle stays under the higher of the target before the last request
+  and the present target, capped at 1.2 GHz, by at most the relock row's 0.1 %. The target before a request
+  is dropped once STATUS reads locked and idle in state 6.
+
+Where the testbench itself moves the ring (ring_scale), kills a block (ring_dead, pump_dead, phwin_dead) or
+slows it in steps, the loop's own answer overshoots by 13 to 25 % of the step, which no sequence of the logic
+can prevent. From such a step until the output has held its target within 0.1 % for 2 µs, a cycle above the
+bound is counted apart as `tile_faults_disturbed`, printed by the runner and the logic bench and bound by no
+row, and the first three of each case are printed with their time. The other two checks stay in force
+throughout.
+
+In the blocks bench of the clean-clone CI run of 93e0f29 (model, Verilator, on each corner's tables of the
+drawn ring) every case passed at tt, ss and ff. The calibration sweep wrote the same calibration files as
+the previous logic had in `make blocks` runs of bf75109 at each corner, whose tables were byte for byte those
+of the CI run (both compared with cmp and diff). The one unlocked entry at ff, N = 12 in band 14, is the one
+that the pending list already names. The cycles counted apart were:
+
+| case | stimulus | tt | ss | ff |
+|---|---|---|---|---|
+| slowed | ring 1 % slower every 2 µs at 1.2 GHz | 36 | 42 | 38 |
+| slowed_23_24 | the same at 1.15 GHz | 24 | 52 | 5 |
+| jump | ring 5 % slower at once | 2 | 0 | 4 |
+| monitor | ring 1 % fast with the pump dead, by design | 1026 | 1026 | 1026 |
+| gate_first | re-band ramp in 0.3 % steps | 0 | 0 | 280 |
+
+| figure (µs, model) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| request_search_us | 25.69 | 28.53 | 26.09 | cold start's 30 |
+| request_gain_us | 15.11 | 14.69 | 14.73 | cold start's 30 |
 
 Results at tt, from the blocks bench run by hand on its own tables (`python3 benches/blocks.py blocks
 --corner tt`, schematic tables, model run in Verilator). The sign-off figures at every corner are in the

@@ -1,0 +1,79 @@
+# Control logic: sequences that keep a wrong clock from the tile
+
+The sequences of `lt_ctrl` were reworked after a set of DVFS sequences, run on the models and the logic at
+tt, ss and ff, showed the tile a clock it must not see or left the logic looping without a bound (D17 to
+D22 of the design review). The reference is `doc/lt_ctrl.md`. This note keeps what failed, why, and what
+was changed, with the runs that showed it.
+
+## Gate first (D18)
+
+Cause. A cross-band decision in lt_dvfs moved n_use in the cycle of the decision, so p and ext reached the
+divider one cycle before lt_seq had even left the locked state. lt_search only moved its force tap back to
+vmid when it saw its start pulse, so the output flop of frc_sel took the v2 tap of the last gain count for
+one cycle while frc_en rose. With the gate still open, the tile saw the force pull the ring up. The model
+case gate_first, run on the previous logic in Verilator on the typical tables committed before the ring was
+drawn (an early version of the case, which went on to a re-band at N = 12), let the tile see 1214.12 MHz at
+tt, the review's figure. The cases request_search, request_gain and override_above_vhi below were run on the
+previous logic in the same way.
+
+Fix. lt_seq passes through a closing state (9) on a cross-band decision, a re-band, a loss of lock and a
+halt under the override. It leaves it once gate has been low for a whole cycle, and only then asserts
+frc_en and the commit that loads a cross-band N and P into lt_dvfs. lt_search holds its force tap at vmid
+while idle. On the same case the new logic gives no cycle above the bound at tt, ss and ff, and the moves
+of N, band and force all come behind a closed gate.
+
+## Requests during a search (D19)
+
+Cause. The output opened whenever lock qualified, so a request written during a cold start's search was
+only taken once the output ran at the stale target, and it then needed a calibration of its own. On the
+previous logic the case request_search settled at 1.2 GHz 40.1 µs after the request (tt), and the case
+request_gain let the tile see 575 MHz (23 at P = 2, while the R3 rule held P = 2 for the rising N) with sel
+moving twice while the output was open.
+
+Fix. A request keeps a closed output closed until it is served. During the band search a new N restarts the
+search at once. During the gain counts it restarts only if the new target lies more than 1/16 from the
+chosen band's vmid count, so that a step the band can hold is served from the fresh calibration after the
+loop has locked, still gated. The 1/16 is narrower than the window's reach at the lowest relative gain
+(about ±7 % from vmid at 0.25 /V), so a request it keeps is nearly always admitted in band. A request it
+keeps that is then refused costs the rest of the gain counts and a search, about 37 µs in the worst case.
+
+## Power-down (D20)
+
+Cause. Clearing CTRL.enable sent the sequencer straight to off, where en fell and gate fell and clr rose
+on the same edge.
+
+Fix. A power-down state (10) closes the gate, raises clr four cycles later and lets en fall one cycle after
+that. The first version re-entered the power-down state on every cycle with enable low, because the
+generic enable check came after the state's own transition, so it never reached off. tb_ctrl's power-down
+checks failed on it, and the check now leaves the power-down and off states alone.
+
+## Decisions before trips (D17)
+
+Cause. The locked state tested a re-band trip ahead of lt_dvfs's in-band pulse, so a trip in that cycle
+dropped a decision whose N had already moved.
+
+Fix. lt_dvfs's pulses come first, and a trip is not acted on while a request is being decided. tb_ctrl sweeps
+the request over 17 offsets against a masked trip and counts the cycles where a trip meets a decision (one
+in that sweep). On the previous logic the same testbench lost lock and gated the output in that sweep.
+
+## Bounded re-band (D21) and TRIM (D22)
+
+A re-band search under the band override used the same band again, so a band that holds N only above vhi
+locked, tripped and recalibrated without end. Under the override a trip now sets no_band and halts, and
+otherwise a second trip within 1024 cycles of a re-band's lock sets no_band and starts no search. On the
+previous logic the case override_above_vhi calibrated band 4 five times in 90 µs at tt with only reband
+flagged; on the new logic it calibrates once, flags no_band and halts.
+
+TRIM now takes 17 to 277 only. The bounds come from code = round(A / ((K/f) h)) with A = TRIM / 256,
+h = 0.28 V and the relative gain's design range of 0.25 to 0.45 /V. The drawn ring's local gain at the top of
+a band can be lower than 0.25 /V (0.09 /V near v2 at ff), where the code still clamps at 15 with the
+default trim. The bounds keep out a trim that is wrong for every band, not every clamp.
+
+## Test cases that changed their own stimulus
+
+The first version of gate_first slowed the ring at N = 12 to trip re-band. At ff, N = 12 sits in band 15,
+the slowest, where the band's curve flattens above v2, so the loop slipped and lost lock before the edge
+comparator had tripped for 64 cycles, and no re-band came. Moving the ring the other way at ff made band 15
+too fast for N = 12, and the search ended in cal_fail. The case now relocks at 24 after the 24 to 12 step
+and moves the ring at N = 24, in a band with neighbours on both sides, towards the nearer edge of the
+window. It trips re-band at tt, ss and ff.
