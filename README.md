@@ -138,7 +138,7 @@ control logic is built with its unit testbenches, every analog block has a real-
 logic, the loop and noise budget runs at every corner, and the model follows the transistor loop's step response
 within the specification's 20 %. The logic's OpenROAD flow, the datasheet, the logic in the transistor loop and the
 post-divider's select retiming (design review D5) are not built yet, and the phase margin at ff misses its row by
-0.3° on the drawn ring. Nor are the removal of the deck cache and the filter's real load (D13, D15 and D16). Each of
+0.3° on the drawn ring. Nor are the removal of the deck cache, the agreement row's step model on the window tables and the filter bench's real load (D13, D15 and D16). Each of
 these is on the pending list with its reason, and `make test` prints that list at its end.
 
 The logic closes the tile's gate before anything moves the ring off its target (a cross-band decision, a re-band,

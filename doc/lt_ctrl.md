@@ -77,7 +77,7 @@ A write to TARGET with n outside 12..24 or p not 1, 2 or 4 is refused: the regis
 pslverr is 1 for that transfer, err_range is set and nothing else changes. A write to TRIM outside 17..277 is
 refused in the same way. Over the ring's relative gain of 0.25 to 0.45 /V and the step h = 0.28 V between the
 gain points, those bounds are the widest that keep round(A / ((K/f) h)) inside 1 to 15, so a trim that would
-clamp the code at 1 or 15 for a whole ring is never accepted.
+put the code outside 1 to 15 anywhere in that gain range is refused.
 
 After reset CTRL, IRQ_EN and OVERRIDE read 0, TARGET reads n = 12 and p = 1, MON_CFG reads 20 and TRIM
 reads 203. A flag raised in the same cycle as the write that clears it stays set. STATUS.busy is 1 while a

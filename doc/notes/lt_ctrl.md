@@ -65,9 +65,10 @@ previous logic the case override_above_vhi calibrated band 4 five times in 90 µ
 flagged; on the new logic it calibrates once, flags no_band and halts.
 
 TRIM now takes 17 to 277 only. The bounds come from code = round(A / ((K/f) h)) with A = TRIM / 256,
-h = 0.28 V and the relative gain's design range of 0.25 to 0.45 /V. The drawn ring's local gain at the top of
-a band can be lower than 0.25 /V (0.09 /V near v2 at ff), where the code still clamps at 15 with the
-default trim. The bounds keep out a trim that is wrong for every band, not every clamp.
+h = 0.28 V and the relative gain's design range of 0.25 to 0.45 /V: outside them the code leaves 1 to 15
+somewhere in that range. They do not remove every clamp on the drawn ring, whose local gain at the top of a
+band can be lower than 0.25 /V (0.09 /V near v2 at ff), where the code still clamps at 15 with the default
+trim.
 
 ## Test cases that changed their own stimulus
 
