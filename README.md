@@ -138,20 +138,21 @@ control logic is built with its unit testbenches, every analog block has a real-
 logic, the loop and noise budget runs at every corner, and the model follows the transistor loop's step response
 within the specification's 20 %. The logic's OpenROAD flow, the datasheet, the logic in the transistor loop and the
 post-divider's select retiming (design review D5) are not built yet, and the phase margin at ff misses its row by
-0.3° on the drawn ring. Nor are the removal of the deck cache, the agreement row's step model on the window tables and the filter bench's real load (D13, D15 and D16). Each of
-these is on the pending list with its reason, and `make test` prints that list at its end.
+0.3° on the drawn ring. Nor are the removal of the deck cache, the agreement row's step model on the window tables
+and the filter bench's real load (D13, D15 and D16). Each of these is on the pending list with its reason, and `make
+test` prints that list at its end.
 
-The logic closes the tile's gate before anything moves the ring off its target (a cross-band decision, a re-band,
-a loss of lock), starts every search with the force at vmid, keeps the output closed while a request is pending at
-a decision point, powers down in the order gate, clr, en, never drops a retune decision for a re-band trip, bounds
-re-band, and refuses a TRIM outside 17..277 (`doc/lt_ctrl.md`, and `doc/notes/lt_ctrl.md` for what failed
-before). Every model case checks, at every reference cycle, that N, band and the force move only behind a closed
-gate (N also in an admitted in-band retune) and that the tile's clock stays under the higher of its old and new
-targets and 1.2 GHz by 0.1 %. Cycles above that bound while the testbench itself steps or breaks the ring are
-counted apart (`tile_faults_disturbed`, no row) and listed in `doc/notes/model.md`. The logic bench runs on
-typical tables of the drawn ring whose first line names the digest of their sources, and a unit test fails when
-the sources change. The design review and what covers each finding are in `doc/design_review.rst`, and the design notes, with
-every failure met and its fix, are in `doc/notes/`.
+The logic closes the tile's gate before anything moves the ring off its target (a cross-band decision, a re-band, a
+loss of lock), starts every search with the force at vmid, keeps the output closed while a request is pending at a
+decision point, powers down in the order gate, clr, en, never drops a retune decision for a re-band trip, bounds
+re-band, and refuses a TRIM outside 17..277 (`doc/lt_ctrl.md`, and `doc/notes/lt_ctrl.md` for what failed before).
+Every model case checks, at every reference cycle, that N, band and the force move only behind a closed gate (N also
+in an admitted in-band retune) and that the tile's clock stays under the higher of its old and new targets and 1.2
+GHz by 0.1 %. Cycles above that bound while the testbench itself steps or breaks the ring are counted apart
+(`tile_faults_disturbed`, no row) and listed in `doc/notes/model.md`. The logic bench runs on typical tables of the
+drawn ring whose first line names the digest of their sources, and a unit test fails when the sources change. The
+design review and what covers each finding are in `doc/design_review.rst`, and the design notes, with every failure
+met and its fix, are in `doc/notes/`.
 
 Four faults are planted by `signoff` in a copy of the project (`tests/faults/`), each a slip a designer could make:
 the gain trim truncating instead of rounding (`trim_truncate`, caught by row logic_failures), the filter's R2 drawn
@@ -175,8 +176,8 @@ beside it, an empty HOME and 8 cores, alone on the machine, took 43.5 minutes of
 `signoff/lithe-tile.toml`, exit 0. The benches run side by side, each running its ngspice decks and model cases two
 at a time on one thread each: `loop` 1549, 1619 and 1749 s at tt, ss and ff, of which the transistor run with the
 extracted ring took 1083, 1187 and 1266 s, `blocks` 970, 1243 and 1232 s, `logic` 281 s, then 279 s for the three
-planted circuit and logic faults (whose circuit reruns take their unchanged decks from the deck cache). The wall time
-is above the 30 minutes aimed at. CPU time differs by nearly 2 between machines of this kind, so these figures
-compare only with runs on the same machine; the reference commit bf75109 was not run on this one. Every figure of the table above but
-the two request rows and the logic bench's equals that of the earlier run of d4c9762 (the same analog design),
-whose logic bench gave 91.6 % line coverage.
+planted circuit and logic faults (whose circuit reruns take their unchanged decks from the deck cache). The wall
+time is above the 30 minutes aimed at. CPU time differs by nearly 2 between machines of this kind, so these figures
+compare only with runs on the same machine; the reference commit bf75109 was not run on this one. Every figure of
+the table above but the two request rows and the logic bench's equals that of the earlier run of d4c9762 (the same
+analog design), whose logic bench gave 91.6 % line coverage.
