@@ -169,15 +169,18 @@ by 200 ps at cycle 10. Spur and power come from the transistor run.
 
 CI (`.ci/run`) installs numpy, scipy, matplotlib, pytest and klayout from PyPI and make from Debian, checks that
 ngspice, signoff, Verilator and Icarus are on the path, then runs `make test`, which draws the ring from its script
-before it runs `signoff` on both configurations. Its last run, on a clean clone of commit 93e0f29 with `../shared`
-beside it, an empty HOME and 8 cores, alone on the machine, took 43.5 minutes of wall time (2610 s under
-`/usr/bin/time`, 2603 s from `make test`) and 222 minutes of CPU time (13086 s user and 209 s system), and ended in
-`SIGNOFF PASS` for `signoff/lithe-tile-ring.toml` (under 2 minutes) and `SIGNOFF OPEN` for
-`signoff/lithe-tile.toml`, exit 0. The benches run side by side, each running its ngspice decks and model cases two
-at a time on one thread each: `loop` 1549, 1619 and 1749 s at tt, ss and ff, of which the transistor run with the
-extracted ring took 1083, 1187 and 1266 s, `blocks` 970, 1243 and 1232 s, `logic` 281 s, then 279 s for the three
-planted circuit and logic faults (whose circuit reruns take their unchanged decks from the deck cache). The wall
-time is above the 30 minutes aimed at. CPU time differs by nearly 2 between machines of this kind, so these figures
-compare only with runs on the same machine; the reference commit bf75109 was not run on this one. Every figure of
-the table above but the two request rows and the logic bench's equals that of the earlier run of d4c9762 (the same
-analog design), whose logic bench gave 91.6 % line coverage.
+before it runs `signoff` on both configurations. Its last run, on a clean clone of commit 341076d with `../shared`
+beside it, an empty HOME and 8 cores, alone on the machine, took 38.8 minutes of wall time (2327 s under
+`/usr/bin/time`) and 201 minutes of CPU time (11841 s user and 194 s system), and ended in `SIGNOFF PASS` for
+`signoff/lithe-tile-ring.toml` (under 2 minutes) and `SIGNOFF OPEN` for `signoff/lithe-tile.toml`, exit 0. The
+benches run side by side, each running its ngspice decks and model cases two at a time on one thread each: `loop`
+1393, 1474 and 1525 s at tt, ss and ff, of which the transistor run with the extracted ring took 959, 1070 and
+1087 s, `blocks` 870, 1110 and 1128 s, `logic` 282 s, then 298 s for the three planted circuit and logic faults
+(whose circuit reruns take their unchanged decks from the deck cache). The wall time is above the 30 minutes aimed
+at. CPU time differs by nearly 2 between machines of this kind, so these figures compare only with runs on the
+same machine. There, right after it and alone, the reference commit bf75109 took 36.6 minutes of wall time
+(2194 s) and 193 minutes of CPU time (11417 s user and 189 s system), with `logic` at 184 s: the new model cases
+cost the logic bench about 100 s, mostly in Icarus. An earlier run of 93e0f29 on the same machine (the same logic,
+before the two request cases shared their checks) took 43.5 minutes and 222 CPU-minutes; that spread between runs
+was not traced. Every figure of the table above but the two request rows and the logic bench's equals that of the
+earlier run of d4c9762 (the same analog design), whose logic bench gave 91.6 % line coverage.

@@ -133,10 +133,10 @@ bound is counted apart as `tile_faults_disturbed`, printed by the runner and the
 row, and the first three of each case are printed with their time. The other two checks stay in force
 throughout.
 
-In the blocks bench of the clean-clone CI run of 93e0f29 (model, Verilator, on each corner's tables of the
-drawn ring) every case passed at tt, ss and ff. The calibration sweep wrote the same calibration files as
-the previous logic had in `make blocks` runs of bf75109 at each corner, whose tables were byte for byte those
-of the CI run (both compared with cmp and diff). The one unlocked entry at ff, N = 12 in band 14, is the one
+In the blocks bench of the clean-clone CI runs of 93e0f29 and 341076d, which gave the same figures (model,
+Verilator, on each corner's tables of the drawn ring), every case passed at tt, ss and ff. The calibration sweep
+wrote the same calibration files as the previous logic had in `make blocks` runs of bf75109 at each corner, whose
+tables were byte for byte those of the CI run of 93e0f29 (both compared with cmp and diff). The one unlocked entry at ff, N = 12 in band 14, is the one
 that the pending list already names. The cycles counted apart were:
 
 | case | stimulus | tt | ss | ff |
