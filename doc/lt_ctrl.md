@@ -129,8 +129,8 @@ lt_search holds frc_sel at vmid while it is idle and on every start, so every se
 at vmid, never at the tap of the last gain count.
 
 Clearing CTRL.enable powers the core down in order (D20): the calibration in progress is abandoned and the
-pump and force are switched off, gate falls on the next cycle, clr rises 4 cycles after gate, and en falls one
-cycle after clr (state 10, then 0). A state that already has the output closed reaches state 0 in two cycles.
+pump and force are switched off, gate falls first, clr rises 4 cycles after gate, and en falls one cycle after
+clr (state 10, then 0). A state that already has the output closed reaches state 0 in two cycles.
 
 Cold-start phases, in reference cycles from the edge that writes CTRL.enable, as measured on the stimulus
 bench (`rtl/tb/tb_ctrl.sv`) at N = 24 with FORCE_CYCLES = 50:
@@ -243,7 +243,7 @@ gain counts, state 4) and the new target 8 N lies within 1/16 of that band's vmi
 calibration finishes, the loop locks at the calibrated N with the output closed, and the request is then
 decided as below from the fresh calibration counts, so that a step the window holds is served in band. A
 request during state 5 is served the same way once lock qualifies. Measured in the model cases
-request_search and request_gain (see Verification), a cold start to N = 16 with N = 24 requested in the
+request_search and request_gain (`doc/notes/model.md`), a cold start to N = 16 with N = 24 requested in the
 band search, and a cold start to N = 23 with N = 24 requested in the gain counts, open the output at
 1.2 GHz within the cold-start limit of the request, and sel never changes while the output is open.
 
