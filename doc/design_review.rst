@@ -371,8 +371,9 @@ hold, run on the models and logic at tt, ss and ff. These findings stand after c
      - Built in ``lt_seq``: under the override a trip sets no_band, closes the gate and halts; otherwise a
        trip within 1024 cycles of the lock that ended a re-band search sets no_band and starts no search.
      - Model case override_above_vhi (the fastest band that misses N = 24 at vhi forced: one calibration,
-       no_band, halted and gated); ``tb_ctrl`` (a second trip after a re-band: no_band, one search, still
-       locked) (row logic_failures).
+       halted and gated, with no_band at tt and ff and cal_fail at ss, where the loop never locks above vhi
+       and the lock timeout ends it); ``tb_ctrl`` (a second trip after a re-band: no_band, one search,
+       still locked) (row logic_failures).
    * - D22
      - TRIM = 0 was accepted, clamped to code 1, and the loop locked slowly with no flag.
      - low

@@ -17,7 +17,7 @@ module tb_cases import lt_model_pkg::*; ();
   localparam int LOCKED = 0, ERR_RANGE = 8, CAL_FAIL = 9, NO_BAND = 10, REBAND = 11, LOCK_LOST = 12,
                  MON_FLAG = 13;
   localparam int S_OFF = 0, S_BIAS = 1, S_FORCE = 2, S_SEARCH = 3, S_GAIN = 4, S_RELEASED = 5,
-                 S_LOCKED = 6, S_RETUNE = 7, S_HALTED = 8, S_CLOSING = 9, S_DOWN = 10;
+                 S_LOCKED = 6, S_RETUNE = 7, S_HALTED = 8;
   localparam int BUSY = 1;
   localparam logic [7:0] TRIM = 8'h28;
 
@@ -689,7 +689,7 @@ module tb_cases import lt_model_pkg::*; ();
       watch(0.5e-6);
       steps++;
     end
-    check(status[REBAND], $sformatf("no re-band after slowing the ring to %.3f", ring_scale));
+    check(status[REBAND], $sformatf("no re-band with the ring scaled to %.3f", ring_scale));
     watch(45.0e-6);
     check(searches >= 1, "no search after the re-band");
     check(status[LOCKED] && last_off < now_s() - 2.0e-6, "not locked at 24 after the re-band");
@@ -767,6 +767,7 @@ module tb_cases import lt_model_pkg::*; ();
     $display("# override_above_vhi: band %0d reaches %.1f MHz at vhi", band, ring_freq(band, vhi) / 1.0e6);
     cold_start(24, 1, 0, band);
     watch(90.0e-6);
+    // where the pump cannot hold lock above vhi, the lock timeout ends the calibration in cal_fail instead
     check(status[NO_BAND] || status[CAL_FAIL], "neither no_band nor cal_fail");
     check(state_now == S_HALTED, $sformatf("state %0d, not halted", state_now));
     check(calibrations == 1, $sformatf("%0d calibrations in 90 us", calibrations));

@@ -19,8 +19,9 @@ previous logic in the same way.
 Fix. lt_seq passes through a closing state (9) on a cross-band decision, a re-band, a loss of lock and a
 halt under the override. It leaves it once gate has been low for a whole cycle, and only then asserts
 frc_en and the commit that loads a cross-band N and P into lt_dvfs. lt_search holds its force tap at vmid
-while idle. On the same case the new logic gives no cycle above the bound at tt, ss and ff, and the moves
-of N, band and force all come behind a closed gate.
+while idle. In the CI run of 341076d the present case gate_first passed at tt, ss and ff: every move of N,
+band and force came behind a closed gate, and no cycle exceeded the bound outside its re-band ramp, where
+280 cycles at ff were counted apart as the loop's answer to the ramp (`doc/notes/model.md`).
 
 ## Requests during a search (D19)
 
@@ -62,7 +63,9 @@ A re-band search under the band override used the same band again, so a band tha
 locked, tripped and recalibrated without end. Under the override a trip now sets no_band and halts, and
 otherwise a second trip within 1024 cycles of a re-band's lock sets no_band and starts no search. On the
 previous logic the case override_above_vhi calibrated band 4 five times in 90 µs at tt with only reband
-flagged; on the new logic it calibrates once, flags no_band and halts.
+flagged. On the new logic (model cases run by hand on the CI tables of each corner) it calibrates once and
+halts with the output closed, flagging no_band at tt and ff. At ss the loop never locks above vhi, so the
+10 µs lock timeout ends the calibration in cal_fail before any trip.
 
 TRIM now takes 17 to 277 only. The bounds come from code = round(A / ((K/f) h)) with A = TRIM / 256,
 h = 0.28 V and the relative gain's design range of 0.25 to 0.45 /V: outside them the code leaves 1 to 15
