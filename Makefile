@@ -48,8 +48,8 @@ cases:
 headers:
 	$(PYTHON) benches/header.py --all
 
-# the blocks bench with the figures that bind at no such corner (jitter at tt and ff, the ring's drift at tt),
-# outside CI
+# the blocks bench with the figures that CI leaves out because they bind no row there (jitter at tt and ff,
+# the ring's drift at every corner), outside CI
 reported: check-corner headers ring-layout
 	$(PYTHON) benches/blocks.py blocks --corner $(CORNER) --all-figures
 

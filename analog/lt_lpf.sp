@@ -1,23 +1,24 @@
 .subckt lt_lpf in vctrl frc_en frc_v vdd vss
-* zero at 1/(2 pi r2 c2) about 450 khz, pole r3 c3 about 40 mhz with the ring and comparator gates
+* zero at 1/(2 pi r2 c2) about 380 khz, pole r3 c3 about 45 mhz with the ring and comparator gates
 
 * c1 at the pump node
-xc1 in vss sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1 $ 0.73 pf, c2/30
+xc1 in vss sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 $ 0.4 pf, c2/65: a small c1 keeps the phase peak wide enough for 2.2 mhz
 
 * r2 and c2
-xr2 in c2 vss sky130_fd_pr__res_high_po w=1.41 l=68.2 $ 16 kohm
-xc2_0 c2 vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37 $ eight of 2.74 pf, 22 pf
-xc2_1 c2 vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
-xc2_2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
-xc2_3 c2 vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
-xc2_4 c2 vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
-xc2_5 c2 vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
-xc2_6 c2 vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
-xc2_7 c2 vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+xr2 in c2 vss sky130_fd_pr__res_high_po w=1.41 l=68.2 $ 16 kohm, the value the trim constant assumes
+xc2_0 c2 vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ nine of 2.89 pf, 26 pf: the zero low enough for 53 degrees at 1 mhz at ff
+xc2_1 c2 vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xc2_2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xc2_3 c2 vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xc2_4 c2 vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xc2_5 c2 vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xc2_6 c2 vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xc2_7 c2 vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xc2_8 c2 vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * third pole
-xr3 in vctrl vss sky130_fd_pr__res_high_po w=1.41 l=36.3 $ 8.6 kohm
-xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 0.4 pf
+xr3 in vctrl vss sky130_fd_pr__res_high_po w=1.41 l=33.7 $ 8 kohm, the third pole costs about 3 degrees at 2.2 mhz
+xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 0.3 pf, about 0.43 pf with the gates on vctrl
 
 * force: both vctrl and the c2 node go to frc_v, so release leaves no charge step between them
 * the nfets are lvt because a standard nfet barely conducts at mid-window at ss

@@ -46,7 +46,7 @@ foreach tend 4e-6 6e-6 8e-6
   let t0 = $tend
 end
 let worst_us = 1e6 * worst
-echo "force_settle_us = $&worst_us"
+echo "force_settle_us = $&worst_us" >> figures.txt
 wrdata force.txt v(frc_v) v(vctrl) v(xlpf.c2)
 .endc
 .end

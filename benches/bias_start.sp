@@ -83,18 +83,18 @@ let iref_ua = 1e6 * iref_end
 let iref_r2 = iref_end * 0.2 / ir2
 let power_mw = 1e3 * pwr
 let rfrc = rfrc / 1e3
-echo "bias_settle_us = $&settle_us"
-echo "ibias_ua = $&ibias_ua"
-echo "iref_ua = $&iref_ua"
-echo "iref_r2_v = $&iref_r2"
-echo "vlo_v = $&vlo_end"
-echo "v1_v = $&v1_end"
-echo "vmid_v = $&vmid_end"
-echo "v2_v = $&v2_end"
-echo "vhi_v = $&vhi_end"
-echo "bias_power_mw = $&power_mw"
-echo "frc_r_kohm = $&rfrc"
-echo "ibias_pin_spread_pct = $&ibias_swing"
+echo "bias_settle_us = $&settle_us" >> figures.txt
+echo "ibias_ua = $&ibias_ua" >> figures.txt
+echo "iref_ua = $&iref_ua" >> figures.txt
+echo "iref_r2_v = $&iref_r2" >> figures.txt
+echo "vlo_v = $&vlo_end" >> figures.txt
+echo "v1_v = $&v1_end" >> figures.txt
+echo "vmid_v = $&vmid_end" >> figures.txt
+echo "v2_v = $&v2_end" >> figures.txt
+echo "vhi_v = $&vhi_end" >> figures.txt
+echo "bias_power_mw = $&power_mw" >> figures.txt
+echo "frc_r_kohm = $&rfrc" >> figures.txt
+echo "ibias_pin_spread_pct = $&ibias_swing" >> figures.txt
 wrdata start.txt ib ir v(xbias.pg) v(xbias.x) v(vmid)
 .endc
 .end

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -27,10 +28,6 @@ RATIOS = range(12, 25)
 RING_LOW, RING_HIGH = 600e6, 1200e6
 TAPS = ("vlo", "v1", "vmid", "v2", "vhi")
 
-# loop design point: fc = Icp R2 (K/f) fref / 2 pi
-FC_TARGET = 1.8e6
-R2_NOMINAL = 16e3
-
 # lock: phase error steady within 50 ps over the last 40 reference cycles, static error within
 # the specification's 300 ps, and the output's mean frequency within 0.1 % of the target
 LOCK_HOLD = 40
@@ -39,7 +36,13 @@ LOCK_STATIC = 300e-12
 LOCK_FREQ = 1e-3
 
 # two-run form: a fitted settling run, then the whole transistor deck started in lock with a
-# reference phase step
+# reference phase step. the step response peaks 9 to 13 cycles after the step and then decays with the
+# filter zero's time constant (R2 C2, about 18 cycles), so 30 cycles after the step hold the peak and one
+# time constant of the tail for the agreement, the lock and the power. where the spur binds, 45 cycles
+# follow the step, so that the spur is taken over the last 40
+AGREE_CYCLES = 30
+SPUR_CORNERS = ("ss",)
+POWER_HOLD = 20
 REFINE_STEPS = 2
 PWL_POINTS = 9
 SETTLE_CYCLES = 125
@@ -48,14 +51,16 @@ STEP_PS = 200
 PRESTEP_CYCLES = 5
 LOOP_TRACES = ["ref", "fb", "out", "vctrl", "isupply"]
 
-# decks and model cases run two at a time, each on one thread; block decks longest first
+# decks and model cases run two at a time, each on one thread: first the decks whose tables the model
+# reads, then the long sweeps that no table needs, which run beside the model
 JOBS = int(os.environ.get("LT_BENCH_JOBS", "2"))
-BLOCK_DECKS = ("div_speed.sp", "ring_band.sp", "mmd_reload.sp", "ring_drift.sp", "phwin.sp", "mmd_delay.sp",
-               "clkbuf_gate.sp", "cp_current.sp", "vwin.sp", "pfd_reset.sp", "bias_force.sp", "lpf_ac.sp")
+TABLE_DECKS = ("ring_band.sp", "mmd_delay.sp", "phwin.sp", "cp_current.sp", "vwin.sp", "pfd_reset.sp",
+               "bias_force.sp", "lpf_ac.sp")
+SWEEP_DECKS = ("div_speed.sp", "mmd_reload.sp", "clkbuf_gate.sp")
 
-# figures that bind at some corners only: elsewhere they run with --all-figures ('make reported'), outside CI
-JITTER_CORNERS = ("ss",)          # the jitter row
-DRIFT_CORNERS = ("ss", "ff")      # the bank's settling check of design review D6
+# figures that bind at some corners only, or at none (the ring's drift, the bank's settling check of design
+# review D6): elsewhere they run with --all-figures ('make reported'), outside CI
+JITTER_CORNERS = ("ss",)
 
 
 def integrate(values, time_axis):
@@ -82,25 +87,30 @@ class Corner:
         self.vdd = vdd
         self.tables = self.workdir / "tables"
 
-    def run(self, deck, params=None, name=None):
+    def run(self, deck, params=None, name=None, figures=True):
         name = name or Path(deck).stem
         return ltsim.run_deck(BENCHES / deck, self.workdir / name, params, self.header,
-                              self.netlist, name=name)
+                              self.netlist, name=name, figures=figures)
 
     def path(self, deck, filename):
         return self.workdir / Path(deck).stem / filename
 
     def tool(self, command, name):
         """Run a project script and return its figures; a non-zero exit is a failure."""
-        started = time.time()
-        result = subprocess.run([sys.executable] + command, cwd=ROOT, capture_output=True, text=True)
         log = self.workdir / f"{name}.log"
-        log.write_text(result.stdout + result.stderr)
-        print(f"# {name}: {time.time() - started:.1f} s wall", file=sys.stderr)
-        if result.returncode != 0:
-            tail = (result.stderr.strip() or result.stdout.strip()).splitlines()[-1:] or ["no output"]
-            raise measure.MeasureError(f"{name} exited {result.returncode}: {tail[0]} (see {log})")
-        return ltsim.parse_figures(result.stdout)
+        errors = self.workdir / f"{name}.err"
+        started = time.time()
+        with open(log, "w") as out, open(errors, "w") as err:
+            process = subprocess.Popen([sys.executable] + command, cwd=ROOT, stdout=out, stderr=err)
+            _, status, usage = os.wait4(process.pid, 0)
+        code = os.waitstatus_to_exitcode(status)
+        print(f"# {name}: {time.time() - started:.1f} s wall, {usage.ru_utime + usage.ru_stime:.1f} s CPU",
+              file=sys.stderr)
+        stdout, stderr = log.read_text(), errors.read_text()
+        if code != 0:
+            tail = (stderr.strip() or stdout.strip()).splitlines()[-1:] or ["no output"]
+            raise measure.MeasureError(f"{name} exited {code}: {tail[0]} (see {log} and {errors})")
+        return ltsim.parse_figures(stdout)
 
 
 def bias_taps(corner):
@@ -155,17 +165,8 @@ def write_tables(folder, ring, pump, delays, scalars):
         "# name value\n" + "".join(f"{name} {value:.9g}\n" for name, value in scalars.items()))
 
 
-def measure_blocks(corner, faults, every):
-    taps, bias = bias_taps(corner)
-    for name in ("bias_settle_us", "ibias_ua", "iref_ua", "iref_r2_v", "bias_power_mw", "frc_r_kohm"):
-        emit(name, bias[name])
-
-    decks = [deck for deck in BLOCK_DECKS
-             if every or deck != "ring_drift.sp" or corner.name in DRIFT_CORNERS]
-    with ThreadPoolExecutor(JOBS) as pool:
-        runs = {deck: pool.submit(corner.run, deck) for deck in decks}
-        results = {deck: run.result() for deck, run in runs.items()}
-
+def measure_tables(corner, faults, results, taps, bias):
+    """Figures of the decks whose tables the model reads, and the tables themselves."""
     ring_figures = results["ring_band.sp"]
     ring = measure.read_table(corner.path("ring_band.sp", "ring_table.txt"), 3)
     if ring_figures.get("ring_failed_points", 0) != 0:
@@ -187,28 +188,12 @@ def measure_blocks(corner, faults, every):
     band0 = curves[0]
     emit("ring_band0_v2_mhz", np.interp(taps["v2"], *band0) / 1e6)
 
-    if "ring_drift.sp" in results:
-        emit("ring_drift_pct", results["ring_drift.sp"]["ring_drift_pct"])
-
     delays = results["mmd_delay.sp"]
     per_ratio = {n: delays[f"mmd_delay_ps_N{n}"] * 1e-12 for n in RATIOS}
     emit("mmd_delay_spread_ps", measure.spread(per_ratio.values()) * 1e12)
     emit("mmd_ratio_errors", delays["mmd_ratio_errors"])
     if delays["mmd_ratio_errors"] != 0:
         faults.append(f"mmd_delay: {delays['mmd_ratio_errors']:g} division cycles at a wrong ratio")
-
-    reload = results["mmd_reload.sp"]
-    emit("mmd_bad_cycles", reload["mmd_bad_cycles"])
-    emit("mmd_reload_cases", reload["mmd_reload_cases"])
-
-    speed = results["div_speed.sp"]
-    for name, value in speed.items():
-        if name.endswith("_fmax_mhz") and name != "presc16_fmax_mhz":
-            emit(name, value)
-    emit("presc16_margin", speed["presc16_fmax_mhz"] / (ring[:, 2].max() / 1e6))
-    emit("div_ratio_errors_below_fmax", speed["div_ratio_errors_below_fmax"])
-    if speed["div_ratio_errors_below_fmax"] != 0:
-        faults.append(f"div_speed: {speed['div_ratio_errors_below_fmax']:g} wrong periods below fmax")
 
     pump_figures = results["cp_current.sp"]
     pump = measure.read_table(corner.path("cp_current.sp", "cp_table.txt"), 4)
@@ -240,10 +225,6 @@ def measure_blocks(corner, faults, every):
         if phase_window[name] != 0:
             faults.append(f"phwin: {phase_window[name]:g} {what}")
 
-    gate = results["clkbuf_gate.sp"]
-    emit("out_min_pulse_pct", gate["out_min_pulse_pct"])
-    emit("clkbuf_edge_ps", gate["clkbuf_edge_ps"])
-
     force = results["bias_force.sp"]
     emit("force_settle_us", force["force_settle_us"])
 
@@ -258,7 +239,44 @@ def measure_blocks(corner, faults, every):
     scalars["force_settle"] = force["force_settle_us"] * 1e-6
     scalars["bias_settle"] = bias["bias_settle_us"] * 1e-6
     write_tables(corner.tables, ring, pump, per_ratio, scalars)
-    return taps
+    return ring[:, 2].max()
+
+
+def report_sweeps(faults, results, ring_fmax):
+    """Figures of the long sweeps, which no table needs."""
+    if "ring_drift.sp" in results:
+        emit("ring_drift_pct", results["ring_drift.sp"]["ring_drift_pct"])
+
+    reload = results["mmd_reload.sp"]
+    emit("mmd_bad_cycles", reload["mmd_bad_cycles"])
+    emit("mmd_reload_cases", reload["mmd_reload_cases"])
+
+    speed = results["div_speed.sp"]
+    for name, value in speed.items():
+        if name.endswith("_fmax_mhz") and name != "presc16_fmax_mhz":
+            emit(name, value)
+    emit("presc16_margin", speed["presc16_fmax_mhz"] / (ring_fmax / 1e6))
+    emit("div_ratio_errors_below_fmax", speed["div_ratio_errors_below_fmax"])
+    if speed["div_ratio_errors_below_fmax"] != 0:
+        faults.append(f"div_speed: {speed['div_ratio_errors_below_fmax']:g} wrong periods below fmax")
+
+    gate = results["clkbuf_gate.sp"]
+    emit("out_min_pulse_pct", gate["out_min_pulse_pct"])
+    emit("clkbuf_edge_ps", gate["clkbuf_edge_ps"])
+
+
+def run_blocks(corner, faults, every):
+    """Table decks first, then the model and budget on the tables while the long sweeps run beside them."""
+    taps, bias = bias_taps(corner)
+    for name in ("bias_settle_us", "ibias_ua", "iref_ua", "iref_r2_v", "bias_power_mw", "frc_r_kohm"):
+        emit(name, bias[name])
+    sweeps = list(SWEEP_DECKS) + (["ring_drift.sp"] if every else [])
+    with ThreadPoolExecutor(JOBS) as pool:
+        runs = {deck: pool.submit(corner.run, deck) for deck in TABLE_DECKS + tuple(sweeps)}
+        ring_fmax = measure_tables(corner, faults, {deck: runs[deck].result() for deck in TABLE_DECKS},
+                                   taps, bias)
+        run_model_and_budget(corner, every)
+        report_sweeps(faults, {deck: runs[deck].result() for deck in sweeps}, ring_fmax)
 
 
 def run_model_and_budget(corner, every):
@@ -276,13 +294,13 @@ def run_model_and_budget(corner, every):
         emit(name, value)
 
 
-def phase_track(wave, vdd):
+def phase_track(wave, vdd, least=LOCK_HOLD + 2):
     """Reference edges and feedback-minus-reference phase error for every reference cycle."""
     level = vdd / 2
     ref = measure.crossings(wave["time"], wave["ref"], level)
     fb = measure.crossings(wave["time"], wave["fb"], level)
     ref_times, errors = measure.phase_errors(ref, fb, 1 / FREF)
-    if ref_times.size < LOCK_HOLD + 2:
+    if ref_times.size < least:
         raise measure.MeasureError(f"only {ref_times.size} reference cycles with a feedback edge")
     return ref_times, errors
 
@@ -304,11 +322,12 @@ def judge_settling(wave, vdd):
     }
 
 
-def judge_step(wave, vdd, step_cycle):
-    """Transistor run started in lock with a reference phase step: count, correction, spur, power."""
-    ref_times, errors = phase_track(wave, vdd)
+def judge_step(wave, vdd, step_cycle, hold, spur=True):
+    """Transistor run started in lock with a reference phase step: count, correction, power over the last
+    `hold` cycles, and the spur over them if asked."""
+    ref_times, errors = phase_track(wave, vdd, hold + 2)
     after = np.nonzero(ref_times > ref_times[0] + (step_cycle - 0.5) / FREF)[0]
-    if after.size < LOCK_HOLD:
+    if after.size < hold:
         raise measure.MeasureError(f"only {after.size} cycles after the phase step")
     before = errors[: after[0]]
     if before.size < 4:
@@ -324,14 +343,14 @@ def judge_step(wave, vdd, step_cycle):
     right_sign = np.sign(slope_after - slope_before) == -np.sign(step)
     converging = abs(final) < abs(hit)
 
-    start = ref_times[-LOCK_HOLD - 1]
+    start = ref_times[-hold - 1]
     stop = ref_times[-1]
     out = measure.crossings(wave["time"], wave["out"], vdd / 2)
     window = out[(out >= start) & (out < stop)]
-    if window.size < LOCK_HOLD:
-        raise measure.MeasureError(f"only {window.size} output edges in the last {LOCK_HOLD} cycles")
+    if window.size < hold:
+        raise measure.MeasureError(f"only {window.size} output edges in the last {hold} cycles")
     freq = measure.frequency(window)
-    spur = measure.spur_dbc(window[: LOCK_HOLD * RATIO], FREF)
+    spur_dbc = measure.spur_dbc(window[: hold * RATIO], FREF) if spur else None
 
     inside = (wave["time"] >= start) & (wave["time"] <= stop)
     current = integrate(wave["isupply"][inside], wave["time"][inside]) / (stop - start)
@@ -342,7 +361,7 @@ def judge_step(wave, vdd, step_cycle):
         "final_error_ps": final * 1e12,
         "final_freq_mhz": freq / 1e6,
         "power_mw": abs(current) * vdd * 1e3,
-        "spur_dbc": spur,
+        "spur_dbc": spur_dbc,
         "drift_ps_per_cycle": float(np.mean(np.diff(before))) * 1e12 if before.size > 1 else 0.0,
         "errors": errors[:],
         "first": int(first),
@@ -395,18 +414,28 @@ def preset_band(corner, vmid):
     return min(candidates, key=lambda b: abs(found[b] - TARGET))
 
 
-def run_loop(corner, cycles, step_cycle):
+def window_row(corner, pool, band, taps):
+    """The band's row of the window table: its frequency at the seven points where the blocks bench
+    measures every band, here by single points at the transistor deck's step."""
+    volts = window_points(taps)
+    runs = [pool.submit(ring_point, corner, band, volt, f"window_{index}", 0.8 * TARGET)
+            for index, volt in enumerate(volts)]
+    return np.array(volts), np.array([run.result() for run in runs])
+
+
+def run_loop(corner, step_cycle, after_step=None):
+    spur = corner.name in SPUR_CORNERS
+    hold = LOCK_HOLD if spur else POWER_HOLD
+    after_step = after_step or (LOCK_HOLD + PRESTEP_CYCLES if spur else AGREE_CYCLES)
+    cycles = step_cycle + after_step
     taps, _ = bias_taps(corner)
     band = preset_band(corner, taps["vmid"])
-    volts = window_points(taps)
     with ThreadPoolExecutor(JOBS) as pool:
-        points = [pool.submit(ring_point, corner, band, volt, f"curve_{index}", 0.8 * TARGET)
-                  for index, volt in enumerate(volts)]
         pump_run = pool.submit(corner.run, "cp_current.sp")
         delay_run = pool.submit(corner.run, "mmd_delay.sp", {"only": RATIO})
         pfd_run = pool.submit(corner.run, "pfd_reset.sp")
         lpf_run = pool.submit(corner.run, "lpf_ac.sp")
-        freqs = [point.result() for point in points]
+        volts, freqs = window_row(corner, pool, band, taps)
         pump_figures, delay_figures = pump_run.result(), delay_run.result()
         pfd, lpf = pfd_run.result(), lpf_run.result()
     if min(freqs) <= 0 or np.any(np.diff(freqs) <= 0):
@@ -416,17 +445,30 @@ def run_loop(corner, cycles, step_cycle):
     pump = measure.read_table(corner.path("cp_current.sp", "cp_table.txt"), 4)
     delay = delay_figures[f"mmd_delay_ps_N{RATIO}"] * 1e-12
 
-    vlock = float(np.interp(TARGET, freqs, volts))
-    segment = min(max(np.searchsorted(volts, vlock), 1), len(volts) - 1)
-    gain = (freqs[segment] - freqs[segment - 1]) / (volts[segment] - volts[segment - 1]) / TARGET
-    unit = pump_current(pump, 1, vlock)
-    code = min(max(round(2 * math.pi * FC_TARGET / (unit * R2_NOMINAL * gain * FREF)), 1), 15)
+    # the step model's tables: the band's window row as the blocks bench writes it, and the code that
+    # lt_trim gives on it (design review D15)
+    scalars = {"vdd": corner.vdd}
+    scalars.update(taps)
+    scalars["pfd_reset"] = pfd["pfd_min_pulse_ps"] * 1e-12
+    for element in ("r2_ohm", "c2_f", "c1_f", "r3_ohm", "c3_f"):
+        scalars[element.split("_")[0]] = lpf[f"lpf_{element}"]
+    tables = corner.workdir / "step_tables"
+    write_tables(tables, np.column_stack([np.full(len(volts), band), volts, freqs]), pump,
+                 {RATIO: delay}, scalars)
+    trim = corner.tool(["model/run.py", str(tables), str(corner.workdir / "model_trim"), "--trim",
+                        "--band", str(band), "--n", str(RATIO)], "model_trim")
+    code = int(trim["trim_code"])
+    model_vlock = float(np.interp(TARGET, freqs, volts))
     emit("preset_band", band)
     emit("preset_code", code)
+    emit("model_vlock", model_vlock)
     emit("cp_mismatch_max_pct", pump_figures["cp_mismatch_max_pct"])
 
-    # the seven points leave the curve's bend between them: measure the band at the predicted lock
-    # voltage and step along the local slope twice, keeping both points for the fitted oscillator
+    # the transistors start in lock: the seven points leave the curve's bend between them, so measure the
+    # band at the predicted lock voltage at the transistor deck's step and move along the local slope twice
+    vlock = model_vlock
+    segment = min(max(np.searchsorted(volts, vlock), 1), len(volts) - 1)
+    gain = (freqs[segment] - freqs[segment - 1]) / (volts[segment] - volts[segment - 1]) / TARGET
     extra = []
     for attempt in range(REFINE_STEPS):
         found = ring_point(corner, band, vlock, f"ring_point_{attempt}", TARGET)
@@ -444,7 +486,7 @@ def run_loop(corner, cycles, step_cycle):
     params.update({"tmmd": f"{delay:.4g}", "vpre": f"{vlock:.4f}",
                    "tstop": f"{SETTLE_CYCLES / FREF:.4g}"})
     params.update(bits(code, 4, "c"))
-    corner.run("loop_settle.sp", params)
+    corner.run("loop_settle.sp", params, figures=False)
     settle = judge_settling(measure.read_wrdata(corner.path("loop_settle.sp", "settle_wave.txt"),
                                                 ["ref", "fb", "vctrl", "c2", "phase"]), corner.vdd)
     emit("settle_locked", 1 if settle["locked"] else 0)
@@ -458,30 +500,23 @@ def run_loop(corner, cycles, step_cycle):
     params.update(bits(band, 4, "b"))
     params.update(bits(code, 4, "c"))
     params.update({"nstep": step_cycle, "tstop": f"{ARM_TIME + (cycles + 1.5) / FREF:.5g}"})
-    corner.run("loop.sp", params)
+    corner.run("loop.sp", params, figures=False)
     step = judge_step(measure.read_wrdata(corner.path("loop.sp", "loop_wave.txt"), LOOP_TRACES),
-                      corner.vdd, step_cycle)
+                      corner.vdd, step_cycle, hold, spur)
     emit("step_ps", step["step_ps"])
     emit("step_final_error_ps", step["final_error_ps"])
     emit("start_drift_ps_per_cycle", step["drift_ps_per_cycle"])
     emit("final_freq_mhz", step["final_freq_mhz"])
     emit("power_mw", step["power_mw"])
-    emit("spur_dbc", step["spur_dbc"])
+    if spur:
+        emit("spur_dbc", step["spur_dbc"])
     emit("locked", 1 if settle["locked"] and step["held"] else 0)
 
-    # the model from the same preset, with the same step, on this corner's own measurements
-    scalars = {"vdd": corner.vdd}
-    scalars.update(taps)
-    scalars["pfd_reset"] = pfd["pfd_min_pulse_ps"] * 1e-12
-    for element in ("r2_ohm", "c2_f", "c1_f", "r3_ohm", "c3_f"):
-        scalars[element.split("_")[0]] = lpf[f"lpf_{element}"]
-    tables = corner.workdir / "step_tables"
-    write_tables(tables, np.array([(band, volt, freq) for volt, freq in curve]), pump, {RATIO: delay},
-                 scalars)
+    # the model on the step tables, in lock at its own lock voltage on the window row, with the same step
     after = len(step["errors"]) - step["first"]
     out = corner.workdir / "model_step"
     corner.tool(["model/run.py", str(tables), str(out), "--step", "--band", str(band), "--code", str(code),
-                 "--vctrl", f"{settle['vctrl']:.5f}", "--vc2", f"{settle['c2']:.5f}",
+                 "--vctrl", f"{model_vlock:.5f}", "--vc2", f"{model_vlock:.5f}",
                  "--dstep", f"{STEP_PS * 1e-12:g}", "--nstep", str(step_cycle),
                  "--cycles", str(step_cycle + after)], "model_step")
     model = measure.read_table(out / "step.txt", 3)
@@ -494,7 +529,9 @@ def main():
     parser = argparse.ArgumentParser(description="lithe-tile block and loop bench at one corner")
     parser.add_argument("mode", choices=("blocks", "loop"))
     parser.add_argument("--corner", default=None, help="design-time corner (tt, ss, ff)")
-    parser.add_argument("--cycles", type=int, default=55, help="reference cycles of the transistor run")
+    parser.add_argument("--after-step", type=int, default=None,
+                        help="reference cycles of the transistor run after the step (default: 45 where the "
+                             "spur binds, else 30)")
     parser.add_argument("--step-cycle", type=int, default=10, help="cycle of the reference phase step")
     parser.add_argument("--all-figures", action="store_true",
                         help="also the jitter estimate and the drift run at corners where they bind nothing")
@@ -511,14 +548,17 @@ def main():
     try:
         corner = Corner(args.corner, workdir, vdd, corner_name)
         if args.mode == "blocks":
-            measure_blocks(corner, faults, args.all_figures)
-            run_model_and_budget(corner, args.all_figures)
+            run_blocks(corner, faults, args.all_figures)
         else:
-            run_loop(corner, args.cycles, args.step_cycle)
+            run_loop(corner, args.step_cycle, args.after_step)
     except (ltsim.SimError, measure.MeasureError, KeyError) as error:
         faults.append(str(error))
     finally:
-        print(f"# {args.mode} at {corner_name}: {time.time() - started:.0f} s wall", file=sys.stderr)
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+        print(f"# {args.mode} at {corner_name}: {time.time() - started:.0f} s wall, {cpu:.0f} s CPU",
+              file=sys.stderr)
     if faults:
         sys.exit(f"blocks: {args.mode} failed at {corner_name}: " + "; ".join(faults))
 

@@ -67,11 +67,16 @@ def main():
         print(f"# run p{key}: {result['pulses']} pulses, narrowest {result['min_pct']:.1f} %, "
               f"duty {result['duty_pct']:.2f} %, slowest edge {result['edge_ps']:.1f} ps")
 
-    print(f"out_min_pulse_pct = {min(r['min_pct'] for r in results.values()):.2f}")
-    print(f"powerup_min_pulse_pct = {results[0]['min_pct']:.2f}")
-    print(f"clkbuf_edge_ps = {max(r['edge_ps'] for r in results.values()):.1f}")
-    for pdiv in (1, 2, 4):
-        print(f"clkbuf_duty_p{pdiv}_pct = {results[pdiv]['duty_pct']:.2f}")
+    figures = [f"out_min_pulse_pct = {min(r['min_pct'] for r in results.values()):.2f}",
+               f"powerup_min_pulse_pct = {results[0]['min_pct']:.2f}",
+               f"clkbuf_edge_ps = {max(r['edge_ps'] for r in results.values()):.1f}"]
+    figures += [f"clkbuf_duty_p{pdiv}_pct = {results[pdiv]['duty_pct']:.2f}" for pdiv in (1, 2, 4)]
+    print("\n".join(figures))
+
+    # the deck runner reads figures from this file only
+    if len(sys.argv) > 2:
+        with open(sys.argv[2], "a") as out:
+            out.write("\n".join(figures) + "\n")
 
 
 if __name__ == "__main__":

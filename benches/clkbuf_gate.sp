@@ -45,8 +45,8 @@ meas tran ivdd avg i(vsup) from=166.7n to=200n
 meas tran vmax_clr max v(out) from=0 to=130n
 meas tran vsupply avg v(vdd) from=166.7n to=200n
 let power_mw = -1e3 * ivdd * vsupply
-echo "clkbuf_power_mw = $&power_mw"
-echo "clkbuf_out_during_clr_v = $&vmax_clr"
+echo "clkbuf_power_mw = $&power_mw" >> figures.txt
+echo "clkbuf_out_during_clr_v = $&vmax_clr" >> figures.txt
 wrdata clkbuf_p0 v(out) v(vdd)
 
 alterparam tramp=2n
@@ -61,6 +61,6 @@ foreach p 1 2 4
   tran 2p $&tstop 0 $&tmax
   wrdata clkbuf_p$p v(out) v(vdd)
 end
-shell python3 $ROOT/benches/clkbuf_check.py
+shell python3 $ROOT/benches/clkbuf_check.py . figures.txt
 .endc
 .end

@@ -120,9 +120,9 @@ while k < 7
 end
 
 let leak_na = 1e9*leak
-echo "cp_mismatch_max_pct = $&mismatch"
-echo "cp_leak_na = $&leak_na"
-echo "cp_i_code8_ua = $&icode8"
-echo "cp_iref_ua = $&iref_ua"
+echo "cp_mismatch_max_pct = $&mismatch" >> figures.txt
+echo "cp_leak_na = $&leak_na" >> figures.txt
+echo "cp_i_code8_ua = $&icode8" >> figures.txt
+echo "cp_iref_ua = $&iref_ua" >> figures.txt
 .endc
 .end

@@ -77,9 +77,10 @@ let failf = vector(300)*0
 
 * every sweep starts at 1.56 ghz or where that divider was last seen right, coarse at 6 % of
 * frequency per output period, then again from 2 % below the start of the last right period at
-* 0.7 %. the last right coarse period can start at the limit itself
+* 2 %, which places fmax well enough against the row's bound. the last right coarse period can start at
+* the limit itself
 let coarse = 0.06
-let fine = 0.007
+let fine = 0.02
 let fspec = 1.56e9
 let flimit = 9e9
 
@@ -356,7 +357,7 @@ while run < 18
   end
 end
 
-* results, and wrong periods below the fmax that each divider reports. a wrong period within 1 % of
+* results, and wrong periods below the fmax that each divider reports. a wrong period within 2 % of
 * fmax, seen in another divider's sweep, is inside the sweep's resolution and is only reported
 let wrong = 0
 let kf = 0
@@ -367,7 +368,7 @@ while kf < nfail
     let fx = fmax[tix]
     echo "# wrong period of target $&tix at $&ff Hz, fmax $&fx Hz"
   end
-  if failf[kf] < 0.99*fmax[tix]
+  if failf[kf] < 0.98*fmax[tix]
     let wrong = wrong + 1
   end
   let kf = kf + 1
@@ -379,21 +380,21 @@ let m15 = fm[2]
 let m16 = fm[3]
 let m23 = fm[4]
 let m24 = fm[5]
-echo "mmd12_fmax_mhz = $&m12"
-echo "mmd13_fmax_mhz = $&m13"
-echo "mmd15_fmax_mhz = $&m15"
-echo "mmd16_fmax_mhz = $&m16"
-echo "mmd23_fmax_mhz = $&m23"
-echo "mmd24_fmax_mhz = $&m24"
+echo "mmd12_fmax_mhz = $&m12" >> figures.txt
+echo "mmd13_fmax_mhz = $&m13" >> figures.txt
+echo "mmd15_fmax_mhz = $&m15" >> figures.txt
+echo "mmd16_fmax_mhz = $&m16" >> figures.txt
+echo "mmd23_fmax_mhz = $&m23" >> figures.txt
+echo "mmd24_fmax_mhz = $&m24" >> figures.txt
 let f2 = fm[6]
 let f4 = fm[7]
 let f16 = fm[8]
-echo "pdiv2_fmax_mhz = $&f2"
-echo "pdiv4_fmax_mhz = $&f4"
-echo "presc_fmax_mhz = $&f16"
+echo "pdiv2_fmax_mhz = $&f2" >> figures.txt
+echo "pdiv4_fmax_mhz = $&f4" >> figures.txt
+echo "presc_fmax_mhz = $&f16" >> figures.txt
 let dmin = vecmin(fm[0,7])
-echo "div_fmax_mhz = $&dmin"
-echo "presc16_fmax_mhz = $&f16"
-echo "div_ratio_errors_below_fmax = $&wrong"
+echo "div_fmax_mhz = $&dmin" >> figures.txt
+echo "presc16_fmax_mhz = $&f16" >> figures.txt
+echo "div_ratio_errors_below_fmax = $&wrong" >> figures.txt
 .endc
 .end

@@ -94,7 +94,7 @@ while run < runs
   destroy all
   let run = run + 1
 end
-echo "isf_bias_failed_runs = $&fail"
+echo "isf_bias_failed_runs = $&fail" >> figures.txt
 let f0 = freqs[0]
 let kib = (freqs[1] - freqs[2]) / (2 * const.dib)
 let kpb = (freqs[3] - freqs[4]) / (2 * const.dpb)
@@ -104,16 +104,16 @@ let nbib = (vnb[1] - vnb[2]) / (2 * const.dib)
 let pbpb = (vpb[3] - vpb[4]) / (2 * const.dpb)
 let nbpb = (vnb[3] - vnb[4]) / (2 * const.dpb)
 let nbnb = (vnb[5] - vnb[6]) / (2 * const.dnb)
-echo "ring_freq_hz = $&f0"
+echo "ring_freq_hz = $&f0" >> figures.txt
 if runs = 7
-  echo "dfdi_ibias_hz_per_a = $&kib"
-  echo "dfdi_pbias_hz_per_a = $&kpb"
-  echo "dfdi_nbias_hz_per_a = $&knb"
-  echo "dvpb_dibias_ohm = $&pbib"
-  echo "dvnb_dibias_ohm = $&nbib"
-  echo "dvpb_dipbias_ohm = $&pbpb"
-  echo "dvnb_dipbias_ohm = $&nbpb"
-  echo "dvnb_dinbias_ohm = $&nbnb"
+  echo "dfdi_ibias_hz_per_a = $&kib" >> figures.txt
+  echo "dfdi_pbias_hz_per_a = $&kpb" >> figures.txt
+  echo "dfdi_nbias_hz_per_a = $&knb" >> figures.txt
+  echo "dvpb_dibias_ohm = $&pbib" >> figures.txt
+  echo "dvnb_dibias_ohm = $&nbib" >> figures.txt
+  echo "dvpb_dipbias_ohm = $&pbpb" >> figures.txt
+  echo "dvnb_dipbias_ohm = $&nbpb" >> figures.txt
+  echo "dvnb_dinbias_ohm = $&nbnb" >> figures.txt
 end
 .endc
 .end

@@ -52,6 +52,6 @@ option numdgt=9
 run
 wrdata isf_wave.txt v(xa.n1) v(xb.n1) v(xb.n2) v(xb.n3) v(xb.pbias) v(xb.nbias) v(ibb)
 let points = length(time)
-echo "isf_points = $&points"
+echo "isf_points = $&points" >> figures.txt
 .endc
 .end

@@ -2,6 +2,7 @@
 """Logic bench: lt_ctrl closed around the block models on the committed typical tables."""
 
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -143,7 +144,10 @@ def main():
     else:
         print(f"reset_unknown_outputs = {unknown}")
         failures += unknown != 0
-    print(f"# logic: {time.time() - started:.0f} s wall")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"# logic: {time.time() - started:.0f} s wall, {cpu:.0f} s CPU")
     print(f"failures = {failures}")
 
 

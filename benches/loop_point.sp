@@ -43,8 +43,8 @@ meas tran tfirst when v(out)=$&half rise=1 td=8n > /dev/null
 meas tran tlast when v(out)=$&half rise=last > /dev/null
 if edges >= 6 and tlast > tfirst and tfirst > 0
   let f = (edges - 1) / (tlast - tfirst)
-  echo "ring_freq_hz = $&f"
-  echo "ring_periods = $&edges"
+  echo "ring_freq_hz = $&f" >> figures.txt
+  echo "ring_periods = $&edges" >> figures.txt
 end
 .endc
 .end

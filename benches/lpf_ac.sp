@@ -7,8 +7,29 @@ iin 0 in dc 0 ac 1
 ifa 0 vctrl dc 0
 ifb 0 xlpf.c2 dc 0
 xlpf in vctrl frc_en frc_v vdd 0 lt_lpf
-* ring gates and window comparators on vctrl
-cload vctrl 0 30f
+
+* taps and ibias from the bias generator at this corner's supply
+vben bens 0 {vdd}
+rben bens ben 1k
+xbias ben 0 0 ibias iref vlo vmid vhi v1 v2 frc_tap vdd 0 lt_bias
+xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* next stages on vctrl: the ring's control input (band 0) and lt_vwin
+xring vctrl ibias 0 0 0 0 ben ring vdd 0 lt_ring
+cring ring 0 30f
+xwin vctrl vlo v1 v2 vhi guard_lo guard_hi edge_lo edge_hi vdd 0 lt_vwin
+cgl guard_lo 0 5f
+cgh guard_hi 0 5f
+cel edge_lo 0 5f
+ceh edge_hi 0 5f
+
+* the filter's nodes have no dc path with the switch open, so a 1 gh feed holds them at v1 and opens
+* above a few hz. v1 is where the gates on vctrl are heaviest inside [v1, v2] (about 75 to 95 ff
+* against 45 ff mid-window), so the fitted c3 is the largest a lock admitted by the guard sees.
+* the ring is linearised at its balanced dc point: its control input is a bias leg outside the
+* oscillating stages and reads the same there (29 ff at 0.6 v, tt) as averaged while it runs.
+rfeed v1 feed 1
+lfeed feed vctrl 1g
 
 .control
 let vh = @vsup[dc]
@@ -89,6 +110,8 @@ let fitok = c1fit gt 0 and r2fit gt 0 and c2fit gt 0 and r3fit gt 0 and c3fit gt
 destroy all
 
 * force switch: 10 ua into vctrl and into the c2 node at once, so no current crosses r2 + r3
+* the feed is opened first, or it would carry part of the current
+alter rfeed = 1e18
 alter ven dc = vh
 alter ifa dc = 10u
 alter ifb dc = 10u
@@ -109,23 +132,23 @@ foreach vf 0.5 0.85 1.2
 end
 
 if ok
-  echo "lpf_zero_khz = $&zero_khz"
-  echo "lpf_pole3_mhz = $&pole3_mhz"
-  echo "lpf_ctot_pf = $&ctot_pf"
-  echo "lpf_z_1mhz_kohm = $&z_kohm"
+  echo "lpf_zero_khz = $&zero_khz" >> figures.txt
+  echo "lpf_pole3_mhz = $&pole3_mhz" >> figures.txt
+  echo "lpf_ctot_pf = $&ctot_pf" >> figures.txt
+  echo "lpf_z_1mhz_kohm = $&z_kohm" >> figures.txt
 else
   echo "a filter measurement failed"
 end
 if fitok
-  echo "lpf_r2_ohm = $&r2fit"
-  echo "lpf_c2_f = $&c2fit"
-  echo "lpf_c1_f = $&c1fit"
-  echo "lpf_r3_ohm = $&r3fit"
-  echo "lpf_c3_f = $&c3fit"
-  echo "lpf_fit_err_pct = $&fiterr"
+  echo "lpf_r2_ohm = $&r2fit" >> figures.txt
+  echo "lpf_c2_f = $&c2fit" >> figures.txt
+  echo "lpf_c1_f = $&c1fit" >> figures.txt
+  echo "lpf_r3_ohm = $&r3fit" >> figures.txt
+  echo "lpf_c3_f = $&c3fit" >> figures.txt
+  echo "lpf_fit_err_pct = $&fiterr" >> figures.txt
 else
   echo "the element fit failed"
 end
-echo "lpf_frc_ohm = $&ron"
+echo "lpf_frc_ohm = $&ron" >> figures.txt
 .endc
 .end

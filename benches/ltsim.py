@@ -3,19 +3,16 @@
 Under signoff the models and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it (while
 designing) they come from build/hdr/CORNER.spice and the schematics in analog/.
 
-A run whose inputs were run before is taken from build/deckcache: the key is a hash of the deck, the
-parameters, the subcircuits it instantiates (followed through the cells), every project file it names, the
-header and the files it includes, and ngspice's version. A change to any of them runs the deck again.
+A deck writes its figures as 'name = number' lines to figures.txt in its run folder. Everything it prints
+on the standard output (meas results among them) goes to its log only. Every call runs ngspice: nothing is
+kept between runs.
 """
 
 import argparse
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -23,10 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 SPICEINIT = "set num_threads=1\n"
-CACHE = ROOT / "build" / "deckcache"
-CACHE_LIMIT = 50 * 2**20
-PROJECT_FILE = re.compile(re.escape(str(ROOT)) + r"/[\w./-]+")
-_ngspice_version = None
+FIGURES = "figures.txt"
 
 
 class SimError(RuntimeError):
@@ -72,7 +66,7 @@ def drawn(schematic):
 
 
 def parse_figures(text):
-    """Figures printed as 'name = number'; a figure that is not a number is an error."""
+    """Figures printed as 'name = number' among other lines; a figure that is not a number is an error."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -83,6 +77,15 @@ def parse_figures(text):
             raise SimError(f"figure {name} is not a number: {value!r}")
         figures[name] = float(value)
     return figures
+
+
+def read_figures(path):
+    """A deck's figures file: every line is 'name = number'."""
+    text = Path(path).read_text()
+    for line in text.splitlines():
+        if line.strip() and not FIGURE.match(line):
+            raise SimError(f"{path}: not a figure line: {line!r}")
+    return parse_figures(text)
 
 
 def compose(deck_text, header, netlist, params):
@@ -102,130 +105,9 @@ def compose(deck_text, header, netlist, params):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
-def joined_lines(text):
-    """Netlist lines with their '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def split_subcircuits(text):
-    """Subcircuit bodies by lower-case name, and the lines outside any subcircuit."""
-    bodies, outside, current = {}, [], None
-    for line in joined_lines(text):
-        words = line.lower().split()
-        if words[:1] == [".subckt"] and len(words) > 1:
-            current = words[1]
-            bodies[current] = [line]
-        elif current is not None:
-            bodies[current].append(line)
-            if words[:1] == [".ends"]:
-                current = None
-        else:
-            outside.append(line)
-    return bodies, outside
-
-
-def instantiated(lines):
-    """Subcircuit names that X lines call: the last word that is not a parameter."""
-    names = set()
-    for line in lines:
-        words = line.lower().split()
-        if words and words[0].startswith("x"):
-            plain = [word for word in words[1:] if "=" not in word and word != "params:"]
-            if plain:
-                names.add(plain[-1])
-    return names
-
-
-def included_files(text):
-    """Files that .include or .lib lines of a header or netlist name."""
-    files = []
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] and words[0].lower() in (".include", ".lib", ".inc") and len(words) > 1:
-            files.append(Path(words[1].strip("'\"")))
-    return files
-
-
-def ngspice_version():
-    global _ngspice_version
-    if _ngspice_version is None:
-        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-        _ngspice_version = result.stdout + result.stderr
-    return _ngspice_version
-
-
-def cache_key(name, composed, header, netlist):
-    """Hash of everything a composed deck's results depend on, wherever the project lies."""
-    digest = hashlib.sha256()
-    digest.update(f"{name}\n{SPICEINIT}".encode())
-    digest.update(ngspice_version().encode())
-
-    header_text = Path(header).read_text()
-    digest.update(header_text.encode())
-    for path in included_files(header_text):
-        stat = path.stat()
-        digest.update(f"{path} {stat.st_size} {stat.st_mtime_ns}".encode())
-
-    body = "\n".join(line for line in composed.splitlines()
-                     if line not in (f".include {header}", f".include {netlist}"))
-    digest.update(body.replace(str(ROOT), "$ROOT").encode())
-    sources = [body]
-    for path in sorted(set(PROJECT_FILE.findall(body))):
-        if Path(path).is_file():
-            text = Path(path).read_text()
-            digest.update(f"{Path(path).relative_to(ROOT)}\n{text}".encode())
-            sources.append(text)
-
-    bodies, outside = split_subcircuits(Path(netlist).read_text() + "\n" + "\n".join(sources[1:]))
-    digest.update("\n".join(outside).encode())
-    pending = instantiated(joined_lines(body))
-    used = set()
-    while pending:
-        name = pending.pop()
-        if name in used or name not in bodies:
-            continue
-        used.add(name)
-        pending |= instantiated(bodies[name][1:])
-    for name in sorted(used):
-        digest.update("\n".join(bodies[name]).encode())
-    return digest.hexdigest()
-
-
-def restore(key, workdir):
-    """Copy a cached run into workdir; return its stdout, or None when the key was never run."""
-    entry = CACHE / key
-    if not (entry / "stdout.txt").is_file():
-        return None
-    for item in entry.iterdir():
-        if item.name not in ("stdout.txt", ".spiceinit") and item.suffix != ".sp":
-            shutil.copy2(item, workdir / item.name)
-    return (entry / "stdout.txt").read_text()
-
-
-def store(key, workdir, stdout):
-    """Keep a clean run's files under its key, unless they are large; a concurrent store wins."""
-    files = [item for item in workdir.iterdir() if item.is_file()]
-    if sum(item.stat().st_size for item in files) > CACHE_LIMIT:
-        return
-    CACHE.mkdir(parents=True, exist_ok=True)
-    staging = Path(tempfile.mkdtemp(dir=CACHE, prefix=".staging-"))
-    for item in files:
-        shutil.copy2(item, staging / item.name)
-    (staging / "stdout.txt").write_text(stdout)
-    try:
-        staging.rename(CACHE / key)
-    except OSError:
-        shutil.rmtree(staging, ignore_errors=True)
-
-
-def run_deck(deck, workdir, params=None, header=None, netlist=None, corner=None, name=None):
-    """Run one deck in workdir; return its figures. Any ngspice error raises SimError."""
+def run_deck(deck, workdir, params=None, header=None, netlist=None, corner=None, name=None, figures=True):
+    """Run one deck in workdir; return its figures (none for a deck that only writes waveforms). Any ngspice
+    error, or a missing figures file where figures are due, raises SimError."""
     deck = Path(deck)
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -236,30 +118,31 @@ def run_deck(deck, workdir, params=None, header=None, netlist=None, corner=None,
     (workdir / ".spiceinit").write_text(SPICEINIT)
     (workdir / f"{name}.sp").write_text(composed)
 
-    key = cache_key(name, composed, header, netlist)
-    stdout = restore(key, workdir)
-    if stdout is not None:
-        print(f"# {name}: taken from the deck cache ({key[:12]})", file=sys.stderr)
-        return parse_figures(stdout)
-
+    figures_file = workdir / FIGURES
+    figures_file.unlink(missing_ok=True)
+    log_path = workdir / f"{name}.log"
     started = time.time()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    elapsed = time.time() - started
-    print(f"# {name}: {elapsed:.1f} s wall", file=sys.stderr)
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"# {name}: {time.time() - started:.1f} s wall, {usage.ru_utime + usage.ru_stime:.1f} s CPU",
+          file=sys.stderr)
 
-    if result.returncode != 0:
-        raise SimError(f"{name}: ngspice exited {result.returncode}; see {workdir / (name + '.log')}")
+    log = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SimError(f"{name}: ngspice exited {process.returncode}; see {log_path}")
     for line in log.splitlines():
         low = line.lower()
         if low.startswith("error") or "fatal" in low or "singular matrix" in low or \
                 "timestep too small" in low:
-            raise SimError(f"{name}: {line.strip()}; see {workdir / (name + '.log')}")
-    figures = parse_figures(result.stdout)
-    store(key, workdir, result.stdout)
-    return figures
+            raise SimError(f"{name}: {line.strip()}; see {log_path}")
+    if not figures:
+        return {}
+    if not figures_file.is_file():
+        raise SimError(f"{name}: the deck wrote no {FIGURES}; see {log_path}")
+    return read_figures(figures_file)
 
 
 def main():

@@ -160,7 +160,7 @@ while k <= nlen
       let dly = ta - tc
       if tc > 0 & dly > 0 & dly < tck
         let dps = dly*1e12
-        echo "mmd_delay_ps_N$&nprev = $&dps"
+        echo "mmd_delay_ps_N$&nprev = $&dps" >> figures.txt
         if dly > dmax
           let dmax = dly
         end
@@ -175,13 +175,13 @@ while k <= nlen
         let ia = 0
         meas tran ia avg i(vdd) from=$&bstart to=$&ta
         let pw = -ia*vd*1e6
-        echo "mmd_power_uw_N24 = $&pw"
+        echo "mmd_power_uw_N24 = $&pw" >> figures.txt
         let tq = tc - 0.1n
         let tq2 = tq + tck/2
         let qc = 0
         meas tran qc integ i(vck) from=$&tq to=$&tq2
         let cin = -qc/vd*1e15
-        echo "mmd_ck_cin_ff = $&cin"
+        echo "mmd_ck_cin_ff = $&cin" >> figures.txt
       end
 
       let bstart = ta
@@ -209,7 +209,7 @@ while k <= nlen
   let k = k + 1
 end
 let spread = (dmax - dmin)*1e12
-echo "mmd_delay_spread_ps = $&spread"
-echo "mmd_ratio_errors = $&errors"
+echo "mmd_delay_spread_ps = $&spread" >> figures.txt
+echo "mmd_ratio_errors = $&errors" >> figures.txt
 .endc
 .end

@@ -207,7 +207,7 @@ while k <= nr
   let k = k + 1
 end
 let cases = ntr - 3
-echo "mmd_bad_cycles = $&bad"
-echo "mmd_reload_cases = $&cases"
+echo "mmd_bad_cycles = $&bad" >> figures.txt
+echo "mmd_reload_cases = $&cases" >> figures.txt
 .endc
 .end

@@ -14,7 +14,7 @@ set wr_singlescale
 option numdgt=7
 op
 let ib = -i(vhib)
-echo "noise_bias_ibias_a = $&ib"
+echo "noise_bias_ibias_a = $&ib" >> figures.txt
 noise v(snib) vben dec 4 1k 1g
 setplot previous
 wrdata noise_bias.txt onoise_spectrum

@@ -34,7 +34,7 @@ set wr_singlescale
 option numdgt=7
 op
 let inet = i(vout)
-echo "noise_cp_inet_a = $&inet"
+echo "noise_cp_inet_a = $&inet" >> figures.txt
 noise v(sout) ven dec 4 1k 1g
 setplot previous
 wrdata noise_cp.txt onoise_spectrum

@@ -39,7 +39,7 @@ set wr_singlescale
 option numdgt=7
 op
 let in1 = i(vh1)
-echo "noise_ring_in1_a = $&in1"
+echo "noise_ring_in1_a = $&in1" >> figures.txt
 noise v(sn1) vvc dec 4 1k 1g
 setplot previous
 wrdata noise_n1.txt onoise_spectrum

@@ -77,8 +77,8 @@ let min_pulse = 1e12*min(wu[0], wd[0])
 echo "up widths (s): $&wu"
 echo "dn widths (s): $&wd"
 if bad = 0
-  echo "pfd_min_pulse_ps = $&min_pulse"
-  echo "pfd_gain_ok = $&gain_ok"
+  echo "pfd_min_pulse_ps = $&min_pulse" >> figures.txt
+  echo "pfd_gain_ok = $&gain_ok" >> figures.txt
 else
   echo "a pulse measurement failed"
 end

@@ -85,8 +85,8 @@ while r < 3
   let r = r + 1
 end
 let power_uw = -1e6 * icell_avg * @vcell[dc]
-echo "phwin_false_flags = $&false_flags"
-echo "phwin_power_uw = $&power_uw"
+echo "phwin_false_flags = $&false_flags" >> figures.txt
+echo "phwin_power_uw = $&power_uw" >> figures.txt
 
 * width sweeps, fb walking 80 ps a cycle from alignment, late (up) or early (dn), judged from cycle 3
 * on to skip the detector's start; a sweep whose first judged width already flags reports -1
@@ -141,10 +141,10 @@ let thr_ns = 1e9 * vecmax(thr)
 if vecmin(thr) < 0
   let thr_ns = -1
 end
-echo "phwin_threshold_ns = $&thr_ns"
-echo "phwin_threshold_up_ns = $&thr_up_ns"
-echo "phwin_threshold_dn_ns = $&thr_dn_ns"
-echo "phwin_sweep_gaps = $&gaps"
+echo "phwin_threshold_ns = $&thr_ns" >> figures.txt
+echo "phwin_threshold_up_ns = $&thr_up_ns" >> figures.txt
+echo "phwin_threshold_dn_ns = $&thr_dn_ns" >> figures.txt
+echo "phwin_sweep_gaps = $&gaps" >> figures.txt
 
 * fb 1 % slow from alignment, 16 cycles, to about 3 ns of error
 * the sample after ref edge k reflects the phase error of cycle k - 1, (k - 1) x 0.2 ns
@@ -174,9 +174,9 @@ while k < 17
   let k = k + 1
 end
 
-echo "phwin_slip_cycles = $&slip_cycles"
-echo "phwin_slip_missed = $&missed"
-echo "phwin_slip_first_ns = $&first_err"
-echo "phwin_unstable = $&unstable"
+echo "phwin_slip_cycles = $&slip_cycles" >> figures.txt
+echo "phwin_slip_missed = $&missed" >> figures.txt
+echo "phwin_slip_first_ns = $&first_err" >> figures.txt
+echo "phwin_unstable = $&unstable" >> figures.txt
 .endc
 .end

@@ -31,8 +31,8 @@ end
 let up_ff = 1e15 * vecmax(cin[0, 1])
 let dn_ff = 1e15 * vecmax(cin[2, 3])
 let ref_ff = 1e15 * vecmax(cin[4, 5])
-echo "phwin_up_cin_ff = $&up_ff"
-echo "phwin_dn_cin_ff = $&dn_ff"
-echo "phwin_ref_cin_ff = $&ref_ff"
+echo "phwin_up_cin_ff = $&up_ff" >> figures.txt
+echo "phwin_dn_cin_ff = $&dn_ff" >> figures.txt
+echo "phwin_ref_cin_ff = $&ref_ff" >> figures.txt
 .endc
 .end

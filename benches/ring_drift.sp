@@ -43,9 +43,9 @@ if tb > ta
     let drift = (flate / fearly - 1) * 100
     let fearly_mhz = fearly / 1e6
     let flate_mhz = flate / 1e6
-    echo "ring_drift_early_mhz = $&fearly_mhz"
-    echo "ring_drift_late_mhz = $&flate_mhz"
-    echo "ring_drift_pct = $&drift"
+    echo "ring_drift_early_mhz = $&fearly_mhz" >> figures.txt
+    echo "ring_drift_late_mhz = $&flate_mhz" >> figures.txt
+    echo "ring_drift_pct = $&drift" >> figures.txt
   end
 end
 .endc

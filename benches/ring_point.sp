@@ -34,7 +34,7 @@ meas tran t1 when v(out)=0.9 rise=10 > /dev/null
 meas tran t2 when v(out)=0.9 rise=30 > /dev/null
 if t2 > t1
   let f = 20 / (t2 - t1)
-  echo "ring_freq_hz = $&f"
+  echo "ring_freq_hz = $&f" >> figures.txt
 end
 .endc
 .end

@@ -83,12 +83,12 @@ let f_mhz = ffin / 1e6
 let s1_us = (settle1 - ten_mid) * 1e6
 let s01_us = (settle01 - ten_mid) * 1e6
 let first_ns = (first - ten_mid) * 1e9
-echo "ring_settle_failed = $&fail"
-echo "ring_settle_f_mhz = $&f_mhz"
-echo "ring_settle_first_edge_ns = $&first_ns"
+echo "ring_settle_failed = $&fail" >> figures.txt
+echo "ring_settle_f_mhz = $&f_mhz" >> figures.txt
+echo "ring_settle_first_edge_ns = $&first_ns" >> figures.txt
 let release_us = (release - ten_mid) * 1e6
-echo "ring_settle_bypass_off_us = $&release_us"
-echo "ring_settle_1pct_us = $&s1_us"
-echo "ring_settle_0p1pct_us = $&s01_us"
+echo "ring_settle_bypass_off_us = $&release_us" >> figures.txt
+echo "ring_settle_1pct_us = $&s1_us" >> figures.txt
+echo "ring_settle_0p1pct_us = $&s01_us" >> figures.txt
 .endc
 .end

@@ -89,11 +89,11 @@ while k < 5
 end
 let worst_ns = worst * 1e9
 let fref_mhz = fref / 1e6
-echo "ring_start_failed = $&fail"
+echo "ring_start_failed = $&fail" >> figures.txt
 if fail = 0
-  echo "ring_start_f_mhz = $&fref_mhz"
-  echo "ring_start_worst_ns = $&worst_ns"
-  echo "ring_start_fdev_pct = $&fdev"
+  echo "ring_start_f_mhz = $&fref_mhz" >> figures.txt
+  echo "ring_start_worst_ns = $&worst_ns" >> figures.txt
+  echo "ring_start_fdev_pct = $&fdev" >> figures.txt
 end
 .endc
 .end

@@ -12,7 +12,7 @@ TABLES = ("ring.txt", "pump.txt", "divider.txt", "scalars.txt")
 GLOBS = ("analog/*.sp", "layout/*.py")
 SCRIPTS = ("benches/blocks.py", "layout/ring.py")
 
-# decks whose figures bias_taps and measure_blocks in blocks.py write into the tables
+# decks whose figures bias_taps and measure_tables in blocks.py write into the tables
 TABLE_DECKS = ("bias_start.sp", "ring_band.sp", "cp_current.sp", "mmd_delay.sp", "vwin.sp", "pfd_reset.sp",
                "phwin.sp", "lpf_ac.sp", "bias_force.sp")
 

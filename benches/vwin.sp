@@ -99,17 +99,17 @@ let hyst[2] = thr_2_up - thr_2_dn
 let hyst[3] = thr_hi_up - thr_hi_dn
 let hyst_mv = 1e3 * vecmax(abs(hyst))
 
-echo "vwin_err_mv = $&err_mv"
-echo "vwin_delay_ns = $&delay_ns"
-echo "vwin_power_uw = $&power_uw"
-echo "vwin_hyst_mv = $&hyst_mv"
-echo "vwin_thr_vlo_v = $&thr_lo_up"
-echo "vwin_thr_v1_v = $&thr_1_up"
-echo "vwin_thr_v2_v = $&thr_2_up"
-echo "vwin_thr_vhi_v = $&thr_hi_up"
-echo "vwin_tap_vlo_v = $&tap_lo"
-echo "vwin_tap_v1_v = $&tap_1"
-echo "vwin_tap_v2_v = $&tap_2"
-echo "vwin_tap_vhi_v = $&tap_hi"
+echo "vwin_err_mv = $&err_mv" >> figures.txt
+echo "vwin_delay_ns = $&delay_ns" >> figures.txt
+echo "vwin_power_uw = $&power_uw" >> figures.txt
+echo "vwin_hyst_mv = $&hyst_mv" >> figures.txt
+echo "vwin_thr_vlo_v = $&thr_lo_up" >> figures.txt
+echo "vwin_thr_v1_v = $&thr_1_up" >> figures.txt
+echo "vwin_thr_v2_v = $&thr_2_up" >> figures.txt
+echo "vwin_thr_vhi_v = $&thr_hi_up" >> figures.txt
+echo "vwin_tap_vlo_v = $&tap_lo" >> figures.txt
+echo "vwin_tap_v1_v = $&tap_1" >> figures.txt
+echo "vwin_tap_v2_v = $&tap_2" >> figures.txt
+echo "vwin_tap_vhi_v = $&tap_hi" >> figures.txt
 .endc
 .end

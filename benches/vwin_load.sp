@@ -31,7 +31,7 @@ while j < 5
 end
 let cmax_ff = 1e15 * vecmax(cin)
 let cmin_ff = 1e15 * vecmin(cin)
-echo "vwin_vctrl_cmax_ff = $&cmax_ff"
-echo "vwin_vctrl_cmin_ff = $&cmin_ff"
+echo "vwin_vctrl_cmax_ff = $&cmax_ff" >> figures.txt
+echo "vwin_vctrl_cmin_ff = $&cmin_ff" >> figures.txt
 .endc
 .end

@@ -230,10 +230,11 @@ class Runner:
             if not path.is_file():
                 raise JitterError(f"no such file {path}")
 
-    def run(self, deck, name, params):
+    def run(self, deck, name, params, figures=True):
         folder = self.workdir / name
-        figures = ltsim.run_deck(BENCHES / deck, folder, params, self.header, self.netlist, name=name)
-        return figures, folder
+        found = ltsim.run_deck(BENCHES / deck, folder, params, self.header, self.netlist, name=name,
+                               figures=figures)
+        return found, folder
 
 
 def band_bits(band):
@@ -309,7 +310,7 @@ def bias_network(runner, band, vctrl, point, gains):
     n1, n2, n3 = point
     params = dict(band_bits(band), vc=f"{vctrl:.5f}", vn1=f"{n1:.5f}", vn2=f"{n2:.5f}", vn3=f"{n3:.5f}",
                   apb=f"{gains[0] / 1e6:.6g}", anb=f"{gains[1] / 1e6:.6g}")
-    _, folder = runner.run("noise_ring_bias.sp", "noise_ring_bias", params)
+    _, folder = runner.run("noise_ring_bias.sp", "noise_ring_bias", params, figures=False)
     freqs, values = read_spectrum(folder / "noise_fm.txt")
     path_freqs, path = read_spectrum(folder / "fm_from_ibias.txt")
     return (freqs, values * 1e12), (path_freqs, path * 1e12)

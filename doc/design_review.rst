@@ -293,9 +293,19 @@ hold, run on the models and logic at tt, ss and ff. These findings stand after c
        includes, so the loop and blocks benches could take each other's results at one corner, and a
        planted circuit fault reran only the decks its patch reached.
      - high
-     - Not built yet: remove the cache, so that every bench runs its own decks and a fault reruns its
-       whole bench; the rows that a fault moves come from short benches.
-     - Not yet covered. Listed in the pending list (review-D13).
+     - Built: ``benches/ltsim.py`` runs ngspice on every call and keeps nothing, and takes a deck's
+       figures from the ``figures.txt`` the deck writes, never from its ``meas`` lines. The blocks bench
+       measures the tables first and runs the model and budget while the long sweeps run beside them;
+       the loop bench measures its own band row, pump, divider delay, detector and filter. The ring's
+       drift run binds no row and left CI (``make reported``). The circuit faults are
+       ``r2_half_length`` (a model row, bench ``blocks``) and ``pbias_diode_size`` (the drawn ring's
+       own deck bench). Not built: the model's rows and the long sweeps in separate benches, because
+       the locked rows read both from bench ``blocks`` and ``signoff`` refuses two benches of one name,
+       so ``r2_half_length``'s rerun still runs the long sweeps at three corners (pending row
+       ci-budget).
+     - Unit tests ``test_run_deck_reads_the_figures_file_and_not_the_measure_lines``,
+       ``test_run_deck_runs_again_every_time``; CI on a clean clone, whose fault logs show each
+       fault's whole bench run.
    * - D14
      - The logic bench and the trim fault ran on typical tables written before the ring was drawn, 8 to
        10 % slower in band 0 than the drawn ring.
@@ -311,15 +321,21 @@ hold, run on the models and logic at tt, ss and ff. These findings stand after c
        own refined curve and run at the preset code, while the bandwidth and margin rows read the window
        tables with the code that ``lt_trim`` gives.
      - medium
-     - Not built yet: build the step model from the window tables with the code of ``lt_trim``, and run
-       the transistors at that code.
-     - Not yet covered. Listed in the pending list (review-D15).
+     - Built: the loop bench measures its band's row of the window table (the seven window points),
+       writes a step table in the blocks bench's format, and takes the code from ``model/run.py
+       --trim``, which runs the real ``lt_count``, ``lt_regs`` and ``lt_trim`` on the counts a cold start
+       takes at v1, vmid and v2. The transistors run at that code, and the step model runs on the step
+       table at that code, in lock at its own lock voltage on the seven points.
+     - Row model_agreement at every corner; ``tests/test_model_trim.py`` (the code equals the model
+       calibration's at N = 24 on the typical tables).
    * - D16
      - ``lpf_ac.sp`` loads vctrl with 30 fF where the ring's control input and ``lt_vwin`` measure 41 to
        139 fF, so the fitted third pole sits about 20 % high and the margin reads 0.3 to 0.6° high.
      - low
-     - Not built yet: load the filter bench with its real next stages on the corner's taps.
-     - Not yet covered. Listed in the pending list (review-D16).
+     - Built: ``lpf_ac.sp`` loads vctrl with the drawn ring's control input and ``lt_vwin`` on taps from
+       an ``lt_bias`` instance at the corner's supply, at v1, where the gates are heaviest inside
+       [v1, v2]. On the former filter the margin then read 0.5 to 1° lower than with 30 fF.
+     - Rows bw_min and phase_margin (the blocks bench's filter fit); the filter's note.
    * - D17
      - With reband_mask set, a re-band trip in the cycle that ``lt_dvfs`` decided in band dropped the
        decision after N had moved, so lock was lost and a gated search followed.
@@ -385,9 +401,10 @@ hold, run on the models and logic at tt, ss and ff. These findings stand after c
      - The phase margin misses at ff (49.7°): the filter gives its most phase near 1.4 MHz, and the
        trimmed bandwidth spans 1.04 to 2.15 MHz at ff, so the ends of the span have no margin left.
      - high
-     - Not built yet: place the filter for at least 53° over the whole trimmed span at every corner, or
-       narrow the span.
-     - Row phase_margin, missed at ff and listed in the pending list with its best figure.
+     - Built: the filter re-placed with R2 kept at 16 kΩ, C2 raised to 26 pF (zero at 380 kHz), C1
+       lowered to 0.4 pF (C2/65), R3 8 kΩ and C3 0.3 pF. The model gave 59.4 / 58.6 / 55.2° as its
+       smallest margin at tt / ss / ff over every entry in [v1, v2], with bandwidth 1.03 to 2.24 MHz.
+     - Row phase_margin at every corner; the attempts are in the filter's note.
    * - D24
      - The committed plots still name the first cut's schematic while the README's figures come from the
        drawn ring.

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Real-number models of the analog blocks around the real logic: cases, calibration sweep, step run."""
+"""Real-number models of the analog blocks around the real logic: cases, calibration sweep, step run and
+the calibration code of one band."""
 
 import argparse
 import concurrent.futures
@@ -26,6 +27,7 @@ CASES = ["cold_start", "inband_23_24", "inband_24_20", "cold_13_12", "crossband_
          "requests_1us", "widest", "jump", "pump_stuck", "ring16_stuck", "gain_zero", "gain_negative", "no_lock",
          "gate_first", "request_search", "request_gain", "power_down", "override_above_vhi"]
 CUT_CASES = {"no_band", "no_band_cold"}
+TRIM_RTL = ["lt_sync.sv", "lt_count.sv", "lt_regs.sv", "lt_trim.sv"]
 
 FREF = 50e6
 RATIOS = range(12, 25)
@@ -133,6 +135,8 @@ def sources(top):
     files = [MODEL / name for name in BLOCKS]
     if top == "tb_cases":
         files += [MODEL / "lt_pll_m.sv"] + sorted(RTL.glob("*.sv"))
+    if top == "tb_trim_code":
+        files = [MODEL / "lt_model_pkg.sv"] + [RTL / name for name in TRIM_RTL]
     return files + [MODEL / f"{top}.sv"]
 
 
@@ -242,16 +246,20 @@ def run_sweep(tables, out, calibration, jobs=1):
             raise ModelError(f"sweep entry {entry} printed no calibration line")
         return line[0], monitor
 
-    rows, monitor_errors = [], []
+    # a monitor reading counts against the row only where the entry locked inside [v1, v2], as the loop
+    # rows do: a lock outside it (reached only through the band override) may trip the edge and halt
+    scalars = read_scalars(tables)
+    rows, monitor_errors, monitor_outside = [], [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         for (n, band, phase), (line, monitor) in zip(work, pool.map(one, work)):
             # an entry is keyed by the band it forced: one that failed reads back the band it ended in
             rows.append([line[0], str(band)] + line[2:])
-            monitor_errors += monitor
+            inside = scalars["v1"] <= float(line[4]) <= scalars["v2"]
+            (monitor_errors if inside else monitor_outside).extend(monitor)
     text = "# n band phase code vlock locked (model calibration sweep)\n"
     text += "".join(" ".join(row) + "\n" for row in rows)
     Path(calibration).write_text(text)
-    return rows, monitor_errors
+    return rows, monitor_errors, monitor_outside
 
 
 def run_step(tables, out, options):
@@ -269,6 +277,22 @@ def run_step(tables, out, options):
     print(f"# per-cycle phase error written to {step_file}")
 
 
+def run_trim(tables, out, options):
+    image = build("tb_trim_code", "verilator")
+    out.mkdir(parents=True, exist_ok=True)
+    plusargs = [f"tables={tables}", f"band={options.band}", f"n={options.n}",
+                f"count_phase={options.count_phase}"]
+    text, _ = simulate(image, "verilator", plusargs, out / "trim.log")
+    found = figures_of(text)
+    if "trim_code" not in found:
+        raise ModelError(f"the trim run printed no trim_code (see {out / 'trim.log'})")
+    for line in text.splitlines():
+        if line.startswith("# "):
+            print(line)
+    for name, value in found.items():
+        print(f"{name} = {value:g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("tables", help="folder of block tables")
@@ -278,6 +302,10 @@ def main():
     parser.add_argument("--calibration", default=None, help="calibration file (default beside the tables)")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--step", action="store_true", help="step run of the analog models alone")
+    parser.add_argument("--trim", action="store_true",
+                        help="code that lt_trim gives at a cold start's calibration of --n in --band")
+    parser.add_argument("--count-phase", type=float, default=0.5,
+                        help="first ring16 edge after a count window opens, in ring16 periods")
     parser.add_argument("--band", type=int)
     parser.add_argument("--code", type=int)
     parser.add_argument("--vctrl", type=float)
@@ -294,6 +322,13 @@ def main():
     BUILD = out / "build"
     started = time.time()
     try:
+        if args.step and args.trim:
+            raise ModelError("--step and --trim are separate runs")
+        if args.trim:
+            if args.band is None:
+                raise ModelError("the trim run needs --band")
+            run_trim(tables, out, args)
+            return
         if args.step:
             if args.band is None or args.code is None or args.vctrl is None:
                 raise ModelError("the step run needs --band, --code and --vctrl")
@@ -325,13 +360,16 @@ def main():
                 monitor_errors.append(result["figures"]["monitor_err_pct"])
         if not args.no_sweep:
             calibration = Path(args.calibration) if args.calibration else tables / "calibration.txt"
-            rows, sweep_monitor = run_sweep(tables, out, calibration, args.jobs)
+            rows, sweep_monitor, outside_monitor = run_sweep(tables, out, calibration, args.jobs)
             unlocked = [row for row in rows if row[5] != "1"]
             print(f"sweep_entries = {len(rows)}")
             print(f"sweep_unlocked = {len(unlocked)}")
             for row in unlocked:
                 print(f"# sweep entry not locked: n {row[0]} band {row[1]} phase {row[2]}")
             monitor_errors += [abs(value) for value in sweep_monitor]
+            print(f"monitor_entries_outside = {len(outside_monitor)}")
+            if outside_monitor:
+                print(f"monitor_err_outside_pct = {max(abs(value) for value in outside_monitor):.4f}")
             if unlocked:
                 failed += 1
             else:

@@ -253,6 +253,40 @@ def test_parse_figures_rejects_garbled_number():
         ltsim.parse_figures("a = $&a\n")
 
 
+def test_read_figures_takes_only_figure_lines(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("a = 1.5e3\nb = -2\n")
+    assert ltsim.read_figures(path) == {"a": 1500.0, "b": -2.0}
+    path.write_text("a = 1.5e3\nmeasure line left in\n")
+    with pytest.raises(ltsim.SimError, match="not a figure line"):
+        ltsim.read_figures(path)
+
+
+def run_tiny_deck(tmp_path, control):
+    deck = tmp_path / "tiny.sp"
+    deck.write_text("tiny deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n" + control + ".endc\n.end\n")
+    (tmp_path / "h.spice").write_text("* no models\n")
+    (tmp_path / "c.spice").write_text("* no cells\n")
+    return ltsim.run_deck(deck, tmp_path / "run", header=tmp_path / "h.spice", netlist=tmp_path / "c.spice")
+
+
+def test_run_deck_reads_the_figures_file_and_not_the_measure_lines(tmp_path):
+    control = 'let x = 2\necho "x = $&x"\necho "y = $&x" >> figures.txt\n'
+    assert run_tiny_deck(tmp_path, control) == {"y": 2.0}
+
+
+def test_run_deck_without_figures_file_fails(tmp_path):
+    with pytest.raises(ltsim.SimError, match="wrote no figures.txt"):
+        run_tiny_deck(tmp_path, 'echo "x = 1"\n')
+
+
+def test_run_deck_runs_again_every_time(tmp_path):
+    control = 'echo "y = 1" >> figures.txt\n'
+    run_tiny_deck(tmp_path, control)
+    (tmp_path / "run" / "figures.txt").write_text("y = 5\n")
+    assert run_tiny_deck(tmp_path, control) == {"y": 1.0}
+
+
 # band curve for the fitted oscillator
 
 import blocks  # noqa: E402
@@ -304,7 +338,7 @@ def recovering(drift=-20e-12):
 
 
 def test_step_run_held_with_drift_before_the_step():
-    result = blocks.judge_step(step_wave(recovering()), 1.8, 10)
+    result = blocks.judge_step(step_wave(recovering()), 1.8, 10, 40)
     assert result["held"]
     assert result["step_ps"] == pytest.approx(-200, abs=1)
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-4)
@@ -312,16 +346,23 @@ def test_step_run_held_with_drift_before_the_step():
 
 def test_step_run_wrong_sign_is_not_held():
     errors = [0.0] * 10 + [-200e-12 - 5e-12 * k for k in range(48)]
-    assert not blocks.judge_step(step_wave(errors), 1.8, 10)["held"]
+    assert not blocks.judge_step(step_wave(errors), 1.8, 10, 40)["held"]
 
 
 def test_step_run_wrong_count_is_not_held():
-    assert not blocks.judge_step(step_wave(recovering(), out_freq=1.19e9), 1.8, 10)["held"]
+    assert not blocks.judge_step(step_wave(recovering(), out_freq=1.19e9), 1.8, 10, 40)["held"]
 
 
 def test_step_run_needs_cycles_after_the_step():
     with pytest.raises(MeasureError):
-        blocks.judge_step(step_wave(recovering()[:30]), 1.8, 10)
+        blocks.judge_step(step_wave(recovering()[:30]), 1.8, 10, 40)
+
+
+def test_short_step_run_gives_power_without_spur():
+    result = blocks.judge_step(step_wave(recovering()[:35]), 1.8, 10, blocks.POWER_HOLD, spur=False)
+    assert result["held"]
+    assert result["spur_dbc"] is None
+    assert result["power_mw"] == pytest.approx(3.6, rel=1e-4)
 
 
 # model against transistors

@@ -110,12 +110,10 @@ schematic, and stops when it is missing or older than the schematic or the layou
 `make ring-layout` before the other targets (`LT_SCHEMATIC=1` selects the schematic instead).
 `make datasheet` stops with an error until the datasheet exists.
 
-The deck runner (`benches/ltsim.py`) keeps every clean ngspice run in `build/deckcache`, under a hash of
-everything its results depend on: the deck and its parameters, the subcircuits it instantiates (followed
-through the cells), the project files it names, the corner header, the size and date of each model file
-it includes, and ngspice's version. A run whose hash is there is taken from the cache. A clean clone has
-none, so CI runs every deck, and a planted circuit fault, which `signoff` runs on a copy of the project and
-its build, runs again only the decks that its patch reaches. `rm -rf build/deckcache` makes every deck run.
+The deck runner (`benches/ltsim.py`) runs ngspice on every call and keeps nothing between runs, so every bench
+runs its own decks and a planted fault reruns its whole bench. A deck writes its figures as `name = number` lines to
+`figures.txt` in its run folder; what it prints otherwise, the results of its `meas` lines among them, goes to its
+log only. The runner and the bench scripts log each run's wall and CPU time on the standard error.
 
 ## Layout of the repository
 
@@ -156,16 +154,20 @@ met and its fix, are in `doc/notes/`.
 
 Four faults are planted by `signoff` in a copy of the project (`tests/faults/`), each a slip a designer could make:
 the gain trim truncating instead of rounding (`trim_truncate`, caught by row logic_failures), the filter's R2 drawn
-at half its length (`r2_half_length`) and the pump's code-3 leg drawn at the code-2 size (`cp_leg3_short`), both
-caught by row bw_min, and in the ring's layout script the gate contact of stage 2's pfet starver left out
-(`starver_gate_contact`, caught by LVS in `signoff/lithe-tile-ring.toml`).
+at half its length (`r2_half_length`, caught by row bw_min, a row of the model), and in the drawn ring the pbias
+diode drawn at the starvers' size (`pbias_diode_size`, caught by row ring_high_drawn of the ring's own deck bench)
+and the gate contact of stage 2's pfet starver left out of the layout script (`starver_gate_contact`, caught by
+LVS), both in `signoff/lithe-tile-ring.toml`.
 
 The closed loop uses the specification's two-run form, because the whole transistor deck runs at about
 12 ms a time point and a run from a phase error to lock would take about 45 minutes a corner
-(`doc/notes/loop.md`). The settling run puts the transistor bias, detector, pump and filter around an
-oscillator and divider fitted to single-point ring runs and the divider delay measured at the same corner.
-The transistor run starts every block in lock from the settled filter state and steps the reference's phase
-by 200 ps at cycle 10. Spur and power come from the transistor run.
+(`doc/notes/loop.md`). The loop bench measures its band's row of the window table, the pump, the divider delay
+at 24, the detector and the filter at its own corner, and takes the pump code from the real `lt_trim` on that row.
+The settling run puts the transistor bias, detector, pump and filter around an oscillator and divider fitted to
+those points. The transistor run starts every block in lock from the settled filter state at that code, steps
+the reference's phase by 200 ps at cycle 10 and runs 30 cycles after the step (45 at ss, where the spur is taken
+over the last 40). Spur and power come from the transistor run, and the step model runs on the same window row at
+the same code.
 
 CI (`.ci/run`) installs numpy, scipy, matplotlib, pytest and klayout from PyPI and make from Debian, checks that
 ngspice, signoff, Verilator and Icarus are on the path, then runs `make test`, which draws the ring from its script

@@ -1,16 +1,18 @@
 # Closed loop
 
 The loop is closed at N = 24 and P = 1 (1.2 GHz) by `benches/blocks.py loop`. The bench measures at its own
-corner only what the preset needs. It reads the window taps from an `lt_bias` instance (`bias_start.sp`),
-finds the band whose frequency at vmid lies nearest 1.2 GHz by a binary search of single points
-(`loop_point.sp`, the ring fed by `lt_bias`, about 24 periods counted after 8 ns, at the transistor deck's
-16 ps step), measures that band at seven points from vlo to vhi, the pump current of every code
-(`cp_current.sp`) and the divider's delay at N = 24 alone (`mmd_delay.sp` with `only=24`). The seven points,
-the pump, the divider delay, the detector's reset width and the filter fit run two at a time. It interpolates the control voltage for 1.2 GHz, takes the
-local relative gain there and sets the pump code for fc = 1.8 MHz from fc = Icp · R2 · (K/f) · fref / 2π,
-with Icp the measured current of code 1 and R2 = 16 kΩ. Two more single points at the predicted lock voltage
-refine it along the local slope. The whole preset takes about two minutes a corner, against about ten for
-the full band table and the divider delay at every ratio.
+corner only what the preset and the step model need. It reads the window taps from an `lt_bias` instance
+(`bias_start.sp`), finds the band whose frequency at vmid lies nearest 1.2 GHz by a binary search of single points
+(`loop_point.sp`, the ring fed by `lt_bias`, about 24 periods counted after 8 ns, at the transistor deck's 16 ps
+step), and measures that band's row of the window table (single points at the seven window points where the blocks
+bench measures every band), the pump current of every code (`cp_current.sp`), the divider's delay at N = 24 alone
+(`mmd_delay.sp` with `only=24`), the detector's reset width and the filter fit, two at a time. From
+these it writes a step table folder in the blocks bench's format (the band's seven points, the pump table, the
+delay at 24, the taps, the reset width and the filter) and runs `model/run.py --trim` on it. That run feeds the real
+`lt_count`, `lt_regs` and `lt_trim` with the counts the logic takes at v1, vmid and v2 of the band at a cold start,
+and the code it prints is the code of both the transistor run and the step model (design review D15). Two more
+single points at the lock voltage interpolated on the seven points refine the transistors' preset along the local
+slope, because the seven points leave the curve's bend between them.
 
 ## Two-run form
 
@@ -32,18 +34,27 @@ The step run starts the whole transistor deck from the settled control voltage a
 a bench source armed by a divider edge after 30 ns, so that its first rising edge follows that divider edge
 by the settling run's static phase error and the run begins in lock. Until half a cycle after the arm the
 filter nodes are held at the preset and the ring's bias filter at its dc value, and the pump is off; then
-the pump is enabled and the holds let go. From cycle 10 the reference's phase lags by 200 ps. The run lasts 55 reference cycles after the arming edge. It passes when the output's mean
-frequency over the last 40 cycles is within 0.1 % of 1.2 GHz (the right count), the correction has the right
-sign, the error at the end is smaller than just after the step, and it is within the specification's 300 ps.
-The correction is taken as the change of the error's slope at the step (three cycles after against three
+the pump is enabled and the holds let go. From cycle 10 the reference's phase lags by 200 ps. The run lasts 30
+reference cycles after the step at tt and ff and 45 at ss, where the spur row binds. It passes when the output's
+mean frequency over the last 20 cycles (40 at ss) is within 0.1 % of 1.2 GHz (the right count), the correction has
+the right sign, the error at the end is smaller than just after the step, and it is within the specification's
+300 ps. The correction is taken as the change of the error's slope at the step (three cycles after against three
 cycles before), so that a drift already under way cannot hide or fake it. `locked` is 1 only when both runs
-pass. Spur and power come from the last 40 cycles of the step run. The spur is the 50 MHz component of the
+pass. Power comes from the same last 20 cycles (40 at ss), and the spur, at ss only, from the last 40.
+
+The run's length follows what its figures need. The step response peaks 9 to 13 cycles after the step and then
+decays with the filter zero's time constant (R2 · C2, about 18 cycles), so 30 cycles after the step hold the peak
+and one time constant of the tail. In the CI run of bf75109 (55 cycles, present cut), the largest difference of the
+step responses, model against transistors, came within 10 cycles of the step at tt and ss (2.4 and 3.8 %), while at
+ff it kept growing to the end (5.5 % over 25 cycles, 6.3 % over 30, 6.8 % over 48), with the transistor run's own
+drift before the step (3.6 ps a cycle), which the model does not have. The spur needs 40 settled cycles, so at ss
+the run keeps its former length. Before, every corner ran 55 cycles. The spur is the 50 MHz component of the
 output edges' phase, taken against a straight-line fit of edge time on edge count, and halved for each
 sideband. `start_drift_ps_per_cycle` is the mean change of the phase error per cycle before the step.
 
-The model then runs the same step from the same preset (`model/run.py --step`), on tables written from this
-bench's own measurements: the band's nine points, the pump table, the divider delay at 24, the detector's
-reset width (`pfd_reset.sp`) and the fitted filter (`lpf_ac.sp`). `model_error_pct` is the largest difference
+The model then runs the same step (`model/run.py --step`) on the step table folder, at the code from
+`lt_trim`, started in lock at its own lock voltage on the band's seven points (where the chord through them
+gives 1.2 GHz), so the step model sees the same chord slopes as the bandwidth and margin rows. `model_error_pct` is the largest difference
 of the per-cycle step response after the step, model against transistors, as a share of the step. Each run's
 response is its phase error less its own mean over the five cycles before the step, because the static phase
 error has a row of its own and the model has none of the pump's turn-on skew.

@@ -267,25 +267,31 @@ The extra duty error comes from the divider's output. It stays inside 45 to 55 %
 | lt_bias frc_sel1, frc_sel0 | about 8 fF |
 
 ## Crossings
-The shortest decks were run once outside CI at the crossings, with the passives at the opposite extreme to
-the transistors: ss transistors at -40 °C and 1.71 V with low R and C, and ff transistors at 125 °C and
-1.71 V with high R and C.
+The shortest deck of each cell was run once outside CI at each crossing (`python3 benches/ltsim.py DECK --corner
+CROSSING`, schematic, run folders `build/run/crossings/CROSSING/DECK`). The crossings are ss at -40 °C (ss_cold), ff
+at 125 °C and 1.71 V (ff_hot_low), and each process at its own sign-off supply and temperature with the opposite
+passive corner (ss_rc_low, ff_rc_high). `bias_start.sp` and `vwin.sp` gave the same figures as the crossing tables
+under lt_bias and lt_vwin above, to the last digit shown. `clkbuf_gate.sp` gave:
 
-| figure | ss, -40 °C, low R C | ff, 125 °C, 1.71 V, high R C |
-|---|---|---|
-| bias_settle_us | 0.45 | 0.54 |
-| ibias_ua, iref_ua | 58.1, 11.60 | 38.8, 7.77 |
-| iref_r2_v | 0.1524 | 0.1510 |
-| frc_r_kohm | 3.32 | 4.67 |
-| bias_power_mw | 0.388 | 0.266 |
-| force_settle_us | 0.46 | 0.76 |
-| vwin_err_mv | 3.1 | 4.0 |
-| out_min_pulse_pct | 47.5 | 49.6 |
-| clkbuf_edge_ps | 68.3 | 55.6 |
-| clkbuf_duty_p1/p2/p4_pct | 49.0, 49.8, 50.0 | 50.4, 50.2, 50.1 |
+| figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | limit |
+|---|---|---|---|---|---|
+| out_min_pulse_pct | 47.46 | 49.56 | 48.15 | 49.08 | ≥ 40 |
+| powerup_min_pulse_pct | 47.46 | 49.56 | 48.15 | 49.11 | ≥ 40 |
+| clkbuf_edge_ps (20-80 %) | 68.3 | 55.6 | 63.7 | 44.6 | ≤ 100 |
+| clkbuf_duty_p1_pct | 49.02 | 50.40 | 48.67 | 50.87 | reported |
+| clkbuf_duty_p2_pct | 49.77 | 50.19 | 49.41 | 50.37 | 45 to 55 |
+| clkbuf_duty_p4_pct | 50.00 | 50.13 | 49.67 | 50.12 | 45 to 55 |
+| clkbuf_power_mw (1.2 GHz, 200 fF) | 1.42 | 1.51 | 1.47 | 1.75 | |
+| out while clr is high (V) | 0.064 | 0.102 | 0.078 | 0.056 | |
 
-iref R2 at the ff crossing is 5.7 % under its typical value, because the supply is low there. It stays
-inside ±10 %.
+The three cells meet every limit at every crossing. ibias_ua runs from 43.9 µA (ss_cold) to 57.8 µA (ss_rc_low),
+iref R2 stays within -6.0 % and +4.6 % of its typical value, the slowest bias settling is 0.60 µs and the largest
+frc_v source resistance 4.32 kOhm, both at ss_cold. The largest comparator error is 1.77 mV, at ss_cold, where the
+delay is longest (78.6 ns). lt_clkbuf contains no kit resistor or capacitor, so ss_rc_low repeats its ss figures and
+ff_rc_high its ff figures. Its narrowest pulse (47.5 %) and slowest edge (68.3 ps) are at ss_cold.
+
+`bias_force.sp` is not among the crossing decks. An earlier run at two other combinations (ss at -40 °C and ff at
+125 °C and 1.71 V, each with the opposite passives) gave force_settle_us 0.46 and 0.76.
 
 ## Design failures met
 | case | cause | fix |

@@ -188,8 +188,10 @@ For each divider the clock sweeps up twice:
    which they were seen right while riding earlier sweeps), rising 6 % per output period, until
    the first wrong period;
 2. fine, after two periods at 1.56 GHz, from 2 % below the start of the last right coarse period,
-   rising 0.7 % per output period, until the first wrong period. The last right coarse period can
-   start at the limit itself, because the critical events of a period come early in it.
+   rising 2 % per output period, until the first wrong period. The last right coarse period can
+   start at the limit itself, because the critical events of a period come early in it. The fine step
+   was 0.7 % until the benches were cut for CI's time: 2 % still places every divider about 20 % clear of
+   the 1.56 GHz row, and the sweep costs about half the CPU time (240 s of one core at ss).
 
 A period counts once the output has shown one right period in that sweep, so the change of ratio or
 select at the start of a sweep is not counted. A sweep whose divider shows no right period in its
@@ -204,9 +206,9 @@ The MMD sweeps run at N = 12, 13, 15, 16, 23 and 24, which swallow in cell 1 (13
 cell 2 (15, 23), cell 3 (12 to 15, 23) and cell 4 (24), with the post-divider alternating /2 and /4
 and the prescaler riding along. The post-divider and prescaler sweeps follow in the same
 transient. Every wrong period of any divider, in any sweep, is kept, and
-`div_ratio_errors_below_fmax` counts those whose frequency is more than 1 % below that divider's
+`div_ratio_errors_below_fmax` counts those whose frequency is more than 2 % below that divider's
 fmax (the frequency at the end of the wrong period is used, so the coarse failure of the swept divider
-itself never counts). A wrong period within 1 % of fmax lies inside the sweep's resolution; it is
+itself never counts). A wrong period within 2 % of fmax lies inside the sweep's resolution; it is
 printed as a comment line in the deck's log and not counted.
 
 The deck uses 25 ps steps. An MMD chirp at N = 12 (tt, one MMD, 1.2 % per period) failed at the
@@ -253,8 +255,9 @@ named, at tt (27 C, 1.8 V), ss (125 C, 1.71 V, R and C high) and ff (−40 C, 1.
 | div_ratio_errors_below_fmax | 0 | 0 | 0 | benches/div_speed.sp |
 
 At ss the post-divider's /4 output, riding along in the prescaler's sweep, gave one wrong period at
-4346 MHz, 0.2 % below the 4355 MHz that its own fine sweep reached. It lies inside the sweep's 1 %
-resolution and is not counted.
+4346 MHz, 0.2 % below the 4355 MHz that its own fine sweep reached. It lies inside the sweep's
+resolution (then 1 %) and is not counted. With the 2 % fine step, div_speed.sp at ss gave div_fmax_mhz
+1877.8 MHz (N = 23), 1.3 % under the 0.7 % sweep's 1901.9 MHz, with no wrong period counted.
 
 The delay is 5.6 ps (tt) longer than the 97.4 ps of the former deck, which loaded out with 10 fF
 instead of lt_pfd and its route. `mmd_delay.sp` with `only=24` at tt gave 103.0 ps, 234 uW and
@@ -268,24 +271,34 @@ a cell swallows. No cell was changed.
 
 ### Crossings
 
-div_speed.sp, mmd_delay.sp and mmd_reload.sp were run once at each crossing
-(`python3 benches/ltsim.py DECK --corner CROSSING`, schematic). The div_speed.sp figures at
-ss_cold, ff_hot_low and ss_rc_low come from the deck before a sweep with no right period was run
-again. Every sweep there found a right period at its first start, so the present deck gives the
-same figures. At ff_rc_high they come from the present deck.
+div_speed.sp and mmd_reload.sp were run once at each crossing (`python3 benches/ltsim.py DECK
+--corner CROSSING`, schematic, run folders `build/run/crossings/CROSSING/DECK`). In this run the
+fine sweep of div_speed.sp rises 2 % a period and the deck counts wrong periods more than 2 % below
+fmax, so each fmax is good to 2 % on the low side. The figures in brackets are from the earlier
+crossing run, with a fine sweep of 0.7 %. mmd_delay.sp was not run again, and its rows are from the
+earlier run.
 
 | figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | deck |
 |---|---|---|---|---|---|
-| MMD fmax, lowest over N = 12, 13, 15, 16, 23, 24 (MHz) | 1805 (N = 15) | 2585 (N = 15) | 1902 (N = 15) | 2922 (N = 23) | benches/div_speed.sp |
-| post-divider fmax /2, /4 (MHz) | 3407, 3779 | 4568, 6019 | 3428, 4355 | 5286, 6152 | benches/div_speed.sp |
-| prescaler fmax (MHz) | 4338 | 6485 | 4673 | 7108 | benches/div_speed.sp |
-| div_ratio_errors_below_fmax | 0 | 0 | 0 | 0 | benches/div_speed.sp |
-| mmd_delay_spread_ps | 0.15 | 0.10 | 0.10 | 0.05 | benches/mmd_delay.sp |
-| mmd_ratio_errors | 0 | 0 | 0 | 0 | benches/mmd_delay.sp |
-| reload: wrong cycles of 36 steps | 0 | 0 | 0 | 0 | benches/mmd_reload.sp |
+| MMD fmax, lowest over N = 12, 13, 15, 16, 23, 24 (MHz) | 1780, N = 15 (1805) | 2545, N = 15 (2585) | 1878, N = 23 (1902) | 2874, N = 15 (2922) | benches/div_speed.sp |
+| MMD fmax, highest over the same N (MHz) | 1840, N = 16 | 2633, N = 24 | 1931, N = 12 | 2974, N = 16 | benches/div_speed.sp |
+| post-divider fmax /2, /4 (MHz) | 3434, 3717 (3407, 3779) | 4663, 5975 (4568, 6019) | 3386, 4248 (3428, 4355) | 5141, 6167 (5286, 6152) | benches/div_speed.sp |
+| prescaler fmax (MHz) | 4293 (4338) | 6273 (6485) | 4542 (4673) | 7194 (7108) | benches/div_speed.sp |
+| 1.2 × the drawn ring's band 0 at vhi (MHz) | 1605 | 2417 | 1772 | 2797 | benches/ring_band.sp, extracted |
+| div_ratio_errors_below_fmax | 0 (0) | 0 (0) | 0 (0) | 0 (0) | benches/div_speed.sp |
+| reload: wrong cycles of 36 steps | 0 (0) | 0 (0) | 0 (0) | 0 (0) | benches/mmd_reload.sp |
+| mmd_delay_spread_ps, earlier run | 0.15 | 0.10 | 0.10 | 0.05 | benches/mmd_delay.sp |
+| mmd_ratio_errors, earlier run | 0 | 0 | 0 | 0 | benches/mmd_delay.sp |
+| wall time, div_speed.sp / mmd_reload.sp | 269 / 164 s | 304 / 177 s | 257 / 158 s | 402 / 153 s | |
 
 The MMDs, the post-divider and the prescaler clear their limits at every crossing, and no reload
-step gave a wrong cycle.
+step gave a wrong cycle. The lowest MMD fmax is 1780 MHz at ss_cold, 14 % above 1.56 GHz, and the
+prescaler runs at more than three times the drawn ring's fastest band at the same crossing. Every
+MMD figure is 1.3 to 1.6 % below the earlier run, inside the 2 % step of the present fine sweep. The
+post-divider and prescaler figures moved by up to 3.3 % either way, about the 3 % to which the
+deck's 25 ps steps give them. At ss_cold and ff_rc_high the first fine sweep of the /2 showed no
+right period, and the sweep one coarse step lower gave the figure, as described below for the first
+run at ff_rc_high.
 
 ### Post-divider /2 at ff_rc_high
 

@@ -19,8 +19,8 @@ simulations with junction areas and estimated wire loads, made with the decks na
 | `lt_cp` iref | sinks `lt_bias`'s iref (10.07 µA at tt, 8.05 µA at ss, 12.57 µA at ff) into a diode-connected nfet |
 | `lt_cp` code, en | static; each code bit drives two nfet switch gates (2 × 8 µm on `code3`), `en` one NAND input per side |
 | `lt_lpf` frc_en | 17 fF |
-| `lt_lpf` frc_v | must settle the filter (23 pF) through at most 5 kΩ plus the switch |
-| `lt_lpf` vctrl | drives the ring gates and the `lt_vwin` comparators only (30 fF assumed in the benches) |
+| `lt_lpf` frc_v | must settle the filter (about 27 pF) through at most 5 kΩ plus the switch |
+| `lt_lpf` vctrl | drives the ring's control input and the `lt_vwin` comparators only (45 to 95 fF below 5 MHz, 100 to 150 fF above 30 MHz; `lpf_ac.sp` loads it with both) |
 
 ## lt_pfd
 
@@ -134,48 +134,110 @@ MOSFETs. At tt `pfdcp.sp` runs in 9 s with it and in 22 s with the first pump. T
 
 | element | value | device |
 |---|---|---|
-| C1 | 0.73 pF | one 19.1 × 19.1 µm MIM |
+| C1 | 0.4 pF | one 14.14 × 14.14 µm MIM |
 | R2 | 16 kΩ | `res_high_po` w = 1.41, l = 68.2 µm |
-| C2 | 21.9 pF | eight 37 × 37 µm MIM |
-| R3 | 8.6 kΩ | `res_high_po` w = 1.41, l = 36.3 µm |
-| C3 | 0.4 pF | one 14.1 × 14.1 µm MIM |
+| C2 | 26.0 pF | nine 38 × 38 µm MIM |
+| R3 | 8.0 kΩ | `res_high_po` w = 1.41, l = 33.7 µm |
+| C3 | 0.3 pF | one 12.25 × 12.25 µm MIM |
 
-`lpf_ac.sp` drives 1 A of ac current into `in` with the switch open and 30 fF on `vctrl`. Because every
-capacitance in the cell goes to ground and each resistor is a pure resistance between two nodes, the node
-ratios give R2·C2 and R3·C3 exactly, and the current balance at `in`,
+After trim the loop crosses over between about 1.0 and 2.2 MHz, depending on the entry and the corner, and
+the filter's phase must cover that whole span. At the low end the margin is set by the zero, which follows
+R·C and is therefore highest at ff. There the flat ends of the drawn ring's bands, near v2, trim to
+1.03 MHz. At the high end the margin is set by the second pole (C1, with C3 below the third pole), the third
+pole and the detector's half-period delay, which alone costs 3.6° per MHz. R2 stays at 16 kΩ because the
+trim constant assumes Icp·R2. C2 puts the zero at 380 kHz (tt, 513 kHz at ff), low enough for 53° at
+1 MHz at ff. C1 is cut to C2/65 so that the phase peak stays wide enough for 2.2 MHz. R3 and C3 put the
+third pole near 45 MHz with the gates on `vctrl`, which costs about 3° at 2.2 MHz.
+
+A larger C2 also lowers the smallest trimmed bandwidth, because |Z| at the crossover approaches R2 as the
+zero falls. At 26 pF it is 1.026 MHz at ff (1.039 MHz before), which is why C2 was not raised further.
+
+`lpf_ac.sp` drives 1 A of ac current into `in` with the switch open. `vctrl` is loaded by its real next
+stages, the control input of the drawn `lt_ring` (extracted netlist, band 0) and `lt_vwin`, with ibias and
+the taps from an `lt_bias` instance at the corner's supply. With the switch open the filter's nodes have no
+DC path, so a 1 GH feed from the v1 tap holds them there and opens above a few hertz. The gates on `vctrl`
+are heaviest at v1 inside [v1, v2] (75 to 95 fF below 1 MHz, against 45 fF mid-window and up to 110 fF at
+vlo and vhi), so the fitted C3 is the largest that a lock admitted by the guard sees. Above 30 MHz they
+rise to 100 to 150 fF. The ring's control input is a bias leg outside the oscillating stages, and at 0.6 V
+(tt) it measured 28.7 fF at 5 MHz both by `.ac` at the ring's balanced DC point and over a 1 µs transient
+with the ring running, so the bench linearises the ring at its DC point. These load figures come from
+separate `.ac` and transient runs of the same instances, made outside CI.
+
+Because every capacitance in the cell goes to ground and each resistor is a pure resistance between two
+nodes, the node ratios give R2·C2 and R3·C3, and the current balance at `in`,
 1 = jωC1·v(in) + (v(in) − v(c2))/R2 + (v(in) − v(vctrl))/R3, gives C1, R2 and R3 by least squares over
 41 points from 10 kHz to 100 MHz. The fit is done in the deck. C1 contains the wire load on `in`, C2 the
-switch junctions and wire on the C2 node, and C3 the 30 fF load, the wire and the switch junctions on
-`vctrl`. `lpf_fit_err_pct` is the largest error of the fitted network's |Z| against the simulated one, at
-`in` and at `vctrl`, over the same range.
+switch junctions and wire on the C2 node, and C3 the gates, the wire and the switch junctions on `vctrl`.
+`lpf_fit_err_pct` is the largest error of the fitted network's |Z| against the simulated one, at `in` and
+at `vctrl`, over the same range. One capacitor cannot follow the gates' rise above 10 MHz, so the error
+reaches 6 to 7% near 100 MHz at `vctrl`. Below 10 MHz it stays within 1.1% (tt).
 
-| figure (`lpf_ac.sp`) | tt | ss | ff |
+| figure (`lpf_ac.sp`, schematic filter, drawn ring extracted) | tt | ss | ff |
 |---|---|---|---|
-| `lpf_c1_f` | 0.759 p | 0.854 p | 0.670 p |
+| `lpf_c1_f` | 0.426 p | 0.481 p | 0.375 p |
 | `lpf_r2_ohm` | 15 985 | 19 149 | 13 350 |
-| `lpf_c2_f` | 22.12 p | 24.79 p | 19.59 p |
-| `lpf_r3_ohm` | 8 638 | 10 340 | 7 219 |
-| `lpf_c3_f` | 0.463 p | 0.518 p | 0.411 p |
-| `lpf_fit_err_pct` | 0.0003 | 0.003 | 0.0004 |
-
-`cap_mim_m3_1` is 2.0 fF/µm² in the model (area term only, ±11.5% at the high and low corners). The filter
-uses 11 500 µm² of MIM, `lt_cp` another 605 µm² (compensation and `dump`), and `lt_pfd` none.
-
-The force switch is two transmission gates (lvt nfet 10/0.15 µm, pfet 20/0.15 µm) from `frc_v` to `vctrl`
-and to the C2 node, so release leaves no charge between C2 and the rest of the filter. A standard nfet
-barely conducts at mid-window at ss, hence the lvt devices.
-
-| figure (`lpf_ac.sp`) | tt | ss | ff |
-|---|---|---|---|
-| `lpf_zero_khz` | 450 | 335 | 609 |
-| `lpf_pole3_mhz` (30 fF on vctrl) | 39.8 | 29.7 | 53.6 |
-| `lpf_ctot_pf` | 23.3 | 26.2 | 20.7 |
-| `lpf_z_1mhz_kohm` | 16.5 | 18.9 | 14.7 |
+| `lpf_c2_f` | 26.24 p | 29.40 p | 23.24 p |
+| `lpf_r3_ohm` | 8 039 | 9 622 | 6 719 |
+| `lpf_c3_f` | 0.429 p | 0.471 p | 0.389 p |
+| `lpf_fit_err_pct` | 6.55 | 6.43 | 7.12 |
+| `lpf_zero_khz` | 379 | 283 | 513 |
+| `lpf_pole3_mhz` | 45.7 | 34.5 | 60.5 |
+| `lpf_ctot_pf` | 27.1 | 30.3 | 24.0 |
+| `lpf_z_1mhz_kohm` | 16.5 | 19.1 | 14.5 |
 | `lpf_frc_ohm` (worst of 0.5, 0.85, 1.2 V) | 431 | 484 | 408 |
 
 The zero moves by about ±30% over the corners because R and C both follow the corner. The loop gain
 depends on Icp·R2, and Icp follows 1/R through `iref`, so the calibrated loop sees the zero move but not
 the gain.
+
+The loop figures below are model figures. They come from `budget/loop.py` on copies of the drawn ring's
+block tables at each corner, with the five filter scalars taken from the table above and `force_settle`
+from `bias_force.sp` with the new filter. The calibration sweep and the cases were rerun on those tables by
+`model/run.py`.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `bw_min_mhz` (model) | 1.116 | 1.147 | 1.026 |
+| `bw_max_mhz` (model) | 2.170 | 2.073 | 2.241 |
+| `pm_min_deg` (model) | 59.44 | 58.60 | 55.15 |
+| worst margin at n, band, code (model) | 20, 4, 6 | 22, 1, 8 | 22, 9, 7 |
+| `force_settle_us` (`bias_force.sp`, schematic) | 0.571 | 0.765 | 0.419 |
+| `coldstart_us` (model) | 25.79 | 28.15 | 25.77 |
+| `relock_us` (model) | 2.51 | 2.47 | 2.07 |
+| model cases passed (model) | 29 of 29 | 29 of 29 | 29 of 29 |
+| calibration entries locked (model) | 135 of 135 | 78 of 78 | 189 of 189 |
+
+At ss the jitter estimate (`budget/jitter.py` on the same tables, a model estimate from `.noise` and
+simulated sensitivities) is 3.63 ps rms, of which the filter resistors give 1.06 ps. The reference run
+of the previous filter gave 3.80 and 1.10 ps.
+
+At ss the static phase error (`signoff sim` of `pfdcp`, schematic, 30 mismatch samples) spans 10.1 to
+66.5 ps, against 66.3 ps at most in the reference run with the previous filter. The transistor run of the
+loop bench at ss (`signoff sim` of `loop`, drawn ring extracted) locks and gives a spur of −67.4 dBc,
+against −66.5 dBc with the previous filter.
+
+`cap_mim_m3_1` is 2.0 fF/µm² in the model (area term only, ±11.5% at the high and low corners). The filter
+uses 13 350 µm² of MIM (C2 12 996, C1 200 and C3 150 µm²), against 11 520 µm² with the previous values,
+`lt_cp` another 605 µm² (compensation and `dump`), and `lt_pfd` none.
+
+The force switch is two transmission gates (lvt nfet 10/0.15 µm, pfet 20/0.15 µm) from `frc_v` to `vctrl`
+and to the C2 node, so release leaves no charge between C2 and the rest of the filter. A standard nfet
+barely conducts at mid-window at ss, hence the lvt devices.
+
+### Placement
+
+Every attempt below kept R2 and the trim constant. The placement was chosen with `budget/loop.py` over
+element values scaled per corner, then each candidate was simulated with `lpf_ac.sp` (real load) at the
+three corners and its fitted values put through `budget/loop.py` on the final calibration entries. The
+first row is the reference CI run of the previous filter (blocks bench, 30 fF on `vctrl`).
+
+| filter (`pm_min_deg`, model) | tt | ss | ff | result |
+|---|---|---|---|---|
+| previous (C1 0.73 pF, C2 21.9 pF, R3 8.6 kΩ, C3 0.4 pF), 30 fF load | 53.74° | 52.34° | 49.71° | row missed at ff |
+| previous, real load | 52.72° | 51.36° | 49.21° | the 30 fF load read 0.5 to 1° high |
+| C1 0.4 pF, R3 8 kΩ, C3 0.3 pF, C2 kept | 57.51° | 57.28° | 51.51° | under 53° at ff, the zero too high |
+| C2 26 pF, the rest as before | 54.43° | 52.62° | 52.93° | under 53° at ss and ff, peak too narrow |
+| C2 26 pF, C1 0.4 pF, R3 8 kΩ, C3 0.3 pF | 59.44° | 58.60° | 55.15° | kept |
 
 ## Static phase error
 
@@ -202,10 +264,13 @@ window of 0.50 to 1.20 V and the 0.5 µm floor pfet in the PFD, and have not bee
 
 ## Crossings
 
-Every deck was run once at the four crossings of the design-time headers, with the final cells. The pump
-and static phase error benches take their window from `lt_bias` at the crossing's own supply (vlo to vhi
-is 0.475 to 1.141 V at ss, -40 °C, 0.476 to 1.139 V at ff, 125 °C, 1.71 V, 0.474 to 1.136 V at ss with low
-R and C, and 0.526 to 1.264 V at ff with high R and C).
+Every deck was run once at the four crossings of the design-time headers, with the final cells (schematic,
+except the drawn ring's extraction in `lpf_ac.sp`'s load). `pfd_reset.sp` and `cp_current.sp` were run again on the
+drawn ring's design-time set (`build/run/crossings/CROSSING/DECK`) and gave the figures below to the last digit,
+and `lpf_ac.sp` was run with the re-placed filter and its real load. `pfdcp.sp` was not run again, and its row is
+from the earlier run with the former filter. The pump and static phase error benches take their window from
+`lt_bias` at the crossing's own supply (vlo to vhi is 0.475 to 1.141 V at ss, -40 °C, 0.476 to 1.139 V at ff,
+125 °C, 1.71 V, 0.474 to 1.136 V at ss with low R and C, and 0.526 to 1.264 V at ff with high R and C).
 
 | figure (deck) | ss, -40 °C | ff, 125 °C, 1.71 V | ss, 125 °C, R/C low | ff, -40 °C, R/C high |
 |---|---|---|---|---|
@@ -215,10 +280,12 @@ R and C, and 0.526 to 1.264 V at ff with high R and C).
 | `cp_leak_na` (`cp_current.sp`) | 0.0008 | 0.011 | 0.011 | 0.0009 |
 | `cp_iref_ua` (`cp_current.sp`) | 8.76 | 10.39 | 10.70 | 9.44 |
 | `cp_i_code8_ua` (`cp_current.sp`) | 35.17 | 41.46 | 43.25 | 38.37 |
-| `spe_ps`, nominal (`pfdcp.sp`) | 31.9 | 14.4 | 12.0 | 14.0 |
-| `lpf_zero_khz` (`lpf_ac.sp`) | 366 | 558 | 566 | 360 |
+| `spe_ps`, nominal (`pfdcp.sp`, former filter) | 31.9 | 14.4 | 12.0 | 14.0 |
+| `lpf_zero_khz` (`lpf_ac.sp`) | 309 | 470 | 477 | 304 |
+| `lpf_pole3_mhz` (`lpf_ac.sp`) | 37.9 | 54.7 | 55.2 | 37.8 |
 | `lpf_r2_ohm` (`lpf_ac.sp`) | 17 547 | 14 568 | 14 343 | 17 822 |
-| `lpf_c2_f` (`lpf_ac.sp`) | 24.79 p | 19.59 p | 19.59 p | 24.79 p |
+| `lpf_c2_f` (`lpf_ac.sp`) | 29.40 p | 23.24 p | 23.24 p | 29.39 p |
+| `lpf_c3_f` (`lpf_ac.sp`) | 0.474 p | 0.389 p | 0.393 p | 0.467 p |
 | `lpf_frc_ohm` (`lpf_ac.sp`) | 804 | 280 | 484 | 408 |
 
 Every block works at every crossing, and the minimum pulse stays within 150 to 300 ps. `lpf_frc_ohm` is
@@ -256,6 +323,8 @@ static phase error under mismatch stays far inside its limit, but the spur budge
 | PFD minimum pulse 327 ps at ss and -40 °C | the starving bias nearly collapses where vdd is low and the thresholds high, and the 0.5 µm floor pfet alone set the clear delay | floor pfet 2 µm, 282 ps there and 161 ps at ff |
 | pump table and static phase error from an ideal 10 µA reference and a fixed 0.5 to 1.2 V window | the bench did not follow `lt_bias`, which gives 8.0 µA and a window up to 1.14 V at ss | `cp_current.sp`, `pfdcp.sp` and `pfd_reset.sp` fed from an `lt_bias` instance and swept over its taps |
 | `lpf_ac.sp` stopped with "no such plot op1" once the fit was added | ngspice numbers a new plot after the ones already present, so the second ac plot moved the operating-point plot to `op2` | every plot destroyed after its figures are copied to `const` |
+| phase margin 49.7° at ff (model) | the zero, 609 kHz at ff, too high for the 1.03 MHz end of the trimmed span, and C1 = C2/30 too narrow a phase peak for its 2.2 MHz end | C2 26 pF, C1 0.4 pF, R3 8 kΩ, C3 0.3 pF |
+| fitted C3 light, margin read 0.5 to 1° high | `lpf_ac.sp` loaded `vctrl` with 30 fF, where the ring and `lt_vwin` gates measure 45 to 110 fF | the real next stages on the corner's taps, linearised at v1 |
 
 ## Known problems
 

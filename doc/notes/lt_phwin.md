@@ -92,7 +92,10 @@ The deck takes 35 to 70 s a corner at one thread, depending on the machine's loa
 | phwin_unstable | 0 | 0 | 0 | 0 |
 | phwin_power_uw | 15.5 | 14.7 | 16.8 | |
 
-The same deck at the crossings (schematic, run once, not in CI):
+The same deck at the crossings, schematic, run once outside CI (`python3 benches/ltsim.py benches/phwin.sp
+--corner CROSSING`, run folders `build/run/crossings/CROSSING/phwin`). The crossings are ss at -40 °C (ss_cold), ff
+at 125 °C and 1.71 V (ff_hot_low), and each process at its own sign-off supply and temperature with the opposite
+passive corner (ss_rc_low, ff_rc_high). The earlier crossing run of the same cell gave the same figures.
 
 | figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
@@ -102,8 +105,12 @@ The same deck at the crossings (schematic, run once, not in CI):
 | phwin_sweep_gaps | 0 | 1 | 1 | 0 |
 | phwin_slip_cycles (of 15) | 10 | 13 | 13 | 11 |
 | phwin_slip_missed | 0 | 0 | 0 | 0 |
+| phwin_slip_first_ns | 1.2 | 0.6 | 0.6 | 1.0 |
 | phwin_unstable | 0 | 0 | 0 | 0 |
 | phwin_power_uw | 13.6 | 18.6 | 14.9 | 16.5 |
+| wall time | 61 s | 44 s | 77 s | 70 s |
+
+Every crossing meets the limits: no false flag, no missed slip, a stable slip and a threshold inside 0.6 to 1.6 ns.
 
 Over all seven corners the threshold lies between 0.70 ns (up, ff_hot_low) and 1.47 ns (dn, ss_cold). The
 single sweep gaps are in the dn sweeps, one step above the first flagged width. There a dn pulse is judged

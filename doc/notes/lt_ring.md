@@ -13,12 +13,13 @@ about 1 MΩ and 4 pF (pole near 40 kHz), so the noise of `lt_bias` and of the di
 suppressed by the loop below it. The degeneration keeps the filter resistor's own noise, and the copy's, small against
 the sum.
 
-The control device is an lvt nfet with about 2 kΩ of res_high_po in its source. The resistor makes the control current
-nearly linear in `vctrl`, so its slope varies less between corners than that of a bare device, and the band curves rise
-smoothly from vlo to vhi with no knee. The control device's drain goes to a wide pfet diode near vdd, and two 1:1
-mirrors fold the current into the sum. It cannot go to `pbias` directly, because `pbias` sits near 0.45 V at ss and the
-device would leave saturation long before v2. The previous version capped the control current at 0.875 × `ibias` with a mirror
-in its source, which flattened the top of every band at every corner (see the failures below).
+The control device is an lvt nfet with about 1.06 kΩ of res_high_po in its source (1.28 kΩ at ss, 0.88 kΩ at ff). The
+resistor makes the control current nearly linear in `vctrl`, so its slope varies less between corners than that of a
+bare device, and the band curves rise smoothly from vlo to vhi with no knee. The control device's drain goes to a wide
+pfet diode near vdd, and two 1:1 mirrors fold the current into the sum. It cannot go to `pbias` directly, because
+`pbias` sits near 0.45 V at ss and the device would leave saturation long before v2. The previous version capped the
+control current at 0.875 × `ibias` with a mirror in its source, which flattened the top of every band at every corner
+(see the failures below).
 
 Each ring node carries the same 4-bit bank of cap_mim_m3_1 capacitors, switched to vss by nfets at the bottom plate.
 Code 1 on a bit switches its capacitor in, so band 0 is the fastest and band 15 the slowest. A minimum pfet, gated by the
@@ -47,7 +48,7 @@ and n2 drive the same first inverter and the same NAND input load as dummies, so
 | xmbyp, filter bypass | nfet 1 / 0.15 | small, so that its release moves the filter node by well under 1 mV |
 | xrt, xct, bypass timer | res_high_po 0.35 / 1090, MIM 30 × 30 | about 1 MΩ and 1.8 pF, opens the bypass after `lt_bias` has settled |
 | xmc, control part | lvt 12 / 0.4 | wide, so the resistor sets the slope |
-| xrc, control degeneration | res_high_po 6.5 / 20 | about 1.0 kΩ, sets K/f |
+| xrc, control degeneration | res_high_po 6.5 / 20 | about 1.06 kΩ at tt with the kit's head resistance, sets K/f |
 | xmpc, xmpc2, fold diode and copy | pfet 96 / 1 | wide, so the fold diode takes little of the control device's headroom at ss |
 | xmnc, xmnc2, fold nfet mirror | lvt 12 / 1 | |
 | xmpd, xmpm, pbias diode and copy | pfet 15 / 0.3 | same density as the starvers |
@@ -128,7 +129,7 @@ drawing (run folders not kept).
 | 1 | starvers 7/3 of the sum, bank at twice its capacitance, larger output chain | 1176, 1188 MHz | 2.8 %, −2.9 %, 0.20 /V | 570 MHz |
 | 2 | ring core redrawn: stage switches side by side, bank tiles with each switch and holder under its plate | 1320, 1334 MHz | 1.0 %, −5.5 %, 0.18 /V | 578 MHz |
 | 3 | fixed part 5 × `ibias`, control resistor about 1.2 kΩ | 1311, 1328 MHz | 13.1 %, 8.1 %, 0.28 /V | 492 MHz |
-| 4 | starvers 8/3 of the sum, control resistor about 1.0 kΩ | 1417, 1432 MHz | 11.5 %, 6.1 %, 0.24 /V | 554 MHz |
+| 4 | starvers 8/3 of the sum, control resistor about 1.06 kΩ | 1417, 1432 MHz | 11.5 %, 6.1 %, 0.24 /V | 554 MHz |
 | 5 | bank switches twice as wide, starvers 46/15 of the sum, bank at l = 4.4 | 1404, 1417 MHz | 6.6 %, 0.7 %, 0.21 /V | 563 MHz |
 
 The first drawing ran at 0.43 of the bare schematic in band 0 at tt (888 against 2044 MHz at vhi, `ring_drawn.sp`).
@@ -163,8 +164,9 @@ budget (`model/run.py`, `budget/loop.py`), on step 4's CI tables with `ring.txt`
 
 In the ff column the smallest phase margin is set each time by a lock within 6 to 10 mV of v2. There the band
 curves flatten (220 MHz/V against about 550 mid-window), so the bandwidth after trim falls to 1.03 MHz and the
-margin just under 50°. That row stays on the pending list with its best figure (49.72°). Moving the flat top of the
-curves above v2 at ff, or a trim that reads the local gain there, is the next step and was not tried.
+margin just under 50°. That row stayed on the pending list with its best figure (49.72°) until the filter was
+re-placed (design review D23, the filter's note), which gives 55.1° at ff on this ring (blocks bench, model). Moving the
+flat top of the curves above v2 at ff, or a trim that reads the local gain there, was not tried.
 
 ### Extracted against schematic
 
@@ -210,6 +212,87 @@ The three ring-node tracks in the lower channel and in the tiles are drawn alike
 n1 and n3 is in the metal-1 straps from the lower row, which reach the three stacked tracks at different heights
 (9.5, 12.3 and 15.1 µm² of metal 1 on n1, n2 and n3 in the extraction of step 3). Each widest bank plate's 6 fF to its
 node lies mostly under the top plates' metal 4 outside the capacitor, and follows the node while the bit is off.
+
+### Band table
+
+`ring_band.sp` runs one transient a band. `vctrl` steps through 1 kΩ from vlo up through the seven window points,
+with 50 ps edges, and each point's frequency is the mean of the last two periods before the next step. The holds
+after each step are 8 ns at vlo (after the start from the operating point), 20 ns at v1, 12 ns at (v1 + vmid)/2,
+8 ns at vmid, 6 ns at (vmid + v2)/2 and 5 ns at v2 and vhi. Stepped runs with 40 to 80 ns holds (bands 0, 8 and 15
+at ss, band 0 at tt and ff) put every point within 0.035 % of its final value after these holds. v1 settles slowest,
+because the control mirror's gate (about 1.6 pF) moves on a few µA there. The fixed part's filter node is held at its
+operating point by 10 nF in the bench, because each step couples into it through the fixed mirror's gate and its 4 µs
+filter would carry that into the later points (0.13 % low at vmid in band 0 at ss without the hold). The time step is
+sized from the band before, at about 50 steps a period. Edges are counted with vector operations, because `meas` with
+`td=8n` placed an edge at 8.036 ns at 7.985 ns. The supply power at vmid is integrated over whole periods.
+
+Against the former deck (112 runs from the operating point, about seven periods after 8 ns each), every point other
+than vlo agreed within 0.06 % at tt, ss and ff. The vlo points came out 0.03 to 0.69 % higher. Single-point runs at
+about T/200 showed the former values there to be low, because their step was sized from a guess at 20 to 45 steps a
+period (band 0 at ff: 1882 MHz former, 1895 MHz now, 1897 MHz at the fine step). band_overlap_min_pct at ss moved from
+6.55 to 6.39 %. The table costs 111 to 172 s of one core a corner instead of 382 to 461 s.
+
+### Crossing corners
+
+`ring_band.sp` and `ring_drift.sp` ran once at each crossing through `benches/ltsim.py`, on the extraction of step 5
+(`build/extracted/lt_ring.spice`), with the ring fed by its own `lt_bias` at the crossing's supply. The crossings are
+ss at −40 °C (ss_cold), ff at 125 °C and 1.71 V (ff_hot_low), and each process at its own sign-off supply and
+temperature with the opposite passive corner (ss_rc_low, ff_rc_high). The run folders are
+`build/run/crossings/CROSSING/DECK`. Each figure in brackets is the first cut's schematic at the same crossing.
+
+| figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| taps vlo / v1 / vmid / v2 / vhi (V) | 0.475 / 0.542 / 0.808 / 1.074 / 1.141 | 0.476 / 0.541 / 0.807 / 1.073 / 1.139 | 0.474 / 0.540 / 0.805 / 1.071 / 1.136 | 0.526 / 0.600 / 0.895 / 1.190 / 1.264 |
+| ring_fmin_mhz (band 15, vlo) | 262 (248) | 546 (533) | 433 (482) | 359 (306) |
+| ring_fmax_mhz (band 0, vhi) | 1337 (1234) | 2014 (1865) | 1477 (1562) | 2331 (1853) |
+| band 0 at v1 (MHz) | 1056 | 1741 | 1318 | 1662 |
+| ring_f_band0_v2_mhz | 1324 (1215) | 2002 (1841) | 1468 (1546) | 2293 (1806) |
+| bands that hold 1.2 GHz inside [v1, v2] | 0 | 4, 5 | 1 | 2, 3, 4 |
+| ring_overlap_min_pct | 6.9 (5.2) | 7.0 (12.7) | 2.2 (6.5) | 23.3 (20.7) |
+| ring_span_margin_min_pct | 1.4 (−0.8) | 1.4 (7.4) | −3.9 (1.0) | 19.8 (17.0) |
+| ring_kf_band0 / 15 (1/V) | 0.52 / 0.63 (0.42 / 0.47) | 0.28 / 0.37 (0.34 / 0.39) | 0.23 / 0.28 (0.26 / 0.31) | 0.58 / 0.80 (0.53 / 0.60) |
+| ring_kf_band8 (1/V) | 0.61 | 0.35 | 0.27 | 0.76 |
+| ring_kf_window_min (1/V) | 0.304 (0.266) | 0.176 (0.288) | 0.138 (0.219) | 0.417 (0.482) |
+| ring_power_mw (band nearest 1.2 GHz at vmid) | 2.67 (band 0) | 4.00 (band 5) | 3.34 (band 1) | 4.47 (band 4) |
+| ring_failed_points | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| ring_drift_early_mhz (band 0, vmid) | 1193.18 | 1896.34 | 1404.13 | 2004.19 |
+| ring_drift_pct | +0.0062 | −0.0003 | −0.0033 | −0.0175 |
+| wall time, ring_band.sp / ring_drift.sp (CPU time of ring_band.sp) | 1163 / 242 s (449 s) | 1188 / 293 s (471 s) | 1150 / 242 s (439 s) | 1215 / 343 s (493 s) |
+
+Every crossing covers 600 MHz to 1.2 GHz with more than 5 % to spare at each end, and every N × 50 MHz from 600 MHz to
+1.2 GHz lies inside [v1, v2] of at least one band. Band 0 reaches 1.2 GHz below v2 at every crossing. At ff_hot_low,
+ss_rc_low and ff_rc_high band 0 already runs above 1.2 GHz at v1, as it does at ff, so 1.2 GHz locks in a slower band.
+The drift after 2 µs stays under 0.02 % at every crossing. The four crossings ran side by side, one thread each, on a
+machine of 8 cores with a load average of up to 16, so the wall times are long against the CPU times.
+
+ss_cold meets the aims that the first cut's schematic missed there. Band 0 tops out at 1337 MHz, 11.5 % above 1.2 GHz,
+and the smallest span margin is +1.4 % (band 0, span 27.2 % against a step of 19.8 %). The fixed mirror still gives up
+current towards vhi, as in the first cut. A DC sweep of the bias leg in band 0 at ss_cold puts the sum node at 0.21 V
+at vhi, where the fixed part carries 15 % less than at vlo. ff_hot_low meets every aim, with a span margin of 1.4 %
+against 7.4 % on the first cut.
+
+ss_rc_low misses two aims. Bands 0 and 1 overlap by 2.2 %, under the 3 % that the specification asks at the slow corner,
+and the span margin is −3.9 % in band 0 (span 13.3 % against a step of 11.2 %), −3.4 % in band 1 and −1.4 % in band 2.
+Over [v1, v2] the union still closes, by 0.46 % between band 1 at v2 and band 0 at v1. Against ss, the low resistor
+corner raises `ibias` from 42.9 to 57.8 µA and the fixed part with it. In the DC sweep of the leg (band 0, same headers)
+the pbias diode then takes more voltage, the sum node falls to 0.30 V at vhi (0.34 V at ss), and the fixed part loses
+14 % of its current from vlo to vhi (7 % at ss). The leg current at vhi is 1.70 times that at vlo, against 1.87 times at
+ss. Band 0 also follows the leg less and rises by 13.3 %, against 21.9 % at ss in the extracted table above. The run
+does not show whether the starvers or the inverter switches hold the stages back.
+
+The same corner gives the smallest window gain (0.138 /V in band 1, between the upper half tap and v2), and ff_hot_low
+the next (0.176 /V in band 4, same segment). Both lie under the architecture's 0.25 to 0.45 /V, while ss_cold and
+ff_rc_high lie above it in bands 8 and 15. The model and the loop budget were not run on the crossing tables.
+
+The DC sweeps come from a scratch deck (vctrl swept from 0.45 to 1.30 V through 1 kΩ, band 0, the ring and its
+`lt_bias` wired as in `ring_band.sp`, run folders `build/run/crossings/leg_dc/CORNER`), which is not kept in `benches/`.
+The fixed and control currents were read as the drops across `xrsf` and `xrc`.
+
+On the first cut's schematic ss_cold missed two aims. Band 0 topped out 2.9 % above 1.2 GHz and the span margin was
+−0.8 %. The pbias diode took about 1.45 V there, so the sum node sat at 0.21 to 0.26 V, the fixed mirror ran in triode
+above vmid and the control device barely conducted at v1. A DC sweep with the degeneration shortened from l = 10 to 6 µm
+and the en switch widened to 24 µm gave 6 % more leg current at the top of ss_cold, at about 9 % more bias-leg noise.
+That change was not carried through.
 
 ## Enable and start-up
 
@@ -349,31 +432,6 @@ leg now recovers from 0 V more slowly than the ring. In the case (0, 0, 0) at tt
 300 ns (a longer copy of the deck, one case, not kept). The start from `en` with `lt_bias` is covered by
 `ring_settle.sp` above.
 
-### Crossing corners
-
-`ring_band.sp` at the crossing headers, schematic:
-
-| figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
-|---|---|---|---|---|
-| ring_fmin_mhz | 248 | 533 | 482 | 306 |
-| ring_fmax_mhz | 1234 | 1865 | 1562 | 1853 |
-| ring_f_band0_v2_mhz | 1215 | 1841 | 1546 | 1806 |
-| ring_overlap_min_pct | 5.2 | 12.7 | 6.5 | 20.7 |
-| ring_span_margin_min_pct | −0.8 | 7.4 | 1.0 | 17.0 |
-| ring_kf_band0 / 15 (1/V) | 0.42 / 0.47 | 0.34 / 0.39 | 0.26 / 0.31 | 0.53 / 0.60 |
-| ring_kf_window_min (1/V) | 0.266 | 0.288 | 0.219 | 0.482 |
-| ring_failed_points | 0 | 0 | 0 | 0 |
-
-Every crossing covers 600 MHz to 1.2 GHz, and every overlap is above 3 %, but ss_cold misses two aims. Its top is only
-2.9 % above 1.2 GHz and its span margin is −0.8 % (2.3 % and 1329 MHz in the previous version). At ss and −40 °C the pbias
-diode takes about 1.45 V, so the sum node sits at 0.21 to 0.26 V. With 0.15 V across the fixed part's degeneration
-the fixed mirror then runs in triode above vmid and gives up current as `vctrl` rises, and the control device barely
-conducts at v1 (d ln I / dV of the leg current 0.15 /V there, DC sweep of the leg, not kept as a deck). A DC sweep
-with the degeneration shortened from l = 10 to 6 µm and the en switch widened to 24 µm gave 6 % more leg current at
-the top of ss_cold, at about 9 % more bias-leg noise in a `.noise` breakdown at the ss lock point. That change was not
-carried through the tables and the budget. ss_rc_low keeps the smallest window gain of all corners (0.219 /V), because
-the low resistor corner raises the fixed part more than the control part.
-
 ## Fed by lt_bias
 
 `lt_bias` now makes three fifths of `ibias` as vmid over a res_high_po and the rest from a PTAT cell over the same
@@ -393,8 +451,8 @@ current it holds at ss and ss_cold.
   for it, and the ring draws more power than the first cut (see the README's results).
 - The three ring nodes are drawn alike but differ by 10 % in wiring (n3 the most), from the straps to the stacked
   tracks.
-- At ff the band curves flatten within about 10 mV of v2, and a lock there trims to 1.03 MHz with 49.7° of phase
-  margin (pending).
+- At ff the band curves flatten within about 10 mV of v2, and a lock there trims to 1.03 MHz. With the re-placed
+  filter its phase margin is 55.1° (49.7° with the former filter).
 - The band steps are largest at the fast end (about 15 % between bands 0 and 1 at ss), so an in-band step up from a
   target midway between two bands' vmid frequencies has the least room there.
 - `ibias` still follows the resistor's sheet corner (±14 %), which sets most of the spread between ss and ff at the
@@ -402,8 +460,9 @@ current it holds at ss and ss_cold.
 - The bypass timer is an RC of the same film and MIM as the filter, so it tracks the sheet corner, but not `lt_bias`'s
   own settling (figures of the first cut under "Settling after en").
 - The control part's fold adds two mirrors whose noise reaches the starvers in proportion to the control current.
-- The crossing corners and the start and settling benches of the first cut's results were not run again on the
-  drawn ring, except where the "Drawn ring" section gives figures.
+- The start and settling benches of the first cut's results were not run again on the drawn ring, except where
+  "The drawn ring" gives figures.
+- At ss_rc_low bands 0 and 1 overlap by only 2.2 % and band 0's span margin is −3.9 % (see "Crossing corners").
 
 ## Design failures met
 
@@ -439,7 +498,7 @@ current it holds at ss and ss_cold.
 | DRC: n-diffusion and p-diffusion more than 15 µm from a tap (LU.2, LU.3) | `xmf` drawn as one 58 µm device, and bank tiles with taps at their ends only | `xmf` drawn in five parts with taps between, a tap pair under each bank's widest capacitor |
 | drawn ring at 0.43 of its bare schematic in band 0 at tt | 40 to 47 fF of wiring on each ring node and 5 to 13 fF on each bank plate, against 5 and 0.4 fF estimated | the design loop under "The drawn ring" |
 | the output did not switch at ss (stage 3's output swinging 0.37 to 1.57 V) | the route from stage 3's output inverter to the NAND was up to 58 µm long, 13 to 24 fF, 6.8 fF of it to `en` | NAND beside the inverter at the boundary of the two groups, first inverters twice as wide (the dummies with them), `og` and `out` on tracks apart |
-| model cases `slowed` and `slowed_23_24` failed at ss | band 0 reached 1328 MHz at vhi, so a ring slowed by 10 % could not hold 1.2 GHz | starvers 8/3 of the sum, control resistor about 1.0 kΩ (attempt 4) |
+| model cases `slowed` and `slowed_23_24` failed at ss | band 0 reached 1328 MHz at vhi, so a ring slowed by 10 % could not hold 1.2 GHz | starvers 8/3 of the sum, control resistor about 1.06 kΩ (attempt 4) |
 | blocks bench stopped at ff on the calibration sweep | three forced band and ratio pairs lock 0.7 to 14 mV above vlo, where the guard re-bands before lock, and the budget took their missing entries as an error | the budget reports such entries outside [v1, v2] as `entries_unlocked_outside`; an entry missing inside [v1, v2] is still an error |
 
 ## Cause of the first loop's start offset

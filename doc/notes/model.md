@@ -73,6 +73,20 @@ ungated), the filter preset to vctrl (pump node and vctrl) and vc2, the ring sta
 reference armed by the first divider edge, with the pump enabled at that edge, as in the transistor
 deck. From cycle nstep the reference lags by dstep. `OUT/step.txt` holds one line per reference cycle:
 cycle, phase error in s (fb edge minus the nearest reference edge) and vctrl at the reference edge.
+
+`model/run.py TABLES OUT --trim --band B [--n 24] [--count-phase 0.5]` gives the code that the logic trims to in
+band B at a cold start of ratio n (`tb_trim_code.sv`): the real `lt_count`, `lt_regs` (TRIM at its reset value) and
+`lt_trim`, fed with ring/16 at the table's frequency at v1, vmid and v2 over the logic's count windows, with the
+first ring/16 edge the given share of a period after each window opens. It prints `trim_code` with the counts, and
+`trim_code_low` and `trim_code_high` over every count phase, and exits non-zero where `lt_search` would not keep
+the code. It needs only band B in the table, so the loop bench runs it on its own window row (design review D15).
+On the typical tables its code equals the calibration sweep's at N = 24 in every band that holds it.
+
+Monitor readings of the calibration sweep count towards `monitor_err_pct` only where the entry locked inside
+[v1, v2], as the loop rows do. A lock outside it is reached only through the band override, and one within a
+millivolt of vlo can trip the edge and halt (design review D21), so its window reads no output. Those are printed
+apart as `monitor_entries_outside` and `monitor_err_outside_pct`. At ss, with the re-placed filter, n = 20 in band 1
+locks at 0.4770 V, under the vlo trip point of 0.4774 V, and its window read -100 %.
 The step run needs its tables only for the band, code and ratio it uses, and no comparator, phase-window,
 force or bias-start scalar, so the loop bench can build its tables from the preset's own measurements.
 On the stand-in tables with band 1, code 5 and a preset of 0.8031 V (the table's lock voltage for 1.2 GHz),
