@@ -37,7 +37,7 @@ LOCK_FREQ = 1e-3
 
 # two-run form: a fitted settling run, then the whole transistor deck started in lock with a
 # reference phase step. the step response peaks 9 to 13 cycles after the step and then decays with the
-# filter zero's time constant (R2 C2, about 18 cycles), so 30 cycles after the step hold the peak and one
+# filter zero's time constant (R2 C2, about 21 cycles), so 30 cycles after the step hold the peak and one
 # time constant of the tail for the agreement, the lock and the power. where the spur binds, 45 cycles
 # follow the step, so that the spur is taken over the last 40
 AGREE_CYCLES = 30

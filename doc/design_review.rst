@@ -203,8 +203,8 @@ four from the following reading of the changed plan (D9 to D12), stand after che
      - medium
      - ``cp_current``, ``pfdcp`` and ``pfd_reset`` take iref from an ``lt_bias`` instance.
      - ``cp_current`` in the ``blocks`` bench (pump table); rows bw_min, bw_max, model_agreement. The
-       planted fault ``cp_leg3_short`` (the code-3 sink leg and its replica at the code-2 size) fails
-       row bw_min.
+       planted fault ``cp_leg3_short`` (the code-3 sink leg and its replica at the code-2 size), which
+       failed row bw_min, was removed to keep the fault reruns short (D13).
    * - D5
      - ``lt_postdiv``'s select and clear latches are dynamic and close on an edge tied to the ring while
        sel comes from the clk_ref domain.

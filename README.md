@@ -47,44 +47,46 @@ come from its transistor run. The jitter is an estimate from simulated sensitivi
 
 | figure | kind | bench | tt | ss | ff | limit |
 |---|---|---|---|---|---|---|
-| lowest ring frequency, all bands, vlo..vhi of the corner | extracted | blocks | 403 MHz | 303 MHz | 563 MHz | ≤ 600 MHz |
-| highest ring frequency, all bands | extracted | blocks | 1859 MHz | 1417 MHz | 2503 MHz | ≥ 1200 MHz |
+| lowest ring frequency, all bands, vlo..vhi of the corner | extracted | blocks | 403.7 MHz | 302.9 MHz | 564.1 MHz | ≤ 600 MHz |
+| highest ring frequency, all bands | extracted | blocks | 1858.8 MHz | 1417.1 MHz | 2503.6 MHz | ≥ 1200 MHz |
 | highest frequency of the drawn ring, loaded by the dividers | extracted | ring (lithe-tile-ring) | 1862 MHz | 1422 MHz | 2507 MHz | ≥ 1200 MHz |
-| band 0 at v2 | extracted | blocks | 1841 MHz | 1404 MHz | 2480 MHz | design: ≥ 1260 MHz |
-| smallest overlap of adjacent bands | extracted | blocks | 17.0 % | 6.6 % | 26.4 % | ≥ 3 % |
-| ring drift, 10 ns against 2 µs, band 0 | extracted | blocks | −0.008 % (1) | −0.001 % | 0.001 % | design: ≤ 0.05 % at ss and ff |
+| band 0 at v2 | extracted | blocks | 1841 MHz | 1404 MHz | 2481 MHz | design: ≥ 1260 MHz |
+| smallest overlap of adjacent bands | extracted | blocks | 17.0 % | 6.4 % | 26.3 % | ≥ 3 % |
+| ring drift, 10 ns against 2 µs, band 0 | extracted | make reported | −0.008 % (1) | −0.001 % (1) | 0.001 % (1) | design: ≤ 0.05 % |
 | divider delay spread, N = 12..24 | schematic | blocks | 0.12 ps | 0.10 ps | 0.05 ps | ≤ 10 ps |
 | divider cycles at a stray ratio, 36 reloads | schematic | blocks | 0 | 0 | 0 | 0 |
-| divider and post-divider speed, to 1 % | schematic | blocks | 2386 MHz | 1902 MHz | 2901 MHz | ≥ 1560 MHz |
-| prescaler speed over the fastest band | schematic, extracted | blocks | 3.31 | 3.30 | 2.82 | ≥ 1.2 |
+| divider and post-divider speed, to 2 % | schematic | blocks | 2387 MHz | 1878 MHz | 2874 MHz | ≥ 1560 MHz |
+| prescaler speed over the fastest band | schematic, extracted | blocks | 3.18 | 3.20 | 2.80 | ≥ 1.2 |
 | narrowest gated output pulse | schematic | blocks | 49.8 % | 48.2 % | 49.1 % | ≥ 40 % |
-| static phase error, worst of 30 mismatch samples | schematic | pfdcp | 55.5 ps | 66.3 ps | 52.7 ps | ≤ 300 ps |
-| bandwidth after trim, lock inside [v1, v2] | model | blocks | 1.23..2.10 MHz | 1.13..1.99 MHz | 1.04..2.15 MHz | 1..4 MHz |
-| phase margin after trim, lock inside [v1, v2] | model | blocks | 53.7° | 52.3° | **49.7°** (pending) | ≥ 50° |
-| relock, in band 23 → 24, to 0.1 % | model | blocks | 2.47 µs | 2.51 µs | 2.43 µs | ≤ 5 µs |
-| cold start, to 0.1 % | model | blocks | 25.9 µs | 28.6 µs | 25.8 µs | ≤ 30 µs |
-| jitter at 1.2 GHz, 10 kHz..25 MHz (estimate) | extracted, model | blocks | 3.66 ps (1) | 3.80 ps | 4.26 ps (1) | ≤ 12 ps at ss |
-| monitor reading error | model | blocks | 0.000 % | 0.000 % | 0.000 % | ≤ 0.2 % |
+| static phase error, worst of 30 mismatch samples | schematic | pfdcp | 55.6 ps | 66.5 ps | 50.6 ps | ≤ 300 ps |
+| bandwidth after trim, lock inside [v1, v2] | model | blocks | 1.12..2.16 MHz | 1.15..2.08 MHz | 1.03..2.24 MHz | 1..4 MHz |
+| phase margin after trim, lock inside [v1, v2] | model | blocks | 59.5° | 58.6° | 55.1° | ≥ 50° |
+| relock, in band 23 → 24, to 0.1 % | model | blocks | 2.53 µs | 2.51 µs | 2.09 µs | ≤ 5 µs |
+| cold start, to 0.1 % | model | blocks | 25.8 µs | 28.6 µs | 25.8 µs | ≤ 30 µs |
+| jitter at 1.2 GHz, 10 kHz..25 MHz (estimate) | extracted, model | blocks | not run (2) | 3.78 ps | not run (2) | ≤ 12 ps at ss |
+| monitor reading error, lock inside [v1, v2] | model | blocks | 0.000 % | 0.000 % | 0.000 % | ≤ 0.2 % |
 | windows from a 1 % step to the flag | model | blocks | 1 | 1 | 1 | ≤ 2 |
-| 50 MHz spur at the buffered 1.2 GHz output | extracted | loop | −61.4 dBc | −66.5 dBc | −65.2 dBc | ≤ −35 dBc at ss |
-| power of the analog blocks at 1.2 GHz, 200 fF load | extracted | loop | 7.04 mW | 6.04 mW | 8.05 mW | ≤ 12 mW at tt, with the logic |
+| 50 MHz spur at the buffered 1.2 GHz output | extracted | loop | not run (2) | −65.9 dBc | not run (2) | ≤ −35 dBc at ss |
+| power of the analog blocks at 1.2 GHz, 200 fF load | extracted | loop | 7.06 mW | 5.99 mW | 8.07 mW | ≤ 12 mW at tt, with the logic |
 | locked at N = 24 (settling and transistor runs) | extracted | loop | 1 | 1 | 1 | 1 |
-| model against transistors, 200 ps phase step | model, extracted | loop | 3.3 % | 3.8 % | 6.8 % | ≤ 20 % |
-| request for 24 written during a cold start's band search at 16, to 0.1 % at 1.2 GHz | model | blocks | 25.7 µs | 28.5 µs | 26.1 µs | design: ≤ 30 µs |
-| the same, written during the gain counts at 23 | model | blocks | 15.1 µs | 14.7 µs | 14.7 µs | design: ≤ 30 µs |
+| model against transistors, 200 ps phase step | model, extracted | loop | 4.3 % | 9.7 % | 5.2 % | ≤ 20 % |
+| request for 24 written during a cold start's band search at 16, to 0.1 % at 1.2 GHz | model | blocks | 26.2 µs | 28.6 µs | 26.1 µs | design: ≤ 30 µs |
+| the same, written during the gain counts at 23 | model | blocks | 15.2 µs | 14.7 µs | 14.7 µs | design: ≤ 30 µs |
 | logic bench: failed checks, line coverage, unknown outputs after reset | model | logic | 0, 93.1 %, 0 | | | 0, ≥ 90 %, 0 |
 
-(1) The jitter at tt and ff and the ring's drift at tt bind no row, so CI no longer runs them. These three figures
-come from the clean-clone CI run of the same design one commit earlier (8f876f0), and `make reported CORNER=tt`
-runs them again.
+(1) The ring's drift binds no row and no longer runs in CI (`make reported CORNER=x` runs it). The figures are from
+the clean-clone CI runs of bf75109 (ss, ff) and 8f876f0 (tt), on the same drawn ring.
+(2) The jitter at tt and ff and the spur at tt and ff bind no row, so CI does not run them; `make reported` runs the
+jitter estimate. The former transistor runs of 55 cycles gave −61.4 dBc at tt and −65.2 dBc at ff (CI run of
+341076d, former filter), and the jitter estimate 3.66 ps at tt and 4.26 ps at ff (CI run of 8f876f0).
 
 The bandwidth and phase margin rows are taken over the calibration entries whose lock voltage lies inside
-[v1, v2], the window in which the logic admits a lock. Entries that lock between vlo and v1 or between v2
-and vhi, which the logic reaches only through its band override or after drift, are reported beside them
-(`bw_min_outside_mhz`, `pm_min_outside_deg`, and `entries_unlocked_outside` for forced entries that the guard
-re-bands before lock), and they stand on the pending list. The phase margin at ff misses its row by 0.3°, set by a
-lock within 6 to 10 mV of v2 where the drawn ring's band curves flatten; the three attempts and the analysis are in
-`doc/notes/lt_ring.md`.
+[v1, v2], the window in which the logic admits a lock, and so is the monitor row's reading error. Entries that lock
+between vlo and v1 or between v2 and vhi, which the logic reaches only through its band override or after drift, are
+reported beside them (`bw_min_outside_mhz`, `pm_min_outside_deg`, `monitor_err_outside_pct`, and
+`entries_unlocked_outside` for forced entries that the guard re-bands before lock), and they stand on the pending
+list. The filter was re-placed for the phase margin (design review D23, `doc/notes/lt_pfd_cp_lpf.md`): C2 26 pF and
+C1 0.4 pF, with R2 kept at the 16 kΩ that the trim assumes.
 
 ## Getting started
 
@@ -133,12 +135,13 @@ log only. The runner and the bench scripts log each run's wall and CPU time on t
 
 Every analog block is a transistor subcircuit, the ring is drawn and every bench simulates its extraction, the
 control logic is built with its unit testbenches, every analog block has a real-number model closed around the real
-logic, the loop and noise budget runs at every corner, and the model follows the transistor loop's step response
-within the specification's 20 %. The logic's OpenROAD flow, the datasheet, the logic in the transistor loop and the
-post-divider's select retiming (design review D5) are not built yet, and the phase margin at ff misses its row by
-0.3° on the drawn ring. Nor are the removal of the deck cache, the agreement row's step model on the window tables
-and the filter bench's real load (D13, D15 and D16). Each of these is on the pending list with its reason, and `make
-test` prints that list at its end.
+logic, the loop and noise budget runs at every corner, every row of the specification that has a bench is met at
+every corner, and the model follows the transistor loop's step response within the specification's 20 %, on the
+same window tables and with the same code from `lt_trim` as the bandwidth and margin rows (design review D15). The
+logic's OpenROAD flow, the datasheet, the logic in the transistor loop and the post-divider's select retiming
+(design review D5) are not built yet, the ring misses its overlap at one crossing of the specification's ranges
+(ss with low resistors and capacitors, run outside CI), and CI is above its time aim. Each of these is on the
+pending list with its reason, and `make test` prints that list at its end.
 
 The logic closes the tile's gate before anything moves the ring off its target (a cross-band decision, a re-band, a
 loss of lock), starts every search with the force at vmid, keeps the output closed while a request is pending at a
@@ -171,18 +174,38 @@ the same code.
 
 CI (`.ci/run`) installs numpy, scipy, matplotlib, pytest and klayout from PyPI and make from Debian, checks that
 ngspice, signoff, Verilator and Icarus are on the path, then runs `make test`, which draws the ring from its script
-before it runs `signoff` on both configurations. Its last run, on a clean clone of commit 341076d with `../shared`
-beside it, an empty HOME and 8 cores, alone on the machine, took 38.8 minutes of wall time (2327 s under
-`/usr/bin/time`) and 201 minutes of CPU time (11841 s user and 194 s system), and ended in `SIGNOFF PASS` for
-`signoff/lithe-tile-ring.toml` (under 2 minutes) and `SIGNOFF OPEN` for `signoff/lithe-tile.toml`, exit 0. The
-benches run side by side, each running its ngspice decks and model cases two at a time on one thread each: `loop`
-1393, 1474 and 1525 s at tt, ss and ff, of which the transistor run with the extracted ring took 959, 1070 and
-1087 s, `blocks` 870, 1110 and 1128 s, `logic` 282 s, then 298 s for the three planted circuit and logic faults
-(whose circuit reruns take their unchanged decks from the deck cache). The wall time is above the 30 minutes aimed
-at. CPU time differs by nearly 2 between machines of this kind, so these figures compare only with runs on the
-same machine. There, right after it and alone, the reference commit bf75109 took 36.6 minutes of wall time
-(2194 s) and 193 minutes of CPU time (11417 s user and 189 s system), with `logic` at 184 s: the new model cases
-cost the logic bench about 100 s, mostly in Icarus. An earlier run of 93e0f29 on the same machine (the same logic,
-before the two request cases shared their checks) took 43.5 minutes and 222 CPU-minutes; that spread between runs
-was not traced. Every figure of the table above but the two request rows and the logic bench's equals that of the
-earlier run of d4c9762 (the same analog design), whose logic bench gave 91.6 % line coverage.
+before it runs `signoff` on both configurations. Its last run, on a clean clone of commit 5ee75ef with `../shared`
+beside it, an empty HOME and 8 cores, took 36.4 minutes of wall time (2185 s under `/usr/bin/time`) and 189 minutes
+of CPU time (11159 s user and 175 s system), and ended in `SIGNOFF PASS` for `signoff/lithe-tile-ring.toml` and
+`SIGNOFF OPEN` for `signoff/lithe-tile.toml` (25 of 31 rows met, the six open ones the logic's flow), exit 0. The
+reference commit bf75109, run alone on the same machine earlier the same day, took 41.0 minutes (2459 s) and 203
+minutes of CPU time (11968 s user and 194 s system). CPU time differs by nearly 2 between machines of this kind, so
+these figures compare only with runs on the same machine. Neither run was quite alone: a helper's Python budget
+script ran on one core for a few minutes beside the reference, and a logic bench (about 6 CPU-minutes in
+all) ended during the first two minutes of this one.
+
+| bench (5ee75ef) | tt | ss | ff |
+|---|---|---|---|
+| `blocks`, wall / CPU | 680 / 909 s | 687 / 987 s | 793 / 1090 s |
+| `loop`, wall / CPU | 1007 / 988 s | 1428 / 1229 s | 1072 / 1052 s |
+| of which the transistor run, wall / CPU | 617 / 616 s (40 cycles) | 942 / 852 s (55 cycles) | 671 / 671 s (40 cycles) |
+| `pfdcp`, 30 samples a corner | 1937 s of ngspice wall over the 90 samples, 496 s from first to last | | |
+| `logic` (no corners), wall / CPU | 225 / 511 s | | |
+| fault `r2_half_length` (reruns `blocks`), wall / CPU | 362 / 739 s | 385 / 793 s | 451 / 854 s |
+| fault `trim_truncate` (reruns `logic`), wall / CPU | 163 / 464 s | | |
+| `signoff/lithe-tile-ring.toml`, with its two faults | 64 s for the ring bench, 68 s for the faults (wall) | | |
+
+The benches log their own wall and CPU time (`pfdcp` is a deck that `signoff` runs, so its time comes from its run
+folders). The reference bench walls were `blocks` 964 / 1256 / 1226 s, `loop` 1460 / 1630 / 1593 s at tt, ss and ff,
+`logic` 216 s and the three faults 280 s, with the deck cache; that version logged no CPU time per bench.
+
+The CI budget is not met: the result takes 93 % of the reference's CPU time against an aim of half, its fault
+reruns about 50 CPU-minutes against a tenth (20 CPU-minutes), and 36.4 minutes of wall time against 30. The removal
+of the cache made the fault reruns whole: `r2_half_length`, the fault that moves a row of the model, reruns the blocks
+bench at three corners, and with it the long sweeps, because the locked rows read the model's rows and the long
+sweeps' rows from the one bench `blocks` and `signoff` refuses two benches of one name. The cuts that were made: the
+ring table in one transient a band (116 s of CPU at ss against about 440 s), the divider-speed fine sweep at 2 %
+instead of 0.7 %, the ring's drift run out of CI (it binds no row), the transistor run at 40 instead of 55 cycles
+at tt and ff, and the second circuit fault moved from the blocks bench to the drawn ring's own deck bench. A third
+circuit fault, aimed at `pfdcp` (the replica's code bits wired in reverse, caught at every corner), was tried and
+not kept: its rerun cost about 23 CPU-minutes, more than the ring's. The pending list holds the budget (ci-budget).

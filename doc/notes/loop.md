@@ -43,11 +43,13 @@ cycles before), so that a drift already under way cannot hide or fake it. `locke
 pass. Power comes from the same last 20 cycles (40 at ss), and the spur, at ss only, from the last 40.
 
 The run's length follows what its figures need. The step response peaks 9 to 13 cycles after the step and then
-decays with the filter zero's time constant (R2 · C2, about 18 cycles), so 30 cycles after the step hold the peak
-and one time constant of the tail. In the CI run of bf75109 (55 cycles, present cut), the largest difference of the
-step responses, model against transistors, came within 10 cycles of the step at tt and ss (2.4 and 3.8 %), while at
-ff it kept growing to the end (5.5 % over 25 cycles, 6.3 % over 30, 6.8 % over 48), with the transistor run's own
-drift before the step (3.6 ps a cycle), which the model does not have. The spur needs 40 settled cycles, so at ss
+decays with the filter zero's time constant (R2 · C2, about 21 cycles with the re-placed filter, 18 before), so 30
+cycles after the step hold the peak and most of one time constant of the tail. In the CI run of bf75109 (55 cycles,
+former filter and step model), the largest difference of the step responses, model against transistors, over the
+first 35 cycles after the step came within 10 cycles of it at tt and ss (2.4 and 3.8 %). Over all 48 cycles it was
+3.3 % at tt, from the last cycles, and at ff it kept growing to the end (5.5 % over 25 cycles, 6.3 % over 30, 6.8 %
+over 48). Both follow the transistor run's own drift before the step (3.7 and 3.6 ps a cycle), which the model does
+not have. The spur needs 40 settled cycles, so at ss
 the run keeps its former length. Before, every corner ran 55 cycles. The spur is the 50 MHz component of the
 output edges' phase, taken against a straight-line fit of edge time on edge count, and halved for each
 sideband. `start_drift_ps_per_cycle` is the mean change of the phase error per cycle before the step.
@@ -68,29 +70,35 @@ last 40 cycles is within 0.1 % of 1.2 GHz. `lock_time_us` is counted from the fi
 
 ## Results
 
-From the clean-clone CI run's `signoff run` (bench `loop`), which gave the same figures as a
-`signoff sim signoff/lithe-tile.toml loop --corner tt,ss,ff` run before it; schematic, and model for the
-last two rows.
+From the clean-clone CI run of 5ee75ef (bench `loop`, drawn ring extracted, every other block schematic; model for
+the last row).
 
 | figure | run | tt | ss | ff |
 |---|---|---|---|---|
-| preset band, code | single-point runs, pump table | 2, 7 | 1, 11 | 5, 5 |
-| preset control voltage | two refining single points | 0.852 V | 0.959 V | 0.932 V |
-| lock time | settling | 0.92 µs | 0.92 µs | 0.78 µs |
-| static phase error | settling | −17.7 ps | −15.9 ps | −0.8 ps |
-| drift before the step | transistor | 3.6 ps a cycle | 1.1 ps a cycle | 1.1 ps a cycle |
+| preset band, code from `lt_trim` | window row, `model/run.py --trim` | 3, 8 | 1, 11 | 6, 5 |
+| lock voltage on the window row (model), refined preset (transistors) | window row, two single points | 0.937, 0.932 V | 0.978, 0.973 V | 0.837, 0.835 V |
+| lock time | settling | 1.02 µs | 1.14 µs | 0.82 µs |
+| static phase error | settling | −17.9 ps | −12.2 ps | −0.1 ps |
+| drift before the step | transistor | 3.7 ps a cycle | 1.3 ps a cycle | 3.7 ps a cycle |
 | step seen at the detector | transistor | −199 ps | −200 ps | −200 ps |
-| error at the end | transistor | 11.4 ps | −1.8 ps | 5.3 ps |
-| output frequency, last 40 cycles | transistor | 1200.02 MHz | 1200.05 MHz | 1199.97 MHz |
-| power, every analog block and the 200 fF load | transistor | 5.40 mW | 4.84 mW | 6.62 mW |
-| 50 MHz spur at the buffered output | transistor | −67.9 dBc | −63.1 dBc | −59.7 dBc |
+| error at the end | transistor | 17.4 ps | 0.6 ps | 24.5 ps |
+| output frequency, last 20 cycles (40 at ss) | transistor | 1200.06 MHz | 1199.99 MHz | 1200.09 MHz |
+| power, every analog block and the 200 fF load | transistor | 7.06 mW | 5.99 mW | 8.07 mW |
+| 50 MHz spur at the buffered output | transistor | not run | −65.9 dBc | not run |
 | locked | both | 1 | 1 | 1 |
-| model against transistors, largest difference of the step responses | model and transistor | 5.4 % | 7.4 % | 4.7 % |
-| the same, phase errors compared without taking out each run's level before the step | model and transistor | 10.0 % | 6.4 % | 6.6 % |
+| model against transistors, largest difference of the step responses | model and transistor | 4.3 % | 9.7 % | 5.2 % |
 
-In the first clean-clone CI run of this design the bench took 991 s at tt, 1132 s at ss and 1125 s at ff, of which the transistor run took
-676, 826 and 789 s. Power rose from the first loop's 3.93 mW at tt, mostly in the ring's bias leg, which now runs at three
-times the current for its noise. `doc/plots/lock_tt.png` shows the tt runs and the model step from these runs, and
+Against the CI run of bf75109 (the former step model on the refined curve at the preset code, and the former
+filter) the agreement moved from 3.3 / 3.8 / 6.8 % to 4.3 / 9.7 / 5.2 %. At ss the code is now 11 where the former
+preset took 15, and the largest difference comes 6 cycles after the step, in the response's rise. There the lock
+(0.978 V) lies on the chord from (vmid + v2)/2 to v2, whose slope the model takes for the ring's gain, as the margin
+rows do. At ff the largest difference grows with the tail, as before, now to 5.2 % over 30 cycles.
+
+In the CI run of 5ee75ef the bench took 1007, 1428 and 1072 s at tt, ss and ff (988, 1229 and 1052 s of CPU), of
+which the transistor run took 617, 942 and 671 s. In the first clean-clone CI run of this design, on the schematic
+ring with 55 cycles at every corner, it took 991, 1132 and 1125 s, of which the transistor run 676, 826 and 789 s.
+`doc/plots/lock_tt.png` shows the tt runs and the model step of the first cut's schematic (not yet redrawn from
+the drawn ring's runs, design review D24), and
 `doc/plots/tuning_tt.png` the tt band table of the blocks bench, both drawn by `doc/plots/make_plots.py`.
 
 ## Start in equilibrium (D7)

@@ -239,6 +239,9 @@ period (band 0 at ff: 1882 MHz former, 1895 MHz now, 1897 MHz at the fine step).
 ss at −40 °C (ss_cold), ff at 125 °C and 1.71 V (ff_hot_low), and each process at its own sign-off supply and
 temperature with the opposite passive corner (ss_rc_low, ff_rc_high). The run folders are
 `build/run/crossings/CROSSING/DECK`. Each figure in brackets is the first cut's schematic at the same crossing.
+These runs used the former table deck of 112 single runs, before the one-transient deck described above, so their
+vlo points may read up to 0.7 % low (the largest difference seen at tt, ss and ff), which makes the overlaps and span
+margins below read up to about that much high. They were not run again with the new deck.
 
 | figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
