@@ -291,7 +291,9 @@ delay is longest (78.6 ns). lt_clkbuf contains no kit resistor or capacitor, so 
 ff_rc_high its ff figures. Its narrowest pulse (47.5 %) and slowest edge (68.3 ps) are at ss_cold.
 
 `bias_force.sp` is not among the crossing decks. An earlier run at two other combinations (ss at -40 °C and ff at
-125 °C and 1.71 V, each with the opposite passives) gave force_settle_us 0.46 and 0.76.
+125 °C and 1.71 V, each with the opposite passives) gave force_settle_us 0.46 and 0.76 with the former filter
+(about 23 pF). It was not run again with the re-placed filter (about 27 pF), which settles in 0.57 / 0.77 / 0.42 µs at
+tt / ss / ff.
 
 ## Design failures met
 | case | cause | fix |
