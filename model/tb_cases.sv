@@ -800,6 +800,54 @@ module tb_cases import lt_model_pkg::*; ();
     end
   endtask
 
+  // each case runs in a process of its own: with every case inlined into one process, that process
+  // became a single C++ function of over 80k lines, which took most of the model's build time
+  event start_case;
+  int claimed = 0;
+  bit finished = 0;
+
+`define LT_CASE(NAME, CALL) \
+  initial begin \
+    @(start_case); \
+    if (case_name == NAME) begin \
+      claimed++; \
+      CALL; \
+      finished = 1; \
+    end \
+  end
+
+  `LT_CASE("cold_start", case_cold_start())
+  `LT_CASE("inband_23_24", case_inband_23_24())
+  `LT_CASE("inband_24_20", case_inband_24_20())
+  `LT_CASE("cold_13_12", case_cold_13_12())
+  `LT_CASE("crossband_16_24", case_crossband_16_24())
+  `LT_CASE("no_band", case_no_band())
+  `LT_CASE("no_band_cold", case_no_band_cold())
+  `LT_CASE("refused", case_refused())
+  `LT_CASE("np_together", case_np_together())
+  `LT_CASE("locked_100us", case_locked_100us())
+  `LT_CASE("slowed", case_slowed())
+  `LT_CASE("slip", case_slip())
+  `LT_CASE("monitor", case_monitor())
+  `LT_CASE("above_v2", case_above_v2())
+  `LT_CASE("slowed_23_24", case_slowed_23_24())
+  `LT_CASE("requests_1us", case_requests_1us())
+  `LT_CASE("widest", case_widest())
+  `LT_CASE("jump", case_jump())
+  `LT_CASE("pump_stuck", case_pump_stuck())
+  `LT_CASE("ring16_stuck", case_cal_fail(1, 0, "ring16 stuck"))
+  `LT_CASE("gain_zero", case_cal_fail(2, 0, "gain zero"))
+  `LT_CASE("gain_negative", case_cal_fail(3, 0, "gain negative"))
+  `LT_CASE("no_lock", case_cal_fail(0, 1, "no lock"))
+  `LT_CASE("gate_first", case_gate_first())
+  `LT_CASE("request_search", case_request_search())
+  `LT_CASE("request_gain", case_request_gain())
+  `LT_CASE("power_down", case_power_down())
+  `LT_CASE("override_above_vhi", case_override_above_vhi())
+  `LT_CASE("sweep", case_sweep())
+
+`undef LT_CASE
+
   initial begin
     int phase_index;
     if (!$value$plusargs("tables=%s", dir)) begin
@@ -816,40 +864,13 @@ module tb_cases import lt_model_pkg::*; ();
     repeat (4) @(posedge clk_ref);
     rst_n = 1;
     repeat (4) @(posedge clk_ref);
-    if (0) ;
-    else if (case_name == "cold_start") case_cold_start();
-    else if (case_name == "inband_23_24") case_inband_23_24();
-    else if (case_name == "inband_24_20") case_inband_24_20();
-    else if (case_name == "cold_13_12") case_cold_13_12();
-    else if (case_name == "crossband_16_24") case_crossband_16_24();
-    else if (case_name == "no_band") case_no_band();
-    else if (case_name == "no_band_cold") case_no_band_cold();
-    else if (case_name == "refused") case_refused();
-    else if (case_name == "np_together") case_np_together();
-    else if (case_name == "locked_100us") case_locked_100us();
-    else if (case_name == "slowed") case_slowed();
-    else if (case_name == "slip") case_slip();
-    else if (case_name == "monitor") case_monitor();
-    else if (case_name == "above_v2") case_above_v2();
-    else if (case_name == "slowed_23_24") case_slowed_23_24();
-    else if (case_name == "requests_1us") case_requests_1us();
-    else if (case_name == "widest") case_widest();
-    else if (case_name == "jump") case_jump();
-    else if (case_name == "pump_stuck") case_pump_stuck();
-    else if (case_name == "ring16_stuck") case_cal_fail(1, 0, "ring16 stuck");
-    else if (case_name == "gain_zero") case_cal_fail(2, 0, "gain zero");
-    else if (case_name == "gain_negative") case_cal_fail(3, 0, "gain negative");
-    else if (case_name == "no_lock") case_cal_fail(0, 1, "no lock");
-    else if (case_name == "gate_first") case_gate_first();
-    else if (case_name == "request_search") case_request_search();
-    else if (case_name == "request_gain") case_request_gain();
-    else if (case_name == "power_down") case_power_down();
-    else if (case_name == "override_above_vhi") case_override_above_vhi();
-    else if (case_name == "sweep") case_sweep();
-    else begin
+    -> start_case;
+    #1;
+    if (claimed != 1) begin
       $display("model error: unknown case %s", case_name);
       $fatal(1, "tb_cases");
     end
+    wait (finished);
     $display("# %s: %.1f us simulated, %0d status polls", case_name, now_s() * 1.0e6, watch_polls);
     $display("tile_faults_disturbed = %0d", disturbed_faults);
     $display("failures = %0d", failures);
