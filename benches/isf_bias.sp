@@ -1,10 +1,10 @@
 lt_ring frequency against small currents into ibias, pbias and nbias
 .param bit3=0 bit2=0 bit1=0 bit0=0 vc=0.85
 .param tper=833p tsettle=6n dib=1u dpb=2u dnb=2u
-.param jib=0 jpb=0 jnb=0 sens=1
+.param sens=1
 .param tstop={tsettle + 13*tper}
 .param tmax={tper/50}
-.options method=trap
+.options method=trap klu
 
 vsup sup 0 {vdd}
 vben bens 0 {vdd}
@@ -28,9 +28,9 @@ xring vctrl ibias band3 band2 band1 band0 en out sup 0 lt_ring
 cload out 0 30f
 
 * bench currents into the bias nodes, zero except in their own runs
-iib 0 ibias {jib}
-ipb 0 xring.pbias {jpb}
-inb 0 xring.nbias {jnb}
+iib 0 ibias dc 0
+ipb 0 xring.pbias dc 0
+inb 0 xring.nbias dc 0
 ikick 0 xring.n1 pulse(0 20u 0.1n 20p 20p 100p 1)
 
 .tran {tmax} {tstop} 0 {tmax}
@@ -56,25 +56,26 @@ let freqs = vector(7)
 let vpb = vector(7)
 let vnb = vector(7)
 let runs = 1 + 6 * const.sens
+* the currents are set by alter, so no reset is needed between runs. The loop's vectors must not share a
+* name with a .csparam, because after destroy all they are written into the const plot.
 let run = 0
 while run < runs
   let d = delta[run]
-  let dib = 0
-  let dpb = 0
-  let dnb = 0
+  let jib = 0
+  let jpb = 0
+  let jnb = 0
   if run = 1 or run = 2
-    let dib = d
+    let jib = d
   end
   if run = 3 or run = 4
-    let dpb = d
+    let jpb = d
   end
   if run = 5 or run = 6
-    let dnb = d
+    let jnb = d
   end
-  alterparam jib = $&dib
-  alterparam jpb = $&dpb
-  alterparam jnb = $&dnb
-  reset
+  alter iib dc = $&jib
+  alter ipb dc = $&jpb
+  alter inb dc = $&jnb
   run
   let ta = 0
   let tb = 0

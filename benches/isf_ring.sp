@@ -1,10 +1,11 @@
 lt_ring impulse sensitivity: charge kicks on one ring node against an unkicked copy
 .param bit3=0 bit2=0 bit1=0 bit0=0 vc=0.85
-.param tper=833p nkick=20 mkick=4 qkick=0.5f tsettle=6n
+* a kick's shift settles within one period, and the ring's period within 3.5 ns of the start
+.param tper=833p nkick=20 mkick=2 qkick=0.5f tsettle=4n
 .param tspace={(mkick + 1/nkick)*tper}
-.param tstop={tsettle + (nkick - 1)*tspace + (mkick - 0.3)*tper}
+.param tstop={tsettle + nkick*tspace}
 .param tmax={tper/200}
-.options method=trap
+.options method=trap klu
 
 vsup sup 0 {vdd}
 vben bens 0 {vdd}
@@ -44,6 +45,7 @@ istarta 0 xa.n1 pulse(0 20u 0.1n 20p 20p 100p 1)
 istartb 0 xb.n1 pulse(0 20u 0.1n 20p 20p 100p 1)
 ikick 0 xa.n1 pulse(0 {qkick/10p} {tsettle} 2p 2p 8p {tspace})
 
+.save v(xa.n1) v(xb.n1) v(xb.n2) v(xb.n3) v(xb.pbias) v(xb.nbias) v(ibb)
 .tran {tmax} {tstop} 0 {tmax}
 
 .control

@@ -20,15 +20,15 @@ RATIO = 24
 BAND = (10e3, 25e6)
 GRID_POINTS = 400
 
-# impulse sensitivity run: kicks of 0.5 fC, four periods apart, and a rerun with the measured period if
+# impulse sensitivity run: kicks of 0.5 fC, two periods apart, and a rerun with the measured period if
 # the kicks bunch in phase because the table's period was off
 KICKS = 20
-KICK_SPACING = 4
+KICK_SPACING = 2  # leaves one period of both edges after KICK_SETTLE
 KICK_CHARGE = 0.5e-15
 KICK_CENTRE = 6e-12
-KICK_SETTLE = 2.0
+KICK_SETTLE = 1.0  # one period on, a kick's shift is within the 1 to 2 fs scatter of single edges
 KICK_GAP_MAX = 0.2
-SETTLE_TIME = 6e-9
+SETTLE_TIME = 4e-9  # the ring's period is within 100 ppm of its final value from 3.5 ns
 FREEZE_POINTS = 12
 
 # the ring's frequency is taken as a function of pbias and nbias alone; the ibias injection must agree
@@ -156,7 +156,8 @@ def sensitivity(wave, vdd, kick_times, charge):
             raise JitterError("no settled edge between two kicks")
         return float(np.mean(chosen))
 
-    bounds = list(kick_times) + [time[-1]]
+    # an edge that the next kick's pulse reaches is left out of the previous kick's average
+    bounds = list(np.asarray(kick_times) - KICK_CENTRE) + [time[-1]]
     phases, values = [], []
     previous = 0.0
     for index, kick in enumerate(kick_times):

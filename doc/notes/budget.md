@@ -53,7 +53,7 @@ time.
 
 | deck | circuit | analysis | gives |
 |---|---|---|---|
-| `benches/isf_ring.sp` | two rings at the lock point, each fed by its own `lt_bias`, 30 fF on `out` | one transient, trap, period / 200 maximum step, 20 kicks of 0.5 fC on n1 of one ring, spaced 4 + 1/20 periods | impulse sensitivity of n1 (rad/C), the cycle's node voltages |
+| `benches/isf_ring.sp` | two rings at the lock point, each fed by its own `lt_bias`, 30 fF on `out` | one transient, trap, period / 200 maximum step, 20 kicks of 0.5 fC on n1 of one ring, the first at 4 ns, spaced 2 + 1/20 periods | impulse sensitivity of n1 (rad/C), the cycle's node voltages |
 | `benches/noise_ring.sp` | ring and `lt_bias`, n1, n2, n3 held at one of 12 points of the cycle, `pbias`, `nbias`, `ibias` held at their cycle means | `.noise` 1 kHz to 1 GHz, 12 runs | short-circuit noise current into n1, which only the first stage's devices reach |
 | `benches/isf_bias.sp` | ring and `lt_bias` | seven transients, 50 steps a period, ±1 µA into `ibias`, ±2 µA into `pbias` and `nbias` | dF/dI and the mean moves of `pbias` and `nbias` |
 | `benches/noise_ring_bias.sp` | ring and `lt_bias`, n1, n2, n3 held, bias nodes free, a noiseless controlled source giving a · v(pbias) + b · v(nbias) | `.noise`, then `.ac` from a current into `ibias` | frequency noise of the whole bias network, and its path from the `ibias` node |
@@ -61,7 +61,8 @@ time.
 | `benches/noise_cp.sp` | `lt_cp` with `iref` from `lt_bias`, up and dn both on, code of the lock entry, `out` held at the lock voltage | `.noise` | pump noise current while both sides conduct |
 
 Each kick's phase shift is read from the edges of n1 (both directions) against the unkicked ring, averaged
-from two periods after the kick to the next kick, less the shift before it. If the kicks leave a gap of more
+from one period after the kick to the start of the next kick's pulse, less the shift before it. The window
+holds two or three edges, a period of both directions. If the kicks leave a gap of more
 than 0.2 of a cycle (the table's period was off), the run is repeated once with the measured period.
 
 In `noise_ring.sp` each white level A(φ) and flicker coefficient B(φ) is fitted as S(f) = A + B/f from 1 kHz
@@ -100,8 +101,8 @@ of a few tens of static gates, so it is taken as a bound. The jitter is the phas
 | `python3 budget/jitter.py TABLES_DIR --header HEADER --netlist NETLIST --workdir DIR [--plot PNG] [--limit-ps X]` | lock point and loop, ISF (`isf_rms_rad_per_fc`, `isf_dc_rad_per_fc`, `isf_dc_over_rms`), free-running phase noise at 100 kHz and 1 MHz, `jitter_ps`, `jitter_SOURCE_ps` and `share_SOURCE_pct` for each source, `jitter_group_GROUP_ps` for the budget's lines |
 
 It fails on any input fault, a failed simulation, kicks that do not cover the cycle, and, with `--limit-ps`,
-an estimate above the limit. The simulations took 69 to 77 s a corner on one thread, with other runs on
-the machine, of which the kicked transient took 32 to 43 s.
+an estimate above the limit. At ss the simulations took 63 to 68 s of CPU on one thread, with other runs
+on the machine, of which the kicked transient took 30 s and `isf_bias.sp` 13 to 14 s.
 
 ### Results
 
@@ -166,7 +167,16 @@ cut the share of the filter resistor, which drives the same gate.
   27.02 ps at tt and 23.63 ps at ff, against 31.79, 27.07 and 23.70 ps from the present form. That form
   ignores the path's frequency response, so it cannot judge a filter, and it was replaced.
 - Before the first kick the two rings' edges agree within 0.001 of a period, and a kick's shift has settled
-  within two periods (1 fC at tt: 3.85 ps after one period, 3.852 ps after two).
+  within one period (1 fC at tt: 3.85 ps after one period, 3.852 ps after two). On the ss tables, with kicks
+  4 + 1/20 periods apart, the edges one to two periods after a kick lay 0.6 fs on average from the shift
+  averaged two to four periods after it, inside the 1 to 2 fs scatter of single edges. Averaging from one
+  period to two instead moved the ISF rms by at most 0.01 % on the same transients.
+- At ss the ring's period is within 100 ppm of its final value 3.5 ns after the start. A tail of about 90 ppm,
+  the same in both rings, then fades over about 15 ns.
+- The ISF mean is about 1 % of its rms and depends on where the kicks fall in the cycle, because the ISF is
+  steep just after the rising edge of n1. At ss, kicks spaced 4 + 1/20 and 2 + 1/20 periods gave a mean of 7.9
+  and 6.3 · 10⁻⁵ rad/fC with the rms within 0.4 %. The flicker term, which weights the ISF by the noise over
+  the cycle, moved by about 1 %.
 - The stages alone give −94 to −98 dBc/Hz at 1 MHz from 1.2 GHz with the ring drawing 1.1 to 1.8 mW, the
   usual level of a ring oscillator.
 - The ibias injection in `isf_bias.sp` agreed with the pbias and nbias model within 0.1 to 0.8 % on every run of
