@@ -44,7 +44,7 @@ let olds = vector(nmax)
 let news = vector(nmax)
 let ntr = 0
 
-* settle at n = 23
+* settle at n = 23, stopped where out is low
 let ncur = 23
 let tstop = 20u
 let tfirst = 0.2n + 3*23*tck
@@ -52,6 +52,9 @@ stop when time = $&tfirst
 tran 2p $&tstop 0 40p
 let vd = v(vdd)[0]
 let vh = vd/2
+let vlow = 0.1*vd
+let ncase = 0
+let early = 0
 
 let fam = 0
 while fam < 3
@@ -79,82 +82,122 @@ while fam < 3
       let sk = skews[step - 1 - 2*idx]
     end
 
-    * last out rising edge so far, and the boundary to step against
-    let above = v(out) gt vh
-    let nv = length(above)
-    let edges = above[1,nv-1] - above[0,nv-2]
-    let nr = mean(edges gt 0.5)*(nv-1)
-    let tlast = 0
-    meas tran tlast when v(out)=$&vh rise=$&nr
-    let tnow = time[nv-1]
-    let per = ncur*tck
-    let m = floor((tnow + 1n - off - tlast)/per) + 1
-    let tc = tlast + m*per + off
+    if ntgt <> ncur
 
-    * bits of the new ratio
-    if ntgt >= 16
-      let pv = ntgt - 16
-      let ex = 1
-    else
-      let pv = ntgt - 8
-      let ex = 0
-    end
-    let k3 = floor(pv/8)
-    let k2 = floor(pv/4) - 2*k3
-    let k1 = floor(pv/2) - 4*k3 - 2*k2
-    let k0 = pv - 8*k3 - 4*k2 - 2*k1
-    let v3 = k3*vd
-    let v2 = k2*vd
-    let v1 = k1*vd
-    let v0 = k0*vd
-    let vx = ex*vd
-    let tlate = tc + sk
-
-    * ext and p3 lead on every other step, p2..p0 on the others
-    let lead = floor(step/2) - 2*floor(step/4)
-    delete all
-    stop when time = $&tc
-    resume
-    if lead = 0
-      alter vext dc = $&vx
-      alter vp3 dc = $&v3
-    else
-      alter vp2 dc = $&v2
-      alter vp1 dc = $&v1
-      alter vp0 dc = $&v0
-    end
-    if sk > 0
+      * run to the start of the next out edge, the boundary to step against. the time
+      * stop ends the wait if out has stopped toggling
       delete all
-      stop when time = $&tlate
+      stop when v(out) > $&vlow
+      let tguard = time[length(time)-1] + 60*tck
+      stop when time = $&tguard
+      resume
+      let nv = length(time)
+      let tnow = time[nv-1]
+      let above = v(out) gt vh
+      let edges = above[1,nv-1] - above[0,nv-2]
+      let nr = mean(edges gt 0.5)*(nv-1)
+      let tlast = 0
+      meas tran tlast when v(out)=$&vh rise=$&nr
+      let per = ncur*tck
+      let tb = tlast + floor((tnow - tlast)/tck + 0.5)*tck
+      * launches before or on the boundary go one cycle later. the cycle that ends there
+      * then has the new ratio, which matters because a launch on the edge may be counted in it
+      if off <= 0
+        let tb = tb + per
+      end
+      let tc = tb + off
+      while tc < tnow + 1p
+        let tb = tb + per
+        let tc = tc + per
+      end
+
+      * bits of the new ratio
+      if ntgt >= 16
+        let pv = ntgt - 16
+        let ex = 1
+      else
+        let pv = ntgt - 8
+        let ex = 0
+      end
+      let k3 = floor(pv/8)
+      let k2 = floor(pv/4) - 2*k3
+      let k1 = floor(pv/2) - 4*k3 - 2*k2
+      let k0 = pv - 8*k3 - 4*k2 - 2*k1
+      let v3 = k3*vd
+      let v2 = k2*vd
+      let v1 = k1*vd
+      let v0 = k0*vd
+      let vx = ex*vd
+      let tlate = tc + sk
+
+      * ext and p3 lead on every other step, p2..p0 on the others
+      let lead = floor(step/2) - 2*floor(step/4)
+      delete all
+      stop when time = $&tc
+      resume
+      if lead = 0
+        alter vext dc = $&vx
+        alter vp3 dc = $&v3
+      else
+        alter vp2 dc = $&v2
+        alter vp1 dc = $&v1
+        alter vp0 dc = $&v0
+      end
+      if sk > 0
+        delete all
+        stop when time = $&tlate
+        resume
+      end
+      if lead = 0
+        alter vp2 dc = $&v2
+        alter vp1 dc = $&v1
+        alter vp0 dc = $&v0
+      else
+        alter vext dc = $&vx
+        alter vp3 dc = $&v3
+      end
+
+      let tcs[ntr] = tc
+      let olds[ntr] = ncur
+      let news[ntr] = ntgt
+      let ntr = ntr + 1
+      if step > 0
+        let ncase = ncase + 1
+      end
+
+      * a launch ahead of the capture edge (8 ring periods and about 0.5 ns before the end
+      * of its cycle) sets the very next cycle, so the next step may launch in that cycle.
+      * any other launch is followed by one cycle of either ratio, and the next step waits
+      * for the second boundary. the wait ends short of the boundary, where out is low
+      let ta = tb
+      if off >= 0
+        let ta = tb + per
+      end
+      let tcap = ta - 8*tck
+      if tlate < tcap
+        let early = 1
+        let tobs = ta - 0.5n
+      else
+        let early = 0
+        let tobs = ta + min(ncur, ntgt)*tck - 0.5n
+      end
+      let ncur = ntgt
+      delete all
+      stop when time = $&tobs
       resume
     end
-    if lead = 0
-      alter vp2 dc = $&v2
-      alter vp1 dc = $&v1
-      alter vp0 dc = $&v0
-    else
-      alter vext dc = $&vx
-      alter vp3 dc = $&v3
-    end
-
-    let tcs[ntr] = tc
-    let olds[ntr] = ncur
-    let news[ntr] = ntgt
-    let ntr = ntr + 1
-    let ncur = ntgt
-
-    * the next step comes two boundaries later at the earliest
-    let tobs = tc + (olds[ntr - 1] + ntgt)*tck + 0.5n
-    delete all
-    stop when time = $&tobs
-    resume
     let step = step + 1
   end
   let fam = fam + 1
 end
 
-* last cycle closes
-let tend = time[length(time)-1] + 2*ncur*tck
+* the last launch, its cycle of either ratio and one of the new
+delete all
+stop when v(out) > $&vlow
+let tguard = time[length(time)-1] + 60*tck
+stop when time = $&tguard
+resume
+let tend = time[length(time)-1] + (1 + early)*ncur*tck + 0.5n
 delete all
 stop when time = $&tend
 resume
@@ -211,7 +254,7 @@ while k <= nr
   let tbeg = tend
   let k = k + 1
 end
-let cases = ntr - 3
+let cases = ncase
 echo "mmd_bad_cycles = $&bad" >> figures.txt
 echo "mmd_reload_cases = $&cases" >> figures.txt
 .endc

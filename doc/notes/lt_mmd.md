@@ -362,6 +362,17 @@ the boundary and at 0.25, 0.8 and 0.95 of the old period, with 0 or 100 ps of sk
 ext, p3 and p2..p0, 36 steps in all. The offsets across the period avoid the capture edge. It was
 not changed.
 
+The deck was later shortened without changing its steps or its check. Each step is placed from the
+out edges already simulated and is launched right after the second boundary that follows the
+previous launch, or one cycle sooner when the previous launch came more than 8 ring periods before
+the end of its cycle (ahead of the capture edge), because the next cycle then already has the new
+ratio. Steps at −200 and 0 ps go one boundary later, so the cycle that ends at their boundary
+always has the new ratio. Every cycle from the fourth on is still checked, 64 in place of 108, and
+the transient is 1.06 µs long in place of 1.77 µs at the same time step. CPU time fell from
+90.5, 85.7 and 112.6 s to 55.0, 51.9 and 68.7 s (tt, ss, ff). With p0 of one word flipped in a
+scratch copy the deck counted 2 bad cycles, and with p0 pulsed for 4 ns around one capture edge
+it counted 1.
+
 mmd_reload_full.sp (147 steps: 13 offsets from −300 to +300 ps and 11 across the period, skews
 of 0, 50 and 100 ps) was started at tt and stopped unfinished after about 27 minutes, so it has no
 result yet. Some of its offsets across the period fall inside the capture window, so a step with
