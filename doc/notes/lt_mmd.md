@@ -158,8 +158,9 @@ its next stage and route as in lt_core: the MMD with lt_pfd (ref held low) and 8
 with a plain 10 fF for the detector's input instead), the
 post-divider with lt_clkbuf (enabled, 200 fF on its output) and 6 fF, the prescaler with 14 fF for
 the counter clock pins and 20 um of route. The MMD decks put lt_pfd on its own supply, so that the
-MMD power is the divider's alone. Every transient starts with `uic`, because the operating point of
-the dynamic flops does not converge at every corner (see the failures below).
+MMD power is the divider's alone. The transients of `mmd_delay.sp` and `div_speed.sp` start with `uic`, because the
+operating point of the dynamic flops does not converge at every corner (see the failures below).
+`mmd_reload.sp` solves its operating point, which needs gmin stepping at ff.
 
 ### benches/mmd_delay.sp
 
@@ -359,8 +360,8 @@ Single-threaded, on a machine shared with seven other simulations (load average 
 
 mmd_reload.sp steps 23 ↔ 24, 15 ↔ 16 and 12 ↔ 24 (both directions) at −200, 0 and +200 ps from
 the boundary and at 0.25, 0.8 and 0.95 of the old period, with 0 or 100 ps of skew between
-ext, p3 and p2..p0, 36 steps in all. The offsets across the period avoid the capture edge. It was
-not changed.
+ext, p3 and p2..p0, 36 steps in all. The offsets across the period avoid the capture edge. The times
+in the table above are from the deck's former form.
 
 The deck was later shortened without changing its steps or its check. Each step is placed from the
 out edges already simulated and is launched right after the second boundary that follows the
