@@ -76,9 +76,10 @@ let failt = vector(300)*0
 let failf = vector(300)*0
 
 * every sweep starts at 1.56 ghz or where that divider was last seen right, coarse at 6 % of
-* frequency per output period, then again from 2 % below the start of the last right period at
-* 2 %, which places fmax well enough against the row's bound. the last right coarse period can start at
-* the limit itself
+* frequency per output period. an mmd ratio then goes again from 2 % below the start of the last
+* right period at 2 %, which places fmax well enough against the row's bound, unless its coarse
+* sweep had gone over to 2 % before that period. the last right coarse period can start at the
+* limit itself
 let coarse = 0.06
 let fine = 0.02
 let fspec = 1.56e9
@@ -93,8 +94,9 @@ let coarsefail = 0
 let lower = 0
 let tmx = @vtmax[dc]
 
-* runs: 0..11 the mmd ratios coarse and fine, then /2, /4 and the prescaler
+* runs: 0..11 the mmd ratios coarse and fine, then /2, the prescaler and /4
 let run = 0
+let fourdone = 0
 stop when time = 10p
 tran 1p 3u 0 $&tmx uic
 while run < 18
@@ -115,16 +117,16 @@ while run < 18
       let mprim = 2
     end
     if stage = 7
+      let prim = 2
+      let target = 8
+      let selnew = 4
+      let mprim = 16
+    end
+    if stage = 8
       let prim = 1
       let target = 7
       let selnew = 4
       let mprim = 4
-    end
-    if stage = 8
-      let prim = 2
-      let target = 8
-      let selnew = selcur
-      let mprim = 16
     end
   end
 
@@ -147,9 +149,28 @@ while run < 18
     end
     let rate = fine/mprim
   end
+
+  * mmd coarse sweeps after the first go over to the fine rate 3 % under the lowest mmd fmax so
+  * far, so a ratio that fails near it needs no fine pass of its own
+  let hand = 0
+  let fh = 0
+  if isfine = 0 & stage >= 1 & stage < 6
+    let fh = vecmin(fmax[0,stage-1])/(1 + 1.5*fine)
+    if fh > fspec
+      let hand = 1
+    end
+  end
+
   let skip = 0
   let again = 0
   if isfine = 1 & coarsefail = 0
+    let skip = 1
+  end
+  * post-divider and prescaler coarse only: 6 % steps, and both rows hold more than twice over
+  if isfine = 1 & stage >= 6
+    let skip = 1
+  end
+  if stage = 8 & fourdone = 1
     let skip = 1
   end
 
@@ -240,17 +261,48 @@ while run < 18
     let lastph[0] = phs
     let lastph[1] = phs
     let lastph[2] = phs
+    let lastf = vector(3)*0 + fstart
+    let goodph = vector(3)*0
+
+    * segment of the sweep at one rate, and the phase where the fine rate starts
+    let fseg = fstart
+    let phseg = phs
+    let rseg = rate
+    let phh = 0
 
     * one primary period a chunk, until the primary has gone wrong or the clock passes the limit
     let going = 1
     let nchunk = 0
     while going = 1
-      let nchunk = nchunk + 1
       let nv = length(time)
       let phn = v(phase)[nv-1]
-      let fn = fstart*exp(rate*(phn - phs))
-      let phe = phn + mprim
-      let tend = time[nv-1] + (1 - exp(-rate*mprim))/(rate*fn)
+      let fn = fseg*exp(rseg*(phn - phseg))
+
+      * a short chunk up to fh, not counted as a period. under half a ring cycle from fh the fine
+      * rate starts at once, because a stop that close may be missed
+      let dph = mprim
+      if hand = 1
+        let dph = ln(fh/fn)/rseg
+        if dph < 0.5
+          let fseg = fn
+          let phseg = phn
+          let rseg = fine/mprim
+          let phh = phn
+          let hand = 2
+          alter vfs dc = $&fseg
+          alter vrate dc = $&rseg
+          alter vph0 dc = $&phseg
+          echo "# fine rate from $&fseg Hz"
+          let dph = mprim
+        end
+        if dph > mprim
+          let dph = mprim
+        end
+      end
+      if dph >= mprim
+        let nchunk = nchunk + 1
+      end
+      let tend = time[nv-1] + (1 - exp(-rseg*dph))/(rseg*fn)
       delete all
       stop when time = $&tend
       resume
@@ -283,28 +335,31 @@ while run < 18
             if nd = 2
               meas tran pe find v(phase) when v(ring16)=$&vh rise=$&ke
             end
+            let fe = fseg*exp(rseg*(pe - phseg))
             let per = pe - lastph[nd]
             if per > mr - 0.3 & per < mr + 0.3
               if bad[nd] = 0
                 let armed[nd] = 1
-                let fgood[nd] = fstart*exp(rate*(lastph[nd] - phs))
+                let fgood[nd] = lastf[nd]
+                let goodph[nd] = lastph[nd]
               end
             else
               if armed[nd] = 1 & bad[nd] = 0
                 let bad[nd] = 1
                 let failt[nfail] = tgt[nd]
-                let failf[nfail] = fstart*exp(rate*(pe - phs))
+                let failf[nfail] = fe
                 let nfail = nfail + 1
               end
             end
             let lastph[nd] = pe
+            let lastf[nd] = fe
           end
 
           * no edge for longer than one period is a wrong period too
           if armed[nd] = 1 & bad[nd] = 0 & phn - lastph[nd] > mr + 1
             let bad[nd] = 1
             let failt[nfail] = tgt[nd]
-            let failf[nfail] = fstart*exp(rate*(phn - phs))
+            let failf[nfail] = fseg*exp(rseg*(phn - phseg))
             let nfail = nfail + 1
           end
           let tix = tgt[nd]
@@ -315,7 +370,7 @@ while run < 18
         let nd = nd + 1
       end
 
-      let fn = fstart*exp(rate*(phn - phs))
+      let fn = fseg*exp(rseg*(phn - phseg))
       if bad[prim] = 1 | fn > flimit
         let going = 0
       end
@@ -336,6 +391,9 @@ while run < 18
         let coarsefail = 0
         let fgoodc = 0
       end
+      if hand = 2 & armed[prim] = 1 & goodph[prim] >= phh
+        let coarsefail = 0
+      end
     end
     let fmax[target] = fgood[prim]
     let fg = fgood[prim]
@@ -347,6 +405,13 @@ while run < 18
     * period at 25 ps steps, so a fine start 2 % under the coarse result can show no right period
     if armed[prim] = 0 & lower < 2 & fstart > fspec
       let again = 1
+    end
+
+    * the /4 rides the prescaler's sweep at 1.5 % a period. where it went wrong there, that
+    * sweep gives its fmax and its own sweep is left out
+    if stage = 7 & again = 0 & armed[1] = 1 & bad[1] = 1
+      let fmax[7] = fgood[1]
+      let fourdone = 1
     end
   end
   if again = 1

@@ -202,6 +202,17 @@ output that shows no edge for one period plus one ring cycle has a wrong period 
 frequency at the start of the last right period of the fine sweep, which is at most one fine step
 below the failure.
 
+The coarse sweep of every MMD ratio after N = 12 changes to the fine rate 3 % below the lowest MMD
+fmax found so far. When the last right period of that sweep lies wholly at the fine rate, the sweep
+places fmax to 2 % and the ratio has no fine sweep, nor its two periods at 1.56 GHz. The
+post-divider and prescaler have the coarse sweep only, so their figures are good to 6 %, while
+their rows ask for less than half of them. The prescaler is swept before the /4 with the /4 selected,
+and when the /4 goes wrong in that sweep (1.5 % a /4 period) its figure is taken from there and its
+own sweep is left out. These changes cut the deck's time points by 32, 40 and 26 % at tt, ss and ff
+(CPU 141, 111 and 219 s before, 97, 68 and 155 s after, run side by side in pairs on a loaded
+machine). The MMD figures moved by less than one fine step, and the post-divider and prescaler
+figures by up to 6.5 %.
+
 The MMD sweeps run at N = 12, 13, 15, 16, 23 and 24, which swallow in cell 1 (13, 15, 23),
 cell 2 (15, 23), cell 3 (12 to 15, 23) and cell 4 (24), with the post-divider alternating /2 and /4
 and the prescaler riding along. The post-divider and prescaler sweeps follow in the same
