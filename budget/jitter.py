@@ -27,7 +27,7 @@ KICK_SPACING = 2  # leaves one period of both edges after KICK_SETTLE
 KICK_CHARGE = 0.5e-15
 KICK_CENTRE = 6e-12
 KICK_SETTLE = 1.0  # one period on, a kick's shift is within the 1 to 2 fs scatter of single edges
-KICK_GAP_MAX = 0.2
+KICK_GAP_MAX = 0.1  # twice the even spread; at 0.2 a run whose kicks bunched in four groups missed the peak
 SETTLE_TIME = 4e-9  # the ring's period is within 100 ppm of its final value from 3.5 ns
 FREEZE_POINTS = 12
 

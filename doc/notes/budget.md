@@ -63,7 +63,10 @@ time.
 Each kick's phase shift is read from the edges of n1 (both directions) against the unkicked ring, averaged
 from one period after the kick to the start of the next kick's pulse, less the shift before it. The window
 holds two or three edges, a period of both directions. If the kicks leave a gap of more
-than 0.2 of a cycle (the table's period was off), the run is repeated once with the measured period.
+than 0.1 of a cycle (the table's period was off), the run is repeated once with the measured period, and the
+estimate fails if the gap stays. The bound was 0.2 before: on tables 29 % off the ring's period (ss tables
+with the tt header, a check outside CI) the kicks fell in four groups with gaps of 0.197, missed the
+sensitivity's peak and trough, and gave an rms about 13 % low. At ss the gap is 0.056.
 
 In `noise_ring.sp` each white level A(φ) and flicker coefficient B(φ) is fitted as S(f) = A + B/f from 1 kHz
 to 100 MHz. With h(φ) the measured sensitivity, the free-running phase noise (single-sided, rad²/Hz) of the

@@ -214,6 +214,12 @@ own sweep is left out. These changes cut the deck's time points by 32, 40 and 26
 machine). The MMD figures moved by less than one fine step, and the post-divider and prescaler
 figures by up to 6.5 %.
 
+The prescaler that rides along in the post-divider sweeps is never armed there. The chirp stretches
+its measured period by its output delay times the rise in frequency over the period (15.6, 16.4 and
+16.5 ring cycles at ss in the /4 sweep), outside the ±0.3 cycle that counts as a right period, so
+the prescaler is judged by its own sweep alone. An armed ride-along could record a false wrong
+period, which would fail the bench rather than pass it.
+
 The MMD sweeps run at N = 12, 13, 15, 16, 23 and 24, which swallow in cell 1 (13, 15, 23),
 cell 2 (15, 23), cell 3 (12 to 15, 23) and cell 4 (24), with the post-divider alternating /2 and /4
 and the prescaler riding along. The post-divider and prescaler sweeps follow in the same
