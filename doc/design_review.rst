@@ -301,8 +301,11 @@ hold, run on the models and logic at tt, ss and ff. These findings stand after c
        ``r2_half_length`` (a model row, bench ``blocks``) and ``pbias_diode_size`` (the drawn ring's
        own deck bench). Not built: the model's rows and the long sweeps in separate benches, because
        the locked rows read both from bench ``blocks`` and ``signoff`` refuses two benches of one name,
-       so ``r2_half_length``'s rerun still runs the long sweeps at three corners (pending row
-       ci-budget).
+       so ``r2_half_length``'s rerun still runs the long sweeps at three corners. The decks were cut
+       instead (divider speed, reload, the ISF run, the model's build), and no slip was found that
+       moves the jitter row, the one model row that binds at a single corner. CI meets its 30 minutes
+       but takes 91 % of the reference's CPU time and 24 % for the fault reruns
+       (``doc/notes/ci_time.md``, pending row ci-budget).
      - Unit tests ``test_run_deck_reads_the_figures_file_and_not_the_measure_lines``,
        ``test_run_deck_runs_again_every_time``; CI on a clean clone, whose fault logs show each
        fault's whole bench run.

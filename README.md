@@ -55,8 +55,8 @@ come from its transistor run. The jitter is an estimate from simulated sensitivi
 | ring drift, 10 ns against 2 µs, band 0 | extracted | make reported | −0.008 % (1) | −0.001 % (1) | 0.001 % (1) | design: ≤ 0.05 % |
 | divider delay spread, N = 12..24 | schematic | blocks | 0.12 ps | 0.10 ps | 0.05 ps | ≤ 10 ps |
 | divider cycles at a stray ratio, 36 reloads | schematic | blocks | 0 | 0 | 0 | 0 |
-| divider and post-divider speed, to 2 % | schematic | blocks | 2387 MHz | 1878 MHz | 2874 MHz | ≥ 1560 MHz |
-| prescaler speed over the fastest band | schematic, extracted | blocks | 3.18 | 3.20 | 2.80 | ≥ 1.2 |
+| divider and post-divider speed (MMD to 2 %, post-divider to 6 %) | schematic | blocks | 2357 MHz | 1870 MHz | 2886 MHz | ≥ 1560 MHz |
+| prescaler speed over the fastest band, to 6 % | schematic, extracted | blocks | 3.06 | 3.00 | 2.69 | ≥ 1.2 |
 | narrowest gated output pulse | schematic | blocks | 49.8 % | 48.2 % | 49.1 % | ≥ 40 % |
 | static phase error, worst of 30 mismatch samples | schematic | pfdcp | 55.6 ps | 66.5 ps | 50.6 ps | ≤ 300 ps |
 | bandwidth after trim, lock inside [v1, v2] | model | blocks | 1.12..2.16 MHz | 1.15..2.08 MHz | 1.03..2.24 MHz | 1..4 MHz |
@@ -140,7 +140,7 @@ every corner, and the model follows the transistor loop's step response within t
 same window tables and with the same code from `lt_trim` as the bandwidth and margin rows (design review D15). The
 logic's OpenROAD flow, the datasheet, the logic in the transistor loop and the post-divider's select retiming
 (design review D5) are not built yet, the ring misses its overlap at one crossing of the specification's ranges
-(ss with low resistors and capacitors, run outside CI), and CI is above its time aim. Each of these is on the
+(ss with low resistors and capacitors, run outside CI), and CI meets its 30-minute aim but not its CPU budget. Each of these is on the
 pending list with its reason, and `make test` prints that list at its end.
 
 The logic closes the tile's gate before anything moves the ring off its target (a cross-band decision, a re-band, a
@@ -174,38 +174,36 @@ the same code.
 
 CI (`.ci/run`) installs numpy, scipy, matplotlib, pytest and klayout from PyPI and make from Debian, checks that
 ngspice, signoff, Verilator and Icarus are on the path, then runs `make test`, which draws the ring from its script
-before it runs `signoff` on both configurations. Its last run, on a clean clone of commit 5ee75ef with `../shared`
-beside it, an empty HOME and 8 cores, took 36.4 minutes of wall time (2185 s under `/usr/bin/time`) and 189 minutes
-of CPU time (11159 s user and 175 s system), and ended in `SIGNOFF PASS` for `signoff/lithe-tile-ring.toml` and
-`SIGNOFF OPEN` for `signoff/lithe-tile.toml` (25 of 31 rows met, the six open ones the logic's flow), exit 0. The
-reference commit bf75109, run alone on the same machine earlier the same day, took 41.0 minutes (2459 s) and 203
-minutes of CPU time (11968 s user and 194 s system). CPU time differs by nearly 2 between machines of this kind, so
-these figures compare only with runs on the same machine. Neither run was quite alone: a helper's Python budget
-script ran on one core for a few minutes beside the reference, and a logic bench (about 6 CPU-minutes in
-all) ended during the first two minutes of this one.
+before it runs `signoff` on both configurations. Its last run, on a clean clone of commit fe43665 with `../shared`
+beside it, an empty HOME and 8 cores, took 22.4 minutes of wall time (1342 s under `/usr/bin/time`) and 109.7
+minutes of CPU time (6463 s user and 118 s system), and ended in `SIGNOFF PASS` for `signoff/lithe-tile-ring.toml`
+and `SIGNOFF OPEN` for `signoff/lithe-tile.toml` (25 of 31 rows met, the six open ones the logic's flow), exit 0.
+The reference commit bf75109, run alone on the same machine just before it, took 22.7 minutes (1364 s) and 120.5
+minutes of CPU time (7097 s user and 131 s system). CPU time differs by nearly 2 between machines of this kind and
+by about 1.5 on one machine within a day (the same code took 189 and 127 CPU-minutes in two runs on this machine
+on the same day), so these figures compare only with each other.
 
-| bench (5ee75ef) | tt | ss | ff |
+| bench (fe43665) | tt | ss | ff |
 |---|---|---|---|
-| `blocks`, wall / CPU | 680 / 909 s | 687 / 987 s | 793 / 1090 s |
-| `loop`, wall / CPU | 1007 / 988 s | 1428 / 1229 s | 1072 / 1052 s |
-| of which the transistor run, wall / CPU | 617 / 616 s (40 cycles) | 942 / 852 s (55 cycles) | 671 / 671 s (40 cycles) |
-| `pfdcp`, 30 samples a corner | 1937 s of ngspice wall over the 90 samples, 496 s from first to last | | |
-| `logic` (no corners), wall / CPU | 225 / 511 s | | |
-| fault `r2_half_length` (reruns `blocks`), wall / CPU | 362 / 739 s | 385 / 793 s | 451 / 854 s |
-| fault `trim_truncate` (reruns `logic`), wall / CPU | 163 / 464 s | | |
-| `signoff/lithe-tile-ring.toml`, with its two faults | 64 s for the ring bench, 68 s for the faults (wall) | | |
+| `blocks`, wall / CPU | 327 / 459 s | 324 / 466 s | 395 / 569 s |
+| `loop`, wall / CPU | 608 / 623 s | 809 / 728 s | 663 / 677 s |
+| of which the transistor run, wall / CPU | 387 / 387 s (40 cycles) | 499 / 484 s (55 cycles) | 436 / 435 s (40 cycles) |
+| `pfdcp`, 30 samples a corner | 1171 s of ngspice wall over the 90 samples, 298 s from first to last | | |
+| `logic` (no corners), wall / CPU | 111 / 297 s | | |
+| fault `r2_half_length` (reruns `blocks`), wall / CPU | 213 / 435 s | 217 / 444 s | 285 / 538 s |
+| fault `trim_truncate` (reruns `logic`), wall / CPU | 108 / 298 s | | |
+| `signoff/lithe-tile-ring.toml`, with its two faults | 33 s for the ring bench, 32 s for the faults (wall) | | |
 
 The benches log their own wall and CPU time (`pfdcp` is a deck that `signoff` runs, so its time comes from its run
-folders). The reference bench walls were `blocks` 964 / 1256 / 1226 s, `loop` 1460 / 1630 / 1593 s at tt, ss and ff,
-`logic` 216 s and the three faults 280 s, with the deck cache; that version logged no CPU time per bench.
+folders). The reference's bench walls were `blocks` 554 / 693 / 697 s and `loop` 775 / 849 / 857 s at tt, ss and
+ff, `logic` 131 s, `pfdcp` 1089 s of summed sample wall, and its three faults 184 s in all, with the deck cache;
+that version logged no CPU time per bench.
 
-The CI budget is not met: the result takes 93 % of the reference's CPU time against an aim of half, its fault
-reruns about 50 CPU-minutes against a tenth (20 CPU-minutes), and 36.4 minutes of wall time against 30. The removal
-of the cache made the fault reruns whole: `r2_half_length`, the fault that moves a row of the model, reruns the blocks
-bench at three corners, and with it the long sweeps, because the locked rows read the model's rows and the long
-sweeps' rows from the one bench `blocks` and `signoff` refuses two benches of one name. The cuts that were made: the
-ring table in one transient a band (116 s of CPU at ss against about 440 s), the divider-speed fine sweep at 2 %
-instead of 0.7 %, the ring's drift run out of CI (it binds no row), the transistor run at 40 instead of 55 cycles
-at tt and ff, and the second circuit fault moved from the blocks bench to the drawn ring's own deck bench. A third
-circuit fault, aimed at `pfdcp` (the replica's code bits wired in reverse, caught at every corner), was tried and
-not kept: its rerun cost about 23 CPU-minutes, more than the ring's. The pending list holds the budget (ci-budget).
+The wall-time aim is met. The CPU budget is not: the result takes 91 % of the reference's CPU time against an aim
+of half, and its fault reruns about 24 % against a tenth. The reference was measured with the deck cache, which
+served its loop bench's block decks and its fault reruns. Without it, the benches that the rows need take about
+69 % of the reference before any fault, and `r2_half_length`, the fault that moves a row of the model, reruns
+the whole blocks bench at three corners (19.6 % of the reference), because the locked rows read the model's rows
+and the long sweeps' rows from the one bench `blocks` and `signoff` refuses two benches of one name. The three
+attempts, the fault candidates tried on the jitter row (which binds at ss alone) and the analysis are in
+`doc/notes/ci_time.md`. The pending list holds the budget (ci-budget).

@@ -277,6 +277,11 @@ At ss the post-divider's /4 output, riding along in the prescaler's sweep, gave 
 resolution (then 1 %) and is not counted. With the 2 % fine step, div_speed.sp at ss gave div_fmax_mhz
 1877.8 MHz (N = 23), 1.3 % under the 0.7 % sweep's 1901.9 MHz, with no wrong period counted.
 
+In the clean-clone CI run of fe43665, with the MMD ratios to 2 % and the post-divider and prescaler to 6 %,
+div_fmax_mhz was 2357, 1870 and 2886 MHz (tt, ss, ff), the prescaler 5694, 4249 and 6740 MHz (margins 3.06, 3.00
+and 2.69 over the fastest band), the reload deck counted 0 bad cycles of 36 at every corner, and no wrong period
+was counted below any fmax.
+
 The delay is 5.6 ps (tt) longer than the 97.4 ps of the former deck, which loaded out with 10 fF
 instead of lt_pfd and its route. `mmd_delay.sp` with `only=24` at tt gave 103.0 ps, 234 uW and
 11.6 fF in 8.5 s.

@@ -267,6 +267,13 @@ slower (2.2 s for the cold start). The whole runner took 82 to 104 s of wall tim
 two threads, of which 70 to 80 s were the Verilator build on one thread, about 3 s the cases and 9 s the
 sweep.
 
+Most of that build was one C++ function of about 83,000 lines: Verilator inlines every task into the process
+that calls it, and every case was called from the one initial block. Each case now runs in an initial block of
+its own, which waits for the set-up to end, and the build of `tb_cases` takes 44 to 46 s instead of 65 to 66 s
+(one thread, -Os as Verilator sets it). Compiling at -O0 took 24 s but made the runs about nine times slower, and
+-O1 or splitting the output files saved nothing. Every line that the runner printed on the ss tables was the same
+before and after, and so was the logic bench's result (0 failures, 93.1 % line coverage).
+
 ## Simulator hazards
 
 | hazard | workaround |
