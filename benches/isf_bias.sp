@@ -56,8 +56,8 @@ let freqs = vector(7)
 let vpb = vector(7)
 let vnb = vector(7)
 let runs = 1 + 6 * const.sens
-* the currents are set by alter, so no reset is needed between runs. The loop's vectors must not share a
-* name with a .csparam, because after destroy all they are written into the const plot.
+* the currents are set by alter, so no reset is needed between runs. the loop's vectors must not share a
+* name with a .csparam, because after destroy all they are written into the const plot
 let run = 0
 while run < runs
   let d = delta[run]

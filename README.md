@@ -140,8 +140,8 @@ every corner, and the model follows the transistor loop's step response within t
 same window tables and with the same code from `lt_trim` as the bandwidth and margin rows (design review D15). The
 logic's OpenROAD flow, the datasheet, the logic in the transistor loop and the post-divider's select retiming
 (design review D5) are not built yet, the ring misses its overlap at one crossing of the specification's ranges
-(ss with low resistors and capacitors, run outside CI), and CI meets its 30-minute aim but not its CPU budget. Each of these is on the
-pending list with its reason, and `make test` prints that list at its end.
+(ss with low resistors and capacitors, run outside CI), and CI meets its 30-minute aim but not its CPU budget.
+Each of these is on the pending list with its reason, and `make test` prints that list at its end.
 
 The logic closes the tile's gate before anything moves the ring off its target (a cross-band decision, a re-band, a
 loss of lock), starts every search with the force at vmid, keeps the output closed while a request is pending at a

@@ -26,14 +26,14 @@ CPU as user plus system of the bench and its children):
 
 The whole run took 1342 s of wall time and 6581 s of CPU time (109.7 minutes). The reference took 1364 s and
 7228 s (120.5 minutes). The same code took 189 CPU-minutes on this machine earlier in the day (5ee75ef) and
-127 CPU-minutes later the same day (d33b279, which changed only documents), so only runs close together in time
+127 CPU-minutes later the same day (d33b279, which changed only documents, a comment and the typical tables' header line), so only runs close together in time
 are compared.
 
 ## Attempts
 
 | attempt | change | CI wall / CPU | reference, same machine | share of the reference | fault reruns |
 |---|---|---|---|---|---|
-| 1 (5ee75ef) | cache removed; blocks bench measures the tables first and runs the model beside the long sweeps; ring table one transient a band; divider fine sweep 2 %; ring drift out of CI; transistor run 40 cycles at tt and ff; second circuit fault moved to the drawn ring's own deck bench | 36.4 min / 189 min | 41.0 min / 203 min, about two hours before | 93 % | about 50 min (25 %) |
+| 1 (5ee75ef) | cache removed; blocks bench measures the tables first and runs the model beside the long sweeps; ring table one transient a band; divider fine sweep 2 %; ring drift out of CI; transistor run 40 cycles at tt and ff; second circuit fault moved to the drawn ring's own deck bench | 36.4 min / 189 min | 41.0 min / 203 min, earlier the same day | 93 % | about 50 min (25 %) |
 | 2 | a circuit fault on the jitter row, which binds at ss alone, so that its rerun would run `blocks` at one corner instead of three (patched copies, `make blocks CORNER=ss`) | | | | see below |
 | 3 (fe43665) | deck cuts: divider speed (MMD ratios go fine inside their coarse sweep, post-divider and prescaler coarse only), reload steps placed from the simulated edges, ISF kicks two periods apart, one process a model case (Verilator build 46 s instead of 66 s) | 22.4 min / 109.7 min | 22.7 min / 120.5 min, just before | 91 % | 1417 s and 298 s, with the ring's two faults (32 s of wall) about 24 % |
 
