@@ -5,13 +5,21 @@ CONFIG := signoff/lithe-tile.toml
 PYTHON ?= python3
 SIMRUN := build/signoff/lithe-tile.sim
 
-.PHONY: loop blocks model logic cases crossings headers layout ring-layout reported datasheet test check-corner unit signoff
+.PHONY: setup loop blocks model logic cases crossings headers layout ring-layout reported datasheet test check-corner unit signoff
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-loop: check-corner layout
+# set-up: Debian and Python packages, and a check of the tools on the path
+SETUP := build/setup.stamp
+
+setup: $(SETUP)
+
+$(SETUP): tools/setup.sh requirements.txt
+	tools/setup.sh
+
+loop: check-corner $(SETUP) layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the tables that the model reads are kept from the blocks bench's run folder, also when signoff sim exits
@@ -85,4 +93,4 @@ signoff: layout
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: unit signoff
+test: $(SETUP) unit signoff

@@ -90,27 +90,36 @@ C1 0.4 pF, with R2 kept at the 16 kΩ that the trim assumes.
 
 ## Getting started
 
-lithe-tile needs ngspice 45, Verilator 5 and Icarus Verilog 13, Python 3 with numpy, scipy, matplotlib and
-pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges
-every figure against the specification's limits and ends with one verdict line. Only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`).
+On a machine with ngspice 45, Verilator 5, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts, Magic,
+Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` (the project's sign-off command) on the path, two
+commands run the design:
+
+```
+make loop CORNER=tt     # the closed transistor loop at N = 24, with the model's step against it
+make test               # unit tests, then signoff run on every configuration
+```
+
+Both first run `tools/setup.sh`, the step that CI runs too. It installs make from Debian if it is missing and the
+Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest and klayout), and stops with a message if
+one of the tools above is not on the path. It runs again only when it or `requirements.txt` changes.
+
+`signoff` judges every figure against the specification's limits and ends with one verdict line. Only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list
+(`signoff/pending`). The other targets:
 
 ```
 make ring-layout        # draw the ring, check it, and extract it for the design-time runs
 make blocks CORNER=ss   # block benches, tables, model and budget at one corner (tables in build/tables/ss)
 make model CORNER=ss    # the model's cases and calibration sweep on those tables
-make loop CORNER=ss     # closed transistor loop at N = 24 and the model's step against it
 make logic              # the logic's bench on the committed typical tables
 make cases              # copy build/tables/tt, with the digest of its sources, to tests/cases/tables_tt
 make crossings          # each block's shortest bench at the crossings, outside CI
-make test               # measurement and model tests, then signoff run on every configuration
 ```
 
 `make ring-layout` draws the ring, runs its configuration and writes its extracted netlist to
 `build/extracted/lt_ring.spice`. Outside signoff, the deck runner takes that netlist in place of the ring's
 schematic, and stops when it is missing or older than the schematic or the layout script, so run
 `make ring-layout` before the other targets (`LT_SCHEMATIC=1` selects the schematic instead).
-`make datasheet` stops with an error until the datasheet exists.
 
 The deck runner (`benches/ltsim.py`) runs ngspice on every call and keeps nothing between runs, so every bench
 runs its own decks and a planted fault reruns its whole bench. A deck writes its figures as `name = number` lines to
