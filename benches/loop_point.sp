@@ -33,14 +33,17 @@ cload out 0 30f
 run
 let half = v(sup)[0] / 2
 let above = v(out) gt half
-let count = length(above)
-let late = time[1,count-1] ge 8n
-let rising = (above[1,count-1] - above[0,count-2]) gt 0.5
-let edges = floor(mean(rising * late) * (count - 1) + 0.5)
 let tfirst = -1
 let tlast = -1
 meas tran tfirst when v(out)=$&half rise=1 td=8n > /dev/null
 meas tran tlast when v(out)=$&half rise=last > /dev/null
+
+* edges are counted from the one that meas found, because meas with td= can pass over an edge in the
+* first step after td
+let count = length(above)
+let late = time[1,count-1] ge tfirst
+let rising = (above[1,count-1] - above[0,count-2]) gt 0.5
+let edges = floor(mean(rising * late) * (count - 1) + 0.5)
 if edges >= 6 and tlast > tfirst and tfirst > 0
   let f = (edges - 1) / (tlast - tfirst)
   echo "ring_freq_hz = $&f" >> figures.txt

@@ -156,3 +156,9 @@ slice.
 | transistor run started 51 to 65 ps off its equilibrium phase | the arm's integrator charged at 1e10 V/s, so the reference started about 50 ps after the divider edge, and the settling run's static phase error (−16 to −17 ps) was not applied | the arm switches within a picosecond, and the reference is delayed by the settling run's static error |
 | transistor run at ff started near 0.31 V instead of the preset and did not lock (`locked = 0`, 1228.6 MHz at the end) | the operating point of the whole core failed at ff (gmin and source stepping), and the transient op that ngspice falls back to drops `.ic` | until the arm, the filter nodes are held at the preset through 100 Ω by a bench source that is exactly zero from the arming edge on |
 | transistor run started 0.1 % slow at tt and 0.4 % slow at ff, and vctrl fell 2.6 to 4.2 mV in its first cycle (model error 40.3, 24.7 and 153 %) | the preset's single points ran at 8 ps against the deck's 16 ps, the ff operating point left the ring's bias filter off its steady state, and a dn latched before the arm reached the pump as one long pulse | single points at 16 ps, the bias filter held until the run starts, the pump enabled half a cycle after the arm (see "Start in equilibrium") |
+| none seen, a hazard in `loop_point.sp` (found 2026-12-22) | the frequency counted every rising edge after 8 ns but took the first one from `meas ... td=8n`, which in ngspice 45 can pass over an edge that falls in the first time step after `td` (a 1 GHz sine with an edge 36 ps after `td`, at a 100 ps step, gave the next edge); a passed edge would have read the preset ring about 1.4 % fast | the edges are counted from the one that `meas` returned; the preset at tt and band 0, 0.85 V, reads 1694.45 MHz over 105 periods before and after |
+
+The other decks that take an edge with `td=` were read for the same hazard. `isf_bias.sp`, `ring_drift.sp` and
+`ring_settle.sp` take both ends of their count from `meas` lines with the same `td`, so a passed edge moves both
+ends and leaves the count of periods between them. `pfd_reset.sp` starts its `td` 1 ns and `phwin.sp` 5 ns ahead of
+the edge they time, against steps of at most 50 ps. `ring_band.sp` counts its edges with vector operations.
