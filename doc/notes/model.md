@@ -250,6 +250,15 @@ line of n, band, phase, code, vlock, locked). Phase 0 also keeps the monitor on 
 and adds its reading to monitor_err_pct. On the stand-in tables it holds 63 (N, band) pairs, 189 cold
 starts, with codes 5 to 8.
 
+The three phases start the ring at 0, 16/3 and 32/3 of its period, so that the count windows see
+ring16 edges a third of a ring16 period apart. Until 2026-12-22 the prescaler model always began low and
+rose at its first toggle, so phase 2 put its first rising edge 5.33 ring periods after the start, between
+phases 0 (8) and 1 (2.67), and all three edges lay within a third of a period. The model now starts high when
+the ring starts in the second half of a prescaler period (edges at 8, 2.67 and 13.33 ring periods). On the
+committed typical tables, phase 2 changed the code of 5 of its 45 entries by one or two steps (n = 13, band 11:
+7, 7 and 9 over the three phases), bw_max_mhz moved from 2.156 to 2.171 and pm_min_deg from 59.5 to 59.43, and
+bw_min_mhz stayed at 1.118 (`model/run.py tests/cases/tables_tt` and `budget/loop.py`, before and after).
+
 ## Logic bench
 
 `benches/logic.py` runs the same cases on `tests/cases/tables_tt/` in Verilator with line coverage and in
