@@ -4,6 +4,7 @@ CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CONFIG := signoff/lithe-tile.toml
 PYTHON ?= python3
 SIMRUN := build/signoff/lithe-tile.sim
+RUN ?= build/signoff
 
 .PHONY: loop blocks model logic cases crossings headers layout ring-layout reported datasheet test check-corner unit signoff
 
@@ -71,8 +72,9 @@ ring-layout: layout
 	signoff run signoff/lithe-tile-ring.toml
 	signoff extract signoff/lithe-tile-ring.toml
 
+# the datasheet, its plots and the README's results table, read from the last sign-off run and never simulated
 datasheet:
-	@echo "make: 'datasheet' is not built yet; it is listed in signoff/pending" >&2; exit 1
+	$(PYTHON) doc/datasheet.py --run $(RUN)
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -396,6 +396,16 @@ def plot(path, freq, densities, corner, jitter_ps):
     plt.close(figure)
 
 
+def write_spectrum(path, freq, densities, jitter_ps):
+    """Phase noise by source and in total, in dBc/Hz, for the datasheet's plot."""
+    total = sum(densities.values())
+    columns = [freq] + [phase_to_dbc(densities[name]) for name in SOURCES] + [phase_to_dbc(total)]
+    lines = [f"# phase noise at 1.2 GHz in dBc/Hz, jitter_ps {jitter_ps:.5g} from {BAND[0]:g} to {BAND[1]:g} Hz",
+             "# freq_hz " + " ".join(SOURCES) + " total"]
+    lines += [" ".join(f"{value:.6g}" for value in row) for row in zip(*columns)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def emit(name, value):
     print(f"{name} = {value:.5g}", flush=True)
 
@@ -470,6 +480,7 @@ def main():
     for group, members in GROUPS.items():
         part = integrated_jitter(freq, sum(densities[name] for name in members), carrier)
         emit(f"jitter_group_{group}_ps", part * 1e12)
+    write_spectrum(Path(args.workdir) / "phase_noise.txt", freq, densities, jitter * 1e12)
     if args.plot:
         plot(args.plot, freq, densities, args.corner, jitter * 1e12)
     if args.limit_ps is not None and jitter * 1e12 > args.limit_ps:

@@ -21,30 +21,7 @@ and monitors the output frequency.
        └──────────┘                │  bias gen: ibias, iref, vlo vmid vhi v1 v2, frc_v
 ```
 
-The analog blocks are hand-written SPICE subcircuits in `analog/`, one a file, wired together by
-`analog/lt_core.sp`. The control logic `lt_ctrl` is synthesisable SystemVerilog in `rtl/` (ports and
-registers in `doc/lt_ctrl.md`). Each analog block has a real-number SystemVerilog model in `model/` that
-reads its parameters from the tables that the block benches write (`doc/tables.md`), and the models close
-the loop around the real logic. The loop and noise budget is Python in `budget/`.
-
-The ring is drawn. `layout/ring.py`, a klayout.db script, draws `lt_ring` device for device from its schematic, and
-`signoff/lithe-tile-ring.toml` checks the drawing on its own (DRC in KLayout and Magic, LVS in Magic and Netgen, and
-the drawn ring's top at tt, ss and ff). Every bench of `signoff/lithe-tile.toml` simulates the ring's extracted
-netlist, so the ring's rows, the loop and the model's tables are all taken on the drawn ring
-(`doc/notes/lt_ring.md`).
-
-![the drawn ring](doc/plots/layout_ring.png)
-
-## Results
-
-Every figure below comes from one `signoff run` of `signoff/lithe-tile.toml` in the clean-clone CI run described
-under [Status](#status), unless its row says otherwise. "Extracted" marks a transistor run in which the ring is its
-extracted layout (capacitance only) and every other block its schematic (kit devices with junction areas and
-estimated routes between blocks). "Model" marks the real-number models around the real logic, on the tables that
-the block benches wrote on the drawn ring at the same corner. The bench is named with each row, and `loop` figures
-come from its transistor run. The jitter is an estimate from simulated sensitivities and device noise
-(`doc/notes/budget.md`).
-
+<!-- results: written by doc/datasheet.py (make datasheet) from one sign-off run; do not edit -->
 | figure | kind | bench | tt | ss | ff | limit |
 |---|---|---|---|---|---|---|
 | lowest ring frequency, all bands, vlo..vhi of the corner | extracted | blocks | 403.7 MHz | 302.9 MHz | 564.1 MHz | ≤ 600 MHz |
@@ -73,12 +50,34 @@ come from its transistor run. The jitter is an estimate from simulated sensitivi
 | request for 24 written during a cold start's band search at 16, to 0.1 % at 1.2 GHz | model | blocks | 26.2 µs | 28.6 µs | 26.1 µs | design: ≤ 30 µs |
 | the same, written during the gain counts at 23 | model | blocks | 15.2 µs | 14.7 µs | 14.7 µs | design: ≤ 30 µs |
 | logic bench: failed checks, line coverage, unknown outputs after reset | model | logic | 0, 93.1 %, 0 | | | 0, ≥ 90 %, 0 |
+<!-- end of results -->
 
-(1) The ring's drift binds no row and no longer runs in CI (`make reported CORNER=x` runs it). The figures are from
-the clean-clone CI runs of bf75109 (ss, ff) and 8f876f0 (tt), on the same drawn ring.
-(2) The jitter at tt and ff and the spur at tt and ff bind no row, so CI does not run them; `make reported` runs the
-jitter estimate. The former transistor runs of 55 cycles gave −61.4 dBc at tt and −65.2 dBc at ff (CI run of
-341076d, former filter), and the jitter estimate 3.66 ps at tt and 4.26 ps at ff (CI run of 8f876f0).
+The closed transistor loop at one corner and the whole test run are started from the project's root with:
+
+```
+make loop CORNER=ss     # draw the ring, then the closed transistor loop at N = 24 and the model's step against it
+make test               # measurement and model tests, then signoff run on every configuration
+```
+
+The analog blocks are hand-written SPICE subcircuits in `analog/`, one a file, wired together by
+`analog/lt_core.sp`. The control logic `lt_ctrl` is synthesisable SystemVerilog in `rtl/` (ports and
+registers in `doc/lt_ctrl.md`). Each analog block has a real-number SystemVerilog model in `model/` that
+reads its parameters from the tables that the block benches write (`doc/tables.md`), and the models close
+the loop around the real logic. The loop and noise budget is Python in `budget/`.
+
+The ring is drawn. `layout/ring.py`, a klayout.db script, draws `lt_ring` device for device from its schematic, and
+`signoff/lithe-tile-ring.toml` checks the drawing on its own (DRC in KLayout and Magic, LVS in Magic and Netgen, and
+the drawn ring's top at tt, ss and ff). Every bench of `signoff/lithe-tile.toml` simulates the ring's extracted
+netlist, so the ring's rows, the loop and the model's tables are all taken on the drawn ring
+(`doc/notes/lt_ring.md`).
+
+![the drawn ring](doc/plots/layout_ring.png)
+
+## Results
+
+The table above and `doc/datasheet.md`, with its plots, are written by `make datasheet` from the last sign-off run,
+so both give the same figures. The `loop` figures come from its transistor run, and the jitter estimate is described
+in `doc/notes/budget.md`.
 
 The bandwidth and phase margin rows are taken over the calibration entries whose lock voltage lies inside
 [v1, v2], the window in which the logic admits a lock, and so is the monitor row's reading error. Entries that lock
@@ -87,6 +86,12 @@ reported beside them (`bw_min_outside_mhz`, `pm_min_outside_deg`, `monitor_err_o
 `entries_unlocked_outside` for forced entries that the guard re-bands before lock), and they stand on the pending
 list. The filter was re-placed for the phase margin (design review D23, `doc/notes/lt_pfd_cp_lpf.md`): C2 26 pF and
 C1 0.4 pF, with R2 kept at the 16 kΩ that the trim assumes.
+
+Some figures bind no row and are not run by sign-off. The ring's drift (10 ns against 2 µs, band 0) was
+−0.008 %, −0.001 % and 0.001 % at tt, ss and ff in the clean-clone CI runs of 8f876f0 (tt) and bf75109 (ss, ff),
+against a design aim of 0.05 %, and `make reported CORNER=x` runs it. The jitter estimate at tt and ff was 3.66 ps
+and 4.26 ps (CI run of 8f876f0), and the former 55-cycle transistor runs gave a spur of −61.4 dBc at tt and
+−65.2 dBc at ff (CI run of 341076d, former filter).
 
 ## Getting started
 
@@ -103,6 +108,7 @@ make loop CORNER=ss     # closed transistor loop at N = 24 and the model's step 
 make logic              # the logic's bench on the committed typical tables
 make cases              # copy build/tables/tt, with the digest of its sources, to tests/cases/tables_tt
 make crossings          # each block's shortest bench at the crossings, outside CI
+make datasheet          # datasheet, plots and the results table above, from the last sign-off run
 make test               # measurement and model tests, then signoff run on every configuration
 ```
 
@@ -110,7 +116,10 @@ make test               # measurement and model tests, then signoff run on every
 `build/extracted/lt_ring.spice`. Outside signoff, the deck runner takes that netlist in place of the ring's
 schematic, and stops when it is missing or older than the schematic or the layout script, so run
 `make ring-layout` before the other targets (`LT_SCHEMATIC=1` selects the schematic instead).
-`make datasheet` stops with an error until the datasheet exists.
+
+`make datasheet` reads the last sign-off run in `build/signoff` (`RUN=folder` for another) and writes
+`doc/datasheet.md`, its plots in `doc/plots/` and the results table at the top of this file. It runs no simulation,
+and it stops, writing nothing, when a report, figure or table that it needs is missing from the run.
 
 The deck runner (`benches/ltsim.py`) runs ngspice on every call and keeps nothing between runs, so every bench
 runs its own decks and a planted fault reruns its whole bench. A deck writes its figures as `name = number` lines to

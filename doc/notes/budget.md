@@ -142,7 +142,8 @@ The estimate meets the specification's 12 ps and the stretch of 10 ps at every c
 The ring line is still above its 6 ps share of the budget at tt and ss. The ring's own bias leg remains the largest source (58 % of
 the variance at ss), followed by the stages' white noise (30 %). Within the leg, a `.noise` breakdown at the ss lock
 point ranks the pbias and nbias diodes (`xmpd`, `xmnb`) first, then the pbias copy (`xmpm`) and the fold mirrors, with the
-fixed part and its filter now small. The phase noise by source at ss is `doc/plots/phase_noise_ss.png`.
+fixed part and its filter now small. `budget/jitter.py` writes the phase noise by source to `phase_noise.txt` in its
+run folder, and `make datasheet` draws it from the last sign-off run as `doc/plots/phase_noise_ss.png`.
 
 ### Attempts at ss
 

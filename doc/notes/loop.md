@@ -97,9 +97,8 @@ rows do. At ff the largest difference grows with the tail, as before, now to 5.2
 In the CI run of 5ee75ef the bench took 1007, 1428 and 1072 s at tt, ss and ff (988, 1229 and 1052 s of CPU), of
 which the transistor run took 617, 942 and 671 s. In the first clean-clone CI run of this design, on the schematic
 ring with 55 cycles at every corner, it took 991, 1132 and 1125 s, of which the transistor run 676, 826 and 789 s.
-`doc/plots/lock_tt.png` shows the tt runs and the model step of the first cut's schematic (not yet redrawn from
-the drawn ring's runs, design review D24), and
-`doc/plots/tuning_tt.png` the tt band table of the blocks bench, both drawn by `doc/plots/make_plots.py`.
+`doc/plots/lock.png` shows the settling run, the transistor run and the model's step at every corner, and
+`doc/plots/tuning.png` the band tables of the blocks bench, both drawn by `make datasheet` from the last sign-off run.
 
 ## Start in equilibrium (D7)
 
