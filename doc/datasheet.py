@@ -212,7 +212,7 @@ class Run:
     def item_status(self, row, check="spec"):
         for item in self.report["checks"].get(check, {}).get("items", []):
             if item.get("name") == row:
-                return item.get("status", "")
+                return "open" if item.get("pending") else item.get("status", "")
         return None
 
     def bench_folder(self, bench, corner):
@@ -287,7 +287,7 @@ def limit_text(row, limits, goals):
         spec = limits[name]
         text = bound_text(spec)
         corners = tuple(spec.get("corners", CORNERS))
-        if corners != CORNERS:
+        if corners != CORNERS and not no_corner_bench(spec["figure"].partition(".")[0]):
             if text in everywhere and not spec.get("stretch"):
                 continue
             text += " at " + ", ".join(corners)
@@ -323,7 +323,7 @@ def corner_value(runs, limits, figure, corner):
     binding = [spec for spec in limits.values() if spec["figure"] == figure and not spec.get("stretch")]
     for spec in binding:
         pairs = [(where, value) for where, value in run.values.get(spec["name"], [])
-                 if where == corner or where.startswith(f"{corner}_sample_")]
+                 if re.fullmatch(rf"{corner}([ _]sample[ _]\d+)?", where)]
         if pairs and spec.get("samples") and len(pairs) != spec["samples"]:
             raise Missing(f"{spec['name']} at {corner} has {len(pairs)} mismatch samples in the run, "
                           f"not {spec['samples']}")
@@ -577,7 +577,7 @@ def area_table(runs, table):
         sums = totals[name]
         whole = sum(sums.values())
         label = "analog core" if name == "lt_core" else name
-        note = "estimate, sum of device areas"
+        note = "schematic, estimate"
         if name == "lt_mmd":
             note += " (its lt_div23 cells included)"
         lines.append(f"| {label} | {sums['fets']:.0f} | {sums['resistors']:.0f} | {sums['capacitors']:.0f} | "
@@ -595,7 +595,10 @@ def area_table(runs, table):
 # plots
 
 def plot_note(figure, text):
+    """Footnote naming the run; returns the share of the figure's height that it takes."""
+    text = textwrap.fill(text, width=int(figure.get_figwidth() * 19))
     figure.text(0.01, 0.005, text, fontsize=6.5, color="0.3", ha="left", va="bottom")
+    return 0.02 + 0.11 * (text.count("\n") + 1) / figure.get_figheight()
 
 
 def tables_folder(run, corner):
@@ -616,7 +619,7 @@ def read_scalars(path):
 
 
 def tuning_plot(plt, measure, run, stamp, out):
-    figure, axes = plt.subplots(1, 3, figsize=(9, 3.4), dpi=90, sharey=True)
+    figure, axes = plt.subplots(1, 3, figsize=(9.5, 3.4), dpi=90, sharey=True)
     for axis, corner in zip(axes, CORNERS):
         tables = tables_folder(run, corner)
         taps = read_scalars(tables / "scalars.txt")
@@ -630,10 +633,12 @@ def tuning_plot(plt, measure, run, stamp, out):
         axis.grid(alpha=0.3)
         axis.tick_params(labelsize=7)
     axes[0].set_ylabel("ring frequency (MHz)", fontsize=8)
-    axes[-1].legend(title="band", fontsize=5.5, title_fontsize=6, ncol=2, loc="upper left")
-    figure.suptitle("lt_ring tuning, bands 0..15, extracted (blocks bench, ring_band.sp)", fontsize=9)
-    plot_note(figure, stamp)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    handles, labels = axes[0].get_legend_handles_labels()
+    figure.legend(handles, labels, title="band", fontsize=6, title_fontsize=6.5, loc="center right")
+    figure.suptitle("lt_ring tuning, bands 0..15, extracted (blocks bench, ring_band.sp), 600 MHz to 1.2 GHz shaded",
+                    fontsize=9)
+    bottom = plot_note(figure, stamp)
+    figure.tight_layout(rect=(0, bottom, 0.93, 1))
     figure.savefig(out / "tuning.png")
     plt.close(figure)
 
@@ -656,7 +661,7 @@ def lock_plot(plt, measure, blocks, run, stamp, supplies, out):
         times, errors = blocks.phase_track(settle, supplies[corner], 4)
         top.plot(times * 1e6, errors * 1e12, linewidth=0.9, marker=".", markersize=2)
         top.set_xlabel("time (µs)", fontsize=8)
-        top.set_title(f"{corner}: settling run, schematic around a fitted ring", fontsize=8)
+        top.set_title(f"{corner}: settling run", fontsize=8)
 
         # both step responses are counted in reference cycles from the first, as the agreement figure is
         _, errors = blocks.phase_track(step, supplies[corner], 4)
@@ -672,9 +677,11 @@ def lock_plot(plt, measure, blocks, run, stamp, supplies, out):
     axes[0][0].set_ylabel("phase error (ps)", fontsize=8)
     axes[1][0].set_ylabel("phase error (ps)", fontsize=8)
     axes[1][-1].legend(fontsize=6.5)
-    figure.suptitle("lock at N = 24, 1.2 GHz (loop bench)", fontsize=9)
-    plot_note(figure, stamp)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.suptitle("lock at N = 24, 1.2 GHz (loop bench): settling run of the schematic bias, detector, pump and "
+                    "filter around a fitted ring,\nthen the transistor run with the extracted ring and the model, "
+                    "both after a 200 ps reference step", fontsize=8.5)
+    bottom = plot_note(figure, stamp)
+    figure.tight_layout(rect=(0, bottom, 1, 1))
     figure.savefig(out / "lock.png")
     plt.close(figure)
 
@@ -695,13 +702,16 @@ def read_phase_noise(run, jitter_ps):
     rows = [[float(word) for word in line.split()] for line in lines[2:] if line.strip()]
     if not rows or any(len(row) != len(names) for row in rows):
         raise Missing(f"{path}: short or long lines")
-    return names, list(zip(*rows))
+    late = path.stat().st_mtime > run.report_path.stat().st_mtime
+    return names, list(zip(*rows)), late
 
 
 def phase_noise_plot(plt, run, stamp, jitter_ps, out):
     import jitter
 
-    names, columns = read_phase_noise(run, jitter_ps)
+    names, columns, late = read_phase_noise(run, jitter_ps)
+    if late:
+        stamp += "; this table was written after the report, and its jitter equals the report's"
     freq = columns[0]
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=90)
     for name, column in zip(names[1:], columns[1:]):
@@ -717,10 +727,11 @@ def phase_noise_plot(plt, run, stamp, jitter_ps, out):
     axis.grid(True, which="both", linewidth=0.3)
     axis.tick_params(labelsize=7)
     axis.legend(fontsize=6.5, loc="lower left")
-    plot_note(figure, stamp)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    bottom = plot_note(figure, stamp)
+    figure.tight_layout(rect=(0, bottom, 1, 1))
     figure.savefig(out / "phase_noise_ss.png")
     plt.close(figure)
+    return late
 
 
 def layout_plot(plt, ring, stamp, out):
@@ -764,9 +775,9 @@ def make_plots(runs, table, limits_corners, out):
         lock_plot(plt, measure, blocks, run, stamp, supplies, out)
     except measure.MeasureError as error:
         raise Missing(str(error)) from error
-    phase_noise_plot(plt, run, stamp, table["blocks.jitter_ps"]["ss"], out)
+    late = phase_noise_plot(plt, run, stamp, table["blocks.jitter_ps"]["ss"], out)
     layout_plot(plt, ring, ring.describe(short=True), out)
-    return ["tuning.png", "lock.png", "phase_noise_ss.png", "layout_ring.png"]
+    return ["tuning.png", "lock.png", "phase_noise_ss.png", "layout_ring.png"], late
 
 
 # documents
@@ -881,7 +892,7 @@ def results_block(table_lines, runs, table):
         text += (" \"Not run\" marks a corner at which the row does not bind, so that sign-off leaves the figure "
                  "out there.")
     if NOT_IN_RUN in cells:
-        text += " The logic's flow is not in this run, so its figures and the total power are missing."
+        text += " The logic's flow is not in this run, so its figures, its area and the total power are missing."
     return [paragraph(text), ""] + table_lines
 
 
@@ -893,7 +904,7 @@ def replace_marked(text, block):
     return head + BEGIN + "\n" + "\n".join(block) + "\n" + END + tail
 
 
-def sheet_text(runs, table, table_lines, area_lines, plots):
+def sheet_text(runs, table, table_lines, area_lines, plots, late):
     readme = README.read_text()
     body, diagram = readme_parts(readme)
     control = (ROOT / "doc" / "lt_ctrl.md").read_text()
@@ -920,7 +931,8 @@ def sheet_text(runs, table, table_lines, area_lines, plots):
         "## Area", "",
         paragraph("Area is reported, not bound. The schematic blocks' figures are estimates of active device area, "
                   "the sum of w × l (times m) of every transistor, resistor and MIM capacitor in `analog/*.sp`, "
-                  "with no wiring, spacing or wells. The drawn ring's is the bounding box of its layout."), "",
+                  "with no wiring, spacing or wells. The drawn ring's is the bounding box of its layout. Areas are "
+                  "in µm²."), "",
         *area_lines, "",
         "## Plots", "",
     ]
@@ -928,11 +940,13 @@ def sheet_text(runs, table, table_lines, area_lines, plots):
         "tuning.png": "Tuning curves of the extracted ring at tt, ss and ff, from the blocks bench's ring table.",
         "lock.png": "Lock at N = 24: the settling run (schematic bias, detector, pump and filter around the fitted "
                     "ring), the transistor run with a 200 ps reference step (extracted ring) and the model's step.",
-        "phase_noise_ss.png": "Phase noise by source at ss, from the jitter estimate of the blocks bench.",
+        "phase_noise_ss.png": "Phase noise by source at ss, from the jitter estimate of the blocks bench." + (
+            " The table was written after the run's report, and its integrated jitter equals the report's."
+            if late else ""),
         "layout_ring.png": "The drawn ring as checked and extracted in its sign-off run.",
     }
     for plot in plots:
-        lines += [f"![{plot}](plots/{plot})", "", captions[plot], ""]
+        lines += [f"![{plot}](plots/{plot})", "", paragraph(captions[plot]), ""]
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -961,8 +975,8 @@ def main():
 
         # plots go to a scratch folder first, so that a stop leaves the committed ones as they were
         with tempfile.TemporaryDirectory() as scratch:
-            plots = make_plots(runs, table, corners, Path(scratch))
-            sheet = sheet_text(runs, table, table_lines, area_lines, plots)
+            plots, late = make_plots(runs, table, corners, Path(scratch))
+            sheet = sheet_text(runs, table, table_lines, area_lines, plots, late)
             PLOTS.mkdir(parents=True, exist_ok=True)
             for plot in plots:
                 shutil.copyfile(Path(scratch) / plot, PLOTS / plot)

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -74,3 +75,12 @@ def test_core_ports_are_grouped_and_described():
     lines = datasheet.core_ports((ROOT / "analog" / "lt_core.sp").read_text())
     assert "| p[3:0] | in | 4 |" in "\n".join(lines)
     assert any(line.startswith("| out | out | 1 |") for line in lines)
+
+
+def test_a_missing_run_stops_and_writes_nothing(tmp_path):
+    before = datasheet.README.read_text()
+    result = subprocess.run([sys.executable, str(ROOT / "doc" / "datasheet.py"), "--run", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "report.json" in result.stderr
+    assert datasheet.README.read_text() == before

@@ -22,34 +22,52 @@ and monitors the output frequency.
 ```
 
 <!-- results: written by doc/datasheet.py (make datasheet) from one sign-off run; do not edit -->
-| figure | kind | bench | tt | ss | ff | limit |
-|---|---|---|---|---|---|---|
-| lowest ring frequency, all bands, vlo..vhi of the corner | extracted | blocks | 403.7 MHz | 302.9 MHz | 564.1 MHz | ≤ 600 MHz |
-| highest ring frequency, all bands | extracted | blocks | 1858.8 MHz | 1417.1 MHz | 2503.6 MHz | ≥ 1200 MHz |
-| highest frequency of the drawn ring, loaded by the dividers | extracted | ring (lithe-tile-ring) | 1862 MHz | 1422 MHz | 2507 MHz | ≥ 1200 MHz |
-| band 0 at v2 | extracted | blocks | 1841 MHz | 1404 MHz | 2481 MHz | design: ≥ 1260 MHz |
-| smallest overlap of adjacent bands | extracted | blocks | 17.0 % | 6.4 % | 26.3 % | ≥ 3 % |
-| ring drift, 10 ns against 2 µs, band 0 | extracted | make reported | −0.008 % (1) | −0.001 % (1) | 0.001 % (1) | design: ≤ 0.05 % |
-| divider delay spread, N = 12..24 | schematic | blocks | 0.12 ps | 0.10 ps | 0.05 ps | ≤ 10 ps |
-| divider cycles at a stray ratio, 36 reloads | schematic | blocks | 0 | 0 | 0 | 0 |
-| divider and post-divider speed (MMD to 2 %, post-divider to 6 %) | schematic | blocks | 2357 MHz | 1870 MHz | 2886 MHz | ≥ 1560 MHz |
-| prescaler speed over the fastest band, to 6 % | schematic, extracted | blocks | 3.06 | 3.00 | 2.69 | ≥ 1.2 |
-| narrowest gated output pulse | schematic | blocks | 49.8 % | 48.2 % | 49.1 % | ≥ 40 % |
-| static phase error, worst of 30 mismatch samples | schematic | pfdcp | 55.6 ps | 66.5 ps | 50.6 ps | ≤ 300 ps |
-| bandwidth after trim, lock inside [v1, v2] | model | blocks | 1.12..2.16 MHz | 1.15..2.08 MHz | 1.03..2.24 MHz | 1..4 MHz |
-| phase margin after trim, lock inside [v1, v2] | model | blocks | 59.5° | 58.6° | 55.1° | ≥ 50° |
-| relock, in band 23 → 24, to 0.1 % | model | blocks | 2.53 µs | 2.51 µs | 2.09 µs | ≤ 5 µs |
-| cold start, to 0.1 % | model | blocks | 25.8 µs | 28.6 µs | 25.8 µs | ≤ 30 µs |
-| jitter at 1.2 GHz, 10 kHz..25 MHz (estimate) | extracted, model | blocks | not run (2) | 3.78 ps | not run (2) | ≤ 12 ps at ss |
-| monitor reading error, lock inside [v1, v2] | model | blocks | 0.000 % | 0.000 % | 0.000 % | ≤ 0.2 % |
-| windows from a 1 % step to the flag | model | blocks | 1 | 1 | 1 | ≤ 2 |
-| 50 MHz spur at the buffered 1.2 GHz output | extracted | loop | not run (2) | −65.9 dBc | not run (2) | ≤ −35 dBc at ss |
-| power of the analog blocks at 1.2 GHz, 200 fF load | extracted | loop | 7.06 mW | 5.99 mW | 8.07 mW | ≤ 12 mW at tt, with the logic |
-| locked at N = 24 (settling and transistor runs) | extracted | loop | 1 | 1 | 1 | 1 |
-| model against transistors, 200 ps phase step | model, extracted | loop | 4.3 % | 9.7 % | 5.2 % | ≤ 20 % |
-| request for 24 written during a cold start's band search at 16, to 0.1 % at 1.2 GHz | model | blocks | 26.2 µs | 28.6 µs | 26.1 µs | design: ≤ 30 µs |
-| the same, written during the gain counts at 23 | model | blocks | 15.2 µs | 14.7 µs | 14.7 µs | design: ≤ 30 µs |
-| logic bench: failed checks, line coverage, unknown outputs after reset | model | logic | 0, 93.1 %, 0 | | | 0, ≥ 90 %, 0 |
+The figures come from the sign-off run of `signoff/lithe-tile.toml` (report of 2026-12-22 01:20 UTC, inputs as in
+commit ece6c25) and the ring's own run of `signoff/lithe-tile-ring.toml` (report of 2026-12-21 22:24 UTC, inputs as in
+commit 6864d99), whose verdicts were PARTIAL and PASS. "Extracted" marks a transistor run in which the ring is its
+extracted layout (capacitance only) and every other block its schematic, with kit devices, junction areas and
+estimated routes between blocks. "Schematic" marks decks of schematic blocks alone, and "model" the real-number models
+around the real logic, on the tables that the blocks bench took on the drawn ring at the same corner. The jitter is an
+estimate from simulated sensitivities and device noise. "Not run" marks a corner at which the row does not bind, so
+that sign-off leaves the figure out there. The logic's flow is not in this run, so its figures, its area and the total
+power are missing.
+
+| figure | kind | bench | tt | ss | ff | limit | status |
+|---|---|---|---|---|---|---|---|
+| lowest ring frequency, all bands, vlo..vhi of the corner | extracted | blocks | 403.7 MHz | 302.9 MHz | 564.1 MHz | ≤ 600 MHz | met |
+| highest ring frequency, all bands | extracted | blocks | 1858.8 MHz | 1417.1 MHz | 2503.6 MHz | ≥ 1200 MHz | met |
+| highest frequency of the drawn ring, loaded by the dividers | extracted | ring (lithe-tile-ring) | 1862 MHz | 1422 MHz | 2507 MHz | ≥ 1200 MHz | met |
+| band 0 at v2 | extracted | blocks | 1841 MHz | 1404 MHz | 2481 MHz | design: ≥ 1260 MHz | reported |
+| smallest overlap of adjacent bands | extracted | blocks | 17.0 % | 6.4 % | 26.3 % | ≥ 3 % | met |
+| divider delay spread, N = 12..24 | schematic | blocks | 0.12 ps | 0.10 ps | 0.05 ps | ≤ 10 ps | met |
+| divider cycles at a stray ratio, 36 reloads | schematic | blocks | 0 | 0 | 0 | ≤ 0 | met |
+| divider and post-divider speed (MMD to 2 %, post-divider to 6 %) | schematic | blocks | 2357 MHz | 1870 MHz | 2886 MHz | ≥ 1560 MHz | met |
+| prescaler speed over the fastest band, to 6 % | schematic, extracted | blocks | 3.06 | 3.00 | 2.69 | ≥ 1.2 | met |
+| narrowest gated output pulse | schematic | blocks | 49.8 % | 48.1 % | 49.1 % | ≥ 40 % | met |
+| static phase error, worst of 30 mismatch samples | schematic | pfdcp | 55.6 ps | 66.5 ps | 50.6 ps | ≤ 300 ps | met |
+| bandwidth after trim, lock inside [v1, v2] | model | blocks | 1.12..2.16 MHz | 1.15..2.08 MHz | 1.02..2.24 MHz | ≥ 1 MHz, ≤ 4 MHz | met |
+| phase margin after trim, lock inside [v1, v2] | model | blocks | 59.5° | 58.6° | 55.1° | ≥ 50° | met |
+| relock, in band 23 → 24, to 0.1 % | model | blocks | 2.53 µs | 2.51 µs | 2.09 µs | ≤ 5 µs | met |
+| cold start, to 0.1 % | model | blocks | 25.8 µs | 28.6 µs | 25.8 µs | ≤ 30 µs | met |
+| jitter at 1.2 GHz, 10 kHz..25 MHz (estimate) | extracted, model | blocks | not run | 3.78 ps | not run | ≤ 12 ps at ss, stretch ≤ 10 ps at ss | met |
+| monitor reading error, lock inside [v1, v2] | model | blocks | 0.000 % | 0.000 % | 0.000 % | ≤ 0.2 % | met |
+| windows from a 1 % step to the flag | model | blocks | 1 | 1 | 1 | ≤ 2 windows | met |
+| 50 MHz spur at the buffered 1.2 GHz output | extracted | loop | not run | −65.9 dBc | not run | ≤ −35 dBc at ss, stretch ≤ −42 dBc at ss | met |
+| power of the analog blocks at 1.2 GHz, 200 fF load | extracted | loop | 7.06 mW | 5.99 mW | 8.07 mW | ≤ 12 mW at tt | met |
+| locked at N = 24 (settling and transistor runs) | extracted | loop | 1 | 1 | 1 | ≥ 1 | met |
+| model against transistors, 200 ps phase step | model, extracted | loop | 4.3 % | 9.7 % | 5.2 % | ≤ 20 % | met |
+| request for 24 written during a cold start's band search at 16, to 0.1 % at 1.2 GHz | model | blocks | 26.1 µs | 28.6 µs | 26.1 µs | design: ≤ 30 µs | reported |
+| the same, written during the gain counts at 23 | model | blocks | 15.2 µs | 14.7 µs | 14.7 µs | design: ≤ 30 µs | reported |
+| logic bench: failed checks | model | logic | 0 |  |  | ≤ 0 | met |
+| logic bench: unknown outputs after reset | model | logic | 0 |  |  | ≤ 0 | met |
+| logic bench: line coverage | model | logic | 93.1 % |  |  | ≥ 90 % | met |
+| logic flow: worst setup slack, slow and fast libraries | extracted | flow | not in this run |  |  | ≥ 0 ns | open |
+| logic flow: worst hold slack | extracted | flow | not in this run |  |  | ≥ 0 ns | open |
+| logic flow: DRC errors | extracted | flow | not in this run |  |  | ≤ 0 | open |
+| logic flow: LVS errors | extracted | flow | not in this run |  |  | ≤ 0 | open |
+| logic flow: antenna violations | extracted | flow | not in this run |  |  | ≤ 0 | open |
+| power of the logic at 1.2 GHz | extracted | flow | not in this run |  |  | ≤ 12 mW | open |
+| power of analog blocks and logic | extracted | loop and flow | not in this run |  |  | ≤ 12 mW | not judged in this run |
 <!-- end of results -->
 
 The closed transistor loop at one corner and the whole test run are started from the project's root with:
@@ -147,9 +165,10 @@ control logic is built with its unit testbenches, every analog block has a real-
 logic, the loop and noise budget runs at every corner, every row of the specification that has a bench is met at
 every corner, and the model follows the transistor loop's step response within the specification's 20 %, on the
 same window tables and with the same code from `lt_trim` as the bandwidth and margin rows (design review D15). The
-logic's OpenROAD flow, the datasheet, the logic in the transistor loop and the post-divider's select retiming
-(design review D5) are not built yet, the ring misses its overlap at one crossing of the specification's ranges
-(ss with low resistors and capacitors, run outside CI), and CI meets its 30-minute aim but not its CPU budget.
+logic's OpenROAD flow, the logic in the transistor loop and the post-divider's select retiming (design review D5) are
+not built yet, the datasheet and the results table above come from a sign-off run without the flow, the ring misses
+its overlap at one crossing of the specification's ranges (ss with low resistors and capacitors, run outside CI), and
+CI meets its 30-minute aim but not its CPU budget.
 Each of these is on the pending list with its reason, and `make test` prints that list at its end.
 
 The logic closes the tile's gate before anything moves the ring off its target (a cross-band decision, a re-band, a
