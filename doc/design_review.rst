@@ -412,6 +412,9 @@ hold, run on the models and logic at tt, ss and ff. These findings stand after c
      - The committed plots still name the first cut's schematic while the README's figures come from the
        drawn ring.
      - low
-     - Not built yet: make every plot from the sign-off run that made the figures, by the datasheet's
-       generator.
-     - Not yet covered. Listed in the pending list (datasheet).
+     - Built in ``doc/datasheet.py`` (``make datasheet``): every plot, the datasheet and the README's
+       results table are drawn from one sign-off run's own results, and each plot names that run and
+       whether it is model, schematic or extracted. The generator stops, writing nothing, when the run
+       lacks a report, figure or table that it reads.
+     - ``tests/test_datasheet.py`` for the parts that need no run. The committed files come from a run
+       without the logic's flow, so the pending row datasheet stays until a full run regenerates them.
