@@ -209,6 +209,14 @@ class Run:
             return f"report of {self.date}, {len(self.changed)} inputs differ from commit {self.commit}"
         return f"report of {self.date}, inputs as in commit {self.commit} but for {', '.join(self.changed)}"
 
+    def report_figure(self, name):
+        """A figure of the report, by its name alone or under a check's prefix (goals.NAME)."""
+        figures = dict(self.report["figures"])
+        for check in self.report["checks"].values():
+            figures.update({key: entry["value"] for key, entry in check.get("figures", {}).items()})
+        found = [value for key, value in figures.items() if key == name or key.endswith(f".{name}")]
+        return found[0] if found else None
+
     def item_status(self, row, check="spec"):
         for item in self.report["checks"].get(check, {}).get("items", []):
             if item.get("name") == row:
@@ -361,7 +369,7 @@ def collect(runs, limits, goals):
         bench = figure.partition(".")[0] if "." in figure else "goals"
         values = table.setdefault(figure, {})
         if figure in goals:
-            found = runs["lithe-tile"].report["figures"].get(figure)
+            found = runs["lithe-tile"].report_figure(figure)
             if found is None and not flow_in_run:
                 values["tt"] = NOT_IN_RUN
             elif found is None:
