@@ -572,16 +572,12 @@ def area_table(runs, table):
         raise Missing(f"area of analog/*.sp: {error}") from error
     if "lt_core" not in circuits:
         raise Missing("no subcircuit lt_core in analog/")
-    drawn = ring.report["figures"].get("lt_ring.area_um2")
+    drawn = ring.report_figure("lt_ring.area_um2")
     if drawn is None:
         raise Missing(f"no figure lt_ring.area_um2 in {ring.report_path}")
     lines = ["| block | transistors | resistors | MIM capacitors | total | source |", "|---|---|---|---|---|---|"]
     printed = []
-    counted = []
-    for child in circuits["lt_core"][1]:
-        if child not in counted:
-            counted.append(child)
-    for name in counted + ["lt_core"]:
+    for name in list(dict.fromkeys(circuits["lt_core"][1])) + ["lt_core"]:
         sums = totals[name]
         whole = sum(sums.values())
         label = "analog core" if name == "lt_core" else name
@@ -597,7 +593,7 @@ def area_table(runs, table):
     shown = logic if isinstance(logic, str) else f"{logic:.0f}"
     lines.append(f"| lt_ctrl, placed and routed | | | | {shown} | logic flow (flow.area_um2) |")
     printed.append(("lt_ctrl", logic, "layout, logic flow"))
-    return lines, printed, totals
+    return lines, printed
 
 
 # plots
@@ -975,7 +971,7 @@ def main():
         table = collect(runs, limits, goals)
         print_figures(table, limits)
         table_lines = results_table(table, runs, limits, goals)
-        area_lines, area_printed, _ = area_table(runs, table)
+        area_lines, area_printed = area_table(runs, table)
         for label, value, kind in area_printed:
             shown = value if isinstance(value, str) else f"{value:.0f} µm²"
             print(f"area {label:24s} {shown:>16s}  {kind}")
