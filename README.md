@@ -21,6 +21,68 @@ and monitors the output frequency.
        └──────────┘                │  bias gen: ibias, iref, vlo vmid vhi v1 v2, frc_v
 ```
 
+<!-- results: written by doc/datasheet.py (make datasheet) from one sign-off run; do not edit -->
+The figures come from the sign-off run of `signoff/lithe-tile.toml` (report of 2026-12-22 01:20 UTC, inputs as in
+commit ece6c25) and the ring's own run of `signoff/lithe-tile-ring.toml` (report of 2026-12-21 22:24 UTC, inputs as in
+commit 6864d99), whose verdicts were PARTIAL and PASS. "Extracted" marks a transistor run in which the ring is its
+extracted layout (capacitance only) and every other block its schematic, with kit devices, junction areas and
+estimated routes between blocks. "Schematic" marks decks of schematic blocks alone, and "model" the real-number models
+around the real logic, on the tables that the blocks bench took on the drawn ring at the same corner. The jitter is an
+estimate from simulated sensitivities and device noise. "Not run" marks a corner at which the row does not bind, so
+that sign-off leaves the figure out there. The logic's flow is not in this run, so its figures, its area and the total
+power are missing.
+
+| figure | kind | bench | tt | ss | ff | limit | status |
+|---|---|---|---|---|---|---|---|
+| lowest ring frequency, all bands, vlo..vhi of the corner | extracted | blocks | 403.7 MHz | 302.9 MHz | 564.1 MHz | ≤ 600 MHz | met |
+| highest ring frequency, all bands | extracted | blocks | 1858.8 MHz | 1417.1 MHz | 2503.6 MHz | ≥ 1200 MHz | met |
+| highest frequency of the drawn ring, loaded by the dividers | extracted | ring (lithe-tile-ring) | 1862 MHz | 1422 MHz | 2507 MHz | ≥ 1200 MHz | met |
+| band 0 at v2 | extracted | blocks | 1841 MHz | 1404 MHz | 2481 MHz | design: ≥ 1260 MHz | reported |
+| smallest overlap of adjacent bands | extracted | blocks | 17.0 % | 6.4 % | 26.3 % | ≥ 3 % | met |
+| divider delay spread, N = 12..24 | schematic | blocks | 0.12 ps | 0.10 ps | 0.05 ps | ≤ 10 ps | met |
+| divider cycles at a stray ratio, 36 reloads | schematic | blocks | 0 | 0 | 0 | ≤ 0 | met |
+| divider and post-divider speed (MMD to 2 %, post-divider to 6 %) | schematic | blocks | 2357 MHz | 1870 MHz | 2886 MHz | ≥ 1560 MHz | met |
+| prescaler speed over the fastest band, to 6 % | schematic, extracted | blocks | 3.06 | 3.00 | 2.69 | ≥ 1.2 | met |
+| narrowest gated output pulse | schematic | blocks | 49.8 % | 48.1 % | 49.1 % | ≥ 40 % | met |
+| static phase error, worst of 30 mismatch samples | schematic | pfdcp | 55.6 ps | 66.5 ps | 50.6 ps | ≤ 300 ps | met |
+| bandwidth after trim, lock inside [v1, v2] | model | blocks | 1.12..2.16 MHz | 1.15..2.08 MHz | 1.02..2.24 MHz | ≥ 1 MHz, ≤ 4 MHz | met |
+| phase margin after trim, lock inside [v1, v2] | model | blocks | 59.5° | 58.6° | 55.1° | ≥ 50° | met |
+| relock, in band 23 → 24, to 0.1 % | model | blocks | 2.53 µs | 2.51 µs | 2.09 µs | ≤ 5 µs | met |
+| cold start, to 0.1 % | model | blocks | 25.8 µs | 28.6 µs | 25.8 µs | ≤ 30 µs | met |
+| jitter at 1.2 GHz, 10 kHz..25 MHz (estimate) | extracted, model | blocks | not run | 3.78 ps | not run | ≤ 12 ps at ss, stretch ≤ 10 ps at ss | met |
+| monitor reading error, lock inside [v1, v2] | model | blocks | 0.000 % | 0.000 % | 0.000 % | ≤ 0.2 % | met |
+| windows from a 1 % step to the flag | model | blocks | 1 | 1 | 1 | ≤ 2 windows | met |
+| 50 MHz spur at the buffered 1.2 GHz output | extracted | loop | not run | −65.9 dBc | not run | ≤ −35 dBc at ss, stretch ≤ −42 dBc at ss | met |
+| power of the analog blocks at 1.2 GHz, 200 fF load | extracted | loop | 7.06 mW | 5.99 mW | 8.07 mW | ≤ 12 mW at tt | met |
+| locked at N = 24 (settling and transistor runs) | extracted | loop | 1 | 1 | 1 | ≥ 1 | met |
+| model against transistors, 200 ps phase step | model, extracted | loop | 4.3 % | 9.7 % | 5.2 % | ≤ 20 % | met |
+| request for 24 written during a cold start's band search at 16, to 0.1 % at 1.2 GHz | model | blocks | 26.1 µs | 28.6 µs | 26.1 µs | design: ≤ 30 µs | reported |
+| the same, written during the gain counts at 23 | model | blocks | 15.2 µs | 14.7 µs | 14.7 µs | design: ≤ 30 µs | reported |
+| logic bench: failed checks | model | logic | 0 |  |  | ≤ 0 | met |
+| logic bench: unknown outputs after reset | model | logic | 0 |  |  | ≤ 0 | met |
+| logic bench: line coverage | model | logic | 93.1 % |  |  | ≥ 90 % | met |
+| logic flow: worst setup slack, slow and fast libraries | extracted | flow | not in this run |  |  | ≥ 0 ns | open |
+| logic flow: worst hold slack | extracted | flow | not in this run |  |  | ≥ 0 ns | open |
+| logic flow: DRC errors | extracted | flow | not in this run |  |  | ≤ 0 | open |
+| logic flow: LVS errors | extracted | flow | not in this run |  |  | ≤ 0 | open |
+| logic flow: antenna violations | extracted | flow | not in this run |  |  | ≤ 0 | open |
+| power of the logic at 1.2 GHz | extracted | flow | not in this run |  |  | ≤ 12 mW | open |
+| power of analog blocks and logic | extracted | loop and flow | not in this run |  |  | ≤ 12 mW | not judged in this run |
+<!-- end of results -->
+
+On a machine with ngspice 45, Verilator 5, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts, Magic,
+Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` (the project's sign-off command) on the path, two
+commands run the design:
+
+```
+make loop CORNER=tt     # the closed transistor loop at N = 24, with the model's step against it
+make test               # unit tests, then signoff run on every configuration
+```
+
+Both first run `tools/setup.sh`, the step that CI runs too. It installs make from Debian if it is missing and the
+Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest and klayout), and stops with a message if
+one of the tools above is not on the path. It runs again only when it or `requirements.txt` changes.
+
 The analog blocks are hand-written SPICE subcircuits in `analog/`, one a file, wired together by
 `analog/lt_core.sp`. The control logic `lt_ctrl` is synthesisable SystemVerilog in `rtl/` (ports and
 registers in `doc/lt_ctrl.md`). Each analog block has a real-number SystemVerilog model in `model/` that
@@ -37,48 +99,9 @@ netlist, so the ring's rows, the loop and the model's tables are all taken on th
 
 ## Results
 
-Every figure below comes from one `signoff run` of `signoff/lithe-tile.toml` in the clean-clone CI run described
-under [Status](#status), unless its row says otherwise. "Extracted" marks a transistor run in which the ring is its
-extracted layout (capacitance only) and every other block its schematic (kit devices with junction areas and
-estimated routes between blocks). "Model" marks the real-number models around the real logic, on the tables that
-the block benches wrote on the drawn ring at the same corner. The bench is named with each row, and `loop` figures
-come from its transistor run. The jitter is an estimate from simulated sensitivities and device noise
-(`doc/notes/budget.md`).
-
-| figure | kind | bench | tt | ss | ff | limit |
-|---|---|---|---|---|---|---|
-| lowest ring frequency, all bands, vlo..vhi of the corner | extracted | blocks | 403.7 MHz | 302.9 MHz | 564.1 MHz | ≤ 600 MHz |
-| highest ring frequency, all bands | extracted | blocks | 1858.8 MHz | 1417.1 MHz | 2503.6 MHz | ≥ 1200 MHz |
-| highest frequency of the drawn ring, loaded by the dividers | extracted | ring (lithe-tile-ring) | 1862 MHz | 1422 MHz | 2507 MHz | ≥ 1200 MHz |
-| band 0 at v2 | extracted | blocks | 1841 MHz | 1404 MHz | 2481 MHz | design: ≥ 1260 MHz |
-| smallest overlap of adjacent bands | extracted | blocks | 17.0 % | 6.4 % | 26.3 % | ≥ 3 % |
-| ring drift, 10 ns against 2 µs, band 0 | extracted | make reported | −0.008 % (1) | −0.001 % (1) | 0.001 % (1) | design: ≤ 0.05 % |
-| divider delay spread, N = 12..24 | schematic | blocks | 0.12 ps | 0.10 ps | 0.05 ps | ≤ 10 ps |
-| divider cycles at a stray ratio, 36 reloads | schematic | blocks | 0 | 0 | 0 | 0 |
-| divider and post-divider speed (MMD to 2 %, post-divider to 6 %) | schematic | blocks | 2357 MHz | 1870 MHz | 2886 MHz | ≥ 1560 MHz |
-| prescaler speed over the fastest band, to 6 % | schematic, extracted | blocks | 3.06 | 3.00 | 2.69 | ≥ 1.2 |
-| narrowest gated output pulse | schematic | blocks | 49.8 % | 48.2 % | 49.1 % | ≥ 40 % |
-| static phase error, worst of 30 mismatch samples | schematic | pfdcp | 55.6 ps | 66.5 ps | 50.6 ps | ≤ 300 ps |
-| bandwidth after trim, lock inside [v1, v2] | model | blocks | 1.12..2.16 MHz | 1.15..2.08 MHz | 1.03..2.24 MHz | 1..4 MHz |
-| phase margin after trim, lock inside [v1, v2] | model | blocks | 59.5° | 58.6° | 55.1° | ≥ 50° |
-| relock, in band 23 → 24, to 0.1 % | model | blocks | 2.53 µs | 2.51 µs | 2.09 µs | ≤ 5 µs |
-| cold start, to 0.1 % | model | blocks | 25.8 µs | 28.6 µs | 25.8 µs | ≤ 30 µs |
-| jitter at 1.2 GHz, 10 kHz..25 MHz (estimate) | extracted, model | blocks | not run (2) | 3.78 ps | not run (2) | ≤ 12 ps at ss |
-| monitor reading error, lock inside [v1, v2] | model | blocks | 0.000 % | 0.000 % | 0.000 % | ≤ 0.2 % |
-| windows from a 1 % step to the flag | model | blocks | 1 | 1 | 1 | ≤ 2 |
-| 50 MHz spur at the buffered 1.2 GHz output | extracted | loop | not run (2) | −65.9 dBc | not run (2) | ≤ −35 dBc at ss |
-| power of the analog blocks at 1.2 GHz, 200 fF load | extracted | loop | 7.06 mW | 5.99 mW | 8.07 mW | ≤ 12 mW at tt, with the logic |
-| locked at N = 24 (settling and transistor runs) | extracted | loop | 1 | 1 | 1 | 1 |
-| model against transistors, 200 ps phase step | model, extracted | loop | 4.3 % | 9.7 % | 5.2 % | ≤ 20 % |
-| request for 24 written during a cold start's band search at 16, to 0.1 % at 1.2 GHz | model | blocks | 26.2 µs | 28.6 µs | 26.1 µs | design: ≤ 30 µs |
-| the same, written during the gain counts at 23 | model | blocks | 15.2 µs | 14.7 µs | 14.7 µs | design: ≤ 30 µs |
-| logic bench: failed checks, line coverage, unknown outputs after reset | model | logic | 0, 93.1 %, 0 | | | 0, ≥ 90 %, 0 |
-
-(1) The ring's drift binds no row and no longer runs in CI (`make reported CORNER=x` runs it). The figures are from
-the clean-clone CI runs of bf75109 (ss, ff) and 8f876f0 (tt), on the same drawn ring.
-(2) The jitter at tt and ff and the spur at tt and ff bind no row, so CI does not run them; `make reported` runs the
-jitter estimate. The former transistor runs of 55 cycles gave −61.4 dBc at tt and −65.2 dBc at ff (CI run of
-341076d, former filter), and the jitter estimate 3.66 ps at tt and 4.26 ps at ff (CI run of 8f876f0).
+The table above and `doc/datasheet.md`, with its plots, are written by `make datasheet` from the last sign-off run,
+so both give the same figures. The `loop` figures come from its transistor run, and the jitter estimate is described
+in `doc/notes/budget.md`.
 
 The bandwidth and phase margin rows are taken over the calibration entries whose lock voltage lies inside
 [v1, v2], the window in which the logic admits a lock, and so is the monitor row's reading error. Entries that lock
@@ -88,20 +111,13 @@ reported beside them (`bw_min_outside_mhz`, `pm_min_outside_deg`, `monitor_err_o
 list. The filter was re-placed for the phase margin (design review D23, `doc/notes/lt_pfd_cp_lpf.md`): C2 26 pF and
 C1 0.4 pF, with R2 kept at the 16 kΩ that the trim assumes.
 
+Some figures bind no row and are not run by sign-off. The ring's drift (10 ns against 2 µs, band 0) was
+−0.008 %, −0.001 % and 0.001 % at tt, ss and ff in the clean-clone CI runs of 8f876f0 (tt) and bf75109 (ss, ff),
+against a design aim of 0.05 %, and `make reported CORNER=x` runs it. The jitter estimate at tt and ff was 3.66 ps
+and 4.26 ps (CI run of 8f876f0), and the former 55-cycle transistor runs gave a spur of −61.4 dBc at tt and
+−65.2 dBc at ff (CI run of 341076d, former filter).
+
 ## Getting started
-
-On a machine with ngspice 45, Verilator 5, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts, Magic,
-Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` (the project's sign-off command) on the path, two
-commands run the design:
-
-```
-make loop CORNER=tt     # the closed transistor loop at N = 24, with the model's step against it
-make test               # unit tests, then signoff run on every configuration
-```
-
-Both first run `tools/setup.sh`, the step that CI runs too. It installs make from Debian if it is missing and the
-Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest and klayout), and stops with a message if
-one of the tools above is not on the path. It runs again only when it or `requirements.txt` changes.
 
 `signoff` judges every figure against the specification's limits and ends with one verdict line. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list
@@ -114,12 +130,17 @@ make model CORNER=ss    # the model's cases and calibration sweep on those table
 make logic              # the logic's bench on the committed typical tables
 make cases              # copy build/tables/tt, with the digest of its sources, to tests/cases/tables_tt
 make crossings          # each block's shortest bench at the crossings, outside CI
+make datasheet          # datasheet, plots and the results table above, from the last sign-off run
 ```
 
 `make ring-layout` draws the ring, runs its configuration and writes its extracted netlist to
 `build/extracted/lt_ring.spice`. Outside signoff, the deck runner takes that netlist in place of the ring's
 schematic, and stops when it is missing or older than the schematic or the layout script, so run
 `make ring-layout` before the other targets (`LT_SCHEMATIC=1` selects the schematic instead).
+
+`make datasheet` reads the last sign-off run in `build/signoff` (`RUN=folder` for another) and writes
+`doc/datasheet.md`, its plots in `doc/plots/` and the results table at the top of this file. It runs no simulation,
+and it stops, writing nothing, when a report, figure or table that it needs is missing from the run.
 
 The deck runner (`benches/ltsim.py`) runs ngspice on every call and keeps nothing between runs, so every bench
 runs its own decks and a planted fault reruns its whole bench. A deck writes its figures as `name = number` lines to
@@ -147,9 +168,10 @@ control logic is built with its unit testbenches, every analog block has a real-
 logic, the loop and noise budget runs at every corner, every row of the specification that has a bench is met at
 every corner, and the model follows the transistor loop's step response within the specification's 20 %, on the
 same window tables and with the same code from `lt_trim` as the bandwidth and margin rows (design review D15). The
-logic's OpenROAD flow, the datasheet, the logic in the transistor loop and the post-divider's select retiming
-(design review D5) are not built yet, the ring misses its overlap at one crossing of the specification's ranges
-(ss with low resistors and capacitors, run outside CI), and CI meets its 30-minute aim but not its CPU budget.
+logic's OpenROAD flow, the logic in the transistor loop and the post-divider's select retiming (design review D5) are
+not built yet, the datasheet and the results table above come from a sign-off run without the flow, the ring misses
+its overlap at one crossing of the specification's ranges (ss with low resistors and capacitors, run outside CI), and
+CI meets its 30-minute aim but not its CPU budget.
 Each of these is on the pending list with its reason, and `make test` prints that list at its end.
 
 The logic closes the tile's gate before anything moves the ring off its target (a cross-band decision, a re-band, a
