@@ -41,9 +41,9 @@ cload vctrl 0 30f
 * the first cycles and spoils the measurement
 .ic v(up)=0 v(dn)=0
 
-* the charge is a difference of two near-equal pulses, and the default truncation tolerance moves the
-* result by up to 40 ps
-.options trtol=1
+* the charge is a difference of two near-equal pulses, and at the default tolerances the result moves by a
+* few ps with the time step. at these it holds within 0.3 ps for any maximum step from 10 ps to 1 ns
+.options trtol=1 reltol=1e-4 klu
 
 .control
 let offset = 100e-12
@@ -66,11 +66,20 @@ let k = 0
 while k < 5
   let vw = points[k]
   alter vwin dc = vw
-  tran 10p 60n 0 50p
-  let qe = 0
-  let ql = 0
-  meas tran qe integ i(vsense) from=19n to=39n
-  meas tran ql integ i(vsense) from=39n to=59n
+  tran 10p 60n 0 1n
+
+  * trapezoid rule on the simulated points, because meas integ takes simpson's rule wherever steps are
+  * equal and so weights the ringing that the trapezoidal method leaves in the pump current
+  let q = integ(i(vsense))
+  let q0 = 0
+  let q1 = 0
+  let q2 = 0
+  meas tran q0 find q at=19n
+  meas tran q1 find q at=39n
+  meas tran q2 find q at=59n
+  let qe = q1 - q0
+  let ql = q2 - q1
+  print qe ql
   setplot const
   let qe = tran1.qe
   let ql = tran1.ql
