@@ -30,6 +30,7 @@ KICK_SETTLE = 1.0  # one period on, a kick's shift is within the 1 to 2 fs scatt
 KICK_GAP_MAX = 0.1  # twice the even spread; at 0.2 a run whose kicks bunched in four groups missed the peak
 SETTLE_TIME = 4e-9  # the ring's period is within 100 ppm of its final value from 3.5 ns
 FREEZE_POINTS = 12
+RING_NOISE_POINTS = 12  # table length in noise_ring.sp
 
 # the ring's frequency is taken as a function of pbias and nbias alone; the ibias injection must agree
 BIAS_MODEL_TOLERANCE = 0.1
@@ -278,12 +279,17 @@ def freeze_points(wave, period, vdd, count):
 
 def ring_noise(runner, band, vctrl, points, bias):
     """White level and flicker coefficient of the noise current into n1 at each frozen point."""
+    if not 0 < len(points) <= RING_NOISE_POINTS:
+        raise JitterError(f"noise_ring.sp takes 1 to {RING_NOISE_POINTS} frozen points, not {len(points)}")
+    params = dict(band_bits(band), vc=f"{vctrl:.5f}", points=len(points), vpb=f"{bias[0]:.5f}",
+                  vnb=f"{bias[1]:.5f}", vib=f"{bias[2]:.5f}")
+    for index, point in enumerate(points):
+        for node, volt in zip((1, 2, 3), point):
+            params[f"vn{node}_{index}"] = f"{volt:.5f}"
+    _, folder = runner.run("noise_ring.sp", "noise_ring", params)
     white, flicker = [], []
-    for index, (n1, n2, n3) in enumerate(points):
-        params = dict(band_bits(band), vc=f"{vctrl:.5f}", vn1=f"{n1:.5f}", vn2=f"{n2:.5f}",
-                      vn3=f"{n3:.5f}", vpb=f"{bias[0]:.5f}", vnb=f"{bias[1]:.5f}", vib=f"{bias[2]:.5f}")
-        _, folder = runner.run("noise_ring.sp", f"noise_ring_{index:02d}", params)
-        level, coefficient = fit_white_flicker(read_spectrum(folder / "noise_n1.txt"))
+    for index in range(len(points)):
+        level, coefficient = fit_white_flicker(read_spectrum(folder / f"noise_n1_{index}"))
         white.append(level)
         flicker.append(coefficient)
     return np.array(white), np.array(flicker)

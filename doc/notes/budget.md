@@ -54,7 +54,7 @@ time.
 | deck | circuit | analysis | gives |
 |---|---|---|---|
 | `benches/isf_ring.sp` | two rings at the lock point, each fed by its own `lt_bias`, 30 fF on `out` | one transient, trap, period / 200 maximum step, 20 kicks of 0.5 fC on n1 of one ring, the first at 4 ns, spaced 2 + 1/20 periods | impulse sensitivity of n1 (rad/C), the cycle's node voltages |
-| `benches/noise_ring.sp` | ring and `lt_bias`, n1, n2, n3 held at one of 12 points of the cycle, `pbias`, `nbias`, `ibias` held at their cycle means | `.noise` 1 kHz to 1 GHz, 12 runs | short-circuit noise current into n1, which only the first stage's devices reach |
+| `benches/noise_ring.sp` | ring and `lt_bias`, n1, n2, n3 held at one of 12 points of the cycle, `pbias`, `nbias`, `ibias` held at their cycle means | `.noise` 1 kHz to 1 GHz at each of the 12 points, in one run | short-circuit noise current into n1, which only the first stage's devices reach |
 | `benches/isf_bias.sp` | ring and `lt_bias` | seven transients, 50 steps a period, ±1 µA into `ibias`, ±2 µA into `pbias` and `nbias` | dF/dI and the mean moves of `pbias` and `nbias` |
 | `benches/noise_ring_bias.sp` | ring and `lt_bias`, n1, n2, n3 held, bias nodes free, a noiseless controlled source giving a · v(pbias) + b · v(nbias) | `.noise`, then `.ac` from a current into `ibias` | frequency noise of the whole bias network, and its path from the `ibias` node |
 | `benches/noise_bias.sp` | `lt_bias` alone, `ibias` held at the ring's diode voltage | `.noise` | noise current of `lt_bias`'s ibias output |
