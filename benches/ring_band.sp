@@ -1,6 +1,6 @@
 lt_ring band table over the window taps, and power
 .csparam supply={vdd}
-.options method=trap
+.options method=trap klu
 
 vsup sup 0 {vdd}
 vcell cvdd 0 {vdd}
