@@ -1,5 +1,5 @@
 lt_phwin behind lt_pfd: no flag near lock, width threshold, a 1 % slip
-.options method=trap
+.options method=trap klu
 .param fboff=0 tfb=20n
 
 vsup vdd 0 {vdd}

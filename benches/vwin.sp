@@ -1,5 +1,5 @@
 lt_vwin thresholds, delay and power on the taps of lt_bias
-.options method=trap
+.options method=trap klu
 
 vsup sup 0 {vdd}
 vcell cvdd 0 {vdd}
