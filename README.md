@@ -58,7 +58,7 @@ come from its transistor run. The jitter is an estimate from simulated sensitivi
 | divider and post-divider speed (MMD to 2 %, post-divider to 6 %) | schematic | blocks | 2357 MHz | 1870 MHz | 2886 MHz | ≥ 1560 MHz |
 | prescaler speed over the fastest band, to 6 % | schematic, extracted | blocks | 3.06 | 3.00 | 2.69 | ≥ 1.2 |
 | narrowest gated output pulse | schematic | blocks | 49.8 % | 48.2 % | 49.1 % | ≥ 40 % |
-| static phase error, worst of 30 mismatch samples | schematic | pfdcp | 55.6 ps | 66.5 ps | 50.6 ps | ≤ 300 ps |
+| static phase error, worst of 30 mismatch samples | schematic | pfdcp | 57.9 ps (3) | 66.5 ps (3) | 52.0 ps (3) | ≤ 300 ps |
 | bandwidth after trim, lock inside [v1, v2] | model | blocks | 1.12..2.16 MHz | 1.15..2.08 MHz | 1.03..2.24 MHz | 1..4 MHz |
 | phase margin after trim, lock inside [v1, v2] | model | blocks | 59.5° | 58.6° | 55.1° | ≥ 50° |
 | relock, in band 23 → 24, to 0.1 % | model | blocks | 2.53 µs | 2.51 µs | 2.09 µs | ≤ 5 µs |
@@ -79,6 +79,9 @@ the clean-clone CI runs of bf75109 (ss, ff) and 8f876f0 (tt), on the same drawn 
 (2) The jitter at tt and ff and the spur at tt and ff bind no row, so CI does not run them; `make reported` runs the
 jitter estimate. The former transistor runs of 55 cycles gave −61.4 dBc at tt and −65.2 dBc at ff (CI run of
 341076d, former filter), and the jitter estimate 3.66 ps at tt and 4.26 ps at ff (CI run of 8f876f0).
+(3) From `signoff sim signoff/lithe-tile.toml pfdcp --corner x` of 5b75782, which takes the pump's charge by the
+trapezoid rule at reltol 1e-4. The CI run of fe43665 gave 55.6, 66.5 and 50.6 ps with the former deck, whose
+figures were up to 8.8 ps off (`doc/notes/lt_pfd_cp_lpf.md`).
 
 The bandwidth and phase margin rows are taken over the calibration entries whose lock voltage lies inside
 [v1, v2], the window in which the logic admits a lock, and so is the monitor row's reading error. Entries that lock
@@ -204,6 +207,6 @@ of half, and its fault reruns about 24 % against a tenth. The reference was meas
 served its loop bench's block decks and its fault reruns. Without it, the benches that the rows need take about
 69 % of the reference before any fault, and `r2_half_length`, the fault that moves a row of the model, reruns
 the whole blocks bench at three corners (19.6 % of the reference), because the locked rows read the model's rows
-and the long sweeps' rows from the one bench `blocks` and `signoff` refuses two benches of one name. The three
-attempts, the fault candidates tried on the jitter row (which binds at ss alone) and the analysis are in
+and the long sweeps' rows from the one bench `blocks` and `signoff` refuses two benches of one name. The
+attempts (a fourth, with a third less CPU in `pfdcp`, is measured by bench but not yet in CI), the fault candidates tried on the jitter row (which binds at ss alone) and the analysis are in
 `doc/notes/ci_time.md`. The pending list holds the budget (ci-budget).

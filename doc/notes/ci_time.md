@@ -36,6 +36,7 @@ are compared.
 | 1 (5ee75ef) | cache removed; blocks bench measures the tables first and runs the model beside the long sweeps; ring table one transient a band; divider fine sweep 2 %; ring drift out of CI; transistor run 40 cycles at tt and ff; second circuit fault moved to the drawn ring's own deck bench | 36.4 min / 189 min | 41.0 min / 203 min, earlier the same day | 93 % | about 50 min (25 %) |
 | 2 | a circuit fault on the jitter row, which binds at ss alone, so that its rerun would run `blocks` at one corner instead of three (patched copies, `make blocks CORNER=ss`) | | | | see below |
 | 3 (fe43665) | deck cuts: divider speed (MMD ratios go fine inside their coarse sweep, post-divider and prescaler coarse only), reload steps placed from the simulated edges, ISF kicks two periods apart, one process a model case (Verilator build 46 s instead of 66 s) | 22.4 min / 109.7 min | 22.7 min / 120.5 min, just before | 91 % | 1417 s and 298 s, with the ring's two faults (32 s of wall) about 24 % |
+| 4 (9ceb938) | `pfdcp` on the trapezoid rule at reltol 1e-4 with a 1 ns step and KLU; the ring's 12 noise points in one run; KLU in the ring band, window comparator and phase window decks | not run in CI | | about 86 % by the bench figures below | `r2_half_length` about 16 s less at ss |
 
 The jitter-row candidates of attempt 2, all on ss tables of the drawn ring:
 
@@ -49,6 +50,61 @@ The jitter-row candidates of attempt 2, all on ss tables of the drawn ring:
 The jitter estimate barely moves with the loop's phase margin (5.09 ps at 16.5°), and the ring's degenerated
 fixed part keeps most of `lt_bias`'s noise out even with its filter capacitor at a hundredth, so none of the slips
 tried moves that row.
+
+## Attempt 4
+
+Measured on this machine with `signoff sim` at two runs at a time, while other work loaded it (load 8 to 15), so
+CPU times of one deck vary by about 10 % from run to run. Figures and tables were compared in full.
+
+| part | before | after | figures |
+|---|---|---|---|
+| `pfdcp`, 30 samples at tt / ss / ff, CPU of `signoff sim` | 259 / 285 / 303 s | 165 / 168 / 203 s | worst sample 55.6 / 66.5 / 50.6 ps before, 57.9 / 66.5 / 52.0 ps after |
+| `pfdcp`, the same, wall at `-j 2` | 133 / 145 / 159 s | 84 / 96 / 103 s | |
+| `noise_ring.sp` at ss, 12 points | 12 runs, 19.9 s | one run, 4.2 s | spectra and jitter figures identical |
+| `ring_band.sp` at tt, two side-by-side pairs | 107.0 and 102.5 s | 94.9 and 92.1 s | table and figures identical |
+| `vwin.sp` at tt, two pairs | 15.1 and 19.5 s | 14.2 and 13.9 s | identical |
+| `phwin.sp` at tt, two pairs | 33.4 and 32.7 s | 32.4 and 31.4 s | threshold within 1 fs, power within 0.01 % |
+| `blocks` at tt, the bench's own log | 254 s wall, 477 s CPU | 220 s wall, 471 s CPU | every figure and table identical |
+
+The former `pfdcp.sp` was off by up to 8.8 ps in a sample, so its figures move (`doc/notes/lt_pfd_cp_lpf.md`).
+`meas integ` took Simpson's rule wherever steps were equal and weighted the ringing of the trapezoidal method in
+the pump current, and the default reltol left up to 3.4 ps of step noise. The new deck holds within 0.3 ps of a
+run at a 10 ps maximum step, checked on four samples at each corner, so its step is a question of cost alone.
+At the bench level the KLU decks are within the run-to-run noise of `blocks` (477 and 471 s). `logic` passes on
+the regenerated typical tables (122 s wall, 317 s CPU). The CI run itself was not repeated. From the bench
+figures, CI should take about 340 s less CPU than attempt 3 (311 s in `pfdcp`, 16 s in `blocks` at ss and again
+in the fault rerun), about 86 % of the reference.
+
+Tried and dropped:
+
+| change | CPU | figures |
+|---|---|---|
+| `pfdcp.sp` at `trtol=3`, or at `reltol=3e-4` | a further 27 % less | up to 0.9 ps off |
+| `mmd_delay.sp` at a 40 ps maximum step | 30.8 s against 43.2 s | delays 0.75 to 1.0 ps longer, spread 0.53 ps against 0.12 ps, power 1.9 % lower |
+| `cp_current.sp` on KLU | the same | identical |
+| `loop_settle.sp` on KLU | within the noise (107 s against 112 s) | identical |
+
+## The settling run's step
+
+The settling deck at tt with the parameters of a loop bench run of 6864d99, alone at one thread:
+
+| settings | CPU | static error | lock time | vctrl | c2 |
+|---|---|---|---|---|---|
+| deck as committed (25 ps step, default reltol) | 94 s | −17.94 ps | 1.02 µs | 0.931895 V | 0.931895 V |
+| 100 ps maximum step | 30 s | −19.88 ps | 0.94 µs | 0.931890 V | 0.931885 V |
+| 25 ps, reltol 1e-4 | 110 s | −6.79 ps | 0.96 µs | 0.931894 V | 0.931894 V |
+| 100 ps maximum step, reltol 1e-4, KLU | 53 s | −5.89 ps | 0.96 µs | 0.931863 V | 0.931892 V |
+| 12.5 ps, reltol 1e-4 | 221 s | −6.11 ps | 0.96 µs | 0.931896 V | 0.931890 V |
+
+At the default reltol the static error is about 12 ps off the converged value (about −6 ps) at either step, as in
+`pfdcp.sp`, so the 1.9 ps that the 100 ps step adds is a sixth of the deck's own error. The transistor run
+(`loop.sp`, default reltol) carries the same offset (a final error of 17.4 ps at tt) and is started at the
+settling run's static error, so the two runs must share their tolerances. The settling run alone at reltol 1e-4
+would start the transistor run about 12 ps off its own lock. The 100 ps step at the default reltol is sound for
+the settling run's own figures (c2 within 10 µV) and starts the transistor run 2.4 ps off its lock instead of
+0.5 ps, against the 3.7 ps a cycle that it drifts before the step. The deck was left as it is, because the
+transistor run is being changed at the same time. Both runs at reltol 1e-4 would give the converged static
+error, the settling run at 53 s a corner.
 
 ## Why the budget is out of reach
 

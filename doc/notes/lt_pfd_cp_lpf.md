@@ -244,12 +244,26 @@ first row is the reference CI run of the previous filter (blocks bench, 30 fF on
 `pfdcp.sp` drives the PFD and pump (code 8) through the real edges, feeds `iref` from an `lt_bias`
 instance, loads the pump with `lt_lpf` forced through 5 kΩ to each of vlo, v1, vmid, v2 and vhi of that
 instance, and integrates the pump output current over a reference cycle with `fb`
-100 ps early and 100 ps late. The zero-charge offset is interpolated between the two. Two details of the
-deck matter. It needs `.options trtol=1`, because with the default the integrated charge of the near-equal
-up and dn pulses moves the result by up to 40 ps (checked against a run at a 5 ps maximum step). It also
-starts the detector idle with `.ic v(up)=0 v(dn)=0`, because the DC solution can hold one PFD output high,
-which drags `dump` to a rail for the first cycles. Without it, mismatch samples read up to 534 ps. With the
-`lt_bias` instance the deck runs in 11 to 16 s at one thread.
+100 ps early and 100 ps late. The zero-charge offset is interpolated between the two. Three details of the
+deck matter, because the charge is a difference of two near-equal pulses of about 30 fC and 1 ps of the figure
+is about 0.04 fC. The charge is integrated by the trapezoid rule (`integ()` of the pump current). `meas integ`
+switches to Simpson's rule wherever consecutive steps are equal, and so weights the ringing that the
+trapezoidal method leaves in the pump current (about ±11 µA from one step to the next for nanoseconds after a
+pulse), which put the figure off by up to 8.8 ps. The deck runs at `reltol=1e-4` and `trtol=1`. At the default
+reltol the figure still moves by up to 3.4 ps between maximum steps of 10 ps and 200 ps, and at `trtol=3` or
+`reltol=3e-4` by up to 0.9 ps. At these settings it holds within 0.3 ps of a run at a 10 ps maximum step and
+of one at `reltol=1e-5`, so the deck takes a 1 ns maximum step with KLU. It also starts the detector idle with
+`.ic v(up)=0 v(dn)=0`, because the DC solution can hold one PFD output high, which drags `dump` to a rail for
+the first cycles. Without it, mismatch samples read up to 534 ps. A mismatch sample takes about 6 s at one
+thread.
+
+| `spe_ps`, 30 mismatch samples (`signoff sim ... pfdcp`, schematic) | tt | ss | ff |
+|---|---|---|---|
+| this deck (5b75782) | 6.2 to 57.9 | 12.0 to 66.5 | 5.5 to 52.0 |
+| former deck (Simpson's rule, default reltol, 50 ps step) | 8.5 to 55.6 | 10.1 to 66.5 | 5.3 to 50.6 |
+| largest change of one sample | 8.8 | 7.0 | 4.2 |
+
+The older figures below were made with the former deck.
 
 | figure (`pfdcp.sp`) | tt | ss | ff |
 |---|---|---|---|
@@ -314,6 +328,7 @@ static phase error under mismatch stays far inside its limit, but the spur budge
 | PFD minimum pulse 420 ps (ff) to 800 ps (ss) | a poly RC delay in the clear path, spreading with the corner like the gates | shorter clear path and the starved stage above |
 | 235 ps static phase error at tt (first pump) | pfet cascode gates (250 fF) driven by 2 µm devices never settled within the pulse, and their charge lifted `vcp` | short pfet cascodes, larger drivers, three-inverter chains, second `vcp` replica |
 | static phase error changed with time step | default `trtol` | `.options trtol=1` in `pfdcp.sp` |
+| static phase error moved by up to 8.8 ps with the linear solver or the time step | `meas integ` took Simpson's rule where steps were equal and weighted the trapezoidal method's ringing in the pump current, and the default reltol left up to 3.4 ps of step noise | charge by `integ()` (trapezoid rule), `reltol=1e-4` |
 | mismatch samples up to 534 ps | DC solution with one PFD output high, then a slow 1 pF `dump` recovery | `.ic` on `up` and `dn`, 0.25 pF and 20 µA follower tails |
 | replica loop rang at about 70 MHz (ss, code 9) | 10 µA amplifier tail and a 20 kΩ zero resistor, so the gain stayed above 1 past the compensation zero | 2.5 µA tail, 5 kΩ |
 | 85 ps static phase error at tt | balanced steering gates, the down pulse effectively 70 ps longer | skewed up NAND and down inverter |
