@@ -83,6 +83,7 @@ Tried and dropped:
 | `mmd_delay.sp` at a 40 ps maximum step | 30.8 s against 43.2 s | delays 0.75 to 1.0 ps longer, spread 0.53 ps against 0.12 ps, power 1.9 % lower |
 | `cp_current.sp` on KLU | the same | identical |
 | `loop_settle.sp` on KLU | within the noise (107 s against 112 s) | identical |
+| `div_speed.sp` at a 50 ps maximum step | 93.0 s against 109.6 s | post-divider /2 fmax 3841 MHz against 4351 MHz, prescaler 5279 MHz against 5694 MHz |
 
 ## The settling run's step
 
@@ -91,20 +92,22 @@ The settling deck at tt with the parameters of a loop bench run of 6864d99, alon
 | settings | CPU | static error | lock time | vctrl | c2 |
 |---|---|---|---|---|---|
 | deck as committed (25 ps step, default reltol) | 94 s | −17.94 ps | 1.02 µs | 0.931895 V | 0.931895 V |
+| 50 ps maximum step | 53 s | +22.13 ps | 1.10 µs | 0.932442 V | 0.932009 V |
 | 100 ps maximum step | 30 s | −19.88 ps | 0.94 µs | 0.931890 V | 0.931885 V |
 | 25 ps, reltol 1e-4 | 110 s | −6.79 ps | 0.96 µs | 0.931894 V | 0.931894 V |
+| 50 ps maximum step, reltol 1e-4, KLU | 56 s | −5.48 ps | 0.96 µs | 0.931919 V | 0.931890 V |
 | 100 ps maximum step, reltol 1e-4, KLU | 53 s | −5.89 ps | 0.96 µs | 0.931863 V | 0.931892 V |
 | 12.5 ps, reltol 1e-4 | 221 s | −6.11 ps | 0.96 µs | 0.931896 V | 0.931890 V |
 
-At the default reltol the static error is about 12 ps off the converged value (about −6 ps) at either step, as in
-`pfdcp.sp`, so the 1.9 ps that the 100 ps step adds is a sixth of the deck's own error. The transistor run
-(`loop.sp`, default reltol) carries the same offset (a final error of 17.4 ps at tt) and is started at the
-settling run's static error, so the two runs must share their tolerances. The settling run alone at reltol 1e-4
-would start the transistor run about 12 ps off its own lock. The 100 ps step at the default reltol is sound for
-the settling run's own figures (c2 within 10 µV) and starts the transistor run 2.4 ps off its lock instead of
-0.5 ps, against the 3.7 ps a cycle that it drifts before the step. The deck was left as it is, because the
-transistor run is being changed at the same time. Both runs at reltol 1e-4 would give the converged static
-error, the settling run at 53 s a corner.
+At the default reltol the static error depends on the step by tens of ps (−17.9, +22.1 and −19.9 ps at
+25, 50 and 100 ps), because the pump's charge carries the same numerical error as in `pfdcp.sp`, and c2 moves by
+up to 0.11 mV. The 100 ps step's result lies close to the committed one by chance, so the step is not sound at
+that tolerance. At reltol 1e-4 the static error stays within −5.5 to −6.8 ps and c2 within 4 µV from 12.5 to
+100 ps, so the deck is sound there at a 100 ps step with KLU, at 53 s a corner instead of 94 s. The transistor
+run (`loop.sp`, default reltol) carries the same error (a final error of 17.4 ps at tt) and is started at the
+settling run's static error, so both runs must change their tolerance together. The settling run alone at reltol
+1e-4 would start the transistor run some 12 ps off its own lock. The deck was left as it is, because the
+transistor run is being changed at the same time.
 
 ## Why the budget is out of reach
 
