@@ -235,6 +235,6 @@ of half, and its fault reruns about 24 % against a tenth. The reference was meas
 served its loop bench's block decks and its fault reruns. Without it, the benches that the rows need take about
 69 % of the reference before any fault, and `r2_half_length`, the fault that moves a row of the model, reruns
 the whole blocks bench at three corners (19.6 % of the reference), because the locked rows read the model's rows
-and the long sweeps' rows from the one bench `blocks` and `signoff` refuses two benches of one name. The three
-attempts, the fault candidates tried on the jitter row (which binds at ss alone) and the analysis are in
+and the long sweeps' rows from the one bench `blocks` and `signoff` refuses two benches of one name. The
+attempts (a fourth, with a third less CPU in `pfdcp`, is measured by bench but not yet in CI), the fault candidates tried on the jitter row (which binds at ss alone) and the analysis are in
 `doc/notes/ci_time.md`. The pending list holds the budget (ci-budget).
