@@ -56,7 +56,7 @@ LOOP_TRACES = ["ref", "fb", "out", "vctrl", "isupply"]
 JOBS = int(os.environ.get("LT_BENCH_JOBS", "2"))
 TABLE_DECKS = ("ring_band.sp", "mmd_delay.sp", "phwin.sp", "cp_current.sp", "vwin.sp", "pfd_reset.sp",
                "bias_force.sp", "lpf_ac.sp")
-SWEEP_DECKS = ("div_speed.sp", "mmd_reload.sp", "clkbuf_gate.sp")
+SWEEP_DECKS = ("div_speed.sp", "mmd_reload.sp", "clkbuf_gate.sp", "postdiv_select.sp")
 
 # figures that bind at some corners only, or at none (the ring's drift, the bank's settling check of design
 # review D6): elsewhere they run with --all-figures ('make reported'), outside CI
@@ -260,9 +260,20 @@ def report_sweeps(faults, results, ring_fmax):
     if speed["div_ratio_errors_below_fmax"] != 0:
         faults.append(f"div_speed: {speed['div_ratio_errors_below_fmax']:g} wrong periods below fmax")
 
+    # the narrowest output pulse, gated and ungated or at a select step
     gate = results["clkbuf_gate.sp"]
-    emit("out_min_pulse_pct", gate["out_min_pulse_pct"])
+    select = results["postdiv_select.sp"]
+    emit("out_min_pulse_pct", min(gate["out_min_pulse_pct"], select["select_min_pulse_pct"]))
+    emit("gate_min_pulse_pct", gate["out_min_pulse_pct"])
     emit("clkbuf_edge_ps", gate["clkbuf_edge_ps"])
+    for name in ("select_min_pulse_pct", "select_steps", "select_first_settle_ps", "select_wrong_steps",
+                 "select_runts", "select_uncovered"):
+        emit(name, select[name])
+    for name, what in (("select_wrong_steps", "select steps with a wrong ratio after them"),
+                       ("select_runts", "output runts at select steps"),
+                       ("select_uncovered", "select sweeps that miss a side of the aperture")):
+        if select[name] != 0:
+            faults.append(f"postdiv_select: {select[name]:g} {what}")
 
 
 def run_blocks(corner, faults, every):

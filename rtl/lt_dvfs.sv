@@ -172,6 +172,8 @@ module lt_dvfs (
     assign busy     = pending || deciding || inband || crossband;
     assign retarget = pending && pending_n != n_use;
 
-    assign sel = p_hold == 3'd4 ? 2'b10 : p_hold == 3'd2 ? 2'b01 : 2'b00;
+    // thermometer code: lt_postdiv samples the two pins apart, so a step between 2 and 4 must move one
+    // pin only, and the mixed words of a step between 1 and 4 divide by 2 or 4
+    assign sel = p_hold == 3'd4 ? 2'b11 : p_hold == 3'd2 ? 2'b01 : 2'b00;
 
 endmodule

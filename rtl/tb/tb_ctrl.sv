@@ -247,7 +247,7 @@ module tb_ctrl;
         apb_read(8'h10, value);
         check(value[3:0] == 4'd12, "band 12 holds N = 12");
         check(gate_drops == drops + 1, "cross-band step gates once");
-        check(sel == 2'b10, "P = 4 after the cross-band step");
+        check(sel == 2'b11, "P = 4 after the cross-band step");
         apb_read(8'h08, value);
         check(value[13:8] == 6'd0, "no flag after the cross-band step");
         if (value[13:8] != 0) $display("status %h", value);

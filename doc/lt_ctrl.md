@@ -47,13 +47,18 @@ each hold one.
 | band | out | 4 | ring band, 0 fastest |
 | code | out | 4 | pump current code, Icp = code × 5 µA |
 | p, ext | out | 4, 1 | divider word: N = 8 + p[2:0] with ext = 0 (N = 12..15), N = 16 + p with ext = 1 (N = 16..24) |
-| sel | out | 2 | post-divider: 00 ÷1, 01 ÷2, 10 ÷4 |
+| sel | out | 2 | post-divider: 00 ÷1, 01 ÷2, 11 ÷4 |
 | gate | out | 1 | 1 lets the clock through lt_clkbuf |
 | clr | out | 1 | 1 holds lt_postdiv and lt_clkbuf low |
 
 Every output to the analog core comes straight from a flop clocked on the rising edge of clk_ref, so p and
 ext settle within 6 ns of that edge and lt_mmd's capture, half a reference period later, never sees them
 move (R1). No output port was added. The tap vlo (frc_sel = 11) is never selected by the logic.
+
+sel is a thermometer code because lt_postdiv retimes its two pins into the ring domain one latch each. A step
+between ÷1 and ÷2 or between ÷2 and ÷4 moves one pin, and a step between ÷1 and ÷4 that the latches take
+apart gives 01 or 10 for one ÷4 period, which divide by 2 and 4. The new ratio reaches the output 2 to 6
+ring periods after the pins move.
 
 ## Registers
 
