@@ -16,7 +16,7 @@ dividers held most of the devices.
 |---|---|---|
 | lt_div23 | 39 | 28 |
 | lt_mmd, expanded | 481 | 180 |
-| lt_postdiv, expanded | 154 | 60 |
+| lt_postdiv, expanded | 154 | 60 (102 since the retime of its select, below) |
 | lt_presc16 | 44 | 44 (unchanged) |
 
 ## Ports
@@ -26,7 +26,7 @@ dividers held most of the devices.
 | lt_div23 | ck modin pb out modout vdd vss | 2/3 cell; pb is the complement of the swallow bit |
 | lt_mmd | ck p3 p2 p1 p0 ext out vdd vss | N = 8 + p[2:0] with ext = 0, N = 16 + p[3:0] with ext = 1 |
 | lt_presc16 | ck out vdd vss | ck/16, 50 % duty |
-| lt_postdiv | ck sel1 sel0 clr out vdd vss | sel 00 /1, 01 /2, 1x /4; clr = 1 holds out low |
+| lt_postdiv | ck sel1 sel0 clr out vdd vss | sel 00 /1, 01 /2, 1x /4 (the logic sends 11); clr = 1 holds out low |
 
 The swallow input of lt_div23 changed from p to its complement pb, because the capture flops in
 lt_mmd store the complement. The architecture table still lists p.
@@ -135,21 +135,49 @@ drives the 10 fF counter input. The cell is unchanged.
 ## lt_postdiv
 
 A /2 toggle on ck and a /4 toggle on d2, both at the /2 size, so d2 and d4 rise together on every
-fourth ring edge. A pass-gate mux picks ck (s0 = 0) or d2 (s0 = 1), then d4 over both (s1 = 1). A
-three-input NAND of the mux output, not(clr) and run, followed by the output inverter
+fourth ring edge (the common rising edge). A pass-gate mux picks ck (s0 = 0) or d2 (s0 = 1), then d4
+over both (s1 = 1). A two-input NAND of the mux output and run, followed by the output inverter
 (1.26/2.52 um, 15 fF), gives out.
 
-sel1, sel0 and not(clr) pass to s1, s0 and run through pass-gate latches that are open only while
-`win` is high. win = nor(ck, busy), with busy = d2 or d4 formed from the toggles' complement
-nodes, so it is high from the ck falling edge before the common rising edge until that edge. In
-that interval ck, d2 and d4 are all low, so a new selection changes the mux while the output is
-low, and the output starts again with a whole high phase of the new ratio. clr also takes the
-output low at once through the NAND, without a ring clock. Its release waits for the window, like
-a select change.
+sel1, sel0 and clr come from the reference-clock logic and reach the mux through two static latches
+each (design review D5):
 
-A select or clear pin that changes while the window closes (at the ck rising edge) can leave a
-latch node between levels for one /4 period. The pins come from the reference-clock logic and are
-not otherwise synchronized to the ring.
+| latch | stored nodes | open while | closes at | sizes |
+|---|---|---|---|---|
+| first | first1, first0, firstc | d4 is high (sample) | the d4 falling edge, two ring periods after the common rising edge | minimum, select outputs 0.84/1.68 um |
+| window | s1b, s0b, keepc | win is high | the common rising edge | 0.84 um select tgates, minimum feedback |
+
+win = nor(ck, busy), with busy = d2 or d4 formed from the toggles' complement nodes, so it is high
+from the ck falling edge before the common rising edge until that edge. In that interval ck, d2 and
+d4 are all low, so a new selection changes the mux while the output is low, and the output starts
+again with a whole high phase of the new ratio. The first latch closes 1.5 ring periods before the
+window opens (1.25 ns at 1.2 GHz), so a pin edge in its aperture has that long to resolve, and the
+window latch passes a settled level. The two latches form a master-slave flop on d4 whose slave
+opens late. Every stored node is held through a clocked feedback gate while its latch is closed, so
+no node of the select path floats. The mux takes s1b and s0b from the window latch's stored nodes and
+s1 and s0 from the inverters behind them.
+
+clr clears firstcb and run at once through two NOR gates, so the output falls without a ring clock,
+and both latches keep the cleared state through their feedback after clr falls. The release waits for
+a closing edge of the first latch and then the window, like a select change, however short the clr
+pulse.
+
+A new word reaches the output 2 to 6 ring periods after the pins move: it is taken at the next
+closing edge of the first latch, and the output changes at the common rising edge two ring periods
+later. The logic changes sel on the reference clock, sends it as a thermometer code (00 /1, 01 /2,
+11 /4, `doc/lt_ctrl.md`), and keeps clr and gate 4 reference cycles apart, so the retime leaves the
+gate sequence as it was: clr's release reaches the post-divider at least 70 ns before gate rises at
+the lowest ring frequency, and clr's rise still takes the output low at once. With the code 10 for /4,
+a step between /2 and /4 whose two pins the first latches took at different edges gave 00 for one /4
+period, four ring periods at /1. With the thermometer code a step between /1 and /2 or between /2 and /4
+moves one pin, and a step between /1 and /4 taken apart gives /2 or /4 for one /4 period.
+
+lt_postdiv_m is unchanged. It applies sel and clr at the reference clock's falling edge, 10 ns after
+the logic's edge, and the circuit applies them 1.7 to 5 ns after the pins move at 1.2 GHz and 3.3 to
+10 ns at 600 MHz, so both divide each reference cycle by the setting that the logic held through it,
+to within about one ring period at the lowest ring frequency.
+
+The cell has 102 MOSFETs (60 before the retime).
 
 ## Testbenches
 
@@ -235,6 +263,40 @@ between 3.3 and 7.2 GHz, 25 ps is 6 to 12 steps a cycle: a chirp of both at tt g
 prescaler limit with 25 ps and 8 ps steps in one run (5.88 GHz) but 3 % lower with 25 ps in
 another (5.70 GHz), and the post-divider /4 limit 2.4 % lower (5.41 against 5.55 GHz). Their
 figures are therefore good to about 3 %, on the low side, which is far from their limits.
+
+### benches/postdiv_select.sp
+
+lt_postdiv at 1.2 GHz (pulse source through 100 ohm, 60 ps edges) drives lt_clkbuf with its gate open
+and 200 fF on its output, through the 6 fF route of lt_core. Each select pin is driven through 1 kohm
+from a linear ramp of 120 ps (about 100 ps from 10 to 90 %), which the control block places by
+setting dc sources a /4 period ahead of each step. The run settles for 12 ns at /1, reads a falling
+edge of `sample` at half supply (the closing edge of the first latches) and places every step from
+it. A step comes on every other closing edge, 8 ring periods after the last, so its new ratio holds
+for a whole /4 period before the next step can act. The offset is the time from the closing edge to
+the centre of the ramp.
+
+The words are the logic's (00, 01, 11). The sweep steps /1 to /4 (both pins rising) and back:
+
+1. eight probes in each direction halve a bracket from −320 to +32 ps, each read from first1b one
+   ring period after its closing edge;
+2. seven steps in each direction, 2 ps apart, over 12 ps around the offset at which the capture
+   moves to the next closing edge;
+3. eight single-pin steps, /1 to /2, /2 to /4 and back, at 2 ps before and after that offset.
+
+`postdiv_check.py` then reads the output and the first latches:
+
+| figure | meaning |
+|---|---|
+| select_min_pulse_pct | narrowest pulse between half-supply crossings of the output from 5 ns on, as a share of the period at the smaller ratio of its step; it enters out_min_pulse_pct (row gate_glitch) with the figure of `clkbuf_gate.sp` |
+| select_wrong_steps | steps whose /4 period after the latest change does not show the new ratio's edges |
+| select_runts | output half periods that reach neither 90 % nor 10 % of supply |
+| select_uncovered | directions of steps 1 and 2 whose earliest offset is not taken at its closing edge or whose latest is not taken at the next |
+| select_first_settle_ps | latest half-supply crossing of first1b or first0b after the closing edge |
+
+blocks.py fails the bench when select_wrong_steps, select_runts or select_uncovered is not 0. The
+deck solves its operating point without KLU: with `.options klu`, gmin and source stepping failed and
+the transient operating point ran for 10 minutes. The capture edge of every step in directions 1
+and 2 is printed in the deck's log.
 
 ### Failure of the MMD above fmax
 
@@ -401,7 +463,7 @@ of 0, 50 and 100 ps) was started at tt and stopped unfinished after about 27 min
 result yet. Some of its offsets across the period fall inside the capture window, so a step with
 skew there can give one mixed cycle.
 
-A select and clear run of lt_postdiv at 1.56 GHz ss (sel stepped /1, /2, /4, /1, /4, /2, clr set
+A select and clear run of the former lt_postdiv at 1.56 GHz ss (sel stepped /1, /2, /4, /1, /4, /2, clr set
 and released, at unrelated instants; a scratch deck, not in benches/) gave no pulse shorter than
 the ordinary phases at /1 at any corner: 297 ps high at ss (duty 47 %), 308 ps at tt (48 %),
 319 ps at ff (50 %). The duty was 51 % at /2 and 52 % at /4 at every corner.
@@ -416,6 +478,11 @@ the ordinary phases at /1 at any corner: 297 ps high at ss (duty 47 %), 308 ps a
 | MMD failed at 1.8 GHz ss, m1 pulsed twice a cycle | m2 fell 140 ps before the next ring edge, too late for cell 1's m stage | m pull-ups 0.84 → 1.26 um, modout inverter 0.42/0.84 → 0.84/1.26 um (fails at 2.1 GHz ss now) |
 | post-divider /4 duty 54 % at ss | /4 toggle at 0.6 size, unequal rise and fall of d4 | /4 toggle at the /2 size, d4 inverter 0.84/1.26 um |
 | post-divider /2 stuck at /4 at 1.56 GHz ss (previous version) | nor3 window clock with three pMOS in series too slow | nor2 of ck with a precomputed busy |
+| post-divider: output pulses of 17.5 % (ss) and 14.1 % (ff) of the /1 period when sel moved at the window's closing edge (design review D5; postdiv_select.sp on the former cell) | dynamic select latches closing at the common rising edge, their nodes left between levels for a /4 period with both mux paths half on; with the pins from the reference-clock logic the phase repeats at every P change in lock | sel and clr retimed through static first latches on d4 and static window latches |
+| post-divider: a step between /2 and /4 could divide one /4 period by 1 (found by reading the retime) | the logic's code 10 for /4 moves both pins, and the two first latches can take them at different closing edges, giving 00 | thermometer code in lt_dvfs (11 for /4), so that such a step moves one pin |
+| post-divider: first /1 pulse after /4 of 44.2 % at ss (postdiv_select.sp), steady pulses 47.7 % | the window latch wrote its node through a minimum inverter and tgate against its own feedback, and the mux took s1b from a second inverter; s1b settled only at the ck rising edge and held the first edge back 30 ps | the mux takes s1b and s0b from the stored nodes, the first latches' select outputs 0.84/1.68 um and the window's select tgates 0.84 um: 47.3 % |
+| bench: postdiv_select.sp's operating point failed (gmin and source stepping) and its transient operating point ran for 10 minutes | `.options klu` with the static latches | the deck runs without KLU |
+| bench: every step of postdiv_select.sp read as a wrong ratio | the /4 output rises 235 ps (tt) after the /1 edge that the check expected, more than its quarter-period tolerance | the first edge of a /4 period may come up to 0.6 of a ring period after the common edge, and the spacing of the edges is checked |
 | bench: mmd_reload.sp took 278 s at tt | two cycles of the new ratio observed before the next step | next step two boundaries later at the earliest, which every check still covers |
 | bench: div_speed.sp took 400 s at ss and 383 s at tt | six or seven steps of 80 ring periods | four steps from 1.56 GHz, 66 periods, 52 once the MMDs have failed (since replaced by the sweep) |
 | bench: every meas failure ends the run | the runner treats ngspice "Error:" lines as failures | edges counted from the waveform before any meas |
@@ -435,7 +502,10 @@ the ordinary phases at /1 at any corner: 297 ps high at ss (duty 47 %), 308 ps a
 - mmd_reload_full.sp has no finished run at any corner.
 - The capture aperture was measured at ss only, in 50 ps steps. The reload decks place their
   coarse offsets away from the capture edge.
-- The select and clear check of lt_postdiv is a scratch deck and is not in benches/.
+- postdiv_select.sp runs at 1.2 GHz only, and sweeps sel, not clr, whose release comes with the
+  output gated. Its 2 ps steps do not reach the metastable point of a first latch, so the
+  latches' resolution time constant was not measured.
+- The post-divider's power was not measured in the loop bench after the retime (see the results).
 - div_speed.sp sweeps six of the thirteen ratios. The other seven are checked at 1.2 GHz only
   (mmd_delay.sp).
 - No division check at the ring's lowest frequency (600 MHz), where the dynamic nodes of the
