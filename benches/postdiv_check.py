@@ -63,7 +63,8 @@ def analyse(folder):
         if old != new and kind < 2:
             early = matches(rises, edge, period, new)
             late = matches(rises, edge, period, old)
-            captures.setdefault((old, new), []).append((offset, "early" if early else "late" if late else "mixed"))
+            taken = "early" if early else "late" if late else "mixed"
+            captures.setdefault((old, new), []).append((offset, taken))
 
         # the last half-supply crossing of the first latches around their closing edge
         near = (time >= close - period) & (time <= close + 1.5 * period)
@@ -71,6 +72,10 @@ def analyse(folder):
             cross, _ = crossings(time[near], first[near, column], supply / 2)
             if cross.size:
                 result["settle"] = max(result["settle"], cross[-1] - close)
+
+    if not np.isfinite(result["settle"]):
+        raise SystemExit("postdiv_check: the first latches never crossed half supply near a closing edge")
+    result["uncovered"] += sum(1 for pair in ((1, 4), (4, 1)) if pair not in captures)
 
     keep = starts >= SETTLE
     widths = (ends - starts)[keep]

@@ -28,6 +28,7 @@ cpdiv pdiv 0 6f $ 30 um
 xbuf pdiv gate clr out vdd vss lt_clkbuf
 cload out 0 200f
 
+* no klu: with it gmin and source stepping fail on the static latches
 .control
 set wr_singlescale
 set wr_vecnames
@@ -40,11 +41,11 @@ let vh = vd/2
 let tmx = tck/50
 let pitch = 2e-12
 
-* words as (sel1, sel0), as the logic sets them: /1 (0, 0), /2 (0, 1), /4 (1, 1). the sweep steps /1 to
-* /4 (both pins rising, direction 0) and back (direction 1) on every other closing edge. each direction
-* first halves its bracket eight times (probes under 2 ps apart at the end), then steps 2 ps apart over 12 ps
-* around the change of capture edge. eight single-pin steps at 2 ps on either side of it follow: /1 and
-* /2, /2 and /4
+* words as (sel1, sel0), as the logic sets them: /1 (0, 0), /2 (0, 1), /4 (1, 1). the sweep steps /1
+* to /4 (both pins rising, direction 0) and back (direction 1) on every other closing edge. each
+* direction first halves its bracket eight times (probes under 2 ps apart at the end), then steps 2 ps
+* apart over 12 ps around the change of capture edge. eight single-pin steps at 2 ps on either side of
+* it follow: /1 and /2, /2 and /4
 let nprobe = 8
 let nfine = 7
 let lo = vector(2)*0 - 320e-12
@@ -138,7 +139,7 @@ while step < nsteps
 end
 
 * the last step's new ratio over a whole /4 period
-let tend = tc + tper/2
+let tend = tc + tper
 delete all
 stop when time = $&tend
 resume

@@ -209,8 +209,15 @@ four from the following reading of the changed plan (D9 to D12), stand after che
      - ``lt_postdiv``'s select and clear latches are dynamic and close on an edge tied to the ring while
        sel comes from the clk_ref domain.
      - medium
-     - Not built yet: retime sel and clr into the ring domain, or give the latches keepers.
-     - Not yet covered. Listed in the pending list (review-D5).
+     - Built: sel and clr pass through static first latches that close on the /4 toggle's falling
+       edge, 1.5 ring periods before the static window latches open, and clr clears both at once. The
+       logic sends sel as a thermometer code (11 for ÷4), so that no P step taken apart by the two
+       latches divides faster than both its ends.
+     - ``postdiv_select`` in the ``blocks`` bench: sel stepped across the first latches' closing edge in
+       2 ps steps at every corner, into ``lt_clkbuf`` and 200 fF. Its narrowest pulse enters row
+       gate_glitch with that of ``clkbuf_gate``: 49.39, 47.32 and 47.84 % (tt, ss, ff, schematic,
+       ``signoff sim`` and ``make blocks``), where a scratch copy of the deck on the former cell gave
+       22.9 % at ss and 14.1 % at ff (``doc/notes/lt_mmd.md``).
    * - D6
      - The switched-off bank capacitors' bottom plates floated, so the ring ran about 1 % faster after
        1 µs than in the first 25 ns where every table point was taken.

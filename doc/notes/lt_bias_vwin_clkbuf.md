@@ -258,6 +258,10 @@ and ss only, from a copy that is not kept in the project. It takes about 5 minut
 
 The extra duty error comes from the divider's output. It stays inside 45 to 55 %.
 
+The blocks bench prints this deck's narrowest pulse as gate_min_pulse_pct. Row gate_glitch
+(out_min_pulse_pct) takes the lower of it and the narrowest pulse of `postdiv_select.sp`, which steps the
+post-divider's select across its closing edge into lt_clkbuf and 200 fF (`doc/notes/lt_mmd.md`).
+
 ### Input loads
 | pin | load |
 |---|---|

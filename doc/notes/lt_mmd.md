@@ -151,11 +151,12 @@ win = nor(ck, busy), with busy = d2 or d4 formed from the toggles' complement no
 from the ck falling edge before the common rising edge until that edge. In that interval ck, d2 and
 d4 are all low, so a new selection changes the mux while the output is low, and the output starts
 again with a whole high phase of the new ratio. The first latch closes 1.5 ring periods before the
-window opens (1.25 ns at 1.2 GHz), so a pin edge in its aperture has that long to resolve, and the
-window latch passes a settled level. The two latches form a master-slave flop on d4 whose slave
-opens late. Every stored node is held through a clocked feedback gate while its latch is closed, so
-no node of the select path floats. The mux takes s1b and s0b from the window latch's stored nodes and
-s1 and s0 from the inverters behind them.
+window opens (1.25 ns at 1.2 GHz, less the delays of the clock buffers), so a pin edge in its aperture
+has that long to resolve, and the window latch passes a settled level. Over the sweeps of
+`postdiv_select.sp` the first latch settled at most 117 ps after its closing edge. The two latches form
+a master-slave flop on d4 whose slave opens late. Every stored node is held through a clocked feedback
+gate while its latch is closed, so no node of the select path floats. The mux takes s1b and s0b from
+the window latch's stored nodes and s1 and s0 from the inverters behind them.
 
 clr clears firstcb and run at once through two NOR gates, so the output falls without a ring clock,
 and both latches keep the cleared state through their feedback after clr falls. The release waits for
@@ -167,10 +168,11 @@ closing edge of the first latch, and the output changes at the common rising edg
 later. The logic changes sel on the reference clock, sends it as a thermometer code (00 /1, 01 /2,
 11 /4, `doc/lt_ctrl.md`), and keeps clr and gate 4 reference cycles apart, so the retime leaves the
 gate sequence as it was: clr's release reaches the post-divider at least 70 ns before gate rises at
-the lowest ring frequency, and clr's rise still takes the output low at once. With the code 10 for /4,
-a step between /2 and /4 whose two pins the first latches took at different edges gave 00 for one /4
-period, four ring periods at /1. With the thermometer code a step between /1 and /2 or between /2 and /4
-moves one pin, and a step between /1 and /4 taken apart gives /2 or /4 for one /4 period.
+the lowest ring frequency, and clr's rise still takes the output low at once. With the former code
+10 for /4, a step between /2 and /4 whose two pins the first latches took at different edges would
+give 00 for one /4 period, four ring periods at /1. With the thermometer code a step between /1 and
+/2 or between /2 and /4 moves one pin, and a step between /1 and /4 taken apart gives /2 or /4 for
+one /4 period.
 
 lt_postdiv_m is unchanged. It applies sel and clr at the reference clock's falling edge, 10 ns after
 the logic's edge, and the circuit applies them 1.7 to 5 ns after the pins move at 1.2 GHz and 3.3 to
@@ -354,6 +356,62 @@ at ss against about 2.5 GHz (1.2 times the ring's fastest band). The MMD limit h
 N (2 % across the six ratios at every corner), since cell 1's modulus loop sets it whether or not
 a cell swallows. No cell was changed.
 
+### Post-divider select
+
+The retimed cell's figures are from `signoff sim signoff/lithe-tile.toml blocks` at ss and ff and from
+`make blocks CORNER=tt`, all on the cell schematics with the drawn ring, run one corner at a time. The
+former cell's are from a scratch copy of `postdiv_select.sp` that instantiates it and places the
+sweep on the falling edge of its win, run alone at ss and ff.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| narrowest output pulse at a select step, former cell | not run | 22.9 % | 14.1 % |
+| narrowest output pulse at a select step (select_min_pulse_pct) | 49.39 % | 47.32 % | 47.84 % |
+| narrowest pulse of `clkbuf_gate.sp` (gate_min_pulse_pct) | 49.79 % | 48.15 % | not kept |
+| out_min_pulse_pct, row gate_glitch | 49.39 % | 47.32 % | 47.84 % |
+| offset at which /1 to /4 moves to the next closing edge (pins rising) | −130 ps | −188 ps | −92 ps |
+| the same, /4 to /1 (pins falling) | −27 ps | −31 ps | −4 ps |
+| latest settling of a first latch after its closing edge (select_first_settle_ps) | 117 ps | 72 ps | 64 ps |
+| latest crossing of the former cell's s1b or s0b after its window closed | not run | 449 ps | 464 ps |
+| wrong steps, runts, uncovered directions | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| CPU time of `postdiv_select.sp` | 29.2 s | 27.4 s | 35.5 s |
+
+The former cell took both ratios in turn over a range of offsets (ss, /4 to /1: −100 to −79 ps; ff:
+−56 to −44 ps), where the window latch closed on a pin between levels. On the retimed cell every step
+of the sweep gave the old or the new ratio. At tt and ss the narrowest pulse is the first /1 high
+after a /4 period, against steady /1 highs of 50.2 and 48.8 % (ff was not examined).
+
+The same runs gave div_fmax_mhz 2356.5, 1869.7 and 2885.9 MHz (tt, ss, ff) with no wrong period below
+fmax, the post-divider /2 and /4 at 4137 and 5452, 3244 and 4322, and 4987 and 6233 MHz, and the
+prescaler at 5524, 4217 and 6411 MHz. The blocks bench took 262, 239 and 346 s of wall time and 545,
+535 and 682 s of CPU. The drawn ring's bench (`signoff sim signoff/lithe-tile-ring.toml ring --corner tt`,
+lt_postdiv among its loads) gave 1862.4 MHz, as before, in 40 s.
+
+The retimed cell takes a new select more slowly in its window, because each window latch is written
+through its feedback from the first latch's output. With a held clock (a scratch deck, schematic,
+pins moved from 10 to 01 once) it went from /4 to /2 at 2.0 GHz at ss and at 3.2 GHz at ff, and stayed
+at /4 at 2.4 GHz at ss, where the former cell still changed. In `div_speed.sp` the /2 sweep starts with
+that change at the highest frequency seen while riding (2640, 2077 and 3159 MHz at tt, ss and ff),
+shows no right period there, and runs again from 1.56 GHz, which gives the figure. A select changes
+only while the loop is locked (at most 1.2 GHz) or with the output gated, and a window latch that
+has not taken a new word takes it in a later window, so the ring's top band at ff (2.5 GHz) is still
+inside the limit.
+
+Scratch runs of the former and the retimed cell side by side at /2 (ring through 100 ohm, 60 ps edges,
+each with lt_clkbuf and 200 fF, 200 ns, the post-divider on a supply of its own):
+
+| figure | former, tt | retimed, tt | former, ff | retimed, ff |
+|---|---|---|---|---|
+| post-divider power at 1.2 GHz | 162 uW | 179 uW | 173 uW | 192 uW |
+| the same at 1.56 GHz | 210 uW | 231 uW | 225 uW | 249 uW |
+| range of the stored node that holds 1 (former s0, retimed s1b) | 1.78 to 2.22 V | 1.69 to 1.91 V | 1.87 to 2.35 V | 1.75 to 2.01 V |
+| range of the stored node that holds 0 (former s1, retimed s0b) | −0.06 to 0.30 V | −0.07 to 0.05 V | −0.07 to 0.31 V | −0.07 to 0.04 V |
+
+The former nodes were pumped above the supply and up from ground by the mux gates and stayed there,
+as seen in `div_speed.sp` at ff. The retimed nodes move by up to about 0.12 V at a ring edge and are
+brought back by their feedback. The 17 to 19 uW more of the post-divider is about 0.25 % of the
+loop's power at 1.2 GHz (7.06 mW at tt in the last CI run). The loop bench was not run.
+
 ### Crossings
 
 div_speed.sp and mmd_reload.sp were run once at each crossing (`python3 benches/ltsim.py DECK
@@ -478,7 +536,7 @@ the ordinary phases at /1 at any corner: 297 ps high at ss (duty 47 %), 308 ps a
 | MMD failed at 1.8 GHz ss, m1 pulsed twice a cycle | m2 fell 140 ps before the next ring edge, too late for cell 1's m stage | m pull-ups 0.84 → 1.26 um, modout inverter 0.42/0.84 → 0.84/1.26 um (fails at 2.1 GHz ss now) |
 | post-divider /4 duty 54 % at ss | /4 toggle at 0.6 size, unequal rise and fall of d4 | /4 toggle at the /2 size, d4 inverter 0.84/1.26 um |
 | post-divider /2 stuck at /4 at 1.56 GHz ss (previous version) | nor3 window clock with three pMOS in series too slow | nor2 of ck with a precomputed busy |
-| post-divider: output pulses of 17.5 % (ss) and 14.1 % (ff) of the /1 period when sel moved at the window's closing edge (design review D5; postdiv_select.sp on the former cell) | dynamic select latches closing at the common rising edge, their nodes left between levels for a /4 period with both mux paths half on; with the pins from the reference-clock logic the phase repeats at every P change in lock | sel and clr retimed through static first latches on d4 and static window latches |
+| post-divider: output pulses of 22.9 % (ss) and 14.1 % (ff) of the /1 period when sel moved at the window's closing edge (design review D5; postdiv_select.sp on the former cell) | dynamic select latches closing at the common rising edge, their nodes left between levels for a /4 period with both mux paths half on; with the pins from the reference-clock logic the phase repeats at every P change in lock | sel and clr retimed through static first latches on d4 and static window latches |
 | post-divider: a step between /2 and /4 could divide one /4 period by 1 (found by reading the retime) | the logic's code 10 for /4 moves both pins, and the two first latches can take them at different closing edges, giving 00 | thermometer code in lt_dvfs (11 for /4), so that such a step moves one pin |
 | post-divider: first /1 pulse after /4 of 44.2 % at ss (postdiv_select.sp), steady pulses 47.7 % | the window latch wrote its node through a minimum inverter and tgate against its own feedback, and the mux took s1b from a second inverter; s1b settled only at the ck rising edge and held the first edge back 30 ps | the mux takes s1b and s0b from the stored nodes, the first latches' select outputs 0.84/1.68 um and the window's select tgates 0.84 um: 47.3 % |
 | bench: postdiv_select.sp's operating point failed (gmin and source stepping) and its transient operating point ran for 10 minutes | `.options klu` with the static latches | the deck runs without KLU |
@@ -505,7 +563,7 @@ the ordinary phases at /1 at any corner: 297 ps high at ss (duty 47 %), 308 ps a
 - postdiv_select.sp runs at 1.2 GHz only, and sweeps sel, not clr, whose release comes with the
   output gated. Its 2 ps steps do not reach the metastable point of a first latch, so the
   latches' resolution time constant was not measured.
-- The post-divider's power was not measured in the loop bench after the retime (see the results).
+- The loop bench was not run after the retime, so loop.power_mw is an estimate (see the results).
 - div_speed.sp sweeps six of the thirteen ratios. The other seven are checked at 1.2 GHz only
   (mmd_delay.sp).
 - No division check at the ring's lowest frequency (600 MHz), where the dynamic nodes of the
