@@ -160,8 +160,12 @@ the window latch's stored nodes and s1 and s0 from the inverters behind them.
 
 clr clears firstcb and run at once through two NOR gates, so the output falls without a ring clock,
 and both latches keep the cleared state through their feedback after clr falls. The release waits for
-a closing edge of the first latch and then the window, like a select change, however short the clr
-pulse.
+a closing edge of the first latch and then the window, like a select change. As before, a clear cuts
+the high phase in progress (to 104 ps at /4 in one run below), which the logic does only with the
+gate closed. In scratch runs at tt and ss (schematic, 1.2 GHz, /1 and /4, clr through 1 kohm with
+100 ps edges, pulses of 5 ns, 300 ps and 150 ps at unrelated phases) every clear was released at a
+common rising edge with a whole high phase, 2.6 to 3.4 ns after clr fell for the short pulses, and a
+150 ps pulse at ss was too short to clear and left the output running unchanged.
 
 A new word reaches the output 2 to 6 ring periods after the pins move: it is taken at the next
 closing edge of the first latch, and the output changes at the common rising edge two ring periods
