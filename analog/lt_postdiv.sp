@@ -75,9 +75,9 @@ xm60 firstcf firstcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xm61 firstc sampleb firstcf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm62 firstc sample firstcf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* window latches, static, 0.84 um select tgates. the mux takes s1b and s0b straight from the stored
-* nodes, which settle a gate sooner than s1 and s0, and the feedback tgates hold them at a rail while
-* the window is closed
+* window latches, static. 0.84 um select tgates, and the mux takes s1b and s0b straight from the stored
+* nodes, a gate ahead of s1 and s0, so that a new select settles early in the window. the feedback
+* tgates hold the stored nodes at a rail while the window is closed
 xm63 s1b win first1b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm64 s1b winb first1b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm65 s1 s1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -117,7 +117,8 @@ xm94 y s1 y0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 xm95 y s1 d4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm96 y s1b d4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* output nand of the mux and run, and the output inverter
+* output nand of the mux and run, 1.26 um stack to drive the 3.8 um output inverter, and the output
+* inverter
 xm97 outb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm98 outb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm99 outb y os vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1

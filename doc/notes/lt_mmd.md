@@ -414,7 +414,9 @@ each with lt_clkbuf and 200 fF, 200 ns, the post-divider on a supply of its own)
 The former nodes were pumped above the supply and up from ground by the mux gates and stayed there,
 as seen in `div_speed.sp` at ff. The retimed nodes move by up to about 0.12 V at a ring edge and are
 brought back by their feedback. The 17 to 19 uW more of the post-divider is about 0.25 % of the
-loop's power at 1.2 GHz (7.06 mW at tt in the last CI run). The loop bench was not run.
+loop's power at 1.2 GHz. The loop bench at tt (`signoff sim signoff/lithe-tile.toml loop --corner tt`,
+715 s wall, 746 s CPU) gave power_mw 7.076 against 7.06 mW in the last CI run, locked = 1 and
+model_error_pct 3.9 %. It was not run at ss or ff.
 
 ### Crossings
 
@@ -567,7 +569,7 @@ the ordinary phases at /1 at any corner: 297 ps high at ss (duty 47 %), 308 ps a
 - postdiv_select.sp runs at 1.2 GHz only, and sweeps sel, not clr, whose release comes with the
   output gated. Its 2 ps steps do not reach the metastable point of a first latch, so the
   latches' resolution time constant was not measured.
-- The loop bench was not run after the retime, so loop.power_mw is an estimate (see the results).
+- The loop bench was run at tt only after the retime.
 - div_speed.sp sweeps six of the thirteen ratios. The other seven are checked at 1.2 GHz only
   (mmd_delay.sp).
 - No division check at the ring's lowest frequency (600 MHz), where the dynamic nodes of the
