@@ -37,7 +37,7 @@ cw_r2 r2 vss 0.4f $ 2 um
 cw_r3 r3 vss 0.4f $ 2 um
 
 * output branch
-xpu sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=34.32 ps=50.32 $ 75 ua within 0.4 v at ss
+xpu sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1.5 nf=12 ad=27.84 as=27.84 pd=102.96 ps=118.96 $ 75 ua within 0.4 v at ss, l = 1.5 for matching with xpr at low codes
 xpo out up_b sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate charge, drop seen by the replica too
 xpd dump up_t sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpo
 xno out dn_t ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet width for the same drop
@@ -45,7 +45,7 @@ xnd dump dn_b ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 cw_sp sp vss 4f $ 20 um
 
 * replica branch, switches held on
-xpr rp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=34.32 ps=50.32 $ copy of xpu
+xpr rp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1.5 nf=12 ad=27.84 as=27.84 pd=102.96 ps=118.96 $ copy of xpu
 xprs rep vss rp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xpo
 xnrs rep vdd nr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xno
 cw_rp rp vss 2f $ 10 um

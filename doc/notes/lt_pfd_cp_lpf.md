@@ -82,15 +82,16 @@ within a few ns after a long one-sided pulse.
 The replica amplifier has an lvt input pair with a 2.5 µA tail and is compensated by 1 pF in series with
 5 kΩ from `vbp` to `rep`, across the replica pfet. This gives about 6 MHz of loop bandwidth and keeps the
 zero in the left half plane down to code 1. With a 10 µA tail and 20 kΩ the loop rang at about 70 MHz
-(ss, code 9). The amplifier slews `vbp` at about 2.5 V/µs, so a 0.7 V step on `out` takes about 300 ns to
-settle. The ripple on `out` in lock is a few mV, small against this.
+(ss, code 9). The amplifier slews `vbp` at about 2.5 V/µs, so a step of `out` from 0.5 to 1.14 V takes 340
+to 550 ns to settle within 1% (`cp_step.sp`, below). The ripple on `out` in lock is a few mV, small against
+this.
 
 | device | size (µm) | reason |
 |---|---|---|
 | `iref` diode | 8 / 2, two fingers | 10 µA at the density of the legs |
 | sink legs (and replica copy) | 4, 8, 16, 32 / 2, 4 µm fingers | 5 to 40 µA. At l = 1 the legs gave 41.9 µA at code 8 (tt) |
 | code switches (and replica copy) | 1, 2, 4, 8 / 0.15 | a few mV of drop, scaled with the leg |
-| source `xpu`, replica `xpr` | 32 / 0.5, four fingers | 75 µA within 0.4 V of headroom at ss and 1.2 V |
+| source `xpu`, replica `xpr` | 96 / 1.5, twelve fingers | 75 µA within 0.4 V of headroom at ss and 1.2 V, and the area for matching (see below) |
 | steering switches | pfet 4 / 0.15, nfet 2 / 0.15 | small gate charge; the replica sees the same drop |
 | up NAND | nfet 3 / 0.15, pfet 0.6 / 0.15 | skew for the static phase error, with about the input load of the down NAND |
 | down inverter | nfet 1 / 0.15, pfet 1 / 0.15 | weak pull-up, same purpose |
@@ -108,7 +109,7 @@ code from 1 to 15 is measured at every point with `up` high and with `dn` high, 
 |---|---|---|---|
 | window vlo to vhi (V) | 0.500 to 1.201 | 0.477 to 1.139 | 0.524 to 1.262 |
 | `cp_iref_ua` | 10.07 | 8.05 | 12.57 |
-| `cp_mismatch_max_pct` (codes 1 to 15, vlo to vhi) | 0.28 | 0.10 | 0.52 |
+| `cp_mismatch_max_pct` (codes 1 to 15, vlo to vhi) | 0.21 | 0.11 | 0.28 |
 | `cp_leak_na` (idle at code 15, and `en` = 0) | 0.0008 | 0.011 | 0.0009 |
 | `cp_i_code8_ua` (mean at vmid) | 40.55 | 32.60 | 51.05 |
 
@@ -116,7 +117,10 @@ The worst mismatch is at code 15 and vhi at every corner. The code 8 current is 
 at every corner, so it follows the resistor corner through `iref`, and Icp·R2 (with R2 from `lpf_ac.sp`)
 is 0.648 V at tt, 0.624 V at ss and 0.681 V at ff, -3.7% and +5.1% of tt. At code 8 the current rises by
 2.3 to 3.2% from vlo to vhi, because the sink legs have no cascode. Code 1 gives 4.59 to 4.74 µA at tt,
-about 7% below its share of code 8. The cause has not been traced. With the 10 µA ideal reference used
+about 7% below its share of code 8. The model's narrow-width terms follow the total width of an instance, not
+its finger width, so the single 4 µm leg carries 6.5% less per µm than the 4 µm fingers of the two-finger
+diode (one device each at tt, 0.75 V on the gate, 0.85 V on the drain). Legs of 8 µm at l = 4 have no such
+step (attempt 2 below). With the 10 µA ideal reference used
 before, the pump drew 127 µA from vdd at code 8 (tt, idle, `out` at 0.85 V), including `iref`, and 196 µA
 at code 15. The replica branch doubles the code current. At code 0 the pump delivers 0.01 nA with `up`
 high.
@@ -293,14 +297,67 @@ taken at fixed 0.5, 0.85 and 1.2 V, not at the taps.
 
 ## Pump matching under mismatch
 
-The pump's up and down currents match only as well as the replica copies the output branch. With copies
-of the design-time headers that set `MC_MM_SWITCH=1` (`cp_current.sp`, schematic), the largest mismatch
-over codes 1 to 15 and the window was 2.1 to 7.1% in 6 samples at tt (seeds 31 to 36), 1.4 to 2.5% in 3
-samples at ss (seeds 21 to 23) and 1.95 to 13.9% in 9 samples at ff (seeds 41 to 49). Eight of the 18 exceed
-5%. The error is largest at code 1 and falls towards code 15 (a standard deviation over these samples
-of 5.4% at code 1 and 2.5% at code 15), which points at the sink legs against their replica copies and at
-`xpu` against `xpr` in weak inversion at low codes. The figures judged by signoff are nominal, and the
-static phase error under mismatch stays far inside its limit, but the spur budget assumes 5%.
+The pump's up and down currents match only as well as the replica copies the output branch. The samples
+below were run outside signoff with `benches/ltsim.py benches/cp_current.sp` (schematic) on copies of the
+design-time headers in which `MC_MM_SWITCH` is 1 and `.option seed` is the sample's seed: 31 to 36 at tt,
+21 to 23 at ss and 41 to 49 at ff. A sample's mismatch at a code is the largest of the seven window
+points. The codes the trim selects are those of the locked entries of the calibration sweep in the
+sign-off run of ece6c25: 4 to 9 at tt, 6 to 11 at ss and 3 to 8 at ff.
+
+The first figures of this section (2.1 to 7.1% at tt, 1.4 to 2.5% at ss, 1.95 to 13.9% at ff, 8 of 18
+samples over 5%) were made with the `lt_bias` of d91bb3e. The share of ibias added to `lt_bias` since then
+draws its own random numbers ahead of the pump, so the same seeds now give other samples. With that
+`lt_bias` put back, tt (2.10 to 7.11%) and ss (1.44 to 2.46%) come out as before and ff seed 42 gives the
+13.90% at code 1, but ff reads 2.10 to 14.83% (seed 48), and 9 of 18 samples exceed 5%. With the present
+`lt_bias` the worst is 9.13% (ff, seed 43, code 2), and 6 of 18 exceed 5%. The standard deviation at
+vmid falls from 4.0% at code 1 to 1.7% at code 15. It stays at 1.7% with every leg on, so the sink legs
+are not the only source. Runs with one group at four times the area and the same W/L (attempt 1 for the
+pfets, and the legs alone outside the attempts) put about two thirds of the variance at code 1 and most
+of it at code 15 in `xpu` against `xpr`. At 5 µA these
+64-square pfets are in weak inversion, where a threshold step moves the current most. The rest comes from
+the sink legs against their replica copies.
+
+Each attempt scales width and length together, so W/L and the headroom stay as they were. Each row is
+measured on the same 18 seeds. The static phase error is the worst of the 30 mismatch samples of
+`signoff sim signoff/lithe-tile.toml pfdcp --corner ss`. Before the attempts it is from the sign-off run
+of ece6c25 (same pump and bench).
+
+| design | change | code currents moved (tt, ss, ff) | `cp_mismatch_max_pct` nominal (tt, ss, ff) | worst of 18, codes the trim selects | worst of 18, codes 1 to 15 (samples over 5%) | static phase error at ss |
+|---|---|---|---|---|---|---|
+| before | `xpu`, `xpr` 32 / 0.5, four fingers | | 0.28, 0.10, 0.52 | 7.74% (ff, code 3) | 9.13% (6) | 66.5 ps |
+| attempt 1 | `xpu`, `xpr` 64 / 1, eight fingers | 0.02, 0.01, 0.09% | 0.24, 0.12, 0.34 | 5.08% (ff, code 3) | 6.59% (3) | 56.2 ps |
+| attempt 2 | as attempt 1, with the sink legs, their replica copies and the `iref` diode at twice the width and l = 4 | 8.5, 7.3, 9.0% (code 1) | 0.26, 0.13, 0.34 | 3.94% | 4.63% (0) | 127.9 ps |
+| attempt 3 | `xpu`, `xpr` 96 / 1.5, twelve fingers | 0.03, 0.01, 0.12% | 0.21, 0.11, 0.28 | 4.14% (ff, code 3) | 5.97% (2) | 59.2 ps |
+
+Attempt 1 leaves one sample at 5.08% at code 3 (ff). Attempt 2 meets 5% at every code, but its code 1
+leg no longer carries the 7% deficit of the 4 µm leg, so codes 1, 3 and 5 move by 8.5, 2.2 and 1.3% at tt
+and the tables would change. Its static phase error also doubles (mean of the 30 samples 64.1 ps against
+28.3 ps). The cause was not traced, although the legs' drain node `ns` now carries about twice the
+junction and overlap capacitance. Attempt 3 is kept. Over codes 4 to 9 at every corner its worst is 3.38%. The
+standard deviation at vmid is 2.7% at code 1 and 0.8% at code 15. Only codes 1 and 2, which the trim does
+not select, exceed 5% (5.97% and 5.26%, ff seeds 42 and 43). The spur term from mismatch scales with the
+current difference times the on-time, so at the selected codes it stays at least 1.6 dB under the term
+the budget took for 5%.
+
+With attempt 3 the blocks bench at ss (`signoff sim signoff/lithe-tile.toml blocks --corner ss`) meets
+every row it binds, with the same bandwidth (1.15 to 2.08 MHz), phase margin (58.6°) and relock (2.51 µs)
+as before. The static phase error under mismatch is 58.7 ps at tt and 54.2 ps at ff (`pfdcp --corner
+tt,ff`), against 55.6 and 50.6 ps before. Nominal, it is 17.9 ps at tt, 9.5 ps at ss and 19.9 ps at ff
+(`ltsim.py benches/pfdcp.sp`), against 15.3, 14.2 and 17.9 ps before.
+
+The gate of `xpu` and `xpr` is nine times larger, which loads `vbp` and slows the replica loop's slew a
+little. `cp_step.sp` holds `up` on at the code given (`ltsim.py benches/cp_step.sp --corner ss -p code=6`),
+steps `out` from 0.5 to 1.14 V at 500 ns, and gives the up current's error 160 ns after the step and the
+time until it stays within 1% of its value at 4.99 µs. One µs after the step every case is within 0.05%.
+The deck needs gear integration, because with trap the current through the `out` source alternates by
+about 1% from point to point and looks like a slow tail.
+
+| `cp_step.sp` | error at 160 ns, before | error at 160 ns, attempt 3 | within 1%, before | within 1%, attempt 3 |
+|---|---|---|---|---|
+| ss, code 1 | +46.8% | +50.3% | 531 ns | 550 ns |
+| ss, code 6 | +5.8% | +7.7% | 452 ns | 459 ns |
+| ss, code 8 | +4.0% | +5.7% | 428 ns | 438 ns |
+| tt, code 4 | +9.8% | +11.2% | 335 ns | 337 ns |
 
 ## Design failures
 
@@ -325,14 +382,16 @@ static phase error under mismatch stays far inside its limit, but the spur budge
 | `lpf_ac.sp` stopped with "no such plot op1" once the fit was added | ngspice numbers a new plot after the ones already present, so the second ac plot moved the operating-point plot to `op2` | every plot destroyed after its figures are copied to `const` |
 | phase margin 49.7° at ff (model) | the zero, 609 kHz at ff, too high for the 1.03 MHz end of the trimmed span, and C1 = C2/30 too narrow a phase peak for its 2.2 MHz end | C2 26 pF, C1 0.4 pF, R3 8 kΩ, C3 0.3 pF |
 | fitted C3 light, margin read 0.5 to 1° high | `lpf_ac.sp` loaded `vctrl` with 30 fF, where the ring and `lt_vwin` gates measure 45 to 110 fF | the real next stages on the corner's taps, linearised at v1 |
+| up/down mismatch up to 9.1% (ff, code 2) in mismatch samples | `xpu` against `xpr` (32 / 0.5) in weak inversion at low codes, and the sink legs against their replica copies | `xpu` and `xpr` 96 / 1.5, worst 4.14% at the codes the trim selects |
 
 ## Known problems
 
-- Under mismatch the pump's up and down currents differ by more than 5% in 8 of 18 samples run
-  (up to 13.9% at ff, code 1). See the section on pump matching above.
-- The pump's replica loop needs about 300 ns to follow a 0.7 V step on `out`. 160 ns after such a step
-  (ss), up is still 3% high at code 8 and 40% high at code 1. This affects only acquisition after large
-  steps.
+- Under mismatch the pump's up and down currents differ by more than 5% at codes 1 and 2 in 2 of 18
+  samples run (up to 5.97% at ff, code 1). The trim does not select these codes. See the section on pump
+  matching above.
+- The pump's replica loop needs 340 to 550 ns to follow a step of `out` from 0.5 to 1.14 V. 160 ns after
+  such a step (ss), up is still 5.7% high at code 8 and 50% high at code 1. This affects only acquisition
+  after large steps.
 - A long one-sided pulse in acquisition pulls `dump` towards a rail. It recovers within a few ns and
   affects only the cycles right after a large phase step.
 - `lt_phwin` has not been designed.
