@@ -5,7 +5,7 @@ CONFIG := signoff/lithe-tile.toml
 PYTHON ?= python3
 SIMRUN := build/signoff/lithe-tile.sim
 
-.PHONY: loop blocks model logic cases crossings headers layout ring-layout reported datasheet test check-corner unit signoff
+.PHONY: loop blocks model logic flow cases crossings headers layout ring-layout reported datasheet test check-corner unit signoff
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -28,6 +28,10 @@ model: check-corner
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# lt_ctrl through the stock OpenROAD flow, with its timing, layout checks and power; work under build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # the logic bench's typical tables are a generated copy of the blocks bench's tables at tt, each naming the
 # digest of the sources they were made from (benches/tables_digest.py)
