@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_logic  # noqa: E402
 import ltsim  # noqa: E402
 import measure  # noqa: E402
 
@@ -49,7 +50,13 @@ SETTLE_CYCLES = 125
 ARM_TIME = 50e-9
 STEP_PS = 200
 PRESTEP_CYCLES = 5
-LOOP_TRACES = ["ref", "fb", "out", "vctrl", "isupply"]
+LOOP_TRACES = ["ref", "fb", "out", "vctrl", "isupply", "locked", "irq"]
+
+# lt_ctrl releases the pump on the first reference edge and qualifies lock on a clean 16-cycle count window.
+# its first window holds lt_phwin's slip of the first two cycles (dn stays latched while the reference is off
+# before the arm), so lock qualifies on the second window, 46 cycles after the first reference edge. with at
+# least 47 cycles the run ends about three cycles after that
+LOGIC_CYCLES = 47
 
 # decks and model cases run two at a time, each on one thread: first the decks whose tables the model
 # reads, then the long sweeps that no table needs, which run beside the model
@@ -427,7 +434,7 @@ def run_loop(corner, step_cycle, after_step=None):
     spur = corner.name in SPUR_CORNERS
     hold = LOCK_HOLD if spur else POWER_HOLD
     after_step = after_step or (LOCK_HOLD + PRESTEP_CYCLES if spur else AGREE_CYCLES)
-    cycles = step_cycle + after_step
+    cycles = max(step_cycle + after_step, LOGIC_CYCLES)
     taps, _ = bias_taps(corner)
     band = preset_band(corner, taps["vmid"])
     with ThreadPoolExecutor(JOBS) as pool:
@@ -458,6 +465,7 @@ def run_loop(corner, step_cycle, after_step=None):
     trim = corner.tool(["model/run.py", str(tables), str(corner.workdir / "model_trim"), "--trim",
                         "--band", str(band), "--n", str(RATIO)], "model_trim")
     code = int(trim["trim_code"])
+    counts = [int(trim[f"trim_count_{tap}"]) for tap in ("v1", "mid", "v2")]
     model_vlock = float(np.interp(TARGET, freqs, volts))
     emit("preset_band", band)
     emit("preset_code", code)
@@ -494,15 +502,21 @@ def run_loop(corner, step_cycle, after_step=None):
         emit("lock_time_us", settle["lock_time_us"])
     emit("settle_static_error_ps", settle["static_error_ps"])
 
-    # transistor run: the whole deck started in lock from the settled filter state
+    # transistor run: the whole deck started in lock from the settled filter state, with lt_ctrl in it
+    # started up on the same calibration counts
     params = {"vpre": f"{settle['vctrl']:.5f}", "vc2": f"{settle['c2']:.5f}",
               "dstep": f"{STEP_PS}p", "dpre": f"{-settle['static_error_ps']:.2f}p"}
     params.update(bits(band, 4, "b"))
     params.update(bits(code, 4, "c"))
     params.update({"nstep": step_cycle, "tstop": f"{ARM_TIME + (cycles + 1.5) / FREF:.5g}"})
+    loop_logic.build(corner.workdir / "loop", band, code, RATIO, counts)
     corner.run("loop.sp", params, figures=False)
-    step = judge_step(measure.read_wrdata(corner.path("loop.sp", "loop_wave.txt"), LOOP_TRACES),
-                      corner.vdd, step_cycle, hold, spur)
+    wave = measure.read_wrdata(corner.path("loop.sp", "loop_wave.txt"), LOOP_TRACES)
+    step = judge_step(wave, corner.vdd, step_cycle, hold, spur)
+    ref_first = measure.crossings(wave["time"], wave["ref"], corner.vdd / 2)[0]
+    logic = loop_logic.judge(corner.workdir / "loop", wave, corner.vdd, band, code, RATIO, ref_first, FREF)
+    for problem in logic["problems"]:
+        print(f"# loop logic: {problem}", file=sys.stderr)
     emit("step_ps", step["step_ps"])
     emit("step_final_error_ps", step["final_error_ps"])
     emit("start_drift_ps_per_cycle", step["drift_ps_per_cycle"])
@@ -510,7 +524,10 @@ def run_loop(corner, step_cycle, after_step=None):
     emit("power_mw", step["power_mw"])
     if spur:
         emit("spur_dbc", step["spur_dbc"])
-    emit("locked", 1 if settle["locked"] and step["held"] else 0)
+    if not math.isnan(logic["lock_cycles"]):
+        emit("logic_lock_cycles", logic["lock_cycles"])
+    emit("logic_locked", 1 if logic["held"] else 0)
+    emit("locked", 1 if settle["locked"] and step["held"] and logic["held"] else 0)
 
     # the model on the step tables, in lock at its own lock voltage on the window row, with the same step
     after = len(step["errors"]) - step["first"]
@@ -531,7 +548,7 @@ def main():
     parser.add_argument("--corner", default=None, help="design-time corner (tt, ss, ff)")
     parser.add_argument("--after-step", type=int, default=None,
                         help="reference cycles of the transistor run after the step (default: 45 where the "
-                             "spur binds, else 30)")
+                             "spur binds, else 30; the run lasts at least 47 cycles for the logic's lock)")
     parser.add_argument("--step-cycle", type=int, default=10, help="cycle of the reference phase step")
     parser.add_argument("--all-figures", action="store_true",
                         help="also the jitter estimate and the drift run at corners where they bind nothing")

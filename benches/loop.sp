@@ -21,38 +21,63 @@ crph rphase 0 1
 .ic v(low)=0 v(arm)=0 v(rphase)=0
 bref refs 0 v=v(arm) > 0.5 ? vdd/2*(1+tanh(60*sin(2*pi*(v(rphase) - dpre*50e6 - (v(rphase) > nstep-0.25 ? dstep*50e6 : 0))))) : 0
 
-* the pump is enabled and the holds below let go half a cycle after the arm, when the detector's first
-* pulses are over: a dn latched by the divider's edges before the arm would otherwise reach the pump as
-* one long pulse
+* the holds below let go half a cycle after the arm, when the detector's first pulses are over
 blive 0 live i=(v(rphase) > 0.5 && v(live) < 1) ? 1e12 : 0
 clive live 0 1
 .ic v(live)=0
-bcpen cpens 0 v=v(live) > 0.5 ? vdd : 0
-rcpen cpens cp_en 1k
 rref refs ref 200
 
-* static control from the logic, through its drive impedance
+* the logic: lt_ctrl through d_cosim (benches/loop_logic.sv, built into the run folder by the bench),
+* started in the state where the pump is about to be released. its inputs come through bridges at half
+* the supply, its outputs through a bridge, the flop's 1k and a kit inverter, supplied apart from the
+* core so that the core's power leaves them out
+.model logic_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model logic_ctrl d_cosim simulation="ivlng" sim_args=["loop_logic.vvp"] delay=400p
+.model flag_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)
+vlogic vdd_logic 0 {vdd}
+ain [ref ring16 guard_lo guard_hi edge_lo edge_hi slip]
++ [d_ref d_ring16 d_guard_lo d_guard_hi d_edge_lo d_edge_hi d_slip] logic_adc
+actrl [d_ref d_ring16 d_guard_lo d_guard_hi d_edge_lo d_edge_hi d_slip]
++ [d_en d_frc_en d_frc_sel1 d_frc_sel0 d_cp_en d_band3 d_band2 d_band1 d_band0 d_code3 d_code2 d_code1
++ d_code0 d_p3 d_p2 d_p1 d_p0 d_ext d_locked d_irq] logic_ctrl
+aflag [d_locked d_irq] [logic_locked logic_irq] flag_dac
+
+* d_cosim holds its outputs at 0 until its first step, so a control bit arrives as its difference from the
+* preset k, and its bridge swaps its levels where k is 1: the operating point then sees the presets. the
+* bridge gives the bit inverted, and the kit inverter (sky130_fd_sc_hd__inv_1's devices) turns it back
+.subckt logic_pin bit out vdd_logic k=0
+abit [bit] [line] pin_dac
+.model pin_dac dac_bridge(out_low={vdd*(1-k)} out_high={vdd*k} out_undef={vdd/2} input_load=1f
++ t_rise=100p t_fall=100p)
+rline line in 1k
+xn out in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+xp out in vdd_logic vdd_logic sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends logic_pin
+xlen d_en en vdd_logic logic_pin k=1
+xlfrc d_frc_en frc_en vdd_logic logic_pin k=0
+xlfs1 d_frc_sel1 frc_sel1 vdd_logic logic_pin k=0
+xlfs0 d_frc_sel0 frc_sel0 vdd_logic logic_pin k=0
+xlcp d_cp_en cp_en vdd_logic logic_pin k=0
+xlb3 d_band3 band3 vdd_logic logic_pin k={b3}
+xlb2 d_band2 band2 vdd_logic logic_pin k={b2}
+xlb1 d_band1 band1 vdd_logic logic_pin k={b1}
+xlb0 d_band0 band0 vdd_logic logic_pin k={b0}
+xlc3 d_code3 code3 vdd_logic logic_pin k={c3}
+xlc2 d_code2 code2 vdd_logic logic_pin k={c2}
+xlc1 d_code1 code1 vdd_logic logic_pin k={c1}
+xlc0 d_code0 code0 vdd_logic logic_pin k={c0}
+xlp3 d_p3 p3 vdd_logic logic_pin k=1
+xlp2 d_p2 p2 vdd_logic logic_pin k=0
+xlp1 d_p1 p1 vdd_logic logic_pin k=0
+xlp0 d_p0 p0 vdd_logic logic_pin k=0
+xlext d_ext ext vdd_logic logic_pin k=1
+
+* the output path stays at its presets: the logic opens it only some cycles after lock qualifies, later
+* than the cycles over which the output is measured
 .subckt drive out level=0
 vbit bit 0 {level*vdd}
 rbit bit out 1k
 .ends drive
-xp3 p3 drive level=1
-xp2 p2 drive level=0
-xp1 p1 drive level=0
-xp0 p0 drive level=0
-xext ext drive level=1
-xb3 band3 drive level={b3}
-xb2 band2 drive level={b2}
-xb1 band1 drive level={b1}
-xb0 band0 drive level={b0}
-xc3 code3 drive level={c3}
-xc2 code2 drive level={c2}
-xc1 code1 drive level={c1}
-xc0 code0 drive level={c0}
-xen en drive level=1
-xfrc frc_en drive level=0
-xfs1 frc_sel1 drive level=0
-xfs0 frc_sel0 drive level=0
 xsel1 sel1 drive level=0
 xsel0 sel0 drive level=0
 xgate gate drive level=1
@@ -82,12 +107,16 @@ bholdf 0 xcore.xring.ibf i=v(live) < 0.5 ? (v(xcore.ibias) - v(xcore.xring.ibf))
 bholdt 0 xcore.xring.ted i=v(live) < 0.5 ? (v(en) - v(xcore.xring.ted))/100 : 0
 
 .options method=trap klu
-.save v(ref) v(xcore.fb) v(out) v(xcore.vctrl) i(vmeter)
+.save v(ref) v(xcore.fb) v(out) v(xcore.vctrl) i(vmeter) v(logic_locked) v(logic_irq)
 .tran 16p {tstop}
 .control
+* ngspice cuts trtol from 7 to 1 for any deck with an XSPICE device, which alone took about 15 % more time
+* points over the ring's edges; the bridges and d_cosim carry no analog state of their own, so the deck
+* keeps the default of every other deck here
+set xtrtol=7
 run
 rusage all
 let isupply = i(vmeter)
-wrdata loop_wave.txt v(ref) v(xcore.fb) v(out) v(xcore.vctrl) isupply
+wrdata loop_wave.txt v(ref) v(xcore.fb) v(out) v(xcore.vctrl) isupply v(logic_locked) v(logic_irq)
 .endc
 .end

@@ -115,7 +115,9 @@ schematic, and stops when it is missing or older than the schematic or the layou
 The deck runner (`benches/ltsim.py`) runs ngspice on every call and keeps nothing between runs, so every bench
 runs its own decks and a planted fault reruns its whole bench. A deck writes its figures as `name = number` lines to
 `figures.txt` in its run folder; what it prints otherwise, the results of its `meas` lines among them, goes to its
-log only. The runner and the bench scripts log each run's wall and CPU time on the standard error.
+log only. The runner and the bench scripts log each run's wall and CPU time on the standard error. The loop bench
+compiles `benches/loop_logic.sv` with `rtl/` in Icarus into the run folder of its transistor run, where d_cosim
+loads it.
 
 ## Layout of the repository
 
@@ -138,8 +140,8 @@ control logic is built with its unit testbenches, every analog block has a real-
 logic, the loop and noise budget runs at every corner, every row of the specification that has a bench is met at
 every corner, and the model follows the transistor loop's step response within the specification's 20 %, on the
 same window tables and with the same code from `lt_trim` as the bandwidth and margin rows (design review D15). The
-logic's OpenROAD flow, the datasheet, the logic in the transistor loop and the post-divider's select retiming
-(design review D5) are not built yet, the ring misses its overlap at one crossing of the specification's ranges
+logic's OpenROAD flow, the datasheet and the post-divider's select retiming (design review D5) are not built
+yet, the ring misses its overlap at one crossing of the specification's ranges
 (ss with low resistors and capacitors, run outside CI), and CI meets its 30-minute aim but not its CPU budget.
 Each of these is on the pending list with its reason, and `make test` prints that list at its end.
 
@@ -169,7 +171,8 @@ at 24, the detector and the filter at its own corner, and takes the pump code fr
 The settling run puts the transistor bias, detector, pump and filter around an oscillator and divider fitted to
 those points. The transistor run starts every block in lock from the settled filter state at that code, steps
 the reference's phase by 200 ps at cycle 10 and runs 30 cycles after the step (45 at ss, where the spur is taken
-over the last 40). Spur and power come from the transistor run, and the step model runs on the same window row at
+over the last 40). The real `lt_ctrl` runs in it through ngspice's d_cosim, drives the core's control pins from
+the first reference edge and must report lock before the end of the run and hold it. Spur and power come from the transistor run, and the step model runs on the same window row at
 the same code.
 
 CI (`.ci/run`) installs numpy, scipy, matplotlib, pytest and klayout from PyPI and make from Debian, checks that

@@ -22,7 +22,7 @@ error to lock (about 3 µs) would take about 46 minutes a corner. The specificat
 | run | deck | what is transistors | what it gives |
 |---|---|---|---|
 | settling | `loop_settle.sp` | bias, detector, pump, filter | `settle_locked`, `lock_time_us`, `settle_static_error_ps`, the settled control voltage and C2 node |
-| step | `loop.sp` with `lt_core` | every analog block | `locked` (with the settling run), `final_freq_mhz`, `power_mw`, `spur_dbc`, `step_ps`, `step_final_error_ps`, `start_drift_ps_per_cycle` |
+| step | `loop.sp` with `lt_core` and `lt_ctrl` | every analog block, and the logic through d_cosim | `locked` (with the settling run), `logic_locked`, `logic_lock_cycles`, `final_freq_mhz`, `power_mw`, `spur_dbc`, `step_ps`, `step_final_error_ps`, `start_drift_ps_per_cycle` |
 | model | `model/tb_step.sv` | none (real-number models) | `model_error_pct` |
 
 In the settling run the oscillator is a phase integrator whose frequency follows the measured band curve
@@ -33,16 +33,19 @@ with the reference 3 ns late and runs 125 reference cycles.
 The step run starts the whole transistor deck from the settled control voltage and C2 node. Its reference is
 a bench source armed by a divider edge after 30 ns, so that its first rising edge follows that divider edge
 by the settling run's static phase error and the run begins in lock. Until half a cycle after the arm the
-filter nodes are held at the preset and the ring's bias filter at its dc value, and the pump is off; then
-the pump is enabled and the holds let go. From cycle 10 the reference's phase lags by 200 ps. The run lasts 30
-reference cycles after the step at tt and ff and 45 at ss, where the spur row binds. It passes when the output's
+filter nodes are held at the preset and the ring's bias filter at its dc value, and then the holds let go. The
+pump is enabled by `lt_ctrl` on the first reference edge (see "Logic in the transistor run"). From cycle 10 the
+reference's phase lags by 200 ps. The run lasts 47 reference cycles from the arm at tt and ff (37 after the step)
+and 55 at ss (45 after the step), where the spur row binds. It passes when the output's
 mean frequency over the last 20 cycles (40 at ss) is within 0.1 % of 1.2 GHz (the right count), the correction has
 the right sign, the error at the end is smaller than just after the step, and it is within the specification's
 300 ps. The correction is taken as the change of the error's slope at the step (three cycles after against three
 cycles before), so that a drift already under way cannot hide or fake it. `locked` is 1 only when both runs
-pass. Power comes from the same last 20 cycles (40 at ss), and the spur, at ss only, from the last 40.
+pass and `lt_ctrl` reports lock and holds it to the end. Power comes from the same last 20 cycles (40 at ss), and
+the spur, at ss only, from the last 40.
 
-The run's length follows what its figures need. The step response peaks 9 to 13 cycles after the step and then
+The run's length follows what its figures need. At tt and ff the logic's lock sets it (47 cycles, see below). The
+step response peaks 9 to 13 cycles after the step and then
 decays with the filter zero's time constant (R2 · C2, about 21 cycles with the re-placed filter, 18 before), so 30
 cycles after the step hold the peak and most of one time constant of the tail. In the CI run of bf75109 (55 cycles,
 former filter and step model), the largest difference of the step responses, model against transistors, over the
@@ -50,7 +53,7 @@ first 35 cycles after the step came within 10 cycles of it at tt and ss (2.4 and
 3.3 % at tt, from the last cycles, and at ff it kept growing to the end (5.5 % over 25 cycles, 6.3 % over 30, 6.8 %
 over 48). Both follow the transistor run's own drift before the step (3.7 and 3.6 ps a cycle), which the model does
 not have. The spur needs 40 settled cycles, so at ss
-the run keeps its former length. Before, every corner ran 55 cycles. The spur is the 50 MHz component of the
+the run keeps its former length, which also holds the logic's lock. Before, every corner ran 55 cycles. The spur is the 50 MHz component of the
 output edges' phase, taken against a straight-line fit of edge time on edge count, and halved for each
 sideband. `start_drift_ps_per_cycle` is the mean change of the phase error per cycle before the step.
 
@@ -60,6 +63,76 @@ gives 1.2 GHz), so the step model sees the same chord slopes as the bandwidth an
 of the per-cycle step response after the step, model against transistors, as a share of the step. Each run's
 response is its phase error less its own mean over the five cycles before the step, because the static phase
 error has a row of its own and the model has none of the pump's turn-on skew.
+
+## Logic in the transistor run
+
+The real `lt_ctrl` (`rtl/`, unchanged) runs in the transistor run through ngspice's d_cosim on Icarus. The
+cosim top `benches/loop_logic.sv` instantiates it, packs its inputs into one vector and its outputs into
+another, and drives its APB from a fixed register script. The bench compiles the top with `rtl/lt_*.sv`
+(`iverilog -g2012`, 0.1 s) into the run folder of `loop.sp`, with the preset band and code, N and the
+calibration counts as parameters, so every run builds its own image.
+
+`lt_ctrl` has no register that sets the pump code: the code comes from its own calibration. The top therefore
+runs the logic's cold start in the first nanoseconds of the run, on a 100 GHz clock of its own and a table ring
+whose ring16 period at each force tap gives exactly the counts that `model/run.py --trim` took on the band's
+window row, the counts of the preset code. The register script enables every flag in IRQ_EN, writes the
+preset band to OVERRIDE, N = 24 and P = 1 to TARGET, and sets CTRL.enable. The cold start (bias wait, force,
+the count at vmid, the gain counts at v1 and v2, `lt_trim`) takes 788 of those cycles, 7.9 ns. When STATE
+reads 5 (released, acquiring) the top stops its clock and gives `lt_ctrl` the deck's clk_ref, ring16, guards,
+edges and slip. The reference is still off then (it is armed after 30 ns), so the hand-over makes no clock
+edge. From the first reference edge on, the top's outputs are `lt_ctrl`'s own.
+
+| `lt_ctrl` port | in the deck |
+|---|---|
+| clk_ref, ring16, guard_lo, guard_hi, edge_lo, edge_hi, slip | one adc bridge on the core's nets, threshold vdd/2, 1 ps |
+| en, frc_en, frc_sel, cp_en, band, code, p, ext | d_cosim's 400 ps output delay (the flops' clock to output), a dac bridge with 100 ps edges, 1 kΩ and a kit inverter (the devices of sky130_fd_sc_hd__inv_1) into the core's pin |
+| sel, gate, clr | not driven, the bench's static levels through 1 kΩ as before |
+| STATUS.locked (read over APB), irq | a dac bridge to nodes written with the run's waveform |
+
+d_cosim holds every output at 0 until its first time step, so the operating point would see en, band and code
+at 0 and start the ring from the wrong state (see D7 below). Each control bit therefore leaves the top as its
+difference from the preset, and its bridge swaps its levels where the preset is 1. The operating point sees the
+presets, and after the hand-over each pin follows `lt_ctrl`. The inverters have a supply of their own, so the
+core's power leaves them out. The output path is left at the bench's levels because the logic opens it only
+after lock qualifies (clr falls on the next cycle, gate four cycles later), inside the last 20 cycles over which
+the output's frequency and power are measured.
+
+On the first reference edge `lt_ctrl` enables the pump (0.5 ns later at the pin) and `lt_lock` starts its
+back-to-back 16-cycle count windows. lt_phwin flags slip for the first two cycles, because dn stays latched while
+the reference is off before the arm, so the first window is not clean. Lock qualifies on the second window, 46
+cycles after the first reference edge. That is why the run at tt and ff lasts at least 47 cycles from the arm,
+which ends it about three cycles after the lock flag. At ss the run's 55 cycles hold it already.
+
+The run counts as locked only when, besides the settling and step judgements, the start-up ended in state 5 at
+the preset band, code and N, `lt_ctrl`'s outputs equal the presets at the first reference edge except cp_en,
+its lock flag rises once before the end and stays high to the end, and irq never rises
+(`benches/loop_logic.py`, `tests/test_loop_logic.py`). `logic_lock_cycles` counts the reference cycles from the
+first reference edge to the flag.
+
+ngspice cuts trtol from 7 to 1 in every deck with an XSPICE device, and that alone gave 16 to 45 % more time
+points on the ring's edges in 12 ns slices. The bridges and d_cosim carry no analog state, so the deck sets
+`xtrtol=7` and keeps the time steps of every other deck here.
+
+### Cost
+
+The transistor run's deck was run at tt with and without the logic, side by side on this machine with other
+workers' simulations running, from the same parameters (band 3, code 8, the settled 0.9319 V) and with the same
+extracted ring and header as `signoff sim signoff/lithe-tile.toml loop --corner tt`. The deck without the logic is
+the former `loop.sp`, whose pump the bench enables half a cycle after the arm.
+
+| deck | length | time points | equations | CPU | wall |
+|---|---|---|---|---|---|
+| without the logic | 880 ns | 56,304 | 4,585 | 508.7 s | 529.7 s |
+| with the logic | 880 ns | 56,363 | 4,789 | 570.7 s | 650.0 s |
+| without the logic | 1020 ns | 65,253 | 4,585 | 565.4 s | 585.6 s |
+| with the logic | 1020 ns | 65,314 | 4,789 | 610.5 s | 640.1 s |
+
+The logic costs 8 to 12 % of the transistor run's CPU time, most of it in the bridges. In 200 ns slices run side
+by side, the former deck with 18 dac bridges to open loads took 10 % more CPU than with one bridge of 18 bits, and
+the logic's deck without its 18 inverters took as long as with them. A shared bridge would need the per-bit swap
+of levels in XSPICE gates, which changed the operating point (see "Failures met"). The run's longer length at tt and ff costs 11 % more, so the
+transistor run at tt now takes 20 % more CPU than before (610.5 against 508.7 s). The whole loop bench took 866 s
+of wall time and 871 s of CPU at tt. ss and ff were not run with the logic yet.
 
 ## Lock criterion
 
@@ -117,7 +190,9 @@ the end, at the CI run's preset of each corner, schematic) and with `loop_point.
 | a dn latched before the arm | the divider's edges set dn while the reference is still off; with the pump enabled at the arming edge that dn reached the pump as one pulse about 200 ps long, and vctrl fell 2.6 to 4.2 mV in the first cycle | the pump is enabled, and every hold let go, half a reference cycle after the arm, when the first pulses are over |
 
 With all four fixes the transistor run drifts by 1.1 ps a cycle before the step at ss (`start_drift_ps_per_cycle`,
-against 8.7 ps before them). The figures at every corner are in the results above.
+against 8.7 ps before them). The figures at every corner are in the results above. Since the logic runs in the
+transistor run, `lt_ctrl` enables the pump 0.5 ns after the first reference edge, when the detector has reset the
+latched dn, and the holds still let go half a cycle after the arm.
 
 ## Timed slice
 
@@ -156,3 +231,6 @@ slice.
 | transistor run started 51 to 65 ps off its equilibrium phase | the arm's integrator charged at 1e10 V/s, so the reference started about 50 ps after the divider edge, and the settling run's static phase error (−16 to −17 ps) was not applied | the arm switches within a picosecond, and the reference is delayed by the settling run's static error |
 | transistor run at ff started near 0.31 V instead of the preset and did not lock (`locked = 0`, 1228.6 MHz at the end) | the operating point of the whole core failed at ff (gmin and source stepping), and the transient op that ngspice falls back to drops `.ic` | until the arm, the filter nodes are held at the preset through 100 Ω by a bench source that is exactly zero from the arming edge on |
 | transistor run started 0.1 % slow at tt and 0.4 % slow at ff, and vctrl fell 2.6 to 4.2 mV in its first cycle (model error 40.3, 24.7 and 153 %) | the preset's single points ran at 8 ps against the deck's 16 ps, the ff operating point left the ring's bias filter off its steady state, and a dn latched before the arm reached the pump as one long pulse | single points at 16 ps, the bias filter held until the run starts, the pump enabled half a cycle after the arm (see "Start in equilibrium") |
+| `lt_ctrl` never reported lock in the first transistor run with the logic (`locked = 0` at tt, 880 ns) | its first count window held lt_phwin's slip of the first two cycles, and the second window ended after the run | the run lasts at least 47 cycles from the arm |
+| the first deck with the logic took 45 % more time points once the divider ran, and a deck with one dac bridge alone 16 % (12 ns slices) | ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device | `set xtrtol=7` in the deck's control block |
+| a variant with the fixed bits on two shared bridges and the band and code bits turned back by XSPICE gates (not kept) took 62 % more iterations in a 200 ns slice, its operating point needed source stepping and its supply current at 60 ns was 1 mA below the other deck's | a gate behind d_cosim is unknown at the first operating point, which then started from another state | one bridge a bit, fed by d_cosim directly |
