@@ -1,8 +1,5 @@
 `timescale 1ps / 1fs
 
-// lt_ctrl in the transistor loop through d_cosim. d_cosim holds every output at 0 until its first step, so
-// each control bit leaves as its difference from the preset and the deck's bridge swaps its levels where
-// the preset is 1: the operating point then sees the presets
 module loop_logic #(
     parameter int BAND      = 0,
     parameter int CODE      = 1,
@@ -72,7 +69,10 @@ module loop_logic #(
     logic [17:0] controls;
 
     assign controls = {en, frc_en, frc_sel, cp_en, band, code, p, ext};
-    // the flops of one edge update one by one, so the vector waits a femtosecond to leave whole
+
+    // d_cosim holds every output at 0 until its first step, so each control bit leaves as its difference
+    // from the preset and the deck's bridge swaps its levels where the preset is 1. the flops of one edge
+    // update one by one, so the vector waits a femtosecond to leave whole
     assign #0.001 drive = released === 1'b1 ? {controls ^ PRESET, prdata[0], irq} : '0;
 
     always #(FAST_PERIOD / 2) if (running) fast = !fast;
@@ -155,7 +155,6 @@ module loop_logic #(
         #1;
         $fdisplay(report, "logic_release_ns = %.4f", $realtime / 1000.0);
         $fdisplay(report, "logic_release_agree = %0d", (controls ^ PRESET) == CP_EN_BIT);
-        $fdisplay(report, "logic_release_sel = %0d", sel);
         $fflush(report);
     end
 

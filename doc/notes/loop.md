@@ -132,7 +132,34 @@ by side, the former deck with 18 dac bridges to open loads took 10 % more CPU th
 the logic's deck without its 18 inverters took as long as with them. A shared bridge would need the per-bit swap
 of levels in XSPICE gates, which changed the operating point (see "Failures met"). The run's longer length at tt and ff costs 11 % more, so the
 transistor run at tt now takes 20 % more CPU than before (610.5 against 508.7 s). The whole loop bench took 866 s
-of wall time and 871 s of CPU at tt. ss and ff were not run with the logic yet.
+of wall time and 871 s of CPU at tt.
+
+### Results with the logic
+
+From `signoff sim signoff/lithe-tile.toml loop` at one corner at a time on this machine (drawn ring extracted,
+every other block schematic, the model for the last row), with the logic as described above.
+
+| figure | run | tt | ss | ff |
+|---|---|---|---|---|
+| preset band and code, and the logic's band and code after its start-up | window row, `model/run.py --trim`, cosim | 3, 8 | 1, 11 | not run |
+| `lt_ctrl`'s lock flag after the first reference edge (`logic_lock_cycles`) | transistor | 46.0 cycles | 46.0 cycles | not run |
+| step seen at the detector | transistor | −199.1 ps | −199.7 ps | not run |
+| error at the end | transistor | 12.9 ps | −0.4 ps | not run |
+| drift before the step | transistor | 3.3 ps a cycle | 0.4 ps a cycle | not run |
+| output frequency, last 20 cycles (40 at ss) | transistor | 1200.1 MHz | 1200.0 MHz | not run |
+| power | transistor | 7.06 mW | 5.99 mW | not run |
+| 50 MHz spur | transistor | not run | −64.9 dBc | not run |
+| locked | both, and the logic | 1 | 1 | not run |
+| model against transistors | model and transistor | 4.5 % | 10.4 % | not run |
+
+At tt the bench took 866 s of wall time and 871 s of CPU, of which the transistor run took 640 s and 611 s.
+At ss it took 1065 s and 1059 s, of which the transistor run (55 cycles, as before) took 764 s and 759 s. The deck
+without the logic, run at tt with the same parameters and length for the cost above, gave a step of −199.5 ps,
+an error at the end of 13.2 ps, a drift of 3.7 ps a cycle before the step, 1200.06 MHz and 7.06 mW. With the logic
+the pump starts on the first reference edge instead of half a cycle after the arm, which took the drift to 3.3 ps
+a cycle and the error at the end to 12.9 ps. Against the CI run of 5ee75ef above, the model's agreement moved from
+4.3 to 4.5 % at tt and from 9.7 to 10.4 % at ss. How much of that is the logic's and how much the changes since
+that run was not separated.
 
 ## Lock criterion
 
