@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import sys
 from pathlib import Path
@@ -6,8 +7,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "flow"))
-import run  # noqa: E402
 import vcd_pins  # noqa: E402
+
+# flow/run.py under its own name, because model/run.py is imported as run by other tests
+SPEC = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
+run = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(run)
 
 VCD = """$timescale 1fs $end
 $scope module tb $end
