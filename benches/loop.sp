@@ -29,8 +29,8 @@ rref refs ref 200
 
 * the logic: lt_ctrl through d_cosim (benches/loop_logic.sv, built into the run folder by the bench),
 * started in the state where the pump is about to be released. its inputs come through bridges at half
-* the supply, its outputs through a bridge, the flop's 1k and a kit inverter, supplied apart from the
-* core so that the core's power leaves them out
+* the supply, its outputs through a bridge into a kit inverter, supplied apart from the core so that the
+* core's power leaves them out
 .model logic_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model logic_ctrl d_cosim simulation="ivlng" sim_args=["loop_logic.vvp"] delay=400p
 .model flag_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)
@@ -46,10 +46,9 @@ aflag [d_locked d_irq] [logic_locked logic_irq] flag_dac
 * preset k, and its bridge swaps its levels where k is 1: the operating point then sees the presets. the
 * bridge gives the bit inverted, and the kit inverter (sky130_fd_sc_hd__inv_1's devices) turns it back
 .subckt logic_pin bit out vdd_logic k=0
-abit [bit] [line] pin_dac
+abit [bit] [in] pin_dac
 .model pin_dac dac_bridge(out_low={vdd*(1-k)} out_high={vdd*k} out_undef={vdd/2} input_load=1f
 + t_rise=100p t_fall=100p)
-rline line in 1k
 xn out in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 xp out in vdd_logic vdd_logic sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ends logic_pin

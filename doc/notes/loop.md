@@ -85,7 +85,7 @@ edge. From the first reference edge on, the top's outputs are `lt_ctrl`'s own.
 | `lt_ctrl` port | in the deck |
 |---|---|
 | clk_ref, ring16, guard_lo, guard_hi, edge_lo, edge_hi, slip | one adc bridge on the core's nets, threshold vdd/2, 1 ps |
-| en, frc_en, frc_sel, cp_en, band, code, p, ext | d_cosim's 400 ps output delay (the flops' clock to output), a dac bridge with 100 ps edges, 1 kΩ and a kit inverter (the devices of sky130_fd_sc_hd__inv_1) into the core's pin |
+| en, frc_en, frc_sel, cp_en, band, code, p, ext | d_cosim's 400 ps output delay (the flops' clock to output), a dac bridge with 100 ps edges into a kit inverter (the devices of sky130_fd_sc_hd__inv_1), which drives the core's pin |
 | sel, gate, clr | not driven, the bench's static levels through 1 kΩ as before |
 | STATUS.locked (read over APB), irq | a dac bridge to nodes written with the run's waveform |
 
@@ -127,7 +127,8 @@ the former `loop.sp`, whose pump the bench enables half a cycle after the arm.
 | without the logic | 1020 ns | 65,253 | 4,585 | 565.4 s | 585.6 s |
 | with the logic | 1020 ns | 65,314 | 4,789 | 610.5 s | 640.1 s |
 
-The logic costs 8 to 12 % of the transistor run's CPU time, most of it in the bridges. In 200 ns slices run side
+These runs had 1 kΩ between each bridge and its inverter, which the final deck leaves out (see "Failures met"),
+so it has 18 nodes fewer. The logic costs 8 to 12 % of the transistor run's CPU time, most of it in the bridges. In 200 ns slices run side
 by side, the former deck with 18 dac bridges to open loads took 10 % more CPU than with one bridge of 18 bits, and
 the logic's deck without its 18 inverters took as long as with them. A shared bridge would need the per-bit swap
 of levels in XSPICE gates, which changed the operating point (see "Failures met"). The run's longer length at tt and ff costs 11 % more, so the
@@ -261,3 +262,4 @@ slice.
 | `lt_ctrl` never reported lock in the first transistor run with the logic (`locked = 0` at tt, 880 ns) | its first count window held lt_phwin's slip of the first two cycles, and the second window ended after the run | the run lasts at least 47 cycles from the arm |
 | the first deck with the logic took 45 % more time points once the divider ran, and a deck with one dac bridge alone 16 % (12 ns slices) | ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device | `set xtrtol=7` in the deck's control block |
 | a variant with the fixed bits on two shared bridges and the band and code bits turned back by XSPICE gates (not kept) took 62 % more iterations in a 200 ns slice, its operating point needed source stepping and its supply current at 60 ns was 1 mA below the other deck's | a gate behind d_cosim is unknown at the first operating point, which then started from another state | one bridge a bit, fed by d_cosim directly |
+| the transistor run at ff stalled in ngspice's transient operating point, 18 minutes at full CPU without a time step (killed); the deck without the logic found its operating point by gmin stepping | with 1 kΩ between each bridge and its inverter, gmin and source stepping failed at ff (`noopalter` and 100 gmin steps did not help) | each bridge drives its inverter's gate directly; gmin stepping then converged at ff, and at ss and tt |
