@@ -127,40 +127,46 @@ the former `loop.sp`, whose pump the bench enables half a cycle after the arm.
 | without the logic | 1020 ns | 65,253 | 4,585 | 565.4 s | 585.6 s |
 | with the logic | 1020 ns | 65,314 | 4,789 | 610.5 s | 640.1 s |
 
-These runs had 1 kΩ between each bridge and its inverter, which the final deck leaves out (see "Failures met"),
-so it has 18 nodes fewer. The logic costs 8 to 12 % of the transistor run's CPU time, most of it in the bridges. In 200 ns slices run side
-by side, the former deck with 18 dac bridges to open loads took 10 % more CPU than with one bridge of 18 bits, and
-the logic's deck without its 18 inverters took as long as with them. A shared bridge would need the per-bit swap
-of levels in XSPICE gates, which changed the operating point (see "Failures met"). The run's longer length at tt and ff costs 11 % more, so the
-transistor run at tt now takes 20 % more CPU than before (610.5 against 508.7 s). The whole loop bench took 866 s
-of wall time and 871 s of CPU at tt.
+These runs had 1 kΩ between each bridge and its inverter, which the final deck leaves out (see "Failures
+met"), so the final deck has 18 nodes fewer (4,771 equations). The logic costs 8 to 12 % of the transistor run's
+CPU time, most of it in the bridges. In 200 ns slices run side by side, the former deck with 18 dac bridges to open
+loads took 10 % more CPU than with one bridge of 18 bits, and the logic's deck without its 18 inverters took as
+long as with them. A shared bridge would need the per-bit swap of levels in XSPICE gates, which changed the
+operating point (see "Failures met"). The longer run at tt and ff costs 11 % more, so the transistor run at tt
+takes 20 % more CPU than before (610.5 against 508.7 s). With 1 kΩ the whole loop bench took 866 s of wall time
+and 871 s of CPU at tt.
 
 ### Results with the logic
 
-From `signoff sim signoff/lithe-tile.toml loop` at one corner at a time on this machine (drawn ring extracted,
-every other block schematic, the model for the last row), with the logic as described above.
+Drawn ring extracted, every other block schematic, the model for the last row. The tt column comes from
+`LT_BENCH_JOBS=1 python3 benches/blocks.py loop --corner tt` (design-time header, `build/extracted/lt_ring.spice`)
+and the ff column from `signoff sim signoff/lithe-tile.toml loop --corner ff`, both with the final deck. The ss
+column comes from `signoff sim ... --corner ss` with 1 kΩ between each bridge and its inverter, the deck before
+the fix for ff. ss was not run again with the final deck, whose operating point at ss was only checked in a 5 ns
+slice.
 
-| figure | run | tt | ss | ff |
+| figure | run | tt | ss (1 kΩ) | ff |
 |---|---|---|---|---|
-| preset band and code, and the logic's band and code after its start-up | window row, `model/run.py --trim`, cosim | 3, 8 | 1, 11 | not run |
-| `lt_ctrl`'s lock flag after the first reference edge (`logic_lock_cycles`) | transistor | 46.0 cycles | 46.0 cycles | not run |
-| step seen at the detector | transistor | −199.1 ps | −199.7 ps | not run |
-| error at the end | transistor | 12.9 ps | −0.4 ps | not run |
-| drift before the step | transistor | 3.3 ps a cycle | 0.4 ps a cycle | not run |
-| output frequency, last 20 cycles (40 at ss) | transistor | 1200.1 MHz | 1200.0 MHz | not run |
-| power | transistor | 7.06 mW | 5.99 mW | not run |
+| preset band and code, and the logic's band and code after its start-up | window row, `model/run.py --trim`, cosim | 3, 8 | 1, 11 | 6, 5 |
+| `lt_ctrl`'s lock flag after the first reference edge (`logic_lock_cycles`) | transistor | 46.0 cycles | 46.0 cycles | 46.0 cycles |
+| step seen at the detector | transistor | −199.3 ps | −199.7 ps | −199.8 ps |
+| error at the end | transistor | 12.9 ps | −0.4 ps | 19.8 ps |
+| drift before the step | transistor | 3.3 ps a cycle | 0.4 ps a cycle | 3.0 ps a cycle |
+| output frequency, last 20 cycles (40 at ss) | transistor | 1200.06 MHz | 1200.0 MHz | 1200.1 MHz |
+| power | transistor | 7.06 mW | 5.99 mW | 8.07 mW |
 | 50 MHz spur | transistor | not run | −64.9 dBc | not run |
-| locked | both, and the logic | 1 | 1 | not run |
-| model against transistors | model and transistor | 4.5 % | 10.4 % | not run |
+| locked | both, and the logic | 1 | 1 | 1 |
+| model against transistors | model and transistor | 4.5 % | 10.4 % | 3.2 % |
 
-At tt the bench took 866 s of wall time and 871 s of CPU, of which the transistor run took 640 s and 611 s.
-At ss it took 1065 s and 1059 s, of which the transistor run (55 cycles, as before) took 764 s and 759 s. The deck
-without the logic, run at tt with the same parameters and length for the cost above, gave a step of −199.5 ps,
-an error at the end of 13.2 ps, a drift of 3.7 ps a cycle before the step, 1200.06 MHz and 7.06 mW. With the logic
-the pump starts on the first reference edge instead of half a cycle after the arm, which took the drift to 3.3 ps
-a cycle and the error at the end to 12.9 ps. Against the CI run of 5ee75ef above, the model's agreement moved from
-4.3 to 4.5 % at tt and from 9.7 to 10.4 % at ss. How much of that is the logic's and how much the changes since
-that run was not separated.
+The bench took 879 s of wall time and 878 s of CPU at tt, of which the transistor run took 623 s and 621 s, and
+960 s and 956 s at ff, of which the transistor run took 688 s and 686 s. At ss (1 kΩ) it took 1065 s and 1059 s,
+of which the transistor run (55 cycles, as before) took 764 s and 759 s. The deck without the logic, run at tt
+with the same parameters and length for the cost above, gave a step of −199.5 ps, an error at the end of 13.2 ps,
+a drift of 3.7 ps a cycle before the step, 1200.06 MHz and 7.06 mW. With the logic the pump starts on the first
+reference edge instead of half a cycle after the arm, which took the drift to 3.3 ps a cycle and the error at the
+end to 12.9 ps. Against the CI run of 5ee75ef above, the model's agreement moved from 4.3 to 4.5 % at tt, from 9.7
+to 10.4 % at ss and from 5.2 to 3.2 % at ff. How much of that is the logic's and how much the changes since that
+run was not separated.
 
 ## Lock criterion
 
