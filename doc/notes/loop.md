@@ -94,8 +94,8 @@ at 0 and start the ring from the wrong state (see D7 below). Each control bit th
 difference from the preset, and its bridge swaps its levels where the preset is 1. The operating point sees the
 presets, and after the hand-over each pin follows `lt_ctrl`. The inverters have a supply of their own, so the
 core's power leaves them out. The output path is left at the bench's levels because the logic opens it only
-after lock qualifies (clr falls on the next cycle, gate four cycles later), inside the last 20 cycles over which
-the output's frequency and power are measured.
+after lock qualifies, 46 cycles in and a few cycles before the run ends, while the output's frequency and power
+are measured over the last 20 cycles.
 
 On the first reference edge `lt_ctrl` enables the pump (0.5 ns later at the pin) and `lt_lock` starts its
 back-to-back 16-cycle count windows. lt_phwin flags slip for the first two cycles, because dn stays latched while
