@@ -140,12 +140,10 @@ and 871 s of CPU at tt.
 
 Drawn ring extracted, every other block schematic, the model for the last row. The tt column comes from
 `LT_BENCH_JOBS=1 python3 benches/blocks.py loop --corner tt` (design-time header, `build/extracted/lt_ring.spice`)
-and the ff column from `signoff sim signoff/lithe-tile.toml loop --corner ff`, both with the final deck. The ss
-column comes from `signoff sim ... --corner ss` with 1 kΩ between each bridge and its inverter, the deck before
-the fix for ff. ss was not run again with the final deck, whose operating point at ss was only checked in a 5 ns
-slice.
+and the ss and ff columns from `signoff sim signoff/lithe-tile.toml loop --corner ss` and `--corner ff`, all
+with the final deck.
 
-| figure | run | tt | ss (1 kΩ) | ff |
+| figure | run | tt | ss | ff |
 |---|---|---|---|---|
 | preset band and code, and the logic's band and code after its start-up | window row, `model/run.py --trim`, cosim | 3, 8 | 1, 11 | 6, 5 |
 | `lt_ctrl`'s lock flag after the first reference edge (`logic_lock_cycles`) | transistor | 46.0 cycles | 46.0 cycles | 46.0 cycles |
@@ -159,9 +157,9 @@ slice.
 | model against transistors | model and transistor | 4.5 % | 10.4 % | 3.2 % |
 
 The bench took 879 s of wall time and 878 s of CPU at tt, of which the transistor run took 623 s and 621 s, and
-960 s and 956 s at ff, of which the transistor run took 688 s and 686 s. At ss (1 kΩ) it took 1065 s and 1059 s,
-of which the transistor run (55 cycles, as before) took 764 s and 759 s. The deck without the logic, run at tt
-with the same parameters and length for the cost above, gave a step of −199.5 ps, an error at the end of 13.2 ps,
+960 s and 956 s at ff, of which the transistor run took 688 s and 686 s. At ss it took 955 s and 988 s, of which
+the transistor run (55 cycles, as before) took 717 s and 715 s. The deck without the logic, run at tt with the
+same parameters and length for the cost above, gave a step of −199.5 ps, an error at the end of 13.2 ps,
 a drift of 3.7 ps a cycle before the step, 1200.06 MHz and 7.06 mW. With the logic the pump starts on the first
 reference edge instead of half a cycle after the arm, which took the drift to 3.3 ps a cycle and the error at the
 end to 12.9 ps. Against the CI run of 5ee75ef above, the model's agreement moved from 4.3 to 4.5 % at tt, from 9.7
@@ -186,10 +184,10 @@ the last row).
 | lock voltage on the window row (model), refined preset (transistors) | window row, two single points | 0.937, 0.932 V | 0.978, 0.973 V | 0.837, 0.835 V |
 | lock time | settling | 1.02 µs | 1.14 µs | 0.82 µs |
 | static phase error | settling | −17.9 ps | −12.2 ps | −0.1 ps |
-| drift before the step | transistor | 3.7 ps a cycle | 1.3 ps a cycle | 3.7 ps a cycle |
-| step seen at the detector | transistor | −199 ps | −200 ps | −200 ps |
-| error at the end | transistor | 17.4 ps | 0.6 ps | 24.5 ps |
-| output frequency, last 20 cycles (40 at ss) | transistor | 1200.06 MHz | 1199.99 MHz | 1200.09 MHz |
+| drift before the step | transistor | 3.7 ps a cycle | 0.4 ps a cycle | 3.7 ps a cycle |
+| step seen at the detector | transistor | −199 ps | −199.7 ps | −200 ps |
+| error at the end | transistor | 17.4 ps | −0.4 ps | 24.5 ps |
+| output frequency, last 20 cycles (40 at ss) | transistor | 1200.06 MHz | 1200.0 MHz | 1200.09 MHz |
 | power, every analog block and the 200 fF load | transistor | 7.06 mW | 5.99 mW | 8.07 mW |
 | 50 MHz spur at the buffered output | transistor | not run | −65.9 dBc | not run |
 | locked | both | 1 | 1 | 1 |
