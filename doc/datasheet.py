@@ -30,10 +30,8 @@ CORNERS = ("tt", "ss", "ff")
 BEGIN = "<!-- results: written by doc/datasheet.py (make datasheet) from one sign-off run; do not edit -->"
 END = "<!-- end of results -->"
 
-# the logic's flow is being built beside this generator: until a run holds it, its figures are printed as such
 FLOW_FIGURES = ("setup_slack_ns", "hold_slack_ns", "drc_errors", "lvs_errors", "antenna_violations", "power_mw",
                 "area_um2")
-NOT_IN_RUN = "not in this run"
 
 
 class Missing(RuntimeError):
@@ -362,7 +360,6 @@ def no_corner_bench(bench):
 def collect(runs, limits, goals):
     """{figure: {corner: value or marker}}, stopping on any figure that the run should hold and does not."""
     missing = []
-    flow_in_run = (runs["lithe-tile"].folder / "spec" / "flow").is_dir()
     table = {}
     for figure in [figure for row in ROWS for figure in row.figures] + ["flow.area_um2"]:
         figure_class(figure)
@@ -370,9 +367,7 @@ def collect(runs, limits, goals):
         values = table.setdefault(figure, {})
         if figure in goals:
             found = runs["lithe-tile"].report_figure(figure)
-            if found is None and not flow_in_run:
-                values["tt"] = NOT_IN_RUN
-            elif found is None:
+            if found is None:
                 missing.append(f"goal figure {figure} in {runs['lithe-tile'].report_path}")
             else:
                 values["tt"] = found
@@ -382,8 +377,6 @@ def collect(runs, limits, goals):
             value = corner_value(runs, limits, figure, corner)
             if value is not None:
                 values[corner] = value
-            elif bench == "flow" and not flow_in_run:
-                values[corner] = NOT_IN_RUN
             elif corner in wanted:
                 run = runs["lithe-tile-ring" if bench == "ring" else "lithe-tile"]
                 missing.append(f"{figure} at {corner} (neither in spec/values.csv nor in "
@@ -895,8 +888,6 @@ def results_block(table_lines, runs, table):
     if "not run" in cells:
         text += (" \"Not run\" marks a corner at which the row does not bind, so that sign-off leaves the figure "
                  "out there.")
-    if NOT_IN_RUN in cells:
-        text += " The logic's flow is not in this run, so its figures, its area and the total power are missing."
     return [paragraph(text), ""] + table_lines
 
 
