@@ -423,5 +423,6 @@ hold, run on the models and logic at tt, ss and ff. These findings stand after c
        results table are drawn from one sign-off run's own results, and each plot names that run and
        whether it is model, schematic or extracted. The generator stops, writing nothing, when the run
        lacks a report, figure or table that it reads.
-     - ``tests/test_datasheet.py`` for the parts that need no run. The committed files come from a run
-       without the logic's flow, so the pending row datasheet stays until a full run regenerates them.
+     - ``make datasheet`` on the sign-off runs of the clean-clone CI run of c6aa19e, which wrote the
+       committed datasheet, plots and README table; ``tests/test_datasheet.py`` for the parts that need
+       no run.

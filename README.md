@@ -22,15 +22,14 @@ and monitors the output frequency.
 ```
 
 <!-- results: written by doc/datasheet.py (make datasheet) from one sign-off run; do not edit -->
-The figures come from the sign-off run of `signoff/lithe-tile.toml` (report of 2026-12-22 01:20 UTC, inputs as in
-commit ece6c25) and the ring's own run of `signoff/lithe-tile-ring.toml` (report of 2026-12-21 22:24 UTC, inputs as in
-commit 6864d99), whose verdicts were PARTIAL and PASS. "Extracted" marks a transistor run in which the ring is its
+The figures come from the sign-off run of `signoff/lithe-tile.toml` (report of 2026-12-22 04:44 UTC, inputs as in
+commit c6aa19e) and the ring's own run of `signoff/lithe-tile-ring.toml` (report of 2026-12-22 04:14 UTC, inputs as in
+commit c6aa19e), whose verdicts were PASS and PASS. "Extracted" marks a transistor run in which the ring is its
 extracted layout (capacitance only) and every other block its schematic, with kit devices, junction areas and
 estimated routes between blocks. "Schematic" marks decks of schematic blocks alone, and "model" the real-number models
 around the real logic, on the tables that the blocks bench took on the drawn ring at the same corner. The jitter is an
 estimate from simulated sensitivities and device noise. "Not run" marks a corner at which the row does not bind, so
-that sign-off leaves the figure out there. The logic's flow is not in this run, so its figures, its area and the total
-power are missing.
+that sign-off leaves the figure out there.
 
 | figure | kind | bench | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|---|
@@ -42,32 +41,32 @@ power are missing.
 | divider delay spread, N = 12..24 | schematic | blocks | 0.12 ps | 0.10 ps | 0.05 ps | ≤ 10 ps | met |
 | divider cycles at a stray ratio, 36 reloads | schematic | blocks | 0 | 0 | 0 | ≤ 0 | met |
 | divider and post-divider speed (MMD to 2 %, post-divider to 6 %) | schematic | blocks | 2357 MHz | 1870 MHz | 2886 MHz | ≥ 1560 MHz | met |
-| prescaler speed over the fastest band, to 6 % | schematic, extracted | blocks | 3.06 | 3.00 | 2.69 | ≥ 1.2 | met |
-| narrowest gated output pulse | schematic | blocks | 49.8 % | 48.1 % | 49.1 % | ≥ 40 % | met |
-| static phase error, worst of 30 mismatch samples | schematic | pfdcp | 55.6 ps | 66.5 ps | 50.6 ps | ≤ 300 ps | met |
-| bandwidth after trim, lock inside [v1, v2] | model | blocks | 1.12..2.16 MHz | 1.15..2.08 MHz | 1.02..2.24 MHz | ≥ 1 MHz, ≤ 4 MHz | met |
-| phase margin after trim, lock inside [v1, v2] | model | blocks | 59.5° | 58.6° | 55.1° | ≥ 50° | met |
+| prescaler speed over the fastest band, to 6 % | schematic, extracted | blocks | 2.97 | 2.98 | 2.56 | ≥ 1.2 | met |
+| narrowest gated output pulse | schematic | blocks | 49.4 % | 47.3 % | 47.8 % | ≥ 40 % | met |
+| static phase error, worst of 30 mismatch samples | schematic | pfdcp | 60.9 ps | 62.4 ps | 56.8 ps | ≤ 300 ps | met |
+| bandwidth after trim, lock inside [v1, v2] | model | blocks | 1.12..2.17 MHz | 1.15..2.08 MHz | 1.02..2.24 MHz | ≥ 1 MHz, ≤ 4 MHz | met |
+| phase margin after trim, lock inside [v1, v2] | model | blocks | 59.4° | 58.6° | 55.1° | ≥ 50° | met |
 | relock, in band 23 → 24, to 0.1 % | model | blocks | 2.53 µs | 2.51 µs | 2.09 µs | ≤ 5 µs | met |
 | cold start, to 0.1 % | model | blocks | 25.8 µs | 28.6 µs | 25.8 µs | ≤ 30 µs | met |
-| jitter at 1.2 GHz, 10 kHz..25 MHz (estimate) | extracted, model | blocks | not run | 3.78 ps | not run | ≤ 12 ps at ss, stretch ≤ 10 ps at ss | met |
+| jitter at 1.2 GHz, 10 kHz..25 MHz (estimate) | extracted, model | blocks | not run | 3.77 ps | not run | ≤ 12 ps at ss, stretch ≤ 10 ps at ss | met |
 | monitor reading error, lock inside [v1, v2] | model | blocks | 0.000 % | 0.000 % | 0.000 % | ≤ 0.2 % | met |
 | windows from a 1 % step to the flag | model | blocks | 1 | 1 | 1 | ≤ 2 windows | met |
-| 50 MHz spur at the buffered 1.2 GHz output | extracted | loop | not run | −65.9 dBc | not run | ≤ −35 dBc at ss, stretch ≤ −42 dBc at ss | met |
-| power of the analog blocks at 1.2 GHz, 200 fF load | extracted | loop | 7.06 mW | 5.99 mW | 8.07 mW | ≤ 12 mW at tt | met |
+| 50 MHz spur at the buffered 1.2 GHz output | extracted | loop | not run | −63.9 dBc | not run | ≤ −35 dBc at ss, stretch ≤ −42 dBc at ss | met |
+| power of the analog blocks at 1.2 GHz, 200 fF load | extracted | loop | 7.08 mW | 6.00 mW | 8.09 mW | ≤ 12 mW at tt | met |
 | locked at N = 24 (settling and transistor runs) | extracted | loop | 1 | 1 | 1 | ≥ 1 | met |
-| model against transistors, 200 ps phase step | model, extracted | loop | 4.3 % | 9.7 % | 5.2 % | ≤ 20 % | met |
+| model against transistors, 200 ps phase step | model, extracted | loop | 3.9 % | 10.3 % | 3.9 % | ≤ 20 % | met |
 | request for 24 written during a cold start's band search at 16, to 0.1 % at 1.2 GHz | model | blocks | 26.1 µs | 28.6 µs | 26.1 µs | design: ≤ 30 µs | reported |
 | the same, written during the gain counts at 23 | model | blocks | 15.2 µs | 14.7 µs | 14.7 µs | design: ≤ 30 µs | reported |
 | logic bench: failed checks | model | logic | 0 |  |  | ≤ 0 | met |
 | logic bench: unknown outputs after reset | model | logic | 0 |  |  | ≤ 0 | met |
 | logic bench: line coverage | model | logic | 93.1 % |  |  | ≥ 90 % | met |
-| logic flow: worst setup slack, slow and fast libraries | extracted | flow | not in this run |  |  | ≥ 0 ns | open |
-| logic flow: worst hold slack | extracted | flow | not in this run |  |  | ≥ 0 ns | open |
-| logic flow: DRC errors | extracted | flow | not in this run |  |  | ≤ 0 | open |
-| logic flow: LVS errors | extracted | flow | not in this run |  |  | ≤ 0 | open |
-| logic flow: antenna violations | extracted | flow | not in this run |  |  | ≤ 0 | open |
-| power of the logic at 1.2 GHz | extracted | flow | not in this run |  |  | ≤ 12 mW | open |
-| power of analog blocks and logic | extracted | loop and flow | not in this run |  |  | ≤ 12 mW | not judged in this run |
+| logic flow: worst setup slack, slow and fast libraries | extracted | flow | 1.248 ns |  |  | ≥ 0 ns | met |
+| logic flow: worst hold slack | extracted | flow | 0.155 ns |  |  | ≥ 0 ns | met |
+| logic flow: DRC errors | extracted | flow | 0 |  |  | ≤ 0 | met |
+| logic flow: LVS errors | extracted | flow | 0 |  |  | ≤ 0 | met |
+| logic flow: antenna violations | extracted | flow | 0 |  |  | ≤ 0 | met |
+| power of the logic at 1.2 GHz | extracted | flow | 3.15 mW |  |  | ≤ 12 mW | met |
+| power of analog blocks and logic | extracted | loop and flow | 10.23 mW |  |  | ≤ 12 mW | met |
 <!-- end of results -->
 
 On a machine with ngspice 45, Verilator 5, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts, Magic,
@@ -128,6 +127,7 @@ make ring-layout        # draw the ring, check it, and extract it for the design
 make blocks CORNER=ss   # block benches, tables, model and budget at one corner (tables in build/tables/ss)
 make model CORNER=ss    # the model's cases and calibration sweep on those tables
 make logic              # the logic's bench on the committed typical tables
+make flow               # the logic through the OpenROAD flow, with its checks and power (work in build/flow)
 make cases              # copy build/tables/tt, with the digest of its sources, to tests/cases/tables_tt
 make crossings          # each block's shortest bench at the crossings, outside CI
 make datasheet          # datasheet, plots and the results table above, from the last sign-off run
@@ -158,22 +158,26 @@ loads it.
 | `rtl/` | the control logic `lt_ctrl`, its unit testbenches (`rtl/tb/`) and their runner |
 | `model/` | real-number block models, the closed-loop cases, the step run and their runner |
 | `budget/` | loop bandwidth, phase margin and jitter estimate |
+| `flow/` | the logic's OpenROAD flow: its script, configuration, constraints and power workload (`flow/README.md`) |
+| `tools/` | `setup.sh`, the set-up step of CI, `make loop` and `make test` |
 | `benches/` | ngspice decks, the bench scripts `blocks.py` and `logic.py`, the deck runner and the measurement code |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | tests of the measurement code, models, budget and make targets; `cases/` holds test inputs, `faults/` planted bugs |
-| `doc/` | logic reference, table formats, design notes, plots and the design review |
+| `doc/` | the generated datasheet and its generator, logic reference, table formats, design notes, plots and the design review |
 
 ## Status
 
 Every analog block is a transistor subcircuit, the ring is drawn and every bench simulates its extraction, the
 control logic is built with its unit testbenches, every analog block has a real-number model closed around the real
-logic, the loop and noise budget runs at every corner, every row of the specification that has a bench is met at
-every corner, and the model follows the transistor loop's step response within the specification's 20 %, on the
+logic, the loop and noise budget runs at every corner, every row of the specification is met at every
+corner it binds, and the model follows the transistor loop's step response within the specification's 20 %, on the
 same window tables and with the same code from `lt_trim` as the bandwidth and margin rows (design review D15). The
-logic's OpenROAD flow, the logic in the transistor loop and the post-divider's select retiming (design review D5) are
-not built yet, the datasheet and the results table above come from a sign-off run without the flow, the ring misses
-its overlap at one crossing of the specification's ranges (ss with low resistors and capacitors, run outside CI), and
-CI meets its 30-minute aim but not its CPU budget.
+real `lt_ctrl` runs in the transistor loop through d_cosim, and goes through the stock OpenROAD flow on sky130hd
+(`flow/`, `doc/notes/flow.md`). The post-divider takes its select through static latches in the ring domain
+(design review D5). What stays open: CI's CPU time against its budget and the flow bench's share of it, the loop
+decks' tolerance, the pump's matching at codes 1 and 2 under mismatch, the ring's overlap at one crossing of the
+specification's ranges (ss with low resistors and capacitors, run outside CI), and the calibration entries
+outside [v1, v2], which are reported but not bound.
 Each of these is on the pending list with its reason, and `make test` prints that list at its end.
 
 The logic closes the tile's gate before anything moves the ring off its target (a cross-band decision, a re-band, a
@@ -202,42 +206,41 @@ at 24, the detector and the filter at its own corner, and takes the pump code fr
 The settling run puts the transistor bias, detector, pump and filter around an oscillator and divider fitted to
 those points. The transistor run starts every block in lock from the settled filter state at that code, steps
 the reference's phase by 200 ps at cycle 10 and runs 30 cycles after the step (45 at ss, where the spur is taken
-over the last 40). The real `lt_ctrl` runs in it through ngspice's d_cosim, drives the core's control pins from
+over the last 40), and at least 47 cycles in all, so that the logic's second count window ends inside it. The real `lt_ctrl` runs in it through ngspice's d_cosim, drives the core's control pins from
 the first reference edge and must report lock before the end of the run and hold it. Spur and power come from the transistor run, and the step model runs on the same window row at
 the same code.
 
-CI (`.ci/run`) installs numpy, scipy, matplotlib, pytest and klayout from PyPI and make from Debian, checks that
-ngspice, signoff, Verilator and Icarus are on the path, then runs `make test`, which draws the ring from its script
-before it runs `signoff` on both configurations. Its last run, on a clean clone of commit fe43665 with `../shared`
-beside it, an empty HOME and 8 cores, took 22.4 minutes of wall time (1342 s under `/usr/bin/time`) and 109.7
-minutes of CPU time (6463 s user and 118 s system), and ended in `SIGNOFF PASS` for `signoff/lithe-tile-ring.toml`
-and `SIGNOFF OPEN` for `signoff/lithe-tile.toml` (25 of 31 rows met, the six open ones the logic's flow), exit 0.
-The reference commit bf75109, run alone on the same machine just before it, took 22.7 minutes (1364 s) and 120.5
-minutes of CPU time (7097 s user and 131 s system). CPU time differs by nearly 2 between machines of this kind and
-by about 1.5 on one machine within a day (the same code took 189 and 127 CPU-minutes in two runs on this machine
-on the same day), so these figures compare only with each other.
+CI (`.ci/run`) runs `tools/setup.sh` (make from Debian if it is missing, the Python packages of
+`requirements.txt` from PyPI, and a check that ngspice, signoff, Verilator, Icarus, Yosys, OpenROAD, Magic, Netgen
+and KLayout are on the path), then `make test`, which draws the ring from its script before it runs `signoff` on
+both configurations. Its last run, on a clean clone of commit c6aa19e with `../shared` beside it, an empty HOME and
+8 cores, took 32.2 minutes of wall time (1930 s for `make test`) and 167.4 minutes of CPU time (9875 s user and
+168 s system), and ended in `SIGNOFF PASS` for `signoff/lithe-tile-ring.toml` and `SIGNOFF PASS` for
+`signoff/lithe-tile.toml` (31 of 31 rows, the goal and both faults), exit 0. The reference commit bf75109, run alone
+on the same machine just before it, took 29.3 minutes and 154.6 minutes of CPU time (9120 s user and 156 s system),
+against 22.7 and 120.5 minutes on 2026-12-21. CPU time differs by nearly 2 between machines of this kind and by
+about 1.5 on one machine within a day, so these figures compare only with each other.
 
-| bench (fe43665) | tt | ss | ff |
+| bench (c6aa19e) | tt | ss | ff |
 |---|---|---|---|
-| `blocks`, wall / CPU | 327 / 459 s | 324 / 466 s | 395 / 569 s |
-| `loop`, wall / CPU | 608 / 623 s | 809 / 728 s | 663 / 677 s |
-| of which the transistor run, wall / CPU | 387 / 387 s (40 cycles) | 499 / 484 s (55 cycles) | 436 / 435 s (40 cycles) |
-| `pfdcp`, 30 samples a corner | 1171 s of ngspice wall over the 90 samples, 298 s from first to last | | |
-| `logic` (no corners), wall / CPU | 111 / 297 s | | |
-| fault `r2_half_length` (reruns `blocks`), wall / CPU | 213 / 435 s | 217 / 444 s | 285 / 538 s |
-| fault `trim_truncate` (reruns `logic`), wall / CPU | 108 / 298 s | | |
-| `signoff/lithe-tile-ring.toml`, with its two faults | 33 s for the ring bench, 32 s for the faults (wall) | | |
+| `blocks`, wall / CPU | 418 / 562 s | 382 / 549 s | 523 / 708 s |
+| `loop`, wall / CPU | 1090 / 1023 s | 1197 / 1067 s | 1247 / 1184 s |
+| of which the transistor run with `lt_ctrl`, wall / CPU | 749 / 746 s (47 cycles) | 806 / 787 s (55 cycles) | 899 / 896 s (47 cycles) |
+| `flow` (no corners), wall / CPU | 1025 / 1595 s | | |
+| `logic` (no corners), wall / CPU | 201 / 343 s | | |
+| fault `r2_half_length` (reruns `blocks`), wall / CPU | 270 / 549 s | 243 / 526 s | 344 / 668 s |
+| fault `trim_truncate` (reruns `logic`), wall / CPU | 127 / 350 s | | |
 
-The benches log their own wall and CPU time (`pfdcp` is a deck that `signoff` runs, so its time comes from its run
-folders). The reference's bench walls were `blocks` 554 / 693 / 697 s and `loop` 775 / 849 / 857 s at tt, ss and
-ff, `logic` 131 s, `pfdcp` 1089 s of summed sample wall, and its three faults 184 s in all, with the deck cache;
-that version logged no CPU time per bench.
-
-The wall-time aim is met. The CPU budget is not: the result takes 91 % of the reference's CPU time against an aim
-of half, and its fault reruns about 24 % against a tenth. The reference was measured with the deck cache, which
-served its loop bench's block decks and its fault reruns. Without it, the benches that the rows need take about
-69 % of the reference before any fault, and `r2_half_length`, the fault that moves a row of the model, reruns
-the whole blocks bench at three corners (19.6 % of the reference), because the locked rows read the model's rows
-and the long sweeps' rows from the one bench `blocks` and `signoff` refuses two benches of one name. The
-attempts (a fourth, with a third less CPU in `pfdcp`, is measured by bench but not yet in CI), the fault candidates tried on the jitter row (which binds at ss alone) and the analysis are in
-`doc/notes/ci_time.md`. The pending list holds the budget (ci-budget).
+The benches log their own wall and CPU time (`pfdcp` is a deck that `signoff` runs, and its 90 samples were not
+summed for this run). Neither aim is met on this machine today: CI took 32.2 minutes against 30, and 108 % of
+the reference's CPU time against 60 %. The reference's own run took 29.3 minutes here. Since the last
+measurement the run gained the logic's flow (1595 CPU-s, over its own aim of a tenth of the reference), the logic
+in the transistor loop and the two-window lock that it needs (about 20 % more CPU in the transistor run at tt and
+ff) and the post-divider's select bench (about 30 CPU-s a corner, twice with the fault), and lost a third of
+`pfdcp`'s time and most of the ring noise deck's. The reference was measured with the deck cache, which served its
+loop bench's block decks and its fault reruns. Without it, the benches that the rows need take about 69 % of the
+reference before any fault, and `r2_half_length`, the fault that moves a row of the model, reruns the whole blocks
+bench at three corners, because the locked rows read the model's rows and the long sweeps' rows from the one bench
+`blocks` and `signoff` refuses two benches of one name. The attempts, the fault candidates tried on the jitter row
+(which binds at ss alone) and the analysis are in `doc/notes/ci_time.md`. The pending list holds the budget
+(ci-budget) and the flow's share (flow-budget).
