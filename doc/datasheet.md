@@ -178,7 +178,7 @@ that sign-off leaves the figure out there.
 | divider cycles at a stray ratio, 36 reloads | schematic | blocks | 0 | 0 | 0 | ≤ 0 | met |
 | divider and post-divider speed (MMD to 2 %, post-divider to 6 %) | schematic | blocks | 2357 MHz | 1870 MHz | 2886 MHz | ≥ 1560 MHz | met |
 | prescaler speed over the fastest band, to 6 % | schematic, extracted | blocks | 2.97 | 2.98 | 2.56 | ≥ 1.2 | met |
-| narrowest gated output pulse | schematic | blocks | 49.4 % | 47.3 % | 47.8 % | ≥ 40 % | met |
+| narrowest output pulse, gating at any phase and select steps across the latch edge | schematic | blocks | 49.4 % | 47.3 % | 47.8 % | ≥ 40 % | met |
 | static phase error, worst of 30 mismatch samples | schematic | pfdcp | 60.9 ps | 62.4 ps | 56.8 ps | ≤ 300 ps | met |
 | bandwidth after trim, lock inside [v1, v2] | model | blocks | 1.12..2.17 MHz | 1.15..2.08 MHz | 1.02..2.24 MHz | ≥ 1 MHz, ≤ 4 MHz | met |
 | phase margin after trim, lock inside [v1, v2] | model | blocks | 59.4° | 58.6° | 55.1° | ≥ 50° | met |
@@ -189,7 +189,7 @@ that sign-off leaves the figure out there.
 | windows from a 1 % step to the flag | model | blocks | 1 | 1 | 1 | ≤ 2 windows | met |
 | 50 MHz spur at the buffered 1.2 GHz output | extracted | loop | not run | −63.9 dBc | not run | ≤ −35 dBc at ss, stretch ≤ −42 dBc at ss | met |
 | power of the analog blocks at 1.2 GHz, 200 fF load | extracted | loop | 7.08 mW | 6.00 mW | 8.09 mW | ≤ 12 mW at tt | met |
-| locked at N = 24 (settling and transistor runs) | extracted | loop | 1 | 1 | 1 | ≥ 1 | met |
+| locked at N = 24 (settling run, transistor run and lt_ctrl's lock flag) | extracted | loop | 1 | 1 | 1 | ≥ 1 | met |
 | model against transistors, 200 ps phase step | model, extracted | loop | 3.9 % | 10.3 % | 3.9 % | ≤ 20 % | met |
 | request for 24 written during a cold start's band search at 16, to 0.1 % at 1.2 GHz | model | blocks | 26.1 µs | 28.6 µs | 26.1 µs | design: ≤ 30 µs | reported |
 | the same, written during the gain counts at 23 | model | blocks | 15.2 µs | 14.7 µs | 14.7 µs | design: ≤ 30 µs | reported |
