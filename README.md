@@ -180,6 +180,13 @@ specification's ranges (ss with low resistors and capacitors, run outside CI), a
 outside [v1, v2], which are reported but not bound.
 Each of these is on the pending list with its reason, and `make test` prints that list at its end.
 
+`signoff run --release` was run once on each configuration, on a clean clone of c6aa19e on 2026-12-22, after the CI
+run. It ended in `SIGNOFF PASS` for `signoff/lithe-tile-ring.toml` (6 checks, both faults) and `SIGNOFF PASS` for
+`signoff/lithe-tile.toml` (31 of 31 rows, the goal and both faults). The release bars judge the specification's rows,
+the goal and the faults, so the pending items above (CI time, the flow's CPU share, the loop decks' tolerance, the
+pump's matching at codes 1 and 2, the crossing ss_rc_low and the entries outside [v1, v2]) do not enter that verdict
+and stay open.
+
 The logic closes the tile's gate before anything moves the ring off its target (a cross-band decision, a re-band, a
 loss of lock), starts every search with the force at vmid, keeps the output closed while a request is pending at a
 decision point, powers down in the order gate, clr, en, never drops a retune decision for a re-band trip, bounds
