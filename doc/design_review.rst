@@ -216,7 +216,7 @@ four from the following reading of the changed plan (D9 to D12), stand after che
      - ``postdiv_select`` in the ``blocks`` bench: sel stepped across the first latches' closing edge in
        2 ps steps at every corner, into ``lt_clkbuf`` and 200 fF. Its narrowest pulse enters row
        gate_glitch with that of ``clkbuf_gate``: 49.39, 47.32 and 47.84 % (tt, ss, ff, schematic,
-       ``signoff sim`` and ``make blocks``), where a scratch copy of the deck on the former cell gave
+       the same in ``signoff sim``, ``make blocks`` and the clean-clone CI run of c6aa19e), where a scratch copy of the deck on the former cell gave
        22.9 % at ss and 14.1 % at ff (``doc/notes/lt_mmd.md``).
    * - D6
      - The switched-off bank capacitors' bottom plates floated, so the ring ran about 1 % faster after
