@@ -1,4 +1,5 @@
-"""Block benches, tables, model and budget at one corner, and the closed transistor loop."""
+"""Block benches, tables, model and budget at one corner, the long block sweeps, and the closed transistor
+loop."""
 
 import argparse
 import math
@@ -13,14 +14,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import header  # noqa: E402
 import loop_logic  # noqa: E402
 import ltsim  # noqa: E402
 import measure  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
-CORNERS = ("tt", "ss", "ff")
-VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
+CORNERS = {name: corner[1] for name, corner in header.CORNERS.items()}
 
 FREF = 50e6
 RATIO = 24
@@ -58,8 +59,8 @@ LOOP_TRACES = ["ref", "fb", "out", "vctrl", "isupply", "locked", "irq"]
 # least 47 cycles the run ends about three cycles after that
 LOGIC_CYCLES = 47
 
-# decks and model cases run two at a time, each on one thread: first the decks whose tables the model
-# reads, then the long sweeps that no table needs, which run beside the model
+# decks and model cases run two at a time, each on one thread. the blocks bench runs the decks whose tables
+# the model reads, then the model and budget; the sweeps bench runs the long sweeps that no table needs
 JOBS = int(os.environ.get("LT_BENCH_JOBS", "2"))
 TABLE_DECKS = ("ring_band.sp", "mmd_delay.sp", "phwin.sp", "cp_current.sp", "vwin.sp", "pfd_reset.sp",
                "bias_force.sp", "lpf_ac.sp")
@@ -246,14 +247,10 @@ def measure_tables(corner, faults, results, taps, bias):
     scalars["force_settle"] = force["force_settle_us"] * 1e-6
     scalars["bias_settle"] = bias["bias_settle_us"] * 1e-6
     write_tables(corner.tables, ring, pump, per_ratio, scalars)
-    return ring[:, 2].max()
 
 
 def report_sweeps(faults, results, ring_fmax):
     """Figures of the long sweeps, which no table needs."""
-    if "ring_drift.sp" in results:
-        emit("ring_drift_pct", results["ring_drift.sp"]["ring_drift_pct"])
-
     reload = results["mmd_reload.sp"]
     emit("mmd_bad_cycles", reload["mmd_bad_cycles"])
     emit("mmd_reload_cases", reload["mmd_reload_cases"])
@@ -284,17 +281,28 @@ def report_sweeps(faults, results, ring_fmax):
 
 
 def run_blocks(corner, faults, every):
-    """Table decks first, then the model and budget on the tables while the long sweeps run beside them."""
+    """Table decks, then the model and budget on the tables."""
     taps, bias = bias_taps(corner)
     for name in ("bias_settle_us", "ibias_ua", "iref_ua", "iref_r2_v", "bias_power_mw", "frc_r_kohm"):
         emit(name, bias[name])
-    sweeps = list(SWEEP_DECKS) + (["ring_drift.sp"] if every else [])
+    extra = ("ring_drift.sp",) if every else ()
     with ThreadPoolExecutor(JOBS) as pool:
-        runs = {deck: pool.submit(corner.run, deck) for deck in TABLE_DECKS + tuple(sweeps)}
-        ring_fmax = measure_tables(corner, faults, {deck: runs[deck].result() for deck in TABLE_DECKS},
-                                   taps, bias)
-        run_model_and_budget(corner, every)
-        report_sweeps(faults, {deck: runs[deck].result() for deck in sweeps}, ring_fmax)
+        runs = {deck: pool.submit(corner.run, deck) for deck in TABLE_DECKS + extra}
+        measure_tables(corner, faults, {deck: runs[deck].result() for deck in TABLE_DECKS}, taps, bias)
+        if every:
+            emit("ring_drift_pct", runs["ring_drift.sp"].result()["ring_drift_pct"])
+    run_model_and_budget(corner, every)
+
+
+def run_sweeps(corner, faults):
+    """The long sweeps, with the fastest band's top for the prescaler's margin: band 0 at vhi."""
+    taps, _ = bias_taps(corner)
+    with ThreadPoolExecutor(JOBS) as pool:
+        top = pool.submit(ring_point, corner, 0, taps["vhi"], "ring_top", 1.5e9)
+        runs = {deck: pool.submit(corner.run, deck) for deck in SWEEP_DECKS}
+        ring_fmax = top.result()
+        emit("ring_top_mhz", ring_fmax / 1e6)
+        report_sweeps(faults, {deck: runs[deck].result() for deck in SWEEP_DECKS}, ring_fmax)
 
 
 def run_model_and_budget(corner, every):
@@ -555,8 +563,9 @@ def run_loop(corner, step_cycle, after_step=None):
 
 def main():
     parser = argparse.ArgumentParser(description="lithe-tile block and loop bench at one corner")
-    parser.add_argument("mode", choices=("blocks", "loop"))
-    parser.add_argument("--corner", default=None, help="design-time corner (tt, ss, ff)")
+    parser.add_argument("mode", choices=("blocks", "sweeps", "loop"))
+    parser.add_argument("--corner", default=None,
+                        help=f"design-time corner ({', '.join(CORNERS)})")
     parser.add_argument("--after-step", type=int, default=None,
                         help="reference cycles of the transistor run after the step (default: 45 where the "
                              "spur binds, else 30; the run lasts at least 47 cycles for the logic's lock)")
@@ -569,7 +578,7 @@ def main():
     if corner_name not in CORNERS and not os.environ.get("SIGNOFF_HEADER"):
         sys.exit(f"blocks: unknown corner '{corner_name}' (known: {', '.join(CORNERS)})")
     workdir = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / f"{args.mode}-{corner_name}"
-    vdd = float(os.environ.get("SIGNOFF_VDD") or VDD[corner_name])
+    vdd = float(os.environ.get("SIGNOFF_VDD") or CORNERS[corner_name])
 
     started = time.time()
     faults = []
@@ -577,6 +586,8 @@ def main():
         corner = Corner(args.corner, workdir, vdd, corner_name)
         if args.mode == "blocks":
             run_blocks(corner, faults, args.all_figures)
+        elif args.mode == "sweeps":
+            run_sweeps(corner, faults)
         else:
             run_loop(corner, args.step_cycle, args.after_step)
     except (ltsim.SimError, measure.MeasureError, KeyError) as error:
