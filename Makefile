@@ -1,12 +1,12 @@
 CORNER ?= tt
-CORNERS := tt ss ff
+CORNERS := tt ss ff ss_cold ss_rc_low
 CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CONFIG := signoff/lithe-tile.toml
 PYTHON ?= python3
 SIMRUN := build/signoff/lithe-tile.sim
 RUN ?= build/signoff
 
-.PHONY: setup loop blocks model logic flow cases crossings headers layout ring-layout reported datasheet test check-corner unit signoff
+.PHONY: setup loop blocks sweeps model logic flow cases crossings headers layout ring-layout reported datasheet test check-corner unit signoff
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -29,6 +29,10 @@ blocks: check-corner layout
 	@status=0; signoff sim $(CONFIG) blocks --corner $(CORNER) || status=$$?; \
 	  rm -rf build/tables/$(CORNER); mkdir -p build/tables; \
 	  cp -r $(SIMRUN).blocks/spec/blocks/$(CORNER)/tables build/tables/$(CORNER) || exit 2; exit $$status
+
+# the long block sweeps that no table needs: divider speed and reload, the gate and select steps
+sweeps: check-corner layout
+	signoff sim $(CONFIG) sweeps --corner $(CORNER)
 
 model: check-corner
 	@test -f build/tables/$(CORNER)/ring.txt || \

@@ -25,7 +25,8 @@ README = ROOT / "README.md"
 PLOTS = ROOT / "doc" / "plots"
 LIMITS = {"lithe-tile": ROOT / "signoff" / "lithe-tile.limits.toml",
           "lithe-tile-ring": ROOT / "signoff" / "lithe-tile-ring.limits.toml"}
-CORNERS = ("tt", "ss", "ff")
+CORNERS = ("tt", "ss", "ff", "ss_cold", "ss_rc_low")
+LOOP_CORNERS = ("tt", "ss", "ff")
 
 BEGIN = "<!-- results: written by doc/datasheet.py (make datasheet) from one sign-off run; do not edit -->"
 END = "<!-- end of results -->"
@@ -44,14 +45,14 @@ CLASSES = (
      ("blocks.ring_fmin_mhz", "blocks.ring_fmax_mhz", "blocks.band_overlap_min_pct", "blocks.ring_band0_v2_mhz",
       "ring.fmax_mhz")),
     ("schematic", "the divider, gate and detector decks hold no ring, so every device is the schematic's",
-     ("blocks.mmd_delay_spread_ps", "blocks.mmd_bad_cycles", "blocks.div_fmax_mhz", "blocks.out_min_pulse_pct",
+     ("blocks.mmd_delay_spread_ps", "sweeps.mmd_bad_cycles", "sweeps.div_fmax_mhz", "sweeps.out_min_pulse_pct",
       "pfdcp.spe_ps")),
-    ("schematic, extracted", "the prescaler's schematic speed over the top of the extracted ring's table",
-     ("blocks.presc16_margin",)),
+    ("schematic, extracted", "the prescaler's schematic speed over the extracted ring's top (band 0 at vhi)",
+     ("sweeps.presc16_margin",)),
     ("model", "real-number models around the real logic, on tables that the blocks bench took on the drawn ring",
      ("blocks.bw_min_mhz", "blocks.bw_max_mhz", "blocks.pm_min_deg", "blocks.relock_us", "blocks.coldstart_us",
       "blocks.monitor_err_pct", "blocks.monitor_flag_windows", "blocks.request_search_us",
-      "blocks.request_gain_us", "logic.failures", "logic.reset_unknown_outputs", "logic.line_coverage_pct")),
+      "blocks.request_gain_us", "blocks.model_failures", "blocks.relock_worst_us", "logic.failures", "logic.reset_unknown_outputs", "logic.line_coverage_pct")),
     ("extracted, model", "sensitivities and device noise of the extracted ring, through the budget's loop",
      ("blocks.jitter_ps",)),
     ("extracted", "the whole core's transistor run, in which the ring is its extracted layout",
@@ -80,21 +81,25 @@ ROWS = (
     Row("band 0 at v2", ("blocks.ring_band0_v2_mhz",), (), 0, "design: ≥ 1260 MHz", "MHz"),
     Row("smallest overlap of adjacent bands", ("blocks.band_overlap_min_pct",), ("band_overlap",)),
     Row("divider delay spread, N = 12..24", ("blocks.mmd_delay_spread_ps",), ("divider_delay_spread",), 2),
-    Row("divider cycles at a stray ratio, 36 reloads", ("blocks.mmd_bad_cycles",), ("divider_reload",), 0),
-    Row("divider and post-divider speed (MMD to 2 %, post-divider to 6 %)", ("blocks.div_fmax_mhz",),
+    Row("divider cycles at a stray ratio, 36 reloads", ("sweeps.mmd_bad_cycles",), ("divider_reload",), 0),
+    Row("divider and post-divider speed (MMD to 2 %, post-divider to 6 %)", ("sweeps.div_fmax_mhz",),
         ("divider_speed",), 0),
-    Row("prescaler speed over the fastest band, to 6 %", ("blocks.presc16_margin",), ("prescaler_speed",), 2),
+    Row("prescaler speed over the fastest band, to 6 %", ("sweeps.presc16_margin",), ("prescaler_speed",), 2),
     Row("narrowest output pulse, gating at any phase and select steps across the latch edge",
-        ("blocks.out_min_pulse_pct",), ("gate_glitch",)),
+        ("sweeps.out_min_pulse_pct",), ("gate_glitch",)),
     Row("static phase error, worst of {samples} mismatch samples", ("pfdcp.spe_ps",), ("static_phase_error",)),
     Row("bandwidth after trim, lock inside [v1, v2]", ("blocks.bw_min_mhz", "blocks.bw_max_mhz"),
-        ("bw_min", "bw_max"), 2),
+        ("bw_min", "bw_max", "bw_min_tt"), 2),
     Row("phase margin after trim, lock inside [v1, v2]", ("blocks.pm_min_deg",), ("phase_margin",)),
     Row("relock, in band 23 → 24, to 0.1 %", ("blocks.relock_us",), ("relock",), 2),
+    Row("slowest in-band retune over the cases' in-band steps, to 0.1 %", ("blocks.relock_worst_us",),
+        ("relock_worst",), 2),
     Row("cold start, to 0.1 %", ("blocks.coldstart_us",), ("cold_start",)),
     Row("jitter at 1.2 GHz, 10 kHz..25 MHz (estimate)", ("blocks.jitter_ps",), ("jitter", "jitter_stretch"), 2),
     Row("monitor reading error, lock inside [v1, v2]", ("blocks.monitor_err_pct",), ("monitor_error",), 3),
     Row("windows from a 1 % step to the flag", ("blocks.monitor_flag_windows",), ("monitor_flag",), 0),
+    Row("failed checks in the model's cases around the real logic", ("blocks.model_failures",), ("model_cases",),
+        0),
     Row("50 MHz spur at the buffered 1.2 GHz output", ("loop.spur_dbc",), ("spur", "spur_stretch")),
     Row("power of the analog blocks at 1.2 GHz, 200 fF load", ("loop.power_mw",), ("power",), 2),
     Row("locked at N = 24 (settling run, transistor run and lt_ctrl's lock flag)", ("loop.locked",), ("loop_lock_tt", "loop_lock"), 0),
@@ -429,7 +434,8 @@ def bench_label(figure):
 
 
 def results_table(table, runs, limits, goals):
-    lines = ["| figure | kind | bench | tt | ss | ff | limit | status |", "|---|---|---|---|---|---|---|---|"]
+    lines = ["| figure | kind | bench | " + " | ".join(CORNERS) + " | limit | status |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in ROWS:
         kinds = []
         for figure in row.figures:
@@ -617,7 +623,7 @@ def read_scalars(path):
 
 
 def tuning_plot(plt, measure, run, stamp, out):
-    figure, axes = plt.subplots(1, 3, figsize=(9.5, 3.4), dpi=90, sharey=True)
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(12.5, 3.4), dpi=90, sharey=True)
     for axis, corner in zip(axes, CORNERS):
         tables = tables_folder(run, corner)
         taps = read_scalars(tables / "scalars.txt")
@@ -643,7 +649,7 @@ def tuning_plot(plt, measure, run, stamp, out):
 
 def lock_plot(plt, measure, blocks, run, stamp, supplies, out):
     figure, axes = plt.subplots(2, 3, figsize=(9, 5), dpi=90)
-    for column, corner in enumerate(CORNERS):
+    for column, corner in enumerate(LOOP_CORNERS):
         bench = run.bench_folder("loop", corner)
         if bench is None:
             raise Missing(f"no loop bench folder at {corner} in {run.folder / 'spec' / 'loop'}")
@@ -767,7 +773,7 @@ def make_plots(runs, table, limits_corners, out):
 
     run, ring = runs["lithe-tile"], runs["lithe-tile-ring"]
     stamp = f"sign-off run: {run.describe(short=True)}"
-    supplies = {corner: float(limits_corners[corner]["vdd"]) for corner in CORNERS}
+    supplies = {corner: float(limits_corners[corner]["vdd"]) for corner in LOOP_CORNERS}
     try:
         tuning_plot(plt, measure, run, stamp, out)
         lock_plot(plt, measure, blocks, run, stamp, supplies, out)
@@ -933,7 +939,7 @@ def sheet_text(runs, table, table_lines, area_lines, plots, late):
         "## Plots", "",
     ]
     captions = {
-        "tuning.png": "Tuning curves of the extracted ring at tt, ss and ff, from the blocks bench's ring table.",
+        "tuning.png": "Tuning curves of the extracted ring at every corner, from the blocks bench's ring table.",
         "lock.png": "Lock at N = 24: the settling run (schematic bias, detector, pump and filter around the fitted "
                     "ring), the transistor run with a 200 ps reference step (extracted ring) and the model's step.",
         "phase_noise_ss.png": "Phase noise by source at ss, from the jitter estimate of the blocks bench." + (
