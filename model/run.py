@@ -25,7 +25,8 @@ BLOCKS = ["lt_model_pkg.sv", "lt_bias_m.sv", "lt_ring_m.sv", "lt_presc16_m.sv", 
 CASES = ["cold_start", "inband_23_24", "inband_24_20", "cold_13_12", "crossband_16_24", "no_band",
          "no_band_cold", "refused", "np_together", "locked_100us", "slowed", "slip", "monitor", "above_v2", "slowed_23_24",
          "requests_1us", "widest", "jump", "pump_stuck", "ring16_stuck", "gain_zero", "gain_negative", "no_lock",
-         "gate_first", "request_search", "request_gain", "power_down", "override_above_vhi"]
+         "gate_first", "request_search", "request_gain", "power_down", "override_above_vhi",
+         "p_at_lock_cold", "p_at_lock_crossband", "p_at_lock_inband"]
 CUT_CASES = {"no_band", "no_band_cold"}
 TRIM_RTL = ["lt_sync.sv", "lt_count.sv", "lt_regs.sv", "lt_trim.sv"]
 

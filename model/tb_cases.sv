@@ -800,6 +800,144 @@ module tb_cases import lt_model_pkg::*; ();
     end
   endtask
 
+  // D25: a P-only request pending when lock qualifies
+  //
+  // fout at a clk_ref edge covers the cycle before it, divided by the sel that lt_ctrl's flop took one
+  // edge earlier from lt_dvfs, so each open cycle is judged against n_use and p_use as they were two
+  // edges back, and only where the logic was locked and idle over the three edges that matter
+  localparam int HISTORY = 4;
+
+  bit p_judge = 0;
+  int p_judged = 0, p_off = 0, p_met = 0, tile_count = 0;
+  real p_worst = 0.0, tile_sum = 0.0;
+  int n_back[HISTORY], p_back[HISTORY];
+  bit idle_back[HISTORY];
+
+  always @(posedge clk_ref) begin
+    real want, error;
+    #2;
+    for (int k = HISTORY - 1; k > 0; k--) begin
+      n_back[k] = n_back[k - 1];
+      p_back[k] = p_back[k - 1];
+      idle_back[k] = idle_back[k - 1];
+    end
+    n_back[0] = pll.ctrl.n_use;
+    p_back[0] = pll.ctrl.p_use;
+    idle_back[0] = pll.ctrl.u_seq.state_code == S_LOCKED && !pll.ctrl.dvfs_busy && !pll.ctrl.relocked;
+
+    // lt_dvfs takes the relock and the pending request on the next edge
+    if (p_judge && pll.ctrl.relocked && pll.ctrl.dvfs_ready && pll.ctrl.u_dvfs.pending
+        && pll.ctrl.pending_n == pll.ctrl.n_use)
+      p_met++;
+
+    if (p_judge && fout > 0.0) begin
+      tile_sum += fout;
+      tile_count++;
+      if (idle_back[1] && idle_back[2] && idle_back[3]) begin
+        want = target_of(n_back[2], p_back[2]);
+        error = fout / want - 1.0;
+        if (error < 0.0) error = -error;
+        if (error > p_worst) p_worst = error;
+        p_judged++;
+        if (error > LOCK_BAND) begin
+          p_off++;
+          if (p_off <= 3)
+            check(0, $sformatf("the tile sees %.2f MHz where N = %0d and P = %0d give %.2f MHz", fout / 1.0e6,
+                               n_back[2], p_back[2], want / 1.0e6));
+        end
+      end
+    end
+  end
+
+  task automatic p_watch_start();
+    p_judged = 0;
+    p_off = 0;
+    p_met = 0;
+    p_worst = 0.0;
+    p_judge = 1;
+  endtask
+
+  // two monitor windows after the lock, then the monitor's reading against the tile's mean clock over
+  // the last window
+  task automatic p_finish(string name, int n, int p);
+    logic [31:0] mon_word;
+    real reading, tile, error;
+    watch(1.1 * MONITOR_WINDOW);
+    tile_sum = 0.0;
+    tile_count = 0;
+    watch(MONITOR_WINDOW);
+    apb_read(MON, mon_word);
+    p_judge = 0;
+    tile = tile_count > 0 ? tile_sum / tile_count : 0.0;
+    reading = mon_word[31:16] / MONITOR_WINDOW;
+    error = tile > 0.0 ? 100.0 * (reading / tile - 1.0) : -100.0;
+    if (error < 0.0) error = -error;
+
+    check(p_met >= 1, "the P request was not pending when lock qualified");
+    check(p_judged >= 1000, $sformatf("only %0d open cycles judged in lock", p_judged));
+    check(p_off == 0, $sformatf("%0d open cycles outside 0.1 %% of N x 50 MHz / P (worst %.3f %%)", p_off,
+                                100.0 * p_worst));
+    check(status[LOCKED] && state_word[12:8] == n && state_word[18:16] == p,
+          $sformatf("STATE reads N = %0d and P = %0d, not %0d and %0d", state_word[12:8], state_word[18:16], n, p));
+    check(tile >= target_of(n, p) * (1.0 - LOCK_BAND) && tile <= target_of(n, p) * (1.0 + LOCK_BAND),
+          $sformatf("the tile runs at %.2f MHz, not %.2f MHz", tile / 1.0e6, target_of(n, p) / 1.0e6));
+    check(error <= 0.2, $sformatf("the monitor reads %.2f MHz against the tile's %.2f MHz", reading / 1.0e6,
+                                  tile / 1.0e6));
+    check((status & (1 << LOCK_LOST | 1 << CAL_FAIL | 1 << NO_BAND | 1 << MON_FLAG)) == 0,
+          $sformatf("flags 0x%0h", status[15:8]));
+    figure({name, "_off_cycles"}, p_off);
+    figure({name, "_tile_mhz"}, tile / 1.0e6);
+    figure({name, "_monitor_mhz"}, reading / 1.0e6);
+    $display("# %s: %0d open cycles judged, %0d off, worst %.4f %%, relock met the request %0d times", name,
+             p_judged, p_off, 100.0 * p_worst, p_met);
+  endtask
+
+  // written during the cold start's calibration, where a same-N request waits for lock
+  task automatic case_p_at_lock_cold();
+    cold_start(24, 1, 1);
+    for (int k = 0; k < 2000 && state_now != S_SEARCH; k++) poll();
+    check(state_now == S_SEARCH, "the band search never started");
+    p_watch_start();
+    request(24, 4);
+    expect_lock(40.0e-6, "cold start");
+    p_finish("p_at_lock_cold", 24, 4);
+  endtask
+
+  // written 3 us into the search of a cross-band request (12 -> 24)
+  task automatic case_p_at_lock_crossband();
+    cold_start(12, 1, 1);
+    expect_lock(40.0e-6, "cold start at 12");
+    watch(2.0e-6);
+    clear_flags();
+    reset_watch();
+    p_watch_start();
+    request(24, 1);
+    watch(3.0e-6);
+    check(state_now >= S_FORCE && state_now <= S_GAIN, $sformatf("state %0d 3 us after 12 -> 24, not searching",
+                                                              state_now));
+    request(24, 4);
+    for (int k = 0; k < 4000 && !(status[LOCKED] && state_now == S_LOCKED && !status[BUSY]); k++) poll();
+    check((states_seen & (1 << S_SEARCH)) != 0, "no search for 12 -> 24");
+    p_finish("p_at_lock_crossband", 24, 4);
+  endtask
+
+  // written during the relock of an in-band 23 -> 24 with the output open
+  task automatic case_p_at_lock_inband();
+    cold_start(23, 1, 1);
+    expect_lock(40.0e-6, "cold start at 23");
+    watch(2.0e-6);
+    clear_flags();
+    reset_watch();
+    p_watch_start();
+    request(24, 1);
+    watch(2.0e-6);
+    check(state_now == S_RETUNE, $sformatf("state %0d 2 us after 23 -> 24, not an in-band retune", state_now));
+    request(24, 4);
+    for (int k = 0; k < 4000 && !(status[LOCKED] && state_now == S_LOCKED && !status[BUSY]); k++) poll();
+    check((states_seen & (1 << S_FORCE | 1 << S_SEARCH | 1 << S_GAIN)) == 0, "calibration states entered");
+    p_finish("p_at_lock_inband", 24, 4);
+  endtask
+
   // each case runs in a process of its own: with every case inlined into one process, that process
   // became a single C++ function of over 80k lines, which took most of the model's build time
   event start_case;
@@ -845,6 +983,9 @@ module tb_cases import lt_model_pkg::*; ();
   `LT_CASE("power_down", case_power_down())
   `LT_CASE("override_above_vhi", case_override_above_vhi())
   `LT_CASE("sweep", case_sweep())
+  `LT_CASE("p_at_lock_cold", case_p_at_lock_cold())
+  `LT_CASE("p_at_lock_crossband", case_p_at_lock_crossband())
+  `LT_CASE("p_at_lock_inband", case_p_at_lock_inband())
 
 `undef LT_CASE
 
