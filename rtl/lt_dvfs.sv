@@ -95,6 +95,14 @@ module lt_dvfs (
             crossband  <= 1'b0;
             changed    <= 1'b0;
 
+            // the relock narrows P before a request is served, because lt_seq raises relocked and ready
+            // together and a same-N request taken in that cycle must reach p_hold and good_p
+            if (relocked) begin
+                p_hold <= p_use;
+                good_n <= n_use;
+                good_p <= p_use;
+            end
+
             if (deciding) begin
                 if (trim_done) begin
                     deciding <= 1'b0;
@@ -134,12 +142,6 @@ module lt_dvfs (
                 n_use  <= next_n;
                 p_use  <= next_p;
                 p_hold <= next_p;
-            end
-
-            if (relocked) begin
-                p_hold <= p_use;
-                good_n <= n_use;
-                good_p <= p_use;
             end
 
             if (revert) begin

@@ -98,6 +98,7 @@ module tb_ctrl;
 
     integer gate_fell = 0, clr_rose = 0, en_fell = 0;
     integer same_cycle = 0;
+    integer p_meets = 0;
     logic   clr_last = 1'b1, en_last = 1'b0;
 
     always @(posedge clk_ref) begin
@@ -116,6 +117,11 @@ module tb_ctrl;
     // a re-band trip in the cycle that lt_dvfs commits its decision
     always @(posedge clk_ref)
         if (dut.u_seq.trip && dut.u_dvfs.deciding && dut.trim_done) same_cycle = same_cycle + 1;
+
+    // a same-N request that lt_dvfs takes in the relock cycle
+    always @(posedge clk_ref)
+        if (dut.relocked && dut.dvfs_ready && dut.u_dvfs.pending && dut.pending_n == dut.n_use)
+            p_meets = p_meets + 1;
 
     task automatic check(input logic ok, input string what);
         if (!ok) begin
@@ -151,6 +157,7 @@ module tb_ctrl;
     integer      taken;
     integer      start;
     integer      drops;
+    integer      meets;
 
     initial begin
         repeat (5) @(posedge clk_ref);
@@ -202,6 +209,25 @@ module tb_ctrl;
         wait_state(6, 1000, taken);
         check(sel == 2'b00 && n_out == 24, "P = 1 after lock at 24");
         check(gate_drops == drops, "upward step keeps the output on");
+
+        // P alone, written during the relock of 24 -> 23, is served in the relock cycle
+        meets = p_meets;
+        apb_write(8'h04, 32'h0000_0117, error);
+        wait_code(7, 200);
+        apb_write(8'h04, 32'h0000_0417, error);
+        wait_state(6, 1000, taken);
+        repeat (5) @(posedge clk_ref);
+        $display("relock_p_meets = %0d", p_meets - meets);
+        check(p_meets == meets + 1, "the P request met the relock");
+        check(sel == 2'b11 && n_out == 23, "P = 4 at 23 after the relock");
+        check(dut.u_dvfs.p_hold == 3'd4 && dut.u_dvfs.good_p == 3'd4, "p_hold and good_p follow p_use");
+        apb_read(8'h10, value);
+        check(value[18:16] == 3'd4 && value[12:8] == 5'd23, "STATE reads 23 at P = 4");
+        check(gate_drops == drops, "P at the relock keeps the output on");
+        apb_write(8'h04, 32'h0000_0118, error);
+        for (int i = 0; i < 200 && n_out != 24; i++) @(negedge clk_ref);
+        wait_state(6, 1000, taken);
+        check(sel == 2'b00 && n_out == 24, "back at 24 and P = 1");
 
         // refused target
         apb_write(8'h04, 32'h0000_0119, error);
@@ -425,6 +451,19 @@ module tb_ctrl;
         apb_write(8'h00, 32'h0, error);
         repeat (6) @(posedge clk_ref);
         check(!en && !frc_en && clr, "power down inside a search");
+
+        // P alone, written during the band search of a cold start, waits for lock
+        apb_write(8'h04, 32'h0000_0118, error);
+        apb_write(8'h00, 32'h1, error);
+        wait_code(3, 500);
+        meets = p_meets;
+        apb_write(8'h04, 32'h0000_0218, error);
+        wait_state(6, 2000, taken);
+        repeat (10) @(posedge clk_ref);
+        $display("cold_p_meets = %0d", p_meets - meets);
+        check(p_meets == meets + 1, "the P request written in the search met the lock");
+        check(gate && sel == 2'b01 && n_out == 24, "the output opens at 24 and P = 2");
+        check(dut.u_dvfs.p_hold == 3'd2 && dut.u_dvfs.good_p == 3'd2, "p_hold and good_p at P = 2");
 
         // power down in lock: gate, then clr, then en
         apb_write(8'h00, 32'h1, error);
