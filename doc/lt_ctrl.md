@@ -34,7 +34,7 @@ each hold one.
 | pwdata | in | 32 | APB write data |
 | prdata | out | 32 | APB read data |
 | pready | out | 1 | always 1 |
-| pslverr | out | 1 | 1 on a refused write (see TARGET) |
+| pslverr | out | 1 | 1 on a refused write to TARGET or TRIM (see Registers) |
 | irq | out | 1 | any sticky status flag set while its enable bit in IRQ_EN is set |
 | ring16 | in | 1 | ring / 16 from lt_presc16, asynchronous to clk_ref |
 | guard_lo, guard_hi | in | 1 | lt_vwin: vctrl below v1, above v2 (asynchronous, synchronised inside) |
@@ -63,6 +63,9 @@ ring periods after the pins move.
 ## Registers
 
 APB, 32-bit, byte addresses, no wait states. Reserved bits read 0. Sticky flags are cleared by writing 1.
+All eight address bits are decoded, so an address that is not in the table below (0x2C and up, or one that
+is not a multiple of 4) reads 0, and a write to it changes nothing, completes with pslverr low and sets no
+flag. A write to a read-only register is ignored in the same way.
 
 | address | name | access | fields |
 |---|---|---|---|
@@ -292,6 +295,12 @@ While N changes the post-divider uses the larger of the old and new P, and at a 
 uses ÷2. The requested P is applied when lock qualifies again (R3). In a cross-band retune the output is
 gated until then, so the requested P is in place before ungating.
 
+lt_seq raises relocked and the locked state together, so a request that is pending when lock qualifies
+(written during a cold start, a cross-band search or an in-band retune) is taken by lt_dvfs in the same
+cycle as the relock. The relock narrows the post-divider to the P in use first, and the request is served
+after it. A request for the same N at a new P therefore sets the P in use (STATE and the monitor), the
+post-divider's P and the last good P together, and the output opens, or stays open, at the new P (D25).
+
 ## Re-band
 
 While locked, edge_lo or edge_hi (synchronised) asserted for 64 consecutive cycles is a trip. A trip sets
@@ -371,7 +380,7 @@ failed check in both simulators and both print the same figures.
 | tb_trim | round-half cases where truncation gives one less, interpolated slope, both clamps, target outside the gain points, flat and falling gain, 393 random calibrations against the real-number slope, targets scaled from v2 and from v1 after drift and left as they are when the guard agrees, a saturated scaled target, 300 random drifted decisions against real numbers |
 | tb_search | band and code at every N on a table ring, stuck force, dead ring, vmid out of range, neighbour trial, cut table (no_band), override |
 | tb_reset | Icarus reset test on lt_ctrl, prints `reset_unknown_outputs` |
-| tb_ctrl | lt_ctrl around a table ring and an ideal lock: cold start, P change, in-band steps down and up with P held, refused targets, monitor, cross-band step, loss of lock, re-band, a retune that never relocks, drift above v2 (24 to 23, 24 to 20 where the calibration alone places 20 below v1, and back) and below v1, no band on a cut table with restore, no band at cold start, restart from halt, dead ring, no lock, masked re-band trips against in-band decisions with the request swept over 17 offsets so that a trip meets a decision in the same cycle (D17), a second trip after a re-band (D21), power down in lock in the order gate, clr, en (D20) |
+| tb_ctrl | lt_ctrl around a table ring and an ideal lock: cold start, P change, in-band steps down and up with P held, refused targets, monitor, cross-band step, loss of lock, re-band, a retune that never relocks, drift above v2 (24 to 23, 24 to 20 where the calibration alone places 20 below v1, and back) and below v1, no band on a cut table with restore, no band at cold start, restart from halt, dead ring, no lock, masked re-band trips against in-band decisions with the request swept over 17 offsets so that a trip meets a decision in the same cycle (D17), a second trip after a re-band (D21), power down in lock in the order gate, clr, en (D20), P alone written during the relock of an in-band step and during a cold start's band search, each served in the relock cycle with sel, the post-divider's P and the last good P at the new P (D25) |
 
 The stimulus of tb_search and tb_ctrl is a table of ring frequencies (band b at control voltage v runs at
 1300 MHz · (1 − 0.045 b) · (1 + 0.35 (v − 0.85))) and, in tb_ctrl, a lock that is ideal 40 cycles after

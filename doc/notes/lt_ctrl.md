@@ -73,6 +73,39 @@ somewhere in that range. They do not remove every clamp on the drawn ring, whose
 band can be lower than 0.25 /V (0.09 /V near v2 at ff), where the code still clamps at 15 with the default
 trim.
 
+## P alone at the relock (D25)
+
+Cause. lt_seq raises relocked in the cycle it enters the locked state, and lt_dvfs sees ready in the same
+cycle. A request for the same N at a new P that was pending then was served (p_use, p_hold and good_p to the
+new P), and the relock branch further down the same `always_ff` set p_hold and good_p back to the old p_use.
+The request was no longer pending, so the output opened at the old divide for good, while STATE and the
+monitor used the new P and no flag was raised.
+
+The model cases p_at_lock_cold (24 at P = 4 written during a cold start's band search at 24),
+p_at_lock_crossband (12 to 24 at P = 1, then 24 at P = 4 written 3 µs into its search) and p_at_lock_inband
+(23 to 24 at P = 1, then 24 at P = 4 written 2 µs into the retune with the output open) judge every open
+reference cycle in the idle locked state against N × 50 MHz / P of the setting in use, within 0.1 %, and the
+monitor's reading against the tile's mean clock over the last window, within 0.2 %. They were run in Verilator
+(`model/run.py`) on the committed typical tables at tt and on the tables of `make blocks` at ss and ff (block
+schematics with the extracted ring, at 6c14da3). On the previous logic all three failed at every corner: the
+tile ran at 1200 MHz from the lock to the end of the case while STATE read N = 24, P = 4 and the monitor read
+300 MHz.
+
+| case | open cycles off target, tt | ss | ff |
+|---|---|---|---|
+| p_at_lock_cold | 2155 of 2155 | 2158 of 2158 | 2157 of 2157 |
+| p_at_lock_crossband | 2157 of 2161 | 2158 of 2162 | 2156 of 2160 |
+| p_at_lock_inband | 2164 of 2168 | 2159 of 2163 | 2163 of 2167 |
+
+Fix. The relock branch now comes before the request is served, so a request taken in the relock cycle sets
+p_use, p_hold and good_p together. With the fix the three cases pass at tt, ss and ff with no cycle off
+target: the tile runs at 300.00 MHz and the monitor reads 300.00 MHz, and the worst open cycle is 0.026 % off
+at tt, 0.040 % at ss and 0.008 % at ff. The 28 earlier cases pass at all three corners. The calibration sweep
+at ff leaves one entry unlocked (N = 12, band 14, phase 0), as it did in the `make blocks` run on the previous
+logic, so `model_failures` reads 1 there. tb_ctrl now writes P alone during the relock of 24 to 23 and during
+a cold start's band search. Both failed on the previous logic in Icarus and Verilator (sel and p_hold at the
+old P) and pass with the fix.
+
 ## Test cases that changed their own stimulus
 
 The first version of gate_first slowed the ring at N = 12 to trip re-band. At ff, N = 12 sits in band 15,
