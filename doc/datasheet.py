@@ -128,7 +128,7 @@ CORE_PORTS = {
     "cp_en": ("in", "pump enable"),
     "frc_en": ("in", "forces vctrl and the filter's C2 node to the selected tap"),
     "frc_sel": ("in", "force tap: 00 vmid, 01 v1, 10 v2, 11 vlo"),
-    "sel": ("in", "post-divider: 00 ÷1, 01 ÷2, 10 ÷4"),
+    "sel": ("in", "post-divider: 00 ÷1, 01 ÷2, 11 ÷4"),
     "gate": ("in", "1 lets the clock through lt_clkbuf"),
     "clr": ("in", "1 holds lt_postdiv and lt_clkbuf low"),
     "out": ("out", "tile clock, 150 MHz to 1.2 GHz into 200 fF"),
