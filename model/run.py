@@ -24,9 +24,11 @@ BLOCKS = ["lt_model_pkg.sv", "lt_bias_m.sv", "lt_ring_m.sv", "lt_presc16_m.sv", 
 
 CASES = ["cold_start", "inband_23_24", "inband_24_20", "cold_13_12", "crossband_16_24", "no_band",
          "no_band_cold", "refused", "np_together", "locked_100us", "slowed", "slip", "monitor", "above_v2", "slowed_23_24",
-         "requests_1us", "widest", "jump", "pump_stuck", "ring16_stuck", "gain_zero", "gain_negative", "no_lock",
+         "requests_1us", "widest", "widest_12", "widest_18", "widest_24", "jump", "pump_stuck", "ring16_stuck", "gain_zero", "gain_negative", "no_lock",
          "gate_first", "request_search", "request_gain", "power_down", "override_above_vhi"]
 CUT_CASES = {"no_band", "no_band_cold"}
+INBAND_CASES = {"inband_23_24", "inband_24_20", "cold_13_12", "above_v2", "slowed_23_24", "widest", "widest_12",
+                "widest_18", "widest_24"}
 TRIM_RTL = ["lt_sync.sv", "lt_count.sv", "lt_regs.sv", "lt_trim.sv"]
 
 FREF = 50e6
@@ -34,6 +36,7 @@ RATIOS = range(12, 25)
 PHASES = 3
 CUT_MARGIN = 0.98
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9.eE+-]+)\s*$")
+INBAND_STEP = re.compile(r"^inband_step (\d+) (\d+) (-?[0-9.eE+-]+)\s*$")
 
 
 class ModelError(Exception):
@@ -208,8 +211,14 @@ def run_case(image, simulator, name, tables, out, extra=()):
     for count in ("failures", "tile_faults_disturbed"):
         if count not in found:
             raise ModelError(f"case {name} printed no {count} (see {out / (name + '.log')})")
+    decided = [line[len("decided: "):] for line in text.splitlines() if line.startswith("decided: ")]
+    if not decided:
+        raise ModelError(f"case {name} printed no decided line (see {out / (name + '.log')})")
+    steps = [(int(match.group(1)), int(match.group(2)), float(match.group(3)))
+             for match in map(INBAND_STEP.match, text.splitlines()) if match]
     return {"name": name, "failures": int(found.pop("failures")),
-            "disturbed": int(found.pop("tile_faults_disturbed")), "figures": found, "wall": wall, "text": text}
+            "disturbed": int(found.pop("tile_faults_disturbed")), "figures": found, "wall": wall, "text": text,
+            "decided": decided[-1], "inband": steps}
 
 
 def run_cases(tables, out, simulator="verilator", names=CASES, jobs=1, coverage=False, log=sys.stderr):
@@ -341,6 +350,7 @@ def main():
         results = run_cases(tables, out, names=names, jobs=args.jobs)
         passed = failed = disturbed = 0
         monitor_errors = []
+        inband = []
         for name in names:
             result = results[name]
             for figure, value in result["figures"].items():
@@ -352,12 +362,25 @@ def main():
                 failed += 1
             state = "passed" if figure_ok(result) else f"failed ({result['failures']} checks)"
             print(f"# case {name}: {state}, {result['wall']:.2f} s wall")
+            print(f"# case {name} decided: {result['decided']}")
+            for start, end, relock in result["inband"]:
+                print(f"# case {name}: in band {start} -> {end}, relock {relock:.3f} us")
+                inband.append((relock, name, start, end))
             if result["disturbed"]:
                 print(f"# case {name}: {result['disturbed']} reference cycles above the tile's bound while "
                       "the testbench disturbed the ring")
             disturbed += result["disturbed"]
             if "monitor_err_pct" in result["figures"]:
                 monitor_errors.append(result["figures"]["monitor_err_pct"])
+        # every retune that the logic decided in band counts; cases meant to serve one that ran and served
+        # none at all are a failure, because the row would then judge nothing
+        if inband:
+            relock, name, start, end = max(inband)
+            print(f"relock_worst_us = {relock:g}")
+            print(f"# relock_worst: {start} -> {end} in case {name}, over {len(inband)} in-band steps")
+        elif any(name in INBAND_CASES for name in names):
+            print("# no case served an in-band step, so relock_worst_us has nothing to judge")
+            failed += 1
         if not args.no_sweep:
             calibration = Path(args.calibration) if args.calibration else tables / "calibration.txt"
             rows, sweep_monitor, outside_monitor = run_sweep(tables, out, calibration, args.jobs)

@@ -263,6 +263,18 @@ module tb_cases import lt_model_pkg::*; ();
     end
   endtask
 
+  // heating at a thermal rate: 0.1 % every 5 us, the ring's 10 % from -40 to 125 C in 500 us. the loop
+  // follows such steps within 0.03 %, so they are not marked disturbed and the tile check holds throughout
+  localparam real HEAT_STEP = 0.001;
+  localparam real HEAT_STEP_TIME = 5.0e-6;
+
+  task automatic heat(real final_scale);
+    while (ring_scale > final_scale + 1.0e-9) begin
+      ring_scale = ring_scale - HEAT_STEP < final_scale ? final_scale : ring_scale - HEAT_STEP;
+      watch(HEAT_STEP_TIME);
+    end
+  endtask
+
   function automatic int band_in_use();
     return state_word[3:0];
   endfunction
@@ -281,29 +293,94 @@ module tb_cases import lt_model_pkg::*; ();
     return 0.5 * (lo + hi);
   endfunction
 
-  // in-band retune: no calibration state, no gated cycle, relock within the limit
-  real relock_time;
+  // what the logic decided, in order, for the case's closing line
+  string decided = "";
+  int inband_count = 0, crossband_count = 0;
+  logic [4:0] n_before = 0;
+  logic [3:0] seq_before = 0;
+  logic reband_before = 0, lost_before = 0, no_band_before = 0, cal_fail_before = 0;
 
-  task automatic retune(int n, int p, real observe, bit expect_inband, string what);
-    real t_request;
+  task automatic log_decision(string what);
+    decided = decided == "" ? what : {decided, ", ", what};
+  endtask
+
+  always @(negedge clk_ref) begin
+    if (pll.ctrl.dvfs_inband === 1'b1) begin
+      inband_count++;
+      log_decision($sformatf("in band %0d -> %0d", n_before, pll.ctrl.n_use));
+    end
+    if (pll.ctrl.dvfs_crossband === 1'b1) begin
+      crossband_count++;
+      log_decision($sformatf("cross-band %0d -> %0d", pll.ctrl.n_use, pll.ctrl.pending_n));
+    end
+    if (pll.ctrl.set_reband === 1'b1 && !reband_before) log_decision("re-band");
+    if (pll.ctrl.lock_lost === 1'b1 && !lost_before) log_decision("loss of lock");
+    if (pll.ctrl.set_no_band === 1'b1 && !no_band_before) log_decision("no band");
+    if (pll.ctrl.set_cal_fail === 1'b1 && !cal_fail_before) log_decision("cal_fail");
+    if (pll.ctrl.u_seq.state_code == S_FORCE && seq_before != S_FORCE) log_decision("calibration");
+    if (pll.ctrl.u_seq.state_code == S_LOCKED && seq_before == S_RELEASED)
+      log_decision($sformatf("locked %0d in band %0d", pll.ctrl.n_use, pll.ctrl.band));
+    reband_before = pll.ctrl.set_reband === 1'b1;
+    lost_before = pll.ctrl.lock_lost === 1'b1;
+    no_band_before = pll.ctrl.set_no_band === 1'b1;
+    cal_fail_before = pll.ctrl.set_cal_fail === 1'b1;
+    seq_before = pll.ctrl.u_seq.state_code;
+    n_before = pll.ctrl.n_use;
+  end
+
+  // a retune judged on what the logic decided. expected is the table's call (1 in band, 0 cross-band,
+  // -1 too close to call) or 2 where the case requires the step in band whatever the table says. a step
+  // decided in band is held to the relock row and printed for relock_worst_us
+  real relock_time;
+  bit decided_inband;
+
+  task automatic retune(int n, int p, real observe, int expected, string what);
+    real t_request, total;
+    int n_from, inband_first, crossband_first;
+    bit calibrated;
+    string verdict, call;
+    n_from = state_word[12:8];
     reset_watch();
     last_off = now_s();
     track_gate = 1;
     gated_cycles = 0;
+    inband_first = inband_count;
+    crossband_first = crossband_count;
     t_request = now_s();
     request(n, p);
     watch(observe);
+    total = observe;
+    calibrated = (states_seen & (1 << S_FORCE | 1 << S_SEARCH | 1 << S_GAIN)) != 0;
+    if (crossband_count != crossband_first || calibrated) begin
+      watch(45.0e-6 - observe);
+      total = 45.0e-6;
+      calibrated = 1;
+    end
     relock_time = last_off - t_request;
+    decided_inband = inband_count != inband_first && crossband_count == crossband_first;
     check(status[LOCKED], {what, ": not locked at the end"});
     check((status & (1 << LOCK_LOST | 1 << CAL_FAIL | 1 << NO_BAND | 1 << MON_FLAG)) == 0,
           $sformatf("%s: flags 0x%0h", what, status[15:8]));
-    check(relock_time < observe - 2.0e-6, {what, ": output not settled within 0.1 % before the end"});
-    if (expect_inband) begin
-      check((states_seen & (1 << S_FORCE | 1 << S_SEARCH | 1 << S_GAIN)) == 0,
-            $sformatf("%s: calibration states entered (0x%0h)", what, states_seen));
-      check(gated_cycles == 0, $sformatf("%s: %0d gated cycles", what, gated_cycles));
-      check(relock_time <= 5.0e-6, $sformatf("%s: relock %.2f us over 5 us", what, relock_time * 1.0e6));
-    end
+    check(relock_time < total - 2.0e-6, {what, ": output not settled within 0.1 % before the end"});
+    if (decided_inband) begin
+      check(!calibrated, $sformatf("%s: decided in band, yet calibration states entered (0x%0h)", what,
+                                   states_seen));
+      check(gated_cycles == 0, $sformatf("%s: decided in band, yet %0d gated cycles", what, gated_cycles));
+      check(relock_time <= 5.0e-6, $sformatf("%s: in band, relock %.2f us over 5 us", what, relock_time * 1.0e6));
+      $display("inband_step %0d %0d %.4f", n_from, n, relock_time * 1.0e6);
+    end else if (crossband_count != crossband_first) begin
+      check(expected != 1, {what, ": decided cross-band where the table holds the step in band"});
+      check(expected != 2, {what, ": decided cross-band; the case requires the step in band"});
+    end else
+      check(0, {what, ": no in-band or cross-band decision seen"});
+    if (decided_inband) verdict = "in band";
+    else if (crossband_count != crossband_first) verdict = "cross-band";
+    else verdict = "nothing";
+    if (expected == 1) call = "in band";
+    else if (expected == 0) call = "cross-band";
+    else if (expected == 2) call = "not asked";
+    else call = "too close to call";
+    $display("# %s: decided %s, table %s, relock %.3f us", what, verdict, call, relock_time * 1.0e6);
     track_gate = 0;
   endtask
 
@@ -322,7 +399,7 @@ module tb_cases import lt_model_pkg::*; ();
     expect_lock(40.0e-6, {what, " cold start"});
     watch(2.0e-6);
     expected = decision(band_in_use(), n1);
-    retune(n1, 1, expected == 0 ? 45.0e-6 : 12.0e-6, expected == 1, what);
+    retune(n1, 1, 12.0e-6, expected, what);
     if (expected == 0)
       check((states_seen & (1 << S_SEARCH)) != 0, {what, ": the table holds no in-band lock, yet no search"});
     relock = relock_time;
@@ -433,7 +510,7 @@ module tb_cases import lt_model_pkg::*; ();
     real higher;
     higher = target_out > target_of(n, p) ? target_out : target_of(n, p);
     fout_max = 0.0;
-    retune(n, p, decision(band_in_use(), n) == 1 ? 14.0e-6 : 45.0e-6, 0, what);
+    retune(n, p, 14.0e-6, decision(band_in_use(), n), what);
     check(fout_max <= higher * (1.0 + LOCK_BAND),
           $sformatf("%s: output reached %.2f MHz above the higher target %.2f MHz", what, fout_max / 1.0e6,
                     higher / 1.0e6));
@@ -461,21 +538,42 @@ module tb_cases import lt_model_pkg::*; ();
     check(status[15:8] == 0, $sformatf("flags 0x%0h in 100 us of lock", status[15:8]));
   endtask
 
-  // slowed 10 % in 1 % steps, 2 us apart
+  // F7: the tile heats 10 % until lock leaves the window at vhi, then re-band and relock. The case takes the
+  // highest N whose cold-start lock reaches the vhi trip within 8 % of heating, trying from 24 down with a
+  // power-down between tries, because the band that the search picks for 24 can hold it up to 14 % slower
+  localparam real REBAND_HEAT = 0.92;
+
   task automatic case_slowed();
-    int rebands;
-    cold_start(24, 1);
-    expect_lock(40.0e-6, "cold start");
-    watch(1.0e-6);
+    real trip_scale;
+    int n;
+    n = 25;
+    trip_scale = 0.0;
+    while (n > 12 && trip_scale < REBAND_HEAT) begin
+      n--;
+      if (n < 24) begin
+        write(CTRL, 0);
+        watch(2.0e-6);
+      end
+      cold_start(n, 1);
+      expect_lock(40.0e-6, $sformatf("cold start at %0d", n));
+      watch(1.0e-6);
+      trip_scale = n * FREF / ring_freq(band_in_use(), thr_vhi);
+      $display("# slowed: %0d locked in band %0d at %.4f V, the vhi trip reached at ring scale %.4f", n,
+               band_in_use(), vctrl_at(now_s()), trip_scale);
+    end
+    check(trip_scale >= REBAND_HEAT, "no N in 12 to 24 locks within 8 % of heating from the vhi trip");
     clear_flags();
     reset_watch();
-    ramp_scale(0.90, 10, 20.0e-6);
-    watch(40.0e-6, 0);
-    rebands = searches;
-    check(rebands <= 1, $sformatf("%0d searches while the ring slowed 10 %%", rebands));
-    check(status[LOCKED], "not locked after the ring slowed 10 %");
-    check(status[CAL_FAIL] == 0 && status[NO_BAND] == 0, $sformatf("flags 0x%0h", status[15:8]));
-    $display("# slowed 10 %%: searches %0d, flags 0x%0h, band %0d", rebands, status[15:8], band_in_use());
+    heat(0.90);
+    check(!status[LOCK_LOST], "lock_lost set while the tile heated");
+    check(status[REBAND], "no re-band while the tile heated 10 %");
+    check(searches == 1, $sformatf("%0d searches while the tile heated 10 %%", searches));
+    watch(2.0e-6);
+    check(status[LOCKED] && state_word[12:8] == n && last_off < now_s() - 2.0e-6,
+          "not locked at the target after heating");
+    check((status & (1 << LOCK_LOST | 1 << CAL_FAIL | 1 << NO_BAND)) == 0, $sformatf("flags 0x%0h", status[15:8]));
+    $display("# slowed: N = %0d, searches %0d, flags 0x%0h, band %0d at %.4f V", n, searches, status[15:8],
+             band_in_use(), vctrl_at(now_s()));
   endtask
 
   // the ring cannot reach the target after calibration: 1 % short at its control limit
@@ -539,19 +637,28 @@ module tb_cases import lt_model_pkg::*; ();
     watch(2.0e-6);
     check(pll.core.vwin.guard_hi, "lock not above v2 after the slowing");
     clear_flags();
-    retune(20, 1, 12.0e-6, 1, "24 -> 20 above v2");
+    retune(20, 1, 12.0e-6, 2, "24 -> 20 above v2");
     figure("relock_above_v2_us", relock_time * 1.0e6);
   endtask
 
+  // F7, D9: heated 10 % at 23, then 24, which must be served in band, with or without a re-band first
   task automatic case_slowed_23_24();
+    bit rebanded;
     cold_start(23, 1);
     expect_lock(40.0e-6, "cold start");
     watch(1.0e-6);
-    ramp_scale(0.90, 10, 20.0e-6);
-    watch(2.0e-6);
     clear_flags();
-    retune(24, 1, decision(band_in_use(), 24) == 1 ? 12.0e-6 : 45.0e-6, decision(band_in_use(), 24) == 1,
-           "23 -> 24 slowed 10 %");
+    reset_watch();
+    $display("# slowed_23_24: locked in band %0d at %.4f V", band_in_use(), vctrl_at(now_s()));
+    heat(0.90);
+    check(!status[LOCK_LOST], "lock_lost set while the tile heated");
+    rebanded = status[REBAND];
+    watch(2.0e-6);
+    check(status[LOCKED] && last_off < now_s() - 2.0e-6, "not locked at 1150 MHz after heating");
+    $display("# slowed_23_24: re-band while heating %0d, band %0d at %.4f V, table for 24: %0d", rebanded,
+             band_in_use(), vctrl_at(now_s()), decision(band_in_use(), 24));
+    clear_flags();
+    retune(24, 1, 12.0e-6, 2, "23 -> 24 heated 10 %");
     figure("relock_slowed_us", relock_time * 1.0e6);
   endtask
 
@@ -596,13 +703,40 @@ module tb_cases import lt_model_pkg::*; ();
     cold_start(best_low, 1, 0, best_band);
     expect_lock(40.0e-6, "cold start at the low end");
     watch(2.0e-6);
-    retune(best_high, 1, 12.0e-6, 1, "widest step up");
+    retune(best_high, 1, 12.0e-6, 2, "widest step up");
     relock_up = relock_time;
     watch(2.0e-6);
-    retune(best_low, 1, 12.0e-6, 1, "widest step down");
+    retune(best_low, 1, 12.0e-6, 2, "widest step down");
     relock_down = relock_time;
     figure("relock_widest_up_us", relock_up * 1.0e6);
     figure("relock_widest_down_us", relock_down * 1.0e6);
+  endtask
+
+  // D27: from a cold start at n0, in the band the logic chose, the widest step up and down that the table
+  // holds in band, and back
+  task automatic step_and_back(int n0, int n1, string what);
+    retune(n1, 1, 12.0e-6, decision(band_in_use(), n1), $sformatf("%s %0d -> %0d", what, n0, n1));
+    watch(2.0e-6);
+    retune(n0, 1, 12.0e-6, decision(band_in_use(), n0), $sformatf("%s %0d -> %0d", what, n1, n0));
+    watch(2.0e-6);
+  endtask
+
+  task automatic case_widest_at(int n0);
+    int band, up, down;
+    cold_start(n0, 1);
+    expect_lock(40.0e-6, $sformatf("cold start at %0d", n0));
+    watch(2.0e-6);
+    band = band_in_use();
+    up = 0;
+    down = 0;
+    for (int n = n0 + 1; n <= 24; n++)
+      if (decision(band, n) == 1) up = n;
+    for (int n = n0 - 1; n >= 12; n--)
+      if (decision(band, n) == 1) down = n;
+    $display("# widest_%0d: band %0d, the table holds %0d to %0d in band", n0, band, down ? down : n0, up ? up : n0);
+    if (up) step_and_back(n0, up, "widest up");
+    if (down) step_and_back(n0, down, "widest down");
+    if (!up && !down) $display("# widest_%0d: no in-band step from %0d in band %0d", n0, n0, band);
   endtask
 
   // F1: an unrequested jump of the ring in lock is a loss within 1 us, then a search and a new lock
@@ -833,6 +967,9 @@ module tb_cases import lt_model_pkg::*; ();
   `LT_CASE("slowed_23_24", case_slowed_23_24())
   `LT_CASE("requests_1us", case_requests_1us())
   `LT_CASE("widest", case_widest())
+  `LT_CASE("widest_12", case_widest_at(12))
+  `LT_CASE("widest_18", case_widest_at(18))
+  `LT_CASE("widest_24", case_widest_at(24))
   `LT_CASE("jump", case_jump())
   `LT_CASE("pump_stuck", case_pump_stuck())
   `LT_CASE("ring16_stuck", case_cal_fail(1, 0, "ring16 stuck"))
@@ -872,6 +1009,7 @@ module tb_cases import lt_model_pkg::*; ();
     end
     wait (finished);
     $display("# %s: %.1f us simulated, %0d status polls", case_name, now_s() * 1.0e6, watch_polls);
+    $display("decided: %s", decided == "" ? "nothing" : decided);
     $display("tile_faults_disturbed = %0d", disturbed_faults);
     $display("failures = %0d", failures);
     $finish;
