@@ -89,6 +89,10 @@ def rounded(figures):
     return {name: round(value, FIGURE_PLACES) for name, value in figures.items()}
 
 
+def steps(result):
+    return [(start, end, round(relock, FIGURE_PLACES)) for start, end, relock in result["inband"]]
+
+
 def main():
     started = time.time()
     out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
@@ -128,11 +132,12 @@ def main():
             print(f"# case {name}: {first['disturbed']} reference cycles above the tile's bound while the "
                   "testbench disturbed the ring")
         if (first["failures"], first["disturbed"]) != (second["failures"], second["disturbed"]) \
-                or rounded(first["figures"]) != rounded(second["figures"]):
+                or rounded(first["figures"]) != rounded(second["figures"]) \
+                or first["decided"] != second["decided"] or steps(first) != steps(second):
             mismatches += 1
             print(f"# case {name}: Icarus differs: {second['failures']} failed checks, "
                   f"{second['disturbed']} disturbed cycles, figures {second['figures']} against "
-                  f"{first['figures']}")
+                  f"{first['figures']}, decided {second['decided']} against {first['decided']}")
     print(f"tile_faults_disturbed = {disturbed}")
     print(f"unit_benches_failed = {unit_failed}")
     failures += unit_failed

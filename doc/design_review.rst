@@ -6,7 +6,10 @@ first closed loop was reviewed as a design. Each finding below gives the failing
 the fix as built, and the test or run that covers it. A finding marked "not yet covered" has no test
 or run in the project today and stays on the pending list until it has one. Model cases are those of
 ``model/tb_cases.sv``, run by the ``blocks`` bench at every corner on that corner's tables and by the
-``logic`` bench on the typical tables.
+``logic`` bench on the typical tables. Until the lock of the crossing corners only the ``logic`` bench judged
+them, through row logic_failures on the typical tables, while the ``blocks`` bench printed their failures as
+``model_failures`` and no row read it. Row model_cases now reads ``blocks.model_failures`` at every corner
+(design review D26), so a case said below to run "at every corner" is judged there by that row.
 
 First review of the plan
 ------------------------
@@ -182,7 +185,8 @@ four from the following reading of the changed plan (D9 to D12), stand after che
        trip re-band, v1 and v2 only admit retunes. The ring is re-centred so that band 0 holds 1.2 GHz
        inside [v1, v2] at ss.
      - ``ring_band`` in the ``blocks`` bench (rows ring_low, ring_high, band_overlap; figure
-       ring_band0_v2_mhz); ``vwin``; model case "locked at N = 24 for 100 µs" (row relock).
+       ring_band0_v2_mhz); ``vwin``; model case locked_100us, 100 µs of lock at N = 24 (row model_cases at
+       every corner, row logic_failures on the typical tables).
    * - D2
      - The divider's swallow path never ran at speed (N = 12, 16 and 24 only) and the speed was
        stepped in coarse steps, so ss read exactly the limit. Ratio errors in ``mmd_delay`` were
@@ -259,7 +263,8 @@ four from the following reading of the changed plan (D9 to D12), stand after che
        voltage lies where the calibration predicts. Where the two disagree, ``lt_trim`` scales the new
        target as if lock sat at the trip point on the guard's side.
      - Model cases above_v2 (24 → 20 locked above v2) and slowed_23_24 (23 → 24 after the ring has
-       slowed 10 %), at every corner; ``tb_trim`` and ``tb_ctrl`` unit testbenches (row logic_failures).
+       slowed 10 %), at every corner (row model_cases); ``tb_trim`` and ``tb_ctrl`` unit testbenches (row
+       logic_failures).
    * - D10
      - A second request during relock is captured while p is moving, so one cycle divides by 16 to 31.
      - high
@@ -369,7 +374,7 @@ hold, run on the models and logic at tt, ss and ff. These findings stand after c
        a check at every reference cycle that N, band and the force move only behind a gate closed for a
        whole cycle (N also in an admitted in-band retune), that every search starts at vmid, and that
        the tile's clock stays under the higher of the old and new targets and 1.2 GHz by 0.1 %
-       (rows logic_failures, and the blocks bench's model cases).
+       (row model_cases at every corner, row logic_failures on the typical tables).
    * - D19
      - A cold start to N = 16 with N = 24 requested during the search ungated at 800 MHz, ran 31 cycles
        at the stale target, changed sel with the gate open and calibrated again: 1.2 GHz came 49 µs after
