@@ -301,7 +301,8 @@ module tb_cases import lt_model_pkg::*; ();
   logic reband_before = 0, lost_before = 0, no_band_before = 0, cal_fail_before = 0;
 
   task automatic log_decision(string what);
-    decided = decided == "" ? what : {decided, ", ", what};
+    if (decided == "") decided = what;
+    else decided = {decided, ", ", what};
   endtask
 
   always @(negedge clk_ref) begin
@@ -713,16 +714,12 @@ module tb_cases import lt_model_pkg::*; ();
   endtask
 
   // D27: from a cold start at n0, in the band the logic chose, the widest step up and down that the table
-  // holds in band, and back
-  task automatic step_and_back(int n0, int n1, string what);
-    retune(n1, 1, 12.0e-6, decision(band_in_use(), n1), $sformatf("%s %0d -> %0d", what, n0, n1));
-    watch(2.0e-6);
-    retune(n0, 1, 12.0e-6, decision(band_in_use(), n0), $sformatf("%s %0d -> %0d", what, n1, n0));
-    watch(2.0e-6);
-  endtask
+  // holds in band, each followed by the step back. One call site of retune keeps the build short, and the
+  // targets sit at module level because Icarus loses arrays local to an automatic task
+  int widest_targets[0:3];
 
   task automatic case_widest_at(int n0);
-    int band, up, down;
+    int band, up, down, count;
     cold_start(n0, 1);
     expect_lock(40.0e-6, $sformatf("cold start at %0d", n0));
     watch(2.0e-6);
@@ -734,9 +731,23 @@ module tb_cases import lt_model_pkg::*; ();
     for (int n = n0 - 1; n >= 12; n--)
       if (decision(band, n) == 1) down = n;
     $display("# widest_%0d: band %0d, the table holds %0d to %0d in band", n0, band, down ? down : n0, up ? up : n0);
-    if (up) step_and_back(n0, up, "widest up");
-    if (down) step_and_back(n0, down, "widest down");
-    if (!up && !down) $display("# widest_%0d: no in-band step from %0d in band %0d", n0, n0, band);
+    count = 0;
+    if (up) begin
+      widest_targets[0] = up;
+      widest_targets[1] = n0;
+      count = 2;
+    end
+    if (down) begin
+      widest_targets[count] = down;
+      widest_targets[count + 1] = n0;
+      count = count + 2;
+    end
+    if (count == 0) $display("# widest_%0d: no in-band step from %0d in band %0d", n0, n0, band);
+    for (int k = 0; k < count; k++) begin
+      retune(widest_targets[k], 1, 12.0e-6, decision(band_in_use(), widest_targets[k]),
+             $sformatf("widest_%0d step to %0d", n0, widest_targets[k]));
+      watch(2.0e-6);
+    end
   endtask
 
   // F1: an unrequested jump of the ring in lock is a loss within 1 us, then a search and a new lock
@@ -967,9 +978,6 @@ module tb_cases import lt_model_pkg::*; ();
   `LT_CASE("slowed_23_24", case_slowed_23_24())
   `LT_CASE("requests_1us", case_requests_1us())
   `LT_CASE("widest", case_widest())
-  `LT_CASE("widest_12", case_widest_at(12))
-  `LT_CASE("widest_18", case_widest_at(18))
-  `LT_CASE("widest_24", case_widest_at(24))
   `LT_CASE("jump", case_jump())
   `LT_CASE("pump_stuck", case_pump_stuck())
   `LT_CASE("ring16_stuck", case_cal_fail(1, 0, "ring16 stuck"))
@@ -984,6 +992,20 @@ module tb_cases import lt_model_pkg::*; ();
   `LT_CASE("sweep", case_sweep())
 
 `undef LT_CASE
+
+  initial begin
+    int n0;
+    @(start_case);
+    n0 = 0;
+    if (case_name == "widest_12") n0 = 12;
+    if (case_name == "widest_18") n0 = 18;
+    if (case_name == "widest_24") n0 = 24;
+    if (n0 != 0) begin
+      claimed++;
+      case_widest_at(n0);
+      finished = 1;
+    end
+  end
 
   initial begin
     int phase_index;
@@ -1009,7 +1031,8 @@ module tb_cases import lt_model_pkg::*; ();
     end
     wait (finished);
     $display("# %s: %.1f us simulated, %0d status polls", case_name, now_s() * 1.0e6, watch_polls);
-    $display("decided: %s", decided == "" ? "nothing" : decided);
+    if (decided == "") decided = "nothing";
+    $display("decided: %s", decided);
     $display("tile_faults_disturbed = %0d", disturbed_faults);
     $display("failures = %0d", failures);
     $finish;
