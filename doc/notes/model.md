@@ -97,9 +97,19 @@ of that run agree within 1 fs.
 
 Each case counts its failed checks and prints `failures = N`. Relock times run from the TARGET write until
 the output (mean over each reference cycle) stays within 0.1 % of the target; the cold start runs from the
-enable write. The in-band decision that a case expects comes from the table: in band when the new target's
-lock voltage in the band in use lies 20 mV inside [v1, v2], cross-band when it lies 20 mV outside, and not
-judged in between.
+enable write. A retune is judged on what the logic decided, which the testbench reads from lt_dvfs's
+inband and crossband pulses. A step decided in band must relock within 5 µs with no calibration state and no
+gated cycle, whatever the table predicts, and it is printed as an `inband_step` line. A step decided
+cross-band is a failure where the table holds it in band, or where the case requires it in band. The table's
+call is in band when the new target's lock voltage in the band in use lies 20 mV inside [v1, v2],
+cross-band when it lies 20 mV outside, and too close to call in between. Every case ends with a `decided:`
+line that lists, in order, each calibration, each lock with its N and band, each in-band and cross-band
+decision, re-band, loss of lock, no_band and cal_fail, and the runner prints it as `# case NAME decided:`.
+
+The runner prints `relock_worst_us`, the slowest of every step decided in band over all cases, with the step
+and case that set it (row relock_worst). When the cases meant to serve in-band steps were run and none was
+decided in band, it prints no figure and counts a failure in `model_failures`. Row relock reads `relock_us`,
+the 23 to 24 step of inband_23_24, alone.
 
 | case | what | checks |
 |---|---|---|
@@ -113,13 +123,14 @@ judged in between.
 | refused | N = 11, 25, P = 3, TRIM = 0 and 4095 after lock (D22) | pslverr, err_range, TARGET, TRIM and STATE unchanged |
 | np_together | (20, 2) to (24, 1) and back (R3) | output never above the higher target or 1.2 GHz (+0.1 %) |
 | locked_100us | 100 µs of lock at 24 (R2, D1) | no state but locked, no flag |
-| slowed | ring slowed 10 % in 1 % steps, 2 µs apart (F7) | at most one search, locked at the end |
+| slowed | the tile heated 10 % at a thermal rate (see "Heated tile") from a lock at the highest N whose lock reaches the vhi trip within 8 % of heating (F7) | no lock_lost, a re-band and exactly one search, locked at the target at the end |
 | slip | ring 1 % short of the target at the pump's limit after release (R4) | never read locked, cal_fail |
 | monitor | reading in lock, then a 1 % step with pump and phase window dead | monitor_err_pct ≤ 0.2, monitor_flag_windows ≤ 2 |
 | above_v2 | the slowest band that holds 1.2 GHz midway between v2 and vhi forced, ring slowed in steps of at most 0.2 %, 0.5 µs apart, until lock sits there, then 24 to 20 (D9) | in band, relock ≤ 5 µs |
-| slowed_23_24 | 23 to 24 after the ring slowed 10 % (D9) | relock, in band when the table admits it |
+| slowed_23_24 | locked at 23, the tile heated 10 % at a thermal rate, then 24 (F7, D9) | no lock_lost while heating, and 24 decided in band with relock ≤ 5 µs, with or without a re-band first |
 | requests_1us | 24, 23, 24 written 1 µs apart from lock at 23 (D10) | every division cycle by 23 or 24, locked at 24 |
 | widest | the table's widest in-band step (1 % inside v1 and v2) up and down, band forced (D12) | in band, relock ≤ 5 µs |
+| widest_12, widest_18, widest_24 | cold start at that N in the band the logic picks, then the farthest N up and down that the table holds in band there, each followed by the step back (D27) | each step judged on the logic's decision |
 | jump | ring 5 % slower at once while locked at 24 (F1) | lock_lost within 1 µs, a search, lock at 1.2 GHz |
 | pump_stuck | pump dead from a 23 to 24 retune (F1) | lock_lost within 12 µs of the request (the 10 µs lock timeout runs from the N load), then a search |
 | ring16_stuck, gain_zero, gain_negative, no_lock | F9 | cal_fail within 40 µs, halted, never locked |
@@ -145,18 +156,18 @@ slows it in steps, the loop's own answer overshoots by 13 to 25 % of the step, w
 can prevent. From such a step until the output has held its target within 0.1 % for 2 µs, a cycle above the
 bound is counted apart as `tile_faults_disturbed`, printed by the runner and the logic bench and bound by no
 row, and the first three of each case are printed with their time. The other two checks stay in force
-throughout.
+throughout. The heating ramp of slowed and slowed_23_24 is the exception: its 0.1 % steps move the output by
+about 0.03 %, so they are not marked disturbed and the tile check holds through them.
 
 In the blocks bench of the clean-clone CI runs of 93e0f29 and 341076d, which gave the same figures (model,
 Verilator, on each corner's tables of the drawn ring), every case passed at tt, ss and ff. The calibration sweep
 wrote the same calibration files as the previous logic had in `make blocks` runs of bf75109 at each corner, whose
 tables were byte for byte those of the CI run of 93e0f29 (both compared with cmp and diff). The one unlocked entry at ff, N = 12 in band 14, is the one
-that the pending list already names. The cycles counted apart were:
+that the pending list already names. The cycles counted apart were (slowed and slowed_23_24, which then
+stepped the ring by 1 % every 2 µs, are left out, because they now heat at a thermal rate):
 
 | case | stimulus | tt | ss | ff |
 |---|---|---|---|---|
-| slowed | ring 1 % slower every 2 µs at 1.2 GHz | 36 | 42 | 38 |
-| slowed_23_24 | the same at 1.15 GHz | 24 | 52 | 5 |
 | jump | ring 5 % slower at once | 2 | 0 | 4 |
 | monitor | ring 1 % fast with the pump dead, by design | 1026 | 1026 | 1026 |
 | gate_first | re-band ramp in 0.3 % steps | 0 | 0 | 280 |
@@ -242,6 +253,79 @@ calibration states and 185 gated cycles were counted against the retune. Lock af
 v2 and vhi before the request. The checks are unchanged. On this table the calibration alone also admits
 the step (480 against P1 = 452), which is why the old logic passes the mended case.
 
+## What each case tests at each corner
+
+The decisions below are those of `model/run.py` on `tests/cases/tables_tt` and on the tables of
+`make blocks CORNER=ss` and `CORNER=ff` run in this worktree on 6c14da3 (model, Verilator; relock in µs).
+Cases with no retune (refused, locked_100us, slip, monitor, no_band_cold, ring16_stuck, gain_zero,
+gain_negative, no_lock, power_down) calibrate once and test the same thing at every corner.
+
+| case | tt | ss | ff |
+|---|---|---|---|
+| cold_start | lock at 24 in band 3 | band 1 | band 6 |
+| inband_23_24 | in band, 2.53 | in band, 2.51 | in band, 2.09 |
+| inband_24_20 | in band, 2.21 | cross-band (band 1 to 2), 26.13 | cross-band (band 6 to 9), 25.61 |
+| cold_13_12 | in band, 2.13 | in band, 2.45 | in band, 1.89 |
+| crossband_16_24, gate_first | cross-band each way, gate_first then a re-band | the same | the same |
+| no_band | cross-band, no_band, relocked at 20 | the same | the same |
+| np_together | (20, 2) to (24, 1) cross-band, back in band, 2.21 | both cross-band | both cross-band |
+| slowed | N = 24, re-band from band 3 to 2 | N = 24, re-band from band 1 to 0 | N = 22 (24 and 23 need 14 % and 11 % of heating), re-band from band 8 to 6 |
+| above_v2 | in band, 3.01 | in band, 3.31 | in band, 2.61 |
+| slowed_23_24 | no re-band, lock at 1.170 V in band 3, 24 decided cross-band, 26.07, **fails** | re-band from band 1 to 0 while heating, then in band, 2.37 | no re-band, lock at 1.180 V in band 7, 24 decided in band, then a re-band, 29.45, **fails** |
+| requests_1us, request_gain, pump_stuck | in band | in band | in band |
+| widest | band 9, 12 to 15 and back, 2.65, 2.51 | band 2, 18 to 21 and back, 3.17, 2.77 | band 13, 13 to 17 and back, 2.75, 2.03 |
+| widest_12 | band 11, 12 to 13 and back | band 7 holds only 12 in band: no in-band step | band 15, 12 to 15 and back |
+| widest_18 | band 6, to 19 and to 16, each and back | band 3, to 16 and back | band 10, to 20 and to 16, each and back |
+| widest_24 | band 3, to 21 and back | band 1, to 21 and back | band 6, to 21 and back |
+| override_above_vhi | band 4, re-band, no_band | cal_fail | band 8, re-band, no_band |
+| relock_worst_us | 3.01 (above_v2), 15 steps | 3.31 (above_v2), 10 steps | 29.45 (slowed_23_24), 14 steps |
+| model_failures | 1 | 0 | 2 |
+
+At ff the second failure is the calibration sweep's entry N = 12 in band 14 at phase 0, which never locked.
+That entry locks at 0.5498 V at the other two phases, between vlo and v1, where only the band override takes
+it. The runner counts every unlocked sweep entry, while the loop budget binds only those inside [v1, v2] (pending
+row loop-outside-window), so row model_cases misses at ff from this entry alone on the logic of 6c14da3 too
+(`make blocks CORNER=ff`, model_cases 1). It was left as it is.
+
+### Heated tile
+
+The ring is slowed by 0.1 % every 5 µs, 10 % in 500 µs. That is the ring's whole slowing from −40 to 125 °C
+(F7) in half a millisecond, about 0.33 K/µs, faster than a tile's thermal time constant lets it heat, and the
+loop follows each step with no slip. At 1 % every 2 µs a 0.9 % step slipped the loop, so `slowed` lost lock
+at tt and passed on a search after lock_lost, and `slowed_23_24` skipped its 5 µs check where the table called
+the step cross-band (design review D28). Each heated case costs about 0.5 to 1.5 s of wall time in Verilator and
+about 45 s in Icarus.
+
+slowed_23_24 fails at tt and ff, and both are faults of the logic, not of the model:
+
+- At tt, lock at 23 in band 3 climbs from 0.839 V to 1.170 V, between v2 and vhi, where the logic never
+  re-bands (R2). Band 3 holds 24 only above vhi after heating, so 24 is rightly refused in band, and the
+  cross-band retune takes 26.07 µs against the relock row's 5 µs. Only a re-band taken before the request, when
+  lock passes v2 and a faster band holds the target nearer vmid, would serve it in band.
+- At ff, lock climbs from 0.898 V to 1.180 V, 8 mV inside v2, so the guard agrees with the calibration and
+  lt_trim predicts 24 from the calibration taken before heating. It admits 24 in band, the loop runs past vhi,
+  re-band trips and a search follows: 1235 gated cycles and 29.45 µs. The prediction takes no account of drift
+  that stays inside the guard.
+
+### Check of row model_cases (design review D26)
+
+A copy of the tree at 6c14da3 (`git worktree add` in /tmp, not kept) had one check added to the cold_start
+case, failing only when the tables' supply is 1.71 V, which among tt, ss and ff only the ss tables have:
+
+    check(vdd < 1.705 || vdd > 1.715, "scratch: the supply of the ss tables, 1.71 V, seen");
+
+After `make layout`, `signoff sim signoff/lithe-tile.toml blocks --corner ss` and then `--corner tt` were run on
+the copy, each with one simulation at a time (LT_BENCH_JOBS=1), 281 s and 264 s of wall time:
+
+| corner | model_failures | row model_cases | closing line |
+|---|---|---|---|
+| ss | 1 | missed on the schematic: 1 (at most 0) at ss | Not a sign-off (exit 1) |
+| tt | 0 | met on the schematic: 0 (at most 0) at tt | Not a sign-off (exit 1) |
+
+Both runs also exit 1 because that commit prints no `relock_worst_us` (row relock_worst, not measured), and
+the tt run because the blocks bench prints the jitter figure at ss alone (rows jitter and jitter_stretch, not
+measured at tt). No other row of either run missed.
+
 ## Calibration sweep
 
 For every N from 12 to 24 and every band whose curve holds N × 50 MHz between vlo and vhi, the sweep runs a
@@ -265,8 +349,10 @@ bw_min_mhz stayed at 1.118 (`model/run.py tests/cases/tables_tt` and `budget/loo
 Icarus, compares failures and figures case by case, runs the Icarus reset test of `rtl/tb/tb_reset.sv`, and
 prints `line_coverage_pct`, `icarus_mismatches`, `reset_unknown_outputs` and `failures`. Under signoff it
 checks that `$SIGNOFF_NETLIST` and `$SIGNOFF_HEADER` are readable and says that it uses neither, because it
-has no analog simulation. Its last run during this work (23 cases) gave line coverage 91.6 %, no mismatch, no
-unknown output and no failure, in 211 s of wall time on a busy machine, 87 s of it the coverage build.
+has no analog simulation. Each case's `decided:` line and its in-band steps must also agree between the two
+simulators. Its last run (31 cases, `LT_BENCH_JOBS=1 python3 benches/logic.py`, one case at a time in each
+simulator) gave line coverage 93.1 %, no mismatch, no unknown output and one failure, slowed_23_24 (see "Heated
+tile"), in 438 s of wall time and 513 s of CPU time. The two heated cases take about 45 s each in Icarus.
 
 ## Speed
 
@@ -282,6 +368,18 @@ its own, which waits for the set-up to end, and the build of `tb_cases` takes 44
 (one thread, -Os as Verilator sets it). Compiling at -O0 took 24 s but made the runs about nine times slower, and
 -O1 or splitting the output files saved nothing. Every line that the runner printed on the ss tables was the same
 before and after, and so was the logic bench's result (0 failures, 93.1 % line coverage).
+
+The heated cases, the widest steps from 12, 18 and 24 and the decision log added about 6 s to the build and
+2 to 3 s to the cases. The runner on one thread (`--jobs 1`), before (6c14da3) and after, each pair run side by
+side on the same tables:
+
+| corner | before, wall (build) | after, wall (build) |
+|---|---|---|
+| tt | 55.5 s (44.1 s) | 61.5 s (48.8 s) |
+| ss | 51.5 s (44.4 s) | 59.8 s (50.6 s) |
+| ff | 54.3 s (41.3 s) | 63.5 s (48.1 s) |
+
+The widest cases call `retune` from one place, because each call site is inlined into its case's process.
 
 ## Simulator hazards
 
