@@ -81,3 +81,21 @@ comparator had tripped for 64 cycles, and no re-band came. Moving the ring the o
 too fast for N = 12, and the search ended in cal_fail. The case now relocks at 24 after the 24 to 12 step
 and moves the ring at N = 24, in a band with neighbours on both sides, towards the nearer edge of the
 window. It trips re-band at tt, ss and ff.
+
+## A retune after the tile has heated (F7, D9, D28)
+
+The model case slowed_23_24 locks at 23, heats the tile 10 % at a thermal rate (0.1 % every 5 µs) and then
+requests 24, which must be served in band within the relock row's 5 µs. It fails at tt and ff on the logic of
+6c14da3 (`model/run.py` on `tests/cases/tables_tt` and on the tables of `make blocks CORNER=ff`, model):
+
+- At tt, lock in band 3 climbs from 0.839 V to 1.170 V, between v2 and vhi, where no re-band is taken (R2).
+  Band 3 holds 24 only above vhi by then, so the step is rightly refused in band, and the cross-band retune
+  takes 26.07 µs. A re-band taken while lock stays beyond v2 and a faster band holds the target nearer vmid
+  would serve it in band.
+- At ff, lock climbs from 0.898 V to 1.180 V, 8 mV inside v2, so the guard agrees with the calibration and
+  lt_trim predicts 24 from the counts taken before heating. 24 is admitted in band, lock runs past vhi, re-band
+  trips and a search follows: 29.45 µs, 1235 gated cycles. The prediction needs the present lock voltage,
+  not only the guard's side, once the ring has drifted inside the guard.
+
+At ss the heating trips re-band at 23 first, and 24 is then served in band in 2.37 µs. Neither fault is mended
+here.
