@@ -288,8 +288,8 @@ row loop-outside-window), so row model_cases misses at ff from this entry alone 
 (`make blocks CORNER=ff`, model_cases 1). It was left as it is.
 
 At the crossings the runner was run once on the tables of the blocks bench runs of 6c14da3 at ss_cold and
-ss_rc_low (with this change, model, Verilator). At ss_cold every case and the sweep passed, relock_us 2.53 and
-relock_worst_us 3.11 (above_v2, 14 in-band steps). At ss_rc_low five cases failed: above_v2 (24 to 20
+ss_rc_low (with this change, model, Verilator). At ss_cold every case and the sweep passed (coldstart_us 29.15, relock_us 2.09,
+relock_worst_us 3.11 from above_v2 over 14 in-band steps, slowed at N = 21). At ss_rc_low five cases failed: above_v2 (24 to 20
 decided cross-band, then cal_fail), slowed_23_24 (24 admitted in band after a re-band, then a second re-band,
 45.17 µs), requests_1us (23 to 24 cross-band, not locked at 24 at the end), pump_stuck (23 to 24 cross-band, so
 the stuck pump meets a search, not a retune) and request_gain (settled 37.77 µs after the request). relock_us
