@@ -281,7 +281,8 @@ gain_negative, no_lock, power_down) calibrate once and test the same thing at ev
 | relock_worst_us | 3.01 (above_v2), 15 steps | 3.31 (above_v2), 10 steps | 29.45 (slowed_23_24), 14 steps |
 | model_failures | 1 | 0 | 2 |
 
-At ff the second failure is the calibration sweep's entry N = 12 in band 14 at phase 0, which never locked.
+At ff the second failure is the calibration sweep's entry N = 12 in band 14 at phase 0, which ends in cal_fail
+after its gain counts (`+trace`: state 4, then halted with status 0x200, at 5.36 µs).
 That entry locks at 0.5498 V at the other two phases, between vlo and v1, where only the band override takes
 it. The runner counts every unlocked sweep entry, while the loop budget binds only those inside [v1, v2] (pending
 row loop-outside-window), so row model_cases misses at ff from this entry alone on the logic of 6c14da3 too
