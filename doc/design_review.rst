@@ -431,3 +431,43 @@ hold, run on the models and logic at tt, ss and ff. These findings stand after c
      - ``make datasheet`` on the sign-off runs of the clean-clone CI run of c6aa19e, which wrote the
        committed datasheet, plots and README table; ``tests/test_datasheet.py`` for the parts that need
        no run.
+
+Review of the flow, the logic in the loop and the datasheet
+-----------------------------------------------------------
+
+The third landing was read with a whole sign-off run on a clean clone of 16822ad, and DVFS sequences that the
+project's own cases did not hold were run on the logic and models at tt, ss and ff. The findings below concern
+the model's cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D26
+     - The model's cases ran at every corner, but only their failure count was printed and no row read it,
+       so at ss and ff the checks of D18 to D21 were printed and never enforced.
+     - high
+     - Row model_cases reads ``blocks.model_failures`` at every corner (locked).
+     - Row model_cases; a scratch check failing on the ss tables alone failed the ``blocks`` bench at ss
+       and not at tt (the model's note, "Check of row model_cases").
+   * - D27
+     - Row relock read the 23 → 24 step alone, while other in-band steps are slower, and inband_24_20 is
+       decided cross-band at ss and ff, so it tests no in-band step there.
+     - medium
+     - Every retune is judged on the logic's own decision, and ``model/run.py`` prints
+       ``relock_worst_us``, the slowest step decided in band over every case, with cases for the widest
+       step up and down from N = 12, 18 and 24. Each case prints what the logic decided.
+     - Row relock_worst at every corner; the model's note lists what each case tests at tt, ss and ff.
+   * - D28
+     - The heated-tile cases slowed the ring 1 % every 2 µs, which slips the loop, and passed on a loss of
+       lock or skipped their 5 µs check.
+     - medium
+     - The tile heats 0.1 % every 5 µs. ``slowed`` requires a re-band and no lock_lost; ``slowed_23_24``
+       requires 24 in band within 5 µs, with or without a re-band first. It fails at tt (cross-band, 26.07
+       µs) and ff (admitted in band on a stale calibration, 29.45 µs), faults of the logic not yet mended.
+     - Rows model_cases and relock_worst at every corner; row logic_failures on the typical tables.
