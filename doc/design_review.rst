@@ -436,8 +436,7 @@ Review of the flow, the logic in the loop and the datasheet
 -----------------------------------------------------------
 
 The third landing was read with a whole sign-off run on a clean clone of 16822ad, and DVFS sequences that the
-project's own cases did not hold were run on the logic and models at tt, ss and ff. The findings below concern
-the model's cases.
+project's own cases did not hold were run on the logic and models at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -448,6 +447,17 @@ the model's cases.
      - Severity
      - Fix
      - Test or run
+   * - D25
+     - A P-only request pending when lock qualifies was served in the relock cycle, and the relock branch
+       further down the same ``always_ff`` of ``lt_dvfs`` set p_hold and good_p back to the old P: the tile
+       opened at ÷1, 1.2 GHz, for good, while STATE read P = 4 and the monitor 300 MHz.
+     - high
+     - Built in ``lt_dvfs``: the relock is taken before a request served in the same cycle, so p_use,
+       p_hold and good_p are set together.
+     - Model cases p_at_lock_cold, p_at_lock_crossband and p_at_lock_inband (the tile at its own target
+       in every open cycle, the monitor against the tile's clock; each failed 11 checks at tt, ss and ff
+       on the former logic) under row model_cases; ``tb_ctrl`` (a P-only write during a relock and during
+       a cold start's search) under row logic_failures.
    * - D26
      - The model's cases ran at every corner, but only their failure count was printed and no row read it,
        so at ss and ff the checks of D18 to D21 were printed and never enforced.
