@@ -5,6 +5,8 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(sort $(wildcard $(LT_ROOT)/rtl/lt_*.sv))
 export SDC_FILE = $(LT_ROOT)/flow/lt_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
+
+# without yosys's generic abc pass, so that the counters keep the kogge-stone carry
 export SYNTH_ARGS = -noabc
 
 # repair at both corners
@@ -21,6 +23,12 @@ export PLACE_DENSITY = 0.60
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export FASTROUTE_TCL = $(LT_ROOT)/flow/fastroute.tcl
+
+# antennas by diodes with a margin, after global and after detailed routing
+export SKIP_ANTENNA_REPAIR = 1
+export POST_GLOBAL_ROUTE_TCL = $(LT_ROOT)/flow/grt_antennas.tcl
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(LT_ROOT)/flow/drt_antennas.tcl
 export OR_SEED = 1
 
 # repair after the clock tree with the design's own constraints
