@@ -2,7 +2,9 @@
 
 `flow/run.py` takes `lt_ctrl` (every `rtl/lt_*.sv`, read by Yosys's built-in slang frontend) through the
 stock OpenROAD-flow-scripts on sky130hd, from `$FLOW_HOME`, with `flow/config.mk` and the constraints in
-`flow/lt_ctrl.sdc`. It then times the routed design at the slow and fast libraries, checks the final GDS
+`flow/lt_ctrl.sdc`. Antennas are repaired with diodes and a ratio margin of 50 % after global routing
+(`flow/grt_antennas.tcl`) and, where a net still violates, after detailed routing (`flow/drt_antennas.tcl`).
+It then times the routed design at the slow and fast libraries, checks the final GDS
 with the kit's KLayout deck, compares Magic's extraction with the flow's netlist in Netgen, counts antenna
 violations and reports the power at the 1.2 GHz operating point. `make flow` runs it outside signoff with
 its work under `build/flow/`, and `signoff sim signoff/lithe-tile.toml flow` runs it as the bench `flow`,
@@ -30,9 +32,11 @@ non-zero exit.
 
 ## Cost
 
-`/usr/bin/time -v signoff sim signoff/lithe-tile.toml flow`, run once on this 8-core machine beside other
-work, took 12:26 of wall time and 21.3 CPU-minutes (1,246 s user, 33 s system). The bench's own count was
-745 s of wall time and 1,276 s of CPU time, of which the stock flow on two threads took 650 s of wall time
-and about 16 CPU-minutes, and the timing, DRC, LVS, antenna and power checks after it about 2.3
-CPU-minutes. This is over the aim of a tenth of the reference CI's CPU time (about 12 CPU-minutes), and is
-listed as `flow-budget` in `signoff/pending`.
+`/usr/bin/time -v signoff sim signoff/lithe-tile.toml flow` was run twice with these settings on this
+8-core machine beside other work. The same work took 869 CPU-s and 514 s of wall time at a one-minute load
+of 2 to 6, and 1,055 CPU-s and 627 s at a load of 5 to 6.5. The former settings took 1,232 CPU-s and
+697 s at a load of 2 to 3.5, and 1,334 CPU-s and 759 s at a load of 4 to 7.5. Detailed routing takes most of the time (560 to 690 CPU-s in
+one pass), global routing about 100 CPU-s (two thirds of it pin access), the other steps of the stock flow
+about 90, and the timing, DRC, LVS, antenna and power checks after it with the activity run about 120.
+This is over the aim of a tenth of the reference CI's CPU time (about 12 CPU-minutes), and is listed as
+`flow-budget` in `signoff/pending`. The attempts are in the flow's design note, section CPU time.
