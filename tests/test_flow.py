@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -114,3 +115,12 @@ def test_lvs_report_without_result_fails(tmp_path):
     report.write_text("Netgen stopped\n")
     with pytest.raises(run.FlowError):
         run.lvs_errors(report, tmp_path / "lvs.json")
+
+
+def test_config_hooks_exist():
+    text = (ROOT / "flow" / "config.mk").read_text()
+    paths = re.findall(r"\$\(LT_ROOT\)/(\S+)", text)
+    assert "flow/grt_antennas.tcl" in paths and "flow/drt_antennas.tcl" in paths
+    for path in paths:
+        if "*" not in path:
+            assert (ROOT / path).is_file(), path
