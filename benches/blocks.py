@@ -53,11 +53,15 @@ STEP_PS = 200
 PRESTEP_CYCLES = 5
 LOOP_TRACES = ["ref", "fb", "out", "vctrl", "isupply", "locked", "irq"]
 
-# lt_ctrl releases the pump on the first reference edge and qualifies lock on a clean 16-cycle count window.
-# its first window holds lt_phwin's slip of the first two cycles (dn stays latched while the reference is off
-# before the arm), so lock qualifies on the second window, 46 cycles after the first reference edge. with at
-# least 47 cycles the run ends about three cycles after that
+# lt_ctrl releases the pump on the first reference edge and qualifies lock on a clean 16-cycle count window,
+# about 23 cycles later, and judges the next window about 23 cycles after that. the run lasts at least 47
+# cycles from the first reference edge, so that the flag is held over one whole window inside it
 LOGIC_CYCLES = 47
+
+# the transistor run's phase error may move by no more than this over the cycles before the step: a start off
+# its own steady state carries into the step response, whose difference from the model's is bound at 20 % of
+# the 200 ps step (40 ps), and a quarter of that is left to the start
+PRESTEP_DRIFT = 10e-12
 
 # decks and model cases run two at a time, each on one thread. the blocks bench runs the decks whose tables
 # the model reads, then the model and budget; the sweeps bench runs the long sweeps that no table needs
@@ -381,17 +385,27 @@ def judge_step(wave, vdd, step_cycle, hold, spur=True):
     inside = (wave["time"] >= start) & (wave["time"] <= stop)
     current = integrate(wave["isupply"][inside], wave["time"][inside]) / (stop - start)
     count_right = abs(freq / TARGET - 1) <= LOCK_FREQ
+    steady = prestep_drift(before) <= PRESTEP_DRIFT
     return {
-        "held": bool(count_right and right_sign and converging and abs(final) <= LOCK_STATIC),
+        "held": bool(count_right and right_sign and converging and abs(final) <= LOCK_STATIC and steady),
         "step_ps": step * 1e12,
         "final_error_ps": final * 1e12,
         "final_freq_mhz": freq / 1e6,
         "power_mw": abs(current) * vdd * 1e3,
         "spur_dbc": spur_dbc,
-        "drift_ps_per_cycle": float(np.mean(np.diff(before))) * 1e12 if before.size > 1 else 0.0,
+        "drift_ps_per_cycle": float(np.mean(np.diff(before))) * 1e12,
+        "prestep_drift_ps": prestep_drift(before) * 1e12,
         "errors": errors[:],
         "first": int(first),
     }
+
+
+def prestep_drift(errors):
+    """Span of the phase error over the cycles before the step: the largest difference of any two."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"no drift from {errors.size} phase errors before the step")
+    return float(np.max(errors) - np.min(errors))
 
 
 def model_error_pct(transistor, model, step, before=PRESTEP_CYCLES):
@@ -527,7 +541,7 @@ def run_loop(corner, step_cycle, after_step=None):
               "dstep": f"{STEP_PS}p", "dpre": f"{-settle['static_error_ps']:.2f}p"}
     params.update(bits(band, 4, "b"))
     params.update(bits(code, 4, "c"))
-    params.update({"nstep": step_cycle, "tstop": f"{ARM_TIME + (cycles + 1.5) / FREF:.5g}"})
+    params.update({"nstep": step_cycle, "tstop": f"{ARM_TIME + (cycles + 2.5) / FREF:.5g}"})
     loop_logic.build(corner.workdir / "loop", band, code, RATIO, counts)
     corner.run("loop.sp", params, figures=False)
     wave = measure.read_wrdata(corner.path("loop.sp", "loop_wave.txt"), LOOP_TRACES)
@@ -539,12 +553,14 @@ def run_loop(corner, step_cycle, after_step=None):
     emit("step_ps", step["step_ps"])
     emit("step_final_error_ps", step["final_error_ps"])
     emit("start_drift_ps_per_cycle", step["drift_ps_per_cycle"])
+    emit("prestep_drift_ps", step["prestep_drift_ps"])
     emit("final_freq_mhz", step["final_freq_mhz"])
     emit("power_mw", step["power_mw"])
     if spur:
         emit("spur_dbc", step["spur_dbc"])
     if not math.isnan(logic["lock_cycles"]):
         emit("logic_lock_cycles", logic["lock_cycles"])
+    emit("logic_lock_held_cycles", logic["held_cycles"])
     emit("logic_locked", 1 if logic["held"] else 0)
     emit("locked", 1 if settle["locked"] and step["held"] and logic["held"] else 0)
 

@@ -7,25 +7,33 @@
 vdd vdd_pin 0 {vdd}
 vmeter vdd_pin vdd 0
 
-* reference started by a divider edge after tarm, when the divider's power-up ratios are over: its phase
-* (in cycles) runs from 0 once armed, so its first rising edge comes dpre after that divider edge (the
-* settling run's static phase error) and the run begins in lock. from cycle nstep on the reference's phase
-* lags by dstep, moved at a quarter cycle where the waveform is flat. the arm switches within a
-* picosecond, because its delay adds to the starting phase error
+* the reference copies the divider's output until the arm, so that the detector and lt_phwin hold no pulse
+* latched while it was off. the copy switches at 0.7 vdd of the divider's edge, a few ps after it, because
+* edges that reach the detector together stopped the run at reltol 1e-4 (time step too small). the arm is a divider edge after tarm, when the divider's power-up ratios are
+* over, and the copy ends once the divider is low again past half a cycle. the reference's own phase (in
+* cycles) runs from 0 at the arm, so its first rising edge comes one cycle plus dpre after the arming edge
+* (dpre is the settling run's static phase error, of either sign) and the run begins in lock. from cycle
+* nstep on its phase lags by dstep, moved at a quarter cycle where the waveform is flat. the arm switches
+* within a picosecond, because its delay adds to the starting phase error
 blow 0 low i=(time > tarm && v(xcore.fb) < vdd/4 && v(low) < 1) ? 1e10 : 0
 clow low 0 1
 barm 0 arm i=(v(low) > 0.5 && v(xcore.fb) > vdd/2 && v(arm) < 1) ? 1e12 : 0
 carm arm 0 1
 brph 0 rphase i=v(arm) > 0.5 ? 50e6 : 0
 crph rphase 0 1
-.ic v(low)=0 v(arm)=0 v(rphase)=0
-bref refs 0 v=v(arm) > 0.5 ? vdd/2*(1+tanh(60*sin(2*pi*(v(rphase) - dpre*50e6 - (v(rphase) > nstep-0.25 ? dstep*50e6 : 0))))) : 0
+bown 0 own i=(v(rphase) > 0.55 && v(xcore.fb) < vdd/20 && v(own) < 1) ? 1e12 : 0
+cown own 0 1
+.ic v(low)=0 v(arm)=0 v(rphase)=0 v(own)=0
+bref refs 0 v=v(own) > 0.5 ? vdd/2*(1+tanh(60*sin(2*pi*(v(rphase) - dpre*50e6 - (v(rphase) > nstep+0.75 ? dstep*50e6 : 0))))) : vdd/2*(1+tanh(20*(v(xcore.fb)/vdd - 0.7)))
 
-* the holds below let go half a cycle after the arm, when the detector's first pulses are over
+* the holds below let go half a cycle after the arm, when the copy's last pulses are over
 blive 0 live i=(v(rphase) > 0.5 && v(live) < 1) ? 1e12 : 0
 clive live 0 1
 .ic v(live)=0
 rref refs ref 200
+
+* lt_ctrl sees the reference from the end of the copy on
+bseen ref_seen 0 v=v(own) > 0.5 ? v(ref) : 0
 
 * the logic: lt_ctrl through d_cosim (benches/loop_logic.sv, built into the run folder by the bench),
 * started in the state where the pump is about to be released. its inputs come through bridges at half
@@ -35,7 +43,7 @@ rref refs ref 200
 .model logic_ctrl d_cosim simulation="ivlng" sim_args=["loop_logic.vvp"] delay=400p
 .model flag_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)
 vlogic vdd_logic 0 {vdd}
-ain [ref ring16 guard_lo guard_hi edge_lo edge_hi slip]
+ain [ref_seen ring16 guard_lo guard_hi edge_lo edge_hi slip]
 + [d_ref d_ring16 d_guard_lo d_guard_hi d_edge_lo d_edge_hi d_slip] logic_adc
 actrl [d_ref d_ring16 d_guard_lo d_guard_hi d_edge_lo d_edge_hi d_slip]
 + [d_en d_frc_en d_frc_sel1 d_frc_sel0 d_cp_en d_band3 d_band2 d_band1 d_band0 d_code3 d_code2 d_code1
@@ -105,8 +113,8 @@ bholdc 0 xcore.xlpf.c2 i=v(live) < 0.5 ? (vc2 - v(xcore.xlpf.c2))/100 : 0
 bholdf 0 xcore.xring.ibf i=v(live) < 0.5 ? (v(xcore.ibias) - v(xcore.xring.ibf))/100 : 0
 bholdt 0 xcore.xring.ted i=v(live) < 0.5 ? (v(en) - v(xcore.xring.ted))/100 : 0
 
-.options method=trap klu
-.save v(ref) v(xcore.fb) v(out) v(xcore.vctrl) i(vmeter) v(logic_locked) v(logic_irq)
+.options method=trap klu reltol=1e-4
+.save v(ref_seen) v(xcore.fb) v(out) v(xcore.vctrl) i(vmeter) v(logic_locked) v(logic_irq)
 .tran 16p {tstop}
 .control
 * ngspice cuts trtol from 7 to 1 for any deck with an XSPICE device, which alone took about 15 % more time
@@ -116,6 +124,6 @@ set xtrtol=7
 run
 rusage all
 let isupply = i(vmeter)
-wrdata loop_wave.txt v(ref) v(xcore.fb) v(out) v(xcore.vctrl) isupply v(logic_locked) v(logic_irq)
+wrdata loop_wave.txt v(ref_seen) v(xcore.fb) v(out) v(xcore.vctrl) isupply v(logic_locked) v(logic_irq)
 .endc
 .end

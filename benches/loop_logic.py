@@ -1,6 +1,7 @@
 """lt_ctrl in the transistor loop: its Icarus image for d_cosim, and its own lock flag judged on the run."""
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -18,6 +19,8 @@ TOP = "loop_logic"
 IMAGE = "loop_logic.vvp"
 REPORT = "logic_report.txt"
 STATE_ACQUIRE = 5
+WINDOW_CYCLES = 16
+WINDOW = re.compile(r"^logic_window(\d+)_ns$")
 
 
 def build(folder, band, code, ratio, counts):
@@ -45,9 +48,26 @@ def build(folder, band, code, ratio, counts):
         raise ltsim.SimError(f"iverilog failed on {TOP}; see {folder / 'logic_build.log'}")
 
 
+def judged_windows(report):
+    """Times (s) of the count windows that lt_lock judged, in order; a window without its time is an error."""
+    numbers = sorted(int(match.group(1)) for match in map(WINDOW.match, report) if match)
+    if numbers != list(range(1, len(numbers) + 1)):
+        raise measure.MeasureError(f"the cosim's windows are numbered {numbers}")
+    return [report[f"logic_window{number}_ns"] * 1e-9 for number in numbers]
+
+
+def held_cycles(rise, end, windows, fref):
+    """Reference cycles from the lock flag's rise to the last count window judged after it, up to the end;
+    0 when no window was judged after the rise. The window that raised the flag is judged half a cycle
+    before it at the latest (the flag arrives through d_cosim's delay)."""
+    after = [moment for moment in windows if rise + 0.5 / fref < moment <= end]
+    return (max(after) - rise) * fref if after else 0.0
+
+
 def judge(folder, wave, vdd, band, code, ratio, ref_first, fref):
     """lt_ctrl's start-up and its lock flag over the run: it must hand over in state 5 at the preset, drive
-    the presets from the first reference edge, report lock before the end and hold it, and raise no irq."""
+    the presets from the first reference edge, report lock before the end and hold it over at least one
+    whole count window judged after the rise, and raise no irq."""
     path = Path(folder) / REPORT
     if not path.is_file():
         raise measure.MeasureError(f"the cosim wrote no {path}")
@@ -59,11 +79,13 @@ def judge(folder, wave, vdd, band, code, ratio, ref_first, fref):
         raise measure.MeasureError(f"{path} lacks {', '.join(missing)}")
     problems = [f"{name} = {report[name]:g}, not {value}" for name, value in expected.items()
                 if report[name] != value]
+    windows = judged_windows(report)
 
     locked = wave["locked"] > vdd / 2
     if np.any(wave["irq"] > vdd / 2):
         problems.append("lt_ctrl raised irq")
     lock_cycles = float("nan")
+    held = 0.0
     if not locked[-1]:
         problems.append("lt_ctrl does not report lock at the end")
     else:
@@ -73,5 +95,10 @@ def judge(folder, wave, vdd, band, code, ratio, ref_first, fref):
             problems.append(f"lt_ctrl's lock flag rose {rises.size} and fell {falls.size} times")
         if rises.size:
             lock_cycles = (rises[0] - ref_first) * fref
-    return {"held": not problems, "lock_cycles": lock_cycles, "problems": problems,
+            held = held_cycles(rises[-1], wave["time"][-1], windows, fref)
+            if held < WINDOW_CYCLES:
+                problems.append(f"lt_ctrl's lock flag was held over {held:.1f} cycles of judged windows, "
+                                f"fewer than {WINDOW_CYCLES}")
+    return {"held": not problems, "lock_cycles": lock_cycles, "held_cycles": held, "windows": len(windows),
+            "problems": problems,
             "release_ns": report["logic_release_ns"] if "logic_release_ns" in report else float("nan")}

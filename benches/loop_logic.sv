@@ -119,6 +119,16 @@ module loop_logic #(
     int cycles;
     logic [31:0] state_word;
 
+    // every count window that lt_lock judges, for the bench's check that the flag holds over a whole one
+    int windows = 0;
+
+    always @(posedge clk_ref) if (released === 1'b1 && u_ctrl.u_lock.evaluate) begin
+        windows++;
+        $fdisplay(report, "logic_window%0d_ns = %.4f", windows, $realtime / 1000.0);
+        $fdisplay(report, "logic_window%0d_clean = %0d", windows, u_ctrl.u_lock.clean);
+        $fflush(report);
+    end
+
     // register script: every flag raises irq, the preset band by override, the loop's N with P = 1, then a
     // cold start, run on the start-up clock until the pump is about to be released
     initial begin

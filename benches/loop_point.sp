@@ -1,6 +1,6 @@
 lt_ring frequency at one band and control voltage for the loop's preset, fed by lt_bias
 .param bit3=0 bit2=0 bit1=0 bit0=0 vc=0.85 tstop=70n
-.options method=trap
+.options method=trap klu reltol=1e-4
 
 vsup sup 0 {vdd}
 vben bens 0 {vdd}
@@ -26,8 +26,9 @@ ikick 0 xring.n1 pulse(0 20u 0.1n 20p 20p 100p 1)
 xring vctrl ibias band3 band2 band1 band0 en out sup 0 lt_ring
 cload out 0 30f
 
-* the mean over every whole period after 8 ns, when the start is over. the step is the transistor loop's,
-* because at 16 ps the ring runs about 0.1 % slower than at 8 ps and the preset must match that run
+* the mean over every whole period after 8 ns, when the start is over. the step and tolerance are the
+* transistor loop's, because the ring's frequency moves with both (0.1 % slower at 16 ps than at 8 ps, 0.02 %
+* faster at reltol 1e-4 than at the default) and the preset must match that run
 .tran 16p {tstop} 0 16p
 .control
 run

@@ -46,9 +46,11 @@ cw_cpo cpo 0 6f
 
 .ic v(vctrl)={vpre} v(cpo)={vpre} v(xlpf.c2)={vpre} v(up)=0 v(dn)=0
 
-.options method=trap
+* at ngspice's default reltol the static error moved by tens of ps with the step, at 1e-4 it holds within
+* 1.3 ps from 12.5 to 100 ps
+.options method=trap klu reltol=1e-4
 .save v(ref) v(fb) v(vctrl) v(xlpf.c2) v(phase)
-.tran 25p {tstop}
+.tran 100p {tstop}
 .control
 run
 rusage all

@@ -73,9 +73,12 @@ def test_top_does_not_lock_off_frequency(tmp_path):
     assert not any(bits & 2 for _, bits in changes)
 
 
-def report_file(folder, **changes):
+def report_file(folder, windows=(520.0, 980.0), **changes):
     values = {"logic_start_state": 5, "logic_start_band": BAND, "logic_start_code": CODE, "logic_start_n": 24,
               "logic_ref_low": 1, "logic_release_agree": 1, "logic_release_ns": 60.0}
+    for number, moment in enumerate(windows, 1):
+        values[f"logic_window{number}_ns"] = moment
+        values[f"logic_window{number}_clean"] = 1
     values.update(changes)
     (folder / loop_logic.REPORT).write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
 
@@ -99,9 +102,28 @@ def judge(folder, wave):
 
 def test_judge_counts_lock_held_to_the_end(tmp_path):
     report_file(tmp_path)
-    result = judge(tmp_path, flag_wave(lock_at=520e-9))
+    result = judge(tmp_path, flag_wave(lock_at=520.4e-9))
     assert result["held"]
-    assert result["lock_cycles"] == pytest.approx(23, abs=0.01)
+    assert result["lock_cycles"] == pytest.approx(23.02, abs=0.01)
+    assert result["held_cycles"] == pytest.approx(22.98, abs=0.01)
+
+
+def test_judge_needs_a_whole_window_judged_after_the_rise(tmp_path):
+    report_file(tmp_path, windows=(520.0,))
+    result = judge(tmp_path, flag_wave(lock_at=520.4e-9))
+    assert result["held_cycles"] == 0
+    assert not result["held"]
+    report_file(tmp_path, windows=(520.0, 1010.0))
+    assert not judge(tmp_path, flag_wave(lock_at=520.4e-9))["held"]
+    report_file(tmp_path, windows=(520.0, 820.0))
+    result = judge(tmp_path, flag_wave(lock_at=520.4e-9))
+    assert result["held_cycles"] == pytest.approx(14.98, abs=0.01)
+    assert not result["held"]
+
+
+def test_held_cycles_take_the_windows_in_either_order():
+    assert loop_logic.held_cycles(520e-9, 1e-6, [980e-9, 520e-9], 50e6) == pytest.approx(23)
+    assert loop_logic.held_cycles(520e-9, 1e-6, [520e-9, 980e-9], 50e6) == pytest.approx(23)
 
 
 def test_judge_refuses_lock_lost_or_late_or_irq(tmp_path):
@@ -116,6 +138,14 @@ def test_judge_refuses_a_start_off_the_preset(tmp_path):
     assert not judge(tmp_path, flag_wave(lock_at=520e-9))["held"]
     report_file(tmp_path, logic_release_agree=0)
     assert not judge(tmp_path, flag_wave(lock_at=520e-9))["held"]
+
+
+def test_judge_refuses_gaps_in_the_windows(tmp_path):
+    report_file(tmp_path, windows=())
+    (tmp_path / loop_logic.REPORT).write_text((tmp_path / loop_logic.REPORT).read_text()
+                                              + "logic_window1_ns = 520.0\nlogic_window3_ns = 980.0\n")
+    with pytest.raises(MeasureError):
+        judge(tmp_path, flag_wave(lock_at=520.4e-9))
 
 
 def test_judge_fails_without_a_report(tmp_path):

@@ -331,7 +331,7 @@ def step_wave(errors, out_freq=1.2e9):
     return wave
 
 
-def recovering(drift=-20e-12):
+def recovering(drift=-0.8e-12):
     errors = [k * drift for k in range(10)]
     hit = errors[-1] - 200e-12
     return errors + [hit * 0.85 ** k for k in range(48)]
@@ -342,6 +342,25 @@ def test_step_run_held_with_drift_before_the_step():
     assert result["held"]
     assert result["step_ps"] == pytest.approx(-200, abs=1)
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-4)
+
+
+def test_step_run_drifting_before_the_step_is_not_held():
+    result = blocks.judge_step(step_wave(recovering(-2e-12)), 1.8, 10, 40)
+    assert result["prestep_drift_ps"] == pytest.approx(18, abs=0.1)
+    assert not result["held"]
+
+
+def test_prestep_drift_is_the_span_in_either_direction():
+    rising = np.array([-5e-12, -3e-12, -4e-12, 2e-12, 1e-12])
+    assert blocks.prestep_drift(rising) == pytest.approx(7e-12)
+    assert blocks.prestep_drift(-rising[::-1]) == pytest.approx(7e-12)
+
+
+def test_prestep_drift_refuses_a_garbled_track():
+    with pytest.raises(MeasureError):
+        blocks.prestep_drift([1e-12, float("nan"), 2e-12])
+    with pytest.raises(MeasureError):
+        blocks.prestep_drift([1e-12])
 
 
 def test_step_run_wrong_sign_is_not_held():
