@@ -8,8 +8,9 @@ vdd vdd_pin 0 {vdd}
 vmeter vdd_pin vdd 0
 
 * the reference copies the divider's output until the arm, so that the detector and lt_phwin hold no pulse
-* latched while it was off. the copy switches at 0.7 vdd of the divider's edge, a few ps after it, because
-* edges that reach the detector together stopped the run at reltol 1e-4 (time step too small). the arm is a divider edge after tarm, when the divider's power-up ratios are
+* latched while it was off. the copy ramps while the divider's edge goes from 0.6 to 0.8 vdd, so it is a few
+* ps late and exactly flat between edges: a copy with a tail that never settled stopped the run at reltol
+* 1e-4 at ss and ff (time step too small). the arm is a divider edge after tarm, when the divider's power-up ratios are
 * over, and the copy ends once the divider is low again past half a cycle. the reference's own phase (in
 * cycles) runs from 0 at the arm, so its first rising edge comes one cycle plus dpre after the arming edge
 * (dpre is the settling run's static phase error, of either sign) and the run begins in lock. from cycle
@@ -24,7 +25,7 @@ crph rphase 0 1
 bown 0 own i=(v(rphase) > 0.55 && v(xcore.fb) < vdd/20 && v(own) < 1) ? 1e12 : 0
 cown own 0 1
 .ic v(low)=0 v(arm)=0 v(rphase)=0 v(own)=0
-bref refs 0 v=v(own) > 0.5 ? vdd/2*(1+tanh(60*sin(2*pi*(v(rphase) - dpre*50e6 - (v(rphase) > nstep+0.75 ? dstep*50e6 : 0))))) : vdd/2*(1+tanh(20*(v(xcore.fb)/vdd - 0.7)))
+bref refs 0 v=v(own) > 0.5 ? vdd/2*(1+tanh(60*sin(2*pi*(v(rphase) - dpre*50e6 - (v(rphase) > nstep+0.75 ? dstep*50e6 : 0))))) : vdd*min(1, max(0, (v(xcore.fb)/vdd - 0.6)*5))
 
 * the holds below let go half a cycle after the arm, when the copy's last pulses are over
 blive 0 live i=(v(rphase) > 0.5 && v(live) < 1) ? 1e12 : 0
