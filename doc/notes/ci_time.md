@@ -107,8 +107,13 @@ that tolerance. At reltol 1e-4 the static error stays within −5.5 to −6.8 ps
 100 ps, so the deck is sound there at a 100 ps step with KLU, at 53 s a corner instead of 94 s. The transistor
 run (`loop.sp`, default reltol) carries the same error (a final error of 17.4 ps at tt) and is started at the
 settling run's static error, so both runs must change their tolerance together. The settling run alone at reltol
-1e-4 would start the transistor run some 12 ps off its own lock. The deck was left as it is, because the
-transistor run is being changed at the same time.
+1e-4 would start the transistor run some 12 ps off its own lock.
+
+Both decks now run at reltol 1e-4: the settling run at a 100 ps maximum step with KLU, the transistor run at
+its 16 ps step with KLU as before. The loop bench's single ring points (`loop_point.sp`) moved with them, because
+the ring's frequency at one control voltage moves with the tolerance (1.20000 GHz at the default and 1.20021 GHz
+at 1e-4, tt, band 3, 0.9319 V, 16 ps) and the preset must match the run it starts. The costs and figures of the
+loop bench after the change are in the closed-loop note, section "Reltol 1e-4 and the clean arm".
 
 ## Why the budget is out of reach
 

@@ -22,7 +22,7 @@ error to lock (about 3 µs) would take about 46 minutes a corner. The specificat
 | run | deck | what is transistors | what it gives |
 |---|---|---|---|
 | settling | `loop_settle.sp` | bias, detector, pump, filter | `settle_locked`, `lock_time_us`, `settle_static_error_ps`, the settled control voltage and C2 node |
-| step | `loop.sp` with `lt_core` and `lt_ctrl` | every analog block, and the logic through d_cosim | `locked` (with the settling run), `logic_locked`, `logic_lock_cycles`, `final_freq_mhz`, `power_mw`, `spur_dbc`, `step_ps`, `step_final_error_ps`, `start_drift_ps_per_cycle` |
+| step | `loop.sp` with `lt_core` and `lt_ctrl` | every analog block, and the logic through d_cosim | `locked` (with the settling run), `logic_locked`, `logic_lock_cycles`, `final_freq_mhz`, `power_mw`, `spur_dbc`, `step_ps`, `step_final_error_ps`, `start_drift_ps_per_cycle`, `prestep_drift_ps`, `logic_lock_held_cycles` |
 | model | `model/tb_step.sv` | none (real-number models) | `model_error_pct` |
 
 In the settling run the oscillator is a phase integrator whose frequency follows the measured band curve
@@ -31,17 +31,24 @@ of that phase over 24, shifted by the measured divider delay. It starts from the
 with the reference 3 ns late and runs 125 reference cycles.
 
 The step run starts the whole transistor deck from the settled control voltage and C2 node. Its reference is
-a bench source armed by a divider edge after 30 ns, so that its first rising edge follows that divider edge
-by the settling run's static phase error and the run begins in lock. Until half a cycle after the arm the
-filter nodes are held at the preset and the ring's bias filter at its dc value, and then the holds let go. The
-pump is enabled by `lt_ctrl` on the first reference edge (see "Logic in the transistor run"). From cycle 10 the
-reference's phase lags by 200 ps. The run lasts 47 reference cycles from the arm at tt and ff (37 after the step)
-and 55 at ss (45 after the step), where the spur row binds. It passes when the output's
+a bench source. Until the arm it copies the divider's output, switching at 0.7 vdd of each divider edge, so
+that the detector and `lt_phwin` see paired edges and hold no latched pulse. The arm is the first divider edge
+after 30 ns, and the copy ends once the divider is low again past half a cycle. From then on the reference
+runs at 50 MHz from a phase that starts at the arm, so that its first own rising edge follows the next divider
+edge by the settling run's static phase error (of either sign) and the run begins in lock. Until half a cycle
+after the arm the filter nodes are held at the preset and the ring's bias filter at its dc value, and then the
+holds let go. `lt_ctrl` sees the reference from the end of the copy on and enables the pump on its first edge
+(see "Logic in the transistor run"). From cycle 10 the reference's phase lags by 200 ps. The run lasts 47
+reference cycles from the first reference edge at tt and ff (37 after the step) and 55 at ss (45 after the
+step), where the spur row binds. It passes when the output's
 mean frequency over the last 20 cycles (40 at ss) is within 0.1 % of 1.2 GHz (the right count), the correction has
 the right sign, the error at the end is smaller than just after the step, and it is within the specification's
 300 ps. The correction is taken as the change of the error's slope at the step (three cycles after against three
 cycles before), so that a drift already under way cannot hide or fake it. `locked` is 1 only when both runs
-pass and `lt_ctrl` reports lock and holds it to the end. Power comes from the same last 20 cycles (40 at ss), and
+pass, the phase error moves by no more than 10 ps over the ten cycles before the step (`prestep_drift_ps`, the
+largest difference of any two of them), and `lt_ctrl` reports lock and holds it over a whole count window. The
+drift's bound is a quarter of the 40 ps that the agreement row allows (20 % of the 200 ps step), because a start
+off the run's own steady state carries on into the step response that the model is compared with. Power comes from the same last 20 cycles (40 at ss), and
 the spur, at ss only, from the last 40.
 
 The run's length follows what its figures need. At tt and ff the logic's lock sets it (47 cycles, see below). The
@@ -79,12 +86,13 @@ window row, the counts of the preset code. The register script enables every fla
 preset band to OVERRIDE, N = 24 and P = 1 to TARGET, and sets CTRL.enable. The cold start (bias wait, force,
 the count at vmid, the gain counts at v1 and v2, `lt_trim`) takes 788 of those cycles, 7.9 ns. When STATE
 reads 5 (released, acquiring) the top stops its clock and gives `lt_ctrl` the deck's clk_ref, ring16, guards,
-edges and slip. The reference is still off then (it is armed after 30 ns), so the hand-over makes no clock
-edge. From the first reference edge on, the top's outputs are `lt_ctrl`'s own.
+edges and slip. The reference that `lt_ctrl` sees is still low then (it follows the deck's reference only from
+the end of the copy, after 30 ns), so the hand-over makes no clock edge. From the first reference edge on, the top's outputs are `lt_ctrl`'s own.
 
 | `lt_ctrl` port | in the deck |
 |---|---|
-| clk_ref, ring16, guard_lo, guard_hi, edge_lo, edge_hi, slip | one adc bridge on the core's nets, threshold vdd/2, 1 ps |
+| clk_ref | one adc bridge on the core's reference pin from the end of the copy on (low before), threshold vdd/2, 1 ps |
+| ring16, guard_lo, guard_hi, edge_lo, edge_hi, slip | the same adc bridge on the core's nets |
 | en, frc_en, frc_sel, cp_en, band, code, p, ext | d_cosim's 400 ps output delay (the flops' clock to output), a dac bridge with 100 ps edges into a kit inverter (the devices of sky130_fd_sc_hd__inv_1), which drives the core's pin |
 | sel, gate, clr | not driven, the bench's static levels through 1 kΩ as before |
 | STATUS.locked (read over APB), irq | a dac bridge to nodes written with the run's waveform |
@@ -93,20 +101,27 @@ d_cosim holds every output at 0 until its first time step, so the operating poin
 at 0 and start the ring from the wrong state (see D7 below). Each control bit therefore leaves the top as its
 difference from the preset, and its bridge swaps its levels where the preset is 1. The operating point sees the
 presets, and after the hand-over each pin follows `lt_ctrl`. The inverters have a supply of their own, so the
-core's power leaves them out. The output path is left at the bench's levels because the logic opens it only
-after lock qualifies, 46 cycles in and a few cycles before the run ends, while the output's frequency and power
-are measured over the last 20 cycles.
+core's power leaves them out. The output path is left at the bench's levels (gate 1, sel 0, clr 0). These are
+the levels that `lt_ctrl` sets at P = 1 from about 7 cycles after its lock flag (the cosim top alone, in the
+unit test's set-up: clr falls 3 cycles and gate rises 7 cycles after the flag), so in the cycles over which the
+output is measured the logic would drive the same levels except for the first few at tt and ff.
 
 On the first reference edge `lt_ctrl` enables the pump (0.5 ns later at the pin) and `lt_lock` starts its
-back-to-back 16-cycle count windows. lt_phwin flags slip for the first two cycles, because dn stays latched while
-the reference is off before the arm, so the first window is not clean. Lock qualifies on the second window, 46
-cycles after the first reference edge. That is why the run at tt and ff lasts at least 47 cycles from the arm,
-which ends it about three cycles after the lock flag. At ss the run's 55 cycles hold it already.
+back-to-back 16-cycle count windows, one judged every 23 cycles. Because the reference copies the divider until
+the arm, no dn is latched when the run starts and `lt_phwin` flags no slip, so lock qualifies on the first
+window, 23 cycles after the first reference edge, and the second window is judged at 46 cycles. The run at tt
+and ff lasts at least 47 cycles from the first reference edge, so the flag is held over one whole window judged
+inside the run. At ss the run's 55 cycles hold it already. In the former deck the reference was off until the
+arm, dn stayed latched from the divider's first edge, lt_phwin flagged slip in the first two cycles and lock
+qualified only on the second window (46 cycles), about three cycles before the run ended, where no later
+window could have dropped it (design review D29).
 
 The run counts as locked only when, besides the settling and step judgements, the start-up ended in state 5 at
 the preset band, code and N, `lt_ctrl`'s outputs equal the presets at the first reference edge except cp_en,
-its lock flag rises once before the end and stays high to the end, and irq never rises
-(`benches/loop_logic.py`, `tests/test_loop_logic.py`). `logic_lock_cycles` counts the reference cycles from the
+its lock flag rises once before the end and stays high to the end, at least one count window is judged
+after the rise and the flag is held for at least 16 cycles up to the last one (`logic_lock_held_cycles`), and
+irq never rises (`benches/loop_logic.py`, `tests/test_loop_logic.py`). The cosim top writes the time of every
+window that `lt_lock` judges to its report, read from `lt_lock`'s own evaluate signal. `logic_lock_cycles` counts the reference cycles from the
 first reference edge to the flag.
 
 ngspice cuts trtol from 7 to 1 in every deck with an XSPICE device, and that alone gave 16 to 45 % more time
@@ -136,12 +151,12 @@ operating point (see "Failures met"). The longer run at tt and ff costs 11 % mor
 takes 20 % more CPU than before (610.5 against 508.7 s). With 1 kΩ the whole loop bench took 866 s of wall time
 and 871 s of CPU at tt.
 
-### Results with the logic
+### Results with the logic, former deck
 
 Drawn ring extracted, every other block schematic, the model for the last row. The tt column comes from
 `LT_BENCH_JOBS=1 python3 benches/blocks.py loop --corner tt` (design-time header, `build/extracted/lt_ring.spice`)
 and the ss and ff columns from `signoff sim signoff/lithe-tile.toml loop --corner ss` and `--corner ff`, all
-with the final deck.
+with the deck before the clean arm and reltol 1e-4.
 
 | figure | run | tt | ss | ff |
 |---|---|---|---|---|
@@ -165,6 +180,64 @@ reference edge instead of half a cycle after the arm, which took the drift to 3.
 end to 12.9 ps. Against the CI run of 5ee75ef above, the model's agreement moved from 4.3 to 4.5 % at tt, from 9.7
 to 10.4 % at ss and from 5.2 to 3.2 % at ff. How much of that is the logic's and how much the changes since that
 run was not separated.
+
+## Reltol 1e-4 and the clean arm
+
+The settling run and the transistor run run at reltol 1e-4 (design review D30), and so do the loop bench's single
+ring points, because the ring's frequency at one control voltage moves with the tolerance (tt, band 3, 0.9319 V,
+16 ps step: 1.20000 GHz at the default, 1.20021 GHz at 1e-4, 1.20069 GHz at 1e-5 and 1.20099 GHz at 1e-4 and
+8 ps) and the preset must match the run it starts. The settling run takes a 100 ps maximum step with KLU (its
+static error held within 1.3 ps from 12.5 to 100 ps at that tolerance, see the CI time note, section "The
+settling run's step"), and the transistor run keeps its 16 ps step and KLU. At reltol 1e-4 a reference copy with
+a tanh tail that never settled stopped the transistor run in the first 50 ns at ss and ff (time step too small,
+see "Failures met").
+
+Drawn ring extracted, every other block schematic, the model for the last row. Every column comes from
+`LT_BENCH_JOBS=1 signoff sim signoff/lithe-tile.toml loop --corner X` on this commit's deck, the three corners
+side by side on this machine while other work ran on it (load 5 to 9). The tt column is the second tt run;
+the first, with a tanh-shaped copy, gave the same figures within 0.3 ps and 0.1 %.
+
+| figure | run | tt | ss | ff |
+|---|---|---|---|---|
+| preset band and code | window row, `model/run.py --trim` | 3, 8 | 1, 11 | 6, 5 |
+| static phase error (`settle_static_error_ps`) | settling | −1.44 ps | −0.89 ps | +4.91 ps |
+| lock time | settling | 0.94 µs | 1.12 µs | 0.84 µs |
+| `lt_ctrl`'s lock flag after the first reference edge (`logic_lock_cycles`) | transistor | 23.0 cycles | 23.0 cycles | 23.0 cycles |
+| cycles held up to the next judged window (`logic_lock_held_cycles`) | transistor | 23.0 | 23.0 | 23.0 |
+| drift before the step (`prestep_drift_ps`, bound 10 ps) | transistor | 10.7 ps | 22.3 ps | 13.6 ps |
+| mean drift before the step | transistor | 0.42 ps a cycle | −2.25 ps a cycle | −0.20 ps a cycle |
+| step seen at the detector | transistor | −198.6 ps | −199.0 ps | −198.1 ps |
+| error at the end (`step_final_error_ps`) | transistor | 13.1 ps | 4.4 ps | 20.1 ps |
+| output frequency, last 20 cycles (40 at ss) | transistor | 1200.06 MHz | 1200.0 MHz | 1200.1 MHz |
+| power | transistor | 7.07 mW | 5.99 mW | 8.08 mW |
+| 50 MHz spur | transistor | not run | −59.7 dBc | not run |
+| `logic_locked` | transistor | 1 | 1 | 1 |
+| `locked` | both, and the logic | 0 | 0 | 0 |
+| model against transistors (`model_error_pct`) | model and transistor | 7.6 % | 15.3 % | 15.6 % |
+
+Every corner misses `locked` on the drift before the step alone, so rows loop_lock_tt and loop_lock fail on
+this deck. The logic now qualifies lock on its first window and holds it over the second, judged 46 cycles
+after the first reference edge, inside the run.
+
+The bench took 1374, 1303 and 1675 s of wall time and 1368, 1296 and 1666 s of CPU at tt, ss and ff, of which
+the transistor run took 1132, 1096 and 1428 s of CPU and the settling run 44.8, 41.0 and 45.1 s. In the
+clean-clone CI run of 16822ad the bench took 1202, 1272 and 1353 s of CPU (the transistor run 880 to 1012 s,
+the settling run 93 to 97 s in the CI run of attempt 3), so the bench is now 14, 2 and 23 % dearer. The settling
+run's saving (about 50 s a corner) does not pay for the transistor run at reltol 1e-4. The machines' loads
+differ (CI ran at a load of up to 16 on 8 cores, these runs at 5 to 9), so the comparison is rough. Before
+these runs, the same bench at tt alone with the former deck took 878 s of CPU, of which the transistor run
+621 s. Larger maximum steps of the transistor run at reltol 1e-4 and the cuts of the points before the settling
+run (the band search's points run 68 ns each, about twice the window points) were not measured.
+
+The drift comes from the first two cycles. At every corner the error falls by 6 to 10 ps a cycle before the
+pump acts (tt: −9.9, −15.8, −16.8 ps, then back to −6.1 ps at cycle 9; ss: −13.5, −23.4, −29.9 and on to
+−35.8 ps; ff: −9.3, −19.9, −22.9 ps), and the loop then pulls vctrl down by 0.7 mV at tt, 1.7 mV at ss and
+0.7 mV at ff. The ring in the whole core therefore runs about 0.03 to 0.05 % faster at the preset than the single
+points (`loop_point.sp`) that the settling run's curve is fitted on, at the same step and tolerance. The former
+deck showed the same sign at the default reltol (3.3 ps a cycle at tt). A fix would take the refining points on
+the whole core with the filter held, as in "Start in equilibrium (D7)", or correct the preset by the core's own
+frequency. It was not built. The larger model differences (7.6, 15.3 and 15.6 % against 4.5, 10.4 and 3.2 %)
+follow the same start: the model starts at its own lock, while the transistors are still pulling in.
 
 ## Lock criterion
 
@@ -266,6 +339,9 @@ slice.
 | the first deck with the logic took 45 % more time points once the divider ran, and a deck with one dac bridge alone 16 % (12 ns slices) | ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device | `set xtrtol=7` in the deck's control block |
 | a variant with the fixed bits on two shared bridges and the band and code bits turned back by XSPICE gates (not kept) took 62 % more iterations in a 200 ns slice, its operating point needed source stepping and its supply current at 60 ns was 1 mA below the other deck's | a gate behind d_cosim is unknown at the first operating point, which then started from another state | one bridge a bit, fed by d_cosim directly |
 | the transistor run at ff stalled in ngspice's transient operating point, 18 minutes at full CPU without a time step (killed); the deck without the logic found its operating point by gmin stepping | with 1 kΩ between each bridge and its inverter, gmin and source stepping failed at ff (`noopalter` and 100 gmin steps did not help) | each bridge drives its inverter's gate directly; gmin stepping then converged at ff, and at ss and tt |
+| `lt_ctrl`'s lock flag rose 46 cycles in, about three cycles before the run ended, so no later window could drop it (design review D29) | the reference was off before the arm, dn stayed latched from the divider's first edge, and lt_phwin flagged slip in the first two cycles, which spoiled the first count window | the reference copies the divider until the arm, lock qualifies on the first window (23 cycles), and the bench requires a window judged after the rise and at least 16 cycles held up to it |
+| the transistor run at reltol 1e-4 stopped at the arming edge (tt, 37.2 ns) with "time step too small" | the reference copied the divider's output with no delay, so both edges reached the detector together | the copy switches between 0.6 and 0.8 vdd of the divider's edge, a few ps late |
+| with a tanh-shaped copy the run stopped at 36.7 ns at ff and 47.3 ns at ss (time step too small) | the copy's tail never settled between edges, and the reference node, 200 Ω into the pin's few fF, rang by ±27 µV from one 16 ps step to the next under the trapezoidal rule | a piecewise-linear copy, exactly flat between edges; a 70 ns slice at ff then passed, as did the former deck at reltol 1e-4 |
 | none seen, a hazard in `loop_point.sp` (found 2026-12-22) | the frequency counted every rising edge after 8 ns but took the first one from `meas ... td=8n`, which in ngspice 45 can pass over an edge that falls in the first time step after `td` (a 1 GHz sine with an edge 36 ps after `td`, at a 100 ps step, gave the next edge); a passed edge would have read the preset ring about 1.4 % fast | the edges are counted from the one that `meas` returned; the preset at tt and band 0, 0.85 V, reads 1694.45 MHz over 105 periods before and after |
 
 The other decks that take an edge with `td=` were read for the same hazard. `isf_bias.sp`, `ring_drift.sp` and
