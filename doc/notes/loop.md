@@ -226,8 +226,12 @@ the settling run 93 to 97 s in the CI run of attempt 3), so the bench is now 14,
 run's saving (about 50 s a corner) does not pay for the transistor run at reltol 1e-4. The machines' loads
 differ (CI ran at a load of up to 16 on 8 cores, these runs at 5 to 9), so the comparison is rough. Before
 these runs, the same bench at tt alone with the former deck took 878 s of CPU, of which the transistor run
-621 s. Larger maximum steps of the transistor run at reltol 1e-4 and the cuts of the points before the settling
-run (the band search's points run 68 ns each, about twice the window points) were not measured.
+621 s. A 200 ns slice of the final deck at ff, run alone at one thread, took 255 s of CPU with 24,472 accepted and
+9,791 rejected time points, against about 12,800 points for 200 ns at the default reltol in the timed slice
+below: at 1e-4 the truncation error sets the step (about 8 ps on average), not the 16 ps limit. The same slice
+with a 24 ps limit stopped at 36.3 ns (time step too small at the reference source), so the deck at 1e-4 is still
+fragile near the arm. A reltol between 1e-4 and the default and the cuts of the points before the settling run
+(the band search's points run 68 ns each, about twice the window points) were not measured.
 
 The drift comes from the first two cycles. At every corner the error falls by 6 to 10 ps a cycle before the
 pump acts (tt: −9.9, −15.8, −16.8 ps, then back to −6.1 ps at cycle 9; ss: −13.5, −23.4, −29.9 and on to
