@@ -483,3 +483,47 @@ project's own cases did not hold were run on the logic and models at tt, ss and 
        at ff (lock 8 mV inside v2, 24 admitted in band on the calibration taken before heating, then a
        re-band, 29.45 µs), a fault of the logic not yet mended and on the pending list.
      - Rows model_cases and relock_worst at every corner; row logic_failures on the typical tables.
+   * - D29
+     - The transistor loop's lock included lt_ctrl's lock flag held to the end, but the flag rose 46
+       reference cycles after the first edge and the run ended at 47, so the hold could not fail. The first
+       count window was spoiled by a slip of the first two cycles, an artefact of the deck's arm.
+     - medium
+     - Built in ``benches/loop.sp``: the reference copies the divider's output until the arm, so the detector
+       and ``lt_phwin`` hold no pulse latched, and lock qualifies on the first window (23 cycles). The bench
+       prints ``logic_lock_held_cycles``, from the flag's rise to the last window judged after it, and the
+       logic's part of ``locked`` needs at least 16. The run is not longer than before.
+     - Rows loop_lock_tt and loop_lock (tt, ss and ff); ``tests/test_loop_logic.py`` for the held count.
+   * - D30
+     - The settling and transistor runs carried numerical error of the size of the static phase error at
+       the default reltol, and the transistor run did not start in its own steady state (−15 to +17 ps over
+       the ten cycles before the step at tt).
+     - medium
+     - Built: both decks, and the single ring points of the preset, at reltol 1e-4 on KLU. The bench prints
+       the span of the phase error before the step (``prestep_drift_ps``). The start is not mended: the span
+       is 10.7 / 22.3 / 13.6 ps at tt / ss / ff against an aim of 10 ps, because the whole core's ring runs
+       0.03 to 0.05 % faster at the preset than the single points it is fitted on, so the span gates nothing
+       yet.
+     - Row model_agreement; the span is printed by the ``loop`` bench and stands on the pending list
+       (loop-prestep-drift). Not yet covered as a bound.
+   * - D31
+     - At ss with low resistors and capacitors the drawn ring's bands 0 and 1 overlap by 2.42 %, the 23 → 24
+       step is decided cross-band and six model cases fail; at ss_cold the trimmed bandwidth falls to
+       0.567 MHz. The crossings were outside sign-off, and the model never ran on their tables.
+     - high
+     - The lock binds the ring's range and the model's rows at ss_cold and ss_rc_low, so the ``blocks``
+       bench runs at five corners and its rows are judged there. The ring and its bias are mended in the
+       next piece of work, "The ring and its calibration at the crossings".
+     - Rows ring_low, ring_high, band_overlap, bw_min, bw_max, phase_margin, relock, cold_start,
+       monitor_error, monitor_flag, model_cases and relock_worst at five corners, and ring_high_drawn in
+       the ring's configuration; the rows that miss there stand on the pending list with their figures.
+   * - D32
+     - The CI run of 16822ad took 197 CPU-minutes, which a 2-core machine could not end within CI's 120
+       minutes: the fault on bw_min reran the long sweeps at three corners, and the flow took 1758 CPU-s.
+     - medium
+     - The long sweeps are a bench ``sweeps`` of their own, the fault ``r2_half_length`` is aimed at
+       bw_min_tt and reruns ``blocks`` at tt alone, and the flow repairs antennas with diodes and a margin
+       after global and detailed routing, so that one detailed routing serves. ``-noabc`` is kept, because
+       the flow's generic ABC pass made the ring16 counter's carry a ripple chain (setup slack 1.25 to
+       0.34 ns) for 2.5 % less power (``doc/notes/flow.md``).
+     - ``.ci/run`` on a clean clone, with each bench's wall and CPU time in the README and
+       ``doc/notes/ci_time.md``.
