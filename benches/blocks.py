@@ -444,12 +444,12 @@ def preset_band(corner, vmid):
     found = {}
     for bit in (8, 4, 2, 1):
         trial = band | bit
-        found[trial] = ring_point(corner, trial, vmid, f"search_b{trial}")
+        found[trial] = ring_point(corner, trial, vmid, f"search_b{trial}", 0.8 * TARGET)
         if found[trial] >= TARGET:
             band = trial
     for neighbour in (band, band + 1):
         if neighbour <= 15 and neighbour not in found:
-            found[neighbour] = ring_point(corner, neighbour, vmid, f"search_b{neighbour}")
+            found[neighbour] = ring_point(corner, neighbour, vmid, f"search_b{neighbour}", 0.8 * TARGET)
     candidates = [b for b in (band, band + 1) if b in found]
     return min(candidates, key=lambda b: abs(found[b] - TARGET))
 

@@ -232,8 +232,10 @@ these runs, the same bench at tt alone with the former deck took 878 s of CPU, o
 9,791 rejected time points, against about 12,800 points for 200 ns at the default reltol in the timed slice
 below: at 1e-4 the truncation error sets the step (about 8 ps on average), not the 16 ps limit. The same slice
 with a 24 ps limit stopped at 36.3 ns (time step too small at the reference source), so the deck at 1e-4 is still
-fragile near the arm. A reltol between 1e-4 and the default and the cuts of the points before the settling run
-(the band search's points run 68 ns each, about twice the window points) were not measured.
+fragile near the arm. A reltol between 1e-4 and the default was not measured. The band search's points ran 68 ns each, about twice
+the window points, because they were sized for 24 periods at 400 MHz; they are now sized like the window points
+(24 periods at 960 MHz after 8 ns, 33 ns), which still counts 8.8 periods in the slowest band at vmid at ss
+(band 15, 353 MHz on the ss tables) against the deck's six.
 
 The drift comes from the first two cycles. At every corner the error falls by 6 to 10 ps a cycle before the
 pump acts (tt: −9.9, −15.8, −16.8 ps, then back to −6.1 ps at cycle 9; ss: −13.5, −23.4, −29.9 and on to
