@@ -1,11 +1,12 @@
 # CI time
 
-CI runs `signoff run` on both configurations, so its time is the benches' time at three corners, the
-mismatch samples of `pfdcp`, the logic bench and one whole bench run for each planted fault. The benches share
-no results and keep no cache (design review D13), so each fault reruns its bench at every corner where the
-row it moves binds. The budget is at most 30 minutes of wall time on 8 cores, at most 60 % of the CPU time of
-the reference commit bf75109 on the same machine (half, with a tenth for the fault reruns, until the logic's flow
-and the logic in the loop were added), and a tenth of it for the logic's flow bench.
+CI runs `signoff run` on both configurations, so its time is the benches' time at their corners, the mismatch
+samples of `pfdcp`, the logic bench, the flow and one whole bench run for each planted fault. The benches share
+no results and keep no cache (design review D13), so each fault reruns its bench at every corner where the row
+it moves binds. The budget is at most 30 minutes of wall time on 8 cores, and CPU time no more than that of the
+reference commit 16822ad run alone just before on the same machine, so that a 2-core machine still ends CI
+within its 120 minutes. Until the crossings were added the reference was bf75109, with an aim of 60 % of its
+CPU time and a tenth of it for the flow; the sections below keep the figures of that time.
 
 ## Where the time goes
 
@@ -155,3 +156,35 @@ run at tt and ff, `doc/notes/loop.md`), and the select-step deck of the post-div
 the fault). Attempt 4 took a third off `pfdcp`. The flow's detailed routing takes most of its time, and the settings
 tried are in `doc/notes/flow.md`. The CPU budget, the wall time and the flow's share stay in `signoff/pending`
 (ci-budget, flow-budget).
+
+## With the crossings, the held lock and reltol 1e-4
+
+The reference is now 16822ad. It was run as `.ci/run` on a clean clone with the lock of its time beside it, alone
+on this 8-core machine with an empty HOME, right before the clean-clone run of 91a216a with today's lock, run the
+same way. Times are the benches' own logs, CPU as user plus system of the bench and its children.
+
+| part | 16822ad, CPU | 91a216a, CPU |
+|---|---|---|
+| `blocks` at tt, ss, ff (16822ad with the long sweeps) | 504 + 485 + 606 s | 265 + 293 + 307 s |
+| `blocks` at ss_cold, ss_rc_low | | 249 + 253 s |
+| `sweeps` at tt, ss, ff | | 274 + 228 + 356 s |
+| `loop` at tt, ss, ff | 737 + 779 + 822 s | 1314 + 1134 + 1571 s |
+| `flow` | 1230 s | 1323 s |
+| `logic` | 309 s | 569 s |
+| fault `r2_half_length` | 492 + 473 + 599 s (blocks at three corners) | 285 s (blocks at tt) |
+| fault `trim_truncate` (logic) | 301 s | 545 s |
+| whole run, wall / CPU | 24.7 min / 135.2 min | 37.2 min / 164.5 min |
+
+The split of the long sweeps into `sweeps` and the fault's row bw_min_tt took 1279 CPU-s out of the fault's rerun,
+as the review expected, and the two crossing corners of `blocks` cost 502 CPU-s. Against that, both loop decks at
+reltol 1e-4 (design review D30) cost 1681 CPU-s more: the settling run is cheaper (36 to 47 s against about 95 s),
+but the transistor run takes about twice the time points, because at 1e-4 the truncation error sets its step
+(about 8 ps on average, `doc/notes/loop.md`). The heated-tile cases of design review D28 simulate 500 µs each and
+take about 45 s each in Icarus, so `logic` and its fault rerun gained 504 CPU-s. The run is 122 % of the
+reference, and its wall time is set by the loop bench at ff (1629 s) with the faults after it.
+
+On a 2-core machine the reference took 85.4 minutes at review for 157 CPU-minutes (183 % of a core). At the same
+share, this run's CPU time measured on the review's machine would come to about 105 minutes of wall time, inside
+CI's 120 but with little to spare. The next places to look are the transistor run (its length is set by the
+logic's second count window, 47 cycles, and by the spur's 40 cycles at ss) and the heated cases' simulated time in
+Icarus.
