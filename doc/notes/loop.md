@@ -218,7 +218,12 @@ the first, with a tanh-shaped copy, gave the same figures within 0.3 ps and 0.1 
 | model against transistors (`model_error_pct`) | model and transistor | 7.6 % | 15.3 % | 15.6 % |
 
 Every corner missed `locked` on the drift before the step alone while the span was part of it, so the span now
-gates nothing and is on the pending list (see above); every other part of `locked` held at every corner. The logic now qualifies lock on its first window and holds it over the second, judged 46 cycles
+gates nothing and is on the pending list (see above); every other part of `locked` held at every corner. The
+clean-clone CI run of 91a216a, on the same deck with the band search's points shortened, gave the same figures
+to the digits above and `locked` 1 at tt, ss and ff, with the bench at 1379 / 1314, 1283 / 1134 and
+1629 / 1571 s of wall / CPU time. A ring point at tt (band 3, 0.9319 V) loaded by the core's three dividers and
+their route reads 1.20024 GHz against 1.20021 GHz with the deck's 30 fF, so the dividers' load explains only
+0.0025 % of the start's 0.03 to 0.05 %. The logic now qualifies lock on its first window and holds it over the second, judged 46 cycles
 after the first reference edge, inside the run.
 
 The bench took 1374, 1303 and 1675 s of wall time and 1368, 1296 and 1666 s of CPU at tt, ss and ff, of which
