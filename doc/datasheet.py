@@ -292,16 +292,18 @@ def limit_text(row, limits, goals):
         return row.design
     if row.figures[0] in goals:
         return bound_text(dict(goals[row.figures[0]], unit=row.unit))
-    everywhere = {bound_text(limits[name]) for name in row.rows
-                  if not limits[name].get("stretch") and tuple(limits[name].get("corners", CORNERS)) == CORNERS}
+    # a bound that a wider row of the same line already states is left out (loop_lock_tt beside loop_lock)
+    binding = [limits[name] for name in row.rows if not limits[name].get("stretch")]
     texts = []
     for name in row.rows:
         spec = limits[name]
         text = bound_text(spec)
         corners = tuple(spec.get("corners", CORNERS))
+        wider = [other for other in binding if other is not spec and bound_text(other) == text
+                 and set(corners) < set(other.get("corners", CORNERS))]
+        if wider and not spec.get("stretch"):
+            continue
         if corners != CORNERS and not no_corner_bench(spec["figure"].partition(".")[0]):
-            if text in everywhere and not spec.get("stretch"):
-                continue
             text += " at " + ", ".join(corners)
         if spec.get("stretch"):
             text = f"stretch {text}"

@@ -55,7 +55,7 @@ that sign-off leaves the figure out there.
 | failed checks in the model's cases around the real logic | model | blocks | 0 | 0 | 1 | 0 | 6 | ≤ 0 | open |
 | 50 MHz spur at the buffered 1.2 GHz output | extracted | loop | not run | −59.7 dBc | not run | not run | not run | ≤ −35 dBc at ss, stretch ≤ −42 dBc at ss | met |
 | power of the analog blocks at 1.2 GHz, 200 fF load | extracted | loop | 7.07 mW | 5.99 mW | 8.08 mW | not run | not run | ≤ 12 mW at tt | met |
-| locked at N = 24 (settling run, transistor run and lt_ctrl's lock flag) | extracted | loop | 1 | 1 | 1 | not run | not run | ≥ 1 at tt, ≥ 1 at tt, ss, ff | met |
+| locked at N = 24 (settling run, transistor run and lt_ctrl's lock flag) | extracted | loop | 1 | 1 | 1 | not run | not run | ≥ 1 at tt, ss, ff | met |
 | model against transistors, 200 ps phase step | model, extracted | loop | 7.6 % | 15.3 % | 15.6 % | not run | not run | ≤ 20 % at tt, ss, ff | met |
 | request for 24 written during a cold start's band search at 16, to 0.1 % at 1.2 GHz | model | blocks | 26.1 µs | 28.6 µs | 26.1 µs | 29.5 µs | 26.2 µs | design: ≤ 30 µs | reported |
 | the same, written during the gain counts at 23 | model | blocks | 15.2 µs | 14.7 µs | 14.7 µs | 15.2 µs | 37.8 µs | design: ≤ 30 µs | reported |
