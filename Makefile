@@ -1,6 +1,6 @@
 CORNER ?= tt
 CORNERS := tt ss ff ss_cold ss_rc_low
-CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSSINGS := ff_hot_low ff_rc_high
 CONFIG := signoff/lithe-tile.toml
 PYTHON ?= python3
 SIMRUN := build/signoff/lithe-tile.sim
@@ -70,7 +70,8 @@ headers:
 reported: check-corner headers ring-layout
 	$(PYTHON) benches/blocks.py blocks --corner $(CORNER) --all-figures
 
-# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+# each block's shortest bench once at the crossings that sign-off leaves out (ss_cold and ss_rc_low are
+# sign-off corners), outside CI
 crossings: headers
 	@for corner in $(CROSSINGS); do for deck in bias_start ring_band ring_drift div_speed mmd_reload \
 	  cp_current pfd_reset lpf_ac vwin phwin clkbuf_gate; do \
