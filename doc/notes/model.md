@@ -256,7 +256,10 @@ the step (480 against P1 = 452), which is why the old logic passes the mended ca
 ## What each case tests at each corner
 
 The decisions below are those of `model/run.py` on `tests/cases/tables_tt` and on the tables of
-`make blocks CORNER=ss` and `CORNER=ff` run in this worktree on 6c14da3 (model, Verilator; relock in µs).
+`make blocks CORNER=ss` and `CORNER=ff` on 6c14da3, with the cases of this change (model, Verilator; relock in µs).
+The last row is that of those runs; after the two corrections below (slowed_23_24 at tt, the sweep's entries
+outside [v1, v2]), the clean-clone CI run of 91a216a gave model_failures 0 / 0 / 1 and relock_worst_us
+3.01 / 3.31 / 29.45 µs at tt / ss / ff.
 Cases with no retune (refused, locked_100us, slip, monitor, no_band_cold, ring16_stuck, gain_zero,
 gain_negative, no_lock, power_down) calibrate once and test the same thing at every corner.
 
