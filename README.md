@@ -79,8 +79,8 @@ bandwidth, margin and monitor rows are taken over the calibration entries whose 
 yet stands in `signoff/pending` with its figure and reason, and `make test` prints that list at its end. Today
 that is the drawn ring and its calibration at the two crossings (band overlap at ss_rc_low, bandwidth at
 ss_cold, and the relock and model cases that follow from them), one heated-tile case at ff, the transistor
-run's start, which is a few ps off its own steady state, the pump's matching at codes 1 and 2, and the CI and
-flow time budgets.
+run's start (its phase error moves by 11 to 22 ps before the step, against an aim of 10 ps), the pump's
+matching at codes 1 and 2, and the CI and flow time budgets.
 
 ## Running it
 
