@@ -263,9 +263,10 @@ module tb_cases import lt_model_pkg::*; ();
     end
   endtask
 
-  // heating at a thermal rate: 0.1 % every 5 us, the ring's 10 % from -40 to 125 C in 500 us. the loop
-  // follows such steps within 0.03 %, so they are not marked disturbed and the tile check holds throughout
-  localparam real HEAT_STEP = 0.001;
+  // heating at a thermal rate: 0.2 % every 5 us, the ring's 10 % from -40 to 125 C in 250 us. the loop
+  // follows each step without a loss of lock, so the steps are not marked disturbed and the tile check
+  // holds throughout
+  localparam real HEAT_STEP = 0.002;
   localparam real HEAT_STEP_TIME = 5.0e-6;
 
   task automatic heat(real final_scale);

@@ -188,3 +188,7 @@ share, this run's CPU time measured on the review's machine would come to about 
 CI's 120 but with little to spare. The next places to look are the transistor run (its length is set by the
 logic's second count window, 47 cycles, and by the spur's 40 cycles at ss) and the heated cases' simulated time in
 Icarus.
+
+The heated cases now ramp at 0.2 % every 5 µs and simulate about 250 µs of heating each. Held to two cores by
+`taskset`, the logic bench took 286 s of wall time and 571 s of CPU time before that change and 237 s and 474 s
+after it, so the bench and its fault rerun should each take about 100 CPU-s less in CI (not yet measured there).

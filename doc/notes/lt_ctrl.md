@@ -117,7 +117,7 @@ window. It trips re-band at tt, ss and ff.
 
 ## A retune after the tile has heated (F7, D9, D28)
 
-The model case slowed_23_24 locks at 23, heats the tile 10 % at a thermal rate (0.1 % every 5 µs) and then
+The model case slowed_23_24 locks at 23, heats the tile 10 % at a thermal rate (0.2 % every 5 µs) and then
 requests 24 (`model/run.py` on `tests/cases/tables_tt` and on the tables of `make blocks CORNER=ff`, model):
 
 - At tt, lock in band 3 climbs from 0.839 V to 1.170 V, between v2 and vhi, where no re-band is taken (R2).
@@ -126,8 +126,9 @@ requests 24 (`model/run.py` on `tests/cases/tables_tt` and on the tables of `mak
   v2 and a faster band holds the target nearer vmid would serve it in band.
 - At ff, lock climbs from 0.898 V to 1.180 V, 8 mV inside v2, so the guard agrees with the calibration and
   lt_trim predicts 24 from the counts taken before heating. 24 is admitted in band, lock runs past vhi, re-band
-  trips and a search follows: 29.45 µs, 1235 gated cycles, against the relock row's 5 µs. The prediction needs
+  trips and a search follows: 29.55 µs, 1235 gated cycles, against the relock row's 5 µs (29.45 µs with the
+  earlier ramp of 0.1 % every 5 µs). The prediction needs
   the present lock voltage, not only the guard's side, once the ring has drifted inside the guard.
 
-At ss the heating trips re-band at 23 first, and 24 is then served in band in 2.37 µs. The ff fault is not
+At ss the heating trips re-band at 23 first, and 24 is then served in band in 2.71 µs (2.37 µs at 0.1 %). The ff fault is not
 mended, and rows model_cases and relock_worst miss at ff from it (pending list).

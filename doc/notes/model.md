@@ -259,7 +259,8 @@ The decisions below are those of `model/run.py` on `tests/cases/tables_tt` and o
 `make blocks CORNER=ss` and `CORNER=ff` on 6c14da3, with the cases of this change (model, Verilator; relock in µs).
 The last row is that of those runs; after the two corrections below (slowed_23_24 at tt, the sweep's entries
 outside [v1, v2]), the clean-clone CI run of 91a216a gave model_failures 0 / 0 / 1 and relock_worst_us
-3.01 / 3.31 / 29.45 µs at tt / ss / ff.
+3.01 / 3.31 / 29.45 µs at tt / ss / ff. The row of slowed_23_24 gives the figures of the 0.2 % ramp ("Heated
+tile"), which moves relock_worst_us at ff to 29.55 µs.
 Cases with no retune (refused, locked_100us, slip, monitor, no_band_cold, ring16_stuck, gain_zero,
 gain_negative, no_lock, power_down) calibrate once and test the same thing at every corner.
 
@@ -274,7 +275,7 @@ gain_negative, no_lock, power_down) calibrate once and test the same thing at ev
 | np_together | (20, 2) to (24, 1) cross-band, back in band, 2.21 | both cross-band | both cross-band |
 | slowed | N = 24, re-band from band 3 to 2 | N = 24, re-band from band 1 to 0 | N = 22 (24 and 23 need 14 % and 11 % of heating), re-band from band 8 to 6 |
 | above_v2 | in band, 3.01 | in band, 3.31 | in band, 2.61 |
-| slowed_23_24 | no re-band, lock at 1.170 V in band 3 (above v2), 24 decided cross-band, 26.07 (passes since the D9 correction) | re-band from band 1 to 0 while heating, then in band, 2.37 | no re-band, lock at 1.180 V in band 7, 24 decided in band, then a re-band, 29.45, **fails** |
+| slowed_23_24 | no re-band, lock at 1.170 V in band 3 (above v2), 24 decided cross-band, 26.07 (passes since the D9 correction) | re-band from band 1 to 0 while heating, then in band, 2.71 | no re-band, lock at 1.180 V in band 7, 24 decided in band, then a re-band, 29.55, **fails** |
 | requests_1us, request_gain, pump_stuck | in band | in band | in band |
 | widest | band 9, 12 to 15 and back, 2.65, 2.51 | band 2, 18 to 21 and back, 3.17, 2.77 | band 13, 13 to 17 and back, 2.75, 2.03 |
 | widest_12 | band 11, 12 to 13 and back | band 7 holds only 12 in band: no in-band step | band 15, 12 to 15 and back |
@@ -305,12 +306,30 @@ read 25.57 (23 to 24 cross-band) and relock_worst_us 45.17. Those are the ring's
 
 ### Heated tile
 
-The ring is slowed by 0.1 % every 5 µs, 10 % in 500 µs. That is the ring's whole slowing from −40 to 125 °C
-(F7) in half a millisecond, about 0.33 K/µs, faster than a tile's thermal time constant lets it heat, and the
-loop follows each step with no slip. At 1 % every 2 µs a 0.9 % step slipped the loop, so `slowed` lost lock
-at tt and passed on a search after lock_lost, and `slowed_23_24` skipped its 5 µs check where the table called
-the step cross-band (design review D28). Each heated case costs about 0.5 to 1.5 s of wall time in Verilator and
-about 45 s in Icarus.
+The ring is slowed by 0.2 % every 5 µs, 10 % in 250 µs. That is the ring's whole slowing from −40 to 125 °C
+(F7) in a quarter of a millisecond, about 0.66 K/µs, faster than a tile's thermal time constant lets it heat,
+and the loop follows each step without a loss of lock at any of the five corners. At 1 % every 2 µs a 0.9 % step slipped the loop, so `slowed` lost
+lock at tt and passed on a search after lock_lost, and `slowed_23_24` skipped its 5 µs check where the table
+called the step cross-band (design review D28). The first thermal ramp took 0.1 % every 5 µs, and its two cases
+took about half of the logic bench's Icarus time, so the step was doubled to the 0.2 % that D28 allows. The
+checks of both cases are unchanged.
+
+Both cases were run at each rate on the tables of the blocks bench in the last CI run, at tt on
+`tests/cases/tables_tt`, which holds the same tables (`model/run.py TABLES OUT --no-sweep --cases slowed
+slowed_23_24`, model, Verilator). Every verdict and every decision is the same at both rates:
+
+| corner | slowed | slowed_23_24 at 0.1 % | slowed_23_24 at 0.2 % |
+|---|---|---|---|
+| tt | N = 24, re-band from band 3 to 2, passed | cross-band, 26.07 µs, passed | cross-band, 26.07 µs, passed |
+| ss | N = 24, re-band from band 1 to 0, passed | re-band while heating, then in band, 2.37 µs, passed | the same, 2.71 µs, passed |
+| ff | N = 22, re-band from band 8 to 6, passed | in band, then a re-band, 29.45 µs, 3 checks failed | the same, 29.55 µs, 3 checks failed |
+| ss_cold | N = 21, re-band from band 1 to 0, passed | in band, 2.55 µs, passed | in band, 2.63 µs, passed |
+| ss_rc_low | N = 23, re-band from band 2 to 1, passed | re-band, in band, a second re-band, 45.17 µs, 5 checks failed | the same, 31.75 µs, 3 checks failed |
+
+At ss_rc_low the second re-band search now ends locked at 24 in band 0 before the case ends, so the checks
+"not locked at the end" and "not settled" no longer fail there. Each heated case took 0.45 to 0.91 s of wall
+time in Verilator at 0.2 % (0.99 to 1.65 s at 0.1 %). In Icarus, on the typical tables with the two cases side
+by side on two cores, slowed took 44.0 s and slowed_23_24 46.0 s at 0.2 %, against 83.6 s and 85.1 s at 0.1 %.
 
 slowed_23_24 first required 24 in band at every corner. That is not the logic's rule (D9): once lock has
 drifted above v2, only steps away from the drift are admitted in band. The case now takes the lock voltage
@@ -323,7 +342,7 @@ must be served in band, and a step decided in band is held to 5 µs in either ca
   retune takes 26.07 µs. The case passes.
 - At ff, lock climbs from 0.898 V to 1.180 V, 8 mV inside v2, so the guard agrees with the calibration and
   lt_trim predicts 24 from the counts taken before heating. It admits 24 in band, the loop runs past vhi,
-  re-band trips and a search follows: 1235 gated cycles and 29.45 µs against 5 µs. The prediction takes no
+  re-band trips and a search follows: 1235 gated cycles and 29.55 µs against 5 µs (29.45 µs at 0.1 %). The prediction takes no
   account of drift that stays inside the guard, and the logic has no measure of it there, because lt_vwin
   compares vctrl with vlo, v1, v2 and vhi alone. This is a fault of the logic, not of the model, and it is not
   mended yet: rows model_cases and relock_worst miss at ff from it (pending list).
@@ -371,9 +390,10 @@ Icarus, compares failures and figures case by case, runs the Icarus reset test o
 prints `line_coverage_pct`, `icarus_mismatches`, `reset_unknown_outputs` and `failures`. Under signoff it
 checks that `$SIGNOFF_NETLIST` and `$SIGNOFF_HEADER` are readable and says that it uses neither, because it
 has no analog simulation. Each case's `decided:` line and its in-band steps must also agree between the two
-simulators. Its last run (31 cases, `LT_BENCH_JOBS=1 python3 benches/logic.py`, one case at a time in each
-simulator) gave line coverage 93.1 %, no mismatch, no unknown output and one failure, slowed_23_24 (see "Heated
-tile"), in 438 s of wall time and 513 s of CPU time. The two heated cases take about 45 s each in Icarus.
+simulators. Its last runs (34 cases, `python3 benches/logic.py` with two cases at a time in each simulator, the whole
+bench held to two cores by `taskset`) gave line coverage 93.1 %, no mismatch, no unknown output and no failure,
+in 286 s of wall time and 571 s of CPU time with the heated cases at 0.1 % every 5 µs, and in 237 s and 474 s
+at 0.2 % ("Heated tile").
 
 ## Speed
 
