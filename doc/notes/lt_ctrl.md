@@ -118,17 +118,75 @@ window. It trips re-band at tt, ss and ff.
 ## A retune after the tile has heated (F7, D9, D28)
 
 The model case slowed_23_24 locks at 23, heats the tile 10 % at a thermal rate (0.2 % every 5 µs) and then
-requests 24 (`model/run.py` on `tests/cases/tables_tt` and on the tables of `make blocks CORNER=ff`, model):
+requests 24. The figures below are those of `model/run.py TABLES OUT --no-sweep` on the tables of the blocks
+bench in the last CI run (at tt `tests/cases/tables_tt`, which holds the same tables), model, Verilator:
 
 - At tt, lock in band 3 climbs from 0.839 V to 1.170 V, between v2 and vhi, where no re-band is taken (R2).
   Band 3 holds 24 only above vhi by then, so the step is refused in band as D9 asks (a lock beyond v2 admits
-  only steps away from it), and the cross-band retune takes 26.07 µs. A re-band taken while lock stays beyond
-  v2 and a faster band holds the target nearer vmid would serve it in band.
-- At ff, lock climbs from 0.898 V to 1.180 V, 8 mV inside v2, so the guard agrees with the calibration and
-  lt_trim predicts 24 from the counts taken before heating. 24 is admitted in band, lock runs past vhi, re-band
-  trips and a search follows: 29.55 µs, 1235 gated cycles, against the relock row's 5 µs (29.45 µs with the
-  earlier ramp of 0.1 % every 5 µs). The prediction needs
-  the present lock voltage, not only the guard's side, once the ring has drifted inside the guard.
+  only steps away from it), and the cross-band retune takes 26.07 µs.
+- At ss the heating trips re-band at 23 first, and 24 is then served in band in 2.71 µs.
+- At ff, lock in band 7 climbs from 0.898 V to 1.180 V, 8 mV inside v2, so the guard agrees with the
+  calibration and lt_trim predicts 24 from the counts taken before heating. 24 is loaded in band about 1 µs
+  after the request, and lock qualifies 2.6 µs later at 1.469 V, beyond vhi on the model's extended curve. The
+  edge then trips re-band after 64 cycles, and the search, gain counts and lock take 24.6 µs more: 29.55 µs
+  and 1235 gated cycles against the relock row's 5 µs (29.45 µs with the earlier ramp of 0.1 % every 5 µs).
 
-At ss the heating trips re-band at 23 first, and 24 is then served in band in 2.71 µs (2.37 µs at 0.1 %). The ff fault is not
-mended, and rows model_cases and relock_worst miss at ff from it (pending list).
+### Why the logic cannot decide the ff step
+
+After 10 % of heating band 7 reaches 0.9 × 1294.5 MHz = 1165 MHz at vhi, so no retune in band 7 can serve 24
+at all, and a search takes at least the search and gain counts (about 22 µs). The step could therefore only
+pass by being decided cross-band at the request. At that moment the logic sees exactly what it sees in
+inband_23_24 at ff: the same cold start at 23 to band 7 with the same counts (the two cases run the same
+stimulus up to lock), lock qualified, both guards and both edges low. Only the time since calibration differs
+(about 255 µs against 2 µs after lock). inband_23_24 locks 24 at about 0.99 V and must be served in band, so
+no rule on the logic's present inputs can decide both cases right, and a rule on the age of the calibration
+would refuse every in-band step toward a trip in a tile that has run for a while, which is what D9 removed.
+The prediction needs the present lock voltage inside [v1, v2], and lt_vwin tells only its side of v1 and v2.
+
+### Attempts
+
+Each attempt was made in a scratch copy of the tree, run on every case at tt, ss and ff (`--no-sweep`), and
+dropped. `rtl/` is unchanged.
+
+| attempt | change | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | lt_trim admits a step toward a trip with both guards low only if the target lies 10 % inside that trip's point (a drift of up to the ring's whole 10 % hidden inside the guard) | 10 cases fail (inband_23_24, cold_13_12, requests_1us, widest, widest_12, widest_18, widest_24, pump_stuck, request_gain, p_at_lock_inband); slowed_23_24 cross-band, 26.07 µs | the same but widest_12, and slowed_23_24 refused where it must be served (28.59 µs) | 10 fail; slowed_23_24 passes, cross-band, 25.71 µs |
+| 2 | lt_seq ends a retune in a re-band search once an edge (vlo or vhi) has held for 16 cycles, instead of after lock and 64 cycles | 34 pass | 34 pass | slowed_23_24 fails, 26.19 µs, decided in band |
+| 3 | as 2, with the guard on the side the step moves to held for 32 cycles | inband_24_20 and np_together fail: 20 locks within 20 mV of v1 in band 3, so the guard holds and ends a step served in 2.21 µs before | 34 pass | slowed_23_24 fails, 26.47 µs, decided in band |
+
+Attempt 1 shows the trade: the same counts that refuse 24 after heating refuse it at a fresh lock. Attempts
+2 and 3 only shorten the way back from a step that was wrongly admitted, and a gated search cannot end within
+5 µs.
+
+### What would mend it
+
+A measure of the lock voltage inside the guard. A fourth attempt added one in another scratch copy, in the
+model and the logic only: a comparator in lt_vwin_m against a tap at vlo + k (vhi − vlo) / 8, with k = 1 to 7
+chosen by the logic (ideal taps without offset, because no circuit or table gives them yet). lt_ctrl steps
+through the taps in lock, four cycles a tap behind a two-flop synchroniser, and lt_dvfs latches the highest
+tap below vctrl with the guards. When the calibration places the present target outside the two taps around
+the lock, lt_trim scales the new target from the nearer of them, as it does from v1 and v2. The heated lock at
+1.180 V on the ff table lies above the 1.170 V tap, so 24 scales to about 1330 MHz against P2's 1280 MHz and
+is refused, while the fresh lock at 0.898 V lies between the 0.893 V and 0.985 V taps, where the calibration
+puts 23, and 24 is admitted as before.
+
+Every case without the sweep, on the same tables (model, Verilator):
+
+| corner | cases failed | slowed_23_24 | relock_worst_us |
+|---|---|---|---|
+| tt | 0 | cross-band, 26.07 µs | 3.01 (above_v2), 15 steps |
+| ss | 0 | in band after a re-band, 3.17 µs | 3.31 (above_v2), 10 steps |
+| ff | 0 | cross-band, 26.03 µs | 2.75 (widest), 13 steps |
+| ss_cold | 0 | in band, 3.11 µs | 3.19 (widest_24), 14 steps |
+| ss_rc_low | the six of the pending list | refused after its re-band, because band 1 no longer holds 24 (D31) | 2.39 (widest_18), 5 steps |
+
+Every other decision is the same as on the present logic. Where the taps and the calibration disagree by a
+little, the target is now scaled, which adds 25 cycles to the decision, so nine in-band relocks at tt, ss, ff
+and ss_cold grow by 0.08 to 0.50 µs (the slowest of them, 22 to 24 in widest_24 at ss_cold, from 2.71 to
+3.19 µs).
+
+The sensor needs taps and a comparator in the analog blocks, a port each way on lt_ctrl and lt_core (tap
+select out, comparator in), and the flow's port list, so none of it was committed, because the model must
+describe circuits that exist. The taps would fit lt_bias's ladder, which the mend of the ring and its bias
+(D31) will redesign. Rows model_cases and relock_worst still miss at ff from this step (pending list).
+

@@ -302,7 +302,9 @@ decided cross-band, then cal_fail), slowed_23_24 (24 admitted in band after a re
 45.17 µs), requests_1us (23 to 24 cross-band, not locked at 24 at the end), pump_stuck (23 to 24 cross-band, so
 the stuck pump meets a search, not a retune) and request_gain (settled 37.77 µs after the request). relock_us
 read 25.57 (23 to 24 cross-band) and relock_worst_us 45.17. Those are the ring's misses at that crossing
-(design review D31), not mended here.
+(design review D31), not mended here. With the heating at 0.2 % every 5 µs ("Heated tile"), every case run
+without the sweep on the last CI run's tables at ss_rc_low gives the six failures of the pending list, and
+slowed_23_24 and relock_worst_us read 31.75 µs there.
 
 ### Heated tile
 
@@ -342,10 +344,14 @@ must be served in band, and a step decided in band is held to 5 µs in either ca
   retune takes 26.07 µs. The case passes.
 - At ff, lock climbs from 0.898 V to 1.180 V, 8 mV inside v2, so the guard agrees with the calibration and
   lt_trim predicts 24 from the counts taken before heating. It admits 24 in band, the loop runs past vhi,
-  re-band trips and a search follows: 1235 gated cycles and 29.55 µs against 5 µs (29.45 µs at 0.1 %). The prediction takes no
-  account of drift that stays inside the guard, and the logic has no measure of it there, because lt_vwin
-  compares vctrl with vlo, v1, v2 and vhi alone. This is a fault of the logic, not of the model, and it is not
-  mended yet: rows model_cases and relock_worst miss at ff from it (pending list).
+  re-band trips and a search follows: 1235 gated cycles and 29.55 µs against 5 µs (29.45 µs at 0.1 %). The
+  prediction takes no account of drift that stays inside the guard, and the logic has no measure of it there,
+  because lt_vwin compares vctrl with vlo, v1, v2 and vhi alone. At the request the logic's inputs are those of
+  inband_23_24 at ff, which must be served in band, so the step needs a measure of the lock voltage inside the
+  guard. Three attempts in the logic missed, and a fourth with a tap comparator added to the model in a scratch
+  copy served it (note "Control logic: sequences that keep a wrong clock from the tile", section "A retune after
+  the tile has heated"). Nothing of them was kept, so rows model_cases and relock_worst miss at ff from this
+  step (pending list).
 
 ### Check of row model_cases (design review D26)
 
