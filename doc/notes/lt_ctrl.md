@@ -136,12 +136,13 @@ bench in the last CI run (at tt `tests/cases/tables_tt`, which holds the same ta
 After 10 % of heating band 7 reaches 0.9 × 1294.5 MHz = 1165 MHz at vhi, so no retune in band 7 can serve 24
 at all, and a search takes at least the search and gain counts (about 22 µs). The step could therefore only
 pass by being decided cross-band at the request. At that moment the logic sees exactly what it sees in
-inband_23_24 at ff: the same cold start at 23 to band 7 with the same counts (the two cases run the same
-stimulus up to lock), lock qualified, both guards and both edges low. Only the time since calibration differs
-(about 255 µs against 2 µs after lock). inband_23_24 locks 24 at about 0.99 V and must be served in band, so
-no rule on the logic's present inputs can decide both cases right, and a rule on the age of the calibration
-would refuse every in-band step toward a trip in a tile that has run for a while, which is what D9 removed.
-The prediction needs the present lock voltage inside [v1, v2], and lt_vwin tells only its side of v1 and v2.
+inband_23_24 at ff. A scratch copy of the cases that prints the logic's state at the request reads, in both,
+N = 23 in band 7 at code 5 with the counts c1 = 227, cmid = 184 and c2 = 307 (P1 = 454, Pm = 552, P2 = 614, so
+T0 = 552 and T = 576), both guards and both edges low, and lock qualified. Only the time since lock differs,
+255.2 µs against 2.0 µs. inband_23_24 locks 24 at about 0.99 V and must be served in band, so no rule on the
+logic's present inputs can decide both cases right, and a rule on the age of the calibration would refuse
+every in-band step toward a trip in a tile that has run for a while, which is what D9 removed. The prediction
+needs the present lock voltage inside [v1, v2], and lt_vwin tells only its side of v1 and v2.
 
 ### Attempts
 
