@@ -330,8 +330,9 @@ slowed_23_24`, model, Verilator). Every verdict and every decision is the same a
 
 At ss_rc_low the second re-band search now ends locked at 24 in band 0 before the case ends, so the checks
 "not locked at the end" and "not settled" no longer fail there. Each heated case took 0.45 to 0.91 s of wall
-time in Verilator at 0.2 % (0.99 to 1.65 s at 0.1 %). In Icarus, on the typical tables with the two cases side
-by side on two cores, slowed took 44.0 s and slowed_23_24 46.0 s at 0.2 %, against 83.6 s and 85.1 s at 0.1 %.
+time in Verilator at 0.2 % (0.99 to 1.65 s at 0.1 %). In Icarus, on the typical tables with each case run at
+both rates side by side on two cores, slowed took 44.0 s and slowed_23_24 46.0 s at 0.2 %, against 83.6 s and
+85.1 s at 0.1 %.
 
 slowed_23_24 first required 24 in band at every corner. That is not the logic's rule (D9): once lock has
 drifted above v2, only steps away from the drift are admitted in band. The case now takes the lock voltage
