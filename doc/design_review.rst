@@ -477,11 +477,13 @@ project's own cases did not hold were run on the logic and models at tt, ss and 
      - The heated-tile cases slowed the ring 1 % every 2 µs, which slips the loop, and passed on a loss of
        lock or skipped their 5 µs check.
      - medium
-     - The tile heats 0.1 % every 5 µs. ``slowed`` requires a re-band and no lock_lost; ``slowed_23_24``
+     - The tile heats 0.2 % every 5 µs. ``slowed`` requires a re-band and no lock_lost; ``slowed_23_24``
        requires 24 in band within 5 µs, with or without a re-band first, unless lock has drifted more than
        20 mV above v2, where D9 admits only steps away from the drift (tt: cross-band, 26.07 µs). It fails
        at ff (lock 8 mV inside v2, 24 admitted in band on the calibration taken before heating, then a
-       re-band, 29.45 µs), a fault of the logic not yet mended and on the pending list.
+       re-band, 29.55 µs). At the request the logic's inputs equal those of ``inband_23_24`` at ff, so no
+       rule on them decides both; three attempts in the logic missed, and a lock-voltage sensor, tried in the
+       model alone, is left to the mend of the ring and its bias (D31). The miss is on the pending list.
      - Rows model_cases and relock_worst at every corner; row logic_failures on the typical tables.
    * - D29
      - The transistor loop's lock included lt_ctrl's lock flag held to the end, but the flag rose 46
