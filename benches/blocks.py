@@ -48,7 +48,6 @@ POWER_HOLD = 20
 REFINE_STEPS = 2
 PWL_POINTS = 9
 SETTLE_CYCLES = 125
-ARM_TIME = 50e-9
 STEP_PS = 200
 PRESTEP_CYCLES = 5
 LOOP_TRACES = ["ref", "fb", "out", "vctrl", "isupply", "locked", "irq"]
@@ -58,11 +57,19 @@ LOOP_TRACES = ["ref", "fb", "out", "vctrl", "isupply", "locked", "irq"]
 # cycles from the first reference edge, so that the flag is held over one whole window inside it
 LOGIC_CYCLES = 47
 
-# the transistor run's phase error over the cycles before the step is printed as its span (prestep_drift_ps). a
-# start off its own steady state carries into the step response, whose difference from the model's is bound at
-# 20 % of the 200 ps step (40 ps), and a quarter of that, 10 ps, is the aim for the start. the runs miss it today
-# (the whole core's ring runs 0.03 to 0.05 % faster at the preset than the single points it is fitted on), so the
-# span is reported and gates nothing until the preset is mended
+# the arm is the divider's first regular edge, 16 to 18 ns into the transistor run, and the run ends cycles + 3
+# reference cycles after the latest arm allowed here. a later arm would lose the last cycle, which is refused
+ARM_LATEST = 19e-9
+
+# the transistor run's phase error over the cycles before the step spans at most 10 ps (prestep_drift_ps). a start
+# off its own steady state carries into the step response, whose difference from the model's is bound at 20 % of
+# the 200 ps step (40 ps), and a quarter of that is allowed for the start
+PRESTEP_LIMIT = 10e-12
+
+# the whole core's ring runs 0.03 to 0.05 % faster than the single points at the same voltage, because its time
+# steps are cut by the truncation error of other nodes, not by the 16 ps limit. its frequency is counted over
+# one divider cycle from the first output edge after the divider's start-up
+CORE_COUNT_START = 13e-9
 
 # decks and model cases run two at a time, each on one thread. the blocks bench runs the decks whose tables
 # the model reads, then the model and budget; the sweeps bench runs the long sweeps that no table needs
@@ -386,15 +393,18 @@ def judge_step(wave, vdd, step_cycle, hold, spur=True):
     inside = (wave["time"] >= start) & (wave["time"] <= stop)
     current = integrate(wave["isupply"][inside], wave["time"][inside]) / (stop - start)
     count_right = abs(freq / TARGET - 1) <= LOCK_FREQ
+    span = prestep_drift(before)
     return {
         "held": bool(count_right and right_sign and converging and abs(final) <= LOCK_STATIC),
+        "start_held": span <= PRESTEP_LIMIT,
+        "cycles": int(ref_times.size),
         "step_ps": step * 1e12,
         "final_error_ps": final * 1e12,
         "final_freq_mhz": freq / 1e6,
         "power_mw": abs(current) * vdd * 1e3,
         "spur_dbc": spur_dbc,
         "drift_ps_per_cycle": float(np.mean(np.diff(before))) * 1e12,
-        "prestep_drift_ps": prestep_drift(before) * 1e12,
+        "prestep_drift_ps": span * 1e12,
         "errors": errors[:],
         "first": int(first),
     }
@@ -426,6 +436,25 @@ def model_error_pct(transistor, model, step, before=PRESTEP_CYCLES):
     transistor = transistor[before:] - level[0]
     model = model[before: before + transistor.size] - level[1]
     return float(np.max(np.abs(model - transistor)) / abs(step) * 100)
+
+
+def core_point(corner, band, code, counts, vctrl, name):
+    """Ring frequency in the whole transistor deck with the arm past the end, so that the pump stays off and
+    the filter is held at vctrl."""
+    folder = corner.workdir / name
+    loop_logic.build(folder, band, code, RATIO, counts)
+    params = {"vpre": f"{vctrl:.5f}", "vc2": f"{vctrl:.5f}", "tarm": "1",
+              "tstop": f"{CORE_COUNT_START + (RATIO + 3) / TARGET:.4g}"}
+    params.update(bits(band, 4, "b"))
+    params.update(bits(code, 4, "c"))
+    corner.run("loop.sp", params, name=name, figures=False)
+    wave = measure.read_wrdata(folder / "loop_wave.txt", LOOP_TRACES)
+    edges = measure.crossings(wave["time"], wave["out"], corner.vdd / 2)
+    edges = edges[edges >= CORE_COUNT_START]
+    if edges.size <= RATIO:
+        raise measure.MeasureError(f"{name}: only {edges.size} output edges after "
+                                   f"{CORE_COUNT_START * 1e9:g} ns in band {band} at {vctrl:.4f} V")
+    return RATIO / (edges[RATIO] - edges[0])
 
 
 def ring_point(corner, band, vctrl, name, guess=400e6):
@@ -496,7 +525,7 @@ def run_loop(corner, step_cycle, after_step=None):
     write_tables(tables, np.column_stack([np.full(len(volts), band), volts, freqs]), pump,
                  {RATIO: delay}, scalars)
     trim = corner.tool(["model/run.py", str(tables), str(corner.workdir / "model_trim"), "--trim",
-                        "--band", str(band), "--n", str(RATIO)], "model_trim")
+                        "--band", str(band), "--n", str(RATIO), "--simulator", "icarus"], "model_trim")
     code = int(trim["trim_code"])
     counts = [int(trim[f"trim_count_{tap}"]) for tap in ("v1", "mid", "v2")]
     model_vlock = float(np.interp(TARGET, freqs, volts))
@@ -506,18 +535,28 @@ def run_loop(corner, step_cycle, after_step=None):
     emit("cp_mismatch_max_pct", pump_figures["cp_mismatch_max_pct"])
 
     # the transistors start in lock: the seven points leave the curve's bend between them, so measure the
-    # band at the predicted lock voltage at the transistor deck's step and move along the local slope twice
+    # band at the predicted lock voltage at the transistor deck's step and move along the local slope twice.
+    # the whole core at the first point gives the ratio by which the band's points are scaled, so that the
+    # settling run hands over the whole core's own lock
     vlock = model_vlock
     segment = min(max(np.searchsorted(volts, vlock), 1), len(volts) - 1)
     gain = (freqs[segment] - freqs[segment - 1]) / (volts[segment] - volts[segment - 1]) / TARGET
     extra = []
+    with ThreadPoolExecutor(JOBS) as pool:
+        core_run = pool.submit(core_point, corner, band, code, counts, vlock, "core_point")
+        point_run = pool.submit(ring_point, corner, band, vlock, "ring_point_0", TARGET)
+        found, core = point_run.result(), core_run.result()
+    ratio = core / found
+    goal = TARGET / ratio
     for attempt in range(REFINE_STEPS):
-        found = ring_point(corner, band, vlock, f"ring_point_{attempt}", TARGET)
+        if attempt:
+            found = ring_point(corner, band, vlock, f"ring_point_{attempt}", TARGET)
         extra.append((vlock, found))
-        vlock += (TARGET - found) / (gain * TARGET)
-    curve = merge_points(volts, freqs, extra)
+        vlock += (goal - found) / (gain * TARGET)
+    curve = merge_points(volts, freqs * ratio, [(volt, freq * ratio) for volt, freq in extra])
+    emit("core_offset_pct", 100 * (ratio - 1))
     emit("preset_vctrl", vlock)
-    emit("preset_error_pct", 100 * (extra[-1][1] / TARGET - 1))
+    emit("preset_error_pct", 100 * (extra[-1][1] / goal - 1))
 
     # settling run: transistor detector, pump, filter and bias around the fitted oscillator and divider
     params = {}
@@ -541,11 +580,14 @@ def run_loop(corner, step_cycle, after_step=None):
               "dstep": f"{STEP_PS}p", "dpre": f"{-settle['static_error_ps']:.2f}p"}
     params.update(bits(band, 4, "b"))
     params.update(bits(code, 4, "c"))
-    params.update({"nstep": step_cycle, "tstop": f"{ARM_TIME + (cycles + 2.5) / FREF:.5g}"})
+    params.update({"nstep": step_cycle, "tstop": f"{ARM_LATEST + (cycles + 3) / FREF:.5g}"})
     loop_logic.build(corner.workdir / "loop", band, code, RATIO, counts)
     corner.run("loop.sp", params, figures=False)
     wave = measure.read_wrdata(corner.path("loop.sp", "loop_wave.txt"), LOOP_TRACES)
     step = judge_step(wave, corner.vdd, step_cycle, hold, spur)
+    if step["cycles"] != cycles + 3:
+        raise measure.MeasureError(f"the transistor run has {step['cycles']} reference cycles where "
+                                   f"{cycles + 3} are read (an arm after {ARM_LATEST * 1e9:g} ns)")
     ref_first = measure.crossings(wave["time"], wave["ref"], corner.vdd / 2)[0]
     logic = loop_logic.judge(corner.workdir / "loop", wave, corner.vdd, band, code, RATIO, ref_first, FREF)
     for problem in logic["problems"]:
@@ -562,7 +604,7 @@ def run_loop(corner, step_cycle, after_step=None):
         emit("logic_lock_cycles", logic["lock_cycles"])
     emit("logic_lock_held_cycles", logic["held_cycles"])
     emit("logic_locked", 1 if logic["held"] else 0)
-    emit("locked", 1 if settle["locked"] and step["held"] and logic["held"] else 0)
+    emit("locked", 1 if settle["locked"] and step["held"] and step["start_held"] and logic["held"] else 0)
 
     # the model on the step tables, in lock at its own lock voltage on the window row, with the same step
     after = len(step["errors"]) - step["first"]
@@ -570,7 +612,7 @@ def run_loop(corner, step_cycle, after_step=None):
     corner.tool(["model/run.py", str(tables), str(out), "--step", "--band", str(band), "--code", str(code),
                  "--vctrl", f"{model_vlock:.5f}", "--vc2", f"{model_vlock:.5f}",
                  "--dstep", f"{STEP_PS * 1e-12:g}", "--nstep", str(step_cycle),
-                 "--cycles", str(step_cycle + after)], "model_step")
+                 "--cycles", str(step_cycle + after), "--simulator", "icarus"], "model_step")
     model = measure.read_table(out / "step.txt", 3)
     model_errors = model[step_cycle - PRESTEP_CYCLES: step_cycle + after, 1]
     emit("model_error_pct", model_error_pct(step["errors"][step["first"] - PRESTEP_CYCLES:], model_errors,

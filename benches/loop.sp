@@ -1,6 +1,6 @@
 * lithe-tile closed loop on transistors, N = 24, P = 1
 
-.param dstep=200p nstep=10 tarm=30n dpre=0
+.param dstep=200p nstep=10 tarm=14n dpre=0
 .include $ROOT/analog/lt_core.sp
 
 * supply, measured through a 0 V source
@@ -10,8 +10,9 @@ vmeter vdd_pin vdd 0
 * the reference copies the divider's output until the arm, so that the detector and lt_phwin hold no pulse
 * latched while it was off. the copy ramps while the divider's edge goes from 0.6 to 0.8 vdd, so it is a few
 * ps late and exactly flat between edges: a copy with a tail that never settled stopped the run at reltol
-* 1e-4 at ss and ff (time step too small). the arm is a divider edge after tarm, when the divider's power-up ratios are
-* over, and the copy ends once the divider is low again past half a cycle. the reference's own phase (in
+* 1e-4 at ss and ff (time step too small). the arm is the divider's first rising edge after tarm, its third edge
+* (16 to 18 ns), which starts its regular cycles: the two before it come 4 and 8 ring periods apart while its
+* ratios power up. the copy ends once the divider is low again past half a cycle. the reference's own phase (in
 * cycles) runs from 0 at the arm, so its first rising edge comes one cycle plus dpre after the arming edge
 * (dpre is the settling run's static phase error, of either sign) and the run begins in lock. from cycle
 * nstep on its phase lags by dstep, moved at a quarter cycle where the waveform is flat. the arm switches

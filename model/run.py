@@ -282,7 +282,8 @@ def run_sweep(tables, out, calibration, jobs=1):
 
 
 def run_step(tables, out, options):
-    image = build("tb_step", "verilator")
+    simulator = getattr(options, "simulator", "verilator")
+    image = build("tb_step", simulator)
     out.mkdir(parents=True, exist_ok=True)
     step_file = out / "step.txt"
     plusargs = [f"tables={tables}", f"out={step_file}", f"band={options.band}", f"code={options.code}",
@@ -290,18 +291,19 @@ def run_step(tables, out, options):
                 f"cycles={options.cycles}", f"n={options.n}"]
     if options.vc2 is not None:
         plusargs.append(f"vc2={options.vc2}")
-    text, _ = simulate(image, "verilator", plusargs, out / "step.log")
+    text, _ = simulate(image, simulator, plusargs, out / "step.log")
     for name, value in figures_of(text).items():
         print(f"{name} = {value:g}")
     print(f"# per-cycle phase error written to {step_file}")
 
 
 def run_trim(tables, out, options):
-    image = build("tb_trim_code", "verilator")
+    simulator = getattr(options, "simulator", "verilator")
+    image = build("tb_trim_code", simulator)
     out.mkdir(parents=True, exist_ok=True)
     plusargs = [f"tables={tables}", f"band={options.band}", f"n={options.n}",
                 f"count_phase={options.count_phase}"]
-    text, _ = simulate(image, "verilator", plusargs, out / "trim.log")
+    text, _ = simulate(image, simulator, plusargs, out / "trim.log")
     found = figures_of(text)
     if "trim_code" not in found:
         raise ModelError(f"the trim run printed no trim_code (see {out / 'trim.log'})")
@@ -325,6 +327,9 @@ def main():
                         help="code that lt_trim gives at a cold start's calibration of --n in --band")
     parser.add_argument("--count-phase", type=float, default=0.5,
                         help="first ring16 edge after a count window opens, in ring16 periods")
+    parser.add_argument("--simulator", choices=("verilator", "icarus"), default="verilator",
+                        help="simulator of the step and trim runs; Icarus spares Verilator's build of "
+                             "about 20 s for a single short run")
     parser.add_argument("--band", type=int)
     parser.add_argument("--code", type=int)
     parser.add_argument("--vctrl", type=float)

@@ -350,6 +350,17 @@ def test_step_run_reports_the_drift_before_the_step():
     assert blocks.judge_step(step_wave(recovering()), 1.8, 10, 40)["prestep_drift_ps"] == pytest.approx(7.2, abs=0.1)
 
 
+def test_step_run_start_is_held_only_within_the_span_limit():
+    assert blocks.judge_step(step_wave(recovering()), 1.8, 10, 40)["start_held"]
+    assert not blocks.judge_step(step_wave(recovering(-2e-12)), 1.8, 10, 40)["start_held"]
+    edge = [0.0] * 9 + [blocks.PRESTEP_LIMIT * 1.01] + recovering()[10:]
+    assert not blocks.judge_step(step_wave(edge), 1.8, 10, 40)["start_held"]
+
+
+def test_step_run_counts_its_reference_cycles():
+    assert blocks.judge_step(step_wave(recovering()), 1.8, 10, 40)["cycles"] == 58
+
+
 def test_prestep_drift_is_the_span_in_either_direction():
     rising = np.array([-5e-12, -3e-12, -4e-12, 2e-12, 1e-12])
     assert blocks.prestep_drift(rising) == pytest.approx(7e-12)
