@@ -178,8 +178,9 @@ def write_tables(folder, ring, pump, delays, scalars):
     folder.mkdir(parents=True, exist_ok=True)
     ring = ring[np.lexsort((ring[:, 1], ring[:, 0]))]
     write_table(folder / "ring.txt", "band vctrl freq", ring)
-    pump = pump[np.lexsort((pump[:, 1], pump[:, 0]))]
-    write_table(folder / "pump.txt", "code vctrl iup idn", np.abs(pump))
+    if pump is not None:
+        pump = pump[np.lexsort((pump[:, 1], pump[:, 0]))]
+        write_table(folder / "pump.txt", "code vctrl iup idn", np.abs(pump))
     write_table(folder / "divider.txt", "n delay", [(n, delays[n]) for n in sorted(delays)])
     (folder / "scalars.txt").write_text(
         "# name value\n" + "".join(f"{name} {value:.9g}\n" for name, value in scalars.items()))
@@ -443,7 +444,7 @@ def core_point(corner, band, code, counts, vctrl, name):
     the filter is held at vctrl."""
     folder = corner.workdir / name
     loop_logic.build(folder, band, code, RATIO, counts)
-    params = {"vpre": f"{vctrl:.5f}", "vc2": f"{vctrl:.5f}", "tarm": "1",
+    params = {"vpre": f"{vctrl:.5f}", "vc2": f"{vctrl:.5f}", "vop": f"{vctrl:.5f}", "tarm": "1",
               "tstop": f"{CORE_COUNT_START + (RATIO + 3) / TARGET:.4g}"}
     params.update(bits(band, 4, "b"))
     params.update(bits(code, 4, "c"))
@@ -468,7 +469,8 @@ def ring_point(corner, band, vctrl, name, guess=400e6):
 
 
 def preset_band(corner, vmid):
-    """Band whose frequency at vmid lies nearest the target, by a binary search on single points."""
+    """Band whose frequency at vmid lies nearest the target, by a binary search on single points, and its
+    frequency there."""
     band = 0
     found = {}
     for bit in (8, 4, 2, 1):
@@ -480,16 +482,19 @@ def preset_band(corner, vmid):
         if neighbour <= 15 and neighbour not in found:
             found[neighbour] = ring_point(corner, neighbour, vmid, f"search_b{neighbour}", 0.8 * TARGET)
     candidates = [b for b in (band, band + 1) if b in found]
-    return min(candidates, key=lambda b: abs(found[b] - TARGET))
+    band = min(candidates, key=lambda b: abs(found[b] - TARGET))
+    return band, found[band]
 
 
-def window_row(corner, pool, band, taps):
+def window_row(corner, pool, band, taps, at_vmid):
     """The band's row of the window table: its frequency at the seven points where the blocks bench
-    measures every band, here by single points at the transistor deck's step."""
+    measures every band, here by single points at the transistor deck's step. The point at vmid is the
+    band search's own, the same deck with the same parameters."""
     volts = window_points(taps)
-    runs = [pool.submit(ring_point, corner, band, volt, f"window_{index}", 0.8 * TARGET)
+    runs = [None if volt == taps["vmid"] else
+            pool.submit(ring_point, corner, band, volt, f"window_{index}", 0.8 * TARGET)
             for index, volt in enumerate(volts)]
-    return np.array(volts), np.array([run.result() for run in runs])
+    return np.array(volts), np.array([at_vmid if run is None else run.result() for run in runs])
 
 
 def run_loop(corner, step_cycle, after_step=None):
@@ -498,32 +503,30 @@ def run_loop(corner, step_cycle, after_step=None):
     after_step = after_step or (LOCK_HOLD + PRESTEP_CYCLES if spur else AGREE_CYCLES)
     cycles = max(step_cycle + after_step, LOGIC_CYCLES)
     taps, _ = bias_taps(corner)
-    band = preset_band(corner, taps["vmid"])
+    band, at_vmid = preset_band(corner, taps["vmid"])
     with ThreadPoolExecutor(JOBS) as pool:
-        pump_run = pool.submit(corner.run, "cp_current.sp")
         delay_run = pool.submit(corner.run, "mmd_delay.sp", {"only": RATIO})
-        pfd_run = pool.submit(corner.run, "pfd_reset.sp")
+        pfd_run = pool.submit(corner.run, "pfd_reset.sp", {"tstop": "40n"})
         lpf_run = pool.submit(corner.run, "lpf_ac.sp")
-        volts, freqs = window_row(corner, pool, band, taps)
-        pump_figures, delay_figures = pump_run.result(), delay_run.result()
-        pfd, lpf = pfd_run.result(), lpf_run.result()
+        volts, freqs = window_row(corner, pool, band, taps, at_vmid)
+        delay_figures, pfd, lpf = delay_run.result(), pfd_run.result(), lpf_run.result()
     if min(freqs) <= 0 or np.any(np.diff(freqs) <= 0):
         raise measure.MeasureError(f"band {band} curve does not rise with vctrl: {freqs}")
     if not freqs[0] <= TARGET <= freqs[-1]:
         raise measure.MeasureError(f"band {band} does not reach {TARGET / 1e6:g} MHz over the window")
-    pump = measure.read_table(corner.path("cp_current.sp", "cp_table.txt"), 4)
     delay = delay_figures[f"mmd_delay_ps_N{RATIO}"] * 1e-12
 
     # the step model's tables: the band's window row as the blocks bench writes it, and the code that
-    # lt_trim gives on it (design review D15)
+    # lt_trim gives on it (design review D15). the pump's table holds that code alone, which is all that the
+    # step model reads, so it is written after the trim
     scalars = {"vdd": corner.vdd}
     scalars.update(taps)
     scalars["pfd_reset"] = pfd["pfd_min_pulse_ps"] * 1e-12
     for element in ("r2_ohm", "c2_f", "c1_f", "r3_ohm", "c3_f"):
         scalars[element.split("_")[0]] = lpf[f"lpf_{element}"]
     tables = corner.workdir / "step_tables"
-    write_tables(tables, np.column_stack([np.full(len(volts), band), volts, freqs]), pump,
-                 {RATIO: delay}, scalars)
+    ring_rows = np.column_stack([np.full(len(volts), band), volts, freqs])
+    write_tables(tables, ring_rows, None, {RATIO: delay}, scalars)
     trim = corner.tool(["model/run.py", str(tables), str(corner.workdir / "model_trim"), "--trim",
                         "--band", str(band), "--n", str(RATIO), "--simulator", "icarus"], "model_trim")
     code = int(trim["trim_code"])
@@ -532,7 +535,6 @@ def run_loop(corner, step_cycle, after_step=None):
     emit("preset_band", band)
     emit("preset_code", code)
     emit("model_vlock", model_vlock)
-    emit("cp_mismatch_max_pct", pump_figures["cp_mismatch_max_pct"])
 
     # the transistors start in lock: the seven points leave the curve's bend between them, so measure the
     # band at the predicted lock voltage at the transistor deck's step and move along the local slope twice.
@@ -545,7 +547,13 @@ def run_loop(corner, step_cycle, after_step=None):
     with ThreadPoolExecutor(JOBS) as pool:
         core_run = pool.submit(core_point, corner, band, code, counts, vlock, "core_point")
         point_run = pool.submit(ring_point, corner, band, vlock, "ring_point_0", TARGET)
-        found, core = point_run.result(), core_run.result()
+        pump_run = pool.submit(corner.run, "cp_current.sp", {"only": code})
+        found, core, pump_figures = point_run.result(), core_run.result(), pump_run.result()
+    pump = measure.read_table(corner.path("cp_current.sp", "cp_table.txt"), 4)
+    if set(pump[:, 0]) != {code}:
+        raise measure.MeasureError(f"the pump table holds codes {sorted(set(pump[:, 0]))}, not {code} alone")
+    write_tables(tables, ring_rows, pump, {RATIO: delay}, scalars)
+    emit("cp_mismatch_code_pct", pump_figures["cp_mismatch_max_pct"])
     ratio = core / found
     goal = TARGET / ratio
     for attempt in range(REFINE_STEPS):
@@ -575,8 +583,8 @@ def run_loop(corner, step_cycle, after_step=None):
     emit("settle_static_error_ps", settle["static_error_ps"])
 
     # transistor run: the whole deck started in lock from the settled filter state, with lt_ctrl in it
-    # started up on the same calibration counts
-    params = {"vpre": f"{settle['vctrl']:.5f}", "vc2": f"{settle['c2']:.5f}",
+    # started up on the same calibration counts. its operating point is the core point's
+    params = {"vpre": f"{settle['vctrl']:.5f}", "vc2": f"{settle['c2']:.5f}", "vop": f"{model_vlock:.5f}",
               "dstep": f"{STEP_PS}p", "dpre": f"{-settle['static_error_ps']:.2f}p"}
     params.update(bits(band, 4, "b"))
     params.update(bits(code, 4, "c"))

@@ -1,6 +1,11 @@
 cp currents per code over the control window, and leakage
 
+.param only=0
 vsup vdd 0 {vdd}
+
+* every code, or the one code given by only
+vonly onlyn 0 {only}
+ronly onlyn 0 1meg
 
 * iref and the window taps from the bias generator at this corner
 vben bens 0 {vdd}
@@ -54,7 +59,13 @@ let icode8 = 0
 
 * currents at every code and point
 let code = 1
-while code < 16
+let last = 15
+let only = @vonly[dc]
+if only > 0
+  let code = only
+  let last = only
+end
+while code <= last
   let b3 = floor(code/8)
   let b2 = floor(code/4) - 2*floor(code/8)
   let b1 = floor(code/2) - 2*floor(code/4)

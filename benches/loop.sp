@@ -28,8 +28,10 @@ cown own 0 1
 .ic v(low)=0 v(arm)=0 v(rphase)=0 v(own)=0
 bref refs 0 v=v(own) > 0.5 ? vdd/2*(1+tanh(60*sin(2*pi*(v(rphase) - dpre*50e6 - (v(rphase) > nstep+0.75 ? dstep*50e6 : 0))))) : vdd*min(1, max(0, (v(xcore.fb)/vdd - 0.6)*5))
 
-* the holds below let go half a cycle after the arm, when the copy's last pulses are over
-blive 0 live i=(v(rphase) > 0.5 && v(live) < 1) ? 1e12 : 0
+* the holds below let go half a cycle after the arm, when the copy's last pulses are over. they fade out
+* over 200 ps: let go within a picosecond, with the arm at the divider's third edge, they stopped the run at
+* tt (time step too small at bref, 27.2 ns)
+blive 0 live i=(v(rphase) > 0.5 && v(live) < 1) ? 5e9 : 0
 clive live 0 1
 .ic v(live)=0
 rref refs ref 200
@@ -107,13 +109,17 @@ cslip slip 0 5f
 * preset control voltage and filter state. the operating point does not always converge (at ff it falls
 * back to a transient op, which drops .ic and leaves slow nodes away from their steady state), so until the
 * run starts the filter nodes are held at the preset, and the ring's bias filter and bypass timer at their
-* dc values, through 100 ohm. every hold is exactly zero from then on
-.ic v(xcore.vctrl)={vpre} v(xcore.cpo)={vpre} v(xcore.xlpf.c2)={vc2} v(xcore.up)=0 v(xcore.dn)=0
-bholdv 0 xcore.vctrl i=v(live) < 0.5 ? (vpre - v(xcore.vctrl))/100 : 0
-bholdp 0 xcore.cpo i=v(live) < 0.5 ? (vpre - v(xcore.cpo))/100 : 0
-bholdc 0 xcore.xlpf.c2 i=v(live) < 0.5 ? (vc2 - v(xcore.xlpf.c2))/100 : 0
-bholdf 0 xcore.xring.ibf i=v(live) < 0.5 ? (v(xcore.ibias) - v(xcore.xring.ibf))/100 : 0
-bholdt 0 xcore.xring.ted i=v(live) < 0.5 ? (v(en) - v(xcore.xring.ted))/100 : 0
+* dc values, through 100 ohm. every hold is exactly zero once it has faded out
+* the operating point is taken with the filter at vop, where the bench's core point found it. at ff it failed
+* at one preset (gmin and source stepping) and ngspice's transient op ran for minutes without a step, while
+* 4 mV away it converged. the holds move the filter nodes to the preset within the first nanosecond, ten
+* time constants of c2 through 100 ohm before they let go
+.ic v(xcore.vctrl)={vop} v(xcore.cpo)={vop} v(xcore.xlpf.c2)={vop} v(xcore.up)=0 v(xcore.dn)=0
+bholdv 0 xcore.vctrl i=(1 - min(1, v(live)))*(vop + (vpre - vop)*min(1, time/1n) - v(xcore.vctrl))/100
+bholdp 0 xcore.cpo i=(1 - min(1, v(live)))*(vop + (vpre - vop)*min(1, time/1n) - v(xcore.cpo))/100
+bholdc 0 xcore.xlpf.c2 i=(1 - min(1, v(live)))*(vop + (vc2 - vop)*min(1, time/1n) - v(xcore.xlpf.c2))/100
+bholdf 0 xcore.xring.ibf i=(1 - min(1, v(live)))*(v(xcore.ibias) - v(xcore.xring.ibf))/100
+bholdt 0 xcore.xring.ted i=(1 - min(1, v(live)))*(v(en) - v(xcore.xring.ted))/100
 
 .options method=trap klu reltol=1e-4
 .save v(ref_seen) v(xcore.fb) v(out) v(xcore.vctrl) i(vmeter) v(logic_locked) v(logic_irq)

@@ -1,6 +1,11 @@
 pfd reset pulse and gain at alignment, +-50 ps and +-1 ns
 
+.param tstop=120n
 vsup vdd 0 {vdd}
+
+* a run that stops before 100 ns measures only the reset pulse of the aligned cycle
+vstop stopn 0 {tstop}
+rstop stopn 0 1meg
 
 * fb - ref offset per 20 ns cycle: 0 (settling), 0, +50p, -50p, +1n, -1n
 * a positive offset means ref leads, so up is the longer pulse
@@ -33,8 +38,23 @@ xcp up dn code3 code2 code1 code0 en iref out vdd 0 lt_cp
 
 .control
 set wr_singlescale
-tran 10p 120n 0 10p
+let stop = @vstop[dc]
+tran 10p $&stop 0 10p
 let vh = @vsup[dc]/2
+
+if stop < 100n
+  let wup = -1
+  let wdn = -1
+  meas tran wup trig v(up) val=$&vh rise=1 td=24n targ v(up) val=$&vh fall=1 td=24n
+  meas tran wdn trig v(dn) val=$&vh rise=1 td=24n targ v(dn) val=$&vh fall=1 td=24n
+  if wup > 0 and wdn > 0
+    let min_pulse = 1e12*min(wup, wdn)
+    echo "pfd_min_pulse_ps = $&min_pulse" >> figures.txt
+  else
+    echo "a pulse measurement failed"
+  end
+  quit
+end
 
 * cycle starts: 25, 45, 65, 85, 105 ns
 let wu = vector(5)
