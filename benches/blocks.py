@@ -71,6 +71,11 @@ PRESTEP_LIMIT = 10e-12
 # one divider cycle from the first output edge after the divider's start-up
 CORE_COUNT_START = 13e-9
 
+# the transistor run's operating point starts from the core point's: every node of the core that the core
+# point's log gives, less the nodes that the deck sets by .ic
+NODESET = "loop_nodeset.sp"
+HELD_NODES = {"xcore.vctrl", "xcore.cpo", "xcore.xlpf.c2", "xcore.up", "xcore.dn"}
+
 # decks and model cases run two at a time, each on one thread. the blocks bench runs the decks whose tables
 # the model reads, then the model and budget; the sweeps bench runs the long sweeps that no table needs
 JOBS = int(os.environ.get("LT_BENCH_JOBS", "2"))
@@ -439,12 +444,47 @@ def model_error_pct(transistor, model, step, before=PRESTEP_CYCLES):
     return float(np.max(np.abs(model - transistor)) / abs(step) * 100)
 
 
+def operating_point(log):
+    """Node voltages of the core from the initial transient solution that ngspice prints in a run's log."""
+    lines = Path(log).read_text(errors="replace").splitlines()
+    try:
+        start = lines.index("Initial Transient Solution")
+    except ValueError:
+        raise measure.MeasureError(f"{log}: no initial transient solution") from None
+    nodes = {}
+    for line in lines[start + 1:]:
+        parts = line.split()
+        if len(parts) == 2 and parts[0].startswith("xcore.") and measure_number(parts[1]):
+            if "#" not in parts[0] and parts[0] not in HELD_NODES:
+                nodes[parts[0]] = float(parts[1])
+        elif nodes and len(parts) != 2:
+            break
+    if not nodes:
+        raise measure.MeasureError(f"{log}: no node of the core in the initial transient solution")
+    return nodes
+
+
+def measure_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def write_nodeset(folder, nodes):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / NODESET).write_text("* operating point guess\n" + "".join(
+        f".nodeset v({name})={value:.9g}\n" for name, value in nodes.items()))
+
+
 def core_point(corner, band, code, counts, vctrl, name):
     """Ring frequency in the whole transistor deck with the arm past the end, so that the pump stays off and
-    the filter is held at vctrl."""
+    the filter is held at vctrl, and the deck's operating point."""
     folder = corner.workdir / name
     loop_logic.build(folder, band, code, RATIO, counts)
-    params = {"vpre": f"{vctrl:.5f}", "vc2": f"{vctrl:.5f}", "vop": f"{vctrl:.5f}", "tarm": "1",
+    write_nodeset(folder, {})
+    params = {"vpre": f"{vctrl:.5f}", "vc2": f"{vctrl:.5f}", "tarm": "1",
               "tstop": f"{CORE_COUNT_START + (RATIO + 3) / TARGET:.4g}"}
     params.update(bits(band, 4, "b"))
     params.update(bits(code, 4, "c"))
@@ -455,7 +495,7 @@ def core_point(corner, band, code, counts, vctrl, name):
     if edges.size <= RATIO:
         raise measure.MeasureError(f"{name}: only {edges.size} output edges after "
                                    f"{CORE_COUNT_START * 1e9:g} ns in band {band} at {vctrl:.4f} V")
-    return RATIO / (edges[RATIO] - edges[0])
+    return RATIO / (edges[RATIO] - edges[0]), operating_point(folder / f"{name}.log")
 
 
 def ring_point(corner, band, vctrl, name, guess=400e6):
@@ -548,7 +588,7 @@ def run_loop(corner, step_cycle, after_step=None):
         core_run = pool.submit(core_point, corner, band, code, counts, vlock, "core_point")
         point_run = pool.submit(ring_point, corner, band, vlock, "ring_point_0", TARGET)
         pump_run = pool.submit(corner.run, "cp_current.sp", {"only": code})
-        found, core, pump_figures = point_run.result(), core_run.result(), pump_run.result()
+        found, (core, core_op), pump_figures = point_run.result(), core_run.result(), pump_run.result()
     pump = measure.read_table(corner.path("cp_current.sp", "cp_table.txt"), 4)
     if set(pump[:, 0]) != {code}:
         raise measure.MeasureError(f"the pump table holds codes {sorted(set(pump[:, 0]))}, not {code} alone")
@@ -583,13 +623,14 @@ def run_loop(corner, step_cycle, after_step=None):
     emit("settle_static_error_ps", settle["static_error_ps"])
 
     # transistor run: the whole deck started in lock from the settled filter state, with lt_ctrl in it
-    # started up on the same calibration counts. its operating point is the core point's
-    params = {"vpre": f"{settle['vctrl']:.5f}", "vc2": f"{settle['c2']:.5f}", "vop": f"{model_vlock:.5f}",
+    # started up on the same calibration counts, from the core point's operating point
+    params = {"vpre": f"{settle['vctrl']:.5f}", "vc2": f"{settle['c2']:.5f}",
               "dstep": f"{STEP_PS}p", "dpre": f"{-settle['static_error_ps']:.2f}p"}
     params.update(bits(band, 4, "b"))
     params.update(bits(code, 4, "c"))
     params.update({"nstep": step_cycle, "tstop": f"{ARM_LATEST + (cycles + 3) / FREF:.5g}"})
     loop_logic.build(corner.workdir / "loop", band, code, RATIO, counts)
+    write_nodeset(corner.workdir / "loop", core_op)
     corner.run("loop.sp", params, figures=False)
     wave = measure.read_wrdata(corner.path("loop.sp", "loop_wave.txt"), LOOP_TRACES)
     step = judge_step(wave, corner.vdd, step_cycle, hold, spur)

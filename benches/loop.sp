@@ -110,14 +110,14 @@ cslip slip 0 5f
 * back to a transient op, which drops .ic and leaves slow nodes away from their steady state), so until the
 * run starts the filter nodes are held at the preset, and the ring's bias filter and bypass timer at their
 * dc values, through 100 ohm. every hold is exactly zero once it has faded out
-* the operating point is taken with the filter at vop, where the bench's core point found it. at ff it failed
-* at one preset (gmin and source stepping) and ngspice's transient op ran for minutes without a step, while
-* 4 mV away it converged. the holds move the filter nodes to the preset within the first nanosecond, ten
-* time constants of c2 through 100 ohm before they let go
-.ic v(xcore.vctrl)={vop} v(xcore.cpo)={vop} v(xcore.xlpf.c2)={vop} v(xcore.up)=0 v(xcore.dn)=0
-bholdv 0 xcore.vctrl i=(1 - min(1, v(live)))*(vop + (vpre - vop)*min(1, time/1n) - v(xcore.vctrl))/100
-bholdp 0 xcore.cpo i=(1 - min(1, v(live)))*(vop + (vpre - vop)*min(1, time/1n) - v(xcore.cpo))/100
-bholdc 0 xcore.xlpf.c2 i=(1 - min(1, v(live)))*(vop + (vc2 - vop)*min(1, time/1n) - v(xcore.xlpf.c2))/100
+* the operating point starts from the core point's own, which the bench reads from that run's log and writes
+* to loop_nodeset.sp (empty in the core point). from a cold guess, gmin and source stepping failed at ff at one
+* preset and ngspice's transient op then ran for minutes without a time step
+.include loop_nodeset.sp
+.ic v(xcore.vctrl)={vpre} v(xcore.cpo)={vpre} v(xcore.xlpf.c2)={vc2} v(xcore.up)=0 v(xcore.dn)=0
+bholdv 0 xcore.vctrl i=(1 - min(1, v(live)))*(vpre - v(xcore.vctrl))/100
+bholdp 0 xcore.cpo i=(1 - min(1, v(live)))*(vpre - v(xcore.cpo))/100
+bholdc 0 xcore.xlpf.c2 i=(1 - min(1, v(live)))*(vc2 - v(xcore.xlpf.c2))/100
 bholdf 0 xcore.xring.ibf i=(1 - min(1, v(live)))*(v(xcore.ibias) - v(xcore.xring.ibf))/100
 bholdt 0 xcore.xring.ted i=(1 - min(1, v(live)))*(v(en) - v(xcore.xring.ted))/100
 

@@ -47,7 +47,10 @@ let rising = (above[1,count-1] - above[0,count-2]) gt 0.5
 let edges = floor(mean(rising * late) * (count - 1) + 0.5)
 if edges >= 6 and tlast > tfirst and tfirst > 0
   let f = (edges - 1) / (tlast - tfirst)
-  echo "ring_freq_hz = $&f" >> figures.txt
+  * print, not echo, because echo gives six digits, 5e-6 of the frequency, and the preset is refined finer
+  set numdgt=12
+  let ring_freq_hz = f
+  print ring_freq_hz >> figures.txt
   echo "ring_periods = $&edges" >> figures.txt
 end
 .endc

@@ -361,6 +361,27 @@ def test_step_run_counts_its_reference_cycles():
     assert blocks.judge_step(step_wave(recovering()), 1.8, 10, 40)["cycles"] == 58
 
 
+def test_operating_point_takes_the_core_nodes_of_the_initial_solution(tmp_path):
+    log = tmp_path / "core_point.log"
+    log.write_text("Note: Starting true gmin stepping\nInitial Transient Solution\n--------------------------\n\n"
+                   "Node                                   Voltage\n----                                   -------\n"
+                   "vdd                                        1.8\nxcore.fb                                   1.8\n"
+                   "xcore.vctrl                            0.93695\nxcore.xring.n1                     0.61234\n"
+                   "xcore.xring.a_12_3#                        0.5\nvmeter#branch                -0.00712\n\n"
+                   "Node                                   Voltage\nxcore.late                                 1.0\n")
+    assert blocks.operating_point(log) == {"xcore.fb": 1.8, "xcore.xring.n1": 0.61234}
+    blocks.write_nodeset(tmp_path / "run", blocks.operating_point(log))
+    assert (tmp_path / "run" / blocks.NODESET).read_text().splitlines()[1:] == [
+        ".nodeset v(xcore.fb)=1.8", ".nodeset v(xcore.xring.n1)=0.61234"]
+
+
+def test_operating_point_missing_is_a_failure(tmp_path):
+    log = tmp_path / "core_point.log"
+    log.write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(MeasureError):
+        blocks.operating_point(log)
+
+
 def test_prestep_drift_is_the_span_in_either_direction():
     rising = np.array([-5e-12, -3e-12, -4e-12, 2e-12, 1e-12])
     assert blocks.prestep_drift(rising) == pytest.approx(7e-12)
