@@ -57,9 +57,10 @@ LOOP_TRACES = ["ref", "fb", "out", "vctrl", "isupply", "locked", "irq"]
 # cycles from the first reference edge, so that the flag is held over one whole window inside it
 LOGIC_CYCLES = 47
 
-# the arm is the divider's first regular edge, 16 to 18 ns into the transistor run, and the run ends cycles + 3
-# reference cycles after the latest arm allowed here. a later arm would lose the last cycle, which is refused
-ARM_LATEST = 19e-9
+# the arm is the divider's first regular edge, 16 to 19 ns into the transistor run, and the run ends cycles + 3
+# reference cycles and the step after the latest arm allowed here. a later arm would lose the last cycle, which
+# is refused
+ARM_LATEST = 21e-9
 
 # the transistor run's phase error over the cycles before the step spans at most 10 ps (prestep_drift_ps). a start
 # off its own steady state carries into the step response, whose difference from the model's is bound at 20 % of
@@ -67,9 +68,10 @@ ARM_LATEST = 19e-9
 PRESTEP_LIMIT = 10e-12
 
 # the whole core's ring runs 0.03 to 0.05 % faster than the single points at the same voltage, because its time
-# steps are cut by the truncation error of other nodes, not by the 16 ps limit. its frequency is counted over
-# one divider cycle from the first output edge after the divider's start-up
-CORE_COUNT_START = 13e-9
+# steps are cut by the truncation error of other nodes, not by the 16 ps limit. the core point runs the transistor
+# run's start with the filter held, because the pump's turn-on and the ring's bias filter let go move the ring by
+# 0.006 and 0.011 %, and counts one divider cycle from the first output edge after the pump is enabled
+CORE_COUNT_DELAY = 1e-9
 
 # the transistor run's operating point starts from the core point's: every node of the core that the core
 # point's log gives, less the nodes that the deck sets by .ic
@@ -479,22 +481,26 @@ def write_nodeset(folder, nodes):
 
 
 def core_point(corner, band, code, counts, vctrl, name):
-    """Ring frequency in the whole transistor deck with the arm past the end, so that the pump stays off and
-    the filter is held at vctrl, and the deck's operating point."""
+    """Ring frequency in the whole transistor deck with the filter held at vctrl, after the start that the
+    transistor run has (the arm, the bias filter let go, the pump enabled), and the deck's operating point."""
     folder = corner.workdir / name
     loop_logic.build(folder, band, code, RATIO, counts)
     write_nodeset(folder, {})
-    params = {"vpre": f"{vctrl:.5f}", "vc2": f"{vctrl:.5f}", "tarm": "1",
-              "tstop": f"{CORE_COUNT_START + (RATIO + 3) / TARGET:.4g}"}
+    params = {"vpre": f"{vctrl:.5f}", "vc2": f"{vctrl:.5f}", "free": 0,
+              "tstop": f"{ARM_LATEST + 1 / FREF + CORE_COUNT_DELAY + (RATIO + 3) / TARGET:.4g}"}
     params.update(bits(band, 4, "b"))
     params.update(bits(code, 4, "c"))
     corner.run("loop.sp", params, name=name, figures=False)
     wave = measure.read_wrdata(folder / "loop_wave.txt", LOOP_TRACES)
+    ref = measure.crossings(wave["time"], wave["ref"], corner.vdd / 2)
+    if ref.size == 0:
+        raise measure.MeasureError(f"{name}: no reference edge, so the pump was never enabled")
+    start = ref[0] + CORE_COUNT_DELAY
     edges = measure.crossings(wave["time"], wave["out"], corner.vdd / 2)
-    edges = edges[edges >= CORE_COUNT_START]
+    edges = edges[edges >= start]
     if edges.size <= RATIO:
         raise measure.MeasureError(f"{name}: only {edges.size} output edges after "
-                                   f"{CORE_COUNT_START * 1e9:g} ns in band {band} at {vctrl:.4f} V")
+                                   f"{start * 1e9:.1f} ns in band {band} at {vctrl:.4f} V")
     return RATIO / (edges[RATIO] - edges[0]), operating_point(folder / f"{name}.log")
 
 
@@ -628,7 +634,8 @@ def run_loop(corner, step_cycle, after_step=None):
               "dstep": f"{STEP_PS}p", "dpre": f"{-settle['static_error_ps']:.2f}p"}
     params.update(bits(band, 4, "b"))
     params.update(bits(code, 4, "c"))
-    params.update({"nstep": step_cycle, "tstop": f"{ARM_LATEST + (cycles + 3) / FREF:.5g}"})
+    params.update({"nstep": step_cycle,
+                   "tstop": f"{ARM_LATEST + (cycles + 3) / FREF + STEP_PS * 1e-12:.5g}"})
     loop_logic.build(corner.workdir / "loop", band, code, RATIO, counts)
     write_nodeset(corner.workdir / "loop", core_op)
     corner.run("loop.sp", params, figures=False)

@@ -1,6 +1,6 @@
 * lithe-tile closed loop on transistors, N = 24, P = 1
 
-.param dstep=200p nstep=10 tarm=14n dpre=0
+.param dstep=200p nstep=10 tarm=14n dpre=0 free=1
 .include $ROOT/analog/lt_core.sp
 
 * supply, measured through a 0 V source
@@ -115,9 +115,10 @@ cslip slip 0 5f
 * preset and ngspice's transient op then ran for minutes without a time step
 .include loop_nodeset.sp
 .ic v(xcore.vctrl)={vpre} v(xcore.cpo)={vpre} v(xcore.xlpf.c2)={vc2} v(xcore.up)=0 v(xcore.dn)=0
-bholdv 0 xcore.vctrl i=(1 - min(1, v(live)))*(vpre - v(xcore.vctrl))/100
-bholdp 0 xcore.cpo i=(1 - min(1, v(live)))*(vpre - v(xcore.cpo))/100
-bholdc 0 xcore.xlpf.c2 i=(1 - min(1, v(live)))*(vc2 - v(xcore.xlpf.c2))/100
+* free=0 keeps the filter held for the bench's core point, which runs the rest of the start as this run does
+bholdv 0 xcore.vctrl i=(1 - free*min(1, v(live)))*(vpre - v(xcore.vctrl))/100
+bholdp 0 xcore.cpo i=(1 - free*min(1, v(live)))*(vpre - v(xcore.cpo))/100
+bholdc 0 xcore.xlpf.c2 i=(1 - free*min(1, v(live)))*(vc2 - v(xcore.xlpf.c2))/100
 bholdf 0 xcore.xring.ibf i=(1 - min(1, v(live)))*(v(xcore.ibias) - v(xcore.xring.ibf))/100
 bholdt 0 xcore.xring.ted i=(1 - min(1, v(live)))*(v(en) - v(xcore.xring.ted))/100
 
