@@ -23,7 +23,10 @@ barm 0 arm i=(v(low) > 0.5 && v(xcore.fb) > vdd/2 && v(arm) < 1) ? 1e12 : 0
 carm arm 0 1
 brph 0 rphase i=v(arm) > 0.5 ? 50e6 : 0
 crph rphase 0 1
-bown 0 own i=(v(rphase) > 0.55 && v(xcore.fb) < vdd/20 && v(own) < 1) ? 1e12 : 0
+* the copy hands over to the reference's own waveform over 100 ps, where both are flat at zero. switched within
+* a picosecond it stopped the run at ss at 29.48 ns (time step too small at bref), while the reference node rang
+* by 2.4 uV from step to step under the trapezoidal rule
+bown 0 own i=(v(rphase) > 0.55 && v(xcore.fb) < vdd/20 && v(own) < 1) ? 1e10 : 0
 cown own 0 1
 .ic v(low)=0 v(arm)=0 v(rphase)=0 v(own)=0
 bref refs 0 v=v(own) > 0.5 ? vdd/2*(1+tanh(60*sin(2*pi*(v(rphase) - dpre*50e6 - (v(rphase) > nstep+0.75 ? dstep*50e6 : 0))))) : vdd*min(1, max(0, (v(xcore.fb)/vdd - 0.6)*5))
