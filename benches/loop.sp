@@ -11,7 +11,7 @@ vmeter vdd_pin vdd 0
 * latched while it was off. the copy ramps while the divider's edge goes from 0.6 to 0.8 vdd, so it is a few
 * ps late and exactly flat between edges: a copy with a tail that never settled stopped the run at reltol
 * 1e-4 at ss and ff (time step too small). the arm is the divider's first rising edge after tarm, its third edge
-* (16 to 18 ns), which starts its regular cycles: the two before it come 4 and 8 ring periods apart while its
+* (16 to 19 ns), which starts its regular cycles: the two before it come 4 and 8 ring periods apart while its
 * ratios power up. the copy ends once the divider is low again past half a cycle. the reference's own phase (in
 * cycles) runs from 0 at the arm, so its first rising edge comes one cycle plus dpre after the arming edge
 * (dpre is the settling run's static phase error, of either sign) and the run begins in lock. from cycle
