@@ -4,15 +4,21 @@ The loop is closed at N = 24 and P = 1 (1.2 GHz) by `benches/blocks.py loop`. Th
 corner only what the preset and the step model need. It reads the window taps from an `lt_bias` instance
 (`bias_start.sp`), finds the band whose frequency at vmid lies nearest 1.2 GHz by a binary search of single points
 (`loop_point.sp`, the ring fed by `lt_bias`, about 24 periods counted after 8 ns, at the transistor deck's 16 ps
-step), and measures that band's row of the window table (single points at the seven window points where the blocks
-bench measures every band), the pump current of every code (`cp_current.sp`), the divider's delay at N = 24 alone
-(`mmd_delay.sp` with `only=24`), the detector's reset width and the filter fit, two at a time. From
-these it writes a step table folder in the blocks bench's format (the band's seven points, the pump table, the
-delay at 24, the taps, the reset width and the filter) and runs `model/run.py --trim` on it. That run feeds the real
-`lt_count`, `lt_regs` and `lt_trim` with the counts the logic takes at v1, vmid and v2 of the band at a cold start,
-and the code it prints is the code of both the transistor run and the step model (design review D15). Two more
-single points at the lock voltage interpolated on the seven points refine the transistors' preset along the local
-slope, because the seven points leave the curve's bend between them.
+step), and measures the rest of that band's row of the window table (single points at the other six window points
+where the blocks bench measures every band, the point at vmid being the search's own), the divider's delay at
+N = 24 alone (`mmd_delay.sp` with `only=24`), the detector's reset width in its aligned cycle alone
+(`pfd_reset.sp` with `tstop=40n`) and the filter fit, two at a time. From these it writes a step table folder in
+the blocks bench's format (the band's seven points, the delay at 24, the taps, the reset width and the filter) and
+runs `model/run.py --trim` on it in Icarus. That run feeds the real `lt_count`, `lt_regs` and `lt_trim` with the
+counts the logic takes at v1, vmid and v2 of the band at a cold start, and the code it prints is the code of both
+the transistor run and the step model (design review D15). The pump's currents are then taken at that code alone
+(`cp_current.sp` with `only`), the one code that the step model reads.
+
+The preset is refined at the lock voltage interpolated on the seven points, because they leave the curve's bend
+between them. There the whole transistor deck runs the transistor run's start once with the filter held (the
+core point, see "Start on the whole core's ring"), beside a single point at the same voltage, and the ratio of the
+two frequencies (`core_offset_pct`) scales every point of the band's curve. Two single points then move the preset
+along the local slope to the voltage where the scaled curve gives 1.2 GHz.
 
 ## Two-run form
 
@@ -26,21 +32,27 @@ error to lock (about 3 µs) would take about 46 minutes a corner. The specificat
 | model | `model/tb_step.sv` | none (real-number models) | `model_error_pct` |
 
 In the settling run the oscillator is a phase integrator whose frequency follows the measured band curve
-(piecewise linear through the seven points and the two refining points), and the divider is a square wave
+(piecewise linear through the seven points and the two refining points, scaled by the core point's ratio), and
+the divider is a square wave
 of that phase over 24, shifted by the measured divider delay. It starts from the preset control voltage
 with the reference 3 ns late and runs 125 reference cycles.
 
 The step run starts the whole transistor deck from the settled control voltage and C2 node. Its reference is
 a bench source. Until the arm it copies the divider's output, switching at 0.7 vdd of each divider edge, so
-that the detector and `lt_phwin` see paired edges and hold no latched pulse. The arm is the first divider edge
-after 30 ns, and the copy ends once the divider is low again past half a cycle. From then on the reference
+that the detector and `lt_phwin` see paired edges and hold no latched pulse. The arm is the divider's first
+rising edge after 14 ns, its third edge (16 to 19 ns), with which its regular cycles begin, and the copy hands
+over to the reference's own waveform, over 100 ps, once the divider is low again past half a cycle. From then on the reference
 runs at 50 MHz from a phase that starts at the arm, so that its first own rising edge follows the next divider
 edge by the settling run's static phase error (of either sign) and the run begins in lock. Until half a cycle
 after the arm the filter nodes are held at the preset and the ring's bias filter at its dc value, and then the
-holds let go. `lt_ctrl` sees the reference from the end of the copy on and enables the pump on its first edge
+holds fade out over 200 ps. The operating point is solved at the preset, from the core point's operating point
+as the first guess (every core node of its initial transient solution, written by the bench to
+`loop_nodeset.sp` as `.nodeset` lines, less the nodes that the deck sets by `.ic`). `lt_ctrl` sees the reference from the end of the copy on and enables the pump on its first edge
 (see "Logic in the transistor run"). From cycle 10 the reference's phase lags by 200 ps. The run lasts 47
 reference cycles from the first reference edge at tt and ff (37 after the step) and 55 at ss (45 after the
-step), where the spur row binds. It passes when the output's
+step), where the spur row binds. It stops 50 reference cycles (58 at ss) and the 200 ps step after the latest
+arm allowed (21 ns), so that it holds exactly 50 reference edges (58 at ss), as before, and a run with another
+count is refused. It passes when the output's
 mean frequency over the last 20 cycles (40 at ss) is within 0.1 % of 1.2 GHz (the right count), the correction has
 the right sign, the error at the end is smaller than just after the step, and it is within the specification's
 300 ps. The correction is taken as the change of the error's slope at the step (three cycles after against three
@@ -48,9 +60,8 @@ cycles before), so that a drift already under way cannot hide or fake it. `locke
 pass and `lt_ctrl` reports lock and holds it over a whole count window. The phase error's span over the ten
 cycles before the step is printed (`prestep_drift_ps`, the largest difference of any two of them). Its aim is
 10 ps, a quarter of the 40 ps that the agreement row allows (20 % of the 200 ps step), because a start off the
-run's own steady state carries on into the step response that the model is compared with. The runs miss that
-aim (below), so the span gates nothing yet and stands on the pending list (loop-prestep-drift) until the
-preset is mended. Power comes from the same last 20 cycles (40 at ss), and
+run's own steady state carries on into the step response that the model is compared with. The runs at tt and ff
+still miss it (see "Start on the whole core's ring"), so the span gates nothing yet. Power comes from the same last 20 cycles (40 at ss), and
 the spur, at ss only, from the last 40.
 
 The run's length follows what its figures need. At tt and ff the logic's lock sets it (47 cycles, see below). The
@@ -89,7 +100,7 @@ preset band to OVERRIDE, N = 24 and P = 1 to TARGET, and sets CTRL.enable. The c
 the count at vmid, the gain counts at v1 and v2, `lt_trim`) takes 788 of those cycles, 7.9 ns. When STATE
 reads 5 (released, acquiring) the top stops its clock and gives `lt_ctrl` the deck's clk_ref, ring16, guards,
 edges and slip. The reference that `lt_ctrl` sees is still low then (it follows the deck's reference only from
-the end of the copy, after 30 ns), so the hand-over makes no clock edge. From the first reference edge on, the top's outputs are `lt_ctrl`'s own.
+the end of the copy, about 28 ns in), so the hand-over makes no clock edge. From the first reference edge on, the top's outputs are `lt_ctrl`'s own.
 
 | `lt_ctrl` port | in the deck |
 |---|---|
@@ -247,10 +258,140 @@ pump acts (tt: −9.9, −15.8, −16.8 ps, then back to −6.1 ps at cycle 9; s
 −35.8 ps; ff: −9.3, −19.9, −22.9 ps), and the loop then pulls vctrl down by 0.7 mV at tt, 1.7 mV at ss and
 0.7 mV at ff. The ring in the whole core therefore runs about 0.03 to 0.05 % faster at the preset than the single
 points (`loop_point.sp`) that the settling run's curve is fitted on, at the same step and tolerance. The former
-deck showed the same sign at the default reltol (3.3 ps a cycle at tt). A fix would take the refining points on
-the whole core with the filter held, as in "Start in equilibrium (D7)", or correct the preset by the core's own
-frequency. It was not built. The larger model differences (7.6, 15.3 and 15.6 % against 4.5, 10.4 and 3.2 %)
-follow the same start: the model starts at its own lock, while the transistors are still pulling in.
+deck showed the same sign at the default reltol (3.3 ps a cycle at tt). The larger model differences (7.6, 15.3
+and 15.6 % against 4.5, 10.4 and 3.2 %) follow the same start: the model starts at its own lock, while the
+transistors are still pulling in. The cause and the preset that mends it are in the next section.
+
+## Start on the whole core's ring (D30)
+
+The offset of the start is mostly numerical. At reltol 1e-4 the single point's time step sits at the 16 ps limit
+nearly everywhere, while in the whole core the truncation error of other nodes cuts it to about 10 ps on
+average, and the ring runs faster at a finer step. At a common 8 ps limit the two decks agree within 0.004 %,
+about the dividers' load measured above (0.0025 %). The runs below were scratch copies of the decks of the CI run
+of 7464427 at tt (band 3, 0.93144 V, drawn ring extracted, every other block schematic), with only the step
+limit, the stop time and the arm changed. The whole core is `loop.sp` with the arm past its end, so the pump
+stays off and the filter stays held.
+
+| run | step limit | accepted points a ns | frequency | against the single point at 16 ps |
+|---|---|---|---|---|
+| `loop_point.sp`, 70 ns | 16 ps | 65 | 1200.002 MHz | |
+| `loop_point.sp`, 70 ns | 8 ps | 125 | 1200.773 MHz | +0.064 % |
+| whole core, 70 ns | 16 ps | 101 | 1200.435 MHz | +0.036 % |
+| whole core, 45 ns | 8 ps | 136 | 1200.821 MHz | +0.068 % |
+
+The output of the whole core repeats a pattern of four periods (1190 to 1211 MHz) from the prescaler's load and a
+weaker one of 24 from the divider's later stages, so the core's frequency is counted over exactly 24 periods, one
+divider cycle. Counted so from any edge between 13 and 26 ns it held within 0.01 MHz, and from an edge between 10
+and 12 ns, over the divider's start-up ratios, it read up to 0.03 MHz low.
+
+The mend measures the ring on the whole core, in the state that the transistor run has after its start. Two
+more effects, both physical, move the ring there. The ring's bias filter, held at ibias until half a cycle after
+the arm, settles elsewhere once let go, and the pump's bias turns on with `cp_en`. With the filter held at the
+voltage where the mended run at tt settled (0.93081 V, where it ran at 1200.00 MHz from 180 to 200 ns) the ring
+ran at 1200.13 MHz with every hold kept, at 1200.076 MHz from the arm to the first reference edge with the bias
+filter let go, and at 1200.004 MHz over the next divider cycle, with the pump enabled. The core point is
+therefore `loop.sp` with `free=0`, which keeps the filter nodes held and runs everything else as the transistor
+run does (the arm, the bias filter and bypass timer let go, the pump enabled by `lt_ctrl` on the first reference
+edge). It runs at the first refining voltage for 64.5 ns and counts 24 output periods from 1 ns after the first
+reference edge. A single point runs beside it at the same voltage. The ratio of the two (`core_offset_pct`)
+scales the seven window points and the refining points, and the refining single points aim at 1.2 GHz over the
+ratio, so the settling run settles where the whole core runs at 1.2 GHz. `loop_point.sp` printed its frequency
+with six digits (5e-6 of it), which is coarser than the refinement needs, and now prints twelve.
+
+The transistor run's operating point has to be the one that the core point measured. The whole deck's
+operating point failed at ff at the mended preset (0.83368 V) from a cold guess, and with the operating point
+taken at the core point's voltage instead and the filter moved to the preset by the holds, the start was off
+again (see the tries below). The deck therefore solves its operating point at the preset, from the core point's
+initial transient solution as the first guess (`.nodeset` on every core node that the core point's log lists,
+less the nodes that the deck sets by `.ic`). So started, the operating point converged at tt and ss on its first
+Newton pass and at ff by gmin stepping (run of d75ec41), and at tt the held core ran within 0.0003 % of the same
+core started from a cold guess at the same preset (1199.985 against 1199.981 MHz, 24 periods from 13 ns).
+
+| try | result | cause |
+|---|---|---|
+| the reference handed over from the copy to its own waveform within 1 ps (57136a8) | the transistor run stopped at ss at 29.48 ns (time step too small at `bref`), the reference node ringing by 2.4 µV from step to step | the hand-over, at a point where both waveforms are flat at zero, now takes 100 ps; a 31 ns slice of the same deck then ran through it |
+| arm at the divider's third edge, the holds let go within 1 ps (6fb7a38) | the transistor run stopped at tt at 27.2 ns (time step too small at `bref`), when the holds let go | a switch of five 100 Ω holds within a picosecond. The holds now fade out over 200 ps; a 31 ns slice at tt then ran through the release |
+| operating point at the mended preset from a cold guess (6fb7a38, ff) | dynamic and true gmin stepping and source stepping failed, also with 100 gmin steps, 100 source steps or `itl1=500`, and ngspice's transient op (by default 10 µs of the whole deck) ran for 6 minutes without a time step before it was stopped | the operating point at ff converges at some control voltages and not at others (at 0.83754 V in the core point, not at 0.83368 V) |
+| core point with the pump off and every hold kept, 35.5 ns, counted from 13 ns (`core_offset_pct` 0.037, 0.049 and 0.069 % at tt, ss and ff), operating point from the core point's (d75ec41) | `prestep_drift_ps` 19.2 ps at tt and 26.4 ps at ff, the error rising by 2.1 and 2.9 ps a cycle on average; ss stopped on the cycle count (57 cycles, its arm at 18.95 ns), with a span of about 7 ps | the pump's turn-on and the bias filter let go, which the core point left out, slow the ring by about 0.01 % at tt (above); the arm bound (19 ns) left out the step's 200 ps |
+| operating point at the core point's voltage, the holds moving the filter to the preset in the first nanosecond (e33ceb3) | `prestep_drift_ps` 17.3 / 9.8 / 24.7 ps at tt / ss / ff, the error rising by up to 4.5 ps a cycle; the held core at tt ran at 1199.92 MHz against 1199.98 MHz with its operating point at the preset | slow nodes stayed at the other voltage's state (the pump's replica node 6.4 mV apart after 1.5 ns), and flip-flops of the clock buffer, the phase window and the post-divider settled the other way |
+
+In the first of these runs (6fb7a38) the ss corner, whose operating point converged at the preset, gave
+`prestep_drift_ps` 8.2 ps, `model_error_pct` 9.2 % and `locked` 1 with the span in it.
+
+### Results
+
+Drawn ring extracted, every other block schematic, the model for `model_error_pct`. The "before" columns are the
+CI run of 7464427, the "after" columns `LT_BENCH_JOBS=1 signoff sim signoff/lithe-tile.toml loop --corner
+tt,ss,ff -j 3` on a8d8363, the three corners side by side on this machine with other work on it (load 2 to 4).
+That commit still had the span in `locked`, so its `locked` reads 0 at tt and ff; every other part of `locked`
+held at every corner, and without the span (a2570b8) it is 1 at all three.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `core_offset_pct` | | 0.0260 % | | 0.0492 % | | 0.0449 % |
+| `preset_vctrl` | 0.93144 V | 0.93079 V | 0.97320 V | 0.97134 V | 0.83478 V | 0.83406 V |
+| `settle_static_error_ps` | −1.44 ps | −1.43 ps | −0.89 ps | −0.90 ps | +4.91 ps | +4.91 ps |
+| `lock_time_us` | 0.94 µs | 0.94 µs | 1.12 µs | 1.12 µs | 0.84 µs | 0.84 µs |
+| `prestep_drift_ps` (aim 10 ps) | 10.7 ps | 16.4 ps | 22.3 ps | 7.3 ps | 13.6 ps | 18.3 ps |
+| `start_drift_ps_per_cycle` | 0.42 ps | 1.82 ps | −2.25 ps | 0.81 ps | −0.20 ps | 2.03 ps |
+| `step_ps` | −198.6 ps | −199.7 ps | −199.0 ps | −199.8 ps | −198.1 ps | −199.5 ps |
+| `step_final_error_ps` | 13.1 ps | 14.4 ps | 4.4 ps | 9.4 ps | 20.1 ps | 20.9 ps |
+| `final_freq_mhz` | 1200.06 MHz | 1200.07 MHz | 1199.95 MHz | 1199.99 MHz | 1200.08 MHz | 1200.09 MHz |
+| `power_mw` | 7.069 mW | 7.069 mW | 5.995 mW | 5.995 mW | 8.082 mW | 8.082 mW |
+| `spur_dbc` | not run | not run | −59.7 dBc | −64.2 dBc | not run | not run |
+| `logic_lock_cycles` | 23.03 | 23.03 | 23.03 | 23.03 | 23.03 | 23.03 |
+| `logic_lock_held_cycles` | 22.98 | 22.98 | 22.98 | 22.98 | 22.98 | 22.98 |
+| `logic_locked` | 1 | 1 | 1 | 1 | 1 | 1 |
+| `locked` | 1 | 0 (span) | 1 | 1 | 1 | 0 (span) |
+| `model_error_pct` | 7.6 % | 4.5 % | 15.3 % | 9.3 % | 15.6 % | 1.6 % |
+
+The preset now sits where the runs lock. At tt the mended run of d75ec41 settled at 0.93080 V, and the preset is
+0.93079 V. The span at tt and ff comes from the phase instead. The run starts at the settling run's static phase
+error (`dpre`, −1.4 ps at tt and +4.9 ps at ff), but the whole core's own error lies about 14 ps later (it
+flattens at 11.7 and 12.1 ps in cycles 8 and 9 at tt, at 18.1 and 18.7 ps at ff, and at 3.4 and 3.8 ps at ss),
+so the loop pulls the phase over the first ten cycles (tt: −4.3 ps at the first edge, then −4.1, −0.9, +2.8 and
+on to +12.1 ps). The settling run's
+detector sees the fitted divider's edge and a 100 ps reference edge where the transistor run sees the divider's
+own edge and the reference's slower waveform, and that is the likeliest cause. It was not measured. A mend would
+start the reference at the whole core's own static error, measured on the core with the loop closed, or give the
+settling run the transistor run's edges. The model's agreement improved at every corner, because the error no
+longer drifts by a frequency offset through the step response.
+
+### Cost of the bench
+
+CPU time of each part, from the bench's own log, in the CI run of 7464427 (before, two decks at a time on a CI
+machine at a load of up to 16) and in the run of a8d8363 above (after, one deck at a time, three corners side by
+side). CPU time differs with the machine's load, so the transistor run's own counts are given as well.
+
+| part | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| band search | 19.8 s | 18.9 s | 22.3 s | 21.9 s | 22.5 s | 21.9 s |
+| window row (7 points, now 6) | 33.4 s | 29.3 s | 35.7 s | 27.5 s | 36.8 s | 32.8 s |
+| pump table (every code, now the trimmed code) | 12.0 s | 2.3 s | 11.7 s | 2.1 s | 16.2 s | 2.9 s |
+| detector reset (120 ns, now 40 ns) | 10.9 s | 4.4 s | 10.9 s | 4.0 s | 11.1 s | 4.4 s |
+| divider delay, filter fit, taps | 11.7 s | 12.2 s | 12.1 s | 12.2 s | 12.6 s | 13.0 s |
+| trim and step model (Verilator, now Icarus) | 31.4 s | 0.5 s | 34.3 s | 0.4 s | 31.2 s | 0.4 s |
+| core point | | 92.2 s | | 78.5 s | | 108.8 s |
+| refining single points | 8.5 s | 9.1 s | 8.3 s | 8.3 s | 9.3 s | 10.8 s |
+| settling run | 36.4 s | 39.0 s | 36.7 s | 37.3 s | 37.9 s | 40.7 s |
+| transistor run | 1129.6 s | 1052.5 s | 935.6 s | 902.9 s | 1362.2 s | 1241.7 s |
+| bench, CPU | 1294 s | 1261 s | 1108 s | 1096 s | 1540 s | 1478 s |
+| bench, wall | 1348 s | 1263 s | 1241 s | 1098 s | 1587 s | 1482 s |
+
+| transistor run | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| length | 1040 ns | 1021.2 ns | 1200 ns | 1181.2 ns | 1040 ns | 1021.2 ns |
+| accepted time points | 107,522 | 105,549 | 102,812 | 101,241 | 127,636 | 125,108 |
+| rejected time points | 41,485 | 40,684 | 30,284 | 29,855 | 51,945 | 50,900 |
+| Newton iterations | 579,846 | 568,638 | 511,099 | 503,850 | 715,605 | 700,754 |
+
+The transistor run does 1.4 to 2.1 % fewer Newton iterations, because it arms 20 ns earlier and ends 1 to 3 ns
+after its last reference edge, with the same reference cycles as before. The parts that were cut (the Verilator
+builds, the pump table at every code, the detector's long run and one window point) saved 51, 59 and 55 s at tt,
+ss and ff, and the core point cost 92, 79 and 109 s. The bench took 33, 12 and 62 s less CPU than in the CI run,
+but the transistor run's CPU fell by 3.5 to 9 % for 2 % fewer iterations, so most of that difference is the
+machines' load. Counted at equal load, the two changes about cancel: the iterations saved are worth about 23,
+13 and 29 s, which leaves the bench some 7 to 25 s a corner dearer. A net saving has not been shown.
 
 ## Lock criterion
 
@@ -355,6 +496,12 @@ slice.
 | `lt_ctrl`'s lock flag rose 46 cycles in, about three cycles before the run ended, so no later window could drop it (design review D29) | the reference was off before the arm, dn stayed latched from the divider's first edge, and lt_phwin flagged slip in the first two cycles, which spoiled the first count window | the reference copies the divider until the arm, lock qualifies on the first window (23 cycles), and the bench requires a window judged after the rise and at least 16 cycles held up to it |
 | the transistor run at reltol 1e-4 stopped at the arming edge (tt, 37.2 ns) with "time step too small" | the reference copied the divider's output with no delay, so both edges reached the detector together | the copy switches between 0.6 and 0.8 vdd of the divider's edge, a few ps late |
 | with a tanh-shaped copy the run stopped at 36.7 ns at ff and 47.3 ns at ss (time step too small) | the copy's tail never settled between edges, and the reference node, 200 Ω into the pin's few fF, rang by ±27 µV from one 16 ps step to the next under the trapezoidal rule | a piecewise-linear copy, exactly flat between edges; a 70 ns slice at ff then passed, as did the former deck at reltol 1e-4 |
+| the transistor run started 0.03 to 0.05 % fast against its preset (`prestep_drift_ps` 10.7 / 22.3 / 13.6 ps, CI run of 7464427) | the whole core's time steps are cut to about 10 ps by other nodes' truncation error, while the single points that the preset was fitted on run at the 16 ps limit, and the ring runs faster at a finer step | the core point's ratio scales the band's curve (see "Start on the whole core's ring") |
+| the transistor run stopped at tt at 27.2 ns (time step too small at `bref`) | with the arm at the divider's third edge, the holds let go within 1 ps | the holds fade out over 200 ps |
+| the transistor run stopped at ss at 29.48 ns (time step too small at `bref`) | the reference handed over from the copy to its own waveform within 1 ps, while the reference node rang under the trapezoidal rule | the hand-over takes 100 ps |
+| the transistor run at ss had 57 reference cycles where 58 are read | its arm came at 18.95 ns, and the run's end left out the step's 200 ps | the run ends the step after the latest arm (21 ns) |
+| the transistor run at ff sat in ngspice's transient op for 6 minutes without a time step (stopped) | its operating point failed from a cold guess at the mended preset | the operating point starts from the core point's |
+| the start was off by 17.3 / 9.8 / 24.7 ps with the operating point taken at the core point's voltage | slow nodes and flip-flops kept that voltage's state | the operating point is solved at the preset, with the core point's as the first guess |
 | none seen, a hazard in `loop_point.sp` (found 2026-12-22) | the frequency counted every rising edge after 8 ns but took the first one from `meas ... td=8n`, which in ngspice 45 can pass over an edge that falls in the first time step after `td` (a 1 GHz sine with an edge 36 ps after `td`, at a 100 ps step, gave the next edge); a passed edge would have read the preset ring about 1.4 % fast | the edges are counted from the one that `meas` returned; the preset at tt and band 0, 0.85 V, reads 1694.45 MHz over 105 periods before and after |
 
 The other decks that take an edge with `td=` were read for the same hazard. `isf_bias.sp`, `ring_drift.sp` and
