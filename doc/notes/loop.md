@@ -391,7 +391,10 @@ builds, the pump table at every code, the detector's long run and one window poi
 ss and ff, and the core point cost 92, 79 and 109 s. The bench took 33, 12 and 62 s less CPU than in the CI run,
 but the transistor run's CPU fell by 3.5 to 9 % for 2 % fewer iterations, so most of that difference is the
 machines' load. Counted at equal load, the two changes about cancel: the iterations saved are worth about 23,
-13 and 29 s, which leaves the bench some 7 to 25 s a corner dearer. A net saving has not been shown.
+13 and 29 s, which leaves the bench some 7 to 25 s a corner dearer. A net saving has not been shown. The same
+bench on a2570b8, run again side by side just after, gave the same figures at tt and ss (with `locked` 1 at tt)
+and took 1315 and 1191 s of CPU there, 54 and 95 s more than the run of a8d8363, which is the size of the load's
+effect on these comparisons.
 
 ## Lock criterion
 
