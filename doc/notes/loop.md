@@ -392,9 +392,9 @@ ss and ff, and the core point cost 92, 79 and 109 s. The bench took 33, 12 and 6
 but the transistor run's CPU fell by 3.5 to 9 % for 2 % fewer iterations, so most of that difference is the
 machines' load. Counted at equal load, the two changes about cancel: the iterations saved are worth about 23,
 13 and 29 s, which leaves the bench some 7 to 25 s a corner dearer. A net saving has not been shown. The same
-bench on a2570b8, run again side by side just after, gave the same figures at tt and ss (with `locked` 1 at tt)
-and took 1315 and 1191 s of CPU there, 54 and 95 s more than the run of a8d8363, which is the size of the load's
-effect on these comparisons.
+bench on a2570b8, run again side by side just after, gave the same figures at every corner, with `locked` 1 at
+all three, and took 1315, 1191 and 1542 s of CPU (1318, 1194 and 1546 s of wall time), 54, 95 and 64 s more than
+the run of a8d8363, which is the size of the load's effect on these comparisons.
 
 ## Lock criterion
 
