@@ -48,7 +48,6 @@ POWER_HOLD = 20
 REFINE_STEPS = 2
 PWL_POINTS = 9
 SETTLE_CYCLES = 125
-ARM_TIME = 50e-9
 STEP_PS = 200
 PRESTEP_CYCLES = 5
 LOOP_TRACES = ["ref", "fb", "out", "vctrl", "isupply", "locked", "irq"]
@@ -58,11 +57,28 @@ LOOP_TRACES = ["ref", "fb", "out", "vctrl", "isupply", "locked", "irq"]
 # cycles from the first reference edge, so that the flag is held over one whole window inside it
 LOGIC_CYCLES = 47
 
+# the arm is the divider's first regular edge, 16 to 19 ns into the transistor run, and the run ends cycles + 3
+# reference cycles and the step after the latest arm allowed here. a later arm would lose the last cycle, which
+# is refused
+ARM_LATEST = 21e-9
+
 # the transistor run's phase error over the cycles before the step is printed as its span (prestep_drift_ps). a
 # start off its own steady state carries into the step response, whose difference from the model's is bound at
-# 20 % of the 200 ps step (40 ps), and a quarter of that, 10 ps, is the aim for the start. the runs miss it today
-# (the whole core's ring runs 0.03 to 0.05 % faster at the preset than the single points it is fitted on), so the
-# span is reported and gates nothing until the preset is mended
+# 20 % of the 200 ps step (40 ps), and a quarter of that, 10 ps, is the aim for the start. the span gates nothing
+# yet: with the preset on the whole core's ring, the run at tt still starts about 16 ps away from its own static
+# phase error, which differs from the settling run's
+PRESTEP_LIMIT = 10e-12
+
+# the whole core's ring runs 0.03 to 0.05 % faster than the single points at the same voltage, because its time
+# steps are cut by the truncation error of other nodes, not by the 16 ps limit. the core point runs the transistor
+# run's start with the filter held, because the pump's turn-on and the ring's bias filter let go move the ring by
+# 0.006 and 0.011 %, and counts one divider cycle from the first output edge after the pump is enabled
+CORE_COUNT_DELAY = 1e-9
+
+# the transistor run's operating point starts from the core point's: every node of the core that the core
+# point's log gives, less the nodes that the deck sets by .ic
+NODESET = "loop_nodeset.sp"
+HELD_NODES = {"xcore.vctrl", "xcore.cpo", "xcore.xlpf.c2", "xcore.up", "xcore.dn"}
 
 # decks and model cases run two at a time, each on one thread. the blocks bench runs the decks whose tables
 # the model reads, then the model and budget; the sweeps bench runs the long sweeps that no table needs
@@ -171,8 +187,9 @@ def write_tables(folder, ring, pump, delays, scalars):
     folder.mkdir(parents=True, exist_ok=True)
     ring = ring[np.lexsort((ring[:, 1], ring[:, 0]))]
     write_table(folder / "ring.txt", "band vctrl freq", ring)
-    pump = pump[np.lexsort((pump[:, 1], pump[:, 0]))]
-    write_table(folder / "pump.txt", "code vctrl iup idn", np.abs(pump))
+    if pump is not None:
+        pump = pump[np.lexsort((pump[:, 1], pump[:, 0]))]
+        write_table(folder / "pump.txt", "code vctrl iup idn", np.abs(pump))
     write_table(folder / "divider.txt", "n delay", [(n, delays[n]) for n in sorted(delays)])
     (folder / "scalars.txt").write_text(
         "# name value\n" + "".join(f"{name} {value:.9g}\n" for name, value in scalars.items()))
@@ -386,15 +403,18 @@ def judge_step(wave, vdd, step_cycle, hold, spur=True):
     inside = (wave["time"] >= start) & (wave["time"] <= stop)
     current = integrate(wave["isupply"][inside], wave["time"][inside]) / (stop - start)
     count_right = abs(freq / TARGET - 1) <= LOCK_FREQ
+    span = prestep_drift(before)
     return {
         "held": bool(count_right and right_sign and converging and abs(final) <= LOCK_STATIC),
+        "start_held": span <= PRESTEP_LIMIT,
+        "cycles": int(ref_times.size),
         "step_ps": step * 1e12,
         "final_error_ps": final * 1e12,
         "final_freq_mhz": freq / 1e6,
         "power_mw": abs(current) * vdd * 1e3,
         "spur_dbc": spur_dbc,
         "drift_ps_per_cycle": float(np.mean(np.diff(before))) * 1e12,
-        "prestep_drift_ps": prestep_drift(before) * 1e12,
+        "prestep_drift_ps": span * 1e12,
         "errors": errors[:],
         "first": int(first),
     }
@@ -428,6 +448,64 @@ def model_error_pct(transistor, model, step, before=PRESTEP_CYCLES):
     return float(np.max(np.abs(model - transistor)) / abs(step) * 100)
 
 
+def operating_point(log):
+    """Node voltages of the core from the initial transient solution that ngspice prints in a run's log."""
+    lines = Path(log).read_text(errors="replace").splitlines()
+    try:
+        start = lines.index("Initial Transient Solution")
+    except ValueError:
+        raise measure.MeasureError(f"{log}: no initial transient solution") from None
+    nodes = {}
+    for line in lines[start + 1:]:
+        parts = line.split()
+        if len(parts) == 2 and parts[0].startswith("xcore.") and measure_number(parts[1]):
+            if "#" not in parts[0] and parts[0] not in HELD_NODES:
+                nodes[parts[0]] = float(parts[1])
+        elif nodes and len(parts) != 2:
+            break
+    if not nodes:
+        raise measure.MeasureError(f"{log}: no node of the core in the initial transient solution")
+    return nodes
+
+
+def measure_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def write_nodeset(folder, nodes):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / NODESET).write_text("* operating point guess\n" + "".join(
+        f".nodeset v({name})={value:.9g}\n" for name, value in nodes.items()))
+
+
+def core_point(corner, band, code, counts, vctrl, name):
+    """Ring frequency in the whole transistor deck with the filter held at vctrl, after the start that the
+    transistor run has (the arm, the bias filter let go, the pump enabled), and the deck's operating point."""
+    folder = corner.workdir / name
+    loop_logic.build(folder, band, code, RATIO, counts)
+    write_nodeset(folder, {})
+    params = {"vpre": f"{vctrl:.5f}", "vc2": f"{vctrl:.5f}", "free": 0,
+              "tstop": f"{ARM_LATEST + 1 / FREF + CORE_COUNT_DELAY + (RATIO + 3) / TARGET:.4g}"}
+    params.update(bits(band, 4, "b"))
+    params.update(bits(code, 4, "c"))
+    corner.run("loop.sp", params, name=name, figures=False)
+    wave = measure.read_wrdata(folder / "loop_wave.txt", LOOP_TRACES)
+    ref = measure.crossings(wave["time"], wave["ref"], corner.vdd / 2)
+    if ref.size == 0:
+        raise measure.MeasureError(f"{name}: no reference edge, so the pump was never enabled")
+    start = ref[0] + CORE_COUNT_DELAY
+    edges = measure.crossings(wave["time"], wave["out"], corner.vdd / 2)
+    edges = edges[edges >= start]
+    if edges.size <= RATIO:
+        raise measure.MeasureError(f"{name}: only {edges.size} output edges after "
+                                   f"{start * 1e9:.1f} ns in band {band} at {vctrl:.4f} V")
+    return RATIO / (edges[RATIO] - edges[0]), operating_point(folder / f"{name}.log")
+
+
 def ring_point(corner, band, vctrl, name, guess=400e6):
     """Ring frequency at one point, run for about 24 periods at the guessed frequency after 8 ns."""
     params = {"vc": f"{vctrl:.5f}", "tstop": f"{8e-9 + 24 / guess:.4g}"}
@@ -439,7 +517,8 @@ def ring_point(corner, band, vctrl, name, guess=400e6):
 
 
 def preset_band(corner, vmid):
-    """Band whose frequency at vmid lies nearest the target, by a binary search on single points."""
+    """Band whose frequency at vmid lies nearest the target, by a binary search on single points, and its
+    frequency there."""
     band = 0
     found = {}
     for bit in (8, 4, 2, 1):
@@ -451,16 +530,19 @@ def preset_band(corner, vmid):
         if neighbour <= 15 and neighbour not in found:
             found[neighbour] = ring_point(corner, neighbour, vmid, f"search_b{neighbour}", 0.8 * TARGET)
     candidates = [b for b in (band, band + 1) if b in found]
-    return min(candidates, key=lambda b: abs(found[b] - TARGET))
+    band = min(candidates, key=lambda b: abs(found[b] - TARGET))
+    return band, found[band]
 
 
-def window_row(corner, pool, band, taps):
+def window_row(corner, pool, band, taps, at_vmid):
     """The band's row of the window table: its frequency at the seven points where the blocks bench
-    measures every band, here by single points at the transistor deck's step."""
+    measures every band, here by single points at the transistor deck's step. The point at vmid is the
+    band search's own, the same deck with the same parameters."""
     volts = window_points(taps)
-    runs = [pool.submit(ring_point, corner, band, volt, f"window_{index}", 0.8 * TARGET)
+    runs = [None if volt == taps["vmid"] else
+            pool.submit(ring_point, corner, band, volt, f"window_{index}", 0.8 * TARGET)
             for index, volt in enumerate(volts)]
-    return np.array(volts), np.array([run.result() for run in runs])
+    return np.array(volts), np.array([at_vmid if run is None else run.result() for run in runs])
 
 
 def run_loop(corner, step_cycle, after_step=None):
@@ -469,55 +551,68 @@ def run_loop(corner, step_cycle, after_step=None):
     after_step = after_step or (LOCK_HOLD + PRESTEP_CYCLES if spur else AGREE_CYCLES)
     cycles = max(step_cycle + after_step, LOGIC_CYCLES)
     taps, _ = bias_taps(corner)
-    band = preset_band(corner, taps["vmid"])
+    band, at_vmid = preset_band(corner, taps["vmid"])
     with ThreadPoolExecutor(JOBS) as pool:
-        pump_run = pool.submit(corner.run, "cp_current.sp")
         delay_run = pool.submit(corner.run, "mmd_delay.sp", {"only": RATIO})
-        pfd_run = pool.submit(corner.run, "pfd_reset.sp")
+        pfd_run = pool.submit(corner.run, "pfd_reset.sp", {"tstop": "40n"})
         lpf_run = pool.submit(corner.run, "lpf_ac.sp")
-        volts, freqs = window_row(corner, pool, band, taps)
-        pump_figures, delay_figures = pump_run.result(), delay_run.result()
-        pfd, lpf = pfd_run.result(), lpf_run.result()
+        volts, freqs = window_row(corner, pool, band, taps, at_vmid)
+        delay_figures, pfd, lpf = delay_run.result(), pfd_run.result(), lpf_run.result()
     if min(freqs) <= 0 or np.any(np.diff(freqs) <= 0):
         raise measure.MeasureError(f"band {band} curve does not rise with vctrl: {freqs}")
     if not freqs[0] <= TARGET <= freqs[-1]:
         raise measure.MeasureError(f"band {band} does not reach {TARGET / 1e6:g} MHz over the window")
-    pump = measure.read_table(corner.path("cp_current.sp", "cp_table.txt"), 4)
     delay = delay_figures[f"mmd_delay_ps_N{RATIO}"] * 1e-12
 
     # the step model's tables: the band's window row as the blocks bench writes it, and the code that
-    # lt_trim gives on it (design review D15)
+    # lt_trim gives on it (design review D15). the pump's table holds that code alone, which is all that the
+    # step model reads, so it is written after the trim
     scalars = {"vdd": corner.vdd}
     scalars.update(taps)
     scalars["pfd_reset"] = pfd["pfd_min_pulse_ps"] * 1e-12
     for element in ("r2_ohm", "c2_f", "c1_f", "r3_ohm", "c3_f"):
         scalars[element.split("_")[0]] = lpf[f"lpf_{element}"]
     tables = corner.workdir / "step_tables"
-    write_tables(tables, np.column_stack([np.full(len(volts), band), volts, freqs]), pump,
-                 {RATIO: delay}, scalars)
+    ring_rows = np.column_stack([np.full(len(volts), band), volts, freqs])
+    write_tables(tables, ring_rows, None, {RATIO: delay}, scalars)
     trim = corner.tool(["model/run.py", str(tables), str(corner.workdir / "model_trim"), "--trim",
-                        "--band", str(band), "--n", str(RATIO)], "model_trim")
+                        "--band", str(band), "--n", str(RATIO), "--simulator", "icarus"], "model_trim")
     code = int(trim["trim_code"])
     counts = [int(trim[f"trim_count_{tap}"]) for tap in ("v1", "mid", "v2")]
     model_vlock = float(np.interp(TARGET, freqs, volts))
     emit("preset_band", band)
     emit("preset_code", code)
     emit("model_vlock", model_vlock)
-    emit("cp_mismatch_max_pct", pump_figures["cp_mismatch_max_pct"])
 
     # the transistors start in lock: the seven points leave the curve's bend between them, so measure the
-    # band at the predicted lock voltage at the transistor deck's step and move along the local slope twice
+    # band at the predicted lock voltage at the transistor deck's step and move along the local slope twice.
+    # the whole core at the first point gives the ratio by which the band's points are scaled, so that the
+    # settling run hands over the whole core's own lock
     vlock = model_vlock
     segment = min(max(np.searchsorted(volts, vlock), 1), len(volts) - 1)
     gain = (freqs[segment] - freqs[segment - 1]) / (volts[segment] - volts[segment - 1]) / TARGET
     extra = []
+    with ThreadPoolExecutor(JOBS) as pool:
+        core_run = pool.submit(core_point, corner, band, code, counts, vlock, "core_point")
+        point_run = pool.submit(ring_point, corner, band, vlock, "ring_point_0", TARGET)
+        pump_run = pool.submit(corner.run, "cp_current.sp", {"only": code})
+        found, (core, core_op), pump_figures = point_run.result(), core_run.result(), pump_run.result()
+    pump = measure.read_table(corner.path("cp_current.sp", "cp_table.txt"), 4)
+    if set(pump[:, 0]) != {code}:
+        raise measure.MeasureError(f"the pump table holds codes {sorted(set(pump[:, 0]))}, not {code} alone")
+    write_tables(tables, ring_rows, pump, {RATIO: delay}, scalars)
+    emit("cp_mismatch_code_pct", pump_figures["cp_mismatch_max_pct"])
+    ratio = core / found
+    goal = TARGET / ratio
     for attempt in range(REFINE_STEPS):
-        found = ring_point(corner, band, vlock, f"ring_point_{attempt}", TARGET)
+        if attempt:
+            found = ring_point(corner, band, vlock, f"ring_point_{attempt}", TARGET)
         extra.append((vlock, found))
-        vlock += (TARGET - found) / (gain * TARGET)
-    curve = merge_points(volts, freqs, extra)
+        vlock += (goal - found) / (gain * TARGET)
+    curve = merge_points(volts, freqs * ratio, [(volt, freq * ratio) for volt, freq in extra])
+    emit("core_offset_pct", 100 * (ratio - 1))
     emit("preset_vctrl", vlock)
-    emit("preset_error_pct", 100 * (extra[-1][1] / TARGET - 1))
+    emit("preset_error_pct", 100 * (extra[-1][1] / goal - 1))
 
     # settling run: transistor detector, pump, filter and bias around the fitted oscillator and divider
     params = {}
@@ -536,16 +631,21 @@ def run_loop(corner, step_cycle, after_step=None):
     emit("settle_static_error_ps", settle["static_error_ps"])
 
     # transistor run: the whole deck started in lock from the settled filter state, with lt_ctrl in it
-    # started up on the same calibration counts
+    # started up on the same calibration counts, from the core point's operating point
     params = {"vpre": f"{settle['vctrl']:.5f}", "vc2": f"{settle['c2']:.5f}",
               "dstep": f"{STEP_PS}p", "dpre": f"{-settle['static_error_ps']:.2f}p"}
     params.update(bits(band, 4, "b"))
     params.update(bits(code, 4, "c"))
-    params.update({"nstep": step_cycle, "tstop": f"{ARM_TIME + (cycles + 2.5) / FREF:.5g}"})
+    params.update({"nstep": step_cycle,
+                   "tstop": f"{ARM_LATEST + (cycles + 3) / FREF + STEP_PS * 1e-12:.5g}"})
     loop_logic.build(corner.workdir / "loop", band, code, RATIO, counts)
+    write_nodeset(corner.workdir / "loop", core_op)
     corner.run("loop.sp", params, figures=False)
     wave = measure.read_wrdata(corner.path("loop.sp", "loop_wave.txt"), LOOP_TRACES)
     step = judge_step(wave, corner.vdd, step_cycle, hold, spur)
+    if step["cycles"] != cycles + 3:
+        raise measure.MeasureError(f"the transistor run has {step['cycles']} reference cycles where "
+                                   f"{cycles + 3} are read (an arm after {ARM_LATEST * 1e9:g} ns)")
     ref_first = measure.crossings(wave["time"], wave["ref"], corner.vdd / 2)[0]
     logic = loop_logic.judge(corner.workdir / "loop", wave, corner.vdd, band, code, RATIO, ref_first, FREF)
     for problem in logic["problems"]:
@@ -570,7 +670,7 @@ def run_loop(corner, step_cycle, after_step=None):
     corner.tool(["model/run.py", str(tables), str(out), "--step", "--band", str(band), "--code", str(code),
                  "--vctrl", f"{model_vlock:.5f}", "--vc2", f"{model_vlock:.5f}",
                  "--dstep", f"{STEP_PS * 1e-12:g}", "--nstep", str(step_cycle),
-                 "--cycles", str(step_cycle + after)], "model_step")
+                 "--cycles", str(step_cycle + after), "--simulator", "icarus"], "model_step")
     model = measure.read_table(out / "step.txt", 3)
     model_errors = model[step_cycle - PRESTEP_CYCLES: step_cycle + after, 1]
     emit("model_error_pct", model_error_pct(step["errors"][step["first"] - PRESTEP_CYCLES:], model_errors,

@@ -1,6 +1,6 @@
 * lithe-tile closed loop on transistors, N = 24, P = 1
 
-.param dstep=200p nstep=10 tarm=30n dpre=0
+.param dstep=200p nstep=10 tarm=14n dpre=0 free=1
 .include $ROOT/analog/lt_core.sp
 
 * supply, measured through a 0 V source
@@ -10,8 +10,9 @@ vmeter vdd_pin vdd 0
 * the reference copies the divider's output until the arm, so that the detector and lt_phwin hold no pulse
 * latched while it was off. the copy ramps while the divider's edge goes from 0.6 to 0.8 vdd, so it is a few
 * ps late and exactly flat between edges: a copy with a tail that never settled stopped the run at reltol
-* 1e-4 at ss and ff (time step too small). the arm is a divider edge after tarm, when the divider's power-up ratios are
-* over, and the copy ends once the divider is low again past half a cycle. the reference's own phase (in
+* 1e-4 at ss and ff (time step too small). the arm is the divider's first rising edge after tarm, its third edge
+* (16 to 19 ns), which starts its regular cycles: the two before it come 4 and 8 ring periods apart while its
+* ratios power up. the copy ends once the divider is low again past half a cycle. the reference's own phase (in
 * cycles) runs from 0 at the arm, so its first rising edge comes one cycle plus dpre after the arming edge
 * (dpre is the settling run's static phase error, of either sign) and the run begins in lock. from cycle
 * nstep on its phase lags by dstep, moved at a quarter cycle where the waveform is flat. the arm switches
@@ -22,13 +23,18 @@ barm 0 arm i=(v(low) > 0.5 && v(xcore.fb) > vdd/2 && v(arm) < 1) ? 1e12 : 0
 carm arm 0 1
 brph 0 rphase i=v(arm) > 0.5 ? 50e6 : 0
 crph rphase 0 1
-bown 0 own i=(v(rphase) > 0.55 && v(xcore.fb) < vdd/20 && v(own) < 1) ? 1e12 : 0
+* the copy hands over to the reference's own waveform over 100 ps, where both are flat at zero. switched within
+* a picosecond it stopped the run at ss at 29.48 ns (time step too small at bref), while the reference node rang
+* by 2.4 uV from step to step under the trapezoidal rule
+bown 0 own i=(v(rphase) > 0.55 && v(xcore.fb) < vdd/20 && v(own) < 1) ? 1e10 : 0
 cown own 0 1
 .ic v(low)=0 v(arm)=0 v(rphase)=0 v(own)=0
 bref refs 0 v=v(own) > 0.5 ? vdd/2*(1+tanh(60*sin(2*pi*(v(rphase) - dpre*50e6 - (v(rphase) > nstep+0.75 ? dstep*50e6 : 0))))) : vdd*min(1, max(0, (v(xcore.fb)/vdd - 0.6)*5))
 
-* the holds below let go half a cycle after the arm, when the copy's last pulses are over
-blive 0 live i=(v(rphase) > 0.5 && v(live) < 1) ? 1e12 : 0
+* the holds below let go half a cycle after the arm, when the copy's last pulses are over. they fade out
+* over 200 ps: let go within a picosecond, with the arm at the divider's third edge, they stopped the run at
+* tt (time step too small at bref, 27.2 ns)
+blive 0 live i=(v(rphase) > 0.5 && v(live) < 1) ? 5e9 : 0
 clive live 0 1
 .ic v(live)=0
 rref refs ref 200
@@ -106,13 +112,18 @@ cslip slip 0 5f
 * preset control voltage and filter state. the operating point does not always converge (at ff it falls
 * back to a transient op, which drops .ic and leaves slow nodes away from their steady state), so until the
 * run starts the filter nodes are held at the preset, and the ring's bias filter and bypass timer at their
-* dc values, through 100 ohm. every hold is exactly zero from then on
+* dc values, through 100 ohm. every hold is exactly zero once it has faded out
+* the operating point starts from the core point's own, which the bench reads from that run's log and writes
+* to loop_nodeset.sp (empty in the core point). from a cold guess, gmin and source stepping failed at ff at one
+* preset and ngspice's transient op then ran for minutes without a time step
+.include loop_nodeset.sp
 .ic v(xcore.vctrl)={vpre} v(xcore.cpo)={vpre} v(xcore.xlpf.c2)={vc2} v(xcore.up)=0 v(xcore.dn)=0
-bholdv 0 xcore.vctrl i=v(live) < 0.5 ? (vpre - v(xcore.vctrl))/100 : 0
-bholdp 0 xcore.cpo i=v(live) < 0.5 ? (vpre - v(xcore.cpo))/100 : 0
-bholdc 0 xcore.xlpf.c2 i=v(live) < 0.5 ? (vc2 - v(xcore.xlpf.c2))/100 : 0
-bholdf 0 xcore.xring.ibf i=v(live) < 0.5 ? (v(xcore.ibias) - v(xcore.xring.ibf))/100 : 0
-bholdt 0 xcore.xring.ted i=v(live) < 0.5 ? (v(en) - v(xcore.xring.ted))/100 : 0
+* free=0 keeps the filter held for the bench's core point, which runs the rest of the start as this run does
+bholdv 0 xcore.vctrl i=(1 - free*min(1, v(live)))*(vpre - v(xcore.vctrl))/100
+bholdp 0 xcore.cpo i=(1 - free*min(1, v(live)))*(vpre - v(xcore.cpo))/100
+bholdc 0 xcore.xlpf.c2 i=(1 - free*min(1, v(live)))*(vc2 - v(xcore.xlpf.c2))/100
+bholdf 0 xcore.xring.ibf i=(1 - min(1, v(live)))*(v(xcore.ibias) - v(xcore.xring.ibf))/100
+bholdt 0 xcore.xring.ted i=(1 - min(1, v(live)))*(v(en) - v(xcore.xring.ted))/100
 
 .options method=trap klu reltol=1e-4
 .save v(ref_seen) v(xcore.fb) v(out) v(xcore.vctrl) i(vmeter) v(logic_locked) v(logic_irq)
