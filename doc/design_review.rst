@@ -501,10 +501,12 @@ project's own cases did not hold were run on the logic and models at tt, ss and 
        the ten cycles before the step at tt).
      - medium
      - Built: both decks, and the single ring points of the preset, at reltol 1e-4 on KLU. The bench prints
-       the span of the phase error before the step (``prestep_drift_ps``). The start is not mended: the span
-       is 10.7 / 22.3 / 13.6 ps at tt / ss / ff against an aim of 10 ps, because the whole core's ring runs
-       0.03 to 0.05 % faster at the preset than the single points it is fitted on, so the span gates nothing
-       yet.
+       the span of the phase error before the step (``prestep_drift_ps``). The whole core's ring ran 0.03 to
+       0.05 % faster at the preset than the single points it was fitted on, mostly because other nodes cut
+       its time steps. A core point through the run's own start, with the filter held, now scales the band's
+       curve, and the runs settle at the preset's voltage. The span is still 16.4 / 7.3 / 18.3 ps at
+       tt / ss / ff against an aim of 10 ps, because the run starts at the settling run's static phase error
+       and the whole core settles about 14 ps later, so the span gates nothing yet.
      - Row model_agreement; the span is printed by the ``loop`` bench and stands on the pending list
        (loop-prestep-drift). Not yet covered as a bound.
    * - D31
