@@ -22,9 +22,9 @@ and monitors the output frequency.
 ```
 
 <!-- results: written by doc/datasheet.py (make datasheet) from one sign-off run; do not edit -->
-The figures come from the sign-off run of `signoff/lithe-tile.toml` (report of 2026-12-22 22:16 UTC, inputs as in
-commit 91a216a) and the ring's own run of `signoff/lithe-tile-ring.toml` (report of 2026-12-22 21:41 UTC, inputs as in
-commit 91a216a), whose verdicts were OPEN and PASS. "Extracted" marks a transistor run in which the ring is its
+The figures come from the sign-off run of `signoff/lithe-tile.toml` (report of 2026-12-23 03:27 UTC, inputs as in
+commit 49688c8) and the ring's own run of `signoff/lithe-tile-ring.toml` (report of 2026-12-23 02:49 UTC, inputs as in
+commit 49688c8), whose verdicts were OPEN and PASS. "Extracted" marks a transistor run in which the ring is its
 extracted layout (capacitance only) and every other block its schematic, with kit devices, junction areas and
 estimated routes between blocks. "Schematic" marks decks of schematic blocks alone, and "model" the real-number models
 around the real logic, on the tables that the blocks bench took on the drawn ring at the same corner. The jitter is an
@@ -47,16 +47,16 @@ that sign-off leaves the figure out there.
 | bandwidth after trim, lock inside [v1, v2] | model | blocks | 1.12..2.17 MHz | 1.15..2.08 MHz | 1.02..2.24 MHz | 0.57..2.52 MHz | 1.42..2.20 MHz | ≥ 1 MHz, ≤ 4 MHz | open |
 | phase margin after trim, lock inside [v1, v2] | model | blocks | 59.4° | 58.6° | 55.1° | 55.3° | 59.3° | ≥ 50° | met |
 | relock, in band 23 → 24, to 0.1 % | model | blocks | 2.53 µs | 2.51 µs | 2.09 µs | 2.09 µs | 25.57 µs | ≤ 5 µs | open |
-| slowest in-band retune over the cases' in-band steps, to 0.1 % | model | blocks | 3.01 µs | 3.31 µs | 29.45 µs | 3.11 µs | 45.17 µs | ≤ 5 µs | open |
+| slowest in-band retune over the cases' in-band steps, to 0.1 % | model | blocks | 3.01 µs | 3.31 µs | 29.55 µs | 3.11 µs | 31.75 µs | ≤ 5 µs | open |
 | cold start, to 0.1 % | model | blocks | 25.8 µs | 28.6 µs | 25.8 µs | 29.1 µs | 26.2 µs | ≤ 30 µs | met |
 | jitter at 1.2 GHz, 10 kHz..25 MHz (estimate) | extracted, model | blocks | not run | 3.77 ps | not run | not run | not run | ≤ 12 ps at ss, stretch ≤ 10 ps at ss | met |
 | monitor reading error, lock inside [v1, v2] | model | blocks | 0.000 % | 0.000 % | 0.000 % | 0.000 % | 0.000 % | ≤ 0.2 % | met |
 | windows from a 1 % step to the flag | model | blocks | 1 | 1 | 1 | 1 | 1 | ≤ 2 windows | met |
 | failed checks in the model's cases around the real logic | model | blocks | 0 | 0 | 1 | 0 | 6 | ≤ 0 | open |
-| 50 MHz spur at the buffered 1.2 GHz output | extracted | loop | not run | −59.7 dBc | not run | not run | not run | ≤ −35 dBc at ss, stretch ≤ −42 dBc at ss | met |
-| power of the analog blocks at 1.2 GHz, 200 fF load | extracted | loop | 7.07 mW | 5.99 mW | 8.08 mW | not run | not run | ≤ 12 mW at tt | met |
+| 50 MHz spur at the buffered 1.2 GHz output | extracted | loop | not run | −64.2 dBc | not run | not run | not run | ≤ −35 dBc at ss, stretch ≤ −42 dBc at ss | met |
+| power of the analog blocks at 1.2 GHz, 200 fF load | extracted | loop | 7.07 mW | 6.00 mW | 8.08 mW | not run | not run | ≤ 12 mW at tt | met |
 | locked at N = 24 (settling run, transistor run and lt_ctrl's lock flag) | extracted | loop | 1 | 1 | 1 | not run | not run | ≥ 1 at tt, ss, ff | met |
-| model against transistors, 200 ps phase step | model, extracted | loop | 7.6 % | 15.3 % | 15.6 % | not run | not run | ≤ 20 % at tt, ss, ff | met |
+| model against transistors, 200 ps phase step | model, extracted | loop | 4.5 % | 9.3 % | 1.6 % | not run | not run | ≤ 20 % at tt, ss, ff | met |
 | request for 24 written during a cold start's band search at 16, to 0.1 % at 1.2 GHz | model | blocks | 26.1 µs | 28.6 µs | 26.1 µs | 29.5 µs | 26.2 µs | design: ≤ 30 µs | reported |
 | the same, written during the gain counts at 23 | model | blocks | 15.2 µs | 14.7 µs | 14.7 µs | 15.2 µs | 37.8 µs | design: ≤ 30 µs | reported |
 | logic bench: failed checks | model | logic | 0 |  |  |  |  | ≤ 0 | met |
@@ -132,33 +132,35 @@ diode drawn at the starvers' size (row ring_high_drawn) and a starver's gate con
 `.ci/run` runs `tools/setup.sh` (make from Debian if it is missing, the Python packages of `requirements.txt`
 from PyPI, and a check that ngspice, signoff, Verilator, Icarus, Yosys, OpenROAD, Magic, Netgen and KLayout are
 on the path), then `make test`, which draws the ring from its script before it runs `signoff` on both
-configurations. Its last run, on a clean clone of 91a216a with `../shared` beside it, an empty HOME and nothing
-else on the 8-core machine, took 37.2 minutes of wall time (2232 s for `make test`) and 164.5 minutes of CPU time
-(9723 s user and 149 s system), exit 0. It ended in `SIGNOFF PASS` for `signoff/lithe-tile-ring.toml` and
+configurations. Its last run, on a clean clone of 49688c8 with `../shared` beside it, an empty HOME and nothing
+else on the 8-core machine, took 39.3 minutes of wall time (2354 s for `make test`) and 170.0 minutes of CPU time
+(10051 s user and 150 s system), exit 0. It ended in `SIGNOFF PASS` for `signoff/lithe-tile-ring.toml` and
 `SIGNOFF OPEN` for `signoff/lithe-tile.toml`: 29 of 34 spec items met, the other five on the pending list, and
-both planted faults caught. The reference commit 16822ad, run the same way on the same machine just before it
-(with the lock of its time beside it), took 24.7 minutes and 135.2 minutes of CPU time (7972 s user and 141 s
-system) and ended in `SIGNOFF PASS` for both. Neither aim is met: the wall time is over 30 minutes, and the CPU
-time is 122 % of the reference's. CPU time differs by nearly 2 between machines of this kind, so these figures
-compare only with each other.
+both planted faults caught. The reference commit 16822ad, run the same way on the same machine (with the lock of
+its time beside it), took 24.7 minutes and 135.2 minutes of CPU time (7972 s user and 141 s system) and ended in
+`SIGNOFF PASS` for both. Neither aim is met: the wall time is over 30 minutes, and the CPU time is 126 % of the
+reference's. CPU time differs by nearly 2 between machines of this kind, so these figures compare only with each
+other.
 
-| bench, wall / CPU | 16822ad | 91a216a |
-|---|---|---|
-| `blocks` at tt, ss, ff (16822ad with the long sweeps) | 367 / 504, 338 / 485, 439 / 606 s | 233 / 265, 266 / 293, 253 / 307 s |
-| `blocks` at ss_cold, ss_rc_low | | 220 / 249, 219 / 253 s |
-| `sweeps` at tt, ss, ff | | 232 / 274, 223 / 228, 294 / 356 s |
-| `loop` at tt, ss, ff | 796 / 737, 893 / 779, 874 / 822 s | 1379 / 1314, 1283 / 1134, 1629 / 1571 s |
-| `flow` (no corners) | 791 / 1230 s | 866 / 1323 s |
-| `logic` (no corners) | 178 / 309 s | 312 / 569 s |
-| fault `r2_half_length` (reruns `blocks`) | 240 / 492, 217 / 473, 307 / 599 s (three corners) | 173 / 285 s (tt) |
-| fault `trim_truncate` (reruns `logic`) | 112 / 301 s | 206 / 545 s |
+| bench, wall / CPU | 16822ad | 91a216a | 49688c8 |
+|---|---|---|---|
+| `blocks` at tt, ss, ff (16822ad with the long sweeps) | 367 / 504, 338 / 485, 439 / 606 s | 233 / 265, 266 / 293, 253 / 307 s | 243 / 276, 272 / 302, 261 / 318 s |
+| `blocks` at ss_cold, ss_rc_low | | 220 / 249, 219 / 253 s | 233 / 262, 237 / 267 s |
+| `sweeps` at tt, ss, ff | | 232 / 274, 223 / 228, 294 / 356 s | 226 / 261, 213 / 226, 282 / 334 s |
+| `loop` at tt, ss, ff | 796 / 737, 893 / 779, 874 / 822 s | 1379 / 1314, 1283 / 1134, 1629 / 1571 s | 1490 / 1419, 1437 / 1281, 1752 / 1683 s |
+| `flow` (no corners) | 791 / 1230 s | 866 / 1323 s | 890 / 1374 s |
+| `logic` (no corners) | 178 / 309 s | 312 / 569 s | 245 / 458 s |
+| fault `r2_half_length` (reruns `blocks`) | 240 / 492, 217 / 473, 307 / 599 s (three corners) | 173 / 285 s (tt) | 200 / 324 s (tt) |
+| fault `trim_truncate` (reruns `logic`) | 112 / 301 s | 206 / 545 s | 189 / 522 s |
+| whole run | 24.7 min / 135.2 min | 37.2 min / 164.5 min | 39.3 min / 170.0 min |
 
-The benches log their own wall and CPU time (`pfdcp` is a deck that `signoff` runs, and its samples were not
-summed). The fault on the filter now reruns `blocks` at one corner and without the sweeps (1279 CPU-s less), and
-the crossings add two corners of `blocks` (502 CPU-s). Both loop decks at reltol 1e-4 add 1681 CPU-s, most of it in
-the transistor run, and the heated-tile cases in Icarus add 504 CPU-s to `logic` and its fault. The loop bench at ff
-sets the wall time. `doc/notes/ci_time.md` has the analysis, and the pending list holds the budget (ci-budget) and
-the flow's share (flow-budget).
+The benches log their own wall and CPU time (`pfdcp` is a deck that `signoff` runs; its 90 samples took 628 s in
+the last run, summed from their logs). Against the reference, the fault on the filter reruns `blocks` at one corner
+and without the sweeps, and the crossings add two corners of `blocks`. Both loop decks at reltol 1e-4 and the
+transistor run's preset on the whole core's ring (a core point at each corner) make the loop bench the largest
+part, and the loop bench at ff sets the wall time. The heated-tile cases now ramp 0.2 % every 5 µs, which took
+about 110 CPU-s off `logic`. `doc/notes/ci_time.md` has the analysis, and the pending list holds the budget
+(ci-budget) and the flow's share (flow-budget).
 
 ## Repository
 

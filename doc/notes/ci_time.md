@@ -192,3 +192,34 @@ Icarus.
 The heated cases now ramp at 0.2 % every 5 µs and simulate about 250 µs of heating each. Held to two cores by
 `taskset`, the logic bench took 286 s of wall time and 571 s of CPU time before that change and 237 s and 474 s
 after it, so the bench and its fault rerun should each take about 100 CPU-s less in CI (not yet measured there).
+
+## After the whole-core preset and the 0.2 % ramp
+
+The clean-clone run of 49688c8, made the same way as the two above and alone on the machine, took 39.3 minutes of
+wall time (2354 s for `make test`) and 170.0 CPU-minutes (10051 s user, 150 s system), 126 % of the reference.
+
+| part | 91a216a, CPU | 49688c8, CPU |
+|---|---|---|
+| `blocks` at tt, ss, ff, ss_cold, ss_rc_low | 265 + 293 + 307 + 249 + 253 s | 276 + 302 + 318 + 262 + 267 s |
+| `sweeps` at tt, ss, ff | 274 + 228 + 356 s | 261 + 226 + 334 s |
+| `loop` at tt, ss, ff | 1314 + 1134 + 1571 s | 1419 + 1281 + 1683 s |
+| transistor run in `loop` at tt, ss, ff | 1126 + 1029 + 1360 s (7464427) | 1187 + 1084 + 1428 s |
+| `flow` | 1323 s | 1374 s |
+| `logic` | 569 s | 458 s |
+| fault `r2_half_length` (blocks at tt) | 285 s | 324 s |
+| fault `trim_truncate` (logic) | 545 s | 522 s |
+
+The 0.2 % ramp took 111 CPU-s off `logic`, less than the two-core runs above suggested, and 23 off its fault rerun.
+The loop bench gained 105 to 147 CPU-s a corner. Its preset now takes a core point on the whole deck (79 to 109 s a
+corner in the loop helper's runs), and the cuts in the same change (the pump table at the trimmed code, a shorter
+reset run, the band search's point at vmid reused, the trim and step runs in Icarus) saved 51 to 59 s a corner. The
+transistor runs themselves took 55 to 68 s more than in the CI run of 7464427, with an earlier arm and the same
+number of cycles. The same code run twice beside other work differed by 54 to 95 CPU-s a corner (`doc/notes/loop.md`),
+so that difference is within the spread of this machine's load, but the core point's cost is not. `blocks`, `flow`
+and the r2 fault, whose code did not change, took 3 to 14 % more than in the run of 91a216a.
+
+The loop bench at ff started about 6 minutes into the spec stage, after `signoff` had started the five `blocks`
+runs and the loop at ss, and the spec stage took 2021 s against 1853 s before. The aims stay on the pending list
+(ci-budget). What is left to try is the transistor run's length, which the logic's second count window (47 cycles)
+and the spur's 40 cycles at ss set, and the core point, which a starting phase taken from the whole core could
+replace.
