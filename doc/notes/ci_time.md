@@ -218,7 +218,7 @@ number of cycles. The same code run twice beside other work differed by 54 to 95
 so that difference is within the spread of this machine's load, but the core point's cost is not. `blocks`, `flow`
 and the r2 fault, whose code did not change, took 3 to 14 % more than in the run of 91a216a.
 
-The loop bench at ff started about 6 minutes into the spec stage, after `signoff` had started the five `blocks`
+The loop bench at ff started about 4.5 minutes into the spec stage, after `signoff` had started the five `blocks`
 runs and the loop at ss, and the spec stage took 2021 s against 1853 s before. The aims stay on the pending list
 (ci-budget). What is left to try is the transistor run's length, which the logic's second count window (47 cycles)
 and the spur's 40 cycles at ss set, and the core point, which a starting phase taken from the whole core could
