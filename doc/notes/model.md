@@ -260,7 +260,8 @@ The decisions below are those of `model/run.py` on `tests/cases/tables_tt` and o
 The last row is that of those runs; after the two corrections below (slowed_23_24 at tt, the sweep's entries
 outside [v1, v2]), the clean-clone CI run of 91a216a gave model_failures 0 / 0 / 1 and relock_worst_us
 3.01 / 3.31 / 29.45 µs at tt / ss / ff. The row of slowed_23_24 gives the figures of the 0.2 % ramp ("Heated
-tile"), which moves relock_worst_us at ff to 29.55 µs.
+tile"), which moves relock_worst_us at ff to 29.55 µs, as the clean-clone CI run of 49688c8 gave (3.01 / 3.31 /
+29.55 µs, with model_cases met at tt and ss and missed at ff).
 Cases with no retune (refused, locked_100us, slip, monitor, no_band_cold, ring16_stuck, gain_zero,
 gain_negative, no_lock, power_down) calibrate once and test the same thing at every corner.
 
