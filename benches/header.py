@@ -21,6 +21,7 @@ CORNERS = {
     "ff": ("ff", 1.89, -40, "low", "low"),
     "ss_cold": ("ss", 1.71, -40, "high", "high"),
     "ff_hot_low": ("ff", 1.71, 125, "low", "low"),
+    "ff_hot": ("ff", 1.89, 125, "low", "low"),
     "ss_rc_low": ("ss", 1.71, 125, "low", "low"),
     "ff_rc_high": ("ff", 1.89, -40, "high", "high"),
 }
