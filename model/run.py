@@ -22,7 +22,7 @@ BLOCKS = ["lt_model_pkg.sv", "lt_bias_m.sv", "lt_ring_m.sv", "lt_presc16_m.sv", 
           "lt_pfd_m.sv", "lt_phwin_m.sv", "lt_cp_m.sv", "lt_lpf_m.sv", "lt_vwin_m.sv", "lt_postdiv_m.sv",
           "lt_clkbuf_m.sv", "lt_core_m.sv"]
 
-CASES = ["cold_start", "inband_23_24", "inband_24_20", "cold_13_12", "crossband_16_24", "no_band",
+CASES = ["cold_start", "cold_12_p4", "inband_23_24", "inband_24_20", "cold_13_12", "crossband_16_24", "no_band",
          "no_band_cold", "refused", "np_together", "locked_100us", "slowed", "slip", "monitor", "above_v2", "slowed_23_24",
          "requests_1us", "widest", "widest_12", "widest_18", "widest_24", "jump", "pump_stuck", "ring16_stuck",
          "gain_zero", "gain_negative", "no_lock", "gate_first", "request_search", "request_gain", "power_down",

@@ -421,6 +421,23 @@ module tb_cases import lt_model_pkg::*; ();
     check(status[15:8] == 0, $sformatf("flags 0x%0h after a cold start", status[15:8]));
   endtask
 
+  // the slowest target at the slowest output: N = 12 at P = 4 (150 MHz). the band search does not depend on
+  // P, so this is the cold start to the ring's lowest frequency, which lies in the slowest band at the fast
+  // corners; the output must hold 150 MHz after it
+  task automatic case_cold_12_p4();
+    real coldstart;
+    cold_start(12, 4);
+    expect_lock(40.0e-6, "cold start at 12, P = 4");
+    watch(3.0e-6);
+    coldstart = last_off - t_enable;
+    figure("coldstart_12_p4_us", coldstart * 1.0e6);
+    check(coldstart <= 30.0e-6, $sformatf("cold start at 12, P = 4: %.2f us over 30 us", coldstart * 1.0e6));
+    check(now_s() - last_off >= 2.0e-6, "the output does not hold 150 MHz after the cold start at 12, P = 4");
+    check(state_word[12:8] == 12 && state_word[18:16] == 4,
+          $sformatf("STATE reads N = %0d and P = %0d, not 12 and 4", state_word[12:8], state_word[18:16]));
+    check(status[15:8] == 0, $sformatf("flags 0x%0h after the cold start at 12, P = 4", status[15:8]));
+  endtask
+
   task automatic case_inband_23_24();
     real relock;
     retune_case(23, 24, "23 -> 24", relock);
@@ -1109,6 +1126,7 @@ module tb_cases import lt_model_pkg::*; ();
   end
 
   `LT_CASE("cold_start", case_cold_start())
+  `LT_CASE("cold_12_p4", case_cold_12_p4())
   `LT_CASE("inband_23_24", case_inband_23_24())
   `LT_CASE("inband_24_20", case_inband_24_20())
   `LT_CASE("cold_13_12", case_cold_13_12())

@@ -114,6 +114,7 @@ the 23 to 24 step of inband_23_24, alone.
 | case | what | checks |
 |---|---|---|
 | cold_start | N = 24, P = 1 | lock, coldstart_us ≤ 30, no flag |
+| cold_12_p4 | N = 12, P = 4 (150 MHz), the lowest ring frequency | lock, coldstart_12_p4_us ≤ 30, the output holds 150 MHz for 2 µs, STATE reads 12 and 4, no flag |
 | inband_23_24 | F1 | relock_us ≤ 5, no calibration state, no gated cycle, no flag |
 | inband_24_20 | F1 | as above when the table admits it in band, else a search and relock |
 | cold_13_12 | cold start at 13, then 12 (F2) | as above |
