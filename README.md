@@ -10,6 +10,11 @@ never gives a stray ratio. Control logic on the reference clock starts the core,
 measures the ring's gain and trims the pump current to it, qualifies lock, retunes in band or across bands,
 and monitors the output frequency.
 
+The range is not met at ff with 1.89 V and 125 °C. There the slowest band runs 604.8 MHz at the bottom of the
+control window (blocks bench at that point on c951809, extracted), so N = 12, and with it 150, 300 and 600 MHz,
+cannot be generated at that corner. On that corner's tables the model serves every other N, and at the five
+sign-off corners every N is served.
+
 ```
  ref 50M ─►┌─────┐ up ┌────┐ icp ┌─────┐ vctrl ┌──────────┐ ring ┌─────────┐ clk ┌────────┐
            │ PFD │───►│ CP │────►│ LPF │──┬───►│ ring VCO │──┬──►│ postdiv │────►│ buffer │─► tile 200 fF
@@ -78,7 +83,8 @@ bandwidth, margin and monitor rows are taken over the calibration entries whose 
 [v1, v2], the window in which the logic admits a lock; entries outside it are reported apart. What is not met
 yet stands in `signoff/pending` with its figure and reason, and `make test` prints that list at its end. Today
 that is the drawn ring and its calibration at the two crossings (band overlap at ss_rc_low, bandwidth at
-ss_cold, and the relock and model cases that follow from them), one heated-tile case at ff, the transistor
+ss_cold, and the relock and model cases that follow from them), the ring's low end at ff with 1.89 V and
+125 °C (design review D33), one heated-tile case at ff, the transistor
 run's start (its phase error moves by 11 to 22 ps before the step, against an aim of 10 ps), the pump's
 matching at codes 1 and 2, and the CI and flow time budgets.
 

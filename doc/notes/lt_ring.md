@@ -297,6 +297,65 @@ above vmid and the control device barely conducted at v1. A DC sweep with the de
 and the en switch widened to 24 µm gave 6 % more leg current at the top of ss_cold, at about 9 % more bias-leg noise.
 That change was not carried through.
 
+### Fast devices at 1.89 V and 125 °C
+
+The low end of the range is not met at ff with 1.89 V and 125 °C. The blocks bench there (`signoff sim
+signoff/lithe-tile.toml blocks --corner ff --at temp=125`, extracted, on the ring as it stands) gives band 15 at
+604.8 MHz at vlo and 627.7 MHz at v1, so 600 MHz lies in no band and N = 12 lies inside no band's [v1, v2]. On
+that run's tables the model's cold start to N = 12 at P = 4 ends in no_band, and the cases cold_13_12,
+widest_12, gate_first and p_at_lock_crossband fail with it. Rows ring_low_ff_hot and model_cases_ff_hot
+of `signoff/lithe-tile.toml` hold the ring and the model at that point.
+
+Against ff at −40 °C, band 0 at vlo rises by only 1.7 % (1882 to 1914 MHz) and band 15 by 7.4 % (563 to 605 MHz).
+An operating point of `lt_bias` and the ring at vlo (scratch deck, schematic, not kept) puts 5.2 mV across `xrc`
+at −40 °C and 24.8 mV at 125 °C, about 6 and 26 µA of control current beside a fixed part of about 300 µA that
+moves by under 2 %. The lvt control device's threshold falls with temperature, so at vlo it already adds 6 to 7 %
+to the sum when hot. Band 15 is starved and follows the sum, while band 0 is held by its switches and wiring,
+which slow down when hot. The taps follow the supply, so vlo is 50 mV higher at 1.89 V than at 1.71 V (13.8 mV
+across `xrc` at 1.71 V and 125 °C), and the starvers' drain voltages rise with the supply as well.
+
+Seventeen variants were tried in three groups. Each was drawn by `layout/ring.py`, extracted by `signoff extract`,
+and run through `ring_band.sp` and `bias_start.sp` (`benches/ltsim.py`) at tt, ss, ss_cold, ff, ff at 125 °C and
+ss_rc_low. The model and the loop budget (`model/run.py`, `budget/loop.py`) then ran on the blocks bench's tables
+of the ring as it stands at each corner, with `ring.txt` replaced. The run folders were not kept. The bank
+columns give the change in area of bits 1, 2 and 3. The ring now has a fixed part of 5 × `ibias` (`xmf` 80 µm)
+and `xrc` 6.5 µm wide. The last column lists what the variant loses against the ring as it stands, and a case
+lost at ff is one besides slowed_23_24, which fails there now.
+
+| variant | fixed part, `xrc` width | bank | band 15 at vlo, ff 125 °C | overlap, ss_rc_low | lost |
+|---|---|---|---|---|---|
+| now | 5 ×, 6.5 µm | | 604.8 MHz | 2.42 % | |
+| bank 1 | | 0, +9.5, +13 % | 563.8 MHz | 1.89 % | overlap at ss_rc_low (model not run) |
+| bank 2 | | +3, +7, +14 % | 562.5 MHz | 2.06 % | overlap at ss_rc_low, slowed_23_24 at tt and ss_cold |
+| bank 3 | | +5, +10, +10 % | 566.7 MHz | 1.82 % | overlap at ss_rc_low, override_above_vhi at tt, slowed_23_24 at ss_cold |
+| control 1 | 4.5 ×, 7.2 µm | | 569.5 MHz | 5.62 % | bw_min 0.969 MHz and slowed_23_24 at tt, slowed_23_24 at ss_cold |
+| control 2 | 4 ×, 8 µm | | 529.5 MHz | 10.0 % | slowed, slowed_23_24, widest and 4 sweep entries at tt, slowed and slowed_23_24 at ss_cold, slowed, widest, gate_first and 28 sweep entries at ff |
+| control 3 | 4.5 ×, 7.7 µm | | 570.1 MHz | 5.82 % | slowed and widest and 8 sweep entries at ff, relock_worst 31.81 µs at ss_rc_low |
+| control 4 | 4.25 ×, 8.2 µm | | 550.7 MHz | 7.88 % | bw_min 0.967 MHz and slowed at tt, slowed_23_24 at ss_cold, 18 sweep entries at ff |
+| control 5 | 4.5 ×, 8 µm | | 570.4 MHz | 5.92 % | slowed and widest and 9 sweep entries at ff |
+| both 1 | 4.75 ×, 7.25 µm | 0, +4, +7 % | 567.3 MHz | 4.14 % | slowed_23_24 at ss_cold, slowed and a sweep entry at ff, 2 cases at ff 125 °C |
+| both 2 | 4.875 ×, 6.8 µm | 0, +3, +12 % | 566.2 MHz | 2.71 % | slowed_23_24 at tt, ss_cold and ff 125 °C, override_above_vhi at ff |
+| both 3 | 4.75 ×, 7.5 µm | 0, +2, +10 % | 562.8 MHz | 4.25 % | slowed_23_24 at ss_cold, override_above_vhi at ff and ff 125 °C, 2 sweep entries at ff |
+| both 4 | 4.625 ×, 7.6 µm | 0, 0, +5 % | 566.6 MHz | 5.09 % | inband_24_20 and slowed_23_24 at ss_cold, slowed and 6 sweep entries at ff |
+| both 5 | 4.75 ×, 7.7 µm | 0, 0, +6 % | 574.6 MHz | 4.28 % | bw_min 0.985 MHz at tt, slowed at ff, relock_worst 29.99 µs at ff |
+| both 6 | 4.75 ×, 7.9 µm | 0, 0, +8 % | 570.1 MHz | 4.37 % | slowed, bw_min 0.963 MHz and relock_worst 30.03 µs at ff, override_above_vhi at ff 125 °C |
+| both 7 | 4.6875 ×, 7.8 µm | 0, 0, +7 % | 568.4 MHz | 4.65 % | cold_13_12 at ss_rc_low, slowed and 6 sweep entries at ff, override_above_vhi at ff 125 °C |
+| both 8 | 4.75 ×, 8.1 µm | 0, +2, +7 % | 570.3 MHz | 4.43 % | bw_min 0.899 MHz at tt, slowed and relock_worst 30.01 µs at ff, override_above_vhi at ff 125 °C |
+
+A larger bank reaches 600 MHz, but with the unit kept the larger steps take the last of the overlap at ss_rc_low,
+and the larger plates also load band 0. Moving current from the fixed part to the control part lowers every band
+at vlo and widens the bands at ss_rc_low. At ff and −40 °C, however, the control part then rises from near zero
+over a smaller fixed part, so the local gain between vlo and vmid grows from 0.71 to 0.86 to 0.90 /V. The trim then
+reaches code 1 and forced entries near v1 do not lock. With a weaker control part the gain at tt falls instead.
+Between the two, every variant that reaches 600 MHz with the plan's 5 % moves some lock of N = 22 to 24 by a few
+tens of millivolts at another corner. The cases slowed, slowed_23_24 and override_above_vhi take their N and
+band from the corner's own table, and without a measure of the lock voltage inside [v1, v2] (design review D9,
+D31) they pass or fail on such a shift.
+
+What is left to try is a control part whose current at vlo does not follow the threshold, for example one referred
+to a tap of `lt_bias` rather than to vss, or the lock-voltage measure of D31 in the logic, after which the ring can
+be moved without the cases depending on the position of each lock.
+
 ## Enable and start-up
 
 With `en` low the series nfet in the bias leg opens, `pbias` is pulled to vdd and `nbias` to vss, so every starver is
@@ -466,6 +525,8 @@ current it holds at ss and ss_cold.
 - The start and settling benches of the first cut's results were not run again on the drawn ring, except where
   "The drawn ring" gives figures.
 - At ss_rc_low bands 0 and 1 overlap by only 2.2 % and band 0's span margin is −3.9 % (see "Crossing corners").
+- At ff with 1.89 V and 125 °C band 15 reaches only 604.8 MHz at vlo, so the range misses 600 MHz there and N = 12
+  cannot be generated (see "Fast devices at 1.89 V and 125 °C").
 
 ## Design failures met
 
