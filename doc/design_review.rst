@@ -534,5 +534,5 @@ project's own cases did not hold were run on the logic and models at tt, ss and 
    * - D33
      - At ff, 1.89 V and 125 °C band 15 runs 604.8 MHz at vlo, so a cold start to N = 12 ends in no_band.
      - high
-     - Not mended. Seventeen ring variants each lost a row or case elsewhere (the ring's note).
+     - Not mended. Sixteen ring variants each lost a row or case elsewhere (the ring's note).
      - Rows ring_low_ff_hot and model_cases_ff_hot (pending), case cold_12_p4.

@@ -11,9 +11,9 @@ measures the ring's gain and trims the pump current to it, qualifies lock, retun
 and monitors the output frequency.
 
 The range is not met at ff with 1.89 V and 125 °C. There the slowest band runs 604.8 MHz at the bottom of the
-control window (blocks bench at that point on c951809, extracted), so N = 12, and with it 150, 300 and 600 MHz,
-cannot be generated at that corner. On that corner's tables the model serves every other N, and at the five
-sign-off corners every N is served.
+control window (row ring_low_ff_hot in the sign-off run of 3a2ff9b, extracted), so N = 12, and with it 150, 300 and
+600 MHz, cannot be generated at that corner. On that corner's tables the model serves every other N, and at the
+five sign-off corners every N is served.
 
 ```
  ref 50M ─►┌─────┐ up ┌────┐ icp ┌─────┐ vctrl ┌──────────┐ ring ┌─────────┐ clk ┌────────┐
@@ -27,9 +27,9 @@ sign-off corners every N is served.
 ```
 
 <!-- results: written by doc/datasheet.py (make datasheet) from one sign-off run; do not edit -->
-The figures come from the sign-off run of `signoff/lithe-tile.toml` (report of 2026-12-23 03:27 UTC, inputs as in
-commit 49688c8) and the ring's own run of `signoff/lithe-tile-ring.toml` (report of 2026-12-23 02:49 UTC, inputs as in
-commit 49688c8), whose verdicts were OPEN and PASS. "Extracted" marks a transistor run in which the ring is its
+The figures come from the sign-off run of `signoff/lithe-tile.toml` (report of 2026-12-23 17:15 UTC, inputs as in
+commit 3a2ff9b) and the ring's own run of `signoff/lithe-tile-ring.toml` (report of 2026-12-23 16:40 UTC, inputs as in
+commit 3a2ff9b), whose verdicts were OPEN and PASS. "Extracted" marks a transistor run in which the ring is its
 extracted layout (capacitance only) and every other block its schematic, with kit devices, junction areas and
 estimated routes between blocks. "Schematic" marks decks of schematic blocks alone, and "model" the real-number models
 around the real logic, on the tables that the blocks bench took on the drawn ring at the same corner. The jitter is an
@@ -138,35 +138,36 @@ diode drawn at the starvers' size (row ring_high_drawn) and a starver's gate con
 `.ci/run` runs `tools/setup.sh` (make from Debian if it is missing, the Python packages of `requirements.txt`
 from PyPI, and a check that ngspice, signoff, Verilator, Icarus, Yosys, OpenROAD, Magic, Netgen and KLayout are
 on the path), then `make test`, which draws the ring from its script before it runs `signoff` on both
-configurations. Its last run, on a clean clone of 49688c8 with `../shared` beside it, an empty HOME and nothing
-else on the 8-core machine, took 39.3 minutes of wall time (2354 s for `make test`) and 170.0 minutes of CPU time
-(10051 s user and 150 s system), exit 0. It ended in `SIGNOFF PASS` for `signoff/lithe-tile-ring.toml` and
-`SIGNOFF OPEN` for `signoff/lithe-tile.toml`: 29 of 34 spec items met, the other five on the pending list, and
+configurations. Its last run, on a clean clone of 3a2ff9b with `../shared` beside it, an empty HOME and nothing
+else on the 8-core machine, took 37.2 minutes of wall time (2228 s for `make test`) and 166.4 minutes of CPU time
+(9842 s user and 144 s system), exit 0. It ended in `SIGNOFF PASS` for `signoff/lithe-tile-ring.toml` and
+`SIGNOFF OPEN` for `signoff/lithe-tile.toml`: 29 of 36 spec items met, the other seven on the pending list, and
 both planted faults caught. The reference commit 16822ad, run the same way on the same machine (with the lock of
 its time beside it), took 24.7 minutes and 135.2 minutes of CPU time (7972 s user and 141 s system) and ended in
-`SIGNOFF PASS` for both. Neither aim is met: the wall time is over 30 minutes, and the CPU time is 126 % of the
+`SIGNOFF PASS` for both. Neither aim is met: the wall time is over 30 minutes, and the CPU time is 123 % of the
 reference's. CPU time differs by nearly 2 between machines of this kind, so these figures compare only with each
 other.
 
-| bench, wall / CPU | 16822ad | 91a216a | 49688c8 |
-|---|---|---|---|
-| `blocks` at tt, ss, ff (16822ad with the long sweeps) | 367 / 504, 338 / 485, 439 / 606 s | 233 / 265, 266 / 293, 253 / 307 s | 243 / 276, 272 / 302, 261 / 318 s |
-| `blocks` at ss_cold, ss_rc_low | | 220 / 249, 219 / 253 s | 233 / 262, 237 / 267 s |
-| `sweeps` at tt, ss, ff | | 232 / 274, 223 / 228, 294 / 356 s | 226 / 261, 213 / 226, 282 / 334 s |
-| `loop` at tt, ss, ff | 796 / 737, 893 / 779, 874 / 822 s | 1379 / 1314, 1283 / 1134, 1629 / 1571 s | 1490 / 1419, 1437 / 1281, 1752 / 1683 s |
-| `flow` (no corners) | 791 / 1230 s | 866 / 1323 s | 890 / 1374 s |
-| `logic` (no corners) | 178 / 309 s | 312 / 569 s | 245 / 458 s |
-| fault `r2_half_length` (reruns `blocks`) | 240 / 492, 217 / 473, 307 / 599 s (three corners) | 173 / 285 s (tt) | 200 / 324 s (tt) |
-| fault `trim_truncate` (reruns `logic`) | 112 / 301 s | 206 / 545 s | 189 / 522 s |
-| whole run | 24.7 min / 135.2 min | 37.2 min / 164.5 min | 39.3 min / 170.0 min |
+| bench, wall / CPU | 16822ad | 91a216a | 49688c8 | 3a2ff9b |
+|---|---|---|---|---|
+| `blocks` at tt, ss, ff (16822ad with the long sweeps) | 367 / 504, 338 / 485, 439 / 606 s | 233 / 265, 266 / 293, 253 / 307 s | 243 / 276, 272 / 302, 261 / 318 s | 241 / 277, 278 / 303, 263 / 318 s |
+| `blocks` at ss_cold, ss_rc_low | | 220 / 249, 219 / 253 s | 233 / 262, 237 / 267 s | 226 / 261, 235 / 267 s |
+| `blocks` at ff, 125 °C | | | | 178 / 283 s |
+| `sweeps` at tt, ss, ff | | 232 / 274, 223 / 228, 294 / 356 s | 226 / 261, 213 / 226, 282 / 334 s | 225 / 264, 218 / 220, 279 / 332 s |
+| `loop` at tt, ss, ff | 796 / 737, 893 / 779, 874 / 822 s | 1379 / 1314, 1283 / 1134, 1629 / 1571 s | 1490 / 1419, 1437 / 1281, 1752 / 1683 s | 1388 / 1311, 1362 / 1203, 1644 / 1572 s |
+| `flow` (no corners) | 791 / 1230 s | 866 / 1323 s | 890 / 1374 s | 841 / 1261 s |
+| `logic` (no corners) | 178 / 309 s | 312 / 569 s | 245 / 458 s | 260 / 463 s |
+| fault `r2_half_length` (reruns `blocks`) | 240 / 492, 217 / 473, 307 / 599 s (three corners) | 173 / 285 s (tt) | 200 / 324 s (tt) | 162 / 264 s (tt) |
+| fault `trim_truncate` (reruns `logic`) | 112 / 301 s | 206 / 545 s | 189 / 522 s | 158 / 427 s |
+| whole run | 24.7 min / 135.2 min | 37.2 min / 164.5 min | 39.3 min / 170.0 min | 37.2 min / 166.4 min |
 
 The benches log their own wall and CPU time (`pfdcp` is a deck that `signoff` runs; its 90 samples took 628 s in
-the last run, summed from their logs). Against the reference, the fault on the filter reruns `blocks` at one corner
-and without the sweeps, and the crossings add two corners of `blocks`. Both loop decks at reltol 1e-4 and the
-transistor run's preset on the whole core's ring (a core point at each corner) make the loop bench the largest
-part, and the loop bench at ff sets the wall time. The heated-tile cases now ramp 0.2 % every 5 µs, which took
-about 110 CPU-s off `logic`. `doc/notes/ci_time.md` has the analysis, and the pending list holds the budget
-(ci-budget) and the flow's share (flow-budget).
+the run of 49688c8, summed from their logs). Against the reference, the fault on the filter reruns `blocks` at one
+corner and without the sweeps, the crossings add two corners of `blocks`, and the rows at ff with 125 °C a third.
+Both loop decks at reltol 1e-4 and the transistor run's preset on the whole core's ring (a core point at each
+corner) make the loop bench the largest part, and the loop bench at ff sets the wall time. The heated-tile cases
+now ramp 0.2 % every 5 µs, which took about 110 CPU-s off `logic`. `doc/notes/ci_time.md` has the analysis, and the
+pending list holds the budget (ci-budget) and the flow's share (flow-budget).
 
 ## Repository
 

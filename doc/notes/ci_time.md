@@ -223,3 +223,26 @@ runs and the loop at ss, and the spec stage took 2021 s against 1853 s before. T
 (ci-budget). What is left to try is the transistor run's length, which the logic's second count window (47 cycles)
 and the spur's 40 cycles at ss set, and the core point, which a starting phase taken from the whole core could
 replace.
+
+## With the ring's low end at ff, 125 °C
+
+The rows ring_low_ff_hot and model_cases_ff_hot run the `blocks` bench once more, at ff with 125 °C. The
+clean-clone run of 3a2ff9b, made the same way and alone on the machine, took 37.2 minutes of wall time (2228 s for
+`make test`) and 166.4 CPU-minutes (9842 s user, 144 s system), 123 % of the reference. The new `blocks` run took
+178 s of wall time and 283 s of CPU time, and the model's new case cold_12_p4 takes well under a second a corner.
+
+| part | 49688c8, CPU | 3a2ff9b, CPU |
+|---|---|---|
+| `blocks` at tt, ss, ff, ss_cold, ss_rc_low | 276 + 302 + 318 + 262 + 267 s | 277 + 303 + 318 + 261 + 267 s |
+| `blocks` at ff, 125 °C | | 283 s |
+| `sweeps` at tt, ss, ff | 261 + 226 + 334 s | 264 + 220 + 332 s |
+| `loop` at tt, ss, ff | 1419 + 1281 + 1683 s | 1311 + 1203 + 1572 s |
+| `flow` | 1374 s | 1261 s |
+| `logic` | 458 s | 463 s |
+| fault `r2_half_length` (blocks at tt) | 324 s | 264 s |
+| fault `trim_truncate` (logic) | 522 s | 427 s |
+
+The loop, flow and fault benches, whose code did not change, took 78 to 113 s less each, so the run as a whole came
+out 3.6 CPU-minutes shorter than that of 49688c8 in spite of the added `blocks` run. The spread between the two runs
+is that of this machine's load and state, not of the code. The aims stay on the pending list (ci-budget).
+

@@ -314,7 +314,7 @@ to the sum when hot. Band 15 is starved and follows the sum, while band 0 is hel
 which slow down when hot. The taps follow the supply, so vlo is 50 mV higher at 1.89 V than at 1.71 V (13.8 mV
 across `xrc` at 1.71 V and 125 °C), and the starvers' drain voltages rise with the supply as well.
 
-Seventeen variants were tried in three groups. Each was drawn by `layout/ring.py`, extracted by `signoff extract`,
+Sixteen variants were tried in three groups. Each was drawn by `layout/ring.py`, extracted by `signoff extract`,
 and run through `ring_band.sp` and `bias_start.sp` (`benches/ltsim.py`) at tt, ss, ss_cold, ff, ff at 125 °C and
 ss_rc_low. The model and the loop budget (`model/run.py`, `budget/loop.py`) then ran on the blocks bench's tables
 of the ring as it stands at each corner, with `ring.txt` replaced. The run folders were not kept. The bank
@@ -328,19 +328,19 @@ lost at ff is one besides slowed_23_24, which fails there now.
 | bank 1 | | 0, +9.5, +13 % | 563.8 MHz | 1.89 % | overlap at ss_rc_low (model not run) |
 | bank 2 | | +3, +7, +14 % | 562.5 MHz | 2.06 % | overlap at ss_rc_low, slowed_23_24 at tt and ss_cold |
 | bank 3 | | +5, +10, +10 % | 566.7 MHz | 1.82 % | overlap at ss_rc_low, override_above_vhi at tt, slowed_23_24 at ss_cold |
-| control 1 | 4.5 ×, 7.2 µm | | 569.5 MHz | 5.62 % | bw_min 0.969 MHz and slowed_23_24 at tt, slowed_23_24 at ss_cold |
+| control 1 | 4.5 ×, 7.2 µm | | 569.5 MHz | 5.62 % | bw_min 0.969 MHz and slowed_23_24 at tt, slowed_23_24 at ss_cold, slowed at ff |
 | control 2 | 4 ×, 8 µm | | 529.5 MHz | 10.0 % | slowed, slowed_23_24, widest and 4 sweep entries at tt, slowed and slowed_23_24 at ss_cold, slowed, widest, gate_first and 28 sweep entries at ff |
 | control 3 | 4.5 ×, 7.7 µm | | 570.1 MHz | 5.82 % | slowed and widest and 8 sweep entries at ff, relock_worst 31.81 µs at ss_rc_low |
 | control 4 | 4.25 ×, 8.2 µm | | 550.7 MHz | 7.88 % | bw_min 0.967 MHz and slowed at tt, slowed_23_24 at ss_cold, 18 sweep entries at ff |
 | control 5 | 4.5 ×, 8 µm | | 570.4 MHz | 5.92 % | slowed and widest and 9 sweep entries at ff |
 | both 1 | 4.75 ×, 7.25 µm | 0, +4, +7 % | 567.3 MHz | 4.14 % | slowed_23_24 at ss_cold, slowed and a sweep entry at ff, 2 cases at ff 125 °C |
 | both 2 | 4.875 ×, 6.8 µm | 0, +3, +12 % | 566.2 MHz | 2.71 % | slowed_23_24 at tt, ss_cold and ff 125 °C, override_above_vhi at ff |
-| both 3 | 4.75 ×, 7.5 µm | 0, +2, +10 % | 562.8 MHz | 4.25 % | slowed_23_24 at ss_cold, override_above_vhi at ff and ff 125 °C, 2 sweep entries at ff |
+| both 3 | 4.75 ×, 7.5 µm | 0, +2, +10 % | 562.8 MHz | 4.25 % | slowed_23_24 at ss_cold, override_above_vhi at ff and ff 125 °C, 2 sweep entries at ff, relock_worst 31.85 µs at ss_rc_low |
 | both 4 | 4.625 ×, 7.6 µm | 0, 0, +5 % | 566.6 MHz | 5.09 % | inband_24_20 and slowed_23_24 at ss_cold, slowed and 6 sweep entries at ff |
 | both 5 | 4.75 ×, 7.7 µm | 0, 0, +6 % | 574.6 MHz | 4.28 % | bw_min 0.985 MHz at tt, slowed at ff, relock_worst 29.99 µs at ff |
 | both 6 | 4.75 ×, 7.9 µm | 0, 0, +8 % | 570.1 MHz | 4.37 % | slowed, bw_min 0.963 MHz and relock_worst 30.03 µs at ff, override_above_vhi at ff 125 °C |
 | both 7 | 4.6875 ×, 7.8 µm | 0, 0, +7 % | 568.4 MHz | 4.65 % | cold_13_12 at ss_rc_low, slowed and 6 sweep entries at ff, override_above_vhi at ff 125 °C |
-| both 8 | 4.75 ×, 8.1 µm | 0, +2, +7 % | 570.3 MHz | 4.43 % | bw_min 0.899 MHz at tt, slowed and relock_worst 30.01 µs at ff, override_above_vhi at ff 125 °C |
+| both 8 | 4.75 ×, 8.1 µm | 0, +2, +7 % | 570.3 MHz | 4.43 % | bw_min 0.899 MHz at tt, slowed and relock_worst 30.01 µs at ff, override_above_vhi at ff 125 °C, relock 25.99 µs at ss_rc_low |
 
 A larger bank reaches 600 MHz, but with the unit kept the larger steps take the last of the overlap at ss_rc_low,
 and the larger plates also load band 0. Moving current from the fixed part to the control part lowers every band
