@@ -409,15 +409,20 @@ module tb_cases import lt_model_pkg::*; ();
              relock * 1.0e6);
   endtask
 
-  // cases
-  task automatic case_cold_start();
+  // a cold start held to 30 us, from enable to the output's last cycle off the target
+  task automatic timed_cold_start(int n, int p, string what, string name);
     real coldstart;
-    cold_start(24, 1);
-    expect_lock(40.0e-6, "cold start");
+    cold_start(n, p);
+    expect_lock(40.0e-6, what);
     watch(3.0e-6);
     coldstart = last_off - t_enable;
-    figure("coldstart_us", coldstart * 1.0e6);
-    check(coldstart <= 30.0e-6, $sformatf("cold start %.2f us over 30 us", coldstart * 1.0e6));
+    figure(name, coldstart * 1.0e6);
+    check(coldstart <= 30.0e-6, $sformatf("%s %.2f us over 30 us", what, coldstart * 1.0e6));
+  endtask
+
+  // cases
+  task automatic case_cold_start();
+    timed_cold_start(24, 1, "cold start", "coldstart_us");
     check(status[15:8] == 0, $sformatf("flags 0x%0h after a cold start", status[15:8]));
   endtask
 
@@ -425,13 +430,7 @@ module tb_cases import lt_model_pkg::*; ();
   // P, so this is the cold start to the ring's lowest frequency, which lies in the slowest band at the fast
   // corners; the output must hold 150 MHz after it
   task automatic case_cold_12_p4();
-    real coldstart;
-    cold_start(12, 4);
-    expect_lock(40.0e-6, "cold start at 12, P = 4");
-    watch(3.0e-6);
-    coldstart = last_off - t_enable;
-    figure("coldstart_12_p4_us", coldstart * 1.0e6);
-    check(coldstart <= 30.0e-6, $sformatf("cold start at 12, P = 4: %.2f us over 30 us", coldstart * 1.0e6));
+    timed_cold_start(12, 4, "cold start at 12, P = 4", "coldstart_12_p4_us");
     check(now_s() - last_off >= 2.0e-6, "the output does not hold 150 MHz after the cold start at 12, P = 4");
     check(state_word[12:8] == 12 && state_word[18:16] == 4,
           $sformatf("STATE reads N = %0d and P = %0d, not 12 and 4", state_word[12:8], state_word[18:16]));
