@@ -135,18 +135,20 @@ diode drawn at the starvers' size (row ring_high_drawn) and a starver's gate con
 
 ## CI
 
-`.ci/run` runs `tools/setup.sh` (make from Debian if it is missing, the Python packages of `requirements.txt`
-from PyPI, and a check that ngspice, signoff, Verilator, Icarus, Yosys, OpenROAD, Magic, Netgen and KLayout are
-on the path), then `make test`, which draws the ring from its script before it runs `signoff` on both
-configurations. Its last run, on a clean clone of 3a2ff9b with `../shared` beside it, an empty HOME and nothing
-else on the 8-core machine, took 37.2 minutes of wall time (2228 s for `make test`) and 166.4 minutes of CPU time
-(9842 s user and 144 s system), exit 0. It ended in `SIGNOFF PASS` for `signoff/lithe-tile-ring.toml` and
-`SIGNOFF OPEN` for `signoff/lithe-tile.toml`: 29 of 36 spec items met, the other seven on the pending list, and
-both planted faults caught. The reference commit 16822ad, run the same way on the same machine (with the lock of
-its time beside it), took 24.7 minutes and 135.2 minutes of CPU time (7972 s user and 141 s system) and ended in
-`SIGNOFF PASS` for both. Neither aim is met: the wall time is over 30 minutes, and the CPU time is 123 % of the
-reference's. CPU time differs by nearly 2 between machines of this kind, so these figures compare only with each
-other.
+`.ci/run` runs `tools/setup.sh` (make from Debian if it is missing, the Python packages of `requirements.txt` from
+PyPI, and a check that ngspice, signoff, Verilator, Icarus, Yosys, OpenROAD, Magic, Netgen and KLayout are on the
+path), then `make test`, which draws the ring from its script before it runs `signoff` on both configurations. Its
+run on a clean clone of 3a2ff9b with `../shared` beside it, an empty HOME and nothing else on the 8-core machine,
+took 37.2 minutes of wall time (2228 s for `make test`) and 166.4 minutes of CPU time (9842 s user and 144 s
+system), exit 0. It ended in `SIGNOFF PASS` for `signoff/lithe-tile-ring.toml` and `SIGNOFF OPEN` for
+`signoff/lithe-tile.toml`: 29 of 36 spec items met, the other seven on the pending list, and both planted faults
+caught. The reference commit 16822ad, run the same way on the same machine (with the lock of its time beside it),
+took 24.7 minutes and 135.2 minutes of CPU time (7972 s user and 141 s system) and ended in `SIGNOFF PASS` for
+both. Neither aim is met: the wall time is over 30 minutes, and the CPU time is 123 % of the reference's. CPU time
+differs by nearly 2 between machines of this kind, so these figures compare only with each other. A later run of
+1b04911, whose change touches only the model's testbench, gave the same verdicts and figures in 54.7 minutes and
+219.9 CPU-minutes, with the unchanged loop and flow benches 35 to 61 % slower, on a machine slower at the time
+(`doc/notes/ci_time.md`).
 
 | bench, wall / CPU | 16822ad | 91a216a | 49688c8 | 3a2ff9b |
 |---|---|---|---|---|
