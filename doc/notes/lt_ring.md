@@ -306,12 +306,13 @@ that run's tables the model's cold start to N = 12 at P = 4 ends in no_band, and
 widest_12, gate_first and p_at_lock_crossband fail with it. Rows ring_low_ff_hot and model_cases_ff_hot
 of `signoff/lithe-tile.toml` hold the ring and the model at that point.
 
-Against ff at −40 °C, band 0 at vlo rises by only 1.7 % (1882 to 1914 MHz) and band 15 by 7.4 % (563 to 605 MHz).
+Against ff at −40 °C (the blocks bench's table at ff of the same run), band 0 at vlo rises by only 1.0 % (1895 to
+1914 MHz) and band 15 by 7.2 % (564.1 to 604.8 MHz).
 An operating point of `lt_bias` and the ring at vlo (scratch deck, schematic, not kept) puts 5.2 mV across `xrc`
 at −40 °C and 24.8 mV at 125 °C, about 6 and 26 µA of control current beside a fixed part of about 300 µA that
 moves by under 2 %. The lvt control device's threshold falls with temperature, so at vlo it already adds 6 to 7 %
-to the sum when hot. Band 15 is starved and follows the sum, while band 0 is held by its switches and wiring,
-which slow down when hot. The taps follow the supply, so vlo is 50 mV higher at 1.89 V than at 1.71 V (13.8 mV
+to the sum when hot. Band 15 is starved and follows the sum, and band 0, where the switches and wiring weigh
+more, follows it less. The taps follow the supply, so vlo is 50 mV higher at 1.89 V than at 1.71 V (13.8 mV
 across `xrc` at 1.71 V and 125 °C), and the starvers' drain voltages rise with the supply as well.
 
 Sixteen variants were tried in three groups. Each was drawn by `layout/ring.py`, extracted by `signoff extract`,
