@@ -306,7 +306,7 @@ that run's tables the model's cold start to N = 12 at P = 4 ends in no_band, and
 widest_12, gate_first and p_at_lock_crossband fail with it. Rows ring_low_ff_hot and model_cases_ff_hot
 of `signoff/lithe-tile.toml` hold the ring and the model at that point.
 
-Against ff at −40 °C (the blocks bench's table at ff of the same run), band 0 at vlo rises by only 1.0 % (1895 to
+Against ff at −40 °C (the blocks bench's table at ff, same ring), band 0 at vlo rises by only 1.0 % (1895 to
 1914 MHz) and band 15 by 7.2 % (564.1 to 604.8 MHz).
 An operating point of `lt_bias` and the ring at vlo (scratch deck, schematic, not kept) puts 5.2 mV across `xrc`
 at −40 °C and 24.8 mV at 125 °C, about 6 and 26 µA of control current beside a fixed part of about 300 µA that
