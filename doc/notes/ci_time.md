@@ -242,13 +242,13 @@ clean-clone run of 3a2ff9b, made the same way and alone on the machine, took 37.
 | fault `r2_half_length` (blocks at tt) | 324 s | 264 s |
 | fault `trim_truncate` (logic) | 522 s | 427 s |
 
-The loop, flow and fault benches, whose code did not change, took 78 to 113 s less each, so the run as a whole came
+The loop, flow and fault benches, whose code did not change, took 60 to 113 s less each, so the run as a whole came
 out 3.6 CPU-minutes shorter than that of 49688c8 in spite of the added `blocks` run. The spread between the two runs
 is that of this machine's load and state, not of the code. The aims stay on the pending list (ci-budget).
 
 A second clean-clone run, of 1b04911 (the model testbench's two cold-start cases sharing one task, with the same
 figures), ended with the same verdicts and the same figures and exit 0, but took 54.7 minutes of wall time and
 219.9 CPU-minutes (13026 s user, 168 s system). The loop bench took 2079, 1769 and 2534 CPU-s at tt, ss and ff and
-the flow 1707 CPU-s, 35 to 61 % more than in the run of 3a2ff9b for the same code, and the blocks runs 6 to 17 %
+the flow 1707 CPU-s, 35 to 61 % more than in the run of 3a2ff9b for the same code, and the blocks runs 8 to 17 %
 more. The machine was slower during that run, so it is not compared with the reference.
 
