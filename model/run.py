@@ -35,6 +35,12 @@ TRIM_RTL = ["lt_sync.sv", "lt_count.sv", "lt_regs.sv", "lt_trim.sv"]
 FREF = 50e6
 RATIOS = range(12, 25)
 PHASES = 3
+
+# the cold start to N = 24 again over start phases half a ring period apart across one ring16 period, on the
+# table as measured and scaled by the ring's own uncertainty of 0.3 % either way: the count windows of the band
+# search and the gain counts see every phase, and a choice that turns on a fraction of a count shows
+SPREAD_PHASES = 32
+SPREAD_SCALES = (0.997, 1.0, 1.003)
 CUT_MARGIN = 0.98
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9.eE+-]+)\s*$")
 INBAND_STEP = re.compile(r"^inband_step (\d+) (\d+) (-?[0-9.eE+-]+)\s*$")
@@ -247,6 +253,32 @@ def run_cases(tables, out, simulator="verilator", names=CASES, jobs=1, coverage=
     return results
 
 
+def run_spread(tables, out, jobs=1):
+    """The cold start over start phases and ring scales: (worst cold start, its phase and scale, failed runs)."""
+    image = build("tb_cases", "verilator")
+    folder = out / "spread"
+    folder.mkdir(parents=True, exist_ok=True)
+    work = [(phase, scale) for scale in SPREAD_SCALES for phase in range(SPREAD_PHASES)]
+
+    def one(entry):
+        phase, scale = entry
+        plusargs = [f"tables={tables}", "case=cold_start", f"phases={SPREAD_PHASES}", f"phase={phase}",
+                    f"scale={scale}"]
+        log = folder / f"p{phase}_s{scale}.log"
+        text, _ = simulate(image, "verilator", plusargs, log)
+        found = figures_of(text)
+        for name in ("coldstart_us", "failures"):
+            if name not in found:
+                raise ModelError(f"spread run at phase {phase}, scale {scale} printed no {name} (see {log})")
+        return found["coldstart_us"], int(found["failures"])
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(zip(work, pool.map(one, work)))
+    (phase, scale), (worst, _) = max(results, key=lambda item: item[1][0])
+    failed = [entry for entry, (_, failures) in results if failures]
+    return worst, phase, scale, failed, len(results)
+
+
 def run_sweep(tables, out, calibration, jobs=1):
     image = build("tb_cases", "verilator")
     folder = out / "sweep"
@@ -320,6 +352,8 @@ def main():
     parser.add_argument("out", help="output folder")
     parser.add_argument("--cases", nargs="*", default=None, help="cases to run (default every case)")
     parser.add_argument("--no-sweep", action="store_true", help="skip the calibration sweep")
+    parser.add_argument("--no-spread", action="store_true",
+                        help="skip the cold start over start phases and ring scales")
     parser.add_argument("--calibration", default=None, help="calibration file (default beside the tables)")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--step", action="store_true", help="step run of the analog models alone")
@@ -396,6 +430,14 @@ def main():
         elif any(name in INBAND_CASES for name in names):
             print("# no case served an in-band step, so relock_worst_us has nothing to judge")
             failed += 1
+        if not args.no_spread:
+            worst, phase, scale, spread_failed, runs = run_spread(tables, out, args.jobs)
+            print(f"coldstart_spread_us = {worst:g}")
+            print(f"coldstart_spread_failures = {len(spread_failed)}")
+            print(f"# coldstart_spread: worst at start phase {phase} of {SPREAD_PHASES} and ring scale {scale}, "
+                  f"over {runs} cold starts")
+            for phase, scale in spread_failed:
+                print(f"# coldstart_spread: failed checks at start phase {phase}, ring scale {scale}")
         if not args.no_sweep:
             calibration = Path(args.calibration) if args.calibration else tables / "calibration.txt"
             rows, sweep_monitor, outside_monitor = run_sweep(tables, out, calibration, args.jobs)

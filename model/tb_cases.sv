@@ -1175,7 +1175,8 @@ module tb_cases import lt_model_pkg::*; ();
   end
 
   initial begin
-    int phase_index;
+    int phase_index, phases;
+    real scale;
     if (!$value$plusargs("tables=%s", dir)) begin
       $display("model error: plusarg +tables= missing");
       $fatal(1, "tb_cases");
@@ -1184,7 +1185,11 @@ module tb_cases import lt_model_pkg::*; ();
       $display("model error: plusarg +case= missing");
       $fatal(1, "tb_cases");
     end
-    if ($value$plusargs("phase=%d", phase_index)) start_phase = phase_index * 16.0 / 3.0;
+    // +phase= picks one of +phases= start phases (three by default) over one ring16 period, and +scale= scales
+    // every frequency of the ring table from the start
+    if (!$value$plusargs("phases=%d", phases)) phases = 3;
+    if ($value$plusargs("phase=%d", phase_index)) start_phase = phase_index * 16.0 / phases;
+    if ($value$plusargs("scale=%f", scale)) ring_scale = scale;
     load_tables(dir);
     clear_ratios();
     repeat (4) @(posedge clk_ref);

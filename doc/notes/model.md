@@ -52,7 +52,8 @@ typical figures, so that those tests do not move when a block is redesigned.
 | ring_dead | 1 stops the ring (ring16 stuck), 2 holds the frequency at its vmid value (gain 0), 3 mirrors the curve about vmid (gain negative) |
 | pump_dead | pump delivers nothing |
 | phwin_dead | slip held low |
-| start_phase | ring phase at its first start (the count phase of the sweep, in steps of 16/3 ring periods) |
+| start_phase | ring phase at its first start: `+phase=K` of `+phases=M` (3 by default) starts it at 16 K / M ring periods (the count phase of the sweep and of the cold-start spread) |
+| `+scale=S` | ring_scale from the start: every frequency of the ring table times S (the cold-start spread) |
 
 A case changes ring_scale, ring_dead, pump_dead and phwin_dead only through its `disturb()` call, which marks the
 ring as disturbed for the tile-clock check (see "Checks in every case").
@@ -60,12 +61,19 @@ ring as disturbed for the tile-clock check (see "Checks in every case").
 ## Runner
 
 `model/run.py TABLES OUT` builds `tb_cases` once into `OUT/build/verilator/` (each run builds its own,
-so that no bench reuses another's build), runs every case one at a time on one core, then the calibration
+so that no bench reuses another's build), runs every case one at a time on one core, then the cold-start spread and the calibration
 sweep, and prints `name = number` figures and a closing `N passed, N failed` line. A build or run error
 exits non-zero. A failed case is counted in `model_failures` and in the closing line. `make model CORNER=x`
 runs it on `build/tables/x` into `build/model/x`. One case can be rerun by hand with
 `build/model/x/build/verilator/tb_cases/obj/tb_cases +tables=DIR +case=NAME +trace`, where `+trace` prints
 every change of the STATE register with vctrl.
+
+The cold-start spread runs the case cold_start again at 32 start phases half a ring period apart across one
+ring16 period, on the ring table scaled by 0.997, 1 and 1.003 (96 runs of about 0.1 s each), and prints the
+slowest as `coldstart_spread_us` and the runs that failed a check of the case as `coldstart_spread_failures`
+(rows coldstart_spread and coldstart_spread_failures at every corner; `--no-spread` leaves it out). The case
+itself runs at one phase on the table as measured, where a band search that turns on a fraction of a count
+passes or fails with the window's phase; the spread makes such a choice show.
 
 `model/run.py TABLES OUT --step --band B --code C --vctrl V [--vc2 V] [--dstep S] [--nstep 10]
 [--cycles 55] [--n 24]` is the step run: the analog models alone with fixed controls (P = 1, output
