@@ -517,8 +517,9 @@ def ring_point(corner, band, vctrl, name, guess=400e6):
 
 
 def preset_band(corner, vmid):
-    """Band whose frequency at vmid lies nearest the target, by a binary search on single points, and its
-    frequency there."""
+    """Band that lt_search keeps, by a binary search on single points, and its frequency at vmid: of the last
+    band that reaches the target at vmid and the next slower one, the slower where the target lies within 0.4
+    of the step between them from its frequency."""
     band = 0
     found = {}
     for bit in (8, 4, 2, 1):
@@ -529,8 +530,9 @@ def preset_band(corner, vmid):
     for neighbour in (band, band + 1):
         if neighbour <= 15 and neighbour not in found:
             found[neighbour] = ring_point(corner, neighbour, vmid, f"search_b{neighbour}", 0.8 * TARGET)
-    candidates = [b for b in (band, band + 1) if b in found]
-    band = min(candidates, key=lambda b: abs(found[b] - TARGET))
+    if band + 1 in found and found[band] >= TARGET and \
+            3 * (TARGET - found[band + 1]) < 2 * (found[band] - TARGET):
+        band = band + 1
     return band, found[band]
 
 

@@ -840,7 +840,8 @@ OPERATION = """\
 
 Setting CTRL.enable starts the core. lt_bias gets 50 reference cycles to settle, the force holds vctrl and
 the filter's C2 node at vmid, and a binary search over the four band bits counts ring16 for 128 reference
-cycles a trial and keeps the band whose count lies nearest 8 N. Counts at v1 and v2 give the band's gain, from
+cycles a trial and keeps, of the two bands either side of 8 N, the slower only where 8 N lies within 0.4 of
+the step between their counts from its count. Counts at v1 and v2 give the band's gain, from
 which lt_trim sets the pump code for the predicted lock point. The force is then released with the pump on,
 and lock qualifies on the first 16-cycle window that is in frequency with no slip. The requested P is applied
 and the output opens: clr falls, and gate rises 4 cycles later.

@@ -536,3 +536,8 @@ project's own cases did not hold were run on the logic and models at tt, ss and 
      - high
      - Not mended. Sixteen ring variants each lost a row or case elsewhere (the ring's note).
      - Rows ring_low_ff_hot and model_cases_ff_hot (pending), case cold_12_p4.
+   * - D34
+     - At ss_rc_low a cold start kept band 2, locking above v2, at some count phases: 40.7 µs.
+     - high
+     - lt_search keeps the slower band only within 0.4 of the count step.
+     - Rows coldstart_spread and coldstart_spread_failures.

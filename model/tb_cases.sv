@@ -557,12 +557,14 @@ module tb_cases import lt_model_pkg::*; ();
   endtask
 
   // F7: the tile heats 10 % until lock leaves the window at vhi, then re-band and relock. The case takes the
-  // highest N whose cold-start lock reaches the vhi trip within 8 % of heating, trying from 24 down with a
-  // power-down between tries, because the band that the search picks for 24 can hold it up to 14 % slower
+  // highest N whose lock reaches the vhi trip within 8 % of heating, trying from 24 down with a power-down
+  // between tries, because the band that the search picks for 24 can hold it up to 14 % slower. At each N it
+  // tries the cold-start lock, then an in-band step up to N + 1 from it, whose lock lies higher in the same band:
+  // the band search keeps the band whose lock lies nearer vmid, so at ff no cold-start lock reaches the trip
   localparam real REBAND_HEAT = 0.92;
 
   task automatic case_slowed();
-    real trip_scale;
+    real trip_scale, step_scale;
     int n;
     n = 25;
     trip_scale = 0.0;
@@ -578,6 +580,20 @@ module tb_cases import lt_model_pkg::*; ();
       trip_scale = n * FREF / ring_freq(band_in_use(), thr_vhi);
       $display("# slowed: %0d locked in band %0d at %.4f V, the vhi trip reached at ring scale %.4f", n,
                band_in_use(), vctrl_at(now_s()), trip_scale);
+      if (trip_scale < REBAND_HEAT && n < 24) begin
+        reset_watch();
+        request(n + 1, 1);
+        watch(12.0e-6);
+        if (status[LOCKED] && searches == 0 && state_word[12:8] == n + 1) begin
+          step_scale = (n + 1) * FREF / ring_freq(band_in_use(), thr_vhi);
+          $display("# slowed: %0d in band %0d by a step from %0d at %.4f V, the vhi trip reached at ring scale %.4f",
+                   n + 1, band_in_use(), n, vctrl_at(now_s()), step_scale);
+          if (step_scale >= REBAND_HEAT) begin
+            n++;
+            trip_scale = step_scale;
+          end
+        end
+      end
     end
     check(trip_scale >= REBAND_HEAT, "no N in 12 to 24 locks within 8 % of heating from the vhi trip");
     clear_flags();

@@ -68,6 +68,7 @@ module lt_search #(
     logic [8:0]  mid_min, mid_max;
     logic signed [12:0] error_high, error_low;
     logic [11:0] abs_high, abs_low;
+    logic        slower;
 
     assign target     = {n, 3'b000};
     assign mid_min    = 9'({n, 2'b00}) + 9'({n, 1'b0});
@@ -76,6 +77,13 @@ module lt_search #(
     assign error_low  = $signed({1'b0, count_low}) - $signed({5'b00000, target});
     assign abs_high   = error_high[12] ? 12'(-error_high) : error_high[11:0];
     assign abs_low    = error_low[12] ? 12'(-error_low) : error_low[11:0];
+
+    // the slower band is kept only where the target lies within 0.4 of the step between the two vmid counts
+    // from its count (3 x its error under 2 x the faster band's). A band's curve is flatter above vmid than
+    // below, so the faster band reaches further down than the slower band reaches up: the targets that both
+    // hold inside [v1, v2] are centred at 0.27 to 0.39 of the step in the blocks tables at ss and ss_rc_low,
+    // 0.35 to 0.43 for bands 1 and 2 at ss_rc_low, where the nearer count (0.5) kept band 2 above v2
+    assign slower     = any_low && ({2'b00, abs_low} + {1'b0, abs_low, 1'b0}) < {1'b0, abs_high, 1'b0};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -216,10 +224,10 @@ module lt_search #(
                     end
                 end
 
-                // nearest of the last band at or above the target and the one below it
+                // the last band at or above the target, or the one below it
                 CHOOSE: begin
                     phase <= 2'd2;
-                    if (any_low && abs_low < abs_high) begin
+                    if (slower) begin
                         band_try <= best + 1'b1;
                         try_mid  <= count_low;
                     end else begin

@@ -112,20 +112,18 @@ module tb_search;
         cycles_used = waited;
     endtask
 
-    // nearest band at vmid, by brute force over the table
-    function automatic integer nearest_band(input integer kind, input integer ratio);
-        integer b, best, error, best_error;
-        best       = 0;
-        best_error = 1 << 20;
-        for (b = 0; b < 16; b = b + 1) begin
-            error = table_count(kind, b, 2'b00, 128) - 8 * ratio;
-            if (error < 0) error = -error;
-            if (error < best_error) begin
-                best       = b;
-                best_error = error;
-            end
-        end
-        return best;
+    // band that the choice rule keeps, by brute force over the table: of the last band whose vmid count reaches
+    // 8 N and the next, the slower where 3 x its error is under 2 x the faster one's
+    function automatic integer kept_band(input integer kind, input integer ratio);
+        integer b, fast, high, low;
+        fast = -1;
+        for (b = 0; b < 16; b = b + 1)
+            if (table_count(kind, b, 2'b00, 128) >= 8 * ratio) fast = b;
+        if (fast == 15) return 15;
+        if (fast < 0) return 0;
+        high = table_count(kind, fast, 2'b00, 128) - 8 * ratio;
+        low  = 8 * ratio - table_count(kind, fast + 1, 2'b00, 128);
+        return 3 * low < 2 * high ? fast + 1 : fast;
     endfunction
 
     function automatic real exact_code(input integer ratio, input integer c1, input integer cm,
@@ -160,10 +158,10 @@ module tb_search;
             calibrate(0, ratio, outcome);
             exact  = exact_code(ratio, cal_v1, cal_mid, cal_v2);
             wanted = integer'($floor(exact + 0.5));
-            if (outcome != 0 || band != 4'(nearest_band(0, ratio)) || code != 4'(wanted)) begin
+            if (outcome != 0 || band != 4'(kept_band(0, ratio)) || code != 4'(wanted)) begin
                 failures = failures + 1;
-                $display("FAIL N = %0d: outcome %0d, band %0d (nearest %0d), code %0d (exact %0.3f)",
-                         ratio, outcome, band, nearest_band(0, ratio), code, exact);
+                $display("FAIL N = %0d: outcome %0d, band %0d (kept %0d), code %0d (exact %0.3f)",
+                         ratio, outcome, band, kept_band(0, ratio), code, exact);
             end
             if (cal_mid != 12'(table_count(0, band, 2'b00, 128))) begin
                 failures = failures + 1;
@@ -193,7 +191,7 @@ module tb_search;
             $display("FAIL cut table gave outcome %0d", outcome);
         end
 
-        // nearest band holds the target outside [v1, v2], its faster neighbour inside
+        // the kept band holds the target outside [v1, v2], its faster neighbour inside
         calibrate(3, 24, outcome);
         if (outcome != 0 || band != 4'd1) begin
             failures = failures + 1;

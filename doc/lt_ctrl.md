@@ -159,7 +159,7 @@ loop's lock time plus one clean 16-cycle window and its handshake (about 22 cycl
 on band 0 it takes a fifth count, and with a loop that locks and qualifies in 2 µs the cold start is then
 about 1449 cycles (29.0 µs), close to the specification's 30 µs. FORCE_CYCLES is the main knob: each cycle
 less saves three. A neighbour-band trial (see below) adds about 740 cycles (14.8 µs) and only happens when
-the nearest band misses [v1, v2].
+the chosen band misses [v1, v2].
 
 ## Band search
 
@@ -167,8 +167,13 @@ Each search count is taken over 128 reference cycles at vmid, with the target T1
 fastest, so a larger band code counts lower. The search is a successive approximation over the four band
 bits, starting at band 8: a trial band whose count is at or above T128 keeps its bit. Every band is
 settled for 4 cycles before its count. The last band that kept its bit (b) and the last band that lost it
-(always b + 1) are both measured by then, and the one whose count is nearer T128 is chosen, b on a tie.
-When no bit is kept, band 0 is counted as a fifth count. The chosen band's vmid count is the one from the
+(always b + 1) are both measured by then. b + 1 is chosen where 3 times its count's distance from T128 is
+less than 2 times b's, that is where T128 lies within 0.4 of the step between the two counts from b + 1's;
+otherwise b. A band's curve is flatter above vmid than below, so b reaches further down to T128 than b + 1
+reaches up: in the blocks bench's tables at ss and ss_rc_low, the stretch of targets that both bands hold
+inside [v1, v2] is centred at 0.27 to 0.39 of the step. The narrowest, bands 1 and 2 at ss_rc_low around
+1.2 GHz, runs from 0.35 to 0.43 of it, so a choice of the nearer count (0.5) kept band 2, whose lock then lay
+above v2, wherever the ring ran a little faster than its table. When no bit is kept, band 0 is counted as a fifth count. The chosen band's vmid count is the one from the
 search and becomes CAL_MID.
 
 With OVERRIDE.override set the search is skipped. The band in OVERRIDE.band is counted once at vmid and

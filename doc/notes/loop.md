@@ -2,7 +2,7 @@
 
 The loop is closed at N = 24 and P = 1 (1.2 GHz) by `benches/blocks.py loop`. The bench measures at its own
 corner only what the preset and the step model need. It reads the window taps from an `lt_bias` instance
-(`bias_start.sp`), finds the band whose frequency at vmid lies nearest 1.2 GHz by a binary search of single points
+(`bias_start.sp`), finds the band that lt_search keeps for 1.2 GHz by a binary search of single points
 (`loop_point.sp`, the ring fed by `lt_bias`, about 24 periods counted after 8 ns, at the transistor deck's 16 ps
 step), and measures the rest of that band's row of the window table (single points at the other six window points
 where the blocks bench measures every band, the point at vmid being the search's own), the divider's delay at

@@ -191,3 +191,79 @@ select out, comparator in), and the flow's port list, so none of it was committe
 describe circuits that exist. The taps would fit lt_bias's ladder, which the mend of the ring and its bias
 (D31) will redesign. Rows model_cases and relock_worst still miss at ff from this step (pending list).
 
+
+## The band choice at ss_rc_low (D34)
+
+At ss_rc_low (ss, 1.71 V, 125 °C, low resistors and capacitors) bands 1 and 2 straddle 1.2 GHz almost
+exactly at vmid: 1263.9 and 1135.2 MHz, or 202.2 and 181.6 search counts against T128 = 192. Band 2 reaches
+only 1190.4 MHz at v2. lt_search used to keep the band whose count lay nearer T128, so band 1 won by 0.2 of a
+count on the table as measured, and band 2 won wherever the count windows fell otherwise or the ring ran a
+little faster. With band 2, lt_trim predicts a lock above v2, the neighbour trial of band 1 follows, and the
+cold start takes about 40 µs against 30 µs. The case cold_start runs at one start phase on the table as
+measured, so it passed at 26.25 µs.
+
+### How it shows
+
+The model runs the cold start again at 32 start phases across one ring16 period and on the ring table scaled
+by 0.997, 1 and 1.003 (rows coldstart_spread and coldstart_spread_failures, see the model's note). On the
+blocks bench's tables at ss_rc_low from 5dd5f1d, with the rule of nearest count, the slowest cold start was
+40.71 µs, and all 32 runs at 1.003 failed their checks.
+
+### Cause and fix
+
+A band's curve is flatter above vmid than below, so the faster of the two bands reaches further down to the
+target than the slower one reaches up. In the fraction x of the step between the two vmid counts, counted from
+the slower band's, the targets that both bands hold inside [v1, v2] lie in these stretches of the blocks
+bench's tables (the faster band holds x above the first figure, the slower below the second):
+
+| corner | narrowest pairs of bands |
+|---|---|
+| ss | 0 and 1: 0.26 to 0.52, 1 and 2: 0.19 to 0.54, 2 and 3: 0.09 to 0.62 |
+| ss_cold | 0 and 1: 0.28 to 0.59, 1 and 2: 0.05 to 0.79, 2 and 3: 0.02 to 0.81 |
+| ss_rc_low | 1 and 2: 0.35 to 0.43, 2 and 3: 0.24 to 0.51, 3 and 4: 0.19 to 0.53 |
+
+At tt and ff every stretch runs from below 0 to above 0.78. The nearer count splits at x = 0.5, outside the
+stretch of bands 1 and 2 at ss_rc_low, where N = 24 lies at 0.50 and a ring 0.3 % faster moves it by about
+0.03. lt_search now keeps the slower band only where x < 0.4 (3 times its count's distance from T128 under
+2 times the faster band's). That split lies inside every stretch at every corner, 0.05 and 0.03 of the step
+from the ends of the narrowest one, where one search count is 0.05 of the step. It costs no count and no cycle. The loop bench's
+preset follows the same rule.
+
+### Runs after the fix
+
+`model/run.py` on the blocks bench's tables of each corner (model, Verilator), the tables as 5dd5f1d made them:
+
+| corner | coldstart_spread_us | spread failures | model_failures | relock_worst_us |
+|---|---|---|---|---|
+| tt | 25.85 | 0 | 0 | 3.01 |
+| ss | 28.65 | 0 | 0 | 3.31 |
+| ff | 26.25 | 0 | 1 (slowed_23_24, as before) | 29.55 |
+| ss_cold | 29.19 | 0 | 0 | 3.11 |
+| ss_rc_low | 26.27 | 0 | 6 (the same six as before) | 31.75 |
+| ff, 125 °C | 26.25 | 0 | 5 (the same five as before) | 2.73 |
+
+Every other model figure is the same as before the change, and the calibration sweep is unchanged, because it
+forces its bands. The band kept at a cold start changed in six runs of cases: at tt N = 20 in no_band and
+np_together (band 0 for 1 on the cut table, 4 for 5), at ss_cold N = 16 in crossband_16_24 (2 for 3), at
+ss_rc_low N = 18 in widest_18 (4 for 5), and in slowed at ff and ss_cold. The case slowed at ff found no
+N whose cold-start lock comes within 8 % of heating from the vhi trip, because every lock now lies nearer vmid,
+so the case also tries an in-band step up to N + 1 from each cold-start lock, whose lock lies higher in the same
+band. At ff it takes 24 in band 7 by a step from 23, at 0.989 V, and passes. The unit bench of lt_search now
+names the band of the new rule, and the logic bench passed (failures 0, coverage 93.1 %).
+
+Keeping the nearer band and counting first at the tap that the target lies beyond (v2 for the slower band)
+was worked through and not built. It would find band 2's miss after one gain count instead of after both, but
+the switch to band 1 would still cost a count and its settling, about 4 µs, or about 30.2 µs at ss_rc_low.
+
+### The ring table's load
+
+The ring's own configuration reads band 0 at vhi 0.21 % faster than the table deck at ss_rc_low (1479.6
+against 1476.6 MHz), and its deck loads the ring with the three dividers where the table deck has 30 fF. A table deck with the three dividers at N = 24 and P = 1 and the routes of lt_core was built
+and run at ss_rc_low and ss_cold (extracted ring, design-time header). At ss_rc_low its table agreed with the
+30 fF one within 0.055 % point by point, except band 15 at vlo (−0.22 %), and it took 397 CPU-s against 85.
+At ss_cold band 3 did not start until 51 ns, and six of its seven points failed. The ring's configuration on
+its own deck gave 1478.27 MHz with the dividers and 1478.24 MHz with 30 fF in their place, 1477.10 MHz with the
+table deck's step of a fiftieth of a period instead of 8 ps, and 1479.59 MHz under the ngspice settings of
+signoff's deck benches (`ngbehavior=hsa` among them) instead of the project's (`num_threads=1` alone). So the
+difference comes from the simulator's settings and the step, not from the load, and the spread's ±0.3 % covers
+it. The deck was not kept, and the table deck's load stands on the pending list (ring-table-load).

@@ -132,7 +132,7 @@ the 23 to 24 step of inband_23_24, alone.
 | refused | N = 11, 25, P = 3, TRIM = 0 and 4095 after lock (D22) | pslverr, err_range, TARGET, TRIM and STATE unchanged |
 | np_together | (20, 2) to (24, 1) and back (R3) | output never above the higher target or 1.2 GHz (+0.1 %) |
 | locked_100us | 100 µs of lock at 24 (R2, D1) | no state but locked, no flag |
-| slowed | the tile heated 10 % at a thermal rate (see "Heated tile") from a lock at the highest N whose lock reaches the vhi trip within 8 % of heating (F7) | no lock_lost, a re-band and exactly one search, locked at the target at the end |
+| slowed | the tile heated 10 % at a thermal rate (see "Heated tile") from a lock at the highest N whose lock reaches the vhi trip within 8 % of heating (F7): at each N from 24 down its cold-start lock, then an in-band step up to N + 1 from it | no lock_lost, a re-band and exactly one search, locked at the target at the end |
 | slip | ring 1 % short of the target at the pump's limit after release (R4) | never read locked, cal_fail |
 | monitor | reading in lock, then a 1 % step with pump and phase window dead | monitor_err_pct ≤ 0.2, monitor_flag_windows ≤ 2 |
 | above_v2 | the slowest band that holds 1.2 GHz midway between v2 and vhi forced, ring slowed in steps of at most 0.2 %, 0.5 µs apart, until lock sits there, then 24 to 20 (D9) | in band, relock ≤ 5 µs |
@@ -283,7 +283,7 @@ gain_negative, no_lock, power_down) calibrate once and test the same thing at ev
 | crossband_16_24, gate_first | cross-band each way, gate_first then a re-band | the same | the same |
 | no_band | cross-band, no_band, relocked at 20 | the same | the same |
 | np_together | (20, 2) to (24, 1) cross-band, back in band, 2.21 | both cross-band | both cross-band |
-| slowed | N = 24, re-band from band 3 to 2 | N = 24, re-band from band 1 to 0 | N = 22 (24 and 23 need 14 % and 11 % of heating), re-band from band 8 to 6 |
+| slowed | N = 24, re-band from band 3 to 2 | N = 24, re-band from band 1 to 0 | N = 24 by an in-band step from 23 in band 7 (no cold-start lock comes within 8 % of heating), re-band from band 7 to 5 |
 | above_v2 | in band, 3.01 | in band, 3.31 | in band, 2.61 |
 | slowed_23_24 | no re-band, lock at 1.170 V in band 3 (above v2), 24 decided cross-band, 26.07 (passes since the D9 correction) | re-band from band 1 to 0 while heating, then in band, 2.71 | no re-band, lock at 1.180 V in band 7, 24 decided in band, then a re-band, 29.55, **fails** |
 | requests_1us, request_gain, pump_stuck | in band | in band | in band |
