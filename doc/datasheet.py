@@ -25,6 +25,8 @@ README = ROOT / "README.md"
 PLOTS = ROOT / "doc" / "plots"
 LIMITS = {"lithe-tile": ROOT / "signoff" / "lithe-tile.limits.toml",
           "lithe-tile-ring": ROOT / "signoff" / "lithe-tile-ring.limits.toml"}
+# the project's own rows beyond the locked ones
+PROJECT_ROWS = ROOT / "signoff" / "lithe-tile.toml"
 CORNERS = ("tt", "ss", "ff", "ss_cold", "ss_rc_low")
 LOOP_CORNERS = ("tt", "ss", "ff")
 
@@ -50,7 +52,7 @@ CLASSES = (
     ("schematic, extracted", "the prescaler's schematic speed over the extracted ring's top (band 0 at vhi)",
      ("sweeps.presc16_margin",)),
     ("model", "real-number models around the real logic, on tables that the blocks bench took on the drawn ring",
-     ("blocks.bw_min_mhz", "blocks.bw_max_mhz", "blocks.pm_min_deg", "blocks.relock_us", "blocks.coldstart_us",
+     ("blocks.bw_min_mhz", "blocks.bw_max_mhz", "blocks.pm_min_deg", "blocks.relock_us", "blocks.coldstart_us", "blocks.coldstart_spread_us",
       "blocks.monitor_err_pct", "blocks.monitor_flag_windows", "blocks.request_search_us",
       "blocks.request_gain_us", "blocks.model_failures", "blocks.relock_worst_us", "logic.failures", "logic.reset_unknown_outputs", "logic.line_coverage_pct")),
     ("extracted, model", "sensitivities and device noise of the extracted ring, through the budget's loop",
@@ -95,6 +97,8 @@ ROWS = (
     Row("slowest in-band retune over the cases' in-band steps, to 0.1 %", ("blocks.relock_worst_us",),
         ("relock_worst",), 2),
     Row("cold start, to 0.1 %", ("blocks.coldstart_us",), ("cold_start",)),
+    Row("slowest cold start over 32 start phases and the ring table scaled by 0.997, 1 and 1.003",
+        ("blocks.coldstart_spread_us",), ("coldstart_spread",)),
     Row("jitter at 1.2 GHz, 10 kHz..25 MHz (estimate)", ("blocks.jitter_ps",), ("jitter", "jitter_stretch"), 2),
     Row("monitor reading error, lock inside [v1, v2]", ("blocks.monitor_err_pct",), ("monitor_error",), 3),
     Row("windows from a 1 % step to the flag", ("blocks.monitor_flag_windows",), ("monitor_flag",), 0),
@@ -269,6 +273,10 @@ def read_limits():
             rows[spec["name"]] = dict(spec, config=config)
         for goal in limits.get("goal", []):
             goals[goal["figure"]] = goal
+    if not PROJECT_ROWS.is_file():
+        raise Missing(f"no configuration {PROJECT_ROWS}")
+    for spec in tomllib.loads(PROJECT_ROWS.read_text()).get("spec", []):
+        rows.setdefault(spec["name"], dict(spec, config="lithe-tile"))
     return rows, corners, goals
 
 

@@ -86,7 +86,8 @@ that is the drawn ring and its calibration at the two crossings (band overlap at
 ss_cold, and the relock and model cases that follow from them), the ring's low end at ff with 1.89 V and
 125 °C (design review D33), one heated-tile case at ff, the transistor
 run's start (its phase error moves by 11 to 22 ps before the step, against an aim of 10 ps), the pump's
-matching at codes 1 and 2, and the CI and flow time budgets.
+matching at codes 1 and 2, the ring table deck's load (30 fF in place of the three dividers, whose own load
+moved the table by at most 0.055 % but one point in a run outside CI), and the CI and flow time budgets.
 
 ## Running it
 
