@@ -11,7 +11,7 @@ measures the ring's gain and trims the pump current to it, qualifies lock, retun
 and monitors the output frequency.
 
 The range is not met at ff with 1.89 V and 125 °C. There the slowest band runs 604.8 MHz at the bottom of the
-control window (row ring_low_ff_hot in the sign-off run of 3a2ff9b, extracted), so N = 12, and with it 150, 300 and
+control window (row ring_low_ff_hot in the sign-off run of 708149c, extracted), so N = 12, and with it 150, 300 and
 600 MHz, cannot be generated at that corner. On that corner's tables the model serves every other N, and at the
 five sign-off corners every N is served.
 
@@ -27,9 +27,9 @@ five sign-off corners every N is served.
 ```
 
 <!-- results: written by doc/datasheet.py (make datasheet) from one sign-off run; do not edit -->
-The figures come from the sign-off run of `signoff/lithe-tile.toml` (report of 2026-12-23 17:15 UTC, inputs as in
-commit 3a2ff9b) and the ring's own run of `signoff/lithe-tile-ring.toml` (report of 2026-12-23 16:40 UTC, inputs as in
-commit 3a2ff9b), whose verdicts were OPEN and PASS. "Extracted" marks a transistor run in which the ring is its
+The figures come from the sign-off run of `signoff/lithe-tile.toml` (report of 2026-12-23 22:02 UTC, inputs as in
+commit 708149c) and the ring's own run of `signoff/lithe-tile-ring.toml` (report of 2026-12-23 21:23 UTC, inputs as in
+commit 708149c), whose verdicts were OPEN and PASS. "Extracted" marks a transistor run in which the ring is its
 extracted layout (capacitance only) and every other block its schematic, with kit devices, junction areas and
 estimated routes between blocks. "Schematic" marks decks of schematic blocks alone, and "model" the real-number models
 around the real logic, on the tables that the blocks bench took on the drawn ring at the same corner. The jitter is an
@@ -54,6 +54,7 @@ that sign-off leaves the figure out there.
 | relock, in band 23 → 24, to 0.1 % | model | blocks | 2.53 µs | 2.51 µs | 2.09 µs | 2.09 µs | 25.57 µs | ≤ 5 µs | open |
 | slowest in-band retune over the cases' in-band steps, to 0.1 % | model | blocks | 3.01 µs | 3.31 µs | 29.55 µs | 3.11 µs | 31.75 µs | ≤ 5 µs | open |
 | cold start, to 0.1 % | model | blocks | 25.8 µs | 28.6 µs | 25.8 µs | 29.1 µs | 26.2 µs | ≤ 30 µs | met |
+| slowest cold start over 32 start phases and the ring table scaled by 0.997, 1 and 1.003 | model | blocks | 25.9 µs | 28.6 µs | 26.2 µs | 29.2 µs | 26.3 µs | ≤ 30 µs | met |
 | jitter at 1.2 GHz, 10 kHz..25 MHz (estimate) | extracted, model | blocks | not run | 3.77 ps | not run | not run | not run | ≤ 12 ps at ss, stretch ≤ 10 ps at ss | met |
 | monitor reading error, lock inside [v1, v2] | model | blocks | 0.000 % | 0.000 % | 0.000 % | 0.000 % | 0.000 % | ≤ 0.2 % | met |
 | windows from a 1 % step to the flag | model | blocks | 1 | 1 | 1 | 1 | 1 | ≤ 2 windows | met |
@@ -67,13 +68,13 @@ that sign-off leaves the figure out there.
 | logic bench: failed checks | model | logic | 0 |  |  |  |  | ≤ 0 | met |
 | logic bench: unknown outputs after reset | model | logic | 0 |  |  |  |  | ≤ 0 | met |
 | logic bench: line coverage | model | logic | 93.1 % |  |  |  |  | ≥ 90 % | met |
-| logic flow: worst setup slack, slow and fast libraries | extracted | flow | 1.242 ns |  |  |  |  | ≥ 0 ns | met |
-| logic flow: worst hold slack | extracted | flow | 0.128 ns |  |  |  |  | ≥ 0 ns | met |
+| logic flow: worst setup slack, slow and fast libraries | extracted | flow | 1.504 ns |  |  |  |  | ≥ 0 ns | met |
+| logic flow: worst hold slack | extracted | flow | 0.151 ns |  |  |  |  | ≥ 0 ns | met |
 | logic flow: DRC errors | extracted | flow | 0 |  |  |  |  | ≤ 0 | met |
 | logic flow: LVS errors | extracted | flow | 0 |  |  |  |  | ≤ 0 | met |
 | logic flow: antenna violations | extracted | flow | 0 |  |  |  |  | ≤ 0 | met |
-| power of the logic at 1.2 GHz | extracted | flow | 3.20 mW |  |  |  |  | ≤ 12 mW | met |
-| power of analog blocks and logic | extracted | loop and flow | 10.27 mW |  |  |  |  | ≤ 12 mW | met |
+| power of the logic at 1.2 GHz | extracted | flow | 3.17 mW |  |  |  |  | ≤ 12 mW | met |
+| power of analog blocks and logic | extracted | loop and flow | 10.24 mW |  |  |  |  | ≤ 12 mW | met |
 <!-- end of results -->
 
 The ring's range and the model's rows bind at five corners: tt, ss and ff, and two crossings of the
@@ -139,30 +140,29 @@ diode drawn at the starvers' size (row ring_high_drawn) and a starver's gate con
 `.ci/run` runs `tools/setup.sh` (make from Debian if it is missing, the Python packages of `requirements.txt` from
 PyPI, and a check that ngspice, signoff, Verilator, Icarus, Yosys, OpenROAD, Magic, Netgen and KLayout are on the
 path), then `make test`, which draws the ring from its script before it runs `signoff` on both configurations. Its
-run on a clean clone of 3a2ff9b with `../shared` beside it, an empty HOME and nothing else on the 8-core machine,
-took 37.2 minutes of wall time (2228 s for `make test`) and 166.4 minutes of CPU time (9842 s user and 144 s
+run on a clean clone of 708149c with `../shared` beside it, an empty HOME and nothing else on the 8-core machine,
+took 41.0 minutes of wall time (2460 s for `make test`) and 177.5 minutes of CPU time (10488 s user and 162 s
 system), exit 0. It ended in `SIGNOFF PASS` for `signoff/lithe-tile-ring.toml` and `SIGNOFF OPEN` for
-`signoff/lithe-tile.toml`: 29 of 36 spec items met, the other seven on the pending list, and both planted faults
+`signoff/lithe-tile.toml`: 31 of 38 spec items met, the other seven on the pending list, and both planted faults
 caught. The reference commit 16822ad, run the same way on the same machine (with the lock of its time beside it),
 took 24.7 minutes and 135.2 minutes of CPU time (7972 s user and 141 s system) and ended in `SIGNOFF PASS` for
-both. Neither aim is met: the wall time is over 30 minutes, and the CPU time is 123 % of the reference's. CPU time
-differs by nearly 2 between machines of this kind, so these figures compare only with each other. A later run of
-1b04911, whose change touches only the model's testbench, gave the same verdicts and figures in 54.7 minutes and
-219.9 CPU-minutes, with the unchanged loop and flow benches 35 to 61 % slower, on a machine slower at the time
+both. Neither aim is met: the wall time is over 30 minutes, and the CPU time is 131 % of the reference's. CPU time
+differs by nearly 2 between machines of this kind, so these figures compare only with each other. The loop bench,
+whose code did not change since 3a2ff9b, took 8 to 10 % more CPU time in this run than in that one
 (`doc/notes/ci_time.md`).
 
-| bench, wall / CPU | 16822ad | 91a216a | 49688c8 | 3a2ff9b |
-|---|---|---|---|---|
-| `blocks` at tt, ss, ff (16822ad with the long sweeps) | 367 / 504, 338 / 485, 439 / 606 s | 233 / 265, 266 / 293, 253 / 307 s | 243 / 276, 272 / 302, 261 / 318 s | 241 / 277, 278 / 303, 263 / 318 s |
-| `blocks` at ss_cold, ss_rc_low | | 220 / 249, 219 / 253 s | 233 / 262, 237 / 267 s | 226 / 261, 235 / 267 s |
-| `blocks` at ff, 125 °C | | | | 178 / 283 s |
-| `sweeps` at tt, ss, ff | | 232 / 274, 223 / 228, 294 / 356 s | 226 / 261, 213 / 226, 282 / 334 s | 225 / 264, 218 / 220, 279 / 332 s |
-| `loop` at tt, ss, ff | 796 / 737, 893 / 779, 874 / 822 s | 1379 / 1314, 1283 / 1134, 1629 / 1571 s | 1490 / 1419, 1437 / 1281, 1752 / 1683 s | 1388 / 1311, 1362 / 1203, 1644 / 1572 s |
-| `flow` (no corners) | 791 / 1230 s | 866 / 1323 s | 890 / 1374 s | 841 / 1261 s |
-| `logic` (no corners) | 178 / 309 s | 312 / 569 s | 245 / 458 s | 260 / 463 s |
-| fault `r2_half_length` (reruns `blocks`) | 240 / 492, 217 / 473, 307 / 599 s (three corners) | 173 / 285 s (tt) | 200 / 324 s (tt) | 162 / 264 s (tt) |
-| fault `trim_truncate` (reruns `logic`) | 112 / 301 s | 206 / 545 s | 189 / 522 s | 158 / 427 s |
-| whole run | 24.7 min / 135.2 min | 37.2 min / 164.5 min | 39.3 min / 170.0 min | 37.2 min / 166.4 min |
+| bench, wall / CPU | 16822ad | 3a2ff9b | 708149c |
+|---|---|---|---|
+| `blocks` at tt, ss, ff (16822ad with the long sweeps) | 367 / 504, 338 / 485, 439 / 606 s | 241 / 277, 278 / 303, 263 / 318 s | 288 / 330, 328 / 358, 303 / 374 s |
+| `blocks` at ss_cold, ss_rc_low | | 226 / 261, 235 / 267 s | 277 / 316, 274 / 310 s |
+| `blocks` at ff, 125 °C | | 178 / 283 s | 196 / 292 s |
+| `sweeps` at tt, ss, ff | | 225 / 264, 218 / 220, 279 / 332 s | 259 / 288, 225 / 240, 317 / 363 s |
+| `loop` at tt, ss, ff | 796 / 737, 893 / 779, 874 / 822 s | 1388 / 1311, 1362 / 1203, 1644 / 1572 s | 1493 / 1419, 1487 / 1327, 1797 / 1720 s |
+| `flow` (no corners) | 791 / 1230 s | 841 / 1261 s | 705 / 944 s |
+| `logic` (no corners) | 178 / 309 s | 260 / 463 s | 283 / 496 s |
+| fault `r2_half_length` (reruns `blocks`) | 240 / 492, 217 / 473, 307 / 599 s (three corners) | 162 / 264 s (tt) | 199 / 324 s (tt) |
+| fault `trim_truncate` (reruns `logic`) | 112 / 301 s | 158 / 427 s | 190 / 531 s |
+| whole run | 24.7 min / 135.2 min | 37.2 min / 166.4 min | 41.0 min / 177.5 min |
 
 The benches log their own wall and CPU time (`pfdcp` is a deck that `signoff` runs; its 90 samples took 628 s in
 the run of 49688c8, summed from their logs). Against the reference, the fault on the filter reruns `blocks` at one

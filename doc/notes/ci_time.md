@@ -252,3 +252,25 @@ figures), ended with the same verdicts and the same figures and exit 0, but took
 the flow 1707 CPU-s, 35 to 61 % more than in the run of 3a2ff9b for the same code, and the blocks runs 8 to 17 %
 more. The machine was slower during that run, so it is not compared with the reference.
 
+
+## With the cold-start spread
+
+The model now runs the cold start 96 times more at each corner (32 start phases, three ring scales). Each run
+takes about 0.07 s, so the spread adds about 7 CPU-s to each `blocks` run, against the 60 s of the model's own
+Verilator build. The clean-clone run of 708149c, made the same way and alone on the machine, took 41.0 minutes
+of wall time (2460 s for `make test`) and 177.5 CPU-minutes (10488 s user, 162 s system), 131 % of the reference.
+
+| part | 3a2ff9b, CPU | 708149c, CPU |
+|---|---|---|
+| `blocks` at tt, ss, ff, ss_cold, ss_rc_low | 277 + 303 + 318 + 261 + 267 s | 330 + 358 + 374 + 316 + 310 s |
+| `blocks` at ff, 125 °C | 283 s | 292 s |
+| `sweeps` at tt, ss, ff | 264 + 220 + 332 s | 288 + 240 + 363 s |
+| `loop` at tt, ss, ff | 1311 + 1203 + 1572 s | 1419 + 1327 + 1720 s |
+| `flow` | 1261 s | 944 s |
+| `logic` | 463 s | 496 s |
+| fault `r2_half_length` (blocks at tt) | 264 s | 324 s |
+| fault `trim_truncate` (logic) | 427 s | 531 s |
+
+The loop and sweeps benches, whose code did not change, took 8 to 10 % more, so most of the 11 CPU-minutes come
+from the machine's state during the run rather than from the spread (about 40 CPU-s over the six `blocks` runs).
+The flow took 317 CPU-s less. The aims stay on the pending list (ci-budget).
