@@ -37,8 +37,8 @@ RATIOS = range(12, 25)
 PHASES = 3
 
 # the cold start to N = 24 again over start phases half a ring period apart across one ring16 period, on the
-# table as measured and scaled by the ring's own uncertainty of 0.3 % either way: the count windows of the band
-# search and the gain counts see every phase, and a choice that turns on a fraction of a count shows
+# table as measured and scaled by 0.3 % either way (the ring's own configuration reads 0.21 % faster than the
+# table at ss_rc_low): the count windows see every phase, and a choice that turns on a fraction of a count shows
 SPREAD_PHASES = 32
 SPREAD_SCALES = (0.997, 1.0, 1.003)
 CUT_MARGIN = 0.98

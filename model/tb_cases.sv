@@ -559,8 +559,8 @@ module tb_cases import lt_model_pkg::*; ();
   // F7: the tile heats 10 % until lock leaves the window at vhi, then re-band and relock. The case takes the
   // highest N whose lock reaches the vhi trip within 8 % of heating, trying from 24 down with a power-down
   // between tries, because the band that the search picks for 24 can hold it up to 14 % slower. At each N it
-  // tries the cold-start lock, then an in-band step up to N + 1 from it, whose lock lies higher in the same band:
-  // the band search keeps the band whose lock lies nearer vmid, so at ff no cold-start lock reaches the trip
+  // tries the cold-start lock, then an in-band step up to N + 1 from it, whose lock lies higher in the same band,
+  // because at ff every cold-start lock lies more than 8 % of heating below the trip
   localparam real REBAND_HEAT = 0.92;
 
   task automatic case_slowed();
