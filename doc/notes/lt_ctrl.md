@@ -226,8 +226,8 @@ At tt and ff every stretch runs from below 0 to above 0.78. The nearer count spl
 stretch of bands 1 and 2 at ss_rc_low, where N = 24 lies at 0.50 and a ring 0.3 % faster moves it by about
 0.03. lt_search now keeps the slower band only where x < 0.4 (3 times its count's distance from T128 under
 2 times the faster band's). That split lies inside every stretch at every corner, 0.05 and 0.03 of the step
-from the ends of the narrowest one, where one search count is 0.05 of the step. It costs no count and no cycle. The loop bench's
-preset follows the same rule.
+from the ends of the narrowest one, where one search count is 0.05 of the step. It costs no count and no cycle.
+The loop bench's preset follows the same rule.
 
 ### Runs after the fix
 
@@ -242,11 +242,12 @@ preset follows the same rule.
 | ss_rc_low | 26.27 | 0 | 6 (the same six as before) | 31.75 |
 | ff, 125 °C | 26.25 | 0 | 5 (the same five as before) | 2.73 |
 
-Every other model figure is the same as before the change, and the calibration sweep is unchanged, because it
-forces its bands. The band kept at a cold start changed in six runs of cases: at tt N = 20 in no_band and
-np_together (band 0 for 1 on the cut table, 4 for 5), at ss_cold N = 16 in crossband_16_24 (2 for 3), at
-ss_rc_low N = 18 in widest_18 (4 for 5), and in slowed at ff and ss_cold. The case slowed at ff found no
-N whose cold-start lock comes within 8 % of heating from the vhi trip, because every lock now lies nearer vmid,
+Every figure that the cases print is the same as before the change (a run of the old rule on the same tables,
+without the sweep). The calibration sweep forces its bands, so the rule does not reach it, and it locks every
+entry inside [v1, v2] at every corner, as before. The band kept at a cold start changed in four cases: at tt
+N = 20 in no_band and np_together (band 0 for 1 on the cut table, 4 for 5), at ss_cold N = 16 in
+crossband_16_24 (2 for 3) and at ss_rc_low N = 18 in widest_18 (4 for 5). The case slowed at ff found no N
+whose cold-start lock comes within 8 % of heating from the vhi trip, because the locks now lie nearer vmid,
 so the case also tries an in-band step up to N + 1 from each cold-start lock, whose lock lies higher in the same
 band. At ff it takes 24 in band 7 by a step from 23, at 0.989 V, and passes. The unit bench of lt_search now
 names the band of the new rule, and the logic bench passed (failures 0, coverage 93.1 %).
@@ -258,10 +259,11 @@ the switch to band 1 would still cost a count and its settling, about 4 µs, or 
 ### The ring table's load
 
 The ring's own configuration reads band 0 at vhi 0.21 % faster than the table deck at ss_rc_low (1479.6
-against 1476.6 MHz), and its deck loads the ring with the three dividers where the table deck has 30 fF. A table deck with the three dividers at N = 24 and P = 1 and the routes of lt_core was built
-and run at ss_rc_low and ss_cold (extracted ring, design-time header). At ss_rc_low its table agreed with the
+against 1476.6 MHz), and its deck loads the ring with the three dividers where the table deck has 30 fF. A
+table deck with the three dividers at N = 24 and P = 1 and the routes of lt_core was built and run at
+ss_rc_low and ss_cold (extracted ring, design-time header). At ss_rc_low its table agreed with the
 30 fF one within 0.055 % point by point, except band 15 at vlo (−0.22 %), and it took 397 CPU-s against 85.
-At ss_cold band 3 did not start until 51 ns, and six of its seven points failed. The ring's configuration on
+At ss_cold six of band 3's seven points failed, and a run of bands 2 and 3 alone saw band 3 start at 51 ns. The ring's configuration on
 its own deck gave 1478.27 MHz with the dividers and 1478.24 MHz with 30 fF in their place, 1477.10 MHz with the
 table deck's step of a fiftieth of a period instead of 8 ps, and 1479.59 MHz under the ngspice settings of
 signoff's deck benches (`ngbehavior=hsa` among them) instead of the project's (`num_threads=1` alone). So the
