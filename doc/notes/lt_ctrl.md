@@ -263,8 +263,8 @@ against 1476.6 MHz), and its deck loads the ring with the three dividers where t
 table deck with the three dividers at N = 24 and P = 1 and the routes of lt_core was built and run at
 ss_rc_low and ss_cold (extracted ring, design-time header). At ss_rc_low its table agreed with the
 30 fF one within 0.055 % point by point, except band 15 at vlo (−0.22 %), and it took 397 CPU-s against 85.
-At ss_cold six of band 3's seven points failed, and a run of bands 2 and 3 alone saw band 3 start at 51 ns. The ring's configuration on
-its own deck gave 1478.27 MHz with the dividers and 1478.24 MHz with 30 fF in their place, 1477.10 MHz with the
+At ss_cold six of band 3's seven points failed, and a run of bands 2 and 3 alone saw band 3 start at 51 ns.
+The ring's configuration on its own deck gave 1478.27 MHz with the dividers and 1478.24 MHz with 30 fF in their place, 1477.10 MHz with the
 table deck's step of a fiftieth of a period instead of 8 ps, and 1479.59 MHz under the ngspice settings of
 signoff's deck benches (`ngbehavior=hsa` among them) instead of the project's (`num_threads=1` alone). So the
 difference comes from the simulator's settings and the step, not from the load, and the spread's ±0.3 % covers
